@@ -1,0 +1,19 @@
+* drv bench: 750 MHz clock in, the clock spine's load out (architecture: Verification)
+* INCLUDES
+.param fclk=0.75e9
+.param tedge=40p
+.param ncyc=12
+.option method=trap
+Vdd vdd 0 {vdd}
+* div2 output: 0 / vdd, 50% duty, 40 ps edges
+Vin in 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Xdrv vdd 0 in out drv
+* 1 mm RC spine and the next repeater (coils/spine_load), on the same supply
+Xspine vdd 0 out spine_load
+.tran 2p {ncyc/fclk} 0 2p
+.control
+set num_threads=1
+run
+wrdata drv.dat v(xspine.s3) v(out) i(Vdd)
+.endc
+.end

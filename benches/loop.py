@@ -1,0 +1,89 @@
+"""Bench loop: Hagli's whole transistor loop at one corner.
+
+As the architecture's sequence would (Logic, steps 2 to 4), at this corner and on the transistors:
+trim the ILFD with the VCO off and the CML buffer biased [R3], by the logic's own search on counts
+quantised as the logic counts [R4]; search the VCO band with vctrl held at 0.85 V, counting the VCO
+through the chain (the bench reads the VCO itself, as the logic does while the ILFD code follows
+the band); then run the whole transistor deck with that band and code, from the vctrl that the
+band's measured tuning curve predicts for 4.5 GHz, and print:
+  lock_ppm  frequency error of the 150 MHz feedback over the last 1 us (140 whole periods)
+  power_mw  average supply power over the last 1 us (150 reference periods), drivers and the
+            clock-spine load included
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from ilfd import ilfd_free_freq  # noqa: E402
+from vco import vco_freq  # noqa: E402
+
+FREF = 150e6
+N = 30
+HOLD_V = 0.85
+WINDOW = (0.35, 0.85, 1.35)
+TSTOP = 3e-6
+
+
+def count_or_none(freq_fn, ratio):
+    """The logic's window count of an oscillator, or None where it does not oscillate."""
+    try:
+        f = freq_fn()
+    except measure.NoOscillation:
+        return None
+    return measure.window_count(f, ratio * FREF)
+
+
+def trim_ilfd():
+    return measure.sar_nearest(
+        lambda c: count_or_none(lambda: ilfd_free_freq(c, f"trim_code{c}"), 10), 3, 256)
+
+
+def search_band():
+    return measure.sar_nearest(
+        lambda b: count_or_none(lambda: vco_freq(b, HOLD_V, f"band{b}_hold"), N), 4, 256)
+
+
+def predict_vctrl(band):
+    """vctrl for N x FREF in this band, from its tuning curve at the window's three points."""
+    f = [vco_freq(band, v, f"band{band}_v{v:.2f}") for v in WINDOW]
+    target = N * FREF
+    if not (min(f) <= target <= max(f)):
+        raise measure.MeasureError(f"band {band} spans {min(f)/1e9:.4f}-{max(f)/1e9:.4f} GHz "
+                                   f"inside the window: 4.5 GHz is out of its reach")
+    return float(np.interp(target, f, WINDOW)), f
+
+
+def run():
+    c = spice.corner()
+    code, code_counts, trim_fail = trim_ilfd()
+    if trim_fail:
+        raise measure.MeasureError(f"ILFD trim failed: counts {code_counts}")
+    band, band_counts, band_fail = search_band()
+    if band_fail:
+        raise measure.MeasureError(f"band search failed: counts {band_counts}")
+    vctrl0, curve = predict_vctrl(band)
+    print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
+
+    spice.run("loop", spice.deck("loop", band=band, code=code, vctrl0=f"{vctrl0:.4f}",
+                                 tstop=TSTOP))
+    d = spice.workdir()
+    v = measure.read_values(os.path.join(d, "loop.log"),
+                            ["t_first", "t_last", "idd_avg", "vctrl_end"])
+    f_fb = 140 / (v["t_last"] - v["t_first"])
+    return {
+        "trim_code": code,
+        "band": band,
+        "vctrl0_v": vctrl0,
+        "vctrl_end_v": v["vctrl_end"],
+        "f_fb_mhz": f_fb / 1e6,
+        "lock_ppm": abs(f_fb / FREF - 1) * 1e6,
+        "power_mw": -v["idd_avg"] * c["vdd"] * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    spice.main(run)

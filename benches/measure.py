@@ -1,0 +1,283 @@
+"""Hagli measurement code: pure functions on simulated waveforms and bench results.
+
+Every function here raises MeasureError when its input cannot give a true figure (too few
+crossings, a missing or garbled ngspice file, an empty search): a bench never prints a zero or a
+pass in place of a figure it could not measure. The methods follow the project's tool notes,
+"Bench methods that are known to give true figures".
+"""
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure could not be measured from what the simulation gave."""
+
+
+class NoOscillation(MeasureError):
+    """A waveform that should oscillate gave too few crossings: the oscillator is dead."""
+
+
+# --- ngspice output ---------------------------------------------------------------------------
+
+def read_wrdata(path, nvec):
+    """Read an ngspice `wrdata` file of nvec vectors: returns (t, [v1, ..., vn]).
+
+    wrdata writes each vector as a (scale, value) pair of columns; all scales must agree.
+    """
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file (the simulation wrote nothing)")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            s = line.split()
+            if not s:
+                continue
+            if len(s) != 2 * nvec:
+                raise MeasureError(f"{path}:{n}: {len(s)} columns, expected {2 * nvec}")
+            try:
+                rows.append([float(x) for x in s])
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: unparsed line: {line.strip()[:60]}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{path}: non-finite values")
+    t = a[:, 0]
+    return t, [a[:, 2 * k + 1] for k in range(nvec)]
+
+
+def read_values(path, names):
+    """Read 'name = number' lines (ngspice echo/print/meas output) into a dict; every name must be
+    present exactly as a finite number."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as f:
+        for line in f:
+            if "=" not in line:
+                continue
+            k, _, v = line.partition("=")
+            k = k.strip().lower()
+            if k in names:
+                try:
+                    found[k] = float(v.split()[0])
+                except (ValueError, IndexError):
+                    raise MeasureError(f"{path}: {k}: unparsed value '{v.strip()[:40]}'")
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    for k, v in found.items():
+        if not math.isfinite(v):
+            raise MeasureError(f"{path}: {k} is not finite")
+    return found
+
+
+# --- Crossings and frequency ------------------------------------------------------------------
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    frac = v[idx] / (v[idx] - v[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(t, v, level, t_start=0.0, min_cycles=8):
+    """Frequency from the interpolated rising crossings after t_start, over a whole number of
+    cycles (first to last crossing): never from one period."""
+    tc = crossings(t, v, level)
+    tc = tc[tc >= t_start]
+    if len(tc) < min_cycles + 1:
+        raise NoOscillation(f"{len(tc)} rising crossings of {level:g} after {t_start:g} s; "
+                            f"need {min_cycles + 1} (no oscillation)")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def frequency_error_ppm(edge_times, f_target, t_from):
+    """Absolute frequency error in ppm of a clock, from its edges at or after t_from
+    (whole cycles, first to last edge)."""
+    e = np.asarray(edge_times, float)
+    e = e[e >= t_from]
+    if len(e) < 3:
+        raise MeasureError(f"{len(e)} edges after {t_from:g} s; too few for a frequency")
+    f = (len(e) - 1) / (e[-1] - e[0])
+    return abs(f / f_target - 1.0) * 1e6
+
+
+def divider_locked(out_edges, in_edges, ratio, bound=0.1, last=50):
+    """An injection-locked divider by `ratio` is locked when the phase of its output edges
+    against every ratio-th input edge stays within `bound` of an output period over its last
+    `last` output cycles. Returns (locked, phase_spread_in_output_periods)."""
+    out_edges = np.asarray(out_edges, float)
+    in_edges = np.asarray(in_edges, float)
+    if len(out_edges) < last + 1 or len(in_edges) < ratio * (last + 1):
+        raise MeasureError(f"{len(out_edges)} output and {len(in_edges)} input edges; "
+                           f"need {last + 1} and {ratio * (last + 1)}")
+    oe = out_edges[-(last + 1):]
+    t_out = np.mean(np.diff(oe))
+    t_in = np.mean(np.diff(in_edges[-ratio * (last + 1):]))
+    # phase of each output edge against the latest input edge before it, in input periods
+    k = np.searchsorted(in_edges, oe) - 1
+    if np.any(k < 0):
+        raise MeasureError("an output edge comes before the first input edge")
+    # against every ratio-th input edge: unwrap the input edge index modulo ratio
+    ph = (oe - in_edges[k]) / t_in + k
+    ph = ph - ratio * np.arange(len(oe))  # constant when the output runs at in/ratio in lock
+    spread = (np.max(ph) - np.min(ph)) * t_in / t_out
+    return bool(spread <= bound), float(spread)
+
+
+# --- Searches as the logic makes them ---------------------------------------------------------
+
+def window_count(f_hz, f_target_hz, cycles=256, phase=0.0):
+    """The count that the logic reads in one window: whole feedback cycles in `cycles` reference
+    cycles, where the feedback runs at f/f_target of the reference (quantised as the logic counts:
+    the window opens `phase` of a feedback cycle after an edge)."""
+    return int(math.floor(cycles * f_hz / f_target_hz + phase))
+
+
+def sar_nearest(count_of, bits, target):
+    """The logic's trim and band search: a `bits`-step successive approximation on the code
+    (codes count up in frequency), then one window on the untested neighbour; the code whose
+    count lies nearest the target wins (the lower code on a tie). count_of(code) returns the
+    window's count, or None where nothing oscillates. Returns (code, counts measured, fail):
+    fail is set where no oscillation was seen or the answer lies beyond the codes' reach."""
+    counts = {}
+
+    def measure(c):
+        if c not in counts:
+            counts[c] = count_of(c)
+        return counts[c]
+
+    code = 0
+    for b in reversed(range(bits)):
+        trial = code | (1 << b)
+        n = measure(trial)
+        if n is None:
+            return trial, counts, True
+        if n <= target:
+            code = trial
+    # code is now the highest code whose count is at or below the target (or 0)
+    for c in (code, code + 1):
+        if 0 <= c < (1 << bits):
+            if measure(c) is None:
+                return c, counts, True
+    cands = [c for c in (code, code + 1) if c in counts]
+    best = min(cands, key=lambda c: (abs(counts[c] - target), c))
+    # beyond reach: the target lies past an end code by more than half of the end step
+    top = (1 << bits) - 1
+    fail = False
+    if best == top and counts[top] < target:
+        fail = target - counts[top] > (counts[top] - counts[top - 1]) / 2
+    elif best == 0 and counts[0] > target:
+        fail = counts[0] - target > (counts[1] - counts[0]) / 2
+    return best, counts, fail
+
+
+# --- Pump figures -----------------------------------------------------------------------------
+
+def fundamental(t, x, f, t_start):
+    """Amplitude (peak) of the component of x at f, over whole periods of f from t_start."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    n = int(math.floor((t[-1] - t_start) * f))
+    if n < 1:
+        raise MeasureError("less than one period of the fundamental to measure")
+    t_end = t_start + n / f
+    m = (t >= t_start) & (t <= t_end)
+    if np.count_nonzero(m) < 16:
+        raise MeasureError("too few samples in the fundamental's window")
+    tt, xx = t[m], x[m]
+    w = 2 * math.pi * f
+    c = np.trapezoid(xx * np.cos(w * tt), tt) * 2 / (t_end - t_start)
+    s = np.trapezoid(xx * np.sin(w * tt), tt) * 2 / (t_end - t_start)
+    return math.hypot(c, s)
+
+
+def spur_dbc(i1_amp, z_fref_ohm, kvco_hz_per_v, fref):
+    """Reference spur from the pump current's fundamental at fref through the filter impedance
+    at fref: V1 = I1 |Z(fref)|, narrowband FM sideband = Kvco V1 / (2 fref)."""
+    v1 = i1_amp * z_fref_ohm
+    beta_half = kvco_hz_per_v * v1 / (2 * fref)
+    if not beta_half > 0:
+        raise MeasureError("no ripple or no gain: the spur cannot be computed")
+    return 20 * math.log10(beta_half)
+
+
+def lpf_impedance(f, r, c1, c2):
+    """|Z| of the second-order passive filter: (R + 1/sC1) in parallel with 1/sC2."""
+    s = 2j * math.pi * f
+    z1 = r + 1 / (s * c1)
+    z2 = 1 / (s * c2)
+    return abs(z1 * z2 / (z1 + z2))
+
+
+def zero_crossing(xs, ys):
+    """The x of zero y by secant on the two points that bracket zero (or the two nearest)."""
+    xs = np.asarray(xs, float)
+    ys = np.asarray(ys, float)
+    if len(xs) < 2:
+        raise MeasureError("a zero needs two points")
+    o = np.argsort(xs)
+    xs, ys = xs[o], ys[o]
+    for k in range(len(xs) - 1):
+        if ys[k] == 0:
+            return float(xs[k])
+        if ys[k] * ys[k + 1] < 0:
+            return float(xs[k] - ys[k] * (xs[k + 1] - xs[k]) / (ys[k + 1] - ys[k]))
+    if ys[-1] == 0:
+        return float(xs[-1])
+    k = int(np.argmin(np.abs(ys)))
+    j = k + 1 if k + 1 < len(xs) else k - 1
+    if ys[j] == ys[k]:
+        raise MeasureError("flat points: no zero")
+    return float(xs[k] - ys[k] * (xs[j] - xs[k]) / (ys[j] - ys[k]))
+
+
+# --- VCO bands --------------------------------------------------------------------------------
+
+def band_overlap(bands, f_lo=4.40e9, f_hi=4.60e9):
+    """Least overlap of adjacent bands, in band steps, among the bands that reach f_lo to f_hi.
+    bands: list of (f_min, f_max) in band order, frequency rising with the band. The step is the
+    spacing of the bands' centres. Returns the least overlap (negative: a gap)."""
+    if len(bands) < 2:
+        raise MeasureError("overlap needs two bands or more")
+    lo = np.array([b[0] for b in bands], float)
+    hi = np.array([b[1] for b in bands], float)
+    if np.any(hi <= lo):
+        raise MeasureError("a band whose top is not above its bottom")
+    ctr = (lo + hi) / 2
+    if np.any(np.diff(ctr) <= 0):
+        raise MeasureError("bands do not rise with the code")
+    worst = None
+    for k in range(len(bands) - 1):
+        # a pair counts where it touches the span f_lo..f_hi
+        if hi[k + 1] < f_lo or lo[k] > f_hi:
+            continue
+        step = ctr[k + 1] - ctr[k]
+        ov = (hi[k] - lo[k + 1]) / step
+        worst = ov if worst is None else min(worst, ov)
+    if worst is None:
+        raise MeasureError("no pair of bands reaches the span")
+    return float(worst)
+
+
+def worst(values, sense):
+    """The worst of a list of figures: sense 'max' (a ceiling: the largest is worst) or 'min'."""
+    vals = [float(v) for v in values]
+    if not vals:
+        raise MeasureError("no figures to pick the worst of")
+    if any(not math.isfinite(v) for v in vals):
+        raise MeasureError("a figure is not finite")
+    if sense == "max":
+        return max(vals)
+    if sense == "min":
+        return min(vals)
+    raise ValueError(sense)

@@ -1,0 +1,65 @@
+"""pfd bench: the detector's pulses at 150 MHz from ideal clocks (50 ps edges), outputs loaded
+with 40 fF (a steering switch and its dummy).
+
+  reset_ps        width of the up and down pulses with ref and fb aligned (the reset loop's
+                  delay: it must exceed the pump's switch time, about 200 ps, for no dead zone)
+  up_dn_skew_ps   up's rise minus dn's rise with the clocks aligned
+  gain            (up width - dn width) per ps of offset, from dt = +-100 ps (1: the ideal)
+  offset_ps       up width - dn width, the mean of dt = +-100 ps (the detector's own offset)
+  wide_ps         up width at dt = 2 ns, less 2 ns (the tri-state holds past a reset's width)
+  idd_ua          supply current with the clocks aligned"""
+import os
+
+import numpy as np
+
+import measure
+import spice
+
+FREF = 150e6
+T_REF = 1 / FREF
+N_SETTLE, N_MEASURE = 2, 3
+
+
+def pulses(tag, dt):
+    """Mean width and mean rise time of the up and dn pulses over the measured periods."""
+    vdd = spice.corner()["vdd"]
+    d = spice.run(tag, spice.deck("pfd", dt=dt))
+    t, (up, _, dn, _, idd) = measure.read_wrdata(os.path.join(d, "pfd_out.txt"), 5)
+    os.rename(os.path.join(d, "pfd_out.txt"), os.path.join(d, tag + ".txt"))
+    t0, t1 = N_SETTLE * T_REF, (N_SETTLE + N_MEASURE) * T_REF
+    out = {}
+    for name, v in (("up", up), ("dn", dn)):
+        r = measure.crossings(t, v, vdd / 2, rising=True)
+        f = measure.crossings(t, v, vdd / 2, rising=False)
+        r = r[(r >= t0) & (r < t1)]
+        if len(r) != N_MEASURE:
+            raise measure.MeasureError(f"{tag}: {len(r)} {name} pulses in {N_MEASURE} periods")
+        w = []
+        for tr in r:
+            nxt = f[f > tr]
+            if not len(nxt):
+                raise measure.MeasureError(f"{tag}: a {name} pulse does not end")
+            w.append(nxt[0] - tr)
+        out[name] = (float(np.mean(w)), float(np.mean(r)))
+    m = (t >= t0) & (t <= t1)
+    out["idd"] = -float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]))
+    return out
+
+
+def bench():
+    p0 = pulses("pfd_0", 0.0)
+    pp = pulses("pfd_p100", 100e-12)
+    pm = pulses("pfd_m100", -100e-12)
+    pw = pulses("pfd_wide", 2e-9)
+    diff_p = pp["up"][0] - pp["dn"][0]
+    diff_m = pm["up"][0] - pm["dn"][0]
+    return {"reset_ps": (p0["up"][0] + p0["dn"][0]) / 2 * 1e12,
+            "up_dn_skew_ps": (p0["up"][1] - p0["dn"][1]) * 1e12,
+            "gain": (diff_p - diff_m) / 200e-12,
+            "offset_ps": (diff_p + diff_m) / 2 * 1e12,
+            "wide_ps": (pw["up"][0] - 2e-9) * 1e12,
+            "idd_ua": p0["idd"] * 1e6}
+
+
+if __name__ == "__main__":
+    spice.main(bench)

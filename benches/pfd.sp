@@ -1,0 +1,23 @@
+* pfd bench: up and down pulse widths at a phase offset dt, 150 MHz ideal clocks with 50 ps edges
+* INCLUDES
+.param fref=150e6 dt=100e-12 tr=50e-12 cload=40f
+.option method=trap
+* ref and fb: ideal 150 MHz clocks; fb lags ref by dt (dt < 0: fb leads)
+Vdd vdd 0 {vdd}
+Vref ref 0 pulse(0 {vdd} {1/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
+Vfb fb 0 pulse(0 {vdd} {1/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+* The detector's stage-2 nodes float while both clocks are low: start them precharged (up = dn = 0)
+.ic v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
+* Load: a steering switch and its dummy on each output, about 40 fF
+Cup up 0 {cload}
+Cupb upb 0 {cload}
+Cdn dn 0 {cload}
+Cdnb dnb 0 {cload}
+.control
+set num_threads=1
+* 5 reference periods: 2 to settle, 3 measured; 5 ps steps at most (10 across an edge)
+tran 1p 33.3333n 0 5p
+wrdata pfd_out.txt v(up) v(upb) v(dn) v(dnb) i(Vdd)
+.endc
+.end

@@ -1,0 +1,94 @@
+"""pump bench: static phase error and reference spur of the detector and pump at vctrl 0.35, 0.85
+and 1.35 V [R7], with the VCO's gain measured at the same corner.
+
+Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and
+fb are ideal 150 MHz clocks with fb offset by dt, and the average current into the source over
+whole reference periods after settling is zero at dt = the error (secant on two runs).
+Reference spur: in that lock condition the current's fundamental at fref through the filter's
+impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
+0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
+f(vctrl) from two runs 50 mV either side of the point.
+Up and down currents and their mismatch come from the cp bench's DC sweeps of vctrl."""
+import os
+
+import numpy as np
+
+import cp
+import measure
+import spice
+from lpf import NODE_C2_F, lpf_values
+from vco import vco_freq
+
+FREF = 150e6
+T_REF = 1 / FREF
+POINTS = cp.POINTS          # vctrl window's low end, middle and high end [R7]
+N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
+BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
+KVCO_STEP = 0.05            # V either side of the point
+
+
+def pump_current(tag, vc, dt):
+    """The current into vctrl over the measured periods: (t, i) and its average (A)."""
+    d = spice.run(tag, spice.deck("pump", vc=vc, dt=dt))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_i.txt"), 1)
+    os.rename(os.path.join(d, "pump_i.txt"), os.path.join(d, tag + "_i.txt"))
+    t0 = N_SETTLE * T_REF
+    t1 = (N_SETTLE + N_MEASURE) * T_REF
+    if t[-1] < t1 * (1 - 1e-6):
+        raise measure.MeasureError(f"{tag}: the run ends at {t[-1]:g} s, before {t1:g} s")
+    m = (t >= t0) & (t <= t1)
+    avg = np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
+    return t[m], i[m], float(avg)
+
+
+def bench():
+    # Up and down currents at the three points (the cp bench's DC sweeps, switches held static)
+    vs, i_up, _, _, _, _ = cp.sweep("cp_up", vup=1)
+    _, i_dn, _, _, _, _ = cp.sweep("cp_dn", vdn=1)
+    r, c1, c2 = lpf_values()
+    z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
+    figs = {}
+    spe, spur, mism, icp, kvco = [], [], [], [], []
+    for p in POINTS:
+        tag = f"{int(round(p * 100)):03d}"
+        up = cp.at(p, vs, i_up)
+        dn = -cp.at(p, vs, i_dn)
+        icp.append((up + dn) / 2 * 1e6)
+        mism.append(abs(200 * (up - dn) / (up + dn)))
+        # Secant: a run at dt = 0, a second at the zero that the pump's DC current predicts
+        dt_a, dt_b = 0.0, 0.0
+        t_a, i_a, avg_a = pump_current(f"pump_{tag}_a", p, dt_a)
+        dt_b = -avg_a * T_REF / ((up + dn) / 2)
+        t_b, i_b, avg_b = pump_current(f"pump_{tag}_b", p, dt_b)
+        dt0 = measure.zero_crossing([dt_a, dt_b], [avg_a, avg_b])
+        # The periodic current at dt0: the two runs' currents interpolated in dt on a 1 ps grid
+        # (the charge each period moves linearly with dt), then its fundamental at fref
+        grid = np.arange(t_a[0], t_a[-1], 1e-12)
+        lam = (dt0 - dt_a) / (dt_b - dt_a)
+        i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)
+        i1 = measure.fundamental(grid, i_0, FREF, grid[0])
+        f_lo = vco_freq(BAND, p - KVCO_STEP, f"vco_{tag}_lo")
+        f_hi = vco_freq(BAND, p + KVCO_STEP, f"vco_{tag}_hi")
+        kv = (f_hi - f_lo) / (2 * KVCO_STEP)
+        if not kv > 0:
+            raise measure.MeasureError(f"Kvco at {p} V is {kv:g} Hz/V: not rising")
+        s = measure.spur_dbc(i1, z_fref, kv, FREF)
+        figs[f"spe_ps_{tag}"] = dt0 * 1e12
+        figs[f"spur_dbc_{tag}"] = s
+        figs[f"i1_ua_{tag}"] = i1 * 1e6
+        figs[f"kvco_mhz_per_v_{tag}"] = kv / 1e6
+        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
+        spe.append(abs(dt0) * 1e12)
+        spur.append(s)
+        kvco.append(kv / 1e6)
+    figs["spe_ps"] = measure.worst(spe, "max")
+    figs["spur_dbc"] = measure.worst(spur, "max")
+    figs["icp_ua"] = measure.worst(icp, "min")
+    figs["mismatch_pct"] = measure.worst(mism, "max")
+    figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
+    figs["z_fref_ohm"] = z_fref
+    return figs
+
+
+if __name__ == "__main__":
+    spice.main(bench)

@@ -1,0 +1,87 @@
+"""Running ngspice from a Hagli bench script: the corner's header and cells from signoff, one run
+folder, one thread, and a clear failure when ngspice fails or a measure is missing."""
+import os
+import subprocess
+import sys
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise MeasureError(f"${name} is not set: run the bench through signoff "
+                           f"(make sim BENCH=... CORNER=...)")
+    return v
+
+
+def corner():
+    """The corner's figures that a bench needs: name, vdd, temperature, coil Q."""
+    return {"name": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+            "temp": float(env("SIGNOFF_TEMP")), "coil_q": float(env("SIGNOFF_COIL_Q"))}
+
+
+def workdir():
+    return env("SIGNOFF_DIR")
+
+
+def includes(coils=True):
+    """The lines that bring the corner's models, the bench's cells and the off-block coils."""
+    lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    if coils:
+        for c in ("coil_vco", "coil_ilfd", "spine_load"):
+            lines.append(f".include {ROOT}/coils/{c}.spice")
+    return "\n".join(lines)
+
+
+def deck(name, **params):
+    """A bench deck from benches/NAME.sp with its .param defaults overridden by params; its
+    first line `* INCLUDES` becomes the corner's includes."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as f:
+        text = f.read()
+    if "* INCLUDES" not in text:
+        raise MeasureError(f"benches/{name}.sp has no '* INCLUDES' line")
+    text = text.replace("* INCLUDES", includes(), 1)
+    over = "\n".join(f".param {k}={v}" for k, v in params.items())
+    # later .param lines win in ngspice; put the overrides just before the deck's last line, .end
+    if over:
+        head, sep, tail = text.rpartition("\n.end")
+        if not sep or tail.strip():
+            raise MeasureError(f"benches/{name}.sp does not end with .end")
+        text = head + "\n" + over + sep + tail
+    return text
+
+
+def run(tag, text):
+    """Write the deck as TAG.sp in the run folder, run ngspice in batch on one thread and return
+    the folder. Any ngspice error, a non-zero exit or a failed measure raises MeasureError."""
+    d = workdir()
+    path = os.path.join(d, tag + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(d, tag + ".log")
+    r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT)
+    out = open(log, errors="replace").read() if os.path.exists(log) else ""
+    bad = [ln for ln in out.splitlines()
+           if ln.lower().startswith("error") or "failed" in ln.lower()
+           or "timestep too small" in ln.lower() or "could not find a valid modelname" in ln]
+    if r.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
+                           + ("; ".join(bad[:3]) if bad else "see " + log))
+    return d
+
+
+def main(measure_fn):
+    """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
+    failure, saying why."""
+    try:
+        figs = measure_fn()
+    except MeasureError as e:
+        print(f"bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")

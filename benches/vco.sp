@@ -1,0 +1,45 @@
+vco bench: one band at one vctrl, loaded by the CML buffer as in the loop (architecture: Verification)
+* INCLUDES
+* band = {b3..b0} counts up in frequency; vctrl inside the window 0.35-1.35 V [R8].
+* tmax = 3.8 ps: 50 steps a cycle up to 5.2 GHz (the top band at ff_cold). tstop: 5 ns to settle,
+* then 16 ns (over 60 cycles down to 3.9 GHz, the bottom band at ss_hot).
+.param band=8 vctrl=0.85 tstop=21n tmax=3.8p
+.param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
+.param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*floor(band/8)}
+.option method=trap
+
+Vdd vdd 0 {vdd}
+* The VCO (block and coil) draws its supply through this 0 V source: i(Vvco) is its current
+Vvco vdd vdd_vco 0
+Ven en 0 {vdd}
+Vctrl vctrl 0 {vctrl}
+Vb0 b0 0 {b0v}
+Vb1 b1 0 {b1v}
+Vb2 b2 0 {b2v}
+Vb3 b3 0 {b3v}
+* A 40 ps differential kick starts the tank, which is balanced at its operating point
+Ikick tp tn PWL(0 0 20p 1m 60p 1m 80p 0)
+
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
+* The bias's outputs unused here, loaded by diodes as their blocks load them
+XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDilfd ib_ilfd ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3
+XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+
+Xvco vdd_vco 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco
+Xcoil tp tn vdd_vco 0 coil_vco
+* The CML buffer loads the tank as in the loop [R8]
+Xbuf vdd 0 tp tn injp injn vdd ib_cml cml_buf
+* Its outputs loaded by the ILFD's injection pair (M3/M4 of the ilfd block, 24/0.15 nf=8): drains
+* on the ILFD tank (vdd), sources on the ILFD core's tail node (0.77 V at tt, from its op)
+Vinj_s inj_s 0 0.77
+XMinjp vdd injp inj_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
+XMinjn vdd injn inj_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
+
+.tran {tmax} {tstop} 0 {tmax}
+.control
+set num_threads=1
+run
+wrdata vco.txt v(tp) v(tn) i(Vvco)
+.endc
+.end

@@ -1,0 +1,273 @@
+"""Tests of Hagli's measurement code: known-answer signals, worst-case picks in both orders, and
+missing or garbled ngspice output (a clear MeasureError, never a zero or a pass)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# --- Known-answer signals ---------------------------------------------------------------------
+
+def sine(f, t_end, steps_per_cycle=50, phase=0.0, amp=1.0, offset=0.0):
+    t = np.arange(0, t_end, 1 / (f * steps_per_cycle))
+    return t, offset + amp * np.sin(2 * math.pi * f * t + phase)
+
+
+def test_frequency_of_a_sine_is_exact_to_ppm():
+    f = 4.5e9
+    t, v = sine(f, 40e-9, phase=0.3)
+    assert m.frequency(t, v, 0.0, t_start=2e-9) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_with_offset_level():
+    t, v = sine(1.5e9, 100e-9, offset=1.8, amp=0.4)
+    assert m.frequency(t, v, 1.8) == pytest.approx(1.5e9, rel=1e-6)
+
+
+def test_frequency_of_a_flat_line_fails():
+    t = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        m.frequency(t, np.zeros_like(t), 0.5)
+
+
+def test_frequency_error_ppm_known_offset():
+    f = 150e6 * (1 + 50e-6)
+    edges = np.arange(200) / f
+    assert m.frequency_error_ppm(edges, 150e6, 0.0) == pytest.approx(50, abs=0.01)
+
+
+def test_frequency_error_ppm_too_few_edges():
+    with pytest.raises(MeasureError):
+        m.frequency_error_ppm([1e-9, 2e-9], 150e6, 0.0)
+
+
+def test_crossings_falling_and_rising():
+    t, v = sine(1e9, 5e-9)
+    up = m.crossings(t, v, 0.0, rising=True)
+    dn = m.crossings(t, v, 0.0, rising=False)
+    assert np.allclose(np.diff(up), 1e-9, rtol=1e-6)
+    assert dn[0] == pytest.approx(0.5e-9, rel=1e-4)
+
+
+def test_divider_locked_by_three():
+    fin = 4.5e9
+    t_in = np.arange(2000) / fin
+    t_out = 0.1e-9 + np.arange(600) * 3 / fin
+    ok, spread = m.divider_locked(t_out, t_in, 3)
+    assert ok and spread < 1e-6
+
+
+def test_divider_not_locked_when_free_running_off_ratio():
+    fin = 4.5e9
+    t_in = np.arange(2000) / fin
+    t_out = 0.1e-9 + np.arange(600) / 1.48e9
+    ok, spread = m.divider_locked(t_out, t_in, 3)
+    assert not ok and spread > 0.1
+
+
+def test_fundamental_amplitude_of_a_pulse_train():
+    # a rectangular pulse of height A, width w, period T has fundamental 2A/pi * sin(pi w / T)
+    T, w, A = 1 / 150e6, 100e-12, 400e-6
+    t = np.arange(0, 20 * T, 1e-12)
+    x = np.where((t % T) < w, A, 0.0)
+    exp = 2 * A / math.pi * math.sin(math.pi * w / T)
+    assert m.fundamental(t, x, 150e6, 2 * T) == pytest.approx(exp, rel=0.02)
+
+
+def test_spur_known_answer():
+    # Kvco 130 MHz/V, V1 = 1 uV at 150 MHz: beta/2 = 130e6 * 1e-6 / 300e6
+    assert m.spur_dbc(1e-6, 1.0, 130e6, 150e6) == pytest.approx(
+        20 * math.log10(130e6 * 1e-6 / 300e6), abs=1e-9)
+
+
+def test_spur_without_ripple_fails():
+    with pytest.raises(MeasureError):
+        m.spur_dbc(0.0, 1e3, 130e6, 150e6)
+
+
+def test_lpf_impedance_limits():
+    # far above the zero the capacitor C2 dominates in parallel with R
+    z = m.lpf_impedance(150e6, 12e3, 22e-12, 0.75e-12)
+    zr = 1 / abs(1 / 12e3 + 2j * math.pi * 150e6 * 0.75e-12)
+    assert z == pytest.approx(zr, rel=0.01)
+
+
+def test_zero_crossing_secant():
+    assert m.zero_crossing([0, 10e-12], [-1.0, 1.0]) == pytest.approx(5e-12)
+    assert m.zero_crossing([10e-12, 0, 20e-12], [1.0, -1.0, 3.0]) == pytest.approx(5e-12)
+
+
+def test_zero_crossing_extrapolates_from_nearest_pair():
+    assert m.zero_crossing([0, 1], [1.0, 2.0]) == pytest.approx(-1.0)
+
+
+def test_zero_crossing_flat_fails():
+    with pytest.raises(MeasureError):
+        m.zero_crossing([0, 1], [1.0, 1.0])
+
+
+# --- Band overlap ---------------------------------------------------------------------------
+
+def bands(n=16, f0=4.12e9, step=0.011, width_steps=3.0):
+    out = []
+    for k in range(n):
+        c = f0 * (1 + step) ** k
+        out.append((c * (1 - width_steps * step / 2), c * (1 + width_steps * step / 2)))
+    return out
+
+
+def test_band_overlap_known_answer():
+    # width 3 steps, centres one step apart: each pair overlaps by 2 steps
+    assert m.band_overlap(bands()) == pytest.approx(2.0, rel=0.02)
+
+
+def test_band_overlap_finds_a_gap():
+    b = bands(width_steps=0.8)
+    assert m.band_overlap(b) < 0
+
+
+def test_band_overlap_ignores_bands_outside_the_span():
+    b = bands()
+    # spoil a pair far below 4.40 GHz: it must not count
+    b[0] = (b[0][0], b[1][0] - 1e6)
+    assert m.band_overlap(b) == pytest.approx(2.0, rel=0.02)
+
+
+def test_band_overlap_rejects_falling_bands():
+    with pytest.raises(MeasureError, match="rise"):
+        m.band_overlap(list(reversed(bands())))
+
+
+# --- Worst-case picks in both orders ---------------------------------------------------------
+
+@pytest.mark.parametrize("vals", [[-50.0, -44.0, -47.0], [-47.0, -44.0, -50.0]])
+def test_worst_of_a_ceiling_in_both_orders(vals):
+    assert m.worst(vals, "max") == -44.0
+
+
+@pytest.mark.parametrize("vals", [[4.41, 4.38, 4.45], [4.45, 4.38, 4.41]])
+def test_worst_of_a_floor_in_both_orders(vals):
+    assert m.worst(vals, "min") == 4.38
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        m.worst([], "max")
+
+
+def test_worst_with_nan_fails():
+    with pytest.raises(MeasureError):
+        m.worst([1.0, float("nan")], "max")
+
+
+# --- The logic's search ---------------------------------------------------------------------
+
+def counts_for(freqs, target_f, target=256):
+    return lambda c: m.window_count(freqs[c], target_f, target)
+
+
+def test_sar_finds_the_nearest_code_when_it_is_the_neighbour():
+    # codes 1.6% apart; the target sits just above code 5's frequency, so the search ends on 5
+    # but the nearest is 6 only if it is nearer: here it is 5
+    f = [1.5e9 * (1 + 0.016 * (c - 4)) for c in range(8)]
+    code, counts, fail = m.sar_nearest(counts_for(f, f[5] * 1.002), 3, 256)
+    assert code == 5 and not fail
+    # target just below code 6: the search ends on 5, the neighbour 6 is nearer
+    code, counts, fail = m.sar_nearest(counts_for(f, f[6] * 0.998), 3, 256)
+    assert code == 6 and not fail
+    assert len(counts) <= 4  # three windows and one on the neighbour
+
+
+def test_sar_every_target_gives_the_nearest_code():
+    f = [1.5e9 * (1 + 0.016 * (c - 4)) for c in range(8)]
+    for x in np.linspace(0.95, 1.05, 101):
+        tf = 1.5e9 * x
+        code, counts, fail = m.sar_nearest(counts_for(f, tf), 3, 256)
+        errs = [abs(m.window_count(fc, tf) - 256) for fc in f]
+        assert errs[code] == min(errs)
+
+
+def test_sar_beyond_reach_sets_fail():
+    f = [1.5e9 * (1 + 0.016 * (c - 4)) for c in range(8)]
+    code, counts, fail = m.sar_nearest(counts_for(f, 1.5e9 * 1.12), 3, 256)
+    assert code == 7 and fail
+    code, counts, fail = m.sar_nearest(counts_for(f, 1.5e9 * 0.88), 3, 256)
+    assert code == 0 and fail
+
+
+def test_sar_dead_oscillator_sets_fail():
+    code, counts, fail = m.sar_nearest(lambda c: None, 3, 256)
+    assert fail
+
+
+def test_window_count_quantises_down():
+    assert m.window_count(1.5e9, 1.5e9) == 256
+    assert m.window_count(1.5e9 * 0.999, 1.5e9) == 255
+
+
+# --- Missing or garbled ngspice output ------------------------------------------------------
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        m.read_wrdata(str(tmp_path / "none.txt"), 1)
+
+
+def test_read_wrdata_garbled_line(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" 0.0 1.0\n 1e-12 1.1\n 2e-12 abc\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        m.read_wrdata(str(p), 1)
+
+
+def test_read_wrdata_wrong_columns(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" 0.0 1.0 0.0\n 1e-12 1.1 0.0\n")
+    with pytest.raises(MeasureError, match="columns"):
+        m.read_wrdata(str(p), 1)
+
+
+def test_read_wrdata_empty(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("")
+    with pytest.raises(MeasureError, match="too few"):
+        m.read_wrdata(str(p), 1)
+
+
+def test_read_wrdata_nan(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" 0.0 1.0\n 1e-12 nan\n")
+    with pytest.raises(MeasureError, match="non-finite"):
+        m.read_wrdata(str(p), 1)
+
+
+def test_read_wrdata_two_vectors(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" 0.0 1.0 0.0 2.0\n 1e-12 1.5 1e-12 2.5\n")
+    t, (a, b) = m.read_wrdata(str(p), 2)
+    assert list(b) == [2.0, 2.5]
+
+
+def test_read_values_missing_name(tmp_path):
+    p = tmp_path / "log"
+    p.write_text("f_hz = 4.5e9\n")
+    with pytest.raises(MeasureError, match="no value for kvco"):
+        m.read_values(str(p), ["f_hz", "kvco"])
+
+
+def test_read_values_garbled(tmp_path):
+    p = tmp_path / "log"
+    p.write_text("f_hz = failed\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        m.read_values(str(p), ["f_hz"])
+
+
+def test_read_values_known(tmp_path):
+    p = tmp_path / "log"
+    p.write_text("Circuit: x\nf_hz               =  4.500000e+09\n")
+    assert m.read_values(str(p), ["f_hz"]) == {"f_hz": 4.5e9}
