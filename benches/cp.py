@@ -37,7 +37,9 @@ def bench():
     vs, i_up, _, _, _, idd_up = sweep("cp_up", vup=1)
     _, i_dn, _, _, _, _ = sweep("cp_dn", vdn=1)
     _, i_idle, _, vlo, vhi, idd = sweep("cp_idle")
-    _, _, v_hold, _, _, _ = sweep("cp_hold", vhold=1, rsrc="1e12")
+    # hold: vctrl fed through 10 Mohm, so the buffer sets it (an open node does not converge at
+    # ff_cold); 0.5 V across 10 Mohm is 50 nA, 50 uV at the buffer's output
+    _, _, v_hold, _, _, _ = sweep("cp_hold", vhold=1, rsrc="1e7")
     figs = {}
     mism = []
     for p in POINTS:

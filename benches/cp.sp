@@ -17,7 +17,7 @@ Vdnb dnb 0 {(1-vdn)*vdd}
 Vhold hold 0 {vhold*vdd}
 Vs0 icp_s0 0 {vs0*vdd}
 Vs1 icp_s1 0 {vs1*vdd}
-* vctrl forced through rsrc (1 mohm); rsrc = 1 Tohm leaves vctrl to the pump (hold)
+* vctrl forced through rsrc (1 mohm); rsrc = 10 Mohm leaves vctrl to the pump (hold)
 Vctrl vsrc 0 0.85
 Rsrc vctrl vsrc {rsrc}
 Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp

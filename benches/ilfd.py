@@ -3,12 +3,15 @@
 (a) Free-running frequency of each code in the trim state [R3] (ain = 0: VCO off, CML buffer
     biased, its inputs at vdd).
 (b) The trim by the logic's own algorithm [R4]: 3-step successive approximation plus the untested
-    neighbour, on counts quantised as the logic counts (256 reference cycles, target 10 x fref).
+    neighbour, on counts quantised as the logic counts (256 reference cycles; the target is
+    10 x fref plus the injection's pull: benches/sequence.py).
 (c) At the trimmed code, driven through the CML buffer at ain per side, the locking range by
     bisection of the input frequency: one transient a step, each with its own settling time;
     locked when the output's phase against every third input edge stays within 10% of an output
     period over the last 50 output cycles (tool notes: bench methods).
-Prints trim_code, trim_fail, f_free_mhz, lock_low_ghz, lock_high_ghz, i_ilfd_ma.
+Prints trim_code, trim_fail, f_free_mhz, lock_low_ghz, lock_high_ghz, i_ilfd_ma, and the trims
+with the reference at 146.7 and 153.3 MHz (trim_code_ref_low, trim_code_ref_high,
+trim_reach_fails: second review S3).
 """
 import os
 import sys
@@ -17,11 +20,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import sequence  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-FREF = 150e6          # reference: the trim aims the ILFD at 10 x fref
-WINDOW = 256          # the logic's count window, reference cycles [R4]
 AIN = 0.5             # VCO swing per side at the CML buffer's input, V
 F_START = 4.5e9       # the lock search starts here, where the loop runs
 SPAN = 0.12           # bisection brackets: 4.5 GHz -+12%
@@ -88,13 +90,11 @@ def bench():
     # (a), (b): the trim as the logic makes it, on counts quantised as the logic counts
     free = {}
 
-    def count_of(code):
+    def free_freq(code):
         free[code] = ilfd_free_freq(code, f"free_{code}")
-        if free[code] is None:
-            return None
-        return measure.window_count(free[code], 10 * FREF, WINDOW)
+        return free[code]
 
-    code, counts, fail = measure.sar_nearest(count_of, 3, WINDOW)
+    code, counts, fail = sequence.trim_ilfd(free_freq)
     for c in sorted(free):
         f = free[c]
         print(f"code {c}: f_free " + ("none" if f is None else f"{f / 1e6:.2f} MHz")
@@ -103,6 +103,18 @@ def bench():
     if free.get(code) is None:
         raise MeasureError(f"no oscillation at the trimmed code {code}")
     figs["f_free_mhz"] = free[code] / 1e6
+
+    # Second review S3: the same trim with the reference at its extremes, 146.7 and 153.3 MHz
+    # (codes already measured in this run are not run again)
+    def free_known(c):
+        return free[c] if c in free else free_freq(c)
+
+    fails = 0
+    for fref, name in ((146.7e6, "trim_code_ref_low"), (153.3e6, "trim_code_ref_high")):
+        c_x, _, fail_x = sequence.trim_ilfd(free_known, fref=fref)
+        figs[name] = c_x
+        fails += int(fail_x)
+    figs["trim_reach_fails"] = fails
 
     # (c) the locking range at the trimmed code, from 4.5 GHz (or 3 f_free if 4.5 does not lock)
     f0 = F_START

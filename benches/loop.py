@@ -17,34 +17,17 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import sequence  # noqa: E402
 import spice  # noqa: E402
 from ilfd import ilfd_free_freq  # noqa: E402
 from vco import vco_freq  # noqa: E402
 
-FREF = 150e6
-N = 30
-HOLD_V = 0.85
+FREF = sequence.FREF
+N = sequence.N
 WINDOW = (0.35, 0.85, 1.35)
-TSTOP = 3e-6
-
-
-def count_or_none(freq_fn, ratio):
-    """The logic's window count of an oscillator, or None where it does not oscillate."""
-    try:
-        f = freq_fn()
-    except measure.NoOscillation:
-        return None
-    return measure.window_count(f, ratio * FREF)
-
-
-def trim_ilfd():
-    return measure.sar_nearest(
-        lambda c: count_or_none(lambda: ilfd_free_freq(c, f"trim_code{c}"), 10), 3, 256)
-
-
-def search_band():
-    return measure.sar_nearest(
-        lambda b: count_or_none(lambda: vco_freq(b, HOLD_V, f"band{b}_hold"), N), 4, 256)
+TSTOP = 1.5e-6
+TMAX = "6.6p"
+START_RUN = "40n"
 
 
 def predict_vctrl(band):
@@ -59,17 +42,27 @@ def predict_vctrl(band):
 
 def run():
     c = spice.corner()
-    code, code_counts, trim_fail = trim_ilfd()
+    code, code_counts, trim_fail = sequence.trim_ilfd(
+        lambda k: ilfd_free_freq(k, f"trim_code{k}"))
     if trim_fail:
         raise measure.MeasureError(f"ILFD trim failed: counts {code_counts}")
-    band, band_counts, band_fail = search_band()
+    band, band_counts, band_fail = sequence.search_band(
+        lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
     if band_fail:
         raise measure.MeasureError(f"band search failed: counts {band_counts}")
     vctrl0, curve = predict_vctrl(band)
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
 
-    spice.run("loop", spice.deck("loop", band=band, code=code, vctrl0=f"{vctrl0:.4f}",
-                                 tstop=TSTOP))
+    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX)
+    # First, short run with the reference still: the feedback's first rising edge
+    first = spice.deck("loop", tstop=START_RUN, **params)
+    first = "\n".join(ln for ln in first.splitlines()
+                      if not ln.startswith((".meas tran t_first", ".meas tran t_last",
+                                            ".meas tran idd_avg", ".meas tran vctrl_end")))
+    spice.run("loop_start", first + "\n")
+    t_fb1 = measure.read_values(os.path.join(spice.workdir(), "loop_start.log"), ["t_fb1"])["t_fb1"]
+    # The whole run, the reference's first rising edge on the feedback's
+    spice.run("loop", spice.deck("loop", tstop=TSTOP, tref0=f"{t_fb1:.6e}", **params))
     d = spice.workdir()
     v = measure.read_values(os.path.join(d, "loop.log"),
                             ["t_first", "t_last", "idd_avg", "vctrl_end"])

@@ -2,8 +2,10 @@ Hagli whole loop in transistors (bench loop)
 * INCLUDES
 * Every block in transistors, the coils and the spine load off-block (coils/). The band and the
 * ILFD code come from the loop bench's own trim and band search at this corner; vctrl starts
-* at the value that the VCO's measured tuning curve predicts for 4.5 GHz in that band.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=3u tmax=4.4p trel=20n
+* at the value that the VCO's measured tuning curve predicts for 4.5 GHz in that band, and the
+* reference's first rising edge (tref0) meets the feedback's first rising edge, which the loop
+* bench finds in a first, short run with the reference still: a phase-aligned start.
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=1.5u tmax=6.6p trel=20n tref0=1
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
@@ -12,9 +14,10 @@ Hagli whole loop in transistors (bench loop)
 * Supply: one 1.8 V rail for the whole IP, so that its current is the power row's
 Vdd vdd 0 {vdd}
 
-* Reference: an ideal 150 MHz clock with 50 ps edges, and its complement for the reference /4
-Vref ref 0 pulse(0 {vdd} 1n 50p 50p {0.5/fref-50p} {1/fref})
-Vrefb refb 0 pulse({vdd} 0 1n 50p 50p {0.5/fref-50p} {1/fref})
+* Reference: an ideal 150 MHz clock with 50 ps edges from tref0 on, and its complement for the
+* reference /4
+Vref ref 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+Vrefb refb 0 pulse({vdd} 0 {tref0} 50p 50p {0.5/fref-50p} {1/fref})
 
 * Static controls as the sequencer leaves them after its search: loop closed, Icp x1
 Vb0 b0 0 {b0*vdd}
@@ -28,7 +31,8 @@ Vhold hold 0 0
 Vis0 icp_s0 0 {vdd}
 Vis1 icp_s1 0 0
 Ven en 0 {vdd}
-* The dividers are held in reset for the first 20 ns while the oscillators start
+* The dividers are held in reset for the first 20 ns while the oscillators start and the ILFD
+* locks
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
@@ -54,10 +58,13 @@ Xspine vdd 0 out spine_load
 Ikick_vco tn tp pulse(0 1m 10p 20p 20p 60p 1)
 Ikick_ilfd itn itp pulse(0 0.3m 30p 20p 20p 60p 1)
 
-* The filter's capacitors start at the predicted vctrl, C1 too (its node inside lpf is `zero`)
-.ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0}
+* The filter's capacitors start at the predicted vctrl, C1 too (its node inside lpf is `zero`);
+* the detector starts idle (its TSPC nodes float at DC)
+.ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0} v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
 .tran 1n {tstop} 0 {tmax}
 
+* The feedback's first rising edge after the dividers' reset
+.meas tran t_fb1 when v(fb)='vdd/2' rise=1 td='trel'
 * Lock: 140 feedback periods inside the last 1 us; power: the supply current over the last 1 us,
 * which is 150 whole reference periods
 .meas tran t_first when v(fb)='vdd/2' rise=1 td='tstop-1u'

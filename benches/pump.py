@@ -8,12 +8,13 @@ Reference spur: in that lock condition the current's fundamental at fref through
 impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
 0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
 f(vctrl) from two runs 50 mV either side of the point.
-Up and down currents and their mismatch come from the cp bench's DC sweeps of vctrl."""
+Up and down currents and their mismatch come from the same deck with the switches held static
+(short transients at each point), so that a mismatch sample is the same sample as in the clocked
+runs."""
 import os
 
 import numpy as np
 
-import cp
 import measure
 import spice
 from lpf import NODE_C2_F, lpf_values
@@ -21,7 +22,7 @@ from vco import vco_freq
 
 FREF = 150e6
 T_REF = 1 / FREF
-POINTS = cp.POINTS          # vctrl window's low end, middle and high end [R7]
+POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as in pump.sp's static runs
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
 BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point
@@ -41,18 +42,32 @@ def pump_current(tag, vc, dt):
     return t[m], i[m], float(avg)
 
 
+def static_current(tag, sup, sdn):
+    """Current into vctrl at POINTS with the switches held (sup, sdn), detector disconnected:
+    the last point of each of pump.sp's three short transients."""
+    d = spice.run(tag, spice.deck("pump", static=1, sup=sup, sdn=sdn))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_dc.txt"), 1)
+    os.rename(os.path.join(d, "pump_dc.txt"), os.path.join(d, tag + "_dc.txt"))
+    ends = list(np.nonzero(np.diff(t) < 0)[0]) + [len(t) - 1]
+    if len(ends) != len(POINTS) or np.any(t[ends] < 0.09e-9):
+        raise measure.MeasureError(f"{tag}: {len(ends)} static runs, expected {len(POINTS)}")
+    return i[ends]
+
+
 def bench():
-    # Up and down currents at the three points (the cp bench's DC sweeps, switches held static)
-    vs, i_up, _, _, _, _ = cp.sweep("cp_up", vup=1)
-    _, i_dn, _, _, _, _ = cp.sweep("cp_dn", vdn=1)
+    # Up and down currents at the three points: ngspice's i(Vctrl) is the current into the
+    # source's + node, so up is positive and down negative
+    i_up = static_current("pump_up", 1, 0)
+    i_dn = -static_current("pump_dn", 0, 1)
     r, c1, c2 = lpf_values()
     z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
     figs = {}
     spe, spur, mism, icp, kvco = [], [], [], [], []
-    for p in POINTS:
+    for k, p in enumerate(POINTS):
         tag = f"{int(round(p * 100)):03d}"
-        up = cp.at(p, vs, i_up)
-        dn = -cp.at(p, vs, i_dn)
+        up, dn = float(i_up[k]), float(i_dn[k])
+        if not (up > 0 and dn > 0):
+            raise measure.MeasureError(f"no pump current at {p} V: up {up:g}, dn {dn:g} A")
         icp.append((up + dn) / 2 * 1e6)
         mism.append(abs(200 * (up - dn) / (up + dn)))
         # Secant: a run at dt = 0, a second at the zero that the pump's DC current predicts

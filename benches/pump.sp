@@ -2,6 +2,11 @@
 * reference periods (static phase error, reference spur)
 * INCLUDES
 .param fref=150e6 dt=0 vc=0.85 tr=50e-12
+* static = 1: the pump's switches held by sup/sdn instead of the detector (static up and down
+* currents in the same deck, so a mismatch sample is the same sample as in the clocked runs)
+.param static=0 sup=0 sdn=0 tstop=33.3333n
+.csparam tstop={tstop}
+.csparam static={static}
 .option method=trap
 Vdd vdd 0 {vdd}
 * Bias: the bias block feeds ib_cp (20 uA) into the pump's diode; the other outputs into diodes
@@ -13,7 +18,20 @@ XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * ref and fb: ideal 150 MHz clocks with 50 ps edges; fb lags ref by dt
 Vref ref 0 pulse(0 {vdd} {0.5/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {0.5/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd
+* Detector to pump: 1 ohm, or open (1 Tohm) when static; static drives: open, or 1 ohm
+Rpup pfd_up up {1 + static*1e12}
+Rpupb pfd_upb upb {1 + static*1e12}
+Rpdn pfd_dn dn {1 + static*1e12}
+Rpdnb pfd_dnb dnb {1 + static*1e12}
+Vsup s_up 0 {sup*vdd}
+Vsupb s_upb 0 {(1-sup)*vdd}
+Vsdn s_dn 0 {sdn*vdd}
+Vsdnb s_dnb 0 {(1-sdn)*vdd}
+Rsup s_up up {1 + (1-static)*1e12}
+Rsupb s_upb upb {1 + (1-static)*1e12}
+Rsdn s_dn dn {1 + (1-static)*1e12}
+Rsdnb s_dnb dnb {1 + (1-static)*1e12}
 * The detector's stage-2 nodes float while both clocks are low: start them precharged (up = dn = 0)
 .ic v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
 * Pump at icp_scale = 1 (400 uA), loop closed (hold = 0)
@@ -25,10 +43,23 @@ Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp
 Vctrl vctrl 0 {vc}
 .control
 set num_threads=1
-* 5 reference periods (33.3 ns): 2 to settle the detector's state and the replica loop's response
-* to the kicks, 3 measured; 10 ps steps at most (about 23 across an up/down pulse: the charge per
-* period agrees within 0.3% with 5 ps steps, but is 5% off with 20 ps)
-tran 1p 33.3333n 0 10p
-wrdata pump_i.txt i(Vctrl)
+if static > 0
+  * static: the current into vctrl at the window's three points, each from a 0.1 ns transient
+  * whose operating point the .ic above makes well posed (a DC sweep leaves the detector's
+  * dynamic nodes floating, and at -40 C its gmin stepping fails)
+  set appendwrite
+  foreach vc 0.35 0.85 1.35
+    alter Vctrl dc = $vc
+    tran 1p 0.1n 0 10p
+    wrdata pump_dc.txt i(Vctrl)
+  end
+  unset appendwrite
+else
+  * tstop: 5 reference periods (33.3 ns), 2 to settle the detector's state and the replica
+  * loop's response to the kicks, 3 measured; 10 ps steps at most (about 23 across an up/down
+  * pulse: the charge per period agrees within 0.3% with 5 ps steps, but is 5% off with 20 ps)
+  tran 1p $&tstop 0 10p
+  wrdata pump_i.txt i(Vctrl)
+end
 .endc
 .end

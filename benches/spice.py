@@ -66,9 +66,13 @@ def run(tag, text):
                        stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                        stderr=subprocess.STDOUT)
     out = open(log, errors="replace").read() if os.path.exists(log) else ""
-    bad = [ln for ln in out.splitlines()
-           if ln.lower().startswith("error") or "failed" in ln.lower()
-           or "timestep too small" in ln.lower() or "could not find a valid modelname" in ln]
+    lines = out.splitlines()
+    # a failed gmin stepping that a later stepping recovers is no error (the TSPC nodes float at DC)
+    bad = [ln for i, ln in enumerate(lines)
+           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
+           or "could not find a valid modelname" in ln
+           or ("failed" in ln.lower() and not ("stepping failed" in ln.lower() and any(
+               "stepping completed" in x.lower() for x in lines[i + 1:])))]
     if r.returncode != 0 or bad:
         raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
                            + ("; ".join(bad[:3]) if bad else "see " + log))

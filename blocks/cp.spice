@@ -4,18 +4,18 @@
 *
 * Sources never switch off: each steers its current either to vctrl or to vbuf, which a unity
 * buffer holds at vctrl, so the source drains stay put and no charge is shared when a switch
-* closes. A replica branch (a quarter of the pump: source, closed switch, closed switch, sink)
+* closes. A replica branch (half the pump: source, closed switch, closed switch, sink)
 * has its middle node vrep held at vctrl by an amplifier (amp_rep) that sets the PMOS sources'
 * gate vbp: at any vctrl the up current then equals the down current, which the NMOS sinks take
 * from the 20 uA at ib (ratio 20 at icp_scale = 1).
 * icp_scale = {icp_s1 icp_s0}: 300 uA fixed legs, +100 uA with icp_s0, +200 uA with icp_s1; the
-* replica has the same legs at a quarter, so it follows the scale.
+* replica has the same legs at half, so it follows the scale.
 * hold = 1: the sinks' gate vbn goes to vss and vbp to vdd (no pump current), the buffer's input
 * goes from vctrl to the ladder's 0.85 V tap and its output is switched onto vctrl.
 * vlo = 1 when vctrl < 0.35 V, vhi = 1 when vctrl > 1.35 V: two comparators on a resistor ladder
 * from vdd (taps 0.194, 0.472 and 0.75 of vdd: 0.35, 0.85, 1.35 V at 1.8 V).
-* Current from vdd at tt: 400 (pump) + 100 (replica) + 10 (PMOS bias) + 100 (buffer) + 2 (amp_rep)
-* + 8 (comparators) + 8 (ladder) = about 0.63 mA; budget 0.9 mA.
+* Current from vdd at tt: 400 (pump) + 200 (replica) + 10 (PMOS bias) + 100 (buffer) + 2 (amp_rep)
+* + 8 (comparators) + 8 (ladder) = about 0.73 mA; budget 0.9 mA.
 .subckt cp vdd vss up upb dn dnb hold icp_s0 icp_s1 ib vctrl vlo vhi
 
 * --- Control inverters (minimum size, static) --------------------------------------------------
@@ -33,7 +33,7 @@ XMib ib ib ib_sw vss sky130_fd_pr__nfet_01v8 w=8 l=1
 * Mib_k: copy of the sinks' leg switches at 1/20 (w=6 at 20 uA against 120 at 400 uA), so the
 * diode sees the same source drop as the sinks and the ratio holds at 20
 XMib_k ib_sw vdd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
-* PMOS bias: 10 uA from ib into the diode Mpb gives vpb for the PMOS tails (2 uA per w=2)
+* PMOS bias: 10 uA from ib into the diode Mpb gives vpb for the PMOS tails (1 uA per w=1 at l=1)
 XMpbn vpb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
 XMpb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 * Sinks' gate vbn = ib through a pass switch, pulled to vss in hold (the pump's current off while
@@ -50,39 +50,49 @@ XMn_s1 nsrc vbn nsw_s1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8
 XMnk_fix nsw_fix vdd vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6
 XMnk_s0 nsw_s0 icp_s0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
 XMnk_s1 nsw_s1 icp_s1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
-* Pump sources: 400 uA, w/l = 100/0.5 gives about 0.3 V overdrive (vsd >= 0.36 V at vctrl 1.35
-* and 1.71 V, where vbp drops to keep the current: the replica loop takes up the triode)
-XMp_fix psrc vbp psw_fix vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=8
-XMp_s0 psrc vbp psw_s0 vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=4
-XMp_s1 psrc vbp psw_s1 vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=6
+* Pump sources: 400 uA, w/l = 300/1 gives about 0.25 V overdrive (vsd >= 0.36 V at vctrl 1.35
+* and 1.71 V, where vbp drops to keep the current: the replica loop takes up the triode);
+* l = 1 for matching against the replica (about 0.3% of current for 1 sigma)
+XMp_fix psrc vbp psw_fix vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=16
+XMp_s0 psrc vbp psw_s0 vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=6
+XMp_s1 psrc vbp psw_s1 vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10
 XMpk_fix psw_fix vss vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12
 XMpk_s0 psw_s0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
 XMpk_s1 psw_s1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8
 
-* --- Steering switches: minimum length for speed; widths for about 0.1 V drop at 400 uA ------
+* --- Steering switches: minimum length for speed and least channel charge --------------------
+* The up pair (w=20) carries 400 uA with psrc about 0.3 V above vctrl at the window's top and works
+* as a cascode (psrc about 1.2 V) at its bottom; at w=12 the up source ran out of headroom at ss,
+* 1.71 V, -40 C and vctrl 1.35 V (up/down mismatch -1.8%, now -0.7%). The down pair (w=5) drops
+* about 0.2 V at 0.85 V.
+* The replica holds closed copies at half width, so the drops are the same on both sides.
 * Up: psrc to vctrl while upb is low, else to vbuf (dummy, gate up)
-XMsw_up vctrl upb psrc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=15 ps=15
-XMsw_upd vbuf up psrc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=15 ps=15
+XMsw_up vctrl upb psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=24 ps=24
+XMsw_upd vbuf up psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=24 ps=24
 * Down: vctrl to nsrc while dn is high, else vbuf (dummy, gate dnb)
 XMsw_dn vctrl dn nsrc vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11 ps=11
 XMsw_dnd vbuf dnb nsrc vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11 ps=11
 
-* --- Replica branch: a quarter of the pump, switches closed, node vrep held at vctrl ----------
-XMrn_fix nrep vbn nrsw_fix vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3
-XMrn_s0 nrep vbn nrsw_s0 vss sky130_fd_pr__nfet_01v8 w=10 l=1
-XMrn_s1 nrep vbn nrsw_s1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
-XMrnk_fix nrsw_fix vdd vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2
-XMrnk_s0 nrsw_s0 icp_s0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
-XMrnk_s1 nrsw_s1 icp_s1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
-XMrp_fix prep vbp prsw_fix vdd sky130_fd_pr__pfet_01v8 w=18.75 l=0.5 nf=2
-XMrp_s0 prep vbp prsw_s0 vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.5
-XMrp_s1 prep vbp prsw_s1 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=2
-XMrpk_fix prsw_fix vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=3
-XMrpk_s0 prsw_s0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
-XMrpk_s1 prsw_s1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
-* Closed copies of the steering switches (a quarter of their width)
-XMrsw_up vrep vss prep vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-XMrsw_dn vrep vdd nrep vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15
+* --- Replica branch: half the pump (200 uA), switches closed, node vrep held at vctrl ---------
+* Half, not a quarter: the replica's own mismatch against the pump is up/down mismatch; at a
+* quarter scale with l = 0.5 sources it was 1.8% in one sample of 3 (pump bench, tt, seed 3)
+XMrn_fix nrep vbn nrsw_fix vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6
+XMrn_s0 nrep vbn nrsw_s0 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
+XMrn_s1 nrep vbn nrsw_s1 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4
+XMrnk_fix nrsw_fix vdd vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3
+XMrnk_s0 nrsw_s0 icp_s0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+XMrnk_s1 nrsw_s1 icp_s1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2
+XMrp_fix prep vbp prsw_fix vdd sky130_fd_pr__pfet_01v8 w=75 l=1 nf=8
+XMrp_s0 prep vbp prsw_s0 vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=3
+XMrp_s1 prep vbp prsw_s1 vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5
+XMrpk_fix prsw_fix vss vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6
+XMrpk_s0 prsw_s0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
+XMrpk_s1 prsw_s1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
+* Closed copies of the steering switches (half their width)
+XMrsw_up vrep vss prep vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
+XMrsw_dn vrep vdd nrep vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+* Hold: the replica's sources are off, so vrep would float; a minimum switch ties it to vbuf
+XMrh vrep hold vbuf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * --- amp_rep: vbp rises with vrep - vctrl ------------------------------------------------------
 * Symmetric OTA with complementary inputs: the NMOS pair works for vctrl above about 0.7 V, the

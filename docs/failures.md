@@ -51,3 +51,72 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
 - **Bench bracket too low.** Symptom: at ff_cold the bench stopped with "div2 still divides at
   6 GHz: raise the bracket". Cause: the bisection's top, 6 GHz, lay below ff_cold's f_max. Fix: top
   at 10 GHz, 9 steps. Run: `signoff sim signoff/hagli.toml div2 --corner ff_cold`.
+
+## vco
+- **Hand runs disagreed with signoff.** Symptom: a 4.06 mA tail and 0.975 V swing by hand, but
+  3.63 mA and 0.886 V under signoff. Cause: signoff runs ngspice with the kit's start file
+  (`ngbehavior=hsa`), which hand runs with the corner header alone lacked, so multi-finger devices
+  carried other currents. Fix: hand runs copy the kit's start file as `.spiceinit`; the tail went
+  from 70 to 77 fingers. Run: `signoff sim signoff/hagli.toml vco --corner tt` against a scratch run.
+- **3.44 GHz and 0.52 V at band 8.** Cause: the fixed MIM was split into two capacitors (one each
+  way round) without halving their area. Fix: halved. Run: scratch, one band at tt.
+- **Bank residue read low.** Symptom: the bank's off-state residue came out at 8% of its on
+  capacitance, against 14% with junctions. Cause: the kit's fet subcircuits default ad/as/pd/ps to
+  0. Fix: every device carries its diffusion areas and perimeters (0.29 um contacted diffusion a
+  finger). Run: scratch, tt.
+- **S-shaped tuning with one varactor slice.** Symptom: 98 to 166 MHz/V across the window (1.7:1).
+  Fix: staggered nfet slices plus one pfet accumulation slice. Run: scratch, tt.
+- **All-pfet slices reversed the slope.** Symptom: f fell above vctrl 1.35 V. Cause: slices with
+  a low gate bias went into inversion. Fix: one pfet slice only, its gate at vdd. Run: scratch, tt.
+- **Class-C pair gates.** Symptom: AC-coupled pair gates biased at 1.0 to 1.4 V gave a 3.4 to
+  3.8 mA tail and less swing. Cause: the tail was squeezed towards triode. Fix: dropped.
+- **Kit model error.** Symptom: `nfet_01v8 w=6 l=0.5 nf=3` stops ngspice with "Fatal: Pclm =
+  -0.17741 is not positive". Fix: that size is avoided.
+
+## cp and pfd
+- **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
+  vctrl 1.35 V at ss_hot, with the replica node at 1.296 V instead of 1.35 V. Cause: two simple
+  five-transistor halves tied at vbp; the NMOS half cannot pull vbp below about vctrl - Vgs. Fix: a
+  symmetric OTA whose pair currents are mirrored to the output: +0.24%. Run: scratch `benches/cp.py`
+  at ss_hot.
+- **Systematic static phase error of 33 ps at tt.** Symptom: -13 fC a period at zero offset.
+  Cause: the detector's output timing at the switch gates (driven by ideal equal pulses the pump
+  gave +0.26 fC). Fix: output stages dn 10/5 and up 3/1.5 um: -0.1 fC at 0.85 V, spe_ps 15 at tt.
+  Run: scratch pump bench at tt.
+- **Mismatch moved the static phase error by +-30 to 47 ps at vctrl 0.35 V.** Symptom: +38.6 and
+  -31.7 ps for seeds 3 and 7. Cause: the quarter-size replica with l = 0.5 sources (2.9% up/down
+  mismatch in the same deck), and a 20 uA buffer that let the dummy node sag by 25 to 45 mV. Fix:
+  a half-size replica, sources at l = 1, buffer tails at 50 uA: about +-15 ps left. Run: scratch
+  pump bench with the mismatch switch on, seeds 3 and 7.
+- **The cp and pump decks drew different mismatch samples for one seed.** Cause: the draws follow
+  instance order. Fix: the pump bench measures its static up/down currents in its own deck, through
+  switchable resistors.
+- **Operating-point failures in the pump bench.** Symptom: "Dynamic gmin stepping failed", first
+  at vctrl 0.35 V, then in a DC sweep at tt, -40 C. Cause: the detector's dynamic nodes float at
+  DC. Fix: `.ic` on those nodes, and short transients in place of the DC sweep. Run: `signoff sim
+  signoff/hagli.toml pump --corner tt`.
+- **The hold run did not converge at ff_cold.** Cause: the replica node floats in hold, as the
+  replica's sources are off. Fix: a hold switch from the replica node to the buffer. Run: scratch
+  `benches/cp.py` at ff_cold.
+- **Up-source headroom at ss, -40 C, vctrl 1.35 V.** Symptom: -1.9% mismatch and 43 ps static
+  phase error. Fix: up steering switches from 12 to 20 um: -0.79% and 33.7 ps. Run: `signoff sim
+  signoff/hagli.toml pump --corner ss_hot`.
+
+## ilfd
+- **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
+  coil's Q of 11, the divider locked over less than +-0.5%. Cause: the injection gates sit at
+  1.42 V with the tail at 0.9 V, and the body effect added about 0.2 V of threshold, so the
+  injection pair barely conducted. Fix: the injection pair at 192 um with its body on the tail, a
+  700 ohm de-Q resistor, the core at 96 um: +-1.45% (still short: see the attempts). Run: scratch
+  range scans at tt.
+- **Injection quenched the oscillation.** Symptom: only the 4.5 GHz forced response of about 55 mV
+  was left. Cause: a wide injection pair beside a narrow core (12 against 96 um), or an injection
+  common mode raised to 1.6 to 1.8 V, took the tail current at each 3f0 peak and the core's negative
+  resistance fell below the tank loss. Fix: the core at 96 um, the common mode left at the CML
+  buffer's 1.42 V. Run: scratch scans at tt.
+- **The tank never started when the drive was on from t = 0.** Fix: a 0.5 ns differential kick, then
+  the drive ramped in from 10 to 15 ns, as in the loop where the trim comes first. Run: scratch, tt.
+- **No tail current in the first netlist.** Cause: the diode sat on an inner node, not on `ib`.
+  Fix: the diode on `ib`. Run: scratch, tt.
+- **ib at 1.02 V at tt with the real bias**, outside the bias's 0.4 to 1.0 V window, with a 2 um
+  diode. Fix: a 4 um diode and a 112 um tail (28 fingers): 0.89 V. Run: scratch operating point, tt.
