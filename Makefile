@@ -8,6 +8,8 @@ SIMDIR   = build/signoff/hagli.sim
 
 # The tests: the measurement code's own, then the whole sign-off (its last line is the verdict)
 test: unit
+	@echo "--- signoff/pending: what is not met or not built yet ---"
+	@cat signoff/pending
 	signoff run signoff/hagli.toml
 
 unit:

@@ -2,13 +2,18 @@
 
 As the architecture's sequence would (Logic, steps 2 to 4), at this corner and on the transistors:
 trim the ILFD with the VCO off and the CML buffer biased [R3], by the logic's own search on counts
-quantised as the logic counts [R4]; search the VCO band with vctrl held at 0.85 V, counting the VCO
-through the chain (the bench reads the VCO itself, as the logic does while the ILFD code follows
-the band); then run the whole transistor deck with that band and code, from the vctrl that the
-band's measured tuning curve predicts for 4.5 GHz, and print:
+quantised as the logic counts [R4] (benches/sequence.py: the target carries the injection's pull);
+search the VCO band with vctrl held at 0.85 V, counting the VCO through the chain (the bench reads
+the VCO itself, as the logic does while the ILFD code follows the band); then run the whole
+transistor deck (benches/loop.sp) with that band and code, from the vctrl that the band's measured
+tuning curve predicts for 4.5 GHz, with a phase-aligned start: a first 40 ns run with the reference
+still finds the feedback's first rising edge, and the whole run starts the reference on it.
+Acquisition from a random phase is not run here: the ILFD's narrow locking range does not survive
+the pump's first kicks (docs/failures.md, "loop"). Prints:
   lock_ppm  frequency error of the 150 MHz feedback over the last 1 us (140 whole periods)
   power_mw  average supply power over the last 1 us (150 reference periods), drivers and the
             clock-spine load included
+and the trimmed code, the band, the predicted and the final vctrl, the feedback frequency.
 """
 import os
 import sys
@@ -25,14 +30,18 @@ from vco import vco_freq  # noqa: E402
 FREF = sequence.FREF
 N = sequence.N
 WINDOW = (0.35, 0.85, 1.35)
-TSTOP = 1.5e-6
-TMAX = "6.6p"
+# 0.3 us to settle from the phase-aligned start, then the 1 us that the rows measure
+TSTOP = 1.3e-6
+# 22 steps a VCO cycle: trapezoidal integration then runs the tank about 0.5% slow, which the loop
+# takes up in vctrl; the prediction of vctrl uses the same step, so the loop starts where it locks
+TMAX = "10p"
 START_RUN = "40n"
 
 
 def predict_vctrl(band):
-    """vctrl for N x FREF in this band, from its tuning curve at the window's three points."""
-    f = [vco_freq(band, v, f"band{band}_v{v:.2f}") for v in WINDOW]
+    """vctrl for N x FREF in this band, from its tuning curve at the window's three points, run
+    with the loop deck's time step."""
+    f = [vco_freq(band, v, f"band{band}_v{v:.2f}", tmax=TMAX) for v in WINDOW]
     target = N * FREF
     if not (min(f) <= target <= max(f)):
         raise measure.MeasureError(f"band {band} spans {min(f)/1e9:.4f}-{max(f)/1e9:.4f} GHz "

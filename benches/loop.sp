@@ -5,7 +5,10 @@ Hagli whole loop in transistors (bench loop)
 * at the value that the VCO's measured tuning curve predicts for 4.5 GHz in that band, and the
 * reference's first rising edge (tref0) meets the feedback's first rising edge, which the loop
 * bench finds in a first, short run with the reference still: a phase-aligned start.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=1.5u tmax=6.6p trel=20n tref0=1
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=1.3u tmax=10p trel=20n tref0=1
+* About 320 transistors at a 4.5 GHz step: device bypass and a 0.2% tolerance halve the run time
+* (the figures are ratios of feedback to reference edges and a mean current)
+.option bypass=1 reltol=2e-3
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}

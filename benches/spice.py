@@ -3,6 +3,7 @@ folder, one thread, and a clear failure when ngspice fails or a measure is missi
 import os
 import subprocess
 import sys
+import time
 
 from measure import MeasureError
 
@@ -82,10 +83,13 @@ def run(tag, text):
 def main(measure_fn):
     """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
     failure, saying why."""
+    start = time.time()
     try:
         figs = measure_fn()
     except MeasureError as e:
-        print(f"bench failed: {e}", file=sys.stderr)
+        print(f"bench failed after {time.time() - start:.0f} s: {e}", file=sys.stderr)
         sys.exit(1)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    # the bench's wall time, for CI's log (a figure that no row judges)
+    print(f"run_s = {time.time() - start:.0f}")

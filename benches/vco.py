@@ -61,8 +61,8 @@ def _has_cml_buf():
     return _defines(spice.env("SIGNOFF_NETLIST"), "cml_buf")
 
 
-def _deck(band, vctrl):
-    text = spice.deck("vco", band=band, vctrl=f"{vctrl:.4f}")
+def _deck(band, vctrl, **params):
+    text = spice.deck("vco", band=band, vctrl=f"{vctrl:.4f}", **params)
     if _has_cml_buf():
         return text
     lines = [ln for ln in text.splitlines() if not ln.startswith(BUF_LINES)]
@@ -70,9 +70,10 @@ def _deck(band, vctrl):
     return "\n".join(lines[:k + 1] + BUF_STAND_IN + lines[k + 1:]) + "\n"
 
 
-def vco_run(band, vctrl, tag):
-    """One transient: returns (frequency Hz, differential peak swing V, supply current A)."""
-    d = spice.run(tag, _deck(band, vctrl))
+def vco_run(band, vctrl, tag, **params):
+    """One transient: returns (frequency Hz, differential peak swing V, supply current A).
+    params override the deck's .params (the loop bench's prediction uses its own time step)."""
+    d = spice.run(tag, _deck(band, vctrl, **params))
     path = os.path.join(d, tag + ".txt")
     os.replace(os.path.join(d, "vco.txt"), path)
     t, (vp, vn, ivco) = measure.read_wrdata(path, 3)
@@ -90,9 +91,9 @@ def vco_run(band, vctrl, tag):
     return float(f), float(swing), float(idd)
 
 
-def vco_freq(band, vctrl, tag):
+def vco_freq(band, vctrl, tag, **params):
     """Frequency (Hz) of the VCO in this band at this vctrl, at the bench's corner."""
-    return vco_run(band, vctrl, tag)[0]
+    return vco_run(band, vctrl, tag, **params)[0]
 
 
 def bench():

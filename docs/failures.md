@@ -120,3 +120,34 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   Fix: the diode on `ib`. Run: scratch, tt.
 - **ib at 1.02 V at tt with the real bias**, outside the bias's 0.4 to 1.0 V window, with a 2 um
   diode. Fix: a 4 um diode and a 112 um tail (28 fingers): 0.89 V. Run: scratch operating point, tt.
+- **Locked range off-centre.** Symptom: at every corner the locked range's top edge sits about
+  0.1 to 0.3% above 3 f_free and the range reaches about 3% below it (tt, code 4: 4.373 to
+  4.502 GHz for a trim-state f_free of 1499.6 MHz), so a trim on 10 x fref leaves 4.5 GHz on the
+  top edge. Cause: injection pulls the ILFD's own frequency down: driven off-lock through the CML
+  buffer at 4.0 and 4.9 GHz, code 4 runs at 1478.7 and 1485.6 MHz, 1.0 to 1.4% below its
+  injection-off 1499.6 MHz (the injection pair's mean current grows with its gate swing, at the
+  core's expense, in a tank whose Q the de-Q resistor has brought to about 5). Fix, in the
+  sequence: the trim aims 3 counts (1.2%) above 10 x fref (`benches/sequence.py`), which at tt
+  picks code 5 and centres 4.5 GHz in the range; the logic will carry it as a register's reset
+  value. Run: `benches/ilfd.py`'s `run_ilfd` by hand at tt with ain = 0 and 0.5 at 4.0 and 4.9 GHz.
+
+## loop (whole transistor deck)
+- **The loop railed: the ILFD never locked.** Symptom: in the first whole transistor run at tt
+  (band 9, code 4, vctrl from 0.69 V), the feedback ran at 148.67 MHz, 8800 ppm slow, and vctrl
+  ended at 1.68 V. Three times the ILFD's frequency stayed at 4.45 GHz while the VCO ran at 4.55 to
+  4.62 GHz. Cause: the ILFD's locked range at code 4 tops out at 4.502 GHz (above), and the
+  start pushed the VCO past it. Fix: the trim's target carries the injection's pull (above).
+  Run: `benches/loop.py` by hand at tt without the kit's start file, 1.5 us; a 250 ns rerun that
+  wrote the VCO's and the ILFD's waveforms.
+- **The start kicked vctrl to the rail.** Symptom: vctrl went from 0.69 to 1.78 V within the first
+  25 ns. Cause: while the dividers sat in reset (20 ns) the feedback stayed low and the reference
+  rose three times, so the detector held `up` and 400 uA ran into the filter; a phase error of a
+  few ns at the first edges does the same, and either moves the VCO by more than the ILFD's range.
+  Fix: the bench starts phase-aligned: the detector idle (`.ic` on its TSPC nodes), the reference
+  still until the feedback's first rising edge, which a 40 ns first run finds. Run: the 250 ns
+  reruns at tt with the reference from 1 ns and from 4.3 ns.
+- **A loop swap was rejected although it ran.** Symptom: "ngspice loop: exit 0; Warning: Dynamic
+  gmin stepping failed" with the transistor PFD in the behavioural loop. Cause: the TSPC nodes
+  float at DC and defeat the first DC method; ngspice recovered with true gmin stepping, but the
+  bench runner took any line with "failed" as an error. Fix: `benches/spice.py` accepts a failed
+  stepping that a later stepping completes. Run: `benches/loop_swap.py --real pfd` at tt.
