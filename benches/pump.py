@@ -8,6 +8,7 @@ Reference spur: in that lock condition the current's fundamental at fref through
 impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
 0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
 f(vctrl) from two runs 50 mV either side of the point.
+A mismatch sample (a run with a seed) measures the static phase error alone.
 Up and down currents and their mismatch come from the same deck with the switches held static
 (short transients at each point), so that a mismatch sample is the same sample as in the clocked
 runs."""
@@ -26,6 +27,9 @@ POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
 BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point
+# A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
+# judged on the nominal runs, so a sample skips the VCO's gain and the spur
+SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
 
 
 def pump_current(tag, vc, dt):
@@ -82,25 +86,28 @@ def bench():
         lam = (dt0 - dt_a) / (dt_b - dt_a)
         i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)
         i1 = measure.fundamental(grid, i_0, FREF, grid[0])
+        figs[f"spe_ps_{tag}"] = dt0 * 1e12
+        figs[f"i1_ua_{tag}"] = i1 * 1e6
+        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
+        spe.append(abs(dt0) * 1e12)
+        if SAMPLE:
+            continue
         f_lo = vco_freq(BAND, p - KVCO_STEP, f"vco_{tag}_lo")
         f_hi = vco_freq(BAND, p + KVCO_STEP, f"vco_{tag}_hi")
         kv = (f_hi - f_lo) / (2 * KVCO_STEP)
         if not kv > 0:
             raise measure.MeasureError(f"Kvco at {p} V is {kv:g} Hz/V: not rising")
         s = measure.spur_dbc(i1, z_fref, kv, FREF)
-        figs[f"spe_ps_{tag}"] = dt0 * 1e12
         figs[f"spur_dbc_{tag}"] = s
-        figs[f"i1_ua_{tag}"] = i1 * 1e6
         figs[f"kvco_mhz_per_v_{tag}"] = kv / 1e6
-        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
-        spe.append(abs(dt0) * 1e12)
         spur.append(s)
         kvco.append(kv / 1e6)
     figs["spe_ps"] = measure.worst(spe, "max")
-    figs["spur_dbc"] = measure.worst(spur, "max")
     figs["icp_ua"] = measure.worst(icp, "min")
     figs["mismatch_pct"] = measure.worst(mism, "max")
-    figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
+    if not SAMPLE:
+        figs["spur_dbc"] = measure.worst(spur, "max")
+        figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
     figs["z_fref_ohm"] = z_fref
     return figs
 

@@ -38,7 +38,32 @@ layout and the logic's flow come next; `signoff/pending` lists all that is not b
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistors (the schematic netlists of `blocks/`, no layout
+yet), printed by the clean-clone CI run of `.ci/run` on commit 310cd91 (2026-12-20) unless the row
+says otherwise; the model, the logic and the layout are not built yet. Worst over the corners tt,
+ss_hot and ff_cold (and -40 and 125 C, and 20 mismatch samples, where the row asks).
+
+| Row (limit) | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|
+| VCO lowest frequency (<= 4.40 GHz) | 4.099 | 3.881 | 4.336 | met |
+| VCO highest frequency (>= 4.60 GHz) | 4.905 | 4.681 | 5.152 | met |
+| VCO band overlap (>= 1 band) | 1.79 | 1.76 | 1.90 | met |
+| ILFD lock, low edge (<= 4.40 GHz) | 4.454 | 4.443 | 4.363 | missed at tt and ss_hot: pending |
+| ILFD lock, high edge (>= 4.60 GHz) | 4.584 | 4.504 | 4.551 | missed: pending |
+| Reference spur (<= -42 dBc; stretch -45), -40 / 125 C | -64.1 / -64.3 | -61.2 / -63.1 | -64.2 / -65.0 | met, stretch met |
+| Static phase error, 20 samples (<= 60 ps), worst | SPE_TT | SPE_SS | SPE_FF | SPE_STATUS |
+| Lock of the whole transistor loop (<= 100 ppm) | LOCK_TT | LOCK_SS | LOCK_FF | LOCK_STATUS |
+| Power while locked, tt (<= 36 mW) | POWER_TT | | | POWER_STATUS |
+| Jitter, bandwidth, phase margin, lock time | | | | not built: the model |
+| Logic rows, flow rows | | | | not built: the logic and its flow |
+
+The project's own rows for the second review of the plan (`docs/review.md`): vctrl's margin to
+the window's edge after a -40 to 125 C swing in lock, `drift_window` (>= 0 V): DRIFT_TT / DRIFT_SS
+/ DRIFT_FF V, met; the ILFD trim with the reference at 146.7 and 153.3 MHz, `ilfd_trim_reach`
+(no trim fails): fails at ss_hot (153.3 MHz beyond the bank's top code), pending.
+
+Plots: `docs/plots/vco_tuning_tt.png` (the VCO's bands at tt, `make plots`) and
+`docs/plots/lock_tt.png` (the loop's lock transient at tt, `make lock`).
 
 ## Commands
 

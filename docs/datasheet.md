@@ -55,4 +55,58 @@ node carries twice the output frequency, and an injection pair whose gates take 
 times the output frequency and whose common source sits on that tail node, so that the mixing of
 3f0 at the gates with 2f0 at the source gives the f0 injection current. What changed, and why:
 
-ILFD_CHANGES
+- **Frequency scale.** The published divider takes its input at W band; Hagli's takes 4.5 GHz,
+  some twenty times lower, in a 130 nm kit. The tank is an 8 nH off-block coil with 1.41 pF, and
+  the devices are wide (a 96 um core pair, a 192 um injection pair) to give the injection a share
+  of the 2.8 mA tail at 1.5 GHz.
+- **Coil Q.** The coil is an off-block pi model whose Q is 10 to 12 over the corners (`coil_q`). A
+  700 ohm de-Q resistor across the tank brings its Q to about 5 (Rp = 380 ohm against the coil's
+  wL = 75 ohm at 1.5 GHz): by the locking-range relation the range grows as Q falls, and inside the
+  locked range the divider's phase noise is the VCO's.
+- **No varactor device.** The kit's corner sections carry no varactor model, so the divider has no
+  fine tuning: its 3-bit bank of MIM capacitors with NMOS switches (1.6 to 1.9% a step at tt) is
+  set once by the trim, and the VCO's own varactors are MOS devices of the kit's transistors.
+- **Corner spread.** Tank capacitance moves about +-11% over the corners; the bank spans about -6
+  to +6% at tt and the trim takes up the rest. At ss_hot and ff_cold the trim lands on an end code
+  at a 150 MHz reference, and a 153.3 MHz (ss_hot) or 146.7 MHz (ff_cold) reference is beyond the
+  bank's reach (review case S3, row `ilfd_trim_reach`).
+- **No resonance at 2f0.** The tail node, where the second harmonic mixes with the input, carries
+  only 60 to 80 mV at 2f0: it is set by the core's commutation and loaded by about 690 um of device
+  width. The survey's ways to raise it (isolating the node, resonating it at 2f0 with an inductor)
+  are not in this first cut: a third coil would change the specification's two-coil plan.
+- **Injection pulls the free-running frequency.** Driven off-lock, the divider runs 1.0 to 1.4%
+  below its injection-off frequency, so its locked range is centred below the frequency that the
+  trim measures; the trim aims 3 counts (1.2%) above 10 x fref to centre it (`benches/sequence.py`).
+
+Locking range against the relation df/f = (1/2Q) m / sqrt(1 - m^2), with m = I_inj,eff / I_osc:
+at tt the measured range is +-1.45% at Q of about 5 (element values of the schematic), which the
+relation gives for m = 0.14; the +-4% design target needs m = 0.37 at that Q. The effective m here
+is inferred from the measured range, not measured on its own. Figures: bench `ilfd` at tt
+(`signoff sim signoff/hagli.toml ilfd --corner tt`, transistors); the comparison at ss_hot and
+ff_cold stands on `signoff/pending` (`datasheet_ilfd`).
+
+## Bring-up: the behavioural loop and the swaps
+
+The loop was first closed on behavioural blocks (`benches/behav.spice`: one subcircuit a block with
+the block's own ports; `benches/loop_behav.sp`: the whole loop), then each block was swapped in as
+transistors one at a time with `benches/loop_swap.py --real BLOCK` at tt, the rest staying
+behavioural. These were hand runs with the corner header and without the kit's start file (so
+multi-finger devices differ slightly from signoff's runs); 2 us each, lock over the last 1 us:
+
+| Real block | lock_ppm | vctrl at the end (V) |
+|---|---|---|
+| none (all behavioural, 3 us) | 0.16 | 0.905 |
+| bias | 5.84 | 0.905 |
+| lpf | 7.27 | 0.905 |
+| pfd | 5.49 | 0.905 |
+| cp | 5.83 | 0.905 |
+| div5 | 5.01 | 0.905 |
+| div2 | 5.28 | 0.905 |
+| drv | 0.83 | 0.906 |
+| ilfd_buf | 4.43 | 0.905 |
+| cml_buf | 7.74 | 1.047 (the real buffer loads the tank 0.6% more than the stand-in assumed) |
+| ilfd | 13273: not locked | 1.761 |
+
+The ILFD swap failed the same way as the first whole transistor run (`docs/failures.md`, "loop"):
+its locked range lay below 4.5 GHz at the trimmed code. div4 (a 16-minute run, stopped) and vco
+were not swapped one at a time; the whole transistor deck (bench `loop`) runs every block.

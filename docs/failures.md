@@ -151,3 +151,10 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   float at DC and defeat the first DC method; ngspice recovered with true gmin stepping, but the
   bench runner took any line with "failed" as an error. Fix: `benches/spice.py` accepts a failed
   stepping that a later stepping completes. Run: `benches/loop_swap.py --real pfd` at tt.
+- **The loop bench ran out of time.** Symptom: `signoff sim signoff/hagli.toml loop --corner tt`
+  stopped the bench at its 55 minutes, with three corners running at once. Cause: about 320
+  transistors evaluated at every step of the 4.5 GHz tank (6.6 ps at most, 1.5 us): some 1.5 to
+  2.5 ms a Newton iteration, 3 to 4 iterations a step. Fix: a 10 ps step (22 a VCO cycle, the
+  vctrl prediction run at the same step), device bypass, a 0.2% relative tolerance, 1.3 us
+  (0.3 us to settle from the phase-aligned start): 9.6 s for the first 10 ns against 23 s before;
+  the bench may take 80 minutes. Run: 10 ns timing decks at tt with ngspice's accounting.

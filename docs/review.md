@@ -9,15 +9,15 @@ such a finding stands on `signoff/pending` until then.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| R1 loss of reference declared in lock | logic bench: 10,000 locked cycles with no `los`; reference stopped, `los` within 8 cycles | Later (logic, issue 2 of 4); pending `logic` |
+| R1 loss of reference declared in lock | logic bench: 10,000 locked cycles with no `los`; reference stopped, `los` within 8 cycles | Later (logic, the second issue); pending `logic` |
 | R2 window count off by 4 at coincident edges | model case sweeping reference-to-feedback skew over +-1 ns at four alignments | Later (logic and models); pending `logic`, `model` |
 | R3 ILFD trimmed at a bias it never runs at | bench `ilfd` and bench `loop` trim with the VCO off and the CML buffer biased (`ain = 0`, inputs at vdd) | bench `ilfd` at tt trims in that state: code 5 (`signoff sim signoff/hagli.toml ilfd --corner tt`); the loop bench trims the same way |
 | R4 SAR need not end on the nearest code | `tests/test_measure.py::test_sar_every_target_gives_the_nearest_code` (101 targets); benches `ilfd` and `loop` trim with the logic's algorithm (`measure.sar_nearest`) on counts quantised as the logic counts, and print `trim_code` | 39 tests pass (`make unit`); bench `ilfd` at tt prints trim_code 5, with the target carrying the injection's pull (`benches/sequence.py`) |
 | R5 lock and loss of lock blind to an unlocked ILFD | pump's `vlo`/`vhi` comparators (bench `cp`); model case with the ILFD forced out of lock | comparators built: bench `cp` at tt, vlo trips at 0.34 V and vhi at 1.36 V; the model case comes with the models (pending `model`) |
 | R6 reference's return restarts mid-way on runt clocks | logic bench: loss in lock, during trim, during search, glitching return | Later (logic); pending `logic` |
 | R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | bench `pump` at tt, -40 and 125 C, nominal: spe_ps 15.1 and 10.0, spur_dbc -64.1 and -64.3; bench `vco` overlap 1.79 bands at tt (both `signoff sim`, this issue) |
-| R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer as its load, vctrl at the window's ends only, rows at three corners | bench `vco` at tt: f_low 4.099, f_high 4.905 GHz, overlap 1.79 bands, all three rows met (`signoff sim signoff/hagli.toml vco --corner tt`); ss_hot and ff_cold run in CI |
-| R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | bench `ilfd` at tt: locks 4.454 to 4.584 GHz at code 5, both rows missed; ss_hot and ff_cold miss too (docs/attempts/ilfd_lock_range.md); pending |
+| R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer as its load, vctrl at the window's ends only, rows at three corners | bench `vco` (clean-clone CI run): f_low 4.099 / 3.881 / 4.336 GHz, f_high 4.905 / 4.681 / 5.152 GHz, overlap 1.79 / 1.76 / 1.90 bands at tt / ss_hot / ff_cold: all three rows met at every corner |
+| R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | bench `ilfd` (clean-clone CI run): tt 4.454-4.584 GHz at code 5, ss_hot 4.443-4.504 at code 7, ff_cold 4.363-4.551 at code 1: both rows missed at every corner (docs/attempts/ilfd_lock_range.md); pending |
 | R10 bandwidth cannot stay within 2-4 MHz | `bw_mhz` at 4.40, 4.50, 4.60 GHz at three corners with Kvco, Icp and R printed (bench `model`) | Later (models); pending `model`; Kvco and Icp*R printed now by benches `vco`, `pump`, `bias` |
 | R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist (bench `model`); `blocks/lpf.spice` counts the vctrl node's own capacitance in C2 | `blocks/lpf.spice` carries 0.55 pF and counts 0.2 pF for the vctrl node, assumed until measured; pm_deg comes with the models (pending `model`) |
 | R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | row `static_phase_error` runs 20 samples at three corners and both temperature ends in CI; nominal tt 15.1 ps |
@@ -29,4 +29,4 @@ such a finding stands on `signoff/pending` until then.
 |---|---|---|
 | S1 temperature drift after lock pushes vctrl out of the window | bench `drift` (row `drift_window`, the project's own): lock at one temperature end after a band search there, then the vctrl for 4.5 GHz at the other end | Wrong for this design: vctrl moves 0.09 V (tt), 0.06 V (ss_hot) and 0.15 to 0.18 V (ff_cold) from -40 to 125 C, with at least 0.118 V to the window's edge (ff_cold); the row is kept (`signoff sim signoff/hagli.toml drift`, tt, ss_hot, ff_cold) |
 | S2 {count, q1, q0} is not a Gray sequence | (logic not built) | Holds for the plan, not built yet: every feedback edge toggles q0 or q1, so the count's own change always comes with one of them and no Gray sequence of {count, q1, q0} exists. Rule for the logic (pending `logic`): two counts clocked on opposite fb4 phases, the sampled {q1, q0} choosing the one that is not changing; the logic bench skews the count against the phase bits |
-| S3 ILFD trim codes miss the reference's range at the corners | bench `ilfd` (row `ilfd_trim_reach`, the project's own): the same trim with the reference at 146.7 and 153.3 MHz | RESULT_S3_TEXT |
+| S3 ILFD trim codes miss the reference's range at the corners | bench `ilfd` (row `ilfd_trim_reach`, the project's own): the same trim with the reference at 146.7 and 153.3 MHz | Holds at ss_hot: with a 153.3 MHz reference the trim's target lies beyond the top code, which runs at 1500.0 MHz there (`trim_reach_fails` = 1); at ff_cold a 146.7 MHz reference is reached at code 0, at tt codes 3 and 6 serve 146.7 and 153.3 MHz. Still open and listed (`hagli:spec:ilfd_trim_reach`): the bank's step widens (about 2.2%) with the ILFD's own issue. Run: the clean-clone CI run of this issue, bench `ilfd` at three corners |
