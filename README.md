@@ -51,16 +51,21 @@ ss_hot and ff_cold (and -40 and 125 C, and 20 mismatch samples, where the row as
 | ILFD lock, low edge (<= 4.40 GHz) | 4.454 | 4.443 | 4.363 | missed at tt and ss_hot: pending |
 | ILFD lock, high edge (>= 4.60 GHz) | 4.584 | 4.504 | 4.551 | missed: pending |
 | Reference spur (<= -42 dBc; stretch -45), -40 / 125 C | -64.1 / -64.3 | -61.2 / -63.1 | -64.2 / -65.0 | met, stretch met |
-| Static phase error, 20 samples (<= 60 ps), worst | SPE_TT | SPE_SS | SPE_FF | SPE_STATUS |
-| Lock of the whole transistor loop (<= 100 ppm) | LOCK_TT | LOCK_SS | LOCK_FF | LOCK_STATUS |
-| Power while locked, tt (<= 36 mW) | POWER_TT | | | POWER_STATUS |
+| Static phase error, 20 samples (<= 60 ps), worst | 32.7 | 60.5 | 25.1 | missed at ss_hot (-40 C, sample 19): pending |
+| Lock of the whole transistor loop (<= 100 ppm) | 95.7 | 4665 (not locked) | 19288 (not locked) | met at tt (`lock_typical`); missed at ss_hot and ff_cold (`lock_corners`): pending |
+| Power while locked, tt (<= 36 mW) | 23.6 | | | met |
 | Jitter, bandwidth, phase margin, lock time | | | | not built: the model |
 | Logic rows, flow rows | | | | not built: the logic and its flow |
 
 The project's own rows for the second review of the plan (`docs/review.md`): vctrl's margin to
-the window's edge after a -40 to 125 C swing in lock, `drift_window` (>= 0 V): DRIFT_TT / DRIFT_SS
-/ DRIFT_FF V, met; the ILFD trim with the reference at 146.7 and 153.3 MHz, `ilfd_trim_reach`
+the window's edge after a -40 to 125 C swing in lock, `drift_window` (>= 0 V): 0.308 / 0.439
+/ 0.118 V, met; the ILFD trim with the reference at 146.7 and 153.3 MHz, `ilfd_trim_reach`
 (no trim fails): fails at ss_hot (153.3 MHz beyond the bank's top code), pending.
+
+At tt the loop is still settling inside the microsecond that the lock row measures: vctrl's mean
+over each 0.1 us moves from 0.915 V (0.5 us) to 0.97 V (0.7 us) and stays within 0.966 to 0.980 V
+from 0.7 to 1.3 us, so the row is met by a small margin (95.7 of 100 ppm; the same run). At ss_hot
+and ff_cold the loop does not lock; why is not traced yet (`signoff/pending`).
 
 Plots: `docs/plots/vco_tuning_tt.png` (the VCO's bands at tt, `make plots`) and
 `docs/plots/lock_tt.png` (the loop's lock transient at tt, `make lock`).

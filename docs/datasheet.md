@@ -38,7 +38,33 @@ Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold
 
 ## Specification table
 
-SPEC_TABLE
+Source: transistors (schematic netlists, no layout), run: the clean-clone CI run of `.ci/run` on
+commit 310cd91 (2026-12-20), each row at the corners its row names; the pump's rows at -40 and
+125 C at each corner, the static phase error over 20 mismatch samples as well.
+
+| Row | Limit | tt | ss_hot | ff_cold | Condition | Status |
+|---|---|---|---|---|---|---|
+| VCO lowest frequency | <= 4.40 GHz | 4.099 | 3.881 | 4.336 | band 0, vctrl 0.35 V, CML buffer as load | met |
+| VCO highest frequency | >= 4.60 GHz | 4.905 | 4.681 | 5.152 | band 15, vctrl 1.35 V | met |
+| VCO band overlap | >= 1 band | 1.79 | 1.76 | 1.90 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
+| Kvco at 4.5 GHz | (130 MHz/V target) | 147.9 | 160.4 | 139.1 | +-50 mV about the 4.5 GHz point | |
+| VCO swing, differential peak | | 0.985 | 0.962 | 1.095 | at the Kvco point | |
+| ILFD trimmed code | | 5 | 7 | 1 | trim with injection off, target 10 x fref + 3 counts | |
+| ILFD lock, low edge | <= 4.40 GHz | 4.454 | 4.443 | 4.363 | at the trimmed code, CML buffer driven at 0.5 V a side | missed at tt, ss_hot |
+| ILFD lock, high edge | >= 4.60 GHz | 4.584 | 4.504 | 4.551 | same | missed |
+| ILFD current | (3 mA budget) | 2.86 | 2.97 | 2.88 | mA, in lock | |
+| Reference spur, -40 / 125 C | <= -42 dBc | -64.1 / -64.3 | -61.2 / -63.1 | -64.2 / -65.0 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
+| Static phase error, nominal -40 / 125 C | | 15.0 / 10.0 | 33.7 / 11.6 | 7.7 / 13.1 | ps, worst of the three vctrl points | |
+| Static phase error with mismatch | <= 60 ps | 32.7 | 60.5 | 25.1 | worst over 20 samples and both temperatures | missed at ss_hot (-40 C) |
+| Icp, -40 / 125 C | (400 uA, tracking R) | 389 / 355 | 351 / 316 | 448 / 412 | uA, least of the three points | |
+| Loop lock | <= 100 ppm | 95.7 | 4665 (not locked) | 19288 (not locked) | whole transistor deck, last 1 us | met at tt (`lock_typical`); missed at ss_hot and ff_cold (`lock_corners`): pending |
+| Power while locked | <= 36 mW (tt) | 23.6 | | | whole deck, drivers and spine load, last 1 us | met |
+| Integrated jitter, bandwidth, phase margin, lock time | | | | | | not built (model) |
+
+The project's own rows (second review of the plan): `drift_window`, vctrl's least distance to the
+window's edge after locking at one temperature end and moving to the other: 0.308 / 0.439 /
+0.118 V (met); `ilfd_trim_reach`, trims that fail with the reference at 146.7 and 153.3 MHz:
+0 / 1 / 0 (missed at ss_hot).
 
 ## Plots
 

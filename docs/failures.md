@@ -158,3 +158,8 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   vctrl prediction run at the same step), device bypass, a 0.2% relative tolerance, 1.3 us
   (0.3 us to settle from the phase-aligned start): 9.6 s for the first 10 ns against 23 s before;
   the bench may take 80 minutes. Run: 10 ns timing decks at tt with ngspice's accounting.
+- **The loop does not lock at ss_hot and ff_cold.** Symptom: at ss_hot the feedback ran 4665 ppm
+  slow with vctrl at 1.58 V; at ff_cold 19288 ppm slow with vctrl at 0.04 V (band 13 / code 7 and
+  band 3 / code 1, from the bench's own trim and search). Cause: not traced yet; the ILFD's locked
+  range at those corners (4.443 to 4.504 and 4.363 to 4.551 GHz) is the first suspect. Fix: open
+  (`hagli:spec:lock_corners`). Run: the clean-clone CI run of commit 310cd91, bench `loop`.

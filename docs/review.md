@@ -15,12 +15,12 @@ such a finding stands on `signoff/pending` until then.
 | R4 SAR need not end on the nearest code | `tests/test_measure.py::test_sar_every_target_gives_the_nearest_code` (101 targets); benches `ilfd` and `loop` trim with the logic's algorithm (`measure.sar_nearest`) on counts quantised as the logic counts, and print `trim_code` | 39 tests pass (`make unit`); bench `ilfd` at tt prints trim_code 5, with the target carrying the injection's pull (`benches/sequence.py`) |
 | R5 lock and loss of lock blind to an unlocked ILFD | pump's `vlo`/`vhi` comparators (bench `cp`); model case with the ILFD forced out of lock | comparators built: bench `cp` at tt, vlo trips at 0.34 V and vhi at 1.36 V; the model case comes with the models (pending `model`) |
 | R6 reference's return restarts mid-way on runt clocks | logic bench: loss in lock, during trim, during search, glitching return | Later (logic); pending `logic` |
-| R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | bench `pump` at tt, -40 and 125 C, nominal: spe_ps 15.1 and 10.0, spur_dbc -64.1 and -64.3; bench `vco` overlap 1.79 bands at tt (both `signoff sim`, this issue) |
+| R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | bench `pump` (clean-clone CI run) at the window's three points: worst spur -61.2 dBc (ss_hot, -40 C), worst nominal static phase error 33.7 ps, at vctrl 1.35 V at ss_hot, -40 C, where the up source is short of headroom; bench `vco` overlap at least 1.76 bands inside the window |
 | R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer as its load, vctrl at the window's ends only, rows at three corners | bench `vco` (clean-clone CI run): f_low 4.099 / 3.881 / 4.336 GHz, f_high 4.905 / 4.681 / 5.152 GHz, overlap 1.79 / 1.76 / 1.90 bands at tt / ss_hot / ff_cold: all three rows met at every corner |
 | R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | bench `ilfd` (clean-clone CI run): tt 4.454-4.584 GHz at code 5, ss_hot 4.443-4.504 at code 7, ff_cold 4.363-4.551 at code 1: both rows missed at every corner (docs/attempts/ilfd_lock_range.md); pending |
 | R10 bandwidth cannot stay within 2-4 MHz | `bw_mhz` at 4.40, 4.50, 4.60 GHz at three corners with Kvco, Icp and R printed (bench `model`) | Later (models); pending `model`; Kvco and Icp*R printed now by benches `vco`, `pump`, `bias` |
 | R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist (bench `model`); `blocks/lpf.spice` counts the vctrl node's own capacitance in C2 | `blocks/lpf.spice` carries 0.55 pF and counts 0.2 pF for the vctrl node, assumed until measured; pm_deg comes with the models (pending `model`) |
-| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | row `static_phase_error` runs 20 samples at three corners and both temperature ends in CI; nominal tt 15.1 ps |
+| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | clean-clone CI run: nominal 15.0 / 10.0 ps (tt), 33.7 / 11.6 (ss_hot), 7.7 / 13.1 (ff_cold) at -40 / 125 C; with 20 samples, up to 60.5 ps at ss_hot, -40 C (limit 60): missed, pending (docs/attempts/static_phase_error.md) |
 | P1 band search through an unlocked ILFD looks on target | model case at ss_hot and ff_cold from the band furthest from the answer | Later (logic and models); pending `model`; bench `loop` counts the VCO itself, as the logic does while the code follows the band |
 
 ## Second review of the plan

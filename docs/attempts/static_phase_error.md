@@ -11,7 +11,7 @@ the detector and pump bench (`benches/pump.py`: the error is the worst of vctrl 
 | 3 | up steering switches widened from 12 to 20 um for the up source's headroom at ss, 1.71 V, -40 C, vctrl 1.35 V | nominal 43.3 to 33.7 ps there; up/down mismatch -1.9 to -0.79% | `signoff sim signoff/hagli.toml pump --corner ss_hot` |
 
 Best figure: the clean-clone CI run of the first issue (commit 310cd91): tt at most 32.7 ps over
-its 40 samples (`signoff sim signoff/hagli.toml pump --corner tt`, before), ss_hot at -40 C up to
+its 40 samples and ff_cold at most 25.1 ps (the same run), ss_hot at -40 C up to
 60.5 ps (sample 19; samples 1, 7 and 17 give 56.1, 54.1 and 53.7 ps), all other corner and
 temperature pairs under the limit.
 
