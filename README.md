@@ -67,8 +67,16 @@ over each 0.1 us moves from 0.915 V (0.5 us) to 0.97 V (0.7 us) and stays within
 from 0.7 to 1.3 us, so the row is met by a small margin (95.7 of 100 ppm; the same run). At ss_hot
 and ff_cold the loop does not lock; why is not traced yet (`signoff/pending`).
 
-Plots: `docs/plots/vco_tuning_tt.png` (the VCO's bands at tt, `make plots`) and
-`docs/plots/lock_tt.png` (the loop's lock transient at tt, `make lock`).
+The ILFD trim aims 3 counts (1.2%) above ten times the reference, where the specification says
+"the code nearest ten times the reference": injection pulls the divider's own frequency 1.0 to
+1.4% down, and a trim on 10 x fref itself left 4.5 GHz on the top edge of its locked range
+(`benches/sequence.py`, `docs/failures.md`). This stands on `signoff/pending` for the
+specification's owner to confirm.
+
+Plots: `docs/plots/vco_tuning_tt.png` (the VCO's bands at tt, from `signoff sim
+signoff/hagli.toml vco --corner tt` of the same commit's design; `make plots` redraws it) and
+`docs/plots/lock_tt.png` (vctrl in the loop bench's run at tt of the clean-clone run; `make lock`
+redraws it).
 
 ## Commands
 
