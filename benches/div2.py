@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from measure import MeasureError, bisect_highest, crossings, frequency, read_wrdata  # noqa: E402
 from spice import corner, deck, main, run  # noqa: E402
 
 F_NOM = 1.5e9            # ilfd_buf's output in lock
@@ -59,17 +59,7 @@ def measure():
     i_avg = np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0])
     band_ok = all(divides_at(f, vdd) for f in F_BAND)
     # f_max: bisection between an input that divides (F_LO) and one that does not (F_HI)
-    if not divides_at(F_LO, vdd):
-        raise MeasureError(f"div2 does not divide at {F_LO / 1e9:g} GHz, the bisection's low end")
-    if divides_at(F_HI, vdd):
-        raise MeasureError(f"div2 still divides at {F_HI / 1e9:g} GHz: raise the bracket")
-    lo, hi = F_LO, F_HI
-    for _ in range(STEPS):
-        mid = 0.5 * (lo + hi)
-        if divides_at(mid, vdd):
-            lo = mid
-        else:
-            hi = mid
+    lo = bisect_highest(lambda f: divides_at(f, vdd), F_LO, F_HI, STEPS, "div2's division")
     return {"f_out_mhz": f_out / 1e6, "duty_pct": duty * 100, "band_ok": float(band_ok), "f_max_ghz": lo / 1e9,
             "i_ma": i_avg * 1e3}
 

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from measure import MeasureError, bisect_highest, crossings, frequency, read_wrdata  # noqa: E402
 from spice import corner, deck, main, run  # noqa: E402
 
 F_NOM = 750e6            # div2's output in lock
@@ -66,17 +66,7 @@ def measure():
     reset_ok = (np.max(q[in_rst]) < 0.1 * vdd and len(after) > 0
                 and (np.ceil(RST3) + 2) / F_NOM < after[0] < (np.ceil(RST3) + 3) / F_NOM)
     # f_max: bisection between an input that divides (F_LO) and one that does not (F_HI)
-    if not divides_at(F_LO, vdd):
-        raise MeasureError(f"div5 does not divide at {F_LO / 1e9:g} GHz, the bisection's low end")
-    if divides_at(F_HI, vdd):
-        raise MeasureError(f"div5 still divides at {F_HI / 1e9:g} GHz: raise the bracket")
-    lo, hi = F_LO, F_HI
-    for _ in range(STEPS):
-        mid = 0.5 * (lo + hi)
-        if divides_at(mid, vdd):
-            lo = mid
-        else:
-            hi = mid
+    lo = bisect_highest(lambda f: divides_at(f, vdd), F_LO, F_HI, STEPS, "div5's division")
     return {"f_out_mhz": f_out / 1e6, "duty_pct": duty * 100, "reset_ok": float(reset_ok),
             "f_max_ghz": lo / 1e9, "i_ma": i_avg * 1e3}
 

@@ -32,9 +32,7 @@ def freq_at(band, vctrl, temp):
     """The VCO's frequency in this band at vctrl and temperature temp (the corner's process and
     supply), with its CML load: the vco bench's deck with the temperature set after the header."""
     tag = f"drift_b{band:02d}_v{int(round(vctrl * 100)):03d}_t{temp:+d}"
-    text = vco._deck(band, vctrl)
-    head, sep, tail = text.rpartition("\n.end")
-    d = spice.run(tag, head + f"\n.temp {temp}" + sep + tail)
+    d = spice.run(tag, spice.before_end(vco._deck(band, vctrl), f".temp {temp}"))
     path = os.path.join(d, tag + ".txt")
     os.replace(os.path.join(d, "vco.txt"), path)
     t, (vp, vn, _i) = measure.read_wrdata(path, 3)

@@ -16,12 +16,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import spice  # noqa: E402
 from measure import MeasureError, crossings, frequency_error_ppm, read_wrdata  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -77,39 +77,8 @@ def loop_deck(real, header, blocks_dir, params):
                 n += 1
         if n == 0:
             raise MeasureError(f"no instance of {b}_b in loop_behav.sp")
-    text = "\n".join(lines)
     over = "\n".join(f".param {k}={v}" for k, v in params.items())
-    if over:
-        text = text.replace("\n.end", "\n" + over + "\n.end")
-    return text
-
-
-def ngspice(folder, tag, text):
-    """Run TAG.sp in folder on one thread (spice.run's checks, except that a gmin-stepping warning
-    is accepted when a later stepping completes: a TSPC PFD's dynamic nodes make the first,
-    dynamic gmin stepping fail, and ngspice then finds the point by true gmin stepping)."""
-    with open(os.path.join(folder, tag + ".sp"), "w") as f:
-        f.write(text)
-    log = os.path.join(folder, tag + ".log")
-    r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=folder,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                       stderr=subprocess.STDOUT)
-    out = open(log, errors="replace").read() if os.path.exists(log) else ""
-    lines = out.splitlines()
-    bad = []
-    for i, ln in enumerate(lines):
-        low = ln.lower()
-        if low.startswith("error") or "timestep too small" in low \
-                or "could not find a valid modelname" in ln:
-            bad.append(ln)
-        elif "failed" in low:
-            rescued = "stepping failed" in low and any(
-                "stepping completed" in later.lower() for later in lines[i + 1:])
-            if not rescued:
-                bad.append(ln)
-    if r.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
-                           + ("; ".join(bad[:3]) if bad else "see " + log))
+    return spice.before_end("\n".join(lines), over, "benches/loop_behav.sp")
 
 
 def run(args):
@@ -130,7 +99,7 @@ def run(args):
     text = loop_deck(real, args.corner_header, args.blocks, params)
     t0 = time.time()
     if not args.no_run:
-        ngspice(args.out, "loop", text)
+        spice.run("loop", text, args.out)
     run_s = time.time() - t0
 
     t, (fb, ref, vctrl, isup, out) = read_wrdata(os.path.join(args.out, "loop.txt"), 5)

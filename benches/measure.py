@@ -134,6 +134,23 @@ def divider_locked(out_edges, in_edges, ratio, bound=0.1, last=50):
     return bool(spread <= bound), float(spread)
 
 
+def bisect_highest(ok, lo, hi, steps, what):
+    """The highest x in [lo, hi] at which ok(x) holds, after `steps` bisections, where ok(lo)
+    holds and ok(hi) does not; both ends are checked, and a bracket that does not hold is an
+    error (a divider's highest input frequency, say)."""
+    if not ok(lo):
+        raise MeasureError(f"{what} fails at the bracket's low end, {lo:g}")
+    if ok(hi):
+        raise MeasureError(f"{what} still holds at {hi:g}: raise the bracket")
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if ok(mid):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
 # --- Searches as the logic makes them ---------------------------------------------------------
 
 def window_count(f_hz, f_target_hz, cycles=256, phase=0.0):

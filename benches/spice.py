@@ -46,19 +46,25 @@ def deck(name, **params):
         raise MeasureError(f"benches/{name}.sp has no '* INCLUDES' line")
     text = text.replace("* INCLUDES", includes(), 1)
     over = "\n".join(f".param {k}={v}" for k, v in params.items())
-    # later .param lines win in ngspice; put the overrides just before the deck's last line, .end
-    if over:
-        head, sep, tail = text.rpartition("\n.end")
-        if not sep or tail.strip():
-            raise MeasureError(f"benches/{name}.sp does not end with .end")
-        text = head + "\n" + over + sep + tail
-    return text
+    return before_end(text, over, f"benches/{name}.sp")
 
 
-def run(tag, text):
-    """Write the deck as TAG.sp in the run folder, run ngspice in batch on one thread and return
-    the folder. Any ngspice error, a non-zero exit or a failed measure raises MeasureError."""
-    d = workdir()
+def before_end(text, extra, what="the deck"):
+    """The deck with extra lines just before its last line, .end: later .param and .temp lines
+    win in ngspice."""
+    if not extra:
+        return text
+    head, sep, tail = text.rpartition("\n.end")
+    if not sep or tail.strip():
+        raise MeasureError(f"{what} does not end with .end")
+    return head + "\n" + extra + sep + tail
+
+
+def run(tag, text, folder=None):
+    """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
+    and return the folder. Any ngspice error, a non-zero exit or a failed measure raises
+    MeasureError."""
+    d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
     with open(path, "w") as f:
         f.write(text)

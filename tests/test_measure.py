@@ -271,3 +271,17 @@ def test_read_values_known(tmp_path):
     p = tmp_path / "log"
     p.write_text("Circuit: x\nf_hz               =  4.500000e+09\n")
     assert m.read_values(str(p), ["f_hz"]) == {"f_hz": 4.5e9}
+
+
+# --- Bisection of a bracket -----------------------------------------------------------------
+
+def test_bisect_highest_known_answer():
+    x = m.bisect_highest(lambda f: f <= 7.1e9, 0.5e9, 10e9, 20, "division")
+    assert x == pytest.approx(7.1e9, rel=1e-5) and x <= 7.1e9
+
+
+def test_bisect_highest_bad_brackets_fail():
+    with pytest.raises(MeasureError, match="low end"):
+        m.bisect_highest(lambda f: False, 1.0, 2.0, 5, "division")
+    with pytest.raises(MeasureError, match="raise the bracket"):
+        m.bisect_highest(lambda f: True, 1.0, 2.0, 5, "division")

@@ -116,8 +116,8 @@ ff_cold stands on `signoff/pending` (`datasheet_ilfd`).
 The loop was first closed on behavioural blocks (`benches/behav.spice`: one subcircuit a block with
 the block's own ports; `benches/loop_behav.sp`: the whole loop), then each block was swapped in as
 transistors one at a time with `benches/loop_swap.py --real BLOCK` at tt, the rest staying
-behavioural. These were hand runs with the corner header and without the kit's start file (so
-multi-finger devices differ slightly from signoff's runs); 2 us each, lock over the last 1 us:
+behavioural. These were hand runs at tt with the corner header (`--corner-header`), 2 us each,
+lock over the last 1 us:
 
 | Real block | lock_ppm | vctrl at the end (V) |
 |---|---|---|
