@@ -21,8 +21,9 @@ and the run that printed it. Nothing here is from a layout yet.
 | vlo, vhi | out | CMOS | vctrl below 0.35 V / above 1.35 V [R5] |
 | ref4_q0/q1, fb4_q0/q1 | out | CMOS, 37.5 MHz | Johnson phases of the reference (falling edges) and of the feedback, for the logic |
 
-The logic (sequencer, registers) is not built yet: today the band, code, hold and icp_scale are
-set by the benches as the architecture's sequence would set them.
+There is no top-level cell yet: the whole loop deck `benches/loop.sp` wires the blocks as the
+architecture's diagram does. The logic (sequencer, registers) is not built yet: today the band,
+code, hold and icp_scale are set by the benches as the architecture's sequence would set them.
 
 ## Operating conditions
 
