@@ -150,7 +150,7 @@ Co_n outn vss 20f
 * f0 = 1.5 GHz x 1.016^(code - 4), code = 4 s(c2) + 2 s(c1) + s(c0) (a bit at 1 takes a
 * capacitor out), less 60 fF coil shunt and 10 fF ilfd_buf_b input; C = 2.4 pF + 1 pF x k.
 * It does not free-run: without injection its tank rests at vdd (no trim with this stand-in).
-.subckt ilfd_b vdd vss tp tn injp injn c0 c1 c2 ib
+.subckt ilfd_b vdd vss tp tn injp injn c0 c1 c2 trim ib
 * ib diode stand-in: 100 uA at 0.7 V
 Rib ib vss 7k
 * Injection gate capacitance, 10 fF a side
@@ -201,7 +201,7 @@ Bq vdd vss I = 0.5m
 
 * ---------------------------------------------------------------------------------------------
 * div2_b: toggles q on each rising clk edge (q <- qb), clock to q 50 ps
-.subckt div2_b vdd vss clk q qb
+.subckt div2_b vdd vss clk rst_n q qb
 * Clock gate load, 2 fF
 Cclk clk vss 2f
 Ain [clk] [clk_d] div2_in

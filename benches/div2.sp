@@ -10,7 +10,7 @@ Hagli TSPC divide-by-2 (bench div2)
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-Xdiv2 vdd 0 clk q qb div2
+Xdiv2 vdd 0 clk vdd q qb div2
 Cq q 0 {cload_q}
 Cqb qb 0 {cload_qb}
 

@@ -12,6 +12,8 @@ Vilfd vdd vdd_ilfd 0
 Vc0 c0 0 {c0v}
 Vc1 c1 0 {c1v}
 Vc2 c2 0 {c2v}
+* trim = not vco_en: on in the trim state (ain = 0), off while the VCO drives the buffer
+Vtrim trim 0 {ain > 0 ? 0 : vdd}
 * The VCO's differential output at fin: ain per side around vdd (its tank's centre tap), ramped
 * in from 10 to 15 ns, after the ILFD has started free-running, as in the loop (trim first).
 * ain = 0 is the trim state [R3]: VCO off, CML buffer biased, its inputs at vdd.
@@ -27,7 +29,7 @@ Xibuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Xicp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Xivco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Xcml vdd 0 vinp vinn injp injn vdd ib_cml cml_buf
-Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 ib_ilfd ilfd
+Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd ilfd
 Xcoil tp tn vdd_ilfd 0 coil_ilfd
 Xbuf vdd 0 tp tn out outb ilfd_buf
 

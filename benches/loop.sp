@@ -34,6 +34,8 @@ Vhold hold 0 0
 Vis0 icp_s0 0 {vdd}
 Vis1 icp_s1 0 0
 Ven en 0 {vdd}
+* The ILFD's trim state is off while the VCO runs (trim = not vco_en)
+Vtrim trim 0 0
 * The dividers are held in reset for the first 20 ns while the oscillators start and the ILFD
 * locks
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
@@ -47,10 +49,10 @@ Xlpf vctrl 0 lpf
 Xvco vdd 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco
 Xcoil_vco tp tn vdd 0 coil_vco
 Xcml vdd 0 tp tn injp injn en ib_cml cml_buf
-Xilfd vdd 0 itp itn injp injn c0 c1 c2 ib_ilfd ilfd
+Xilfd vdd 0 itp itn injp injn c0 c1 c2 trim ib_ilfd ilfd
 Xcoil_ilfd itp itn vdd 0 coil_ilfd
 Xilfdbuf vdd 0 itp itn clk1g5 clk1g5b ilfd_buf
-Xdiv2 vdd 0 clk1g5 clk750 clk750b div2
+Xdiv2 vdd 0 clk1g5 rst_n clk750 clk750b div2
 Xdiv5 vdd 0 clk750 rst_n fb div5
 Xdiv4ref vdd 0 refb rst_n ref4_q0 ref4_q1 div4
 Xdiv4fb vdd 0 fb rst_n fb4_q0 fb4_q1 div4

@@ -16,6 +16,7 @@ loop_behav: Hagli's whole loop on behavioural blocks (benches/behav.spice), 150 
 * Supply (its current is the loop's supply current) and static controls
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
+Vtrim trim 0 0
 Vrst rst_n 0 {vdd}
 Vhold hold 0 {holdv}
 Vs0 icp_s0 0 {s0v}
@@ -51,10 +52,10 @@ Xcml vdd 0 tp tn injp injn en ib_cml cml_buf_b
 Ikick tn tp PULSE(0 1m 10p 20p 20p 60p 1)
 
 * ILFD /3 on its off-block coil, its buffer, and the dividers: 1.5 GHz -> 750 MHz -> 150 MHz
-Xilfd vdd 0 ilfd_p ilfd_n injp injn c0 c1 c2 ib_ilfd ilfd_b
+Xilfd vdd 0 ilfd_p ilfd_n injp injn c0 c1 c2 trim ib_ilfd ilfd_b
 Xcoil_ilfd ilfd_p ilfd_n vdd 0 coil_ilfd
 Xilfdbuf vdd 0 ilfd_p ilfd_n clk1g5 clk1g5b ilfd_buf_b
-Xdiv2 vdd 0 clk1g5 clk750 clk750b div2_b
+Xdiv2 vdd 0 clk1g5 rst_n clk750 clk750b div2_b
 Xdiv5 vdd 0 clk750 rst_n fb div5_b
 Xdiv4ref vdd 0 refb rst_n ref4_q0 ref4_q1 div4_b
 Xdiv4fb vdd 0 fb rst_n fb4_q0 fb4_q1 div4_b

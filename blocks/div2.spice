@@ -1,11 +1,11 @@
 * div2: TSPC divide-by-2, 1.5 GHz CMOS clock in, 750 MHz q and qb out (architecture: Blocks)
-* Ports: vdd vss clk q qb
+* Ports: vdd vss clk rst_n q qb
 * A positive-edge true-single-phase-clock flip-flop (three dynamic stages) whose third stage's
 * output, the complement of its input, is fed back to its input: it toggles on every rising edge
 * of clk. Stage 1 samples while clk is low, stage 2 evaluates and stage 3 drives while clk is high.
 * Dynamic nodes hold for at most half an input period (0.38 ns at 1.3 GHz). Junction areas are
 * given as drawn with one contact row (0.29 um of diffusion beyond the gate).
-.subckt div2 vdd vss clk q qb
+.subckt div2 vdd vss clk rst_n q qb
 * Stage 1 (clk low: sample = not toggle). Its pull-up is two PMOS in series, the slowest edge of
 * the cell: 1.5 um each charges stage 2's gate and its own drains in about 60 ps at ss_hot,
 * a fifth of the 0.29 ns low half-period at 1.7 GHz.

@@ -1,10 +1,10 @@
 * ilfd: divide-by-3 injection-locked LC divider at 1.5 GHz, second-harmonic-enhanced injection (architecture: Blocks)
-* Ports: vdd vss tp tn injp injn c0 c1 c2 ib
+* Ports: vdd vss tp tn injp injn c0 c1 c2 trim ib
 * Tank: coil_ilfd (8 nH, off-block, centre tap to vdd) with 1.41 pF differential at 1.5 GHz.
 * Injection: M3/M4 take 3f0 at their gates (injp/injn from cml_buf, common mode about 1.42 V) and sit on the
 * core's tail node, which carries 2f0; their drain currents hold the f0 product 3f0 - 2f0
 * (second-harmonic enhancement, the W-band divide-by-3 of IEEE MTT June 2012 at 1.5 GHz).
-.subckt ilfd vdd vss tp tn injp injn c0 c1 c2 ib
+.subckt ilfd vdd vss tp tn injp injn c0 c1 c2 trim ib
 * Diffusion areas and perimeters: 0.29 um contacted diffusion a finger, shared between fingers
 
 * --- Core ---------------------------------------------------------------------------------
