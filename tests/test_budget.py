@@ -1,0 +1,164 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "model"))
+import budget  # noqa: E402
+from budget import BudgetError  # noqa: E402
+
+N = 30
+
+
+def textbook(zeta, wn=2 * math.pi * 1e6, icp=400e-6, c1=25e-12):
+    """The second-order loop (C2 = 0) with natural frequency wn and damping zeta: Kvco and R
+    from wn^2 = Icp Kv / (2 pi N C1), zeta = R C1 wn / 2, Kv = 2 pi Kvco."""
+    kv = wn ** 2 * 2 * math.pi * N * c1 / icp
+    return dict(icp=icp, kvco=kv / (2 * math.pi), r=2 * zeta / (c1 * wn), c1=c1, c2=1e-22, n=N)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.0, 2.0])
+def test_second_order_crossover_and_margin(zeta):
+    # |G| = 1 at wc^2 = wn^2 (2 zeta^2 + sqrt(4 zeta^4 + 1)); PM = atan(2 zeta wc / wn)
+    wn = 2 * math.pi * 1e6
+    lp = textbook(zeta, wn)
+    x = math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1))
+    assert budget.bandwidth(**lp) == pytest.approx(x * wn / (2 * math.pi), rel=1e-6)
+    assert budget.phase_margin(**lp) == pytest.approx(math.degrees(math.atan(2 * zeta * x)),
+                                                      abs=1e-4)
+
+
+def test_critically_damped_known_figures():
+    lp = textbook(1.0)
+    assert budget.bandwidth(**lp) / 1e6 == pytest.approx(2.0582, abs=1e-4)
+    assert budget.phase_margin(**lp) == pytest.approx(76.35, abs=0.01)
+
+
+def test_third_order_margin_peaks_between_zero_and_pole():
+    # C1/C2 = 29: the most phase, atan((b - 1) / (2 sqrt b)) with b = 1 + C1/C2 = 69.3 deg, lies
+    # at the geometric mean of the zero and the pole; put the crossover there
+    r, c1 = 10.4e3, 25e-12
+    c2 = c1 / 29
+    wz = 1 / (r * c1)
+    wp = (c1 + c2) / (r * c1 * c2)
+    wc = math.sqrt(wz * wp)
+    g1 = abs(budget.open_loop_gain(wc / (2 * math.pi), 1.0, 1.0, r, c1, c2, N))
+    kvco = 1 / g1  # icp * kvco scaled for |G(wc)| = 1
+    b = 1 + c1 / c2
+    assert budget.bandwidth(1.0, kvco, r, c1, c2, N) == pytest.approx(wc / (2 * math.pi), rel=1e-6)
+    assert budget.phase_margin(1.0, kvco, r, c1, c2, N) == pytest.approx(
+        math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), abs=1e-4)
+
+
+def test_delay_costs_w_tau():
+    lp = textbook(1.0)
+    fc = budget.bandwidth(**lp)
+    tau = 1e-9
+    # a delay leaves |G| alone, so the crossover stays and the margin drops by w_c tau
+    assert budget.bandwidth(**lp, delay=tau) == pytest.approx(fc, rel=1e-9)
+    assert budget.phase_margin(**lp) - budget.phase_margin(**lp, delay=tau) == pytest.approx(
+        360 * fc * tau, abs=1e-6)
+    assert budget.loop_delay(1 / 150e6, 0.5e-9) == pytest.approx(3.8333e-9, rel=1e-4)
+
+
+def test_closed_loop_limits():
+    lp = textbook(1.0)
+    lo, hi = 1e3, 1e9
+    assert budget.closed_loop_in(lo, **lp) == pytest.approx(N, rel=1e-3)
+    assert budget.closed_loop_vco(hi, **lp) == pytest.approx(1, rel=1e-3)
+    assert budget.closed_loop_vco(lo, **lp) < 1e-4
+
+
+def test_integrated_jitter_flat_and_one_over_f2():
+    f = budget.offsets()
+    s0 = 1e-14
+    want = math.sqrt(s0 * (40e6 - 1e4)) / (2 * math.pi * 750e6)
+    assert budget.integrated_jitter(f, np.full_like(f, s0), 750e6) == pytest.approx(want, rel=1e-9)
+    a = 1e-2
+    want = math.sqrt(a * (1 / 1e4 - 1 / 40e6)) / (2 * math.pi * 4.5e9)
+    # trapezoid on 50 points a decade: within 0.1% for 1/f^2
+    assert budget.integrated_jitter(f, a / f ** 2, 4.5e9) == pytest.approx(want, rel=1e-3)
+
+
+def test_jitter_in_seconds_is_the_same_at_any_divided_carrier():
+    f = budget.offsets()
+    s = 1e-3 / f ** 2
+    assert budget.integrated_jitter(f, s, 4.5e9) == pytest.approx(
+        budget.integrated_jitter(f, s / 36, 750e6), rel=1e-12)
+
+
+def test_reference_floor_and_edge_psd():
+    assert budget.reference_phase_psd(-150) == pytest.approx(2e-15)
+    # white edge jitter sigma at f: integrated over B it is sigma sqrt(2 B / f)
+    f = budget.offsets()
+    sig, fe = 100e-15, 750e6
+    s = np.full_like(f, budget.edge_jitter_phase_psd(sig, fe))
+    assert budget.integrated_jitter(f, s, fe) == pytest.approx(
+        sig * math.sqrt(2 * (40e6 - 1e4) / fe), rel=1e-9)
+
+
+def test_pump_noise_known_answer():
+    # 1e-22 A^2/Hz at 3% duty through 400 uA: 3e-24 (2 pi / 4e-4)^2
+    s = budget.pump_phase_psd(budget.pump_noise_psd(1e-22, 0.2e-9, 6.6667e-9), 400e-6)
+    assert float(s) == pytest.approx(1e-22 * 0.2 / 6.6667 * (2 * math.pi / 4e-4) ** 2, rel=1e-6)
+
+
+def test_vco_phase_noise_white_and_flicker():
+    f = np.array([1e4, 1e6])
+    h = np.array([1.0, -1.0, 1.0, -1.0]) * 1e-3
+    sw = np.full(4, 1e-22)
+    sf = np.zeros((4, 2))
+    w0 = 2 * math.pi * 4.5e9
+    got = budget.vco_phase_noise(f, 4.5e9, h, sw, sf)
+    assert got == pytest.approx(w0 ** 2 * 1e-6 * 1e-22 / (2 * math.pi * f) ** 2, rel=1e-12)
+    # a flicker excess with an ISF of zero mean converts to nothing
+    sf = np.full((4, 2), 1e-18)
+    assert budget.vco_phase_noise(f, 4.5e9, h, sw, sf) == pytest.approx(got, rel=1e-12)
+
+
+def test_resistor_noise_at_low_frequency_is_4ktr():
+    # far below the zero the filter passes R's noise whole: 1/sC2 against 1/sC1 + 1/sC2
+    s = budget.resistor_vctrl_psd(1e2, 10e3, 25e-12, 0.87e-12, 300)
+    assert float(s) == pytest.approx(4 * budget.BOLTZMANN * 300 * 10e3 * (25 / 25.87) ** 2,
+                                     rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [None, "abc", float("nan"), -1.0, 0.0, float("inf")])
+def test_missing_and_garbled_loop_inputs(bad):
+    lp = textbook(1.0)
+    lp["icp"] = bad
+    with pytest.raises(BudgetError):
+        budget.bandwidth(**lp)
+    with pytest.raises(BudgetError):
+        budget.phase_margin(**lp)
+
+
+def test_no_crossing_is_an_error():
+    lp = textbook(1.0)
+    lp["icp"] = 1e-30
+    with pytest.raises(BudgetError):
+        budget.bandwidth(**lp)
+
+
+def test_garbled_noise_inputs():
+    f = budget.offsets()
+    with pytest.raises(BudgetError):
+        budget.integrated_jitter(f, np.full(len(f) - 1, 1e-14), 750e6)
+    with pytest.raises(BudgetError):
+        budget.integrated_jitter(f[5:], np.full(len(f) - 5, 1e-14), 750e6)
+    s = np.full_like(f, 1e-14)
+    s[3] = float("nan")
+    with pytest.raises(BudgetError):
+        budget.integrated_jitter(f, s, 750e6)
+    s[3] = -1
+    with pytest.raises(BudgetError):
+        budget.integrated_jitter(f, s, 750e6)
+    with pytest.raises(BudgetError):
+        budget.vco_phase_noise(f, 4.5e9, [1.0, 2.0], [1.0], np.zeros((2, len(f))))
+    with pytest.raises(BudgetError):
+        budget.vco_phase_noise(f[:2], 4.5e9, [1.0, float("nan")], [1.0, 1.0], np.zeros((2, 2)))
+    with pytest.raises(BudgetError):
+        budget.edge_jitter(0.0, 1e10, 300)
