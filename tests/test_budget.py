@@ -162,3 +162,95 @@ def test_garbled_noise_inputs():
         budget.vco_phase_noise(f[:2], 4.5e9, [1.0, float("nan")], [1.0, 1.0], np.zeros((2, 2)))
     with pytest.raises(BudgetError):
         budget.edge_jitter(0.0, 1e10, 300)
+
+
+# the fit's own functions (model/fit.py)
+import fit  # noqa: E402
+from fit import FitError  # noqa: E402
+
+
+def test_kick_shifts_known_answer():
+    # crossings every T, shifted by known steps at each kick
+    period = 222e-12
+    kicks = np.array([10, 16, 22, 28]) * period + 0.3 * period
+    steps = np.array([0.5e-12, -0.2e-12, 0.1e-12, 0.0])
+    n = np.arange(40)
+    tc = n * period + 1e-9
+    for k, tk in enumerate(kicks):
+        tc = tc + np.where(n * period > tk, steps[k], 0.0)
+    got = fit.kick_shifts(tc + 0.0, kicks + 1e-9, period)
+    assert got == pytest.approx(steps, abs=1e-16)
+    assert fit.kick_phases(tc, kicks + 1e-9, period) == pytest.approx(np.full(4, 0.3), abs=0.01)
+
+
+def test_kick_shifts_lost_cycle_is_an_error():
+    period = 1.0
+    tc = np.array([0, 1, 2, 4, 5, 6, 7, 8.0])
+    with pytest.raises(FitError):
+        fit.kick_shifts(tc, [3.5], period)
+
+
+def test_isf_grid_is_antisymmetric():
+    ph = np.linspace(0, 1, 32, endpoint=False)
+    h = np.sin(2 * np.pi * ph) + 0.1  # an offset that the mirror removes
+    g = fit.isf_on_grid(ph, h, 16)
+    assert g == pytest.approx(np.sin(2 * np.pi * np.arange(16) / 16), abs=0.02)
+    assert g[:8] == pytest.approx(-g[8:], abs=1e-12)
+
+
+def test_params_round_trip_and_garbled(tmp_path):
+    p = tmp_path / "p.txt"
+    fit.write_params(p, {"icp_a": 4e-4, "r_ohm": 12000}, ["a comment"])
+    assert fit.read_params(p) == {"icp_a": 4e-4, "r_ohm": 12000}
+    for bad in ("icp_a\n", "icp_a 1 2\n", "icp_a x\n", "icp_a nan\n", "icp_a 1\nicp_a 2\n"):
+        p.write_text(bad)
+        with pytest.raises(FitError):
+            fit.read_params(p)
+    with pytest.raises(FitError):
+        fit.write_params(p, {"x": float("inf")})
+
+
+def test_psd_and_node_capacitance():
+    f = np.logspace(3, 9, 61)
+    assert fit.psd_at(f, np.full(61, 2e-11), 4.5e6) == pytest.approx(4e-22, rel=1e-9)
+    with pytest.raises(FitError):
+        fit.psd_at(f, np.full(61, 2e-11), 5e9)
+    y = 2 * np.pi * f * 0.6e-12
+    assert fit.node_capacitance(f, y, 20e6) == pytest.approx(0.6e-12, rel=1e-9)
+    with pytest.raises(FitError):
+        fit.node_capacitance(f, -y, 20e6)
+
+
+# the comparison's figures (model/compare.py)
+import compare  # noqa: E402
+from compare import CompareError  # noqa: E402
+
+
+def test_response_figures_known_answer():
+    # x = A (t / tau) e^(1 - t / tau): peak A at tau; settled below 5% of A after u e^(1-u) = 0.05
+    tau, a = 100e-9, 0.2
+    t = np.linspace(0, 3e-6, 30001)
+    x = 0.85 + a * (t / tau) * np.exp(1 - t / tau)
+    got = compare.response_figures(t, x)
+    u = 1.0
+    for _ in range(60):
+        u = 1 + math.log(u / 0.05)
+    assert got["peak"] == pytest.approx(a, rel=5e-3)
+    assert got["peak_time"] == pytest.approx(tau, rel=0.05)
+    assert got["settle_time"] == pytest.approx(u * tau, rel=0.02)
+    err, _, _ = compare.response_error_pct((t, x), (t, x))
+    assert err == pytest.approx(0, abs=1e-9)
+
+
+def test_response_figures_garbled(tmp_path):
+    t = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(CompareError):
+        compare.response_figures(t, np.full_like(t, 0.85))
+    with pytest.raises(CompareError):
+        compare.response_figures(t[:5], t[:5])
+    p = tmp_path / "closed.txt"
+    p.write_text("t_s vctrl_v phase_err_s\n0 0.8 0\n1e-9 0.8\n")
+    with pytest.raises(CompareError):
+        compare.read_closed(p)
+    with pytest.raises(CompareError):
+        compare.read_closed(tmp_path / "missing.txt")
