@@ -47,6 +47,9 @@ NOISE_POINTS = 8                  # bias points over half a cycle (the other hal
 STAGES = {"ilfd_buf": 3, "div2": 3, "div5": 3, "drv": 4}
 
 
+P1_START = "band_start"           # model/sim.py's name for the band the search starts from
+
+
 def _worker_init(base):
     d = os.path.join(base, f"worker{os.getpid()}")
     os.makedirs(d, exist_ok=True)
@@ -126,10 +129,11 @@ def job_chain():
             raise measure.MeasureError("model_chain: too few edges after settling")
         return float(np.mean([x - earlier[earlier < x][-1] for x in later]))
 
-    delay_fb = lag(e_clk, e_in) + lag(e_q, e_clk) + lag(e_fb, e_q)
+    res = {"delay_ilfd_buf": lag(e_clk, e_in), "delay_div2": lag(e_q, e_clk),
+           "delay_div5": lag(e_fb, e_q), "delay_drv": lag(e_out, e_q)}
+    res["delay_fb"] = res["delay_ilfd_buf"] + res["delay_div2"] + res["delay_div5"]
     m = t >= t0
     span = t[m][-1] - t[m][0]
-    res = {"delay_fb": delay_fb}
     for name, i, v, f_out in (("ilfd_buf", ibuf, clk, 1.5e9), ("div2", id2, q, 0.75e9),
                               ("div5", id5, fb, 0.15e9), ("drv", idrv, out, 0.75e9)):
         i_avg = abs(np.trapezoid(i[m], t[m]) / span)
@@ -184,6 +188,58 @@ def job_vco_noise(band, vc, vp, vn, j):
     f, (dens,) = measure.read_wrdata(os.path.join(d, "model_vco_noise.txt"), 1)
     os.replace(os.path.join(d, "model_vco_noise.txt"), os.path.join(d, f"model_vco_noise_{j}.txt"))
     return f, dens
+
+
+MEASURED = ["vco_f_b*_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "ilfd_ftrim_c*_mhz",
+            "ilfd_ffree_c*_mhz (trim-state figure times the nominal pull)", "ilfd_lock_low_pct",
+            "ilfd_lock_high_pct", "ilfd_buf_delay_ps", "div2_delay_ps", "div5_delay_ps",
+            "drv_delay_ps", "pfd_reset_ps", "cp_icp_ua", "cp_mismatch_pct", "lpf_r_kohm",
+            "lpf_c1_pf", "lpf_c2_pf (the vctrl node's own capacitance included)"]
+
+
+def fitted_params(c, curves, kvco45, lock_point, free, code, lock_lo, lock_hi, icp_up, icp_dn,
+                  r, c1, c2, t_on, chain):
+    """The model's parameter set at this corner: model/params_default.txt with every measured
+    name replaced."""
+    p = fit.read_params(os.path.join(ROOT, "model", "params_default.txt"))
+    v_hold = p["cp_hold_v"]
+    f_band = [float(np.interp(v_hold, WINDOW, fs)) for fs in curves]
+    for b, fb in enumerate(f_band):
+        p[f"vco_f_b{b}_mhz"] = fb / 1e6
+    # f = f_b + kvco (f_b / 4.5 GHz)^3 dv + curv dv^2, its slope held to the measured Kvco at the
+    # lock point and the curvature fitted to every band's window ends
+    b45, v45 = lock_point
+    dv45 = v45 - v_hold
+    g45 = (f_band[b45] / 4.5e9) ** 3
+    rows, rhs = [], []
+    for b, fs in enumerate(curves):
+        g = (f_band[b] / 4.5e9) ** 3
+        for v, fv in zip(WINDOW, fs):
+            dv = v - v_hold
+            if abs(dv) < 1e-9:
+                continue
+            # kvco = (kvco45 - 2 curv dv45) / g45
+            rows.append(dv * dv - 2 * dv45 * g * dv / g45)
+            rhs.append(fv - f_band[b] - kvco45 * g * dv / g45)
+    curv = float(np.dot(rows, rhs) / np.dot(rows, rows))
+    p["vco_curv_mhz_per_v2"] = curv / 1e6
+    p["vco_kvco_mhz_per_v"] = (kvco45 - 2 * curv * dv45) / g45 / 1e6
+    pull = {k: p[f"ilfd_ffree_c{k}_mhz"] / p[f"ilfd_ftrim_c{k}_mhz"] for k in range(8)}
+    for k in range(8):
+        if free[k] is not None:
+            p[f"ilfd_ftrim_c{k}_mhz"] = free[k] / 1e6
+            p[f"ilfd_ffree_c{k}_mhz"] = free[k] / 1e6 * pull[k]
+    p["ilfd_lock_low_pct"] = (1 - lock_lo / (3 * free[code])) * 100
+    p["ilfd_lock_high_pct"] = (lock_hi / (3 * free[code]) - 1) * 100
+    for k in ("ilfd_buf", "div2", "div5", "drv"):
+        p[f"{k}_delay_ps"] = chain[f"delay_{k}"] * 1e12
+    p["pfd_reset_ps"] = t_on * 1e12
+    p["cp_icp_ua"] = (icp_up + icp_dn) / 2 * 1e6
+    p["cp_mismatch_pct"] = 200 * (icp_up - icp_dn) / (icp_up + icp_dn)
+    p["lpf_r_kohm"] = r / 1e3
+    p["lpf_c1_pf"] = c1 * 1e12
+    p["lpf_c2_pf"] = c2 * 1e12
+    return p
 
 
 def band_for(curves, f_target):
@@ -290,26 +346,14 @@ def bench(figs):
     t_ref = 1 / FREF
     t_on = (pulses["up"][0] + pulses["dn"][0]) / 2
     delay = budget.loop_delay(t_ref, chain["delay_fb"])
-    params = {"fref_hz": FREF, "n_div": N, "vdd_v": c["vdd"]}
-    for b, fs in enumerate(curves):
-        for v, fv in zip(WINDOW, fs):
-            params[f"vco_f_b{b}_v{int(round(v * 100)):03d}_hz"] = fv
-    for fx in F_POINTS:
-        params[f"kvco_{int(fx / 1e7)}_hz_per_v"] = kvco[fx]
-    for k in range(8):
-        params[f"ilfd_f_code{k}_hz"] = free[k] if free[k] is not None else 0.0
-    params.update({
-        "ilfd_code_trim": code,
-        "ilfd_lock_low_frac": lock_lo / (3 * free[code]) - 1,
-        "ilfd_lock_high_frac": lock_hi / (3 * free[code]) - 1,
-        "icp_a": icp, "icp_up_a": icp_up, "icp_dn_a": icp_dn,
-        "r_ohm": r, "c1_f": c1, "c2_f": c2, "c2_block_f": c2_block, "c_node_f": c_node,
-        "delay_fb_s": chain["delay_fb"], "pfd_reset_s": t_on,
-    })
+    params = fitted_params(c, curves, kvco[4.5e9], (b45, v45), free, code, lock_lo, lock_hi,
+                           icp_up, icp_dn, r, c1, c2, t_on, chain)
     params_path = os.path.join(base, "params.txt")
     fit.write_params(params_path, params, [
         f"loop model parameters fitted at corner {c['name']} ({c['vdd']} V, {c['temp']:g} C)",
-        "by benches/model.py from the block benches on the schematic transistors"])
+        "by benches/model.py from the block benches on the schematic transistors; names that",
+        "no bench measures keep their nominal value from model/params_default.txt",
+        f"measured: {', '.join(MEASURED)}"])
 
     # budget: bandwidth and phase margin at 4.40, 4.50, 4.60 GHz
     bws, pms = [], []
@@ -383,17 +427,20 @@ def bench(figs):
             raise measure.MeasureError(f"model/sim.py power_up printed no {k}")
     figs["lock_us"] = pu["lock_us"]
     figs["sim_us_per_cpu_s"] = pu["sim_us_per_cpu_s"]
-    for fr, name in ((146.7e6, "ref_low"), (153.3e6, "ref_high")):
-        r_ = run_sim(params_path, "power_up", [f"fref_hz={fr:.6g}"],
-                     out=os.path.join(base, name))
+    # the band that the logic's own search finds on the transistors' curves at the hold voltage
+    want, _, _ = sequence.search_band(lambda b: float(np.interp(sequence.HOLD_V, WINDOW,
+                                                                curves[b])))
+    figs["band_expected"] = want
+    figs["band_model"] = pu["band"]
+    for fr, name in ((146.7, "ref_low"), (153.3, "ref_high")):
+        r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr}"], out=os.path.join(base, name))
         figs[f"lock_us_{name}"] = r_["lock_us"]
     if c["name"] in ("ss_hot", "ff_cold"):
         # the band search started from the band furthest from the answer
-        far = 0 if pu.get("band", 8) >= 8 else 15
-        r_ = run_sim(params_path, "power_up", [f"band_start={far}"],
-                     out=os.path.join(base, "p1"))
+        far = 0 if want >= 8 else 15
+        r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"], out=os.path.join(base, "p1"))
         figs["p1_lock_us"] = r_["lock_us"]
-        figs["p1_band_ok"] = float(r_.get("band", -1) == pu.get("band", -2))
+        figs["p1_band_ok"] = float(r_["band"] == want)
     timing["sim"] = time.time() - t1
     for k, v in timing.items():
         figs[f"time_s_{k}"] = v

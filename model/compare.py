@@ -12,7 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_REF = 1 / 150e6
 SETTLE_TOL = 0.05   # settled: within 5% of the peak deviation from the final value
 # model/sim.py's names for the closed case's start
-START_NAMES = {"band": "band", "code": "code", "vctrl0": "vctrl0", "phase_err": "phase_err0"}
+START_NAMES = {"band": "closed_band", "code": "closed_code", "vctrl0": "closed_vctrl0_v",
+               "phase_err": "closed_phase_err_ns", "tstop": "closed_us"}
 
 
 class CompareError(Exception):
@@ -21,11 +22,13 @@ class CompareError(Exception):
 
 def closed_traces(params, band, code, vctrl0, phase_err, out_dir, tstop=None):
     """Run `model/sim.py --case closed` from the start and return (t_s, vctrl_v, phase_err_s)
-    from out_dir/closed.txt. params: the fitted parameter file of the corner."""
+    from out_dir/closed.txt. params: the fitted parameter file of the corner; phase_err in s
+    (feedback after reference > 0), tstop in s."""
     sets = {START_NAMES["band"]: int(band), START_NAMES["code"]: int(code),
-            START_NAMES["vctrl0"]: f"{vctrl0:.6g}", START_NAMES["phase_err"]: f"{phase_err:.6g}"}
+            START_NAMES["vctrl0"]: f"{vctrl0:.6g}",
+            START_NAMES["phase_err"]: f"{phase_err * 1e9:.6g}"}
     if tstop is not None:
-        sets["tstop"] = f"{tstop:.6g}"
+        sets[START_NAMES["tstop"]] = f"{tstop * 1e6:.6g}"
     cmd = [sys.executable, os.path.join(ROOT, "model", "sim.py"), "--params", params,
            "--case", "closed", "--out", out_dir]
     for k, v in sets.items():
