@@ -383,13 +383,17 @@ def bench(figs):
     s_pump_on = np.array([fit.psd_at(f_pump, pump_d, x) for x in f])
     f_vn = noise[0][0]
     f0 = 1 / t_per
-    s_white = np.array([fit.psd_at(f_vn, d_, f0) for _, d_ in noise])
-    s_lf = np.array([[fit.psd_at(f_vn, d_, x) for x in f] for _, d_ in noise])
+    # v(ip, in) carries i_p - i_n; a differential kick of q is -q at tp and +q at tn, so the
+    # kicks' current is (i_n - i_p) / 2: a quarter of that PSD
+    s_white = np.array([fit.psd_at(f_vn, d_, f0) for _, d_ in noise]) / 4
+    s_lf = np.array([[fit.psd_at(f_vn, d_, x) for x in f] for _, d_ in noise]) / 4
     # half a cycle measured, the other half its mirror
     s_white = np.concatenate([s_white, s_white])
     s_fl = np.clip(np.concatenate([s_lf, s_lf]) - s_white[:, None], 0, None)
     h_grid = fit.isf_on_grid(phases, h, 2 * NOISE_POINTS)
     s_vco = budget.vco_phase_noise(f, f0, h_grid, s_white, s_fl)
+    # the ILFD follows the VCO inside its locking range (tens of MHz, beyond 40 MHz): its own
+    # noise is left out; ilfd_buf, the dividers and the driver add their edges' jitter
     sig = {}
     for name, (i_avg, f_out, slew) in ((k, chain[k]) for k in STAGES):
         c_sw = i_avg / (f_out * c["vdd"] * STAGES[name])
@@ -406,6 +410,10 @@ def bench(figs):
         figs[f"jitter_ps_{name}"] = budget.integrated_jitter(f, s, f_carrier) * 1e12
     figs["jitter_ps"] = budget.integrated_jitter(f, total, f_carrier) * 1e12
     figs["vco_pn_dbc_1mhz"] = 10 * math.log10(float(np.interp(1e6, f, s_vco)) / 2)
+    figs["pump_noise_pa_per_rthz_1mhz"] = math.sqrt(float(np.interp(1e6, f, s_pump_on))) * 1e12
+    figs["pfd_reset_ps"] = t_on * 1e12
+    figs["sigma_fb_fs"] = sigma_fb * 1e15
+    figs["sigma_out_fs"] = sigma_out * 1e15
     figs["isf_rms_s_per_c"] = float(np.sqrt(np.mean(h_grid ** 2)))
     with open(os.path.join(base, "phase_noise.txt"), "w") as fh:
         fh.write("# offset_hz " + " ".join(src) + " total (rad^2/Hz at 4.5 GHz, one-sided)\n")
@@ -415,6 +423,9 @@ def bench(figs):
     figs["ilfd_code"] = code
     figs["ilfd_lock_low_ghz"] = lock_lo / 1e9
     figs["ilfd_lock_high_ghz"] = lock_hi / 1e9
+    figs["ilfd_lock_low_pct"] = params["ilfd_lock_low_pct"]
+    figs["ilfd_lock_high_pct"] = params["ilfd_lock_high_pct"]
+    figs["vco_curv_mhz_per_v2"] = params["vco_curv_mhz_per_v2"]
     timing["budget"] = time.time() - t0
 
     # the SystemVerilog model around the real logic
@@ -438,9 +449,15 @@ def bench(figs):
     if c["name"] in ("ss_hot", "ff_cold"):
         # the band search started from the band furthest from the answer
         far = 0 if want >= 8 else 15
-        r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"], out=os.path.join(base, "p1"))
-        figs["p1_lock_us"] = r_["lock_us"]
-        figs["p1_band_ok"] = float(r_["band"] == want)
+        if P1_START in fit.read_params(os.path.join(ROOT, "model", "params_default.txt")):
+            r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"],
+                         out=os.path.join(base, "p1"))
+            figs["p1_lock_us"] = r_["lock_us"]
+            figs["p1_band_ok"] = float(r_["band"] == want)
+        else:
+            print(f"p1 case not run: the model has no parameter {P1_START} for the band the "
+                  "search starts from", file=sys.stderr)
+            figs["p1_run"] = 0
     timing["sim"] = time.time() - t1
     for k, v in timing.items():
         figs[f"time_s_{k}"] = v
