@@ -1,0 +1,101 @@
+`timescale 1ns/1fs
+// the model's cases for sim.py: +case=power_up or +case=closed, +out=DIR
+module run;
+  import params::*;
+
+  logic ref_clk = 0, rst_n;
+  logic psel = 0, penable = 0, pwrite = 0;
+  logic [3:0] paddr = 0;
+  logic [7:0] pwdata = 0, prdata;
+  logic clk_out, lock, lol, los, trim_fail;
+  string kind, out;
+  real t_ref, t_lock, t_end;
+  int fd;
+
+  hagli dut (.*);
+
+  initial begin
+    if (!$value$plusargs("case=%s", kind)) kind = "power_up";
+    if (!$value$plusargs("out=%s", out)) out = ".";
+    t_ref = 1e3 / param("ref_mhz");
+    if (kind == "power_up") power_up();
+    else if (kind == "closed") closed();
+    else $fatal(1, "no case %s", kind);
+    $display("sim_us = %.4f", $realtime / 1e3);
+    $finish;
+  end
+
+  task automatic power_up();
+    fork
+      forever #(t_ref / 2) ref_clk = ~ref_clk;
+    join_none
+    t_end = param("power_up_us") * 1e3;
+    #(1.0) rst_n = 0;
+    #(10.0) rst_n = 1;
+    fork : wait_lock
+      begin @(posedge lock); end
+      begin #(t_end); end
+    join_any
+    disable wait_lock;
+    t_lock = lock ? $realtime : -1.0;
+    // stays locked for a while
+    if (lock) #(2000.0);
+    $display("lock_us = %.4f", t_lock / 1e3);
+    $display("locked_after_2us = %0d", lock);
+    $display("band = %0d", dut.band);
+    $display("code = %0d", dut.code);
+    $display("trim_fail = %0d", trim_fail);
+    $display("vctrl_v = %.4f", dut.vctrl);
+    $display("lol = %0d", lol);
+    $display("los = %0d", los);
+  endtask
+
+  // closed from preset codes and vctrl, the first reference edge placed against a feedback edge
+  task automatic closed();
+    real v0, err, t_fb1, t_fb2, t_first, t_stop, step, t_last_ref, pe;
+    v0     = param("closed_vctrl0_v");
+    err    = param("closed_phase_err_ns");
+    t_stop = param("closed_us") * 1e3;
+    step   = param("closed_step_ns");
+    rst_n = 0;
+    force dut.band = 4'(int'(param("closed_band")));
+    force dut.code = 3'(int'(param("closed_code")));
+    force dut.vco_en = 1'b1;
+    force dut.hold = 1'b0;
+    force dut.fb_rst_n = 1'b1;
+    force dut.pfd_rst_n = 1'b0;
+    #(1e-6);
+    dut.u_lpf.v1 = v0;
+    dut.u_lpf.vc = v0;
+    dut.u_lpf.vctrl = v0;
+    // the feedback's period from two edges, then the reference against the third
+    @(posedge dut.fb) t_fb1 = $realtime;
+    @(posedge dut.fb) t_fb2 = $realtime;
+    t_first = t_fb2 + (t_fb2 - t_fb1) - err;
+    #(4.0);
+    release dut.pfd_rst_n;
+    force dut.pfd_rst_n = 1'b1;
+    fork
+      begin #(t_first - $realtime); forever begin ref_clk = 1; #(t_ref / 2); ref_clk = 0; #(t_ref / 2); end end
+    join_none
+    fd = $fopen({out, "/closed.txt"}, "w");
+    if (fd == 0) $fatal(1, "cannot write %s/closed.txt", out);
+    $fdisplay(fd, "# t_s vctrl_v phase_err_s");
+    pe = err;
+    #(t_first - $realtime);
+    fork
+      forever begin
+        @(posedge dut.fb);
+        // the nearest reference edge of the ideal grid
+        pe = $realtime - (t_first + $floor(($realtime - t_first) / t_ref + 0.5) * t_ref);
+      end
+    join_none
+    while ($realtime < t_first + t_stop) begin
+      $fdisplay(fd, "%.6e %.6f %.6e", ($realtime - t_first) * 1e-9, dut.vctrl, pe * 1e-9);
+      #(step);
+    end
+    $fclose(fd);
+    $display("vctrl_end_v = %.4f", dut.vctrl);
+    $display("phase_err_end_ps = %.2f", pe * 1e3);
+  endtask
+endmodule
