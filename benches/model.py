@@ -263,7 +263,9 @@ def run_sim(params_path, case, sets=(), out=None):
         os.makedirs(out, exist_ok=True)
         cmd += ["--out", out]
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
-    if r.returncode != 0:
+    # a power-up that does not lock in its window is a result, not a failure of the run
+    unlocked = case == "power_up" and "no lock within" in r.stderr
+    if r.returncode != 0 and not unlocked:
         raise measure.MeasureError(f"model/sim.py --case {case} {' '.join(sets)}: exit "
                                    f"{r.returncode}: {(r.stderr or r.stdout).strip()[-300:]}")
     figs = {}
@@ -274,6 +276,16 @@ def run_sim(params_path, case, sets=(), out=None):
                 figs[m.group(1)] = float(m.group(2))
             except ValueError:
                 raise measure.MeasureError(f"model/sim.py: unparsed figure: {ln.strip()[:60]}")
+    if case == "power_up":
+        for k in ("lock_us", "band", "sim_us", "sim_us_per_cpu_s"):
+            if k not in figs:
+                raise measure.MeasureError(f"model/sim.py power_up printed no {k}")
+        figs["locked"] = 0.0 if unlocked else 1.0
+        if unlocked:
+            # no lock in the simulated window: the lock time is at least that window
+            figs["lock_us"] = figs["sim_us"]
+            print(f"model: no lock within {figs['sim_us']:.1f} us ({' '.join(sets)}); lock_us "
+                  "is printed as that window, a lower bound", file=sys.stderr)
     return figs
 
 
@@ -433,11 +445,10 @@ def bench(figs):
     if not os.path.exists(os.path.join(ROOT, "model", "sim.py")):
         raise measure.MeasureError("model/sim.py is not there: no lock_us, no model cases")
     pu = run_sim(params_path, "power_up", out=os.path.join(base, "power_up"))
-    for k in ("lock_us", "sim_us_per_cpu_s"):
-        if k not in pu:
-            raise measure.MeasureError(f"model/sim.py power_up printed no {k}")
     figs["lock_us"] = pu["lock_us"]
+    figs["model_locked"] = pu["locked"]
     figs["sim_us_per_cpu_s"] = pu["sim_us_per_cpu_s"]
+    figs["trim_code_model"] = pu.get("code", -1)
     # the band that the logic's own search finds on the transistors' curves at the hold voltage
     want, _, _ = sequence.search_band(lambda b: float(np.interp(sequence.HOLD_V, WINDOW,
                                                                 curves[b])))
@@ -446,18 +457,21 @@ def bench(figs):
     for fr, name in ((146.7, "ref_low"), (153.3, "ref_high")):
         r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr}"], out=os.path.join(base, name))
         figs[f"lock_us_{name}"] = r_["lock_us"]
+        figs[f"locked_{name}"] = r_["locked"]
     if c["name"] in ("ss_hot", "ff_cold"):
-        # the band search started from the band furthest from the answer
+        # the band search, whose trials run far from the answer, ends on the band that the
+        # transistors' curves give; and, where the model can start it there, from the band
+        # furthest from the answer
+        figs["p1_band_ok"] = float(pu["band"] == want)
         far = 0 if want >= 8 else 15
         if P1_START in fit.read_params(os.path.join(ROOT, "model", "params_default.txt")):
             r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"],
                          out=os.path.join(base, "p1"))
-            figs["p1_lock_us"] = r_["lock_us"]
-            figs["p1_band_ok"] = float(r_["band"] == want)
+            figs["p1_far_lock_us"] = r_["lock_us"]
+            figs["p1_far_band_ok"] = float(r_["band"] == want)
         else:
-            print(f"p1 case not run: the model has no parameter {P1_START} for the band the "
-                  "search starts from", file=sys.stderr)
-            figs["p1_run"] = 0
+            print(f"p1 from the furthest band not run: the model has no parameter {P1_START}",
+                  file=sys.stderr)
     timing["sim"] = time.time() - t1
     for k, v in timing.items():
         figs[f"time_s_{k}"] = v

@@ -163,3 +163,24 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   band 3 / code 1, from the bench's own trim and search). Cause: not traced yet; the ILFD's locked
   range at those corners (4.443 to 4.504 and 4.363 to 4.551 GHz) is the first suspect. Fix: open
   (`hagli:spec:lock_corners`). Run: the clean-clone CI run of commit 310cd91, bench `loop`.
+
+## model
+- **The vctrl node carries three times the capacitance assumed.** Symptom: the filter's C2 was
+  sized as 0.55 pF plus 0.2 pF for the vctrl node; the node's own capacitance measures 0.63 pF at
+  tt and 0.55 pF at ss_hot, so C2 is 1.19 and 1.18 pF in all and the pole falls from 18 to about
+  12 MHz. Cause: the VCO's eight varactor slices (their sources, drains and n-well on vctrl) and
+  the pump's switch drains, never measured before. Fix: the budget reads C2 with the node counted;
+  the margin stays above 55 deg (58.7 deg at tt, 56.5 deg at ss_hot, the worst at 4.60 GHz), but
+  the filter's own C2 is the lever (see the report). Run: `signoff sim signoff/hagli.toml model`
+  at tt and ss_hot, `benches/model_vctrl.sp` mode 0 (AC at 20 MHz, the VCO at its DC point).
+- **The node's capacitance could not be read with the tank running.** Symptom: 10 to 20 mV at 10
+  to 25 MHz on vctrl with the VCO oscillating gave 1.5, 0.56 and -0.25 pF from the same deck.
+  Cause: the tank's own current into vctrl at the modulation frequency (1 to 4 uA with no
+  modulation at all) was as large as the signal's. Fix: the AC figure at the VCO's DC point.
+  Run: scratch transients of `benches/model_vctrl.sp` at tt.
+- **The pump's bias noise sets the jitter.** Symptom: the pump gives 0.48 ps of the 0.51 ps at tt
+  and 0.69 of 0.71 ps at ss_hot; its noise with both switches on is 37 to 42 pA/sqrt(Hz) at 1 MHz,
+  about seven times the sources' own thermal noise, with its flicker corner above 100 kHz. Cause:
+  the 20 uA reference copied 20 times into the sinks and, through the replica, into the sources.
+  Not a failure of a row (1.5 ps; stretch 1.2 ps); a filtered bias would be the lever. Run: the
+  same runs, `benches/model_vctrl.sp` mode 1.
