@@ -64,15 +64,21 @@ def job_ilfd_free(code):
     return ilfd.ilfd_free_freq(code, f"free_{code}")
 
 
+def ilfd_locks(fin, code, tag):
+    """Whether the ILFD at this code locks to fin (ilfd.locked_at gives a tuple or a dict)."""
+    r = ilfd.locked_at(fin, code, tag)
+    return bool(r["ok"]) if isinstance(r, dict) else bool(r[0])
+
+
 def job_ilfd_edge(code, f_in, f_out, side):
     """Bisection between a locked f_in and an unlocked f_out: the last locked input, Hz."""
-    ok, _, _ = ilfd.locked_at(f_out, code, f"lock_{side}_bound")
+    ok = ilfd_locks(f_out, code, f"lock_{side}_bound")
     if ok:
         raise measure.MeasureError(f"ILFD code {code} still locks at {f_out / 1e9:.4f} GHz: "
                                    "widen the bracket")
     for k in range(ILFD_STEPS):
         f = (f_in + f_out) / 2
-        ok, _, _ = ilfd.locked_at(f, code, f"lock_{side}_{k}")
+        ok = ilfd_locks(f, code, f"lock_{side}_{k}")
         if ok:
             f_in = f
         else:
@@ -81,7 +87,7 @@ def job_ilfd_edge(code, f_in, f_out, side):
 
 
 def job_ilfd_start(code, f0):
-    return ilfd.locked_at(f0, code, "lock_start")[0]
+    return ilfd_locks(f0, code, "lock_start")
 
 
 def job_lpf():
