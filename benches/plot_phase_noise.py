@@ -33,7 +33,13 @@ def main(run_dir, out):
     ax.set_ylabel("L(f) (dBc/Hz), estimate")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("Phase noise by source, model estimate", fontsize=9)
+    corner = ""
+    with open(os.path.join(run_dir, "params.txt")) as f:
+        for line in f:
+            if "fitted at corner" in line:
+                corner = ", " + line.split("fitted at corner", 1)[1].split("(")[0].strip()
+                break
+    ax.set_title(f"Phase noise by source at 4.5 GHz / 6{corner}, model estimate", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
