@@ -248,6 +248,16 @@ def fitted_params(c, curves, kvco45, lock_point, free, code, lock_lo, lock_hi, i
     return p
 
 
+def band_ok(band, curves):
+    """A band that the logic's count may choose: its count at the hold voltage lies within one
+    count (the window's phase) of the nearest band's."""
+    def dist(b):
+        f = float(np.interp(sequence.HOLD_V, WINDOW, curves[b]))
+        return abs(sequence.WINDOW * f / (N * FREF) - sequence.BAND_TARGET)
+    b = int(round(band))
+    return 0 <= b < len(curves) and dist(b) <= min(dist(k) for k in range(len(curves))) + 1
+
+
 def band_for(curves, f_target):
     """The band whose window holds f_target with its vctrl nearest the middle: (band, vctrl)."""
     c = [(abs(float(np.interp(f_target, fs, WINDOW)) - WINDOW[1]), b,
@@ -468,13 +478,13 @@ def bench(figs):
         # the band search, whose trials run far from the answer, ends on the band that the
         # transistors' curves give; and, where the model can start it there, from the band
         # furthest from the answer
-        figs["p1_band_ok"] = float(pu["band"] == want)
+        figs["p1_band_ok"] = float(band_ok(pu["band"], curves))
         far = 0 if want >= 8 else 15
         if P1_START in fit.read_params(os.path.join(ROOT, "model", "params_default.txt")):
             r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"],
                          out=os.path.join(base, "p1"))
             figs["p1_far_lock_us"] = r_["lock_us"]
-            figs["p1_far_band_ok"] = float(r_["band"] == want)
+            figs["p1_far_band_ok"] = float(band_ok(r_["band"], curves))
         else:
             print(f"p1 from the furthest band not run: the model has no parameter {P1_START}",
                   file=sys.stderr)
