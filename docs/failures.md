@@ -184,3 +184,19 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   the 20 uA reference copied 20 times into the sinks and, through the replica, into the sources.
   Not a failure of a row (1.5 ps; stretch 1.2 ps); a filtered bias would be the lever. Run: the
   same runs, `benches/model_vctrl.sp` mode 1.
+- **The model does not lock at ss_hot.** Symptom: no lock in 40 us from power-up at ss_hot (and
+  none at 153.3 MHz at tt, 32.8 us at 146.7 MHz); the search ends on band 12 where the
+  transistors' curves give 13. Cause: the ILFD's measured locked range at its trimmed code lies
+  1.13% below and 0.00% above its trim-state frequency at ss_hot (2.66% and 0.10% at tt), so the
+  loop's 4.5 GHz sits on its top edge. With the range set to the architecture's 4.4% either way the
+  same parameters lock in 17.5 us at ss_hot and tt, and in 17.1 and 17.9 us at 153.3 and
+  146.7 MHz. Fix: the ILFD's redesign (its rows). Run: `signoff sim signoff/hagli.toml model
+  --corner ss_hot` and `--corner tt`; `model/sim.py --set ilfd_lock_low_pct=4.4 --set
+  ilfd_lock_high_pct=4.4` on their parameter files.
+- **The band search picks a wrong band at ss_hot even with a wide ILFD.** Symptom: with the ILFD's
+  range at 4.4% either way, the search at ss_hot ends on band 14 (count 258 against 256) where band
+  13 counts 255. Cause: the code that follows the band during the search comes from a table made
+  at tt, while the ILFD's codes run 5.5% lower at ss_hot (code 4 at 1416 MHz against 1500 MHz at
+  tt): at the bands near the answer the ILFD sits outside its range and the count reads its own
+  frequency. Fix: open; the table's code taken relative to the trimmed code (see the report). Run:
+  the ss_hot parameter file with the wide range, `model/sim.py --case power_up`.
