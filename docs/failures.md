@@ -193,10 +193,10 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   146.7 MHz. Fix: the ILFD's redesign (its rows). Run: `signoff sim signoff/hagli.toml model
   --corner ss_hot` and `--corner tt`; `model/sim.py --set ilfd_lock_low_pct=4.4 --set
   ilfd_lock_high_pct=4.4` on their parameter files.
-- **The band search picks a wrong band at ss_hot even with a wide ILFD.** Symptom: with the ILFD's
-  range at 4.4% either way, the search at ss_hot ends on band 14 (count 258 against 256) where band
-  13 counts 255. Cause: the code that follows the band during the search comes from a table made
-  at tt, while the ILFD's codes run 5.5% lower at ss_hot (code 4 at 1416 MHz against 1500 MHz at
-  tt): at the bands near the answer the ILFD sits outside its range and the count reads its own
-  frequency. Fix: open; the table's code taken relative to the trimmed code (see the report). Run:
-  the ss_hot parameter file with the wide range, `model/sim.py --case power_up`.
+- **The band search picks a wrong band at ss_hot.** Symptom: the model's search at ss_hot ends on
+  band 14, whose frequency at the hold voltage (4543.5 MHz) counts 258.5 against 256, where band 13
+  (4490.5 MHz) counts 255.5. Cause: not the ILFD: the same band comes out with its range set to
+  4.4% and to 20% either way; the model's count or search is the next suspect. Fix: open (the
+  logic's). Run: the ss_hot parameter file of `signoff sim signoff/hagli.toml model --corner
+  ss_hot`, `model/sim.py --case power_up` with `ilfd_lock_low_pct` and `ilfd_lock_high_pct` at 4.4,
+  10 and 20.
