@@ -1,6 +1,7 @@
-// feedback cycles seen by the logic: two gray counters of fb4 cycles on opposite fb4 edges,
+// feedback cycles seen by the logic: two gray counts of fb4 cycles on opposite fb4 edges,
 // read in the clk_logic domain with the johnson phase {q1, q0} (00, 01, 11, 10), which says
-// which counter is still
+// which count is still. the fall count copies the rise count, so that the two agree whatever
+// the phase at which they start.
 module fb_count #(
   parameter int CW = 8
 ) (
@@ -19,8 +20,11 @@ module fb_count #(
   logic [1:0]    phase_index;
 
   // rise steps on 00 -> 01, fall on 11 -> 10
-  gray_counter #(.W(CW), .NEGEDGE(1'b0)) u_rise (.clk(fb4_q0), .rst_n(fb_rst_n), .gray(rise_gray));
-  gray_counter #(.W(CW), .NEGEDGE(1'b1)) u_fall (.clk(fb4_q0), .rst_n(fb_rst_n), .gray(fall_gray));
+  gray_counter #(.W(CW)) u_rise (.clk(fb4_q0), .rst_n(fb_rst_n), .gray(rise_gray));
+
+  always_ff @(negedge fb4_q0 or negedge fb_rst_n)
+    if (!fb_rst_n) fall_gray <= '0;
+    else fall_gray <= rise_gray;
 
   // one sampling edge for all of them, so that the values belong together
   sync2 #(.W(CW)) u_sync_rise  (.clk(clk), .rst_n(rst_n), .d(rise_gray), .q(rise_gray_s));

@@ -1,6 +1,5 @@
 module gray_counter #(
-  parameter int W       = 8,
-  parameter bit NEGEDGE = 1'b0
+  parameter int W = 8
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -13,28 +12,16 @@ module gray_counter #(
   assign bin_next = bin + 1'b1;
 
   // the gray output comes straight from a register: one bit changes an edge
-  if (NEGEDGE) begin : g_neg
-    always_ff @(negedge clk or negedge rst_n)
-      if (!rst_n) begin
-        bin  <= '0;
-        gray <= '0;
-      end else begin
-        bin  <= bin_next;
-        gray <= bin_next ^ (bin_next >> 1);
-      end
-  end else begin : g_pos
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        bin  <= '0;
-        gray <= '0;
-      end else begin
-        bin  <= bin_next;
-        gray <= bin_next ^ (bin_next >> 1);
-      end
-  end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      bin  <= '0;
+      gray <= '0;
+    end else begin
+      bin  <= bin_next;
+      gray <= bin_next ^ (bin_next >> 1);
+    end
 
 `ifndef SYNTHESIS
-  // one bit a step
   logic [W-1:0] gray_last;
   always @(gray) begin
     logic [W-1:0] step;

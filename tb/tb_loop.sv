@@ -1,0 +1,299 @@
+`timescale 1ns/1fs
+// the sequencer closing its loops around the block models; +scenario=NAME
+module tb_loop;
+  import params::*;
+
+  typedef enum int {
+    S_WAIT = 0, S_TRIM_SETTLE = 1, S_TRIM_COUNT = 2, S_BAND_SETTLE = 3, S_BAND_COUNT = 4,
+    S_CLOSE = 5, S_RELEASE = 6, S_ACQUIRE = 7, S_LOCKED = 8, S_FAIL = 9
+  } state_t;
+
+  logic       ref_clk = 0, rst_n;
+  logic       psel = 0, penable = 0, pwrite = 0;
+  logic [3:0] paddr = 0;
+  logic [7:0] pwdata = 0, prdata;
+  logic       clk_out, lock, lol, los, trim_fail;
+  bit         ref_on = 0, ref_glitch = 0;
+  real        t_ref, t_fb4;
+  int         failures = 0, seed = 7;
+  string      name;
+
+  hagli dut (.*);
+
+  wire [3:0] state = dut.u_ctrl.u_seq.state;
+
+  // reference: clean, stopped, or runt pulses at random spacing
+  always begin
+    if (ref_on) begin
+      ref_clk = 1;
+      #(t_ref / 2);
+      ref_clk = 0;
+      #(t_ref / 2);
+    end else if (ref_glitch) begin
+      #(0.5 * $urandom_range(1, 40));
+      ref_clk = 1;
+      #(0.1 + 0.05 * $urandom_range(0, 10));
+      ref_clk = 0;
+    end else @(ref_on or ref_glitch);
+  end
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s at %.3f us", name, what, $realtime / 1e3);
+    end
+  endtask
+
+  task automatic wait_for_lock(input real us, output real t);
+    real t0;
+    t0 = $realtime;
+    t  = -1;
+    fork : w
+      begin @(posedge lock); t = $realtime; end
+      begin #(us * 1e3); end
+    join_any
+    disable w;
+    if (t >= 0) t = (t - t0) / 1e3;
+  endtask
+
+  task automatic power_up();
+    ref_on = 1;
+    #(1.0) rst_n = 0;
+    #(20.0) rst_n = 1;
+  endtask
+
+  task automatic apb_write(input logic [3:0] a, input logic [7:0] d);
+    @(posedge dut.clk_logic);
+    {psel, pwrite, paddr, pwdata} <= {1'b1, 1'b1, a, d};
+    @(posedge dut.clk_logic);
+    penable <= 1;
+    @(posedge dut.clk_logic);
+    {psel, penable, pwrite} <= 3'b000;
+  endtask
+
+  function automatic int nearest_code();
+    real f10, d, best_d;
+    int best;
+    f10    = 10 * param("ref_mhz");
+    best_d = 1e9;
+    for (int c = 0; c < 8; c++) begin
+      d = dut.u_ilfd.f_trim[c] * 1e3 - f10;
+      d = d < 0 ? -d : d;
+      if (d < best_d) begin best_d = d; best = c; end
+    end
+    return best;
+  endfunction
+
+  function automatic int nearest_band();
+    real f30, d, best_d;
+    int best;
+    f30    = 30 * param("ref_mhz") * 1e-3;
+    best_d = 1e9;
+    for (int b = 0; b < 16; b++) begin
+      d = dut.u_vco.f_band[b] - f30;
+      d = d < 0 ? -d : d;
+      if (d < best_d) begin best_d = d; best = b; end
+    end
+    return best;
+  endfunction
+
+  // while the reference is lost the sequencer stands in reset with the vco off and the pump held
+  bit los_watch = 0;
+  always @(posedge dut.u_ctrl.u_seq.clk or state or los)
+    if (los_watch && los && dut.u_ctrl.seq_rst_n === 1'b0)
+      check(state == S_WAIT && dut.hold && !dut.vco_en && !lock, "sequencer active during los");
+
+  // after los clears, the first state out of the wait is the trim
+  task automatic expect_restart_at_trim(input real us);
+    real t;
+    @(negedge los);
+    wait (state != S_WAIT);
+    check(state == S_TRIM_SETTLE, $sformatf("restart in state %0d, not the trim", state));
+    wait_for_lock(us, t);
+    check(t > 0, "no relock after the reference returned");
+  endtask
+
+  task automatic lose_reference(input real gap_ns);
+    real t0;
+    ref_on = 0;
+    t0 = $realtime;
+    fork : w
+      @(posedge los);
+      #(12 * t_fb4);
+    join_any
+    disable w;
+    check(los === 1'b1, "los not within 12 fb4 cycles of the reference stopping");
+    check(dut.hold === 1'b1, "hold not raised with los");
+    #(gap_ns - ($realtime - t0));
+  endtask
+
+  real t_lock, t_lol;
+
+  initial begin
+    if (!$value$plusargs("scenario=%s", name)) $fatal(1, "+scenario=NAME");
+    t_ref = 1e3 / param("ref_mhz");
+    t_fb4 = 4 * t_ref;
+    void'($urandom(seed));
+    los_watch = 1;
+
+      if (name == "trim") begin
+        power_up();
+        wait (state == S_BAND_SETTLE);
+        #(1.0);
+        check(!trim_fail, "trim_fail set");
+        check(dut.u_ctrl.trim_code == nearest_code(),
+              $sformatf("trimmed code %0d, nearest %0d", dut.u_ctrl.trim_code, nearest_code()));
+        check(dut.vco_en && dut.hold, "band search without the vco held");
+      end
+
+      else if (name == "band_search") begin
+        power_up();
+        wait (state == S_CLOSE);
+        #(1.0);
+        check(dut.u_ctrl.band_found == nearest_band(),
+              $sformatf("band %0d, nearest %0d", dut.u_ctrl.band_found, nearest_band()));
+        check(dut.code == dut.u_ctrl.trim_code, "code not back at its trimmed value");
+        wait_for_lock(20, t_lock);
+        check(t_lock > 0, "no lock");
+      end
+
+      else if (name == "los_lock") begin
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no lock");
+        #(500.0);
+        lose_reference(3000);
+        ref_on = 1;
+        expect_restart_at_trim(40);
+      end
+
+      else if (name == "los_trim") begin
+        power_up();
+        wait (state == S_TRIM_COUNT && dut.u_ctrl.u_seq.mask == 4'b0010);
+        lose_reference(2000);
+        ref_on = 1;
+        expect_restart_at_trim(40);
+      end
+
+      else if (name == "los_search") begin
+        power_up();
+        wait (state == S_BAND_COUNT && dut.u_ctrl.u_seq.mask == 4'b0100);
+        lose_reference(2000);
+        ref_on = 1;
+        expect_restart_at_trim(40);
+      end
+
+      else if (name == "glitch_return") begin
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no lock");
+        lose_reference(1000);
+        // a return in bursts of runts and of clean cycles with gaps, then clean
+        repeat (6) begin
+          ref_glitch = 1;
+          #(200.0 + 100.0 * $urandom_range(0, 8));
+          ref_glitch = 0;
+          ref_on = 1;
+          #(100.0 * $urandom_range(1, 10));
+          ref_on = 0;
+          #(300.0 + 100.0 * $urandom_range(0, 5));
+        end
+        check(los === 1'b1, "los cleared during the glitching return");
+        ref_on = 1;
+        expect_restart_at_trim(50);
+      end
+
+      else if (name == "relock") begin
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no lock");
+        apb_write(4'd0, 8'h01);
+        @(negedge lock);
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no relock after restart");
+        check(dut.u_ctrl.u_regs.events == 2'b00, "events raised by a restart");
+      end
+
+      else if (name == "dead_ilfd") begin
+        dut.u_ilfd.ib_min = 1e9;
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock < 0, "locked with a dead ilfd");
+        check(trim_fail === 1'b1, "no trim_fail");
+        check(state == S_FAIL && !dut.vco_en, "not stopped after the retry");
+      end
+
+      else if (name == "ilfd_unlock") begin
+        real lock_low, lock_high, t0;
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no lock");
+        #(1000.0);
+        lock_low  = dut.u_ilfd.lock_low;
+        lock_high = dut.u_ilfd.lock_high;
+        dut.u_ilfd.lock_low  = -1;
+        dut.u_ilfd.lock_high = -1;
+        t0 = $realtime;
+        fork : w
+          @(posedge lol);
+          #(3 * 32 * t_fb4);
+        join_any
+        disable w;
+        // two whole windows after the one in which it happened
+        check(lol === 1'b1 && $realtime - t0 <= 3 * 32 * t_fb4,
+              $sformatf("lol %.2f us after the ilfd unlocked", ($realtime - t0) / 1e3));
+        dut.u_ilfd.lock_low  = lock_low;
+        dut.u_ilfd.lock_high = lock_high;
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no relock");
+      end
+
+      else if (name == "lock_long") begin
+        power_up();
+        wait_for_lock(40, t_lock);
+        check(t_lock > 0, "no lock");
+        fork : w
+          begin @(posedge los or negedge lock or posedge lol); check(0, "los, lol or lock lost in lock"); end
+          #(10000 * t_fb4);
+        join_any
+        disable w;
+      end
+
+      else if (name == "untested_neighbour") begin
+        // code 0 on target: every trial of the search lies above it
+        for (int c = 0; c < 8; c++) dut.u_ilfd.f_trim[c] = 1.5 * (1 + 0.0235 * c) * param("ref_mhz") / 150;
+        power_up();
+        wait (state == S_BAND_SETTLE || state == S_FAIL);
+        #(1.0);
+        check(dut.u_ctrl.trim_code == 0, $sformatf("trimmed code %0d, not 0", dut.u_ctrl.trim_code));
+        check(!trim_fail, "trim_fail set");
+      end
+
+      else if (name == "reach") begin
+        // the top code 0.5% below target, within half a step: no trim_fail
+        for (int c = 0; c < 8; c++) dut.u_ilfd.f_trim[c] = 1.5 * 0.995 * (1 - 0.0235 * (7 - c));
+        power_up();
+        wait (state == S_BAND_SETTLE || state == S_FAIL);
+        #(1.0);
+        check(dut.u_ctrl.trim_code == 7, $sformatf("trimmed code %0d, not 7", dut.u_ctrl.trim_code));
+        check(!trim_fail && state == S_BAND_SETTLE, "trim_fail within reach");
+      end
+
+      else if (name == "beyond_reach") begin
+        // the top code 2.5% below target: trim_fail, one retry, no lock
+        for (int c = 0; c < 8; c++) dut.u_ilfd.f_trim[c] = 1.5 * 0.975 * (1 - 0.0235 * (7 - c));
+        power_up();
+        wait_for_lock(30, t_lock);
+        check(t_lock < 0, "locked beyond reach");
+        check(trim_fail === 1'b1 && state == S_FAIL, "no trim_fail beyond reach");
+        check(dut.u_ctrl.u_seq.retried, "no retry");
+      end
+
+      else $fatal(1, "no scenario %s", name);
+
+    $display("scenario %s: %0d failures", name, failures);
+    $display("failures = %0d", failures);
+    $display("scenarios = 1");
+    $finish;
+  end
+endmodule
