@@ -16,6 +16,7 @@ module ilfd (
   real lock_low, lock_high, ib_min, t_start, t_delay;
   real t_in, f_in;
   logic q;
+  bit   in_lock;
   int   n;
 
   initial begin
@@ -51,7 +52,8 @@ module ilfd (
     while (!(ib > ib_min)) @(ib);
     #(t_start);
     while (ib > ib_min) begin
-      if (locked()) begin
+      in_lock = locked();
+      if (in_lock) begin
         // three input half-periods a half-period
         n = 0;
         while (n < 3 && !trim) begin
@@ -63,5 +65,6 @@ module ilfd (
       end
       q = ~q;
     end
+    in_lock = 0;
   end
 endmodule

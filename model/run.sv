@@ -9,7 +9,10 @@ module run;
   logic [7:0] pwdata = 0, prdata;
   logic clk_out, lock, lol, los, trim_fail;
   string kind, out;
-  real t_ref, t_lock, t_end;
+  real t_ref, t_lock, t_end, t_r = 0, closure_err = 0, vctrl_max = 0;
+  bit  is_closed = 0;
+  int  ilfd_unlocks = 0;
+  real t_unlock = -1, t_closed = 0;
   int fd;
 
   hagli dut (.*);
@@ -32,6 +35,31 @@ module run;
     t_end = param("power_up_us") * 1e3;
     #(1.0) rst_n = 0;
     #(10.0) rst_n = 1;
+    // after the first closure: its first feedback edge against the nearest reference edge, the
+    // highest vctrl, and how often the ilfd falls out of lock
+    fork
+      forever @(posedge ref_clk) t_r = $realtime;
+      begin
+        wait (dut.vco_en);
+        @(posedge dut.fb_rst_n);
+        @(posedge dut.fb);
+        closure_err = $realtime - t_r;
+        t_closed = $realtime;
+        if (closure_err > t_ref / 2) closure_err -= t_ref;
+        is_closed = 1;
+      end
+      forever begin
+        @(dut.vctrl);
+        if (is_closed && !dut.hold && dut.vctrl > vctrl_max) vctrl_max = dut.vctrl;
+      end
+      forever begin
+        @(negedge dut.u_ilfd.in_lock);
+        if (is_closed && dut.vco_en) begin
+          ilfd_unlocks++;
+          if (t_unlock < 0) t_unlock = $realtime;
+        end
+      end
+    join_none
     fork : wait_lock
       begin @(posedge lock); end
       begin #(t_end); end
@@ -41,6 +69,11 @@ module run;
     // stays locked for a while
     if (lock) #(2000.0);
     $display("lock_us = %.4f", t_lock / 1e3);
+    $display("closure_err_ns = %.4f", closure_err);
+    $display("vctrl_max_v = %.4f", vctrl_max);
+    $display("ilfd_unlocks = %0d", ilfd_unlocks);
+    $display("closed_us = %.4f", t_closed / 1e3);
+    $display("first_unlock_us = %.4f", t_unlock / 1e3);
     $display("locked_after_2us = %0d", lock);
     $display("band = %0d", dut.band);
     $display("code = %0d", dut.code);
