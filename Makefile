@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots clean
+.PHONY: test unit signoff sim lock plots clean logic reset-test
 
 # The tests: the measurement code's own, then the whole sign-off (its last line is the verdict)
 test: unit
@@ -30,6 +30,19 @@ lock:
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt
 	$(PY) benches/plot_vco.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
+
+# The logic: its bench of scenarios around the models, and its reset test
+logic: reset-test
+	$(PY) benches/logic.py
+
+RTL = rtl/sync2.sv rtl/reset_sync.sv rtl/gray_counter.sv rtl/activity.sv rtl/los_detect.sv \
+      rtl/fb_count.sv rtl/seq.sv rtl/regs.sv rtl/ctrl.sv
+
+reset-test:
+	mkdir -p build
+	iverilog -g2012 -o build/reset_test.vvp $(RTL) tb/reset_test.sv
+	vvp -n build/reset_test.vvp | tee build/reset_test.log
+	grep -q "^reset test passed" build/reset_test.log
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__

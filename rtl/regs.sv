@@ -1,12 +1,3 @@
-// register block on an apb-like port in the clk_logic domain
-//   0 control    [0] restart (reads 0), [1] code override, [2] band override
-//   1 overrides  [2:0] code, [7:4] band
-//   2 pump       [1:0] icp_scale: icp = (3 + icp_scale) x 100 ua
-//   3 status     [0] lock, [1] lol, [2] los, [3] trim_fail, [7:4] state
-//   4 result     [2:0] trimmed code, [7:4] band found
-//   5, 6 count   the last window's count, [7:0] and [9:8]
-//   7 events     [0] loss of lock, [1] loss of reference, since last cleared (write 1 to clear)
-//   8 to 15      the code that the band search sets for bands 2a ([2:0]) and 2a + 1 ([6:4])
 module regs #(
   parameter int          NW         = 10,
   parameter logic [47:0] CODE_TABLE = {3'd7, 3'd7, 3'd7, 3'd6, 3'd6, 3'd5, 3'd5, 3'd4,
@@ -57,10 +48,14 @@ module regs #(
       events  <= events | {los, lol};
       if (write)
         unique case (paddr)
+          // control: restart, code override, band override
           4'd0: {band_ovr_en, code_ovr_en} <= pwdata[2:1];
           4'd1: {band_ovr, code_ovr} <= {pwdata[7:4], pwdata[2:0]};
+          // icp = (3 + icp_scale) x 100 ua
           4'd2: icp_scale <= pwdata[1:0];
+          // loss of lock, loss of reference since cleared: write 1 to clear
           4'd7: events <= (events & ~pwdata[1:0]) | {los, lol};
+          // the code that the band search sets for bands 2a and 2a + 1
           4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13, 4'd14, 4'd15:
             code_table[6*paddr[2:0] +: 6] <= {pwdata[6:4], pwdata[2:0]};
           default: ;
@@ -72,6 +67,7 @@ module regs #(
       4'd0: prdata = {5'd0, band_ovr_en, code_ovr_en, 1'b0};
       4'd1: prdata = {band_ovr, 1'b0, code_ovr};
       4'd2: prdata = {6'd0, icp_scale};
+      // status, result, the last window's count
       4'd3: prdata = {state_code, trim_fail, los, lol, lock};
       4'd4: prdata = {band_found, 1'b0, trim_code};
       4'd5: prdata = last_count[7:0];

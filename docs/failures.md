@@ -163,3 +163,23 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   band 3 / code 1, from the bench's own trim and search). Cause: not traced yet; the ILFD's locked
   range at those corners (4.443 to 4.504 and 4.363 to 4.551 GHz) is the first suspect. Fix: open
   (`hagli:spec:lock_corners`). Run: the clean-clone CI run of commit 310cd91, bench `loop`.
+
+## logic
+- **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
+  due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.
+  Cause: the two Gray counts of fb4 cycles, one on each fb4 edge, started counting at a Johnson
+  phase that the logic does not know, so the count read on one edge stood one fb4 cycle from the
+  count read on the other, and each change of the Johnson phase's choice moved the reading by 4.
+  Fix: the falling-edge count copies the rising-edge count, so the two agree from any start. The
+  bench's `count_skew` scenario (the phase bits skewed by up to 3 ns against the count) guards it.
+  Run: `tb/tb_loop.sv` scenario `band_search` with a per-window monitor, before and after.
+- **The closure with the detector's up state set.** Symptom: with the first feedback edge 0.37 ns
+  ahead of its reference edge, vctrl ran to the rail (1.82 V) after the closure and lock came
+  0.85 us later. With the first edge 0.30 ns behind, vctrl peaked at 1.15 V. Cause: while the
+  feedback dividers are held, the reference edges set the detector's up output. The first
+  feedback edge then resets it just before its own reference edge, which starts a new up pulse
+  that the next feedback edge ends, a full period of error. Fix in the model: the detector is
+  held idle with the feedback dividers (parameter `pfd_rst` = 1): vctrl then peaked at 1.04 V for
+  the same leading edge. The transistor detector needs the same reset from the align block's
+  rst_n. Run: `python3 model/sim.py --case power_up --set pfd_rst=0 --set align_delay_ns=2.45`,
+  against `pfd_rst=1` and against `align_delay_ns=2.75`.
