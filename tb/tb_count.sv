@@ -1,6 +1,6 @@
 `timescale 1ns/1fs
-// the sequencer's count on its own, fed with ideal clocks: the phase bits skewed against the
-// count (+scenario=count_skew), and a locked feedback at each of the four reset alignments with
+// the sequencer's count on its own, fed with ideal clocks: the phase bit q1 skewed by up to
+// 1.5 ns against q0, which clocks the count (+scenario=count_skew), and a locked feedback at each of the four reset alignments with
 // skews of the feedback against the reference (+scenario=coincident_K, K = 0 to 3)
 module tb_count;
 
@@ -69,12 +69,12 @@ module tb_count;
     end
   endtask
 
-  // every lock window against the feedback cycles that it should hold
+  // every window against the feedback cycles that it should hold
   always @(posedge clk_logic)
-    if (dut.u_seq.armed && dut.u_seq.timer == 31
-        && (dut.u_seq.state == 7 || dut.u_seq.state == 8)) begin
+    if (dut.u_seq.armed && dut.u_seq.timer == 31 && (dut.u_seq.state == 7 || dut.u_seq.state == 8)
+        || dut.u_seq.timer == 63 && (dut.u_seq.state == 2 || dut.u_seq.state == 4)) begin
       real ideal, err;
-      ideal = 128.0 * T_REF / t_fb;
+      ideal = (dut.u_seq.timer + 1) * 4.0 * T_REF / t_fb;
       err   = dut.u_seq.count - ideal;
       windows++;
       if (err > worst) worst = int'($ceil(err));
@@ -96,11 +96,21 @@ module tb_count;
   initial begin
     if (!$value$plusargs("scenario=%s", name)) $fatal(1, "+scenario=NAME");
     if (name == "count_skew") begin
-      // off frequency, so that the windows sweep every phase of the feedback
-      t_fb = T_REF / 1.0037;
-      start();
+      // off frequency, so that the windows sweep every phase of the feedback: first the trim's
+      // windows (the counts as they start at power-up), restarted after each failure, then the
+      // lock windows after a closure
+      t_fb = T_REF / 1.013;
       for (int i = 0; i < 7; i++) begin
-        q1_skew = (i - 3) * 1.0;
+        q1_skew = (i - 3) * 0.5;
+        rst_n   = 1;
+        #(1.0) rst_n = 0;
+        #(3 * T_REF) rst_n = 1;
+        wait (dut.u_seq.state == 5 || dut.u_seq.state == 9);
+      end
+      apb_write(4'd1, 8'h84);
+      apb_write(4'd0, 8'h07);
+      for (int i = 0; i < 7; i++) begin
+        q1_skew = (i - 3) * 0.5;
         #(20 * 32 * 4 * T_REF);
       end
       check(windows > 100, $sformatf("only %0d windows", windows));
