@@ -84,6 +84,9 @@ module tb_count;
                       dut.u_seq.count, ideal, fb_skew, q1_skew, align));
     end
 
+  // the reference never stops here
+  always @(posedge los) check(0, "los with the reference running");
+
   task automatic start();
     rst_n = 1;
     #(1.0) rst_n = 0;

@@ -105,8 +105,10 @@ module tb_loop;
 
   // after los clears, the first state out of the wait is the trim
   task automatic expect_restart_at_trim(input real us);
-    real t;
+    real t, t0;
+    t0 = $realtime;
     @(negedge los);
+    $display("los_clear_us = %.3f", ($realtime - t0) / 1e3);
     wait (state != S_WAIT);
     check(state == S_TRIM_SETTLE, $sformatf("restart in state %0d, not the trim", state));
     wait_for_lock(us, t);
@@ -123,6 +125,7 @@ module tb_loop;
     join_any
     disable w;
     check(los === 1'b1, "los not within 12 fb4 cycles of the reference stopping");
+    $display("los_after_fb4_cycles = %.1f", ($realtime - t0) / t_fb4);
     check(dut.hold === 1'b1, "hold not raised with los");
     #(gap_ns - ($realtime - t0));
   endtask
@@ -242,6 +245,7 @@ module tb_loop;
         // two whole windows after the one in which it happened
         check(lol === 1'b1 && $realtime - t0 <= 3 * 32 * t_fb4,
               $sformatf("lol %.2f us after the ilfd unlocked", ($realtime - t0) / 1e3));
+        $display("lol_after_windows = %.2f", ($realtime - t0) / (32 * t_fb4));
         dut.u_ilfd.lock_low  = lock_low;
         dut.u_ilfd.lock_high = lock_high;
         wait_for_lock(40, t_lock);
