@@ -53,7 +53,7 @@ module fb_count #(
   // q1 = 0: the rise counter may be stepping (00 -> 01), read fall
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) n <= '0;
-    else if (phase_s[1]) n <= {rise_bin - 1'b1, 2'b00} + phase_index;
-    else n <= {fall_bin, 2'b00} + phase_index;
+    else if (phase_s[1]) n <= {rise_bin - 1'b1, phase_index};
+    else n <= {fall_bin, phase_index};
 
 endmodule

@@ -80,7 +80,6 @@ module seq #(
   logic          window_all, window_any, window_good;
 
   // the search's step, shared by the trim and the band search
-  logic          calibrating;
   logic [3:0]    band_q;
   logic [2:0]    code_q;
   logic [3:0]    top_code;
@@ -163,12 +162,10 @@ module seq #(
     end else step = '0;
   end
 
-  assign calibrating = (state == S_TRIM_COUNT) || (state == S_BAND_COUNT);
-
   // vctrl outside the pump's window throughout the lock window, or at any time in it
   assign window_all  = out_all && (vlo || vhi);
   assign window_any  = out_any || vlo || vhi;
-  assign window_good = distance(count, NW'(LOCK_TARGET)) <= LOCK_TOL && !window_any;
+  assign window_good = distance(count, NW'(LOCK_TARGET)) <= (NW+2)'(LOCK_TOL) && !window_any;
 
   always_comb begin
     state_d      = state;
@@ -280,7 +277,7 @@ module seq #(
               state_d = S_TRIM_SETTLE;
               lol_d   = 1'b1;
             end
-          end else if (distance(count, NW'(LOCK_TARGET)) > LOL_TOL || window_all) begin
+          end else if (distance(count, NW'(LOCK_TARGET)) > (NW+2)'(LOL_TOL) || window_all) begin
             state_d = S_TRIM_SETTLE;
             lol_d   = 1'b1;
           end
@@ -391,8 +388,6 @@ module seq #(
       powered    <= 1'b0;
       trim_code  <= 3'd4;
       band_found <= 4'd8;
-    end else if (!rst_n) begin
-      powered    <= powered;
     end else begin
       powered    <= powered_d;
       trim_code  <= trim_code_d;
@@ -450,7 +445,7 @@ module seq #(
         assert (vco_en && (state == S_ACQUIRE || state == S_LOCKED)) else $error("seq: pump closed before the closure");
       if (state == S_TRIM_COUNT)
         assert (trial <= 4'd7 && mask <= 4'b0100) else $error("seq: trim code out of range");
-      if (calibrating && neighbour)
+      if ((state == S_TRIM_COUNT || state == S_BAND_COUNT) && neighbour)
         assert (trial == sar_code || trial == sar_code + 1'b1) else $error("seq: the neighbour is no neighbour");
       if (state == S_FAIL)
         assert (trim_fail && !vco_en) else $error("seq: failed without trim_fail");
