@@ -1,4 +1,4 @@
-"""cml_buf bench: differential swing at the injection gates (4.5 and 4.6 GHz), output common mode,
+"""cml_buf bench: differential swing at the injection gates (4.5 and 4.6 GHz), their common mode,
 supply current (the buffer's own supply; its 100 uA reference comes from the bias's), input
 capacitance a side with its wire (from the input current's quadrature part), the ib node's voltage
 and the supply current with en = 0."""

@@ -4,7 +4,7 @@
 .param vin=0.5
 .param ncyc=30
 .param en_v={vdd}
-.param vinj_s=0.35
+.param vinj_s=1.0
 .option method=trap
 * Supplies: the buffer on its own source so that its current is read apart from the bias's
 Vdd vdd 0 {vdd}
@@ -20,16 +20,19 @@ XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Vinp inp 0 sin({vdd} {vin} {fin})
 Vinn inn 0 sin({vdd} {-vin} {fin})
 Xbuf vdd_buf 0 inp inn outp outn en ib_cml cml_buf
-* ILFD injection gates: nfet 30/0.15 nf=6, drains on the ILFD tank (vdd), sources on the core's
-* tail node (fixed DC)
-Vinj_d inj_d 0 {vdd}
+* the ILFD's injection gates as the ilfd block has them: AC-coupled, biased at vdd, drains on the
+* ILFD tank (vdd), sources on its tail node (fixed DC)
 Vinj_s inj_s 0 {vinj_s}
-XMinjp inj_d outp inj_s 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-XMinjn inj_d outn inj_s 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
+XCcp outp gp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCcn outn gn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRgp gp vdd 0 sky130_fd_pr__res_high_po w=0.35 l=20
+XRgn gn vdd 0 sky130_fd_pr__res_high_po w=0.35 l=20
+XMinjp vdd gp inj_s 0 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.9 as=15.1 pd=103 ps=112
+XMinjn vdd gn inj_s 0 sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.9 as=15.1 pd=103 ps=112
 .tran {1/(50*fin)} {ncyc/fin} 0 {1/(50*fin)}
 .control
 set num_threads=1
 run
-wrdata cml_buf.dat v(outp) v(outn) v(inp) i(Vinp) i(Vdd_buf) v(ib_cml)
+wrdata cml_buf.dat v(gp) v(gn) v(inp) i(Vinp) i(Vdd_buf) v(ib_cml)
 .endc
 .end

@@ -1,18 +1,3 @@
-"""ilfd bench: the divide-by-3 ILFD behind the CML buffer (benches/ilfd.sp).
-
-(a) Free-running frequency of each code in the trim state [R3] (ain = 0: VCO off, CML buffer
-    biased, its inputs at vdd).
-(b) The trim by the logic's own algorithm [R4]: 3-step successive approximation plus the untested
-    neighbour, on counts quantised as the logic counts (256 reference cycles; the target is
-    10 x fref plus the injection's pull: benches/sequence.py).
-(c) At the trimmed code, driven through the CML buffer at ain per side, the locking range by
-    bisection of the input frequency: one transient a step, each with its own settling time;
-    locked when the output's phase against every third input edge stays within 10% of an output
-    period over the last 50 output cycles (tool notes: bench methods).
-Prints trim_code, trim_fail, f_free_mhz, lock_low_ghz, lock_high_ghz, i_ilfd_ma, and the trims
-with the reference at 146.7 and 153.3 MHz (trim_code_ref_low, trim_code_ref_high,
-trim_reach_fails: second review S3).
-"""
 import os
 import sys
 
@@ -24,20 +9,31 @@ import sequence  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-AIN = 0.5             # VCO swing per side at the CML buffer's input, V
-F_START = 4.5e9       # the lock search starts here, where the loop runs
-SPAN = 0.12           # bisection brackets: 4.5 GHz -+12%
-STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz resolution)
+# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v)
+VCO_SWING = {"tt": 0.99, "ss_hot": 0.95, "ff_cold": 1.10}
+SPAN = 0.12           # bisection brackets: the start frequency -+12%
+STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz)
 T_ON = 15e-9          # injection fully on (benches/ilfd.sp ramps it in from 10 to 15 ns)
 T_SETTLE = 35e-9      # settling after the injection is on, before the 50 measured cycles
 MIN_AMP = 0.1         # V, differential peak: below it the tank is taken as not oscillating
+CELLS = ("ilfd", "cml_buf")
+VECTORS = "v(vinp)-v(vinn) v(tp)-v(tn) v(xilfd.gp)-v(xilfd.gn) i(vilfd) i(vcml)"
 
 
-def run_ilfd(tag, **params):
-    """One transient of benches/ilfd.sp; returns t, v(injp)-v(injn), v(tp)-v(tn), i(ILFD)."""
-    d = spice.run(tag, spice.deck("ilfd", **params))
-    t, (vinj, vtank, _vout, iilfd) = measure.read_wrdata(os.path.join(d, "ilfd.txt"), 4)
-    return t, vinj, vtank, iilfd
+def ain():
+    c = spice.corner()["name"]
+    if c not in VCO_SWING:
+        raise MeasureError(f"no VCO swing known at corner {c}")
+    return VCO_SWING[c]
+
+
+def run_ilfd(tag, extra="", nvec=5, **params):
+    """One transient of benches/ilfd.sp; returns t and the vectors written to ilfd.txt."""
+    text = spice.deck("ilfd", **params)
+    if extra:
+        text = text.replace(VECTORS, f"{VECTORS} {extra}", 1)
+    d = spice.run(tag, text)
+    return measure.read_wrdata(os.path.join(d, "ilfd.txt"), nvec)
 
 
 def amplitude(t, v, t_from):
@@ -46,10 +42,10 @@ def amplitude(t, v, t_from):
 
 
 def ilfd_free_freq(code, tag):
-    """Free-running frequency (Hz) of the ILFD at `code` in the trim state [R3], or None where
-    the tank does not oscillate. Importable: the loop bench trims with it."""
+    """Trim-state frequency (Hz) of the ILFD at `code`, or None where the tank does not
+    oscillate. Importable: the loop bench trims with it."""
     t_from = 30e-9
-    t, _vinj, vtank, _i = run_ilfd(tag, code=code, ain=0, tstop=60e-9)
+    t, (_vin, vtank, _vg, _i, _ic) = run_ilfd(tag, code=code, ain=0, tstop=60e-9)
     if amplitude(t, vtank, t_from) < MIN_AMP:
         return None
     try:
@@ -58,36 +54,73 @@ def ilfd_free_freq(code, tag):
         return None
 
 
-def locked_at(fin, code, tag):
-    """One transient at input fin: (locked, spread, ILFD current in A)."""
+def locked_at(fin, code, tag, extra="", nvec=5):
+    """One transient at input fin: a dict with locked, spread, the output's frequency and swing,
+    the supply currents, the gates' 3f0 swing, and the waveforms."""
     t_meas = T_ON + T_SETTLE
     tstop = t_meas + 52 * 3 / fin
-    t, vinj, vtank, iilfd = run_ilfd(tag, code=code, ain=AIN, fin=fin, tstop=tstop)
-    if amplitude(t, vtank, t_meas) < MIN_AMP:
-        return False, float("inf"), float(np.mean(iilfd[t >= t_meas]))
-    in_edges = measure.crossings(t, vinj, 0.0)
-    out_edges = measure.crossings(t, vtank, 0.0)
-    ok, spread = measure.divider_locked(out_edges, in_edges, 3, bound=0.1, last=50)
-    return ok, spread, float(np.mean(iilfd[t >= t_meas]))
+    t, v = run_ilfd(tag, extra, nvec, code=code, ain=ain(), fin=fin, tstop=tstop)
+    vin, vtank, vg, iilfd, icml = v[:5]
+    m = t >= t_meas
+    r = {"t": t, "v": v, "m": m, "amp": amplitude(t, vtank, t_meas),
+         "i_ilfd": -float(np.mean(iilfd[m])), "i_cml": -float(np.mean(icml[m])),
+         "v_gate": amplitude(t, vg, t_meas), "v_vco": amplitude(t, vin, t_meas)}
+    try:
+        r["f_out"] = measure.frequency(t, vtank, 0.0, t_start=t_meas)
+    except MeasureError:
+        r["f_out"] = float("nan")
+    if r["amp"] < MIN_AMP:
+        r["ok"], r["spread"] = False, float("inf")
+        return r
+    ok, spread = measure.divider_locked(measure.crossings(t, vtank, 0.0),
+                                        measure.crossings(t, vin, 0.0), 3, bound=0.1, last=50)
+    r["ok"], r["spread"] = ok, spread
+    return r
 
 
 def edge(code, f_in, f_out, side):
-    """Bisection between a locked input f_in and an unlocked f_out: the last locked frequency."""
-    ok, _, _ = locked_at(f_out, code, f"lock_{side}_bound")
-    if ok:
-        return f_out  # locks even at the bracket's end: the range reaches at least this far
+    """Bisection between a locked input f_in and an unlocked f_out: the last locked frequency,
+    and the output frequency at the bracket's end (off lock)."""
+    r = locked_at(f_out, code, f"lock_{side}_bound")
+    if r["ok"]:
+        return f_out, float("nan")  # locks at the bracket's end: the range reaches this far
+    f_off = r["f_out"]
     for k in range(STEPS):
         f = (f_in + f_out) / 2
-        ok, _, _ = locked_at(f, code, f"lock_{side}_{k}")
-        if ok:
+        if locked_at(f, code, f"lock_{side}_{k}")["ok"]:
             f_in = f
         else:
             f_out = f
-    return f_in
+    return f_in, f_off
+
+
+def device_nets():
+    """The nets to write for the terminals of the ILFD's and the buffer's MOSFETs, and each
+    device's (cell, indices of d, g, s in that list)."""
+    inst = {"ilfd": ("xilfd", ["vdd_ilfd", "0", "tp", "tn", "injp", "injn", "c0", "c1", "c2",
+                               "trim", "ib_ilfd"]),
+            "cml_buf": ("xcml", ["vdd_cml", "0", "vinp", "vinn", "injp", "injn", "vdd", "ib_cml"])}
+    with open(spice.env("SIGNOFF_NETLIST")) as f:
+        netlist = f.read()
+    nets, devs = [], []
+    for cell in CELLS:
+        x, outer = inst[cell]
+        found, ports = measure.mosfets(netlist, cell)
+        if len(ports) != len(outer):
+            raise MeasureError(f"{cell} has ports {ports}; the bench wires {len(outer)}")
+        for _name, terms in found:
+            idx = []
+            for n in terms:
+                net = outer[ports.index(n)] if n in ports else f"{x}.{n}"
+                if net not in nets:
+                    nets.append(net)
+                idx.append(nets.index(net))
+            devs.append((cell, idx))
+    return nets, devs
 
 
 def bench():
-    # (a), (b): the trim as the logic makes it, on counts quantised as the logic counts
+    # the trim as the logic makes it, on counts quantised as the logic counts
     free = {}
 
     def free_freq(code):
@@ -95,17 +128,12 @@ def bench():
         return free[code]
 
     code, counts, fail = sequence.trim_ilfd(free_freq)
-    for c in sorted(free):
-        f = free[c]
-        print(f"code {c}: f_free " + ("none" if f is None else f"{f / 1e6:.2f} MHz")
-              + f", count {counts[c]}", file=sys.stderr)
     figs = {"trim_code": code, "trim_fail": int(fail)}
     if free.get(code) is None:
         raise MeasureError(f"no oscillation at the trimmed code {code}")
     figs["f_free_mhz"] = free[code] / 1e6
 
-    # Second review S3: the same trim with the reference at its extremes, 146.7 and 153.3 MHz
-    # (codes already measured in this run are not run again)
+    # the same trim with the reference at its extremes
     def free_known(c):
         return free[c] if c in free else free_freq(c)
 
@@ -115,21 +143,39 @@ def bench():
         figs[name] = c_x
         fails += int(fail_x)
     figs["trim_reach_fails"] = fails
+    for c in sorted(free):
+        f = free[c]
+        print(f"code {c}: f_free " + ("none" if f is None else f"{f / 1e6:.2f} MHz"),
+              file=sys.stderr)
 
-    # (c) the locking range at the trimmed code, from 4.5 GHz (or 3 f_free if 4.5 does not lock)
-    f0 = F_START
-    ok, spread, i_lock = locked_at(f0, code, "lock_start")
-    if not ok:
-        f0 = 3 * free[code]
-        ok, spread, i_lock = locked_at(f0, code, "lock_start_3ffree")
-    if not ok:
-        raise MeasureError(f"code {code}: no lock at 4.5 GHz nor at 3 f_free = {f0 / 1e9:.4f} GHz "
-                           f"(phase spread {spread:.2f} output periods)")
-    figs["lock_low_ghz"] = edge(code, f0, f0 * (1 - SPAN), "low") / 1e9
-    figs["lock_high_ghz"] = edge(code, f0, f0 * (1 + SPAN), "high") / 1e9
-    figs["lock_range_pct"] = 100 * (figs["lock_high_ghz"] - figs["lock_low_ghz"]) \
-        / (figs["lock_high_ghz"] + figs["lock_low_ghz"])
-    figs["i_ilfd_ma"] = i_lock * 1e3
+    # the locked start at 3 f_free, with every device's terminals written for their peak voltage
+    nets, devs = device_nets()
+    f0 = 3 * free[code]
+    extra = " ".join(f"v({n})" for n in nets)
+    r = locked_at(f0, code, "lock_start", extra, 5 + len(nets))
+    if not r["ok"]:
+        raise MeasureError(f"code {code}: no lock at 3 f_free = {f0 / 1e9:.4f} GHz "
+                           f"(phase spread {r['spread']:.2f} output periods)")
+    v = r["v"][5:]
+    peak = {c: measure.peak_device_voltage([[v[k] for k in idx] for cell, idx in devs
+                                            if cell == c], r["m"]) for c in CELLS}
+
+    # the locking range by bisection of the input
+    low, f_off_low = edge(code, f0, f0 * (1 - SPAN), "low")
+    high, f_off_high = edge(code, f0, f0 * (1 + SPAN), "high")
+    figs["lock_low_ghz"] = low / 1e9
+    figs["lock_high_ghz"] = high / 1e9
+    figs["lock_centre_ghz"] = (low + high) / 2e9
+    figs["lock_range_pct"] = 100 * (high - low) / (high + low)
+    figs["centre_offset_pct"] = 100 * ((low + high) / 2 / f0 - 1)
+    figs["f_inj_free_mhz"] = np.nanmean([f_off_low, f_off_high]) / 1e6
+    figs["i_ilfd_ma"] = r["i_ilfd"] * 1e3
+    figs["i_cml_ma"] = r["i_cml"] * 1e3
+    figs["v_gate_v"] = r["v_gate"]
+    figs["v_vco_v"] = r["v_vco"]
+    figs["swing_v"] = r["amp"]
+    figs["vpeak_ilfd_v"] = peak["ilfd"]
+    figs["vpeak_cml_v"] = peak["cml_buf"]
     return figs
 
 

@@ -1,34 +1,37 @@
-ilfd bench: divide-by-3 ILFD driven through the CML buffer (free-running at ain = 0, else locking)
+ilfd bench: divide-by-3 ILFD driven through the CML buffer from a VCO tank (ain = 0: trim state)
 * INCLUDES
-.param code=4 fin=4.5e9 ain=0.5 tstop=90n
-* code {c2 c1 c0} as 0 / vdd levels
+.param code=4 fin=4.5e9 ain=1.0 tstop=90n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
-.param tmax={1/(50*fin)}
+.param tmax={ain > 0 ? 1/(50*fin) : 1/(50*1.6e9)}
+* the vco tank: coil_vco tuned to fin with the buffer's input, its loss from coil_q at 4.5 GHz
+.param lvco=1.2n cvco={1/(pow(6.283185307*fin,2)*lvco) - 12.5f - 18f}
+.param rsvco={6.283185307*4.5e9*lvco/coil_q} rpvco={pow(6.283185307*fin*lvco,2)/rsvco}
 .option method=trap
 
 Vdd vdd 0 {vdd}
-* The ILFD (core and coil) draws its supply through this 0 V source: i(vilfd) is its current
+* the ILFD and its coil draw their supply through Vilfd, the buffer through Vcml
 Vilfd vdd vdd_ilfd 0
+Vcml vdd vdd_cml 0
 Vc0 c0 0 {c0v}
 Vc1 c1 0 {c1v}
 Vc2 c2 0 {c2v}
-* trim = not vco_en: on in the trim state (ain = 0), off while the VCO drives the buffer
+* trim = not vco_en: high in the trim state, VCO off and the buffer biased
 Vtrim trim 0 {ain > 0 ? 0 : vdd}
-* The VCO's differential output at fin: ain per side around vdd (its tank's centre tap), ramped
-* in from 10 to 15 ns, after the ILFD has started free-running, as in the loop (trim first).
-* ain = 0 is the trim state [R3]: VCO off, CML buffer biased, its inputs at vdd.
-Binp vinp 0 V = {vdd} + {ain}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
-Binn vinn 0 V = {vdd} - {ain}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
-* A 0.5 ns differential kick starts the free-running tank in a symmetric simulation
+
+* the VCO: a Norton current into its own tank, ain differential peak at the tank, ramped in
+* from 10 to 15 ns after the ILFD has started, as in the loop (trim first)
+Bvco vinn vinp I = {ain/rpvco}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
+Xvcoil vinp vinn vdd 0 coil_vco
+Cvco vinp vinn {cvco}
+* a 0.5 ns differential kick starts the ILFD tank in a symmetric simulation
 Ikick tn tp PULSE(0 100u 0.1n 50p 50p 0.5n 1)
 
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
-* The spare ib_buf output's load: a diode-connected nfet
-Xibuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-* The CP and VCO outputs of the bias unused here: loaded by diodes as their blocks would
-Xicp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-Xivco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-Xcml vdd 0 vinp vinn injp injn vdd ib_cml cml_buf
+* the bias's outputs unused here, loaded by diodes as their blocks load them
+XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2
+Xcml vdd_cml 0 vinp vinn injp injn vdd ib_cml cml_buf
 Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd ilfd
 Xcoil tp tn vdd_ilfd 0 coil_ilfd
 Xbuf vdd 0 tp tn out outb ilfd_buf
@@ -37,6 +40,6 @@ Xbuf vdd 0 tp tn out outb ilfd_buf
 .control
 set num_threads=1
 run
-wrdata ilfd.txt v(injp)-v(injn) v(tp)-v(tn) v(out) i(vilfd)
+wrdata ilfd.txt v(vinp)-v(vinn) v(tp)-v(tn) v(xilfd.gp)-v(xilfd.gn) i(vilfd) i(vcml)
 .endc
 .end

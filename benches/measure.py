@@ -298,3 +298,48 @@ def worst(values, sense):
     if sense == "min":
         return min(vals)
     raise ValueError(sense)
+
+
+# --- Device voltages --------------------------------------------------------------------------
+
+def mosfets(netlist, cell):
+    """The MOSFETs of subcircuit `cell` in a flat netlist text: a list of (name, (d, g, s)), and
+    the subcircuit's ports. A MOSFET is an instance whose model name holds 'fet'."""
+    ports, devs, inside = None, [], False
+    for ln in netlist.splitlines():
+        s = ln.split()
+        if not s or s[0].startswith("*"):
+            continue
+        if s[0].lower() == ".subckt" and len(s) > 1:
+            inside = s[1] == cell
+            if inside:
+                ports = s[2:]
+            continue
+        if s[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and s[0][0] in "xXmM" and len(s) > 5 and "fet" in s[5].lower():
+            devs.append((s[0], (s[1], s[2], s[3])))
+    if ports is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    if not devs:
+        raise MeasureError(f"no MOSFETs in subcircuit {cell}")
+    return devs, ports
+
+
+def peak_device_voltage(terminals, mask=None):
+    """The largest voltage between two of drain, gate and source over all devices: terminals is a
+    list of (vd, vg, vs) arrays (the bulk's junctions are reverse-biased diodes and left out)."""
+    if not terminals:
+        raise MeasureError("no devices to take a peak voltage of")
+    peak = 0.0
+    for vd, vg, vs in terminals:
+        vd, vg, vs = (np.asarray(x, float) for x in (vd, vg, vs))
+        if mask is not None:
+            vd, vg, vs = vd[mask], vg[mask], vs[mask]
+        if vd.size == 0 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(vg))
+                                and np.all(np.isfinite(vs))):
+            raise MeasureError("a device's terminal voltages are empty or not finite")
+        peak = max(peak, float(np.max(np.abs(vd - vg))), float(np.max(np.abs(vg - vs))),
+                   float(np.max(np.abs(vd - vs))))
+    return peak

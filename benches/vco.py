@@ -1,4 +1,5 @@
-"""vco bench: the VCO's 16 bands over the vctrl window, loaded by the CML buffer [R8].
+"""vco bench: the VCO's 16 bands over the vctrl window, loaded by the CML buffer, which drives
+the ILFD's injection gates [R8].
 
 Each run is one transient of benches/vco.sp (one band, one vctrl): the frequency of v(tp) - v(tn)
 from its interpolated rising zero crossings over the last 16 ns (60 cycles or more), after 5 ns to
@@ -13,6 +14,7 @@ voltage, for the tuning curves). Prints:
                   the band that holds 4.5 GHz nearest the window's middle (tool notes: Kvco)
   swing_v         differential peak swing at that point; swing_min_v the least over all runs
   idd_ma          the VCO's supply current at that point
+  vpeak_vco_v     largest voltage between two terminals of a VCO device, in the run of largest swing
 Writes bands.csv (band, vctrl, f_hz) into the run folder for plot_vco.py.
 vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import."""
 import csv
@@ -39,7 +41,7 @@ NoOscillation = measure.NoOscillation
 # benches whose cells do not list cml_buf (pump); the vco bench itself always uses the buffer.
 BUF_STAND_IN = ["* cml_buf is not among this bench's cells: its input load stands in",
                 "Cbuf_inp tp 0 27f", "Cbuf_inn tn 0 27f"]
-BUF_LINES = ("Xbuf ", "Vinj_s ", "XMinjp ", "XMinjn ")
+BUF_LINES = ("Xbuf ", "Xilfd ", "Xicoil ")
 
 
 def _defines(path, cell, depth=0):
@@ -64,6 +66,10 @@ def _has_cml_buf():
 def _deck(band, vctrl, **params):
     text = spice.deck("vco", band=band, vctrl=f"{vctrl:.4f}", **params)
     if _has_cml_buf():
+        if not _defines(spice.env("SIGNOFF_NETLIST"), "ilfd"):
+            # the bench's cells lack the ILFD that loads the buffer: its schematic stands in
+            inc = f".include {spice.env('SIGNOFF_NETLIST')}"
+            text = text.replace(inc, inc + f"\n.include {spice.ROOT}/blocks/ilfd.spice", 1)
         return text
     lines = [ln for ln in text.splitlines() if not ln.startswith(BUF_LINES)]
     k = next(i for i, ln in enumerate(lines) if ln.startswith("Xcoil "))
@@ -91,13 +97,40 @@ def vco_run(band, vctrl, tag, **params):
     return float(f), float(swing), float(idd)
 
 
+def vco_peak(band, vctrl, tag):
+    """Largest voltage between two terminals (drain, gate, source) of any VCO device, V."""
+    outer = ["vdd_vco", "0", "tp", "tn", "vctrl", "b0", "b1", "b2", "b3", "en", "ib_vco"]
+    with open(spice.env("SIGNOFF_NETLIST")) as f:
+        devs, ports = measure.mosfets(f.read(), "vco")
+    if len(ports) != len(outer):
+        raise measure.MeasureError(f"vco has ports {ports}; the bench wires {len(outer)}")
+    nets, idx = [], []
+    for _name, terms in devs:
+        k = []
+        for n in terms:
+            net = outer[ports.index(n)] if n in ports else f"xvco.{n}"
+            if net not in nets:
+                nets.append(net)
+            k.append(nets.index(net))
+        idx.append(k)
+    base = "wrdata vco.txt v(tp) v(tn) i(Vvco)"
+    text = _deck(band, vctrl)
+    if base not in text:
+        raise measure.MeasureError(f"benches/vco.sp has no line '{base}'")
+    text = text.replace(base, base + " " + " ".join(f"v({n})" for n in nets), 1)
+    d = spice.run(tag, text)
+    t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(nets))
+    v = v[3:]
+    return measure.peak_device_voltage([[v[j] for j in k] for k in idx], t >= T_SETTLE)
+
+
 def vco_freq(band, vctrl, tag, **params):
     """Frequency (Hz) of the VCO in this band at this vctrl, at the bench's corner."""
     return vco_run(band, vctrl, tag, **params)[0]
 
 
 def bench():
-    rows, bands, swings = [], [], []
+    rows, bands, swings, points = [], [], [], []
     for b in range(BANDS):
         f = []
         for v in WINDOW:
@@ -105,6 +138,7 @@ def bench():
             rows.append((b, v, fv))
             f.append(fv)
             swings.append(sw)
+            points.append((b, v))
         if not f[0] < f[1] < f[2]:
             raise measure.MeasureError(f"band {b}: f does not rise with vctrl: {f}")
         bands.append(f)
@@ -125,6 +159,8 @@ def bench():
     f_lo, sw_lo, i_lo = vco_run(b45, v45 - KVCO_STEP, "vco_kvco_lo")
     f_hi, sw_hi, i_hi = vco_run(b45, v45 + KVCO_STEP, "vco_kvco_hi")
     kvco = (f_hi - f_lo) / (2 * KVCO_STEP)
+    b_pk, v_pk = points[int(np.argmax(swings))]
+    vpeak = vco_peak(b_pk, v_pk, "vco_peak")
     if not kvco > 0:
         raise measure.MeasureError(f"Kvco at band {b45}, {v45:.3f} V is {kvco:g} Hz/V")
     return {
@@ -137,6 +173,8 @@ def bench():
         "swing_v": (sw_lo + sw_hi) / 2,
         "swing_min_v": min(swings),
         "idd_ma": (i_lo + i_hi) / 2 * 1e3,
+        "swing_max_v": max(swings),
+        "vpeak_vco_v": vpeak,
     }
 
 

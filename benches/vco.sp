@@ -23,18 +23,15 @@ Ikick tp tn PWL(0 0 20p 1m 60p 1m 80p 0)
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 * The bias's outputs unused here, loaded by diodes as their blocks load them
 XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-XDilfd ib_ilfd ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3
 XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
 Xvco vdd_vco 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco
 Xcoil tp tn vdd_vco 0 coil_vco
-* The CML buffer loads the tank as in the loop [R8]
+* The CML buffer loads the tank and drives the ILFD's injection gates as in the loop (code 5,
+* trim low)
 Xbuf vdd 0 tp tn injp injn vdd ib_cml cml_buf
-* Its outputs loaded by the ILFD's injection pair (M3/M4 of the ilfd block, 24/0.15 nf=8): drains
-* on the ILFD tank (vdd), sources on the ILFD core's tail node (0.77 V at tt, from its op)
-Vinj_s inj_s 0 0.77
-XMinjp vdd injp inj_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
-XMinjn vdd injn inj_s 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
+Xilfd vdd 0 itp itn injp injn vdd 0 vdd 0 ib_ilfd ilfd
+Xicoil itp itn vdd 0 coil_ilfd
 
 .tran {tmax} {tstop} 0 {tmax}
 .control

@@ -285,3 +285,59 @@ def test_bisect_highest_bad_brackets_fail():
         m.bisect_highest(lambda f: False, 1.0, 2.0, 5, "division")
     with pytest.raises(MeasureError, match="raise the bracket"):
         m.bisect_highest(lambda f: True, 1.0, 2.0, 5, "division")
+
+
+# --- Device voltages ------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt other a b
+XMo a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends other
+.subckt pair vdd vss tp tn
+XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XC1 tp tn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends pair
+"""
+
+
+def test_mosfets_known():
+    devs, ports = m.mosfets(NETLIST, "pair")
+    assert ports == ["vdd", "vss", "tp", "tn"]
+    assert devs == [("XM1", ("tp", "tn", "tail")), ("XM2", ("tn", "tp", "tail"))]
+
+
+def test_mosfets_missing_cell_or_devices():
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        m.mosfets(NETLIST, "ilfd")
+    with pytest.raises(MeasureError, match="no MOSFETs"):
+        m.mosfets(".subckt c a b\nR1 a b 1k\n.ends c\n", "c")
+
+
+def test_peak_device_voltage_known_answer():
+    t = np.linspace(0, 1e-9, 1001)
+    vp = 1.8 + 0.95 * np.sin(2 * np.pi * 1.5e9 * t)
+    vn = 1.8 - 0.95 * np.sin(2 * np.pi * 1.5e9 * t)
+    tail = np.full_like(t, 0.9)
+    # cross-coupled: drain-gate is the differential swing, 1.9 V at its peak
+    peak = m.peak_device_voltage([(vp, vn, tail), (vn, vp, tail)])
+    assert peak == pytest.approx(1.9, abs=1e-3)
+
+
+def test_peak_device_voltage_worst_in_both_orders():
+    a = (np.array([2.0, 0.0]), np.zeros(2), np.zeros(2))
+    b = (np.array([1.0, 0.0]), np.zeros(2), np.array([-1.5, 0.0]))
+    assert m.peak_device_voltage([a, b]) == pytest.approx(2.5)
+    assert m.peak_device_voltage([b, a]) == pytest.approx(2.5)
+    # the mask leaves the start out
+    assert m.peak_device_voltage([a], mask=np.array([False, True])) == 0.0
+
+
+def test_peak_device_voltage_garbled_fails():
+    with pytest.raises(MeasureError, match="no devices"):
+        m.peak_device_voltage([])
+    bad = (np.array([np.nan, 0.0]), np.zeros(2), np.zeros(2))
+    with pytest.raises(MeasureError, match="not finite"):
+        m.peak_device_voltage([bad])
+    with pytest.raises(MeasureError, match="empty"):
+        m.peak_device_voltage([(np.zeros(2),) * 3], mask=np.array([False, False]))

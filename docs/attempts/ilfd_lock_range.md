@@ -10,6 +10,9 @@ layout comes in the third issue.
 | 1 | 24 um core, 24 um injection pair with its body at vss, tank Q 11 (no de-Q) | locks over less than +-0.5% at tt | scratch range scans of `benches/ilfd.sp` at tt |
 | 2 | injection pair widened step by step (24 to 192 um) with its body on the tail node (no body effect at the 0.9 V tail), core at 96 um so that the injection does not quench it, 700 ohm de-Q resistor (Q about 5) | +-1.45% at tt (4.373 to 4.502 GHz at code 4); +-0.68% at ss_hot, +-2.08% at ff_cold | `signoff sim signoff/hagli.toml ilfd --corner tt` (also ss_hot, ff_cold) |
 | 3 | injection pair at 256 and 288 um; de-Q resistor below 700 ohm; 300 fF more on the tail node to raise its 2f0 | no wider than attempt 2 (the tail's 2f0 stays at 60 to 80 mV, set by the pair's commutation) | scratch range scans at tt |
+| 4 | 16 nH coil at the corner's Q (no de-Q resistor); core 48 um and injection pair 96 um sharing a 1.43 mA tail, both bodies at vss; injection gates AC-coupled from a 6 mA CML buffer (112 ohm loads, 0.6 V differential at the gates) and biased at vdd, the core's own gate level, so that the pair's overdrive is the core's | tracks 4.41 to 4.59 GHz at tt (+-2.0%); at ss_hot the oscillation dies where the input leaves the range's top and does not restart | scratch chirp runs of `benches/ilfd.sp` (input swept 4.2 to 4.8 GHz in 200 ns, the output's frequency against a third of the input's) at tt and ss_hot |
+| 5 | as 4 with stronger injection (0.83 and 0.86 V at the gates from 190 and 250 ohm loads; core 32 to 44 um; tail 1.1 mA) or weaker (gates 0.15 to 0.4 V below the core's level, as a replica with a lower overdrive would set them); a 20 nH coil; the gates also fed from the opposite tank node | the stronger cases quench the oscillation at tt; gates 0.2 and 0.4 V low give no pull at all over 4.2 to 4.8 GHz; 20 nH +-1.4%; cross-fed gates +-0.8% | scratch chirp runs at tt |
+| 6 | the injection pair on a tail of its own, AC-coupled to the core's tail through 1 pF so that the core's 2f0 reaches its sources: 96, 144 and 192 um at 1.2, 1.6 and 2.4 mA, core 48 um at 0.8 to 1.0 mA | +-1.5% (96 um), +-2.0% (144 um) and +-1.8% (192 um) at tt; 144 um beside a 1.0 mA core +-1.8% at ss_hot and +-1.8% at ff_cold, and no quench at any corner | scratch chirp runs at tt, ss_hot, ff_cold |
 
 Best figures (the design of attempt 2, trimmed with the target that carries the injection's pull,
 `benches/sequence.py`; the clean-clone CI run of the first issue, bench `ilfd`): tt 4.454 to
