@@ -27,11 +27,13 @@ def ain():
     return VCO_SWING[c]
 
 
-def run_ilfd(tag, extra="", nvec=5, **params):
+def run_ilfd(tag, extra="", nvec=5, save="", **params):
     """One transient of benches/ilfd.sp; returns t and the vectors written to ilfd.txt."""
     text = spice.deck("ilfd", **params)
     if extra:
         text = text.replace(VECTORS, f"{VECTORS} {extra}", 1)
+    if save:
+        text = text.replace("\nrun\n", f"\nsave all {save}\nrun\n", 1)
     d = spice.run(tag, text)
     return measure.read_wrdata(os.path.join(d, "ilfd.txt"), nvec)
 
@@ -54,16 +56,16 @@ def ilfd_free_freq(code, tag):
         return None
 
 
-def locked_at(fin, code, tag, extra="", nvec=5):
+def locked_at(fin, code, tag, extra="", nvec=5, save=""):
     """One transient at input fin: a dict with locked, spread, the output's frequency and swing,
     the supply currents, the gates' 3f0 swing, and the waveforms."""
     t_meas = T_ON + T_SETTLE
     tstop = t_meas + 52 * 3 / fin
-    t, v = run_ilfd(tag, extra, nvec, code=code, ain=ain(), fin=fin, tstop=tstop)
+    t, v = run_ilfd(tag, extra, nvec, save, code=code, ain=ain(), fin=fin, tstop=tstop)
     vin, vtank, vg, iilfd, icml = v[:5]
     m = t >= t_meas
     r = {"t": t, "v": v, "m": m, "amp": amplitude(t, vtank, t_meas),
-         "i_ilfd": -float(np.mean(iilfd[m])), "i_cml": -float(np.mean(icml[m])),
+         "i_ilfd": float(np.mean(iilfd[m])), "i_cml": float(np.mean(icml[m])),
          "v_gate": amplitude(t, vg, t_meas), "v_vco": amplitude(t, vin, t_meas)}
     try:
         r["f_out"] = measure.frequency(t, vtank, 0.0, t_start=t_meas)
@@ -108,14 +110,14 @@ def device_nets():
         found, ports = measure.mosfets(netlist, cell)
         if len(ports) != len(outer):
             raise MeasureError(f"{cell} has ports {ports}; the bench wires {len(outer)}")
-        for _name, terms in found:
+        for name, terms in found:
             idx = []
             for n in terms:
                 net = outer[ports.index(n)] if n in ports else f"{x}.{n}"
                 if net not in nets:
                     nets.append(net)
                 idx.append(nets.index(net))
-            devs.append((cell, idx))
+            devs.append((cell, name, idx))
     return nets, devs
 
 
@@ -149,16 +151,28 @@ def bench():
               file=sys.stderr)
 
     # the locked start at 3 f_free, with every device's terminals written for their peak voltage
+    # and the drain currents of the core (xm1, xm2) and injection (xm3, xm4) pairs
     nets, devs = device_nets()
     f0 = 3 * free[code]
-    extra = " ".join(f"v({n})" for n in nets)
-    r = locked_at(f0, code, "lock_start", extra, 5 + len(nets))
+    ids = [f"@m.xilfd.xm{k}.msky130_fd_pr__nfet_01v8[id]" for k in (1, 2, 3, 4)]
+    written = [n for n in nets if n != "0"]
+    extra = " ".join(f"v({n})" for n in written) + " " + " ".join(ids)
+    r = locked_at(f0, code, "lock_start", extra, 5 + len(written) + 4, " ".join(ids))
     if not r["ok"]:
         raise MeasureError(f"code {code}: no lock at 3 f_free = {f0 / 1e9:.4f} GHz "
                            f"(phase spread {r['spread']:.2f} output periods)")
-    v = r["v"][5:]
-    peak = {c: measure.peak_device_voltage([[v[k] for k in idx] for cell, idx in devs
-                                            if cell == c], r["m"]) for c in CELLS}
+    by_net = dict(zip(written, r["v"][5:5 + len(written)]), **{"0": np.zeros_like(r["t"])})
+    v = [by_net[n] for n in nets]
+    i1, i2, i3, i4 = r["v"][5 + len(written):]
+    t_from = r["t"][r["m"]][0]
+    i_osc = measure.fundamental(r["t"], i1 - i2, f0 / 3, t_from)
+    i_inj = measure.fundamental(r["t"], i3 - i4, f0 / 3, t_from)
+    peak = {c: 0.0 for c in CELLS}
+    for cell, name, idx in devs:
+        p = measure.peak_device_voltage([[v[k] for k in idx]], r["m"])
+        if p > peak[cell]:
+            peak[cell] = p
+            print(f"{cell}: {name} {p:.3f} V", file=sys.stderr)
 
     # the locking range by bisection of the input
     low, f_off_low = edge(code, f0, f0 * (1 - SPAN), "low")
@@ -168,7 +182,10 @@ def bench():
     figs["lock_centre_ghz"] = (low + high) / 2e9
     figs["lock_range_pct"] = 100 * (high - low) / (high + low)
     figs["centre_offset_pct"] = 100 * ((low + high) / 2 / f0 - 1)
-    figs["f_inj_free_mhz"] = np.nanmean([f_off_low, f_off_high]) / 1e6
+    off = [f for f in (f_off_low, f_off_high) if np.isfinite(f)]
+    if not off:
+        raise MeasureError("the range reaches both bracket ends: no off-lock frequency measured")
+    figs["f_inj_free_mhz"] = float(np.mean(off)) / 1e6
     figs["i_ilfd_ma"] = r["i_ilfd"] * 1e3
     figs["i_cml_ma"] = r["i_cml"] * 1e3
     figs["v_gate_v"] = r["v_gate"]
@@ -176,6 +193,11 @@ def bench():
     figs["swing_v"] = r["amp"]
     figs["vpeak_ilfd_v"] = peak["ilfd"]
     figs["vpeak_cml_v"] = peak["cml_buf"]
+    # injection to oscillator current at f0, and the range that the locking relation gives for it
+    m = i_inj / i_osc
+    q = spice.corner()["coil_q"]
+    figs["i_inj_ratio"] = m
+    figs["relation_pct"] = 100 / (2 * q) * m / np.sqrt(1 - m * m) if m < 1 else float("inf")
     return figs
 
 

@@ -21,7 +21,9 @@ Vtrim trim 0 {ain > 0 ? 0 : vdd}
 * the VCO: a Norton current into its own tank, ain differential peak at the tank, ramped in
 * from 10 to 15 ns after the ILFD has started, as in the loop (trim first)
 Bvco vinn vinp I = {ain/rpvco}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
-Xvcoil vinp vinn vdd 0 coil_vco
+* its centre tap through 50 ohm: the VCO's pair damps the tank's common mode, which else rings
+Xvcoil vinp vinn vct 0 coil_vco
+Rvct vct vdd 50
 Cvco vinp vinn {cvco}
 * a 0.5 ns differential kick starts the ILFD tank in a symmetric simulation
 Ikick tn tp PULSE(0 100u 0.1n 50p 50p 0.5n 1)

@@ -29,7 +29,7 @@ XMtg_p trim_g trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMtg_n trim_g trim ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XCtrp tp trp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4                                        $ 0.7 % of f
 XCtrn tn trn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XMtrs trp trim_g trn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMtrs trp trim_g trn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 XRtrp trp trim vss sky130_fd_pr__res_high_po w=0.35 l=16
 XRtrn trn trim vss sky130_fd_pr__res_high_po w=0.35 l=16
 

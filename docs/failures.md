@@ -10,6 +10,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   into triode at the swing's bottom while the off side still conducted; a 0.5 GHz run gave the same
   0.69 V, so it was not bandwidth. Fix: a 14 um pair and 168 ohm loads: 0.754 V. Run: scratch
   `benches/cml_buf.py` at ss_hot with an ideal 100 uA reference.
+- **A larger swing quenched the ILFD.** Symptom: with 190 and 250 ohm loads (0.83 and 0.86 V
+  differential at the injection gates) the ILFD's oscillation died at tt once the input reached its
+  range. Cause: in an ILFD whose injection pair shares the core's tail, the pair's mean current
+  grows with the square of its gate swing and is taken from the core. Fix: the ILFD's injection pair
+  got a tail of its own; the buffer keeps 112 ohm loads and 6 mA, 0.5 to 0.6 V at the gates, which
+  is not what limits the range there (0.87 V gave +-1.3% against +-1.5% at 0.52 V). Run: scratch
+  chirp runs of `benches/ilfd.sp` at tt.
 
 ## ilfd_buf
 - **Slow edges at ss_hot.** Symptom: output edges of 131/111 ps at ss_hot with two stages. Cause:
@@ -130,6 +137,25 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   sequence: the trim aims 3 counts (1.2%) above 10 x fref (`benches/sequence.py`), which at tt
   picks code 5 and centres 4.5 GHz in the range; the logic will carry it as a register's reset
   value. Run: `benches/ilfd.py`'s `run_ilfd` by hand at tt with ain = 0 and 0.5 at 4.0 and 4.9 GHz.
+- **No oscillation with the injection pair's body on the tail.** Symptom: the 16 nH tank never
+  started at tt. Cause: at the 1.0 V tail the body tie gave the injection pair a threshold 0.3 V
+  below the core's, so it took 83% of the shared tail (0.59 against 0.12 mA a device). Fix: both
+  bodies at vss. Run: scratch operating point at tt.
+- **Injection quenched the oscillation at ss_hot.** Symptom: with the injection pair (96 um) and the
+  core (48 um) on one 1.43 mA tail, the tank died at ss_hot when the input left the locked range's
+  top, and never restarted; at tt the same happened with 0.83 V at the gates or a 1.1 mA tail.
+  Cause: the pair's mean current grows with its 3f0 swing and starves the core. Fix: the injection
+  pair has its own 1.6 mA tail, AC-coupled to the core's through 1 pF, which carries the core's 2f0
+  to its sources; no quench at any corner. Run: scratch chirp runs at tt and ss_hot.
+- **Gates below the core's level gave no injection.** Symptom: with the AC-coupled gates biased 0.2
+  or 0.4 V below vdd (a replica with a lower overdrive) the ILFD's frequency did not move over
+  4.2 to 4.8 GHz. Fix: gates at vdd, the core's own gate level, so the pair's overdrive is the
+  core's, which the tail current holds. Run: scratch chirp runs at tt.
+- **The locked range sits above the injected free-running frequency.** Symptom: with the new pair
+  the range's centre lies 0.6 to 1% above the frequency that the ILFD runs at with injection on and
+  off lock (the first cut's lay below). Fix: the trim state takes capacitance out (0.7% of f), so
+  that the trim-state frequency is the range's centre; the trim aims at 10 x fref with no offset.
+  Run: scratch chirp runs at tt, ss_hot and ff_cold.
 
 ## loop (whole transistor deck)
 - **The loop railed: the ILFD never locked.** Symptom: in the first whole transistor run at tt
