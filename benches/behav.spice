@@ -120,9 +120,9 @@ Bpair_n tn vss I = 0.5*v(it,vss)*(1+tanh(4*v(tp,tn)))
 
 * ---------------------------------------------------------------------------------------------
 * cml_buf_b: resistor-loaded pair, a gain-limited copy of the VCO into the ILFD's injection gates
-* I(outn -> vss) = It/2 (1 + tanh(5/V x v(inp, inn))), It = 4.5 mA x I(ib)/100 uA x s(en)
-* Loads 155 ohm: output common mode vdd - 155 x It/2 = 1.45 V; swing +-0.35 V a side
-* (0.7 V differential); small-signal gain It/2 x 5/V x 155 ohm = 1.7
+* I(outn -> vss) = It/2 (1 + tanh(5/V x v(inp, inn))), It = 6 mA x I(ib)/100 uA x s(en)
+* Loads 112 ohm: output common mode vdd - 112 x It/2 = 1.46 V; swing +-0.34 V a side
+* (0.67 V differential); small-signal gain It/2 x 5/V x 112 ohm = 1.7
 .subckt cml_buf_b vdd vss inp inn outp outn en ib
 * ib diode stand-in: 100 uA at 0.7 V
 Rib ib vss 7k
@@ -130,12 +130,12 @@ Rib ib vss 7k
 Cin_p inp vss 10f
 Cin_n inn vss 10f
 Bon on vss V = 0.5*(1+tanh((v(en,vss)-0.5*v(vdd,vss))/0.05))
-Bit it vss V = 4.5m*v(ib,vss)/0.7*v(on,vss)
-RL_p vdd outp 155
-RL_n vdd outn 155
+Bit it vss V = 6m*v(ib,vss)/0.7*v(on,vss)
+RL_p vdd outp 112
+RL_n vdd outn 112
 Bpair_p outn vss I = 0.5*v(it,vss)*(1+tanh(5*v(inp,inn)))
 Bpair_n outp vss I = 0.5*v(it,vss)*(1+tanh(5*v(inn,inp)))
-* Output nodes' own capacitance, 20 fF a side: pole 1/(2 pi 155 ohm 20 fF) = 51 GHz
+* Output nodes' own capacitance, 20 fF a side: pole 1/(2 pi 112 ohm 20 fF) = 71 GHz
 Co_p outp vss 20f
 Co_n outn vss 20f
 .ends cml_buf_b
@@ -143,12 +143,12 @@ Co_n outn vss 20f
 * ---------------------------------------------------------------------------------------------
 * ilfd_b: divide-by-3 of the injection v(injp, injn): its rising zero crossings are counted by an
 * XSPICE divider; the third-rate square s (0/1) steers I0 between the two tank sides; the tank
-* (the bench's coil_ilfd, 8 nH, centre tap to vdd) filters it to a 1.5 GHz sine about vdd.
-* I(tp -> vss) = I0 s, I(tn -> vss) = I0 (1 - s), I0 = 2.2 mA x I(ib)/100 uA: fundamental of the
-* 1/3-duty square 4/pi sin(pi/3) I0 into Rp/2 = Q w L / 2 = 415 ohm: 1 V differential peak
-* Tank per side: C = 1 / ((2 pi f0)^2 Lh (1 + 1/coil_q^2)), Lh = 4 nH,
-* f0 = 1.5 GHz x 1.016^(code - 4), code = 4 s(c2) + 2 s(c1) + s(c0) (a bit at 1 takes a
-* capacitor out), less 60 fF coil shunt and 10 fF ilfd_buf_b input; C = 2.4 pF + 1 pF x k.
+* (the bench's coil_ilfd, 16 nH, centre tap to vdd) filters it to a 1.5 GHz sine about vdd.
+* I(tp -> vss) = I0 s, I(tn -> vss) = I0 (1 - s), I0 = 1.2 mA x I(ib)/100 uA: fundamental of the
+* 1/3-duty square 4/pi sin(pi/3) I0 into Rp/2 = Q w L / 2 = 830 ohm: 1.1 V differential peak
+* Tank per side: C = 1 / ((2 pi f0)^2 Lh (1 + 1/coil_q^2)), Lh = 8 nH,
+* f0 = 1.5 GHz x 1.0235^(code - 3.5), code = 4 s(c2) + 2 s(c1) + s(c0) (a bit at 1 takes a
+* capacitor out), less 80 fF coil shunt and 10 fF ilfd_buf_b input; C = 1.0 pF + 1 pF x k.
 * It does not free-run: without injection its tank rests at vdd (no trim with this stand-in).
 .subckt ilfd_b vdd vss tp tn injp injn c0 c1 c2 trim ib
 * ib diode stand-in: 100 uA at 0.7 V
@@ -163,15 +163,15 @@ Aout [s_d] [s] ilfd_out
 .model ilfd_in adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model ilfd_div3 d_fdiv(div_factor=3 high_cycles=1 i_count=0 rise_delay=20p fall_delay=20p)
 .model ilfd_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)
-Bi0 i0 vss V = 2.2m*v(ib,vss)/0.7
+Bi0 i0 vss V = 1.2m*v(ib,vss)/0.7
 Bdrv_p tp vss I = v(i0,vss)*v(s,vss)
 Bdrv_n tn vss I = v(i0,vss)*(1-v(s,vss))
 Bcode code vss V = 0.5*(1+tanh((v(c0,vss)-0.5*v(vdd,vss))/0.05))+(1+tanh((v(c1,vss)-0.5*v(vdd,vss))/0.05))+2*(1+tanh((v(c2,vss)-0.5*v(vdd,vss))/0.05))
-Bfreq freq vss V = 1.5*pow(1.016,v(code,vss)-4)
-* k = (C_side - 70 fF - 2.4 pF) / 1 pF, freq in GHz; kept >= 0.01
-Bk k vss V = max(1/(pow(6.283185307*v(freq,vss),2)*4*(1+1/(coil_q*coil_q)))*1000-0.07-2.4, 0.01)
-Cfix_p tp vss 2.4p
-Cfix_n tn vss 2.4p
+Bfreq freq vss V = 1.5*pow(1.0235,v(code,vss)-3.5)
+* k = (C_side - 90 fF - 1.0 pF) / 1 pF, freq in GHz; kept >= 0.01
+Bk k vss V = max(1/(pow(6.283185307*v(freq,vss),2)*8*(1+1/(coil_q*coil_q)))*1000-0.09-1.0, 0.01)
+Cfix_p tp vss 1.0p
+Cfix_n tn vss 1.0p
 Bq_p qp vss V = v(k,vss)*v(tp,vdd)
 Caux_p qp qps 1p
 Vaux_p qps vss 0
@@ -180,8 +180,8 @@ Bq_n qn vss V = v(k,vss)*v(tn,vdd)
 Caux_n qn qns 1p
 Vaux_n qns vss 0
 Fvar_n tn vdd Vaux_n 1
-* Core pair and injection pair beyond I0: 3 mA budget in all
-Bq vdd vss I = 0.8m*v(ib,vss)/0.7
+* Core pair and injection pair beyond I0: 2.7 mA in all
+Bq vdd vss I = 1.5m*v(ib,vss)/0.7
 .ends ilfd_b
 
 * ---------------------------------------------------------------------------------------------

@@ -10,10 +10,10 @@ XCbias vss vbias_tail vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
 
 * tail and pair
 XMtail tail vbias_tail vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.3 nf=60 ad=34.8 as=35.4 pd=258 ps=263   $ 6 mA
-XMp outn inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7         $ steers 6 mA on +-0.45 V
+XMp outn inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7         $ steers 6 mA on the vco's +-0.48 V
 XMn outp inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
-* loads, 150 ohm a side
+* loads, 112 ohm a side: pole near 8 GHz into the injection gates
 XRLp1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.7
 XRLp2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.7
 XRLp3 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.7
