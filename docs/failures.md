@@ -127,7 +127,7 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   Fix: the diode on `ib`. Run: scratch, tt.
 - **ib at 1.02 V at tt with the real bias**, outside the bias's 0.4 to 1.0 V window, with a 2 um
   diode. Fix: a 4 um diode and a 112 um tail (28 fingers): 0.89 V. Run: scratch operating point, tt.
-- **Locked range off-centre.** Symptom: at every corner the locked range's top edge sits about
+- **Locked range off-centre (first cut).** Symptom: at every corner the locked range's top edge sits about
   0.1 to 0.3% above 3 f_free and the range reaches about 3% below it (tt, code 4: 4.373 to
   4.502 GHz for a trim-state f_free of 1499.6 MHz), so a trim on 10 x fref leaves 4.5 GHz on the
   top edge. Cause: injection pulls the ILFD's own frequency down: driven off-lock through the CML
@@ -156,6 +156,12 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   off lock (the first cut's lay below). Fix: the trim state takes capacitance out (0.7% of f), so
   that the trim-state frequency is the range's centre; the trim aims at 10 x fref with no offset.
   Run: scratch chirp runs at tt, ss_hot and ff_cold.
+- **The bench's VCO tank rang in common mode.** Symptom: the CML buffer's input pair showed 2.38 V
+  between gate and source at tt, its inputs swinging 0.22 to 3.35 V for a 0.99 V differential
+  drive. Cause: the Norton model of the VCO (a current into coil_vco and a capacitor) had nothing
+  to damp its common mode, which rang at 27.5 GHz with 1 V. Fix: the model's centre tap reaches
+  vdd through 50 ohm, as the VCO's pair damps it: 1.80 V at tt. Run: scratch start run of
+  `benches/ilfd.py` at tt, the device terminals written.
 
 ## loop (whole transistor deck)
 - **The loop railed: the ILFD never locked.** Symptom: in the first whole transistor run at tt
