@@ -117,11 +117,18 @@ def vco_peak(band, vctrl, tag):
     text = _deck(band, vctrl)
     if base not in text:
         raise measure.MeasureError(f"benches/vco.sp has no line '{base}'")
-    text = text.replace(base, base + " " + " ".join(f"v({n})" for n in nets), 1)
+    written = [n for n in nets if n != "0"]
+    text = text.replace(base, base + " " + " ".join(f"v({n})" for n in written), 1)
     d = spice.run(tag, text)
-    t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(nets))
-    v = v[3:]
-    return measure.peak_device_voltage([[v[j] for j in k] for k in idx], t >= T_SETTLE)
+    t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(written))
+    by_net = dict(zip(written, v[3:]), **{"0": np.zeros_like(t)})
+    peak = 0.0
+    for (name, _terms), k in zip(devs, idx):
+        p = measure.peak_device_voltage([[by_net[nets[j]] for j in k]], t >= T_SETTLE)
+        if p > peak:
+            peak = p
+            print(f"vco: {name} {p:.3f} V", file=sys.stderr)
+    return peak
 
 
 def vco_freq(band, vctrl, tag, **params):
