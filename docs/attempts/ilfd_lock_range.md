@@ -14,6 +14,7 @@ layout comes in the third issue.
 | 5 | as 4 with stronger injection (0.83 and 0.86 V at the gates from 190 and 250 ohm loads; core 32 to 44 um; tail 1.1 mA) or weaker (gates 0.15 to 0.4 V below the core's level, as a replica with a lower overdrive would set them); a 20 nH coil; the gates also fed from the opposite tank node | the stronger cases quench the oscillation at tt; gates 0.2 and 0.4 V low give no pull at all over 4.2 to 4.8 GHz; 20 nH +-1.4%; cross-fed gates +-0.8% | scratch chirp runs at tt |
 | 6 | the injection pair on a tail of its own, AC-coupled to the core's tail through 1 pF so that the core's 2f0 reaches its sources: 96, 144 and 192 um at 1.2, 1.6 and 2.4 mA, core 48 um at 0.8 to 1.0 mA | +-1.5% (96 um), +-2.0% (144 um) and +-1.8% (192 um) at tt; 144 um beside a 1.0 mA core +-1.8% at ss_hot and +-1.8% at ff_cold, and no quench at any corner | scratch chirp runs at tt, ss_hot, ff_cold |
 | 7 | design 6 as the block: 16 nH coil, core 48 um on 1.0 mA, injection pair 144 um on its own 1.6 mA tail, gates AC-coupled at vdd; 6 mA CML buffer driven by the VCO's swing through the VCO's tank; bank weighted 1 : 2.0 : 4.2; the trim state takes out 0.7% of f; trim on 10 x fref with no offset | tt 4.4197 to 4.5965 GHz at code 4 (+-1.96%); ss_hot 4.3901 to 4.5764 at code 6 (+-2.08%); ff_cold 4.3823 to 4.5372 at code 1 (+-1.74%); trim reach met at all three | `signoff sim signoff/hagli.toml ilfd --corner tt` (also ss_hot, ff_cold) on commit 9ca78f2 |
+| 8 | design 7 with the core's tail at 0.8 mA, or with 190 ohm buffer loads (0.81 V at the gates, the architecture's 0.7 V and more) | 0.8 mA: the same +-2.0% at tt; 0.81 V at the gates: +-1.5%, narrower than the 0.60 V of design 7 (+-2.0% in the same sweep) | scratch chirp runs at tt, code 4 |
 
 Best figures (attempt 7, the design now in `blocks/ilfd.spice`; `signoff sim signoff/hagli.toml
 ilfd --corner X`): tt 4.4197 to 4.5965 GHz, ss_hot 4.3901 to 4.5764 GHz, ff_cold 4.3823 to
