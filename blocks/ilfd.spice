@@ -6,7 +6,7 @@ XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 nf=10 ad=5.8 as=7 pd=43 p
 XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                           $ holds the tail gate
 
 * cross-coupled pair
-XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7 as=8.1 pd=51 ps=60              $ starts at ss_hot with 2x margin
+XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7 as=8.1 pd=51 ps=60              $ still starts at ss_hot
 XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7 as=8.1 pd=51 ps=60
 
 * injection pair: gate at 3f0, source on the tail's 2f0, drain current at f0
@@ -20,7 +20,7 @@ XRgp gp vdd vss sky130_fd_pr__res_high_po w=0.35 l=20                           
 XRgn gn vdd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed capacitance
-XCf1 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45                                       $ 1.5 GHz between codes 3 and 4
+XCf1 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45                                       $ 1.5 GHz at code 4 (tt)
 XCf2 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 
 * trim: the locked range sits above the free-running frequency, so the trim state takes out
