@@ -22,6 +22,7 @@ SCENARIOS = [
     ("loop", "untested_neighbour"), ("loop", "reach"), ("loop", "beyond_reach"),
     ("count", "count_skew"), ("count", "coincident_0"), ("count", "coincident_1"),
     ("count", "coincident_2"), ("count", "coincident_3"),
+    ("loop", "band_search", "tb/params_ss_hot.txt"),
 ]
 
 
@@ -35,12 +36,13 @@ def build(out, name, sources):
     return vvp
 
 
-def run(vvp, scenario, out):
+def run(vvp, scenario, out, params="model/params_default.txt"):
     r = subprocess.run(["vvp", "-n", vvp, f"+scenario={scenario}",
-                        f"+params={os.path.join(ROOT, 'model', 'params_default.txt')}"],
+                        f"+params={os.path.join(ROOT, params)}"],
                        cwd=ROOT, capture_output=True, text=True)
     log = r.stdout + r.stderr
-    with open(os.path.join(out, scenario + ".log"), "w") as f:
+    tag = scenario + ("" if params.startswith("model/") else "_" + os.path.basename(params)[:-4])
+    with open(os.path.join(out, tag + ".log"), "w") as f:
         f.write(log)
     asserts = len(re.findall(r"^\s*(ERROR|FATAL)", log, re.M))
     m = re.search(r"^failures = (\d+)$", r.stdout, re.M)
@@ -56,9 +58,9 @@ def main():
     out = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="hagli_logic_")
     vvps = {"loop": build(out, "tb_loop", LOOP), "count": build(out, "tb_count", COUNT)}
     failures = scenarios = 0
-    for bench, scenario in SCENARIOS:
-        f, ended = run(vvps[bench], scenario, out)
-        print(f"{scenario}: {'ran' if ended else 'stopped early'}, {f} failures", file=sys.stderr)
+    for bench, scenario, *params in SCENARIOS:
+        f, ended = run(vvps[bench], scenario, out, *params)
+        print(f"{scenario} {' '.join(params)}: {'ran' if ended else 'stopped early'}, {f} failures", file=sys.stderr)
         failures += f
         scenarios += ended
     print(f"failures = {failures}")

@@ -293,14 +293,14 @@ def run_sim(params_path, case, sets=(), out=None):
             except ValueError:
                 raise measure.MeasureError(f"model/sim.py: unparsed figure: {ln.strip()[:60]}")
     if case == "power_up":
-        for k in ("lock_us", "band", "sim_us", "sim_us_per_cpu_s"):
+        for k in ("model_locked", "lock_us", "band", "sim_us", "sim_us_per_cpu_s"):
             if k not in figs:
                 raise measure.MeasureError(f"model/sim.py power_up printed no {k}")
-        figs["locked"] = 0.0 if unlocked else 1.0
+        if bool(figs["model_locked"]) == unlocked:
+            raise measure.MeasureError("model/sim.py: model_locked and its exit status disagree")
+        figs["locked"] = figs["model_locked"]
         if unlocked:
-            # no lock in the simulated window: the lock time is at least that window
-            figs["lock_us"] = figs["sim_us"]
-            print(f"model: no lock within {figs['sim_us']:.1f} us ({' '.join(sets)}); lock_us "
+            print(f"model: no lock within {figs['lock_us']:.1f} us ({' '.join(sets)}); lock_us "
                   "is printed as that window, a lower bound", file=sys.stderr)
     return figs
 
@@ -474,20 +474,17 @@ def bench(figs):
         r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr}"], out=os.path.join(base, name))
         figs[f"lock_us_{name}"] = r_["lock_us"]
         figs[f"locked_{name}"] = r_["locked"]
+    figs["band_ok"] = float(band_ok(pu["band"], curves))
     if c["name"] in ("ss_hot", "ff_cold"):
-        # the band search, whose trials run far from the answer, ends on the band that the
-        # transistors' curves give; and, where the model can start it there, from the band
-        # furthest from the answer
-        figs["p1_band_ok"] = float(band_ok(pu["band"], curves))
+        # the band search run after the vco stood on the band furthest from the answer, the ilfd
+        # code following it: it must end on the nearest band all the same, and lock
         far = 0 if want >= 8 else 15
-        if P1_START in fit.read_params(os.path.join(ROOT, "model", "params_default.txt")):
-            r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"],
-                         out=os.path.join(base, "p1"))
-            figs["p1_far_lock_us"] = r_["lock_us"]
-            figs["p1_far_band_ok"] = float(band_ok(r_["band"], curves))
-        else:
-            print(f"p1 from the furthest band not run: the model has no parameter {P1_START}",
-                  file=sys.stderr)
+        r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"], out=os.path.join(base, "p1"))
+        figs["p1_band_start"] = far
+        figs["p1_band_model"] = r_["band"]
+        figs["p1_band_ok"] = float(band_ok(r_["band"], curves))
+        figs["p1_lock_us"] = r_["lock_us"]
+        figs["p1_locked"] = r_["locked"]
     timing["sim"] = time.time() - t1
     for k, v in timing.items():
         figs[f"time_s_{k}"] = v

@@ -14,6 +14,9 @@ module run;
   int  ilfd_unlocks = 0;
   real t_unlock = -1, t_closed = 0;
   int fd;
+  int band_start;
+  logic [3:0] park_band;
+  logic [2:0] park_code;
 
   hagli dut (.*);
 
@@ -21,6 +24,7 @@ module run;
     if (!$value$plusargs("case=%s", kind)) kind = "power_up";
     if (!$value$plusargs("out=%s", out)) out = ".";
     t_ref = 1e3 / param("ref_mhz");
+    band_start = int'(param("band_start"));
     if (kind == "power_up") power_up();
     else if (kind == "closed") closed();
     else $fatal(1, "no case %s", kind);
@@ -52,6 +56,20 @@ module run;
         @(dut.vctrl);
         if (is_closed && !dut.hold && dut.vctrl > vctrl_max) vctrl_max = dut.vctrl;
       end
+      // the vco parked on band_start, the ilfd code following it, before the search's first
+      // trial: the sequencer waits meanwhile
+      if (band_start >= 0) begin
+        wait (dut.u_ctrl.u_seq.state == 4'd3);
+        park_band = 4'(band_start);
+        park_code = dut.u_ctrl.code_table[3*band_start +: 3];
+        force dut.u_ctrl.u_seq.timer = '0;
+        force dut.band = park_band;
+        force dut.code = park_code;
+        #(param("band_park_us") * 1e3);
+        release dut.band;
+        release dut.code;
+        release dut.u_ctrl.u_seq.timer;
+      end
       forever begin
         @(negedge dut.u_ilfd.in_lock);
         if (is_closed && dut.vco_en) begin
@@ -65,16 +83,20 @@ module run;
       begin #(t_end); end
     join_any
     disable wait_lock;
-    t_lock = lock ? $realtime : -1.0;
-    // stays locked for a while
-    if (lock) #(2000.0);
-    $display("lock_us = %.4f", t_lock / 1e3);
+    // no lock: no lock time; sim.py says so
+    $display("model_locked = %0d", lock);
+    if (lock) begin
+      t_lock = $realtime;
+      $display("lock_us = %.4f", t_lock / 1e3);
+      // stays locked for a while
+      #(2000.0);
+      $display("locked_after_2us = %0d", lock);
+    end
     $display("closure_err_ns = %.4f", closure_err);
     $display("vctrl_max_v = %.4f", vctrl_max);
     $display("ilfd_unlocks = %0d", ilfd_unlocks);
-    $display("closed_us = %.4f", t_closed / 1e3);
-    $display("first_unlock_us = %.4f", t_unlock / 1e3);
-    $display("locked_after_2us = %0d", lock);
+    if (is_closed) $display("closed_us = %.4f", t_closed / 1e3);
+    if (ilfd_unlocks > 0) $display("first_unlock_us = %.4f", t_unlock / 1e3);
     $display("band = %0d", dut.band);
     $display("code = %0d", dut.code);
     $display("trim_fail = %0d", trim_fail);

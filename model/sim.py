@@ -2,7 +2,8 @@
 """Runs one case of the real-number model around the real sequencer (Icarus Verilog).
 
 python3 model/sim.py --params FILE --case power_up|closed [--set name=value ...] [--out DIR]
-prints `name = number`, and exits non-zero on any failure."""
+prints `name = number`, and exits non-zero on any failure. A power-up that does not lock prints
+model_locked = 0 and lock_us = power_up_us (a lower bound, never a measured time) and exits 1."""
 import argparse
 import os
 import re
@@ -110,10 +111,21 @@ def main():
     except (SimError, ValueError, OSError) as e:
         print(f"model failed: {e}", file=sys.stderr)
         sys.exit(1)
+    if a.case == "power_up":
+        if "model_locked" not in figs or figs["model_locked"] not in (0, 1):
+            print("model failed: the run printed no model_locked", file=sys.stderr)
+            sys.exit(1)
+        if figs["model_locked"] and "lock_us" not in figs:
+            print("model failed: locked, but printed no lock_us", file=sys.stderr)
+            sys.exit(1)
+        if not figs["model_locked"]:
+            # nothing measured: the lock time is at least the window, never a small number
+            figs["lock_us"] = float(params["power_up_us"])
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    if a.case == "power_up" and figs.get("lock_us", -1) < 0:
-        print(f"model failed: no lock within {params['power_up_us']} us", file=sys.stderr)
+    if a.case == "power_up" and not figs["model_locked"]:
+        print(f"model failed: no lock within {params['power_up_us']} us: model_locked = 0, and "
+              "lock_us is that window, a lower bound", file=sys.stderr)
         sys.exit(1)
 
 
