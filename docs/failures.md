@@ -225,13 +225,25 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   146.7 MHz. Fix: the ILFD's redesign (its rows). Run: `signoff sim signoff/hagli.toml model
   --corner ss_hot` and `--corner tt`; `model/sim.py --set ilfd_lock_low_pct=4.4 --set
   ilfd_lock_high_pct=4.4` on their parameter files.
-- **The band search picks a wrong band at ss_hot.** Symptom: the model's search at ss_hot ends on
-  band 14, whose frequency at the hold voltage (4543.5 MHz) counts 258.5 against 256, where band 13
-  (4490.5 MHz) counts 255.5. Cause: not the ILFD: the same band comes out with its range set to
-  4.4% and to 20% either way; the model's count or search is the next suspect. Fix: open (the
-  logic's). Run: the ss_hot parameter file of `signoff sim signoff/hagli.toml model --corner
-  ss_hot`, `model/sim.py --case power_up` with `ilfd_lock_low_pct` and `ilfd_lock_high_pct` at 4.4,
-  10 and 20.
+- **The band search picks a wrong band at ss_hot.** Symptom: the model's search at ss_hot ended
+  on band 14, whose frequency at the hold voltage (4543.5 MHz) counts 258.5 against 256, where band
+  13 (4490.5 MHz) counts 255.5; the same with the ILFD's range at 4.4%, 10% and 20% either way.
+  Cause: the count, not the search or the models: the windows read band 8 as 245 (241.7 due) and
+  band 14 as 255 (258.5 due), four counts off, so band 14 passed as at or below the target, the
+  search tried 15 (266) and kept 14 of the pair 14 and 15. The two Gray counts of the feedback
+  divider began at a Johnson phase the logic does not know (the logic's note "Windows read 4
+  counts off"). Fix: that note's count, merged since: the same parameters now read 242, 252, 259
+  and 255 for bands 8, 12, 14 and 13 and end on 13. Guard: the logic bench runs `band_search` also
+  on `tb/params_ss_hot.txt` (these fitted curves, the range at 20%), which fails with the old count
+  (band 14, nearest 13). Run: `model/sim.py --case power_up --set ilfd_lock_low_pct=20 --set
+  ilfd_lock_high_pct=20` on the ss_hot parameters of `signoff sim signoff/hagli.toml model
+  --corner ss_hot`, with a per-window monitor, on the old and the new count.
+- **An unlocked power-up printed lock_us = -0.001.** Symptom: `model/sim.py --case power_up`
+  printed `lock_us = -0.001` with no lock, a figure that a `max` row would pass. Cause: the run
+  printed its no-lock marker (-1 ns) as the lock time. Fix: the run prints `model_locked` and a
+  lock time only when locked; sim.py prints `model_locked = 0` and `lock_us` = the window
+  (`power_up_us`, a lower bound) and exits 1, as bench `model` reads it. Run: `model/sim.py
+  --case power_up` on the ss_hot parameters with the first ILFD's range.
 
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
