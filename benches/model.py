@@ -469,6 +469,9 @@ def bench(figs):
     want, _, _ = sequence.search_band(lambda b: float(np.interp(sequence.HOLD_V, WINDOW,
                                                                 curves[b])))
     figs["band_expected"] = want
+    # the band nearest N x fref in frequency at the hold voltage, which a count may miss by one
+    f_hold = [float(np.interp(sequence.HOLD_V, WINDOW, cv)) for cv in curves]
+    figs["band_nearest"] = min(range(len(curves)), key=lambda b: abs(f_hold[b] - N * FREF))
     figs["band_model"] = pu["band"]
     for fr, name in ((146.7, "ref_low"), (153.3, "ref_high")):
         r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr}"], out=os.path.join(base, name))
