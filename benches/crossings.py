@@ -1,0 +1,195 @@
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "crossings")
+CONFIG = "signoff/hagli.toml"
+
+# name, nearest corner, what the crossing changes in that corner
+CROSSINGS = [
+    ("ss_cold", "ss_hot", {"temp": -40.0}),
+    ("ff_hot_1v71", "ff_cold", {"vdd": 1.71, "temp": 125.0}),
+    ("ff_rc_high", "ff_cold", {"res": "high", "cap": "high"}),
+    ("ss_rc_low", "ss_hot", {"res": "low", "cap": "low"}),
+]
+BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd_buf", "div2", "div5", "div4", "drv"]
+NOT_RUN = {"ilfd": "its design is changing", "loop": "its design is changing"}
+
+# the vco bench's short form: the window's two outer corners only (bands 0 and 15)
+VCO_SHORT = "python3 benches/crossings.py vco_short"
+
+# figures shown in the table, and the design targets that say a block still works
+SHOWN = {
+    "bias": ["icp_r_v", "startup_ns"], "pfd": ["reset_ps", "up_dn_skew_ps"],
+    "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
+    "vco": ["f_low_ghz", "f_high_ghz"], "cml_buf": ["swing_v", "i_ma"],
+    "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
+    "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
+}
+TARGETS = {
+    ("pfd", "reset_ps"): (200, None), ("cp", "mismatch_pct"): (None, 2.0),
+    ("cml_buf", "swing_v"): (0.7, None), ("div2", "band_ok"): (1, None),
+    ("div5", "reset_ok"): (1, None), ("div4", "gray_ok"): (1, None),
+    ("ilfd_buf", "f_out_mhz"): (1499, 1501), ("div2", "f_out_mhz"): (749, 751),
+    ("div5", "f_out_mhz"): (149, 151), ("div4", "f_out_mhz"): (37.4, 37.6),
+}
+
+
+def vco_short():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import spice
+    import vco
+
+    def bench():
+        return {"f_low_ghz": vco.vco_freq(0, 0.35, "vco_b00_v035") / 1e9,
+                "f_high_ghz": vco.vco_freq(15, 1.35, "vco_b15_v135") / 1e9}
+    spice.main(bench)
+
+
+def signoff_corners():
+    """signoff's own header of each corner, from a run of the filter's bench (a second long)."""
+    ref = os.path.join(OUT, "signoff")
+    r = subprocess.run(["signoff", "sim", CONFIG, "lpf", "--corner", "ss_hot,ff_cold", "--out", ref],
+                       cwd=ROOT, capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"signoff sim lpf failed:\n{r.stdout}{r.stderr}")
+    return ref
+
+
+def crossing_header(text, name, corner, change):
+    """The nearest corner's header with only the crossing's changes."""
+    def sub(pattern, new, count=0):
+        nonlocal text
+        text, n = re.subn(pattern, new, text, count=count, flags=re.M)
+        if n == 0:
+            sys.exit(f"{name}: no '{pattern}' in {corner}'s header")
+    sub(r"^\* .*$", f"* {name}: {corner} with " + ", ".join(f"{k} {v}" for k, v in change.items()), 1)
+    for k, v in change.items():
+        if k == "temp":
+            sub(r"^\.temp .*$", f".temp {v}")
+        elif k == "vdd":
+            sub(r"^\.param vdd=.*$", f".param vdd={v}")
+        else:
+            sub(rf"parameters_{k}_\w+\.spice", f"parameters_{k}_{v}.spice")
+            sub(rf"res_\w+?__cap_\w+?(__lin)?\.spice",
+                lambda m: f"res_{change['res']}__cap_{change['cap']}{m[1] or ''}.spice")
+    return text
+
+
+def judge(bench, figs, rows):
+    """Rows of the limits file and the blocks' design targets that a crossing misses."""
+    misses = []
+    for row in rows:
+        b, _, fig = row["figure"].partition(".")
+        if b != bench or row.get("stretch") or fig not in figs:
+            continue
+        if "max" in row and figs[fig] > row["max"] or "min" in row and figs[fig] < row["min"]:
+            misses.append(f"row {row['name']}: {fig} = {figs[fig]:.4g}")
+    for (b, fig), (lo, hi) in TARGETS.items():
+        if b == bench and fig in figs and (lo is not None and figs[fig] < lo
+                                            or hi is not None and figs[fig] > hi):
+            misses.append(f"target: {fig} = {figs[fig]:.4g}")
+    return misses
+
+
+def main():
+    with open(os.path.join(ROOT, CONFIG), "rb") as f:
+        cfg = tomllib.load(f)
+    with open(os.path.join(ROOT, "signoff/hagli.limits.toml"), "rb") as f:
+        limits = tomllib.load(f)
+    corners = {c["name"]: c for c in limits["corner"]}
+    benches = {b["name"]: b for b in cfg["bench"]}
+    ref = signoff_corners()
+    only = sys.argv[1:] or BENCHES
+
+    results = {}
+    for name, near, change in CROSSINGS:
+        c = dict(corners[near], **change)
+        with open(os.path.join(ref, "spec", "lpf", near, "header.spice")) as f:
+            header = crossing_header(f.read(), name, near, change)
+        for b in only:
+            d = os.path.join(OUT, name, b)
+            os.makedirs(d, exist_ok=True)
+            with open(os.path.join(d, "header.spice"), "w") as f:
+                f.write(header)
+            with open(os.path.join(d, "cells.spice"), "w") as f:
+                f.write(f"* The cells of bench {b}\n")
+                for cell in benches[b]["cell"]:
+                    f.write(open(os.path.join(ROOT, "blocks", cell + ".spice")).read() + "\n")
+            env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1", QT_QPA_PLATFORM="offscreen",
+                       OPENBLAS_NUM_THREADS="1", PDK="sky130A",
+                       SPICE_USERINIT_DIR=os.path.join(ref, "spice"),
+                       SIGNOFF_CORNER=name, SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
+                       SIGNOFF_TEMP=str(float(c["temp"])), SIGNOFF_RES=c.get("res", "typ"),
+                       SIGNOFF_CAP=c.get("cap", "typ"), SIGNOFF_HBT="typ", SIGNOFF_SEED="",
+                       SIGNOFF_DIR=d, SIGNOFF_NETLIST=os.path.join(d, "cells.spice"),
+                       SIGNOFF_HEADER=os.path.join(d, "header.spice"),
+                       **{f"SIGNOFF_{k.upper()}": str(v) for k, v in c.get("params", {}).items()})
+            cmd = VCO_SHORT if b == "vco" else benches[b]["command"]
+            start = time.time()
+            r = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", cmd], cwd=ROOT, env=env,
+                               capture_output=True, text=True,
+                               timeout=60 * benches[b].get("minutes", 30))
+            with open(os.path.join(d, "command.log"), "w") as f:
+                f.write(r.stdout + r.stderr)
+            figs = {}
+            for ln in r.stdout.splitlines():
+                k, sep, v = ln.partition(" = ")
+                if sep:
+                    figs[k.strip()] = float(v)
+            missing = [k for k in SHOWN[b] if k not in figs]
+            if r.returncode != 0 or missing:
+                why = (r.stderr.strip().splitlines() or ["no figures"])[-1][:90]
+                misses = [f"failed: {why}" if r.returncode else f"missing: {', '.join(missing)}"]
+            else:
+                misses = judge(b, figs, limits["spec"])
+            results[(name, b)] = (figs, misses)
+            print(f"{name} {b}: {time.time() - start:.0f} s, "
+                  + ("; ".join(misses) if misses else "works"), flush=True)
+
+    write_table(results, only, corners)
+    if any(m for _, m in results.values()):
+        sys.exit(1)
+
+
+def write_table(results, only, corners):
+    lines = ["# Crossings", "",
+             "Generated by `make crossings` (`benches/crossings.py`); do not edit. Each block's shortest",
+             "bench runs once, outside CI, at the corners that the ranges allow beyond the three of",
+             "`signoff/hagli.toml`. A crossing's header is signoff's own header of the nearest corner with",
+             "only the crossing's changes; the bench scripts run with the variables that signoff sets.",
+             "Source: transistors (the schematic netlists of `blocks/`).", "",
+             "| Crossing | From | Devices | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|---|"]
+    for name, near, change in CROSSINGS:
+        c = dict(corners[near], **change)
+        lines.append(f"| {name} | {near} | {c['process']} | {c['vdd']} | {c['temp']:g} | "
+                     f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} |")
+    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " |",
+              "|---|---|" + "---|" * len(CROSSINGS)]
+    for b in only:
+        for k in SHOWN[b]:
+            cells = []
+            for name, _, _ in CROSSINGS:
+                figs, _ = results[(name, b)]
+                cells.append(f"{figs[k]:.4g}" if k in figs else "failed")
+            lines.append(f"| {b} | {k} | " + " | ".join(cells) + " |")
+    lines += ["", "Not run: " + "; ".join(f"{b} ({why})" for b, why in NOT_RUN.items()) + ".",
+              "The vco bench runs in its short form: band 0 at vctrl 0.35 V and band 15 at 1.35 V.",
+              "Design targets checked beside the rows: the detector's reset at least 200 ps, pump",
+              "mismatch at most 2%, the CML swing at least 0.7 V, the dividers' checks and frequencies.", "",
+              "## Findings", ""]
+    found = [f"- {name}, {b}: {m}" for (name, b), (_, ms) in results.items() for m in ms]
+    lines += found or ["- Every block works and meets its rows at every crossing."]
+    with open(os.path.join(ROOT, "docs", "crossings.md"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["vco_short"]:
+        vco_short()
+    else:
+        main()
