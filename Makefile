@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots clean
+.PHONY: test unit signoff sim lock plots crossings clean
 
 # The tests: the measurement code's own, then the whole sign-off (its last line is the verdict)
 test: unit
@@ -30,6 +30,11 @@ lock:
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt
 	$(PY) benches/plot_vco.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
+
+# Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
+# the three of the sign-off (docs/crossings.md)
+crossings:
+	$(PY) benches/crossings.py
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__

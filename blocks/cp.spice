@@ -56,7 +56,7 @@ XMrsw_dn vrep vdd nrep vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
 XMrh vrep hold vbuf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   $ vrep floats in hold
 
 * replica amplifier: vbp holds vrep at vctrl
-* complementary pairs, each mirrored to vbp, so vbp reaches 0.2 V to vdd - 0.2 V at any vctrl
+* complementary pairs, each mirrored to vbp, so it works at any vctrl in the window
 XMan_t an_tail ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1     $ 1.25 uA: about 20 uS, below the vrep pole
 XMan_a an_a vrep an_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2
 XMan_b an_b vctrl an_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2

@@ -101,6 +101,24 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
 - **Up-source headroom at ss, -40 C, vctrl 1.35 V.** Symptom: -1.9% mismatch and 43 ps static
   phase error. Fix: up steering switches from 12 to 20 um: -0.79% and 33.7 ps. Run: `signoff sim
   signoff/hagli.toml pump --corner ss_hot`.
+- **The buffer sat 71 mV below vctrl at 1.35 V at ss, 1.71 V, -40 C.** Symptom: static phase
+  error 33.7 ps at 1.35 V there with no mismatch (60.5 ps with it). Cause: the buffer's PMOS half is
+  off at that vctrl, and the NMOS half's inputs ran in triode, their drains at vdd less the load
+  diode's 1.14 V against a 1.35 V gate. The up source, itself in triode at 0.36 V of headroom,
+  gives a current that follows psrc, and psrc moved by the buffer's error at every switch edge.
+  Fix: the NMOS half's loads take their gate 0.35 V below their diode's drain (res_high_po and
+  5 uA, the same 5 uA taken off vbuf): vbuf 11 mV low, the error 10.2 ps. Runs: scratch pump and
+  operating-point decks at ss, 1.71 V, -40 C.
+- **A follower as that level shift broke the buffer at low vctrl.** Symptom: -57.5 ps at ss_hot,
+  125 C, 0.35 V. Cause: the follower shifted by about 0.9 V, more than the PMOS threshold, so with
+  the NMOS pair off the output load sourced current into vbuf. Fix: the 0.35 V resistor shift,
+  below any corner's PMOS threshold. Run: `signoff sim signoff/hagli.toml pump --corner ss_hot
+  --samples 20 --at temp=-40,125` (stopped after its nominal runs and 8 samples).
+- **Up charge ahead at the window's low end.** Symptom: -23 ps at 0.35 V at ss, 1.71 V, -40 C,
+  and -9 to -16 ps at the other corners, against at most +10 ps at 1.35 V. Fix: the up and upb
+  final stages' NMOS from 1.5 to 3 um (faster falls): every point moves by +4 to +6 ps, -17.5 ps
+  at the worst. Twice the whole stage moved them by +25 ps. Runs: scratch pump decks at ss,
+  1.71 V, -40 C; tt, -40 C; ff, 1.89 V, 125 C.
 
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the

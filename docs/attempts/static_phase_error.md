@@ -2,22 +2,36 @@
 
 The row asks for at most 60 ps at every corner, at -40 and 125 C, over 20 mismatch samples, from
 the detector and pump bench (`benches/pump.py`: the error is the worst of vctrl 0.35, 0.85 and
-1.35 V). Source: transistors (schematic netlists).
+1.35 V). The budget is 40 ps: mismatch 20, leakage 10, switch charge and skew 10. Source:
+transistors (schematic netlists).
 
 | # | What was tried | Figure | Run |
 |---|---|---|---|
 | 1 | quarter-size replica with l = 0.5 sources, a 20 uA unity buffer holding the dummy node | seeds 3 and 7 at tt moved the error by +38.6 and -31.7 ps at 0.35 V; 2.9% up/down mismatch from the replica; the dummy node sagged 25 to 45 mV | scratch pump bench at tt with the mismatch switch on |
 | 2 | half-size replica, sources at l = 1, buffer tails at 50 uA | about +-15 ps of mismatch spread left at tt | the same scratch runs |
 | 3 | up steering switches widened from 12 to 20 um for the up source's headroom at ss, 1.71 V, -40 C, vctrl 1.35 V | nominal 43.3 to 33.7 ps there; up/down mismatch -1.9 to -0.79% | `signoff sim signoff/hagli.toml pump --corner ss_hot` |
+| 4 | the buffer's NMOS half (inputs and loads) from 20 to 80 um, since vbuf sat 71 mV below vctrl at 1.35 V at ss, 1.71 V, -40 C (its inputs in triode under the load diode's 1.14 V) | vbuf 40 mV low; 33.7 to 21.8 ps at 1.35 V, no mismatch | scratch pump and operating-point decks, ss, 1.71 V, -40 C |
+| 5 | 4, and the up sources (pump and replica) twice as wide, for saturation at that headroom | 28.8 ps at 1.35 V: worse than 4 (more capacitance at the sources' drains); not kept | the same |
+| 6 | 4, and the NMOS half's loads' gate an NMOS follower's Vgs below their diode's drain | vbuf 3 mV low, 6.5 ps at 1.35 V at -40 C; but -57.5 ps at 0.35 V at ss_hot, 125 C, where the NMOS pair is off and the shifted load sources into vbuf | `signoff sim signoff/hagli.toml pump --corner ss_hot --samples 20 --at temp=-40,125` (stopped after 8 samples) |
+| 7 | 4, and a 0.35 V shift in place of the follower (res_high_po, 5 uA, the same 5 uA off vbuf), below any PMOS threshold | no mismatch: -23.1 / -3.2 / +10.2 ps at 0.35 / 0.85 / 1.35 V at ss, -40 C; -13.6 / -3.1 / +1.6 at ss, 125 C | scratch pump decks at the six corner and temperature pairs |
+| 8 | 7, and the up and upb final stages' NMOS from 1.5 to 3 um (faster falls) | every point +4 to +6 ps: -17.5 / +1.6 / +10.4 ps at ss, -40 C, -10.8 / +5.6 / +8.3 at tt, -40 C, -11.1 / +1.9 / -2.8 at ff, 125 C; the whole stage at twice the width moved them by +25 ps, not kept | scratch pump decks, then the row's runs below |
 
-Best figure: the clean-clone CI run of the first issue (commit 310cd91): tt at most 32.7 ps over
-its 40 samples and ff_cold at most 25.1 ps (the same run), ss_hot at -40 C up to
-60.5 ps (sample 19; samples 1, 7 and 17 give 56.1, 54.1 and 53.7 ps), all other corner and
-temperature pairs under the limit.
+## The row's runs of attempt 8
 
-Analysis: the worst case is the ss process at 1.71 V and -40 C with vctrl at the window's top,
-1.35 V: the up source has about 0.2 V left, so its current falls with vctrl and mismatch in the
-up source's devices moves the charge per period. Next: a PMOS source with more width (less
-overdrive) and a cascode sized for the 0.35 V at the top, or the window's top lowered where the
-VCO's bands allow it (the bands overlap by 1.8 steps, so there is room). The row stays on
-`signoff/pending` with this figure.
+Before attempt 4 (commit 92449a9) the worst was 60.5 ps at ss_hot, -40 C, sample 19 (samples 1,
+7 and 17: 56.1, 54.1 and 53.7 ps); tt at most 32.7 ps and ff_cold 25.1 ps.
+
+`signoff sim signoff/hagli.toml pump --corner CORNER --samples 20 --at temp=-40,125 -j 2`
+(commit of attempt 8). Worst of the three vctrl points, then worst of the 20 samples.
+
+| Corner | Temperature | No mismatch | Worst sample | Spur (dBc) | Up/down mismatch, worst point | Icp, least point |
+|---|---|---|---|---|---|---|
+RESULTS
+
+Analysis: the up source's headroom at vctrl 1.35 V and 1.71 V no longer sets the error; the
+buffer holds vbuf within 11 mV of vctrl there. What is left is a spread of about +-25 ps between
+samples that moves the three points together and follows the static up/down mismatch only
+weakly (a sample at -2.4% moved by +4 ps, one at -0.3% by +12 ps), so it comes mostly from the
+timing of up against dn: the detector's minimum-size devices are the next suspect, then the
+replica amplifier's offset. The systematic part is the spread over the window, -17.5 to
++10.4 ps at ss, -40 C.
