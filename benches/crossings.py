@@ -90,11 +90,12 @@ def judge(bench, figs, rows):
         if b != bench or row.get("stretch") or fig not in figs:
             continue
         if "max" in row and figs[fig] > row["max"] or "min" in row and figs[fig] < row["min"]:
-            misses.append(f"row {row['name']}: {fig} = {figs[fig]:.4g}")
+            misses.append(f"{fig} = {figs[fig]:.4g}, row {row['name']} missed")
     for (b, fig), (lo, hi) in TARGETS.items():
         if b == bench and fig in figs and (lo is not None and figs[fig] < lo
                                             or hi is not None and figs[fig] > hi):
-            misses.append(f"target: {fig} = {figs[fig]:.4g}")
+            bound = f"at least {lo:g}" if lo is not None and figs[fig] < lo else f"at most {hi:g}"
+            misses.append(f"{fig} = {figs[fig]:.4g}, design target {bound}")
     return misses
 
 
