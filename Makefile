@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots clean logic reset-test
+.PHONY: test unit signoff sim lock plots crossings clean logic reset-test
 
 # The tests: the measurement code's own, then the whole sign-off (its last line is the verdict)
 test: unit
@@ -43,6 +43,11 @@ reset-test:
 	iverilog -g2012 -o build/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
+
+# Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
+# the three of the sign-off (docs/crossings.md)
+crossings:
+	$(PY) benches/crossings.py
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
