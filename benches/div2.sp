@@ -1,16 +1,21 @@
 Hagli TSPC divide-by-2 (bench div2)
 * INCLUDES
 * An ideal 0/vdd clock at fin with edges tedge, as ilfd_buf's CMOS output; q loaded by drv's input
-* and div5's clock (20 fF in all), qb by 5 fF. The block has its own supply source, so that
-* i(Vdd) is its current alone. 50 time steps an input cycle.
+* and div5's clock (20 fF in all), qb by 5 fF. rst_n is low until 1.25 input cycles, from 6.25
+* to 8.25 (released while clk is high) and from 11.25 to 13.6 (released while clk is low): q
+* rises on the first rising clk edge after each release. The block has its own supply source, so
+* that i(Vdd) is its current alone. 50 time steps an input cycle.
 .param fin=1.5e9 tedge=50p ncyc=60 cload_q=20f cload_qb=5f
+.param tr0={1.25/fin} tr1={6.25/fin} tr2={8.25/fin} tr3={11.25/fin} tr4={13.6/fin}
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}
 .option method=trap
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
-Xdiv2 vdd 0 clk vdd q qb div2
+Vrst rst_n 0 pwl(0 0 {tr0} 0 {tr0+tedge} {vdd} {tr1} {vdd} {tr1+tedge} 0 {tr2} 0 {tr2+tedge} {vdd}
++ {tr3} {vdd} {tr3+tedge} 0 {tr4} 0 {tr4+tedge} {vdd})
+Xdiv2 vdd 0 clk rst_n q qb div2
 Cq q 0 {cload_q}
 Cqb qb 0 {cload_qb}
 
