@@ -1,7 +1,7 @@
 .subckt div2 vdd vss clk rst_n q qb
 
 * reset: sample held low, so the next clk high pulls toggle low (the ilfd clock runs in reset);
-* released at any time but the last 80 ps before a rising clk edge, q rises on that edge
+* released at any time but the last 0.17 ns before a rising clk edge (ss_hot), q rises on that edge
 XMrstp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMrstn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
