@@ -298,3 +298,90 @@ def worst(values, sense):
     if sense == "min":
         return min(vals)
     raise ValueError(sense)
+
+
+# --- Loop responses ---------------------------------------------------------------------------
+
+def admittance(t, v, i, f, t_start):
+    """Complex admittance I/V at f from the components of the current into a node and its
+    voltage over whole periods of f from t_start."""
+    t = np.asarray(t, float)
+    n = int(math.floor((t[-1] - t_start) * f + 1e-9))
+    if n < 1:
+        raise MeasureError("less than one period of f to measure an admittance")
+    m = (t >= t_start) & (t <= t_start + n / f)
+    if np.count_nonzero(m) < 16:
+        raise MeasureError("too few samples for an admittance")
+    w = 2 * math.pi * f
+    e = np.exp(-1j * w * t[m])
+    v1 = np.trapezoid(np.asarray(v, float)[m] * e, t[m])
+    i1 = np.trapezoid(np.asarray(i, float)[m] * e, t[m])
+    if abs(v1) == 0:
+        raise MeasureError("no voltage at f: no admittance")
+    return complex(i1 / v1)
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Phase error at the detector, one a feedback edge: the feedback edge less the nearest
+    reference edge (positive: feedback late). Every feedback edge must lie within half a period
+    of a reference edge. Returns (times of the feedback edges, errors)."""
+    r = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if len(r) < 1 or len(fb) < 1:
+        raise MeasureError(f"{len(r)} reference and {len(fb)} feedback edges: no phase error")
+    k = np.clip(np.searchsorted(r, fb), 1, len(r) - 1) if len(r) > 1 else np.zeros(len(fb), int)
+    near = r[k]
+    if len(r) > 1:
+        left = r[k - 1]
+        near = np.where(np.abs(fb - left) < np.abs(fb - near), left, near)
+    err = fb - near
+    if np.any(np.abs(err) > period / 2):
+        raise MeasureError("a feedback edge lies more than half a period from every reference edge")
+    return fb, err
+
+
+def response_figures(t, x, t_from=None, final=None, band=0.05):
+    """Peak, peak time and settling time of a response x(t) to a step at t[0]: the peak is the
+    largest deviation from the final value at or after t_from (signed); the settling time is the
+    last time that the deviation exceeds `band` of the peak's size. The final value is the mean of
+    the record's last 10% unless given. The response must settle inside the record."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) != len(x) or len(t) < 8:
+        raise MeasureError(f"{len(t)} times and {len(x)} values: too few or unequal")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("non-finite samples in a response")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("response times do not rise")
+    if final is None:
+        final = float(np.mean(x[t >= t[0] + 0.9 * (t[-1] - t[0])]))
+    d = x - final
+    m = t >= (t[0] if t_from is None else t_from)
+    if not np.any(m):
+        raise MeasureError("no samples after t_from")
+    k = int(np.argmax(np.where(m, np.abs(d), -1.0)))
+    peak = float(d[k])
+    if peak == 0:
+        raise MeasureError("a flat response has no peak")
+    out = np.nonzero(m & (np.abs(d) > band * abs(peak)))[0]
+    last = int(out[-1])
+    if last >= len(t) - 1 or t[-1] - t[last] < 0.1 * (t[-1] - t[0]):
+        raise MeasureError("the response does not settle inside the record")
+    return {"peak": peak, "peak_time": float(t[k] - t[0]), "settling_time": float(t[last + 1] - t[0])}
+
+
+def largest_relative_error_pct(figures, reference):
+    """The largest relative error, in percent, of a response's figures against the reference's
+    (peak, peak time and settling time); every reference figure must be non-zero."""
+    keys = ("peak", "peak_time", "settling_time")
+    for fig in (figures, reference):
+        missing = [k for k in keys if k not in fig]
+        if missing:
+            raise MeasureError(f"missing response figures: {', '.join(missing)}")
+    errs = []
+    for k in keys:
+        a, b = float(figures[k]), float(reference[k])
+        if not (math.isfinite(a) and math.isfinite(b)) or b == 0:
+            raise MeasureError(f"{k}: {a:g} against {b:g} gives no relative error")
+        errs.append(abs(a / b - 1) * 100)
+    return max(errs)

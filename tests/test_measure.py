@@ -285,3 +285,97 @@ def test_bisect_highest_bad_brackets_fail():
         m.bisect_highest(lambda f: False, 1.0, 2.0, 5, "division")
     with pytest.raises(MeasureError, match="raise the bracket"):
         m.bisect_highest(lambda f: True, 1.0, 2.0, 5, "division")
+
+
+# --- Loop responses ---------------------------------------------------------------------------
+
+def second_order(zeta=0.5, wn=2 * math.pi * 1e6, t_end=8e-6, n=8000):
+    t = np.linspace(0, t_end, n)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    x = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return t, x, wd
+
+
+def test_response_figures_of_a_second_order_step():
+    zeta, wn = 0.5, 2 * math.pi * 1e6
+    t, x, wd = second_order(zeta, wn)
+    r = m.response_figures(t - 1e-6, x, t_from=-1e-6 + 0.4e-6, final=1.0)
+    # the rise (deviation down to -1) is before t_from; the overshoot is the peak
+    assert r["peak"] == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=1e-3)
+    assert r["peak_time"] == pytest.approx(math.pi / wd, rel=2e-3)
+    # 5% of the peak: the envelope exp(-zeta wn t) / sqrt(1 - zeta^2) falls below 0.05 x peak
+    env = math.log(0.05 * r["peak"] * math.sqrt(1 - zeta ** 2)) / (-zeta * wn)
+    assert 0.8 * env < r["settling_time"] <= env * 1.01
+
+
+def test_response_figures_final_from_the_tail():
+    t, x, _ = second_order()
+    r = m.response_figures(t, 2 + 0.3 * (1 - x))
+    assert r["peak"] == pytest.approx(0.3, rel=1e-3)
+    assert r["peak_time"] == 0
+
+
+def test_response_figures_not_settled():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError, match="settle"):
+        m.response_figures(t, np.sin(2 * math.pi * 5e6 * t), final=0.0)
+
+
+def test_response_figures_garbled_inputs():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        m.response_figures(t, np.ones(99))
+    x = np.exp(-t / 1e-7)
+    x[50] = np.nan
+    with pytest.raises(MeasureError):
+        m.response_figures(t, x)
+    with pytest.raises(MeasureError):
+        m.response_figures(t[::-1], np.exp(-t / 1e-7))
+    with pytest.raises(MeasureError, match="flat"):
+        m.response_figures(t, np.zeros_like(t))
+
+
+def test_largest_relative_error_both_orders():
+    a = {"peak": 1.0, "peak_time": 1e-6, "settling_time": 2e-6}
+    b = {"peak": 1.1, "peak_time": 0.9e-6, "settling_time": 2e-6}
+    assert m.largest_relative_error_pct(a, b) == pytest.approx(100 / 9, rel=1e-6)
+    assert m.largest_relative_error_pct(b, a) == pytest.approx(10, rel=1e-6)
+
+
+def test_largest_relative_error_missing_or_zero():
+    a = {"peak": 1.0, "peak_time": 1e-6, "settling_time": 2e-6}
+    with pytest.raises(MeasureError, match="missing"):
+        m.largest_relative_error_pct({"peak": 1.0}, a)
+    with pytest.raises(MeasureError):
+        m.largest_relative_error_pct(a, dict(a, peak_time=0.0))
+    with pytest.raises(MeasureError):
+        m.largest_relative_error_pct(dict(a, peak=float("nan")), a)
+
+
+def test_phase_errors_known_offsets():
+    T = 1 / 150e6
+    ref = np.arange(20) * T
+    fb = ref[2:12] + np.linspace(0.5e-9, -0.2e-9, 10)
+    tf, e = m.phase_errors(ref, fb, T)
+    assert np.allclose(e, np.linspace(0.5e-9, -0.2e-9, 10), atol=1e-15)
+    assert np.allclose(tf, fb)
+
+
+def test_phase_errors_missing_edges():
+    with pytest.raises(MeasureError):
+        m.phase_errors([], [1e-9], 1 / 150e6)
+    T = 1 / 150e6
+    with pytest.raises(MeasureError, match="half a period"):
+        m.phase_errors(np.arange(3) * T, [10 * T], T)
+
+
+def test_admittance_of_a_capacitor():
+    f, c = 18e6, 0.3e-12
+    t = np.linspace(0, 2 / f, 4001)
+    v = 0.7 + 0.01 * np.sin(2 * math.pi * f * t)
+    i = c * 0.01 * 2 * math.pi * f * np.cos(2 * math.pi * f * t)
+    y = m.admittance(t, v, i, f, 1 / f)
+    assert y.imag / (2 * math.pi * f) == pytest.approx(c, rel=1e-3)
+    assert abs(y.real) < 1e-3 * abs(y.imag)
+    with pytest.raises(MeasureError):
+        m.admittance(t, v, i, f, 1.5 / f)
