@@ -385,3 +385,22 @@ def largest_relative_error_pct(figures, reference):
             raise MeasureError(f"{k}: {a:g} against {b:g} gives no relative error")
         errs.append(abs(a / b - 1) * 100)
     return max(errs)
+
+
+def sine_fit(t, x, f, t_from, t_to, tau=None):
+    """Least-squares fit of x over [t_from, t_to] to a + b sin(2 pi f t) + c cos(2 pi f t), plus
+    d exp(-t / tau) when tau is given (a settling bias). Returns (a, b, c); no whole number of
+    periods is needed."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    m = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(m) < 16 or (t_to - t_from) * f < 0.5:
+        raise MeasureError("too few samples or less than half a period for a sine fit")
+    if not np.all(np.isfinite(x[m])):
+        raise MeasureError("non-finite samples in a sine fit")
+    w = 2 * math.pi * f
+    cols = [np.ones(np.count_nonzero(m)), np.sin(w * t[m]), np.cos(w * t[m])]
+    if tau:
+        cols.append(np.exp(-(t[m] - t_from) / tau))
+    a = np.linalg.lstsq(np.array(cols).T, x[m], rcond=None)[0]
+    return float(a[0]), float(a[1]), float(a[2])

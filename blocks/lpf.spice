@@ -1,20 +1,12 @@
-* lpf: second-order passive loop filter, R = 12 kohm in series with C1 = 22 pF, and C2, from vctrl
-* to vss (architecture: Blocks; design review R10, R11)
-* Ports: vctrl vss
-*
-* C2 total at vctrl is 0.75 pF [R11]: 0.55 pF here plus the vctrl node's own capacitance (the
-* VCO's varactor and the pump's switch drains), taken as 0.2 pF until it is measured.
-* Zero 1/(2 pi R C1) = 0.60 MHz, pole 1/(2 pi R C1 C2 / (C1 + C2)) = 18 MHz: phase margin about
-* 69 deg at 2.8 MHz (C1/C2 = 29).
 .subckt lpf vctrl vss
-* R: res_high_po w = 1.41 (wide, for matching and low 1/f), 12.0 kohm at tt: head 0.22 kohm plus
-* 0.231 kohm/um of body (the kit's model: 325 ohm/sq)
-XR vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=50.8
-* C1 = 22 pF: four MIM plates of 52.2 um square at 2.02 fF/um^2, top plate (c0) on the zero node
-XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=52.2 l=52.2
-XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=52.2 l=52.2
-XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=52.2 l=52.2
-XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=52.2 l=52.2
-* C2 = 0.55 pF: 16.5 um square, top plate on vctrl; with the node's 0.2 pF, 0.75 pF in all
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+
+* zero at 0.6 MHz: R 9.0 kohm for 2.9 MHz at the 155 MHz/V measured at 4.60 GHz and Icp 392 uA
+XR vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=38      $ wide for matching and low 1/f
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5      $ c1 29.5 pF in four plates
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5
+
+* pole at 18 MHz: 0.38 pF here and the vctrl node's own 0.64 pF (varactor channels), 1.02 pF in all
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 .ends lpf

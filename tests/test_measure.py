@@ -379,3 +379,14 @@ def test_admittance_of_a_capacitor():
     assert abs(y.real) < 1e-3 * abs(y.imag)
     with pytest.raises(MeasureError):
         m.admittance(t, v, i, f, 1.5 / f)
+
+
+def test_sine_fit_known_answer_off_whole_periods():
+    f = 18e6
+    t = np.linspace(0, 1.7 / f, 3000)
+    x = 0.3 + 2e-6 * np.sin(2 * math.pi * f * t) - 5e-6 * np.cos(2 * math.pi * f * t) \
+        + 1e-6 * np.exp(-t / 25e-9)
+    a, b, c = m.sine_fit(t, x, f, 0.2 / f, 1.7 / f, tau=25e-9)
+    assert (a, b, c) == pytest.approx((0.3, 2e-6, -5e-6), rel=1e-6, abs=1e-12)
+    with pytest.raises(MeasureError):
+        m.sine_fit(t, x, f, 0.2 / f, 0.3 / f)
