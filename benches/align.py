@@ -24,7 +24,8 @@ BISECT = 4               # 1/(8 x 16) of a clock period: 5 ps
 TREF0 = 1e-9
 TRQ_ON = TREF0 + 0.5 / FREF + 0.5e-9
 TRQ_OFF = TREF0 + 5.2 / FREF
-WORKERS = 2              # ngspice runs at once, each in its own folder
+# ngspice runs at once, each in its own folder (1 where two corners run side by side)
+WORKERS = int(os.environ.get("HAGLI_NGSPICE_WORKERS", "2"))
 
 
 def closure(phi, tag, folder, full=True):

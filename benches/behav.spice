@@ -9,6 +9,9 @@
 * A constant current from vdd stands for the budget current (architecture: Budgets) of the parts
 * a stand-in does not model, so the loop's supply current reads close to the budget.
 * Needs the corner header (vdd, coil_q). Logic models are local to each subcircuit.
+* The loop bench fits the pump current, the filter and the VCO's tuning in its band to the
+* transistor benches at its corner through these parameters; vco_f0 = 0 keeps the generic VCO.
+.param icp_a=400u lpf_r=9k lpf_c1=29.5p lpf_c2=1.02p vco_f0=0 vco_k1=0 vco_k2=0
 
 * ---------------------------------------------------------------------------------------------
 * bias_b: ideal mirrored currents, each sourced out of its ib_* pin while en = 1
@@ -49,7 +52,7 @@ Bq vdd vss I = 0.2m
 .ends pfd_b
 
 * ---------------------------------------------------------------------------------------------
-* cp_b: charge pump, Icp = (3 + icp_scale) x 100 uA x I(ib)/20 uA, icp_scale = 2 s(icp_s1) + s(icp_s0)
+* cp_b: charge pump, Icp = icp_a (3 + icp_scale)/4 x I(ib)/20 uA, icp_scale = 2 s(icp_s1) + s(icp_s0)
 * I(vctrl) = Icp (s(up) - s(dn)) (1 - s(hold)), each side losing its current within 0.1 V of its rail
 * hold = 1: vctrl tied to 0.85 V (the window's middle) through 1 mS
 * vlo = vdd when vctrl < 0.35 V, vhi = vdd when vctrl > 1.35 V (comparators, 5 mV wide)
@@ -64,7 +67,7 @@ Cdnb dnb vss 2f
 Bsup sup vss V = 0.5*(1+tanh((v(up,vss)-0.5*v(vdd,vss))/0.05))
 Bsdn sdn vss V = 0.5*(1+tanh((v(dn,vss)-0.5*v(vdd,vss))/0.05))
 Bshold shold vss V = 0.5*(1+tanh((v(hold,vss)-0.5*v(vdd,vss))/0.05))
-Bicp icp vss V = 100u*(3+0.5*(1+tanh((v(icp_s0,vss)-0.5*v(vdd,vss))/0.05))+(1+tanh((v(icp_s1,vss)-0.5*v(vdd,vss))/0.05)))*v(ib,vss)/0.7
+Bicp icp vss V = icp_a/4*(3+0.5*(1+tanh((v(icp_s0,vss)-0.5*v(vdd,vss))/0.05))+(1+tanh((v(icp_s1,vss)-0.5*v(vdd,vss))/0.05)))*v(ib,vss)/0.7
 Bup vdd vctrl I = v(icp)*v(sup)*(1-v(shold))*max(tanh(v(vdd,vctrl)/0.1),0)
 Bdn vctrl vss I = v(icp)*v(sdn)*(1-v(shold))*max(tanh(v(vctrl,vss)/0.1),0)
 Bhold vctrl vss I = 1m*v(shold)*(v(vctrl,vss)-0.85)
@@ -75,12 +78,12 @@ Bq vdd vss I = 0.9m
 .ends cp_b
 
 * ---------------------------------------------------------------------------------------------
-* lpf_b: Z(s) = (R + 1/sC1) || 1/sC2, R = 12 kohm, C1 = 22 pF, C2 = 0.75 pF (the whole vctrl
-* node: the stand-ins put no capacitance of their own on vctrl); zero 0.6 MHz, pole 18 MHz
+* lpf_b: Z(s) = (R + 1/sC1) || 1/sC2; C2 is the whole vctrl node, as the stand-ins put no
+* capacitance of their own on vctrl
 .subckt lpf_b vctrl vss
-R1 vctrl zero 12k
-C1 zero vss 22p
-C2 vctrl vss 0.75p
+R1 vctrl zero {lpf_r}
+C1 zero vss {lpf_c1}
+C2 vctrl vss {lpf_c2}
 .ends lpf_b
 
 * ---------------------------------------------------------------------------------------------
@@ -99,7 +102,8 @@ C2 vctrl vss 0.75p
 * ib diode stand-in: 100 uA at 0.7 V
 Rib ib vss 7k
 Bband band vss V = 0.5*(1+tanh((v(b0,vss)-0.5*v(vdd,vss))/0.05))+(1+tanh((v(b1,vss)-0.5*v(vdd,vss))/0.05))+2*(1+tanh((v(b2,vss)-0.5*v(vdd,vss))/0.05))+4*(1+tanh((v(b3,vss)-0.5*v(vdd,vss))/0.05))
-Bfreq freq vss V = 4.5*pow(1.011,v(band,vss)-8)*(1+(0.13/4.5)*(v(vctrl,vss)-0.85))
+* fitted: f = vco_f0 + vco_k1 (vctrl - 0.85 V) + vco_k2 (vctrl - 0.85 V)^2 in the band chosen
+Bfreq freq vss V = vco_f0 > 0 ? (vco_f0+vco_k1*(v(vctrl,vss)-0.85)+vco_k2*pow(v(vctrl,vss)-0.85,2))/1e9 : 4.5*pow(1.011,v(band,vss)-8)*(1+(0.13/4.5)*(v(vctrl,vss)-0.85))
 * k = (C_side - 35 fF - Cfix) / 1 pF, C_side in pF with freq in GHz; kept >= 0.01
 Bk k vss V = max(1/(pow(6.283185307*v(freq,vss),2)*0.6*(1+1/(coil_q*coil_q)))*1000-0.035-1.55, 0.01)
 Cfix_p tp vss 1.55p

@@ -1,90 +1,317 @@
-"""Bench loop: Hagli's whole transistor loop at one corner.
+"""Bench loop: Hagli's loop at one corner, in the specification's two runs.
 
-As the architecture's sequence would (Logic, steps 2 to 4), at this corner and on the transistors:
-trim the ILFD with the VCO off and the CML buffer biased [R3], by the logic's own search on counts
-quantised as the logic counts [R4] (benches/sequence.py: the target carries the injection's pull);
-search the VCO band with vctrl held at 0.85 V, counting the VCO through the chain (the bench reads
-the VCO itself, as the logic does while the ILFD code follows the band); then run the whole
-transistor deck (benches/loop.sp) with that band and code, from the vctrl that the band's measured
-tuning curve predicts for 4.5 GHz, with a phase-aligned start: a first 40 ns run with the reference
-still finds the feedback's first rising edge, and the whole run starts the reference on it.
-Acquisition from a random phase is not run here: the ILFD's narrow locking range does not survive
-the pump's first kicks (docs/failures.md, "loop"). Prints:
-  lock_ppm  frequency error of the 150 MHz feedback over the last 1 us (140 whole periods)
-  power_mw  average supply power over the last 1 us (150 reference periods), drivers and the
-            clock-spine load included
-and the trimmed code, the band, the predicted and the final vctrl, the feedback frequency.
+The whole transistor loop needs about 5 s a nanosecond at the solver's defaults with 50 steps a
+VCO cycle (docs/failures.md, "loop"), about 106 minutes for its 1.3 us, so every corner takes the
+two-run form: a settling run with the oscillators and dividers behavioural and fitted at this
+corner, and ten reference cycles on transistors. Both start from the closure's phase error, its
+worst at this corner and at least 0.5 ns, with the sign worse for the ILFD.
+
+Steps: trim the ILFD and search the band as the logic does (benches/sequence.py); fit the band's
+tuning curve, the pump current, the filter and the vctrl node, and find the ILFD's locked range at
+its code; measure the closure (bench align's sweep); settle behaviourally for 1.3 us; run ten
+reference cycles on transistors; at tt, a frequency step on transistors (vctrl started 50 mV off).
+Prints lock_ppm and power_mw with the figures behind them, each run's wall time and simulated
+microseconds per CPU second.
 """
+import math
 import os
+import resource
+import subprocess
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import align  # noqa: E402
+import cp  # noqa: E402
+import ilfd  # noqa: E402
+import loop_swap  # noqa: E402
+import lpf  # noqa: E402
 import measure  # noqa: E402
 import sequence  # noqa: E402
 import spice  # noqa: E402
-from ilfd import ilfd_free_freq  # noqa: E402
 from vco import vco_freq  # noqa: E402
 
 FREF = sequence.FREF
 N = sequence.N
+T_REF = 1 / FREF
 WINDOW = (0.35, 0.85, 1.35)
-# 0.3 us to settle from the phase-aligned start, then the 1 us that the rows measure
-TSTOP = 1.3e-6
-# 22 steps a VCO cycle: trapezoidal integration then runs the tank about 0.5% slow, which the loop
-# takes up in vctrl; the prediction of vctrl uses the same step, so the loop starts where it locks
-TMAX = "10p"
-START_RUN = "40n"
+TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run and its prediction
+START_ERR_MIN = 0.5e-9
+SETTLE_S = 1.3e-6            # behavioural settling run; lock and power over its last 1 us
+LOCK_WINDOW_S = 1e-6
+TREL = 20e-9                 # the dividers' release request in the transistor runs
+REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
+FIRST_RUN_S = 34e-9          # the feedback's first edge comes about 4 ns after the release
+CYCLES = 10                  # reference cycles of the transistor run
+FREQ_STEP_V = 0.05
+ILFD_STEPS = 5               # bisection steps of the ILFD's range: 0.34% of 4.5 GHz
 
 
-def predict_vctrl(band):
-    """vctrl for N x FREF in this band, from its tuning curve at the window's three points, run
-    with the loop deck's time step."""
+def timed(fig, key, fn, *args):
+    """Run fn, whose last result is the simulated time of its ngspice runs; record their wall
+    time and simulated microseconds per CPU second."""
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.time()
+    out = fn(*args)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    fig[f"{key}_wall_s"] = time.time() - t0
+    if not cpu > 0:
+        raise measure.MeasureError(f"{key}: no CPU time recorded for its ngspice runs")
+    fig[f"{key}_us_per_cpu_s"] = out[-1] * 1e6 / cpu
+    return out
+
+
+def tuning_fit(band):
+    """f(vctrl) of the band through its three window points (quadratic about 0.85 V), run at the
+    loop's own step, and the vctrl of N x FREF in it."""
     f = [vco_freq(band, v, f"band{band}_v{v:.2f}", tmax=TMAX) for v in WINDOW]
+    f0 = f[1]
+    k1 = (f[2] - f[0]) / (WINDOW[2] - WINDOW[0])
+    k2 = (f[2] + f[0] - 2 * f0) / (2 * 0.5 ** 2)
     target = N * FREF
     if not (min(f) <= target <= max(f)):
         raise measure.MeasureError(f"band {band} spans {min(f)/1e9:.4f}-{max(f)/1e9:.4f} GHz "
                                    f"inside the window: 4.5 GHz is out of its reach")
-    return float(np.interp(target, f, WINDOW)), f
+    roots = np.roots([k2, k1, f0 - target]) if k2 else np.array([(target - f0) / k1])
+    roots = [r.real + 0.85 for r in np.atleast_1d(roots) if abs(r.imag) < 1e-12
+             and WINDOW[0] <= r.real + 0.85 <= WINDOW[2]]
+    if len(roots) != 1:
+        raise measure.MeasureError(f"band {band}: {len(roots)} vctrl values give 4.5 GHz")
+    return roots[0], f0, k1, k2
+
+
+def pump_current(vctrl):
+    vs, i_up, _, _, _, _ = cp.sweep("loop_cp_up", vup=1)
+    _, i_dn, _, _, _, _ = cp.sweep("loop_cp_dn", vdn=1)
+    up, dn = cp.at(vctrl, vs, i_up), -cp.at(vctrl, vs, i_dn)
+    if up <= 0 or dn <= 0:
+        raise measure.MeasureError(f"no pump current at {vctrl:.3f} V")
+    return (up + dn) / 2
+
+
+def ilfd_range(code):
+    """The ILFD's locked input range at its code, driven through the CML buffer, by bisection
+    from 4.5 GHz (bench ilfd's method with fewer steps)."""
+    def edge(f_in, f_out, side):
+        if ilfd.locked_at(f_out, code, f"loop_ilfd_{side}_out")[0]:
+            return f_out
+        for k in range(ILFD_STEPS):
+            f = (f_in + f_out) / 2
+            if ilfd.locked_at(f, code, f"loop_ilfd_{side}_{k}")[0]:
+                f_in = f
+            else:
+                f_out = f
+        return f_in
+    f0 = N * FREF
+    if not ilfd.locked_at(f0, code, "loop_ilfd_start")[0]:
+        raise measure.MeasureError(f"ILFD code {code} does not lock at {f0 / 1e9:.4f} GHz")
+    return edge(f0, f0 * 0.9, "low"), edge(f0, f0 * 1.1, "high")
+
+
+def transistor_run(tag, band, code, vctrl0, start_err, cycles):
+    """The whole transistor deck from the preset codes and vctrl0: a first run with the
+    reference still finds the feedback's first edge, then the run proper starts the reference
+    start_err before it (positive: feedback late) and lasts `cycles` reference periods.
+    Returns t, ref, fb, vctrl, supply current, the reference's first edge, the end, and the time
+    simulated."""
+    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
+    vdd = spice.corner()["vdd"]
+    d = spice.run(f"{tag}_first", spice.deck("loop", tstop=FIRST_RUN_S, **params)
+                  .replace("loop.txt", f"{tag}_first.txt"))
+    t, (_, fb, _, _) = measure.read_wrdata(os.path.join(d, f"{tag}_first.txt"), 4)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    fb_up = fb_up[fb_up > TREL]
+    if len(fb_up) < 1:
+        raise measure.MeasureError(f"{tag}: no feedback edge within {FIRST_RUN_S * 1e9:.0f} ns")
+    tref0 = fb_up[0] - start_err - REF_HALF_EDGE
+    tstop = tref0 + (cycles + 0.3) * T_REF
+    spice.run(tag, spice.deck("loop", tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **params)
+              .replace("loop.txt", f"{tag}.txt"))
+    t, (ref, fb, vctrl, idd) = measure.read_wrdata(os.path.join(d, f"{tag}.txt"), 4)
+    return t, ref, fb, vctrl, -idd, tref0, tstop, FIRST_RUN_S + tstop
+
+
+def behavioural_run(tag, band, code, vctrl0, start_err, fit):
+    """The settling run on behavioural blocks (benches/behav.spice) fitted at this corner: a
+    first run finds the feedback's first edge, the run proper starts the reference start_err
+    before it. Returns t, fb, ref, vctrl, supply current, the reference's first edge, the end,
+    and the time simulated."""
+    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, **fit)
+    header = spice.env("SIGNOFF_HEADER")
+    blocks = os.path.join(spice.ROOT, "blocks")
+    d = os.path.join(spice.workdir(), tag)
+    os.makedirs(d, exist_ok=True)
+    vdd = spice.corner()["vdd"]
+    spice.run("first", loop_swap.loop_deck([], header, blocks, dict(params, tstop="40n")), d)
+    t, (fb, _, _, _, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 5)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    if len(fb_up) < 1:
+        raise measure.MeasureError(f"{tag}: no feedback edge in 40 ns")
+    tref0 = fb_up[0] - start_err - REF_HALF_EDGE
+    spice.run("settle", loop_swap.loop_deck([], header, blocks, dict(
+        params, tstop=f"{tref0 + SETTLE_S:.6e}", tref0=f"{tref0:.6e}")), d)
+    t, (fb, ref, vctrl, isup, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 5)
+    return t, fb, ref, vctrl, -isup, tref0, tref0 + SETTLE_S, 40e-9 + tref0 + SETTLE_S
+
+
+def cycle_means(t, x, t0, n):
+    """The mean of x over each of n reference periods from t0."""
+    return np.array([np.mean(x[(t >= t0 + k * T_REF) & (t < t0 + (k + 1) * T_REF)]) for k in range(n)])
+
+
+def power_mw(t, idd, t_from, t_to, vdd):
+    n = math.floor((t_to - t_from) / T_REF + 1e-9)
+    w = (t >= t_to - n * T_REF) & (t <= t_to)
+    return float(np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0])) * vdd * 1e3
+
+
+def write_traces(path, t, vctrl, ref_up, fb_up):
+    """vctrl and the phase error at the detector, one row a feedback edge: t_s vctrl_v
+    phase_err_s (the columns of the model's closed case)."""
+    tf, err = measure.phase_errors(ref_up, fb_up, T_REF)
+    v = np.interp(tf, t, vctrl)
+    np.savetxt(path, np.column_stack([tf, v, err]), header="t_s vctrl_v phase_err_s")
+    return tf, v, err
+
+
+def model_traces(tag, settings):
+    """The model's closed-loop case from the same start (model/sim.py --case closed): its
+    t_s vctrl_v phase_err_s columns, or None while the model is not in the tree."""
+    sim = os.path.join(spice.ROOT, "model", "sim.py")
+    params = os.path.join(spice.ROOT, "model", "params_default.txt")
+    if not os.path.exists(sim):
+        return None
+    out = os.path.join(spice.workdir(), f"model_{tag}")
+    cmd = [sys.executable, sim, "--params", params, "--case", "closed", "--out", out]
+    for k, v in settings.items():
+        cmd += ["--set", f"{k}={v}"]
+    r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if r.returncode != 0:
+        raise measure.MeasureError(f"model/sim.py --case closed: exit {r.returncode}: "
+                                   f"{r.stdout.strip()[-200:]}")
+    a = np.loadtxt(os.path.join(out, "closed.txt"), comments="#", ndmin=2)
+    if a.shape[1] != 3 or len(a) < 8:
+        raise measure.MeasureError(f"model_{tag}/closed.txt: {a.shape}, expected 3 columns")
+    return a[:, 0], a[:, 1], a[:, 2]
+
+
+def model_error_pct(tag, settings, t, x, column, t_from):
+    """The comparison: the largest relative error of the model's response (vctrl for the phase
+    step, the phase error for the frequency step) against the transistors' in peak, peak time
+    and settling time, both from their start; None while the model is not in the tree."""
+    m = model_traces(tag, settings)
+    if m is None:
+        return None
+    ref = measure.response_figures(t - t[0], x, t_from)
+    got = measure.response_figures(m[0] - m[0][0], m[column], t_from)
+    return measure.largest_relative_error_pct(got, ref)
 
 
 def run():
     c = spice.corner()
+    vdd = c["vdd"]
+    figs = {}
+
     code, code_counts, trim_fail = sequence.trim_ilfd(
-        lambda k: ilfd_free_freq(k, f"trim_code{k}"))
+        lambda k: ilfd.ilfd_free_freq(k, f"trim_code{k}"))
     if trim_fail:
         raise measure.MeasureError(f"ILFD trim failed: counts {code_counts}")
+    f_free = ilfd.ilfd_free_freq(code, "trim_state")
     band, band_counts, band_fail = sequence.search_band(
         lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
     if band_fail:
         raise measure.MeasureError(f"band search failed: counts {band_counts}")
-    vctrl0, curve = predict_vctrl(band)
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
+    figs.update(trim_code=code, band=band)
 
-    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX)
-    # First, short run with the reference still: the feedback's first rising edge
-    first = spice.deck("loop", tstop=START_RUN, **params)
-    first = "\n".join(ln for ln in first.splitlines()
-                      if not ln.startswith((".meas tran t_first", ".meas tran t_last",
-                                            ".meas tran idd_avg", ".meas tran vctrl_end")))
-    spice.run("loop_start", first + "\n")
-    t_fb1 = measure.read_values(os.path.join(spice.workdir(), "loop_start.log"), ["t_fb1"])["t_fb1"]
-    # The whole run, the reference's first rising edge on the feedback's
-    spice.run("loop", spice.deck("loop", tstop=TSTOP, tref0=f"{t_fb1:.6e}", **params))
-    d = spice.workdir()
-    v = measure.read_values(os.path.join(d, "loop.log"),
-                            ["t_first", "t_last", "idd_avg", "vctrl_end"])
-    f_fb = 140 / (v["t_last"] - v["t_first"])
-    return {
-        "trim_code": code,
-        "band": band,
-        "vctrl0_v": vctrl0,
-        "vctrl_end_v": v["vctrl_end"],
-        "f_fb_mhz": f_fb / 1e6,
-        "lock_ppm": abs(f_fb / FREF - 1) * 1e6,
-        "power_mw": -v["idd_avg"] * c["vdd"] * 1e3,
-    }
+    # fits at this corner
+    vctrl0, f0, k1, k2 = tuning_fit(band)
+    icp = pump_current(vctrl0)
+    r, c1, c2 = lpf.lpf_values("loop_lpf_ac")
+    c_node = lpf.node_capacitance(band, vctrl0, "loop_lpf_node")
+    kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
+    f_lo, f_hi = ilfd_range(code)
+    figs.update(vctrl0_v=vctrl0, kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6, r_kohm=r / 1e3,
+                c1_pf=c1 * 1e12, c2_total_pf=(c2 + c_node) * 1e12,
+                fc_mhz=icp * r * kvco / (2 * math.pi * N) / 1e6,
+                ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9)
+
+    # the closure's first phase error, its worse sign for the ILFD: the locked range is centred
+    # on the trim-state frequency, so 4.5 GHz below 3 f_free lies nearer the low edge, which a
+    # feedback edge early (detector down) pushes the VCO towards
+    e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
+    if not (fb_ok and reset_ok):
+        raise measure.MeasureError("the closure does not divide by 30 or does not reset")
+    sign = -1.0 if 3 * f_free > N * FREF else 1.0
+    start_err = sign * max(-e_min, e_max, START_ERR_MIN)
+    figs.update(first_err_min_ns=e_min * 1e9, first_err_max_ns=e_max * 1e9,
+                release_margin_ns=margin * 1e9, start_err_ns=start_err * 1e9)
+
+    # settling run, behavioural, fitted here
+    fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r:.5e}", lpf_c1=f"{c1:.5e}",
+               lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
+               vco_k2=f"{k2:.6e}")
+    t, fb, ref, vctrl, isup, tref0, tend, _ = timed(
+        figs, "settle", behavioural_run, "settle", band, code, vctrl0, start_err, fit)
+    ref_up = measure.crossings(t, ref, vdd / 2)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
+    figs["settle_vctrl_end_v"] = float(np.mean(vctrl[t >= tend - LOCK_WINDOW_S]))
+    figs["settle_power_mw"] = power_mw(t, isup, tend - LOCK_WINDOW_S, tend, vdd)
+    _, _, err = write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t, vctrl,
+                             ref_up, fb_up)
+    figs["settle_err_end_ps"] = float(err[-1]) * 1e12
+    # the ILFD would have left lock where the VCO, a reference period's mean, left its range
+    f_vco = f0 + k1 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) \
+        + k2 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) ** 2
+    figs["settle_ilfd_margin_pct"] = 100 * min(np.min(f_vco) / f_lo - 1, 1 - np.max(f_vco) / f_hi)
+    if figs["settle_ilfd_margin_pct"] < 0:
+        raise measure.MeasureError(
+            f"settling run: the VCO ran {np.min(f_vco) / 1e9:.4f}-{np.max(f_vco) / 1e9:.4f} GHz, "
+            f"beyond the ILFD's range {f_lo / 1e9:.4f}-{f_hi / 1e9:.4f} GHz: it would unlock")
+
+    # ten reference cycles on transistors, the phase step
+    t, ref, fb, vctrl, idd, tref0, tstop, _ = timed(
+        figs, "phase_step", transistor_run, "phase_step", band, code, vctrl0, start_err, CYCLES)
+    ref_up = measure.crossings(t, ref, vdd / 2)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
+    _, v_err, err = write_traces(os.path.join(spice.workdir(), "phase_step_traces.txt"), t,
+                                 vctrl, ref_up, fb_in)
+    vm = cycle_means(t, vctrl, tref0, CYCLES)
+    figs.update(tr_count=len(fb_in), tr_err_first_ns=err[0] * 1e9, tr_err_last_ns=err[-1] * 1e9,
+                tr_vctrl_step_mv=(vm[1] - vctrl0) * 1e3,
+                power_mw=power_mw(t, idd, tref0 + 2 * T_REF, tref0 + CYCLES * T_REF, vdd))
+    # a correction of the right sign: vctrl moves the way the error asks, the error shrinks
+    figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl0) == np.sign(start_err)
+                                     and abs(err[-1]) < abs(err[0]))
+    figs["tr_count_ok"] = float(len(fb_in) == CYCLES)
+    settings = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", phase_err0=f"{start_err:.4e}")
+    e = model_error_pct("phase_step", settings, *np.loadtxt(
+        os.path.join(spice.workdir(), "phase_step_traces.txt"), usecols=(0, 1)).T, 1, 0.0)
+    if e is not None:
+        figs["phase_step_err_pct"] = e
+
+    # a frequency step on transistors at tt: vctrl started 50 mV off, no phase error
+    if c["name"] == "tt":
+        t, ref, fb, vctrl, _, tref0, _, _ = timed(
+            figs, "freq_step", transistor_run, "freq_step", band, code, vctrl0 + FREQ_STEP_V,
+            0.0, CYCLES)
+        ref_up = measure.crossings(t, ref, vdd / 2)
+        fb_up = measure.crossings(t, fb, vdd / 2)
+        fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
+        _, _, err = write_traces(os.path.join(spice.workdir(), "freq_step_traces.txt"), t,
+                                 vctrl, ref_up, fb_in)
+        figs["fs_err_peak_ps"] = float(err[np.argmax(np.abs(err))]) * 1e12
+        settings = dict(band=band, code=code, vctrl0=f"{vctrl0 + FREQ_STEP_V:.4f}", phase_err0=0)
+        e = model_error_pct("freq_step", settings, *np.loadtxt(
+            os.path.join(spice.workdir(), "freq_step_traces.txt"), usecols=(0, 2)).T, 2, 0.0)
+        if e is not None:
+            figs["freq_step_err_pct"] = e
+    return figs
 
 
 if __name__ == "__main__":

@@ -1,28 +1,27 @@
 Hagli whole loop in transistors (bench loop)
 * INCLUDES
 * Every block in transistors, the coils and the spine load off-block (coils/). The band and the
-* ILFD code come from the loop bench's own trim and band search at this corner; vctrl starts
-* at the value that the VCO's measured tuning curve predicts for 4.5 GHz in that band, and the
-* reference's first rising edge (tref0) meets the feedback's first rising edge, which the loop
-* bench finds in a first, short run with the reference still: a phase-aligned start.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=1.3u tmax=10p trel=20n tref0=1
-* About 320 transistors at a 4.5 GHz step: device bypass and a 0.2% tolerance halve the run time
-* (the figures are ratios of feedback to reference edges and a mean current)
-.option bypass=1 reltol=2e-3
+* ILFD code come from the loop bench's own trim and band search at this corner, vctrl starts where
+* the band's measured tuning curve puts 4.5 GHz. The dividers leave reset 0.15 ns after the first
+* rising edge of the ILFD's clock after trel, where align releases them (bench align times the
+* closure itself); the reference stays low until tref0, which the bench sets from the feedback's
+* first edge for the closure's phase error.
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=100n tmax=4.4p trel=20n tref0=1
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
+.csparam tstopc={tstop}
+.csparam tmaxc={tmax}
 .option method=trap
 
-* Supply: one 1.8 V rail for the whole IP, so that its current is the power row's
+* one 1.8 V rail for the whole IP, so that its current is the power row's
 Vdd vdd 0 {vdd}
 
-* Reference: an ideal 150 MHz clock with 50 ps edges from tref0 on, and its complement for the
-* reference /4
+* reference and its complement for the reference div4
 Vref ref 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
 Vrefb refb 0 pulse({vdd} 0 {tref0} 50p 50p {0.5/fref-50p} {1/fref})
 
-* Static controls as the sequencer leaves them after its search: loop closed, Icp x1
+* controls as the sequencer leaves them after its search: loop closed, Icp x1, trim off
 Vb0 b0 0 {b0*vdd}
 Vb1 b1 0 {b1*vdd}
 Vb2 b2 0 {b2*vdd}
@@ -34,15 +33,19 @@ Vhold hold 0 0
 Vis0 icp_s0 0 {vdd}
 Vis1 icp_s1 0 0
 Ven en 0 {vdd}
-* The ILFD's trim state is off while the VCO runs (trim = not vco_en)
 Vtrim trim 0 0
-* The dividers are held in reset for the first 20 ns while the oscillators start and the ILFD
-* locks
-Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
+
+* the dividers' release, retimed on the ILFD's clock as align retimes it
+Vreq req 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
+Arel_in [clk1g5 req] [clk_d req_d] rel_in
+Arel req_d clk_d NULL NULL rel_d NULL rel_ff
+Arel_out [rel_d] [rst_n] rel_out
+.model rel_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model rel_ff d_dff(clk_delay=150p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model rel_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
-* ib_buf: the spare output for the clock spine, loaded as its user's diode would load it
-XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5     $ the spine's spare bias, as its user loads it
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp
 Xlpf vctrl 0 lpf
@@ -59,29 +62,17 @@ Xdiv4fb vdd 0 fb rst_n fb4_q0 fb4_q1 div4
 Xdrv vdd 0 clk750 out drv
 Xspine vdd 0 out spine_load
 
-* Start-up kicks: the deck's DC point is balanced, where a real tank starts from its noise
+* start-up kicks: the deck's DC point is balanced, where a real tank starts from its noise
 Ikick_vco tn tp pulse(0 1m 10p 20p 20p 60p 1)
 Ikick_ilfd itn itp pulse(0 0.3m 30p 20p 20p 60p 1)
 
-* The filter's capacitors start at the predicted vctrl, C1 too (its node inside lpf is `zero`);
-* the detector starts idle (its TSPC nodes float at DC)
+* the filter starts at vctrl0, C1 too (its node in lpf is zero); the detector idle
 .ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0} v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
-.tran 1n {tstop} 0 {tmax}
-
-* The feedback's first rising edge after the dividers' reset
-.meas tran t_fb1 when v(fb)='vdd/2' rise=1 td='trel'
-* Lock: 140 feedback periods inside the last 1 us; power: the supply current over the last 1 us,
-* which is 150 whole reference periods
-.meas tran t_first when v(fb)='vdd/2' rise=1 td='tstop-1u'
-.meas tran t_last when v(fb)='vdd/2' rise=141 td='tstop-1u'
-.meas tran idd_avg avg i(Vdd) from='tstop-1u' to='tstop'
-.meas tran vctrl_end avg v(vctrl) from='tstop-1u' to='tstop'
 
 .control
 set num_threads=1
-save v(fb) v(vctrl) i(Vdd)
-run
-linearize v(vctrl)
-wrdata loop_vctrl.txt v(vctrl)
+save v(ref) v(fb) v(vctrl) i(Vdd) v(clk1g5) v(rst_n)
+tran 10p $&tstopc 0 $&tmaxc
+wrdata loop.txt v(ref) v(fb) v(vctrl) i(Vdd)
 .endc
 .end

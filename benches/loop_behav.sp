@@ -2,7 +2,7 @@ loop_behav: Hagli's whole loop on behavioural blocks (benches/behav.spice), 150 
 * INCLUDES
 * loop_swap.py puts here the corner header, benches/behav.spice, the real blocks it swaps in and
 * the coils; by hand: .include /tmp/hdr/tt.spice, behav.spice and ../coils/*.spice.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=3u
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=3u tref0=0 tmax=4.4p
 .param hold=0 icp_scale=1
 * Code bits, LSB first, each 0 or vdd
 .param b0v={vdd*(floor(band)-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
@@ -12,6 +12,7 @@ loop_behav: Hagli's whole loop on behavioural blocks (benches/behav.spice), 150 
 .param s0v={vdd*(floor(icp_scale)-2*floor(icp_scale/2))} s1v={vdd*(floor(icp_scale/2)-2*floor(icp_scale/4))}
 .param holdv={vdd*hold}
 .csparam tstop={tstop}
+.csparam tmaxc={tmax}
 
 * Supply (its current is the loop's supply current) and static controls
 Vsupply vdd 0 {vdd}
@@ -29,9 +30,10 @@ Vc0 c0 0 {c0v}
 Vc1 c1 0 {c1v}
 Vc2 c2 0 {c2v}
 
-* Reference: ideal 0/vdd square at fref, 50 ps edges, and its complement for the reference div4
-Vref ref 0 PULSE(0 {vdd} 0 50p 50p {0.5/fref-50p} {1/fref})
-Vrefb refb 0 PULSE({vdd} 0 0 50p 50p {0.5/fref-50p} {1/fref})
+* Reference: ideal 0/vdd square at fref from tref0, 50 ps edges, and its complement for the
+* reference div4
+Vref ref 0 PULSE(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+Vrefb refb 0 PULSE({vdd} 0 {tref0} 50p 50p {0.5/fref-50p} {1/fref})
 
 * Bias; ib_buf (the spine's spare) into the benches' diode-connected load
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias_b
@@ -71,7 +73,7 @@ Xspine vdd 0 out spine_load
 set num_threads=1
 save v(fb) v(ref) v(vctrl) i(vsupply) v(out)
 * 50 steps a cycle at the VCO: tmax = 1 / (50 x 4.5 GHz) = 4.4 ps
-tran 20p $&tstop 0 4.4p
+tran 20p $&tstop 0 $&tmaxc
 * Written on a uniform 20 ps grid (a crossing interpolated on the 30-40 ps edges is good to ~1 ps)
 linearize v(fb) v(ref) v(vctrl) i(vsupply) v(out)
 wrdata loop.txt v(fb) v(ref) v(vctrl) i(vsupply) v(out)

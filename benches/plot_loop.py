@@ -1,4 +1,6 @@
-"""Draw the loop's lock transient (vctrl against time) from a loop bench's run folder.
+"""Draw the loop's lock transient from a loop bench's run folder: vctrl and the phase error at the
+detector, in the behavioural settling run and in the ten reference cycles on transistors; prints
+the bench's figures.
 Usage: python3 benches/plot_loop.py RUN_DIR OUT.png"""
 import os
 import sys
@@ -7,12 +9,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 run_dir, out = sys.argv[1], sys.argv[2]
-t, (vctrl,) = measure.read_wrdata(os.path.join(run_dir, "loop_vctrl.txt"), 1)
+runs = [("settle_traces.txt", "settling run, behavioural blocks fitted at the corner"),
+        ("phase_step_traces.txt", "ten reference cycles, transistors")]
 figs = {}
 log = os.path.join(run_dir, "command.log")
 if os.path.exists(log):
@@ -20,15 +21,26 @@ if os.path.exists(log):
         k, sep, v = line.partition(" = ")
         if sep:
             figs[k.strip()] = v.strip()
-fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-ax.plot(t * 1e6, vctrl, lw=1)
-ax.set_xlabel("time (us)")
-ax.set_ylabel("vctrl (V)")
-title = f"Hagli loop, transistors, {os.path.basename(run_dir)}"
-if "lock_ppm" in figs:
-    title += f": lock {float(figs['lock_ppm']):.1f} ppm, {float(figs['power_mw']):.1f} mW"
-ax.set_title(title, fontsize=9)
-ax.grid(alpha=0.3)
+for k, v in figs.items():
+    print(f"{k} = {v}")
+
+fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=100, sharex="col")
+for col, (name, label) in enumerate(runs):
+    t, vctrl, err = np.loadtxt(os.path.join(run_dir, name), unpack=True)
+    t = (t - t[0]) * 1e6
+    ax[0, col].plot(t, vctrl, lw=1, marker="." if len(t) < 40 else None)
+    ax[1, col].plot(t, err * 1e12, lw=1, marker="." if len(t) < 40 else None)
+    ax[0, col].set_title(label, fontsize=9)
+    ax[1, col].set_xlabel("time from the first feedback edge (us)")
+    for a in ax[:, col]:
+        a.grid(alpha=0.3)
+ax[0, 0].set_ylabel("vctrl at each feedback edge (V)")
+ax[1, 0].set_ylabel("phase error, fb - ref (ps)")
+title = f"Hagli loop at {os.path.basename(os.path.normpath(run_dir))}"
+if "lock_ppm" in figs and "power_mw" in figs:
+    title += (f": lock {float(figs['lock_ppm']):.1f} ppm (settling run), "
+              f"{float(figs['power_mw']):.1f} mW (transistors)")
+fig.suptitle(title, fontsize=10)
 fig.tight_layout()
 fig.savefig(out)
 print(f"wrote {out}")

@@ -52,6 +52,26 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   6 GHz: raise the bracket". Cause: the bisection's top, 6 GHz, lay below ff_cold's f_max. Fix: top
   at 10 GHz, 9 steps. Run: `signoff sim signoff/hagli.toml div2 --corner ff_cold`.
 
+- **No reset, so the closure could not place the first feedback edge.** Symptom: the rst_n port
+  was wired but drove nothing, and the first feedback edge could land anywhere on the 750 MHz
+  grid (+-0.67 ns). Fix: in reset, stage 1's sample node is held low (a pull-down and a third
+  series PMOS, both from a local inverter of rst_n), so the next clk high pulls toggle low, and q
+  rises on the first rising clk edge after the release. The release must come at least 0.17 ns
+  before that edge at ss_hot (0.12 ns at ff_cold); a later one slips by one clk period or gives
+  a late edge, which align keeps clear of. Duty 49.7, 50.4, 49.6% and f_max 6.77, 5.29,
+  8.16 GHz at tt, ss_hot, ff_cold, as before. Run: `signoff sim signoff/hagli.toml div2` at the
+  three corners (reset_ok = 1); scratch release sweeps at ss_hot and ff_cold.
+
+## align
+- **The first error moved with the corner.** Symptom: a reference flop, four flops on falling
+  clk edges and one on a rising edge put the first feedback edge -0.48 to +0.10 ns from a
+  reference edge at tt; a fixed delay centred it (-0.32 to +0.34 ns) but ss_hot then gave -0.10
+  to +0.56 ns. Cause: the reference flop's clock to q and the dividers' clock to q add to the
+  error and grow by a quarter at ss_hot. Fix: the sampling flop runs on the ILFD clock delayed by
+  a replica of those delays (nine inverters, 0.5 ns at tt), followed by one rising and three
+  falling retiming flops: -0.335 to +0.335 ns at all three corners. Run: `signoff sim
+  signoff/hagli.toml align` at tt, ss_hot and ff_cold, before and after.
+
 ## vco
 - **Hand runs disagreed with signoff.** Symptom: a 4.06 mA tail and 0.975 V swing by hand, but
   3.63 mA and 0.886 V under signoff. Cause: signoff runs ngspice with the kit's start file
@@ -131,6 +151,20 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   picks code 5 and centres 4.5 GHz in the range; the logic will carry it as a register's reset
   value. Run: `benches/ilfd.py`'s `run_ilfd` by hand at tt with ain = 0 and 0.5 at 4.0 and 4.9 GHz.
 
+## lpf
+- **The vctrl node carries 0.64 pF, not the 0.2 pF assumed.** Symptom: the vctrl node measured
+  0.636 pF at 18 MHz (VCO running in band 9 at 0.7 V, pump idle, tt), which would have put the
+  pole at 14 MHz. Cause: the varactor slices' channels sit on vctrl while their gates are held
+  at AC ground by the coupling capacitors into the tank. Fix: C2 0.39 pF, 1.02 pF in all, pole
+  17.8 MHz. A first reading by a Fourier sum over one period gave 0.06 pF: the varactors' current
+  at f0 and 2 f0 dominated the window's ends; running means over ten VCO periods and a
+  least-squares sine fit read 0.634 to 0.635 pF over several windows. Run: `signoff sim
+  signoff/hagli.toml lpf --corner tt`.
+- **Kvco at 4.60 GHz is 155 MHz/V, not 130.** Symptom: band 11 at tt runs 4.5930 and 4.6085 GHz
+  at vctrl 0.70 and 0.80 V. Fix: R 9.0 kohm for fc = Icp R Kvco / (2 pi N) = 2.9 MHz with the
+  pump's 392 uA at 0.85 V (bench cp, tt); C1 29.5 pF keeps the zero at 0.6 MHz. Run: scratch
+  `vco_freq` runs of bench vco's deck at tt.
+
 ## loop (whole transistor deck)
 - **The loop railed: the ILFD never locked.** Symptom: in the first whole transistor run at tt
   (band 9, code 4, vctrl from 0.69 V), the feedback ran at 148.67 MHz, 8800 ppm slow, and vctrl
@@ -163,3 +197,12 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   band 3 / code 1, from the bench's own trim and search). Cause: not traced yet; the ILFD's locked
   range at those corners (4.443 to 4.504 and 4.363 to 4.551 GHz) is the first suspect. Fix: open
   (`hagli:spec:lock_corners`). Run: the clean-clone CI run of commit 310cd91, bench `loop`.
+- **Device bypass and a loose tolerance in the loop deck.** Symptom: the design review's rerun
+  found the bypassed deck's vctrl port drawing 20 uA. Fix: the deck runs at the kit's defaults
+  (no bypass, reltol 1e-3) with 50 steps a VCO cycle (4.4 ps). Timing of 15 ns of the whole deck
+  at tt, beside other runs: 38 s at 10 ps with reltol 2e-3, 58.5 s at 10 ps, 74 s at 4.4 ps; with
+  no maximum step the solver took 19 ps steps and the VCO ran at 4.422 GHz where 4.4 ps gave
+  4.542 (10 ps: 4.514), 2.6% slow, which a loop would take up as 0.8 V of vctrl. The whole 1.3 us
+  at 4.4 ps would take about 106 minutes a corner, so the loop bench takes the two-run form at
+  every corner. Run: scratch 15 ns decks at tt with ngspice's accounting.
+
