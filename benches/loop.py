@@ -1,17 +1,6 @@
-"""Bench loop: Hagli's loop at one corner, in the specification's two runs.
-
-The whole transistor loop needs about 5 s a nanosecond at the solver's defaults with 50 steps a
-VCO cycle (docs/failures.md, "loop"), about 106 minutes for its 1.3 us, so every corner takes the
-two-run form: a settling run with the oscillators and dividers behavioural and fitted at this
-corner, and ten reference cycles on transistors. Both start from the closure's phase error, its
-worst at this corner and at least 0.5 ns, with the sign worse for the ILFD.
-
-Steps: trim the ILFD and search the band as the logic does (benches/sequence.py); fit the band's
-tuning curve, the pump current, the filter and the vctrl node, and find the ILFD's locked range at
-its code; measure the closure (bench align's sweep); settle behaviourally for 1.3 us; run ten
-reference cycles on transistors; at tt, a frequency step on transistors (vctrl started 50 mV off).
-Prints lock_ppm and power_mw with the figures behind them, each run's wall time and simulated
-microseconds per CPU second.
+"""Bench loop: the loop at one corner in the specification's two runs, a settling run on
+behavioural blocks fitted here and ten reference cycles on transistors, both from the closure's
+worst phase error (docs/failures.md, "loop", for why the whole transistor loop does not fit).
 """
 import math
 import os
@@ -39,7 +28,7 @@ T_REF = 1 / FREF
 WINDOW = (0.35, 0.85, 1.35)
 TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run and its prediction
 START_ERR_MIN = 0.5e-9
-SETTLE_S = 1.3e-6            # behavioural settling run; lock and power over its last 1 us
+SETTLE_S = 2.3e-6            # behavioural settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
 LOCK_WINDOW_S = 1e-6
 TREL = 20e-9                 # the dividers' release request in the transistor runs
 REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
@@ -169,10 +158,12 @@ def power_mw(t, idd, t_from, t_to, vdd):
 
 
 def write_traces(path, t, vctrl, ref_up, fb_up):
-    """vctrl and the phase error at the detector, one row a feedback edge: t_s vctrl_v
+    """vctrl, its mean over the reference period before each feedback edge (the pump's pulses
+    averaged out), and the phase error at the detector, one row a feedback edge: t_s vctrl_v
     phase_err_s (the columns of the model's closed case)."""
     tf, err = measure.phase_errors(ref_up, fb_up, T_REF)
-    v = np.interp(tf, t, vctrl)
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vctrl[1:] + vctrl[:-1]) / 2)])
+    v = (np.interp(tf, t, q) - np.interp(tf - T_REF, t, q)) / T_REF
     np.savetxt(path, np.column_stack([tf, v, err]), header="t_s vctrl_v phase_err_s")
     return tf, v, err
 
@@ -268,10 +259,12 @@ def run():
     f_vco = f0 + k1 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) \
         + k2 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) ** 2
     figs["settle_ilfd_margin_pct"] = 100 * min(np.min(f_vco) / f_lo - 1, 1 - np.max(f_vco) / f_hi)
+    unlocked = None
     if figs["settle_ilfd_margin_pct"] < 0:
-        raise measure.MeasureError(
-            f"settling run: the VCO ran {np.min(f_vco) / 1e9:.4f}-{np.max(f_vco) / 1e9:.4f} GHz, "
-            f"beyond the ILFD's range {f_lo / 1e9:.4f}-{f_hi / 1e9:.4f} GHz: it would unlock")
+        unlocked = (f"settling run: the VCO ran {np.min(f_vco) / 1e9:.4f}-"
+                    f"{np.max(f_vco) / 1e9:.4f} GHz, beyond the ILFD's range {f_lo / 1e9:.4f}-"
+                    f"{f_hi / 1e9:.4f} GHz: it would unlock, so the run shows no lock")
+        del figs["lock_ppm"]
 
     # ten reference cycles on transistors, the phase step
     t, ref, fb, vctrl, idd, tref0, tstop, _ = timed(
@@ -311,6 +304,10 @@ def run():
             os.path.join(spice.workdir(), "freq_step_traces.txt"), usecols=(0, 2)).T, 2, 0.0)
         if e is not None:
             figs["freq_step_err_pct"] = e
+    if unlocked:
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}", file=sys.stderr)
+        raise measure.MeasureError(unlocked)
     return figs
 
 

@@ -206,3 +206,14 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   at 4.4 ps would take about 106 minutes a corner, so the loop bench takes the two-run form at
   every corner. Run: scratch 15 ns decks at tt with ngspice's accounting.
 
+- **1.3 us did not settle from a 0.5 ns start.** Symptom: the settling run at tt, started with
+  the feedback 0.49 ns early, overshot to +113 ps at 0.3 us and was still at +46 ps at 0.5 us,
+  so the last 1 us of a 1.3 us run read 112 ppm (the phase creeping through the zero's slow
+  tail, about 0.22 us a factor e). Cause: the run's length was set for the old phase-aligned
+  start. Fix: the settling run lasts 2.3 us, 1.3 us to settle and the 1 us measured. Run:
+  `signoff sim signoff/hagli.toml loop --corner tt,ss_hot`, its settling runs.
+- **At ss_hot the VCO leaves the ILFD's locked range in the settling run.** Symptom: started with
+  the feedback 0.49 ns early (the sign worse for the ILFD), the VCO, a reference period's mean,
+  ran 4.468 to 4.509 GHz, where the ILFD at its code 7 locks from 4.444 to 4.500 GHz only (the
+  ILFD then being redesigned). The behavioural ILFD cannot unlock, so the bench checks the VCO
+  against the range measured at the corner and prints no lock figure. Run: the same, ss_hot.
