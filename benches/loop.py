@@ -100,17 +100,43 @@ def ilfd_range(code):
     return edge(f0, f0 * 0.9, "low"), edge(f0, f0 * 1.1, "high")
 
 
-def transistor_run(tag, band, code, vctrl0, start_err, cycles):
-    """The whole transistor deck from the preset codes and vctrl0: a first run with the
-    reference still finds the feedback's first edge, then the run proper starts the reference
-    start_err before it (positive: feedback late) and lasts `cycles` reference periods.
-    Returns t, ref, fb, vctrl, supply current, the reference's first edge, the end, and the time
-    simulated."""
-    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
+def transistor_start(tag, band, code, vctrl0, kvco):
+    """A first run with the reference still: the VCO's frequency in the whole deck (three times
+    the ILFD clock's before the release) and the feedback's first edge. The VCO here runs off the
+    vco bench's curve by a few tenths of a percent, so vctrl0 is corrected by Kvco until the
+    VCO runs within 0.05% of N x FREF, in two more runs at most (kvco None: no correction, a
+    frequency step). Returns vctrl0, the VCO's frequency, the waveform of the last run and the
+    time simulated."""
     vdd = spice.corner()["vdd"]
-    d = spice.run(f"{tag}_first", spice.deck("loop", tstop=FIRST_RUN_S, **params)
-                  .replace("loop.txt", f"{tag}_first.txt"))
-    t, (_, fb, _, _) = measure.read_wrdata(os.path.join(d, f"{tag}_first.txt"), 4)
+    sim_s = 0.0
+    for k in range(3):
+        if k:
+            vctrl0 += (N * FREF - f_vco) / kvco
+            if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
+                raise measure.MeasureError(f"{tag}: the VCO runs {f_vco / 1e9:.4f} GHz; 4.5 GHz "
+                                           f"would need vctrl {vctrl0:.3f} V, outside the window")
+        params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
+        name = f"{tag}_first{k}"
+        d = spice.run(name, spice.deck("loop", tstop=FIRST_RUN_S, **params)
+                      .replace("loop.txt", f"{name}.txt"))
+        sim_s += FIRST_RUN_S
+        v = measure.read_values(os.path.join(d, f"{name}.log"), ["t_clk_a", "t_clk_b"])
+        f_vco = 3 * 12 / (v["t_clk_b"] - v["t_clk_a"])
+        if kvco is None or abs(f_vco / (N * FREF) - 1) < 5e-4:
+            break
+    t, (_, fb, _, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
+    return vctrl0, f_vco, t, fb, sim_s
+
+
+def transistor_run(tag, band, code, start, start_err, cycles):
+    """The whole transistor deck from the preset codes and the start that transistor_start
+    found: the run proper starts the reference start_err before the feedback's first edge
+    (positive: feedback late) and lasts `cycles` reference periods. Returns t, ref, fb, vctrl,
+    supply current, the reference's first edge, the end, and the time simulated."""
+    vdd = spice.corner()["vdd"]
+    vctrl0, _, t, fb, _ = start
+    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
+    d = spice.workdir()
     fb_up = measure.crossings(t, fb, vdd / 2)
     fb_up = fb_up[fb_up > TREL]
     if len(fb_up) < 1:
@@ -120,7 +146,7 @@ def transistor_run(tag, band, code, vctrl0, start_err, cycles):
     spice.run(tag, spice.deck("loop", tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **params)
               .replace("loop.txt", f"{tag}.txt"))
     t, (ref, fb, vctrl, idd) = measure.read_wrdata(os.path.join(d, f"{tag}.txt"), 4)
-    return t, ref, fb, vctrl, -idd, tref0, tstop, FIRST_RUN_S + tstop
+    return t, ref, fb, vctrl, -idd, tref0, tstop, tstop
 
 
 def behavioural_run(tag, band, code, vctrl0, start_err, fit):
@@ -241,12 +267,21 @@ def run():
     figs.update(first_err_min_ns=e_min * 1e9, first_err_max_ns=e_max * 1e9,
                 release_margin_ns=margin * 1e9, start_err_ns=start_err * 1e9)
 
+    # the VCO in the whole deck: the vctrl that gives 4.5 GHz there; the behavioural VCO takes
+    # the same offset from the vco bench's curve
+    start = timed(figs, "start", transistor_start, "phase_step", band, code, vctrl0, kvco)
+    vctrl_tr, f_tr = start[0], start[1]
+    f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
+    f0 += f_tr - f_curve
+    figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
+                vco_deck_offset_pct=100 * (f_tr / f_curve - 1))
+
     # settling run, behavioural, fitted here
     fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r:.5e}", lpf_c1=f"{c1:.5e}",
                lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
                vco_k2=f"{k2:.6e}")
     t, fb, ref, vctrl, isup, tref0, tend, _ = timed(
-        figs, "settle", behavioural_run, "settle", band, code, vctrl0, start_err, fit)
+        figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
     ref_up = measure.crossings(t, ref, vdd / 2)
     fb_up = measure.crossings(t, fb, vdd / 2)
     figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
@@ -268,7 +303,7 @@ def run():
 
     # ten reference cycles on transistors, the phase step
     t, ref, fb, vctrl, idd, tref0, tstop, _ = timed(
-        figs, "phase_step", transistor_run, "phase_step", band, code, vctrl0, start_err, CYCLES)
+        figs, "phase_step", transistor_run, "phase_step", band, code, start, start_err, CYCLES)
     ref_up = measure.crossings(t, ref, vdd / 2)
     fb_up = measure.crossings(t, fb, vdd / 2)
     fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
@@ -276,13 +311,13 @@ def run():
                                  vctrl, ref_up, fb_in)
     vm = cycle_means(t, vctrl, tref0, CYCLES)
     figs.update(tr_count=len(fb_in), tr_err_first_ns=err[0] * 1e9, tr_err_last_ns=err[-1] * 1e9,
-                tr_vctrl_step_mv=(vm[1] - vctrl0) * 1e3,
+                tr_vctrl_step_mv=(vm[1] - vctrl_tr) * 1e3,
                 power_mw=power_mw(t, idd, tref0 + 2 * T_REF, tref0 + CYCLES * T_REF, vdd))
     # a correction of the right sign: vctrl moves the way the error asks, the error shrinks
-    figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl0) == np.sign(start_err)
+    figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl_tr) == np.sign(start_err)
                                      and abs(err[-1]) < abs(err[0]))
     figs["tr_count_ok"] = float(len(fb_in) == CYCLES)
-    settings = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", phase_err0=f"{start_err:.4e}")
+    settings = dict(band=band, code=code, vctrl0=f"{vctrl_tr:.4f}", phase_err0=f"{start_err:.4e}")
     e = model_error_pct("phase_step", settings, *np.loadtxt(
         os.path.join(spice.workdir(), "phase_step_traces.txt"), usecols=(0, 1)).T, 1, 0.0)
     if e is not None:
@@ -290,16 +325,17 @@ def run():
 
     # a frequency step on transistors at tt: vctrl started 50 mV off, no phase error
     if c["name"] == "tt":
+        fs_start = timed(figs, "freq_step_start", transistor_start, "freq_step", band, code,
+                         vctrl_tr + FREQ_STEP_V, None)
         t, ref, fb, vctrl, _, tref0, _, _ = timed(
-            figs, "freq_step", transistor_run, "freq_step", band, code, vctrl0 + FREQ_STEP_V,
-            0.0, CYCLES)
+            figs, "freq_step", transistor_run, "freq_step", band, code, fs_start, 0.0, CYCLES)
         ref_up = measure.crossings(t, ref, vdd / 2)
         fb_up = measure.crossings(t, fb, vdd / 2)
         fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
         _, _, err = write_traces(os.path.join(spice.workdir(), "freq_step_traces.txt"), t,
                                  vctrl, ref_up, fb_in)
         figs["fs_err_peak_ps"] = float(err[np.argmax(np.abs(err))]) * 1e12
-        settings = dict(band=band, code=code, vctrl0=f"{vctrl0 + FREQ_STEP_V:.4f}", phase_err0=0)
+        settings = dict(band=band, code=code, vctrl0=f"{vctrl_tr + FREQ_STEP_V:.4f}", phase_err0=0)
         e = model_error_pct("freq_step", settings, *np.loadtxt(
             os.path.join(spice.workdir(), "freq_step_traces.txt"), usecols=(0, 2)).T, 2, 0.0)
         if e is not None:

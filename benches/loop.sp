@@ -66,6 +66,10 @@ Xspine vdd 0 out spine_load
 Ikick_vco tn tp pulse(0 1m 10p 20p 20p 60p 1)
 Ikick_ilfd itn itp pulse(0 0.3m 30p 20p 20p 60p 1)
 
+* the ILFD's clock before the release: three times its frequency is the VCO's at vctrl0
+.meas tran t_clk_a when v(clk1g5)='vdd/2' rise=1 td=12n
+.meas tran t_clk_b when v(clk1g5)='vdd/2' rise=13 td=12n
+
 * the filter starts at vctrl0, C1 too (its node in lpf is zero); the detector idle
 .ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0} v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
 
