@@ -28,7 +28,7 @@ T_REF = 1 / FREF
 WINDOW = (0.35, 0.85, 1.35)
 TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run and its prediction
 START_ERR_MIN = 0.5e-9
-SETTLE_S = 2.3e-6            # behavioural settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
+SETTLE_S = 2.3e-6            # settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
 LOCK_WINDOW_S = 1e-6
 TREL = 20e-9                 # the dividers' release request in the transistor runs
 REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
@@ -174,7 +174,8 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
 
 def cycle_means(t, x, t0, n):
     """The mean of x over each of n reference periods from t0."""
-    return np.array([np.mean(x[(t >= t0 + k * T_REF) & (t < t0 + (k + 1) * T_REF)]) for k in range(n)])
+    return np.array([np.mean(x[(t >= t0 + k * T_REF) & (t < t0 + (k + 1) * T_REF)])
+                     for k in range(n)])
 
 
 def power_mw(t, idd, t_from, t_to, vdd):

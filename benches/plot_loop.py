@@ -34,7 +34,7 @@ for col, (name, label) in enumerate(runs):
     ax[1, col].set_xlabel("time from the first feedback edge (us)")
     for a in ax[:, col]:
         a.grid(alpha=0.3)
-ax[0, 0].set_ylabel("vctrl at each feedback edge (V)")
+ax[0, 0].set_ylabel("vctrl, mean of a ref period (V)")
 ax[1, 0].set_ylabel("phase error, fb - ref (ps)")
 title = f"Hagli loop at {os.path.basename(os.path.normpath(run_dir))}"
 if "lock_ppm" in figs and "power_mw" in figs:
