@@ -217,3 +217,12 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   ran 4.468 to 4.509 GHz, where the ILFD at its code 7 locks from 4.444 to 4.500 GHz only (the
   ILFD then being redesigned). The behavioural ILFD cannot unlock, so the bench checks the VCO
   against the range measured at the corner and prints no lock figure. Run: the same, ss_hot.
+- **The VCO runs 0.46% faster in the whole deck than on the vco bench's curve.** Symptom: started
+  at the vctrl that the vco bench's deck gives for 4.5 GHz in band 9 (0.705 V at tt), the whole
+  transistor deck's VCO ran 4.5085 GHz, and at a steady 0.475 V it ran 4.4895 GHz where the
+  curve says 4.4688, so the ten-cycle phase step was also a 22 MHz frequency step and corrected
+  0.5 ns by only 84 ps in ten cycles. Cause: not traced (the vco bench's CML load is a fixed
+  injection pair on 0.77 V; the loop has the real ILFD behind the buffer). Fix in the bench: a
+  first run measures the ILFD clock before the release and corrects vctrl by Kvco until the VCO
+  runs within 0.05% of 4.5 GHz; the behavioural VCO takes the same offset. Run: `signoff sim
+  signoff/hagli.toml loop --corner tt`, its phase-step run.
