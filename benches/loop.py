@@ -109,8 +109,12 @@ def transistor_start(tag, band, code, vctrl0, kvco):
     time simulated."""
     vdd = spice.corner()["vdd"]
     sim_s = 0.0
+    tried = []
     for k in range(3):
         if k:
+            # the deck's own slope once two runs give it (a secant), the bench's before
+            if len(tried) > 1:
+                kvco = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
             vctrl0 += (N * FREF - f_vco) / kvco
             if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
                 raise measure.MeasureError(f"{tag}: the VCO runs {f_vco / 1e9:.4f} GHz; 4.5 GHz "
@@ -122,6 +126,7 @@ def transistor_start(tag, band, code, vctrl0, kvco):
         sim_s += FIRST_RUN_S
         v = measure.read_values(os.path.join(d, f"{name}.log"), ["t_clk_a", "t_clk_b"])
         f_vco = 3 * 12 / (v["t_clk_b"] - v["t_clk_a"])
+        tried.append((vctrl0, f_vco))
         if kvco is None or abs(f_vco / (N * FREF) - 1) < 5e-4:
             break
     t, (_, fb, _, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
