@@ -15,6 +15,7 @@ voltage, for the tuning curves). Prints:
   swing_v         differential peak swing at that point; swing_min_v the least over all runs
   idd_ma          the VCO's supply current at that point
   vpeak_vco_v     largest voltage between two terminals of a VCO device, in the run of largest swing
+                  and in the run of largest swing at vctrl 0.35 V
 Writes bands.csv (band, vctrl, f_hz) into the run folder for plot_vco.py.
 vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import."""
 import csv
@@ -122,12 +123,12 @@ def vco_peak(band, vctrl, tag):
     d = spice.run(tag, text)
     t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(written))
     by_net = dict(zip(written, v[3:]), **{"0": np.zeros_like(t)})
-    peak = 0.0
+    peak, who = 0.0, ""
     for (name, _terms), k in zip(devs, idx):
         p = measure.peak_device_voltage([[by_net[nets[j]] for j in k]], t >= T_SETTLE)
         if p > peak:
-            peak = p
-            print(f"vco: {name} {p:.3f} V", file=sys.stderr)
+            peak, who = p, name
+    print(f"vco: {who} {peak:.3f} V at band {band}, vctrl {vctrl:.2f} V", file=sys.stderr)
     return peak
 
 
@@ -166,8 +167,14 @@ def bench():
     f_lo, sw_lo, i_lo = vco_run(b45, v45 - KVCO_STEP, "vco_kvco_lo")
     f_hi, sw_hi, i_hi = vco_run(b45, v45 + KVCO_STEP, "vco_kvco_hi")
     kvco = (f_hi - f_lo) / (2 * KVCO_STEP)
+    # the largest swing, and the largest at the window's low end, where the varactor gates stand
+    # highest above vctrl
     b_pk, v_pk = points[int(np.argmax(swings))]
+    low = [k for k, (_b, v) in enumerate(points) if v == WINDOW[0]]
+    b_lo, v_lo = points[max(low, key=lambda k: swings[k])]
     vpeak = vco_peak(b_pk, v_pk, "vco_peak")
+    if (b_lo, v_lo) != (b_pk, v_pk):
+        vpeak = max(vpeak, vco_peak(b_lo, v_lo, "vco_peak_low"))
     if not kvco > 0:
         raise measure.MeasureError(f"Kvco at band {b45}, {v45:.3f} V is {kvco:g} Hz/V")
     return {
