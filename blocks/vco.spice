@@ -16,35 +16,35 @@ XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=
 XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * varactor gate ladder, 183 kohm
-XRvb0 vdd vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=16                   $ 0.91 vdd: gate peak 1.85 V above vctrl 0.35 V
-XRvb1 vb_hi vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=24
+XRvb0 vdd vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=16                   $ 0.91 vdd: gate peak 1.85 V over vctrl 0.35 V
+XRvb1 vb_hi vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=40                  $ taps 0.22 vdd apart: the slices keep their spacing
 XRvb2 vb_mid vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=40
-XRvb3 vb_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRvb3 vb_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=84
 XCvb_hi vb_hi vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15                      $ holds the taps at 2f0
 XCvb_mid vb_mid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCvb_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * varactor, four AC-coupled slices a side, centres staggered for a straight f(vctrl)
 XCc_n_hi_p tp vg_n_hi_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                       $ 5x the slice: the gate takes the swing
-XMv_n_hi_p vctrl vg_n_hi_p vctrl vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9   $ centre near vctrl 1.0 V
+XMv_n_hi_p vctrl vg_n_hi_p vctrl vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9   $ centre near vctrl 0.95 V
 XRv_n_hi_p vg_n_hi_p vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=40                               $ 2% of the tank's loss
 XCc_n_hi_n tn vg_n_hi_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMv_n_hi_n vctrl vg_n_hi_n vctrl vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XRv_n_hi_n vg_n_hi_n vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_n_mid_p tp vg_n_mid_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMv_n_mid_p vctrl vg_n_mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45   $ half size where the others overlap
+XMv_n_mid_p vctrl vg_n_mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45   $ centre near 0.55 V, half size
 XRv_n_mid_p vg_n_mid_p vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_n_mid_n tn vg_n_mid_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMv_n_mid_n vctrl vg_n_mid_n vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 XRv_n_mid_n vg_n_mid_n vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_n_lo_p tp vg_n_lo_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMv_n_lo_p vctrl vg_n_lo_p vctrl vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77   $ centre near 0.35 V
+XMv_n_lo_p vctrl vg_n_lo_p vctrl vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77   $ centre near 0.2 V
 XRv_n_lo_p vg_n_lo_p vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_n_lo_n tn vg_n_lo_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMv_n_lo_n vctrl vg_n_lo_n vctrl vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77
 XRv_n_lo_n vg_n_lo_n vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_p_hi_p tp vg_p_hi_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMv_p_hi_p vctrl vg_p_hi_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77   $ accumulation, carries the window's top
+XMv_p_hi_p vctrl vg_p_hi_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77   $ accumulation, centre near 1.45 V
 XRv_p_hi_p vg_p_hi_p vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCc_p_hi_n tn vg_p_hi_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMv_p_hi_n vctrl vg_p_hi_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=3.77 as=3.77 pd=29.77 ps=29.77
