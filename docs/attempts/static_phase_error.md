@@ -26,7 +26,17 @@ Before attempt 4 (commit 92449a9) the worst was 60.5 ps at ss_hot, -40 C, sample
 
 | Corner | Temperature | No mismatch | Worst sample | Spur (dBc) | Up/down mismatch, worst point | Icp, least point |
 |---|---|---|---|---|---|---|
-RESULTS
+| ss_hot | -40 C | -17.5 / +1.6 / +10.4 | 40.5 (sample 10; sample 19: 35.2) | -61.7 | -0.79% at 1.35 V | 351 uA |
+| ss_hot | 125 C | -8.9 / +1.3 / -0.4 | 29.8 (sample 10) | -63.7 | -0.37% at 1.35 V | 316 uA |
+| tt | -40 C | -10.8 / +5.6 / +8.3 | 27.0 (sample 10) | -64.6 | -0.28% at 1.35 V | 389 uA |
+| tt | 125 C | -8.1 / +1.7 / -0.7 | 23.2 (sample 10) | -65.6 | -0.15% at 0.35 V | 355 uA |
+| ff_cold | -40 C | -4.2 / +7.2 / +9.1 | 18.2 (sample 7), 13 of 20 samples run | -65.3 | -0.22% at 1.35 V | 448 uA |
+| ff_cold | 125 C | -11.1 / +1.9 / -2.8 | not run yet | -66.5 | +0.71% at 0.35 V | 412 uA |
+
+The ff_cold run was stopped at 13 samples at -40 C, for time; its remaining samples are the next
+run of the same command. The up/down mismatch over the window is the nominal run's (the cp bench
+at tt, ss_hot and ff_cold: 0.18, 0.37 and 0.22% at worst). The pump's supply current in the cp
+bench (bias block included) went from 1139 to 1150 uA at tt.
 
 Analysis: the up source's headroom at vctrl 1.35 V and 1.71 V no longer sets the error; the
 buffer holds vbuf within 11 mV of vctrl there. What is left is a spread of about +-25 ps between
