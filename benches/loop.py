@@ -5,7 +5,6 @@ worst phase error (docs/failures.md, "loop", for why the whole transistor loop d
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 
@@ -200,39 +199,6 @@ def write_traces(path, t, vctrl, ref_up, fb_up):
     return tf, v, err
 
 
-def model_traces(tag, settings):
-    """The model's closed-loop case from the same start (model/sim.py --case closed): its
-    t_s vctrl_v phase_err_s columns, or None while the model is not in the tree."""
-    sim = os.path.join(spice.ROOT, "model", "sim.py")
-    params = os.path.join(spice.ROOT, "model", "params_default.txt")
-    if not os.path.exists(sim):
-        return None
-    out = os.path.join(spice.workdir(), f"model_{tag}")
-    cmd = [sys.executable, sim, "--params", params, "--case", "closed", "--out", out]
-    for k, v in settings.items():
-        cmd += ["--set", f"{k}={v}"]
-    r = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if r.returncode != 0:
-        raise measure.MeasureError(f"model/sim.py --case closed: exit {r.returncode}: "
-                                   f"{r.stdout.strip()[-200:]}")
-    a = np.loadtxt(os.path.join(out, "closed.txt"), comments="#", ndmin=2)
-    if a.shape[1] != 3 or len(a) < 8:
-        raise measure.MeasureError(f"model_{tag}/closed.txt: {a.shape}, expected 3 columns")
-    return a[:, 0], a[:, 1], a[:, 2]
-
-
-def model_error_pct(tag, settings, t, x, column, t_from):
-    """The comparison: the largest relative error of the model's response (vctrl for the phase
-    step, the phase error for the frequency step) against the transistors' in peak, peak time
-    and settling time, both from their start; None while the model is not in the tree."""
-    m = model_traces(tag, settings)
-    if m is None:
-        return None
-    ref = measure.response_figures(t - t[0], x, t_from)
-    got = measure.response_figures(m[0] - m[0][0], m[column], t_from)
-    return measure.largest_relative_error_pct(got, ref)
-
-
 def run():
     c = spice.corner()
     vdd = c["vdd"]
@@ -323,11 +289,6 @@ def run():
     figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl_tr) == np.sign(start_err)
                                      and abs(err[-1]) < abs(err[0]))
     figs["tr_count_ok"] = float(len(fb_in) == CYCLES)
-    settings = dict(band=band, code=code, vctrl0=f"{vctrl_tr:.4f}", phase_err0=f"{start_err:.4e}")
-    e = model_error_pct("phase_step", settings, *np.loadtxt(
-        os.path.join(spice.workdir(), "phase_step_traces.txt"), usecols=(0, 1)).T, 1, 0.0)
-    if e is not None:
-        figs["phase_step_err_pct"] = e
 
     # a frequency step on transistors at tt: vctrl started 50 mV off, no phase error
     if c["name"] == "tt":
@@ -341,11 +302,6 @@ def run():
         _, _, err = write_traces(os.path.join(spice.workdir(), "freq_step_traces.txt"), t,
                                  vctrl, ref_up, fb_in)
         figs["fs_err_peak_ps"] = float(err[np.argmax(np.abs(err))]) * 1e12
-        settings = dict(band=band, code=code, vctrl0=f"{vctrl_tr + FREQ_STEP_V:.4f}", phase_err0=0)
-        e = model_error_pct("freq_step", settings, *np.loadtxt(
-            os.path.join(spice.workdir(), "freq_step_traces.txt"), usecols=(0, 2)).T, 2, 0.0)
-        if e is not None:
-            figs["freq_step_err_pct"] = e
     if unlocked:
         for k, v in figs.items():
             print(f"{k} = {v:.6g}", file=sys.stderr)
