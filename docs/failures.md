@@ -79,6 +79,26 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   3.8 mA tail and less swing. Cause: the tail was squeezed towards triode. Fix: dropped.
 - **Kit model error.** Symptom: `nfet_01v8 w=6 l=0.5 nf=3` stops ngspice with "Fatal: Pclm =
   -0.17741 is not positive". Fix: that size is avoided.
+- **2.47 V across an off bank switch.** Symptom: bench `vco` gave a peak device voltage of 2.35,
+  2.21 and 2.47 V at tt, ss_hot and ff_cold, between the gate and the switched nodes of an off
+  bank switch. Cause: the switched nodes sit at vdd and swing with the tank (1.23 to 2.51 V at
+  ff_cold, band 15, vctrl 1.35 V) while the off gate was held at 0 V. Fix: the bit inverters'
+  nfets return to `ib` (0.85 V) instead of vss, as in the ILFD's bank: 1.63 V, with the gate (0.76
+  to 0.94 V with its coupled ripple) at least 0.30 V below the nodes' lowest point and the junctions
+  reverse biased, so the residue capacitance and the band steps are unchanged. Run: scratch, ff_cold, band 15, the device terminals written.
+- **The top varactor slices' gates reached 2.02 V over vctrl.** Symptom: once the bank was mended,
+  the nfet and pfet slices with their gates at vdd came next, at 2.02 and 2.00 V between gate and
+  vctrl at ff_cold, band 15, vctrl 0.35 V (the gate swings to 2.37 V). The bench missed it, since
+  it took the peak only in the run of largest swing, which lies at vctrl 1.35 V. Fix: those gates
+  sit on a ladder tap at 0.91 vdd (1.86 V between gate and vctrl at ff_cold), and the bench also takes the peak in the run
+  of largest swing at vctrl 0.35 V. Lowering only that tap moved the slice's C-V centre into the
+  window's middle and raised Kvco at 4.5 GHz from 131 to 157 MHz/V at ff_cold and to 189 at
+  ss_hot; halving the middle slice or a tap at 0.93 vdd only halved that rise (scratch Kvco
+  probes at tt and ss_hot). The mid and low taps now move down with the top one, which shifts the
+  whole tuning curve 0.15 V lower in vctrl with its shape kept (ss_hot, band 13: the same slopes,
+  118 to 161 MHz/V across the window, 0.15 V earlier). Kvco at 4.5 GHz is then 136, 165 and
+  131 MHz/V at tt, ss_hot and ff_cold. Runs: `signoff sim signoff/hagli.toml vco`
+  at the three corners (top tap alone, then all taps), scratch vctrl sweeps at ss_hot and tt.
 
 ## cp and pfd
 - **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
