@@ -68,9 +68,7 @@ def _deck(band, vctrl, **params):
     text = spice.deck("vco", band=band, vctrl=f"{vctrl:.4f}", **params)
     if _has_cml_buf():
         if not _defines(spice.env("SIGNOFF_NETLIST"), "ilfd"):
-            # the bench's cells lack the ILFD that loads the buffer: its schematic stands in
-            inc = f".include {spice.env('SIGNOFF_NETLIST')}"
-            text = text.replace(inc, inc + f"\n.include {spice.ROOT}/blocks/ilfd.spice", 1)
+            raise measure.MeasureError("the bench's cells have cml_buf without the ilfd that loads it")
         return text
     lines = [ln for ln in text.splitlines() if not ln.startswith(BUF_LINES)]
     k = next(i for i, ln in enumerate(lines) if ln.startswith("Xcoil "))
