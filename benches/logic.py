@@ -22,7 +22,7 @@ SCENARIOS = [
     ("loop", "untested_neighbour"), ("loop", "reach"), ("loop", "beyond_reach"),
     ("count", "count_skew"), ("count", "coincident_0"), ("count", "coincident_1"),
     ("count", "coincident_2"), ("count", "coincident_3"),
-    ("loop", "band_search", "tb/params_ss_hot.txt"),
+    ("loop", "band_search", "tb/params_ss_hot.txt"), ("loop", "band_search", "tb/params_tt.txt"),
 ]
 
 

@@ -478,16 +478,16 @@ def bench(figs):
         figs[f"lock_us_{name}"] = r_["lock_us"]
         figs[f"locked_{name}"] = r_["locked"]
     figs["band_ok"] = float(band_ok(pu["band"], curves))
-    if c["name"] in ("ss_hot", "ff_cold"):
-        # the band search run after the vco stood on the band furthest from the answer, the ilfd
-        # code following it: it must end on the nearest band all the same, and lock
-        far = 0 if want >= 8 else 15
-        r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"], out=os.path.join(base, "p1"))
-        figs["p1_band_start"] = far
-        figs["p1_band_model"] = r_["band"]
-        figs["p1_band_ok"] = float(band_ok(r_["band"], curves))
-        figs["p1_lock_us"] = r_["lock_us"]
-        figs["p1_locked"] = r_["locked"]
+    # the band search run after the vco stood on the band furthest from the answer, the ilfd code
+    # following it: it must end on the nearest band all the same, and lock (its row holds at
+    # ss_hot and ff_cold; the case runs at every corner)
+    far = 0 if want >= 8 else 15
+    r_ = run_sim(params_path, "power_up", [f"{P1_START}={far}"], out=os.path.join(base, "p1"))
+    figs["p1_band_start"] = far
+    figs["p1_band_model"] = r_["band"]
+    figs["p1_band_ok"] = float(band_ok(r_["band"], curves))
+    figs["p1_lock_us"] = r_["lock_us"]
+    figs["p1_locked"] = r_["locked"]
     timing["sim"] = time.time() - t1
     for k, v in timing.items():
         figs[f"time_s_{k}"] = v

@@ -1,7 +1,9 @@
 module regs #(
   parameter int          NW         = 10,
-  parameter logic [47:0] CODE_TABLE = {3'd7, 3'd7, 3'd7, 3'd6, 3'd6, 3'd5, 3'd5, 3'd4,
-                                       3'd4, 3'd3, 3'd3, 3'd2, 3'd2, 3'd1, 3'd1, 3'd0}
+  // bands 2a and 2a + 1 on code a: the ilfd's steps are two bands wide, and on the fitted curves
+  // the pair lies from 1.3% below to 2.1% above the code's trim-state frequency
+  parameter logic [47:0] CODE_TABLE = {3'd7, 3'd7, 3'd6, 3'd6, 3'd5, 3'd5, 3'd4, 3'd4,
+                                       3'd3, 3'd3, 3'd2, 3'd2, 3'd1, 3'd1, 3'd0, 3'd0}
 ) (
   input  logic          clk,
   input  logic          rst_n,

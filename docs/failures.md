@@ -245,6 +245,19 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   (`power_up_us`, a lower bound) and exits 1, as bench `model` reads it. Run: `model/sim.py
   --case power_up` on the ss_hot parameters with the first ILFD's range.
 
+- **The search's code table sat one band off.** Symptom: with the redesigned ILFD (locked from
+  1.45% below to 2.31% above its trim-state frequency at tt) the model's search at tt ended on band
+  8 (4467.6 MHz) where band 9 (4512.3 MHz) is nearest; band_ok = 0. Cause: the table that the ILFD
+  code follows during the search put bands 2a - 1 and 2a on code a, so band 9 ran on code 5, 1.78%
+  below its trim-state frequency and outside its range: the ILFD free-ran and the window read its
+  own 258 (band 9 counts 256.7), tying with band 8's 254. On the fitted curves bands 2a and 2a + 1
+  lie from 1.3% below to 2.1% above code a at tt and ss_hot. Fix: the table's reset value puts
+  bands 2a and 2a + 1 on code a; the model ends on band 9 at tt. Guards: bench `model` prints
+  band_ok at every corner (row `band_search`) and runs the P1 case (the search after the VCO
+  stood on the furthest band) at every corner; the logic bench runs `band_search` on
+  `tb/params_tt.txt`, which fails with the old table. Run: `signoff sim signoff/hagli.toml model
+  --corner tt`, its power-up with a per-window monitor, then `model/sim.py` on its parameters.
+
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
   due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.
