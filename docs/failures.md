@@ -222,7 +222,9 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   1.13% below and 0.00% above its trim-state frequency at ss_hot (2.66% and 0.10% at tt), so the
   loop's 4.5 GHz sits on its top edge. With the range set to the architecture's 4.4% either way the
   same parameters lock in 17.5 us at ss_hot and tt, and in 17.1 and 17.9 us at 153.3 and
-  146.7 MHz. Fix: the ILFD's redesign (its rows). Run: `signoff sim signoff/hagli.toml model
+  146.7 MHz. Fix: the ILFD's redesign (its rows). With it (1.68% below and 2.47% above at ss_hot,
+  trimmed code 6) the model locks in 17.5 us at ss_hot, at 146.7 and 153.3 MHz in 17.9 and
+  17.1 us, and in 18.5 us after the VCO stood on band 0. Run: `signoff sim signoff/hagli.toml model
   --corner ss_hot` and `--corner tt`; `model/sim.py --set ilfd_lock_low_pct=4.4 --set
   ilfd_lock_high_pct=4.4` on their parameter files.
 - **The band search picks a wrong band at ss_hot.** Symptom: the model's search at ss_hot ended
