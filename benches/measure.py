@@ -298,3 +298,152 @@ def worst(values, sense):
     if sense == "min":
         return min(vals)
     raise ValueError(sense)
+
+
+# --- Device voltages --------------------------------------------------------------------------
+
+def mosfets(netlist, cell):
+    """The MOSFETs of subcircuit `cell` in a flat netlist text: a list of (name, (d, g, s)), and
+    the subcircuit's ports. A MOSFET is an instance whose model name holds 'fet'."""
+    ports, devs, inside = None, [], False
+    for ln in netlist.splitlines():
+        s = ln.split()
+        if not s or s[0].startswith("*"):
+            continue
+        if s[0].lower() == ".subckt" and len(s) > 1:
+            inside = s[1] == cell
+            if inside:
+                ports = s[2:]
+            continue
+        if s[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and s[0][0] in "xXmM" and len(s) > 5 and "fet" in s[5].lower():
+            devs.append((s[0], (s[1], s[2], s[3])))
+    if ports is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    if not devs:
+        raise MeasureError(f"no MOSFETs in subcircuit {cell}")
+    return devs, ports
+
+
+def peak_device_voltage(terminals, mask=None):
+    """The largest voltage between two of drain, gate and source over all devices: terminals is a
+    list of (vd, vg, vs) arrays (the bulk's junctions are reverse-biased diodes and left out)."""
+    if not terminals:
+        raise MeasureError("no devices to take a peak voltage of")
+    peak = 0.0
+    for vd, vg, vs in terminals:
+        vd, vg, vs = (np.asarray(x, float) for x in (vd, vg, vs))
+        if mask is not None:
+            vd, vg, vs = vd[mask], vg[mask], vs[mask]
+        if vd.size == 0 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(vg))
+                                and np.all(np.isfinite(vs))):
+            raise MeasureError("a device's terminal voltages are empty or not finite")
+        peak = max(peak, float(np.max(np.abs(vd - vg))), float(np.max(np.abs(vg - vs))),
+                   float(np.max(np.abs(vd - vs))))
+    return peak
+# --- Loop responses ---------------------------------------------------------------------------
+
+def admittance(t, v, i, f, t_start):
+    """Complex admittance I/V at f from the components of the current into a node and its
+    voltage over whole periods of f from t_start."""
+    t = np.asarray(t, float)
+    n = int(math.floor((t[-1] - t_start) * f + 1e-9))
+    if n < 1:
+        raise MeasureError("less than one period of f to measure an admittance")
+    m = (t >= t_start) & (t <= t_start + n / f)
+    if np.count_nonzero(m) < 16:
+        raise MeasureError("too few samples for an admittance")
+    w = 2 * math.pi * f
+    e = np.exp(-1j * w * t[m])
+    v1 = np.trapezoid(np.asarray(v, float)[m] * e, t[m])
+    i1 = np.trapezoid(np.asarray(i, float)[m] * e, t[m])
+    if abs(v1) == 0:
+        raise MeasureError("no voltage at f: no admittance")
+    return complex(i1 / v1)
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Phase error at the detector, one a feedback edge: the feedback edge less the nearest
+    reference edge (positive: feedback late). Every feedback edge must lie within half a period
+    of a reference edge. Returns (times of the feedback edges, errors)."""
+    r = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if len(r) < 1 or len(fb) < 1:
+        raise MeasureError(f"{len(r)} reference and {len(fb)} feedback edges: no phase error")
+    k = np.clip(np.searchsorted(r, fb), 1, len(r) - 1) if len(r) > 1 else np.zeros(len(fb), int)
+    near = r[k]
+    if len(r) > 1:
+        left = r[k - 1]
+        near = np.where(np.abs(fb - left) < np.abs(fb - near), left, near)
+    err = fb - near
+    if np.any(np.abs(err) > period / 2):
+        raise MeasureError("a feedback edge lies more than half a period from every reference edge")
+    return fb, err
+
+
+def response_figures(t, x, t_from=None, final=None, band=0.05):
+    """Peak, peak time and settling time of a response x(t) to a step at t[0]: the peak is the
+    largest deviation from the final value at or after t_from (signed); the settling time is the
+    last time that the deviation exceeds `band` of the peak's size. The final value is the mean of
+    the record's last 10% unless given. The response must settle inside the record."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) != len(x) or len(t) < 8:
+        raise MeasureError(f"{len(t)} times and {len(x)} values: too few or unequal")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("non-finite samples in a response")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("response times do not rise")
+    if final is None:
+        final = float(np.mean(x[t >= t[0] + 0.9 * (t[-1] - t[0])]))
+    d = x - final
+    m = t >= (t[0] if t_from is None else t_from)
+    if not np.any(m):
+        raise MeasureError("no samples after t_from")
+    k = int(np.argmax(np.where(m, np.abs(d), -1.0)))
+    peak = float(d[k])
+    if peak == 0:
+        raise MeasureError("a flat response has no peak")
+    out = np.nonzero(m & (np.abs(d) > band * abs(peak)))[0]
+    last = int(out[-1])
+    if last >= len(t) - 1 or t[-1] - t[last] < 0.1 * (t[-1] - t[0]):
+        raise MeasureError("the response does not settle inside the record")
+    return {"peak": peak, "peak_time": float(t[k] - t[0]), "settling_time": float(t[last + 1] - t[0])}
+
+
+def largest_relative_error_pct(figures, reference):
+    """The largest relative error, in percent, of a response's figures against the reference's
+    (peak, peak time and settling time); every reference figure must be non-zero."""
+    keys = ("peak", "peak_time", "settling_time")
+    for fig in (figures, reference):
+        missing = [k for k in keys if k not in fig]
+        if missing:
+            raise MeasureError(f"missing response figures: {', '.join(missing)}")
+    errs = []
+    for k in keys:
+        a, b = float(figures[k]), float(reference[k])
+        if not (math.isfinite(a) and math.isfinite(b)) or b == 0:
+            raise MeasureError(f"{k}: {a:g} against {b:g} gives no relative error")
+        errs.append(abs(a / b - 1) * 100)
+    return max(errs)
+
+
+def sine_fit(t, x, f, t_from, t_to, tau=None):
+    """Least-squares fit of x over [t_from, t_to] to a + b sin(2 pi f t) + c cos(2 pi f t), plus
+    d exp(-t / tau) when tau is given (a settling bias). Returns (a, b, c); no whole number of
+    periods is needed."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    m = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(m) < 16 or (t_to - t_from) * f < 0.5:
+        raise MeasureError("too few samples or less than half a period for a sine fit")
+    if not np.all(np.isfinite(x[m])):
+        raise MeasureError("non-finite samples in a sine fit")
+    w = 2 * math.pi * f
+    cols = [np.ones(np.count_nonzero(m)), np.sin(w * t[m]), np.cos(w * t[m])]
+    if tau:
+        cols.append(np.exp(-(t[m] - t_from) / tau))
+    a = np.linalg.lstsq(np.array(cols).T, x[m], rcond=None)[0]
+    return float(a[0]), float(a[1]), float(a[2])

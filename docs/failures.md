@@ -10,6 +10,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   into triode at the swing's bottom while the off side still conducted; a 0.5 GHz run gave the same
   0.69 V, so it was not bandwidth. Fix: a 14 um pair and 168 ohm loads: 0.754 V. Run: scratch
   `benches/cml_buf.py` at ss_hot with an ideal 100 uA reference.
+- **A larger swing quenched the ILFD.** Symptom: with 190 and 250 ohm loads (0.83 and 0.86 V
+  differential at the injection gates) the ILFD's oscillation died at tt once the input reached its
+  range. Cause: in an ILFD whose injection pair shares the core's tail, the pair's mean current
+  grows with the square of its gate swing and is taken from the core. Fix: the ILFD's injection pair
+  got a tail of its own; the buffer keeps 112 ohm loads and 6 mA, 0.5 to 0.6 V at the gates, which
+  is not what limits the range there (0.87 V gave +-1.3% against +-1.5% at 0.52 V). Run: scratch
+  chirp runs of `benches/ilfd.sp` at tt.
 
 ## ilfd_buf
 - **Slow edges at ss_hot.** Symptom: output edges of 131/111 ps at ss_hot with two stages. Cause:
@@ -52,6 +59,26 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   6 GHz: raise the bracket". Cause: the bisection's top, 6 GHz, lay below ff_cold's f_max. Fix: top
   at 10 GHz, 9 steps. Run: `signoff sim signoff/hagli.toml div2 --corner ff_cold`.
 
+- **No reset, so the closure could not place the first feedback edge.** Symptom: the rst_n port
+  was wired but drove nothing, and the first feedback edge could land anywhere on the 750 MHz
+  grid (+-0.67 ns). Fix: in reset, stage 1's sample node is held low (a pull-down and a third
+  series PMOS, both from a local inverter of rst_n), so the next clk high pulls toggle low, and q
+  rises on the first rising clk edge after the release. The release must come at least 0.17 ns
+  before that edge at ss_hot (0.12 ns at ff_cold); a later one slips by one clk period or gives
+  a late edge, which align keeps clear of. Duty 49.7, 50.4, 49.6% and f_max 6.77, 5.29,
+  8.16 GHz at tt, ss_hot, ff_cold, as before. Run: `signoff sim signoff/hagli.toml div2` at the
+  three corners (reset_ok = 1); scratch release sweeps at ss_hot and ff_cold.
+
+## align
+- **The first error moved with the corner.** Symptom: a reference flop, four flops on falling
+  clk edges and one on a rising edge put the first feedback edge -0.48 to +0.10 ns from a
+  reference edge at tt; a fixed delay centred it (-0.32 to +0.34 ns) but ss_hot then gave -0.10
+  to +0.56 ns. Cause: the reference flop's clock to q and the dividers' clock to q add to the
+  error and grow by a quarter at ss_hot. Fix: the sampling flop runs on the ILFD clock delayed by
+  a replica of those delays (nine inverters, 0.5 ns at tt), followed by one rising and three
+  falling retiming flops: -0.335 to +0.335 ns at all three corners. Run: `signoff sim
+  signoff/hagli.toml align` at tt, ss_hot and ff_cold, before and after.
+
 ## vco
 - **Hand runs disagreed with signoff.** Symptom: a 4.06 mA tail and 0.975 V swing by hand, but
   3.63 mA and 0.886 V under signoff. Cause: signoff runs ngspice with the kit's start file
@@ -72,6 +99,26 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   3.8 mA tail and less swing. Cause: the tail was squeezed towards triode. Fix: dropped.
 - **Kit model error.** Symptom: `nfet_01v8 w=6 l=0.5 nf=3` stops ngspice with "Fatal: Pclm =
   -0.17741 is not positive". Fix: that size is avoided.
+- **2.47 V across an off bank switch.** Symptom: bench `vco` gave a peak device voltage of 2.35,
+  2.21 and 2.47 V at tt, ss_hot and ff_cold, between the gate and the switched nodes of an off
+  bank switch. Cause: the switched nodes sit at vdd and swing with the tank (1.23 to 2.51 V at
+  ff_cold, band 15, vctrl 1.35 V) while the off gate was held at 0 V. Fix: the bit inverters'
+  nfets return to `ib` (0.85 V) instead of vss, as in the ILFD's bank: 1.63 V, with the gate (0.76
+  to 0.94 V with its coupled ripple) at least 0.30 V below the nodes' lowest point and the junctions
+  reverse biased, so the residue capacitance and the band steps are unchanged. Run: scratch, ff_cold, band 15, the device terminals written.
+- **The top varactor slices' gates reached 2.02 V over vctrl.** Symptom: once the bank was mended,
+  the nfet and pfet slices with their gates at vdd came next, at 2.02 and 2.00 V between gate and
+  vctrl at ff_cold, band 15, vctrl 0.35 V (the gate swings to 2.37 V). The bench missed it, since
+  it took the peak only in the run of largest swing, which lies at vctrl 1.35 V. Fix: those gates
+  sit on a ladder tap at 0.91 vdd (1.86 V between gate and vctrl at ff_cold), and the bench also takes the peak in the run
+  of largest swing at vctrl 0.35 V. Lowering only that tap moved the slice's C-V centre into the
+  window's middle and raised Kvco at 4.5 GHz from 131 to 157 MHz/V at ff_cold and to 189 at
+  ss_hot; halving the middle slice or a tap at 0.93 vdd only halved that rise (scratch Kvco
+  probes at tt and ss_hot). The mid and low taps now move down with the top one, which shifts the
+  whole tuning curve 0.15 V lower in vctrl with its shape kept (ss_hot, band 13: the same slopes,
+  118 to 161 MHz/V across the window, 0.15 V earlier). Kvco at 4.5 GHz is then 136, 165 and
+  131 MHz/V at tt, ss_hot and ff_cold. Runs: `signoff sim signoff/hagli.toml vco`
+  at the three corners (top tap alone, then all taps), scratch vctrl sweeps at ss_hot and tt.
 
 ## cp and pfd
 - **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
@@ -101,6 +148,24 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
 - **Up-source headroom at ss, -40 C, vctrl 1.35 V.** Symptom: -1.9% mismatch and 43 ps static
   phase error. Fix: up steering switches from 12 to 20 um: -0.79% and 33.7 ps. Run: `signoff sim
   signoff/hagli.toml pump --corner ss_hot`.
+- **The buffer sat 71 mV below vctrl at 1.35 V at ss, 1.71 V, -40 C.** Symptom: static phase
+  error 33.7 ps at 1.35 V there with no mismatch (60.5 ps with it). Cause: the buffer's PMOS half is
+  off at that vctrl, and the NMOS half's inputs ran in triode, their drains at vdd less the load
+  diode's 1.14 V against a 1.35 V gate. The up source, itself in triode at 0.36 V of headroom,
+  gives a current that follows psrc, and psrc moved by the buffer's error at every switch edge.
+  Fix: the NMOS half's loads take their gate 0.35 V below their diode's drain (res_high_po and
+  5 uA, the same 5 uA taken off vbuf): vbuf 11 mV low, the error 10.2 ps. Runs: scratch pump and
+  operating-point decks at ss, 1.71 V, -40 C.
+- **A follower as that level shift broke the buffer at low vctrl.** Symptom: -57.5 ps at ss_hot,
+  125 C, 0.35 V. Cause: the follower shifted by about 0.9 V, more than the PMOS threshold, so with
+  the NMOS pair off the output load sourced current into vbuf. Fix: the 0.35 V resistor shift,
+  below any corner's PMOS threshold. Run: `signoff sim signoff/hagli.toml pump --corner ss_hot
+  --samples 20 --at temp=-40,125` (stopped after its nominal runs and 8 samples).
+- **Up charge ahead at the window's low end.** Symptom: -23 ps at 0.35 V at ss, 1.71 V, -40 C,
+  and -9 to -16 ps at the other corners, against at most +10 ps at 1.35 V. Fix: the up and upb
+  final stages' NMOS from 1.5 to 3 um (faster falls): every point moves by +4 to +6 ps, -17.5 ps
+  at the worst. Twice the whole stage moved them by +25 ps. Runs: scratch pump decks at ss,
+  1.71 V, -40 C; tt, -40 C; ff, 1.89 V, 125 C.
 
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
@@ -120,7 +185,7 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   Fix: the diode on `ib`. Run: scratch, tt.
 - **ib at 1.02 V at tt with the real bias**, outside the bias's 0.4 to 1.0 V window, with a 2 um
   diode. Fix: a 4 um diode and a 112 um tail (28 fingers): 0.89 V. Run: scratch operating point, tt.
-- **Locked range off-centre.** Symptom: at every corner the locked range's top edge sits about
+- **Locked range off-centre (first cut).** Symptom: at every corner the locked range's top edge sits about
   0.1 to 0.3% above 3 f_free and the range reaches about 3% below it (tt, code 4: 4.373 to
   4.502 GHz for a trim-state f_free of 1499.6 MHz), so a trim on 10 x fref leaves 4.5 GHz on the
   top edge. Cause: injection pulls the ILFD's own frequency down: driven off-lock through the CML
@@ -130,6 +195,45 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   sequence: the trim aims 3 counts (1.2%) above 10 x fref (`benches/sequence.py`), which at tt
   picks code 5 and centres 4.5 GHz in the range; the logic will carry it as a register's reset
   value. Run: `benches/ilfd.py`'s `run_ilfd` by hand at tt with ain = 0 and 0.5 at 4.0 and 4.9 GHz.
+- **No oscillation with the injection pair's body on the tail.** Symptom: the 16 nH tank never
+  started at tt. Cause: at the 1.0 V tail the body tie gave the injection pair a threshold 0.3 V
+  below the core's, so it took 83% of the shared tail (0.59 against 0.12 mA a device). Fix: both
+  bodies at vss. Run: scratch operating point at tt.
+- **Injection quenched the oscillation at ss_hot.** Symptom: with the injection pair (96 um) and the
+  core (48 um) on one 1.43 mA tail, the tank died at ss_hot when the input left the locked range's
+  top, and never restarted; at tt the same happened with 0.83 V at the gates or a 1.1 mA tail.
+  Cause: the pair's mean current grows with its 3f0 swing and starves the core. Fix: the injection
+  pair has its own 1.6 mA tail, AC-coupled to the core's through 1 pF, which carries the core's 2f0
+  to its sources; no quench at any corner. Run: scratch chirp runs at tt and ss_hot.
+- **Gates below the core's level gave no injection.** Symptom: with the AC-coupled gates biased 0.2
+  or 0.4 V below vdd (a replica with a lower overdrive) the ILFD's frequency did not move over
+  4.2 to 4.8 GHz. Fix: gates at vdd, the core's own gate level, so the pair's overdrive is the
+  core's, which the tail current holds. Run: scratch chirp runs at tt.
+- **The locked range sits above the injected free-running frequency.** Symptom: with the new pair
+  the range's centre lies 0.6 to 1% above the frequency that the ILFD runs at with injection on and
+  off lock (the first cut's lay below). Fix: the trim state takes capacitance out (0.7% of f), so
+  that the trim-state frequency is the range's centre; the trim aims at 10 x fref with no offset.
+  Run: scratch chirp runs at tt, ss_hot and ff_cold.
+- **The bench's VCO tank rang in common mode.** Symptom: the CML buffer's input pair showed 2.38 V
+  between gate and source at tt, its inputs swinging 0.22 to 3.35 V for a 0.99 V differential
+  drive. Cause: the Norton model of the VCO (a current into coil_vco and a capacitor) had nothing
+  to damp its common mode, which rang at 27.5 GHz with 1 V. Fix: the model's centre tap reaches
+  vdd through 50 ohm, as the VCO's pair damps it: 1.80 V at tt. Run: scratch start run of
+  `benches/ilfd.py` at tt, the device terminals written.
+
+## lpf
+- **The vctrl node carries 0.64 pF, not the 0.2 pF assumed.** Symptom: the vctrl node measured
+  0.636 pF at 18 MHz (VCO running in band 9 at 0.7 V, pump idle, tt), which would have put the
+  pole at 14 MHz. Cause: the varactor slices' channels sit on vctrl while their gates are held
+  at AC ground by the coupling capacitors into the tank. Fix: C2 0.39 pF, 1.02 pF in all, pole
+  17.8 MHz. A first reading by a Fourier sum over one period gave 0.06 pF: the varactors' current
+  at f0 and 2 f0 dominated the window's ends; running means over ten VCO periods and a
+  least-squares sine fit read 0.634 to 0.635 pF over several windows. Run: `signoff sim
+  signoff/hagli.toml lpf --corner tt`.
+- **Kvco at 4.60 GHz is 155 MHz/V, not 130.** Symptom: band 11 at tt runs 4.5930 and 4.6085 GHz
+  at vctrl 0.70 and 0.80 V. Fix: R 9.0 kohm for fc = Icp R Kvco / (2 pi N) = 2.9 MHz with the
+  pump's 392 uA at 0.85 V (bench cp, tt); C1 29.5 pF keeps the zero at 0.6 MHz. Run: scratch
+  `vco_freq` runs of bench vco's deck at tt.
 
 ## loop (whole transistor deck)
 - **The loop railed: the ILFD never locked.** Symptom: in the first whole transistor run at tt
@@ -163,3 +267,116 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   band 3 / code 1, from the bench's own trim and search). Cause: not traced yet; the ILFD's locked
   range at those corners (4.443 to 4.504 and 4.363 to 4.551 GHz) is the first suspect. Fix: open
   (`hagli:spec:lock_corners`). Run: the clean-clone CI run of commit 310cd91, bench `loop`.
+- **Device bypass and a loose tolerance in the loop deck.** Symptom: the design review's rerun
+  found the bypassed deck's vctrl port drawing 20 uA. Fix: the deck runs at the kit's defaults
+  (no bypass, reltol 1e-3) with 50 steps a VCO cycle (4.4 ps). Timing of 15 ns of the whole deck
+  at tt, beside other runs: 38 s at 10 ps with reltol 2e-3, 58.5 s at 10 ps, 74 s at 4.4 ps; with
+  no maximum step the solver took 19 ps steps and the VCO ran at 4.422 GHz where 4.4 ps gave
+  4.542 (10 ps: 4.514), 2.6% slow, which a loop would take up as 0.8 V of vctrl. The whole 1.3 us
+  at 4.4 ps would take about 106 minutes a corner, so the loop bench takes the two-run form at
+  every corner. Run: scratch 15 ns decks at tt with ngspice's accounting.
+
+- **1.3 us did not settle from a 0.5 ns start.** Symptom: the settling run at tt, started with
+  the feedback 0.49 ns early, overshot to +113 ps at 0.3 us and was still at +46 ps at 0.5 us,
+  so the last 1 us of a 1.3 us run read 112 ppm (the phase creeping through the zero's slow
+  tail, about 0.22 us a factor e). Cause: the run's length was set for the old phase-aligned
+  start. Fix: the settling run lasts 2.3 us, 1.3 us to settle and the 1 us measured. Run:
+  `signoff sim signoff/hagli.toml loop --corner tt,ss_hot`, its settling runs.
+- **At ss_hot the VCO leaves the ILFD's locked range in the settling run.** Symptom: started with
+  the feedback 0.49 ns early (the sign worse for the ILFD), the VCO, a reference period's mean,
+  ran 4.468 to 4.509 GHz, where the ILFD at its code 7 locks from 4.444 to 4.500 GHz only (the
+  ILFD then being redesigned). The behavioural ILFD cannot unlock, so the bench checks the VCO
+  against the range measured at the corner and prints no lock figure. Run: the same, ss_hot.
+- **The VCO runs 0.46% faster in the whole deck than on the vco bench's curve.** Symptom: started
+  at the vctrl that the vco bench's deck gives for 4.5 GHz in band 9 (0.705 V at tt), the whole
+  transistor deck's VCO ran 4.5085 GHz, and at a steady 0.475 V it ran 4.4895 GHz where the
+  curve says 4.4688, so the ten-cycle phase step was also a 22 MHz frequency step and corrected
+  0.5 ns by only 84 ps in ten cycles. Cause: not traced (the vco bench's CML load is a fixed
+  injection pair on 0.77 V; the loop has the real ILFD behind the buffer). Fix in the bench: a
+  first run measures the ILFD clock before the release and corrects vctrl by Kvco until the VCO
+  runs within 0.05% of 4.5 GHz; the behavioural VCO takes the same offset. Run: `signoff sim
+  signoff/hagli.toml loop --corner tt`, its phase-step run.
+
+## model
+- **The vctrl node carries three times the capacitance assumed.** Symptom: the filter's C2 was
+  sized as 0.55 pF plus 0.2 pF for the vctrl node; the node's own capacitance measures 0.63 pF at
+  tt and 0.55 pF at ss_hot, so C2 is 1.19 and 1.18 pF in all and the pole falls from 18 to about
+  12 MHz. Cause: the VCO's eight varactor slices (their sources, drains and n-well on vctrl) and
+  the pump's switch drains, never measured before. Fix: the budget reads C2 with the node counted;
+  the margin stays above 55 deg (58.7 deg at tt, 56.5 deg at ss_hot, the worst at 4.60 GHz), but
+  the filter's own C2 is the lever (see the report). Run: `signoff sim signoff/hagli.toml model`
+  at tt and ss_hot, `benches/model_vctrl.sp` mode 0 (AC at 20 MHz, the VCO at its DC point).
+- **The node's capacitance could not be read with the tank running.** Symptom: 10 to 20 mV at 10
+  to 25 MHz on vctrl with the VCO oscillating gave 1.5, 0.56 and -0.25 pF from the same deck.
+  Cause: the tank's own current into vctrl at the modulation frequency (1 to 4 uA with no
+  modulation at all) was as large as the signal's. Fix: the AC figure at the VCO's DC point.
+  Run: scratch transients of `benches/model_vctrl.sp` at tt.
+- **The pump's bias noise sets the jitter.** Symptom: the pump gives 0.48 ps of the 0.51 ps at tt
+  and 0.69 of 0.71 ps at ss_hot; its noise with both switches on is 37 to 42 pA/sqrt(Hz) at 1 MHz,
+  about seven times the sources' own thermal noise, with its flicker corner above 100 kHz. Cause:
+  the 20 uA reference copied 20 times into the sinks and, through the replica, into the sources.
+  Not a failure of a row (1.5 ps; stretch 1.2 ps); a filtered bias would be the lever. Run: the
+  same runs, `benches/model_vctrl.sp` mode 1.
+- **The model does not lock at ss_hot.** Symptom: no lock in 40 us from power-up at ss_hot (and
+  none at 153.3 MHz at tt, 32.8 us at 146.7 MHz); the search ends on band 12 where the
+  transistors' curves give 13. Cause: the ILFD's measured locked range at its trimmed code lies
+  1.13% below and 0.00% above its trim-state frequency at ss_hot (2.66% and 0.10% at tt), so the
+  loop's 4.5 GHz sits on its top edge. With the range set to the architecture's 4.4% either way the
+  same parameters lock in 17.5 us at ss_hot and tt, and in 17.1 and 17.9 us at 153.3 and
+  146.7 MHz. Fix: the ILFD's redesign (its rows). With it (1.68% below and 2.47% above at ss_hot,
+  trimmed code 6) the model locks in 17.5 us at ss_hot, at 146.7 and 153.3 MHz in 17.9 and
+  17.1 us, and in 18.5 us after the VCO stood on band 0. Run: `signoff sim signoff/hagli.toml model
+  --corner ss_hot` and `--corner tt`; `model/sim.py --set ilfd_lock_low_pct=4.4 --set
+  ilfd_lock_high_pct=4.4` on their parameter files.
+- **The band search picks a wrong band at ss_hot.** Symptom: the model's search at ss_hot ended
+  on band 14, whose frequency at the hold voltage (4543.5 MHz) counts 258.5 against 256, where band
+  13 (4490.5 MHz) counts 255.5; the same with the ILFD's range at 4.4%, 10% and 20% either way.
+  Cause: the count, not the search or the models: the windows read band 8 as 245 (241.7 due) and
+  band 14 as 255 (258.5 due), four counts off, so band 14 passed as at or below the target, the
+  search tried 15 (266) and kept 14 of the pair 14 and 15. The two Gray counts of the feedback
+  divider began at a Johnson phase the logic does not know (the logic's note "Windows read 4
+  counts off"). Fix: that note's count, merged since: the same parameters now read 242, 252, 259
+  and 255 for bands 8, 12, 14 and 13 and end on 13. Guard: the logic bench runs `band_search` also
+  on `tb/params_ss_hot.txt` (these fitted curves, the range at 20%), which fails with the old count
+  (band 14, nearest 13). Run: `model/sim.py --case power_up --set ilfd_lock_low_pct=20 --set
+  ilfd_lock_high_pct=20` on the ss_hot parameters of `signoff sim signoff/hagli.toml model
+  --corner ss_hot`, with a per-window monitor, on the old and the new count.
+- **An unlocked power-up printed lock_us = -0.001.** Symptom: `model/sim.py --case power_up`
+  printed `lock_us = -0.001` with no lock, a figure that a `max` row would pass. Cause: the run
+  printed its no-lock marker (-1 ns) as the lock time. Fix: the run prints `model_locked` and a
+  lock time only when locked; sim.py prints `model_locked = 0` and `lock_us` = the window
+  (`power_up_us`, a lower bound) and exits 1, as bench `model` reads it. Run: `model/sim.py
+  --case power_up` on the ss_hot parameters with the first ILFD's range.
+
+- **The search's code table sat one band off.** Symptom: with the redesigned ILFD (locked from
+  1.45% below to 2.31% above its trim-state frequency at tt) the model's search at tt ended on band
+  8 (4467.6 MHz) where band 9 (4512.3 MHz) is nearest; band_ok = 0. Cause: the table that the ILFD
+  code follows during the search put bands 2a - 1 and 2a on code a, so band 9 ran on code 5, 1.78%
+  below its trim-state frequency and outside its range: the ILFD free-ran and the window read its
+  own 258 (band 9 counts 256.7), tying with band 8's 254. On the fitted curves bands 2a and 2a + 1
+  lie from 1.3% below to 2.1% above code a at tt and ss_hot. Fix: the table's reset value puts
+  bands 2a and 2a + 1 on code a; the model ends on band 9 at tt. Guards: bench `model` prints
+  band_ok at every corner (row `band_search`) and runs the P1 case (the search after the VCO
+  stood on the furthest band) at every corner; the logic bench runs `band_search` on
+  `tb/params_tt.txt`, which fails with the old table. Run: `signoff sim signoff/hagli.toml model
+  --corner tt`, its power-up with a per-window monitor, then `model/sim.py` on its parameters.
+
+## logic
+- **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
+  due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.
+  Cause: the two Gray counts of fb4 cycles, one on each fb4 edge, started counting at a Johnson
+  phase that the logic does not know, so the count read on one edge stood one fb4 cycle from the
+  count read on the other, and each change of the Johnson phase's choice moved the reading by 4.
+  Fix: the falling-edge count copies the rising-edge count, so the two agree from any start. The
+  bench's `count_skew` scenario (the phase bits skewed by up to 3 ns against the count) guards it.
+  Run: `tb/tb_loop.sv` scenario `band_search` with a per-window monitor, before and after.
+- **The closure with the detector's up state set.** Symptom: with the first feedback edge 0.37 ns
+  ahead of its reference edge, vctrl ran to the rail (1.82 V) after the closure and lock came
+  0.85 us later. With the first edge 0.30 ns behind, vctrl peaked at 1.15 V. Cause: while the
+  feedback dividers are held, the reference edges set the detector's up output. The first
+  feedback edge then resets it just before its own reference edge, which starts a new up pulse
+  that the next feedback edge ends, a full period of error. Fix in the model: the detector is
+  held idle with the feedback dividers (parameter `pfd_rst` = 1): vctrl then peaked at 1.04 V for
+  the same leading edge. The transistor detector needs the same reset from the align block's
+  rst_n. Run: `python3 model/sim.py --case power_up --set pfd_rst=0 --set align_delay_ns=2.45`,
+  against `pfd_rst=1` and against `align_delay_ns=2.75`.
