@@ -6,8 +6,9 @@ SIMDIR   = build/signoff/hagli.sim
 
 .PHONY: test unit signoff sim lock plots crossings clean logic reset-test
 
-# The tests: the measurement code's own, then the whole sign-off (its last line is the verdict)
-test: unit
+# The tests: the measurement code's own, the logic's reset test, then the whole sign-off (its last line
+# is the verdict)
+test: unit reset-test
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 	signoff run signoff/hagli.toml
