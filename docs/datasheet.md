@@ -1,9 +1,11 @@
-# Hagli datasheet (first version)
+# Hagli datasheet
 
 A 4.5 GHz integer-N LC clock synthesiser on SKY130 giving a 750 MHz fabric clock from a 150 MHz
-reference. This first version covers the loop in first-cut transistors at the typical corner; every
-figure names its source (transistors: the schematic netlists of `blocks/`; model; extracted layout)
-and the run that printed it. Nothing here is from a layout yet.
+reference. This version covers every analog block in transistors (schematic netlists, no layout
+yet), the sequencer in SystemVerilog, and a real-number model of every block fitted to the block
+benches at each corner. Every figure names its source (transistors: the schematic netlists of
+`blocks/`; model: the fitted models or the Python budget, each an estimate; extracted layout: none
+yet) and the run that printed it.
 
 ## Ports of the IP
 
@@ -13,17 +15,50 @@ and the run that printed it. Nothing here is from a layout yet.
 | ref | in | CMOS, 146.7-153.3 MHz | reference clock (150 MHz nominal) |
 | out | out | CMOS, 750 MHz | fabric clock, driving one clock-spine segment (`coils/spine_load.spice`) |
 | en | in | CMOS | bias enable (1: on) |
-| vco_en | in | CMOS | VCO enable; the CML buffer stays biased while the VCO is off [R3] |
-| band[3:0] | in | CMOS | VCO band, counts up in frequency |
-| code[2:0] | in | CMOS | ILFD bank code, counts up in frequency |
-| hold | in | CMOS | opens the pump and ties vctrl to 0.85 V |
-| icp_scale[1:0] | in | CMOS | Icp = (3 + icp_scale) x 100 uA; 1 (400 uA) unless a register says |
-| vlo, vhi | out | CMOS | vctrl below 0.35 V / above 1.35 V [R5] |
-| ref4_q0/q1, fb4_q0/q1 | out | CMOS, 37.5 MHz | Johnson phases of the reference (falling edges) and of the feedback, for the logic |
+| rst_n | in | CMOS | the logic's reset (0: reset) |
+| psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | CMOS, clk_logic domain | register port |
+| prdata[7:0] | out | CMOS | register read data |
+| lock, lol, los, trim_fail | out | CMOS, clk_logic domain | status (below) |
+| clk_logic | out | CMOS, 37.5 MHz | the reference /4 (falling edges), the logic's clock |
 
-There is no top-level cell yet: the whole loop deck `benches/loop.sp` wires the blocks as the
-architecture's diagram does. The logic (sequencer, registers) is not built yet: today the band,
-code, hold and icp_scale are set by the benches as the architecture's sequence would set them.
+Between the analog blocks and the logic: vco_en (the VCO on; the ILFD's `trim` is its complement),
+hold (opens the pump and ties vctrl to 0.85 V), band[3:0], code[2:0], icp_scale[1:0],
+fbdiv_rst_n (the feedback dividers held; `align` releases them), vlo and vhi (vctrl below 0.35 V or
+above 1.35 V), fb4_q0 and fb4_q1 (the feedback /4's Johnson phases).
+
+There is no top-level cell yet: the loop decks of `benches/` wire the blocks as the block diagram
+of the README does, and `model/hagli.sv` wires the models around the real logic.
+
+## Registers
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | control | 0: restart (write 1), 1: code override enable, 2: band override enable | 0 | |
+| 1 | override | 2:0 code, 7:4 band | code 4, band 8 | values used while their override is enabled |
+| 2 | icp_scale | 1:0 | 1 | Icp = (3 + icp_scale) x 100 uA |
+| 3 | status | 0 lock, 1 lol, 2 los, 3 trim_fail, 7:4 state | | read only |
+| 4 | result | 2:0 trimmed code, 7:4 band found | | read only |
+| 5, 6 | count | the last window's count, low and high byte | | read only |
+| 7 | events | 0 lol, 1 los since cleared | 0 | write 1 to clear |
+| 8 to 15 | code table | 2:0 and 6:4: the ILFD codes for bands 2a and 2a + 1 | code = band / 2, rounded down | the code that the band search sets while it counts through the ILFD |
+
+## Start-up sequence
+
+1. Power-up: `rst_n` released; a 2 us wait (75 clk_logic cycles) while bias and oscillators settle.
+2. ILFD trim with injection off (VCO off, CML buffer biased, `trim` on): a 3-step successive
+   approximation on `code` with windows of 64 clk_logic cycles (256 reference cycles), then the
+   untested neighbour where there is one; the code whose count lies nearest 256 wins (10 x fref).
+   No oscillation, or an end code more than half a step from the target, sets `trim_fail` and
+   retries once.
+3. Band search with `hold` = 1 and the VCO on: a 4-step successive approximation on `band` plus the
+   neighbour, the ILFD code following the band through the code table; then the trimmed code.
+4. Closure: the feedback dividers and the detector are held (`fbdiv_rst_n` low) and `align`
+   releases them on an ILFD edge retimed after a reference edge, then `hold` falls. Lock: two
+   windows of 32 cycles within +-1 count with vctrl inside its window. Loss of lock (a count beyond
+   +-3, or vctrl outside the window for a whole window) restarts at step 2.
+5. Loss of reference: an activity count of clk_logic, seen from the feedback /4, still for 8 of its
+   cycles sets `los`, which raises `hold` and holds the sequencer in reset; `los` clears after 16
+   windows' worth of activity, and the sequence restarts at step 2.
 
 ## Operating conditions
 
@@ -35,90 +70,62 @@ code, hold and icp_scale are set by the benches as the architecture's sequence w
 | coil Q (off-block) | 10 (ss_hot) | 11 (tt) | 12 (ff_cold) |
 
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V,
--40 C, low R and C).
+-40 C, low R and C). `docs/crossings.md` adds each block's shortest bench at four crossings of
+these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C).
 
 ## Specification table
 
-Source: transistors (schematic netlists, no layout), run: the clean-clone CI run of `.ci/run` on
-commit 310cd91 (2026-12-20), each row at the corners its row names; the pump's rows at -40 and
-125 C at each corner, the static phase error over 20 mismatch samples as well.
-
-| Row | Limit | tt | ss_hot | ff_cold | Condition | Status |
-|---|---|---|---|---|---|---|
-| VCO lowest frequency | <= 4.40 GHz | 4.099 | 3.881 | 4.336 | band 0, vctrl 0.35 V, CML buffer as load | met |
-| VCO highest frequency | >= 4.60 GHz | 4.905 | 4.681 | 5.152 | band 15, vctrl 1.35 V | met |
-| VCO band overlap | >= 1 band | 1.79 | 1.76 | 1.90 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| Kvco at 4.5 GHz | (130 MHz/V target) | 147.9 | 160.4 | 139.1 | +-50 mV about the 4.5 GHz point | |
-| VCO swing, differential peak | | 0.985 | 0.962 | 1.095 | at the Kvco point | |
-| ILFD trimmed code | | 5 | 7 | 1 | trim with injection off, target 10 x fref + 3 counts | |
-| ILFD lock, low edge | <= 4.40 GHz | 4.454 | 4.443 | 4.363 | at the trimmed code, CML buffer driven at 0.5 V a side | missed at tt, ss_hot |
-| ILFD lock, high edge | >= 4.60 GHz | 4.584 | 4.504 | 4.551 | same | missed |
-| ILFD current | (3 mA budget) | 2.86 | 2.97 | 2.88 | mA, in lock | |
-| Reference spur, -40 / 125 C | <= -42 dBc | -64.1 / -64.3 | -61.2 / -63.1 | -64.2 / -65.0 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
-| Static phase error, nominal -40 / 125 C | | 15.0 / 10.0 | 33.7 / 11.6 | 7.7 / 13.1 | ps, worst of the three vctrl points | |
-| Static phase error with mismatch | <= 60 ps | 32.7 | 60.5 | 25.1 | worst over 20 samples and both temperatures | missed at ss_hot (-40 C) |
-| Icp, -40 / 125 C | (400 uA, tracking R) | 389 / 355 | 351 / 316 | 448 / 412 | uA, least of the three points | |
-| Loop lock | <= 100 ppm | 95.7 | 4665 (not locked) | 19288 (not locked) | whole transistor deck, last 1 us | met at tt (`lock_typical`); missed at ss_hot and ff_cold (`lock_corners`): pending |
-| Power while locked | <= 36 mW (tt) | 23.6 | | | whole deck, drivers and spine load, last 1 us | met |
-| Integrated jitter, bandwidth, phase margin, lock time | | | | | | not built (model) |
-
-The project's own rows (second review of the plan): `drift_window`, vctrl's least distance to the
-window's edge after locking at one temperature end and moving to the other: 0.308 / 0.439 /
-0.118 V (met); `ilfd_trim_reach`, trims that fail with the reference at 146.7 and 153.3 MHz:
-0 / 1 / 0 (missed at ss_hot).
+SPEC_TABLE
 
 ## Plots
 
-- `docs/plots/vco_tuning_tt.png`: the VCO's 16 bands over the vctrl window at tt (transistors; made
-  by `make plots` from bench `vco`).
-- `docs/plots/lock_tt.png`: vctrl during the whole transistor loop's lock at tt (transistors; made
-  by `make lock` from bench `loop`).
+- `docs/plots/vco_tuning_tt.png`: the VCO's 16 bands over the vctrl window at tt (transistors;
+  `make plots` from bench `vco`).
+- `docs/plots/lock_tt.png`: vctrl and the phase error at the detector at tt, the settling run
+  (oscillator and dividers behavioural, fitted at tt) and the ten transistor cycles from the
+  closure's worst error (`make lock` from bench `loop`).
+- `docs/plots/phase_noise_tt.png`: the output's phase noise by source at tt (model estimate,
+  `benches/plot_phase_noise.py` from bench `model`).
 
 ## The divider against the published one
 
 The ILFD follows the W-band divide-by-three divider with second-harmonic enhancement (IEEE
 Transactions on Microwave Theory and Techniques, June 2012): an NMOS cross-coupled core whose tail
 node carries twice the output frequency, and an injection pair whose gates take the input at three
-times the output frequency and whose common source sits on that tail node, so that the mixing of
-3f0 at the gates with 2f0 at the source gives the f0 injection current. What changed, and why:
+times the output frequency and whose common source sees that second harmonic, so that the mixing
+of 3f0 at the gates with 2f0 at the source gives the f0 injection current. What changed, and why:
 
-- **Frequency scale.** The published divider takes its input at W band; Hagli's takes 4.5 GHz,
-  some twenty times lower, in a 130 nm kit. The tank is an 8 nH off-block coil with 1.41 pF, and
-  the devices are wide (a 96 um core pair, a 192 um injection pair) to give the injection a share
-  of the 2.8 mA tail at 1.5 GHz.
-- **Coil Q.** The coil is an off-block pi model whose Q is 10 to 12 over the corners (`coil_q`). A
-  700 ohm de-Q resistor across the tank brings its Q to about 5 (Rp = 380 ohm against the coil's
-  wL = 75 ohm at 1.5 GHz): by the locking-range relation the range grows as Q falls, and inside the
-  locked range the divider's phase noise is the VCO's.
+- **Frequency scale.** The published divider takes its input at W band; Hagli's takes 4.5 GHz in a
+  130 nm kit. The tank is a 16 nH off-block coil, the largest wL that the bank and devices leave
+  room for at 1.5 GHz, since the locking range grows with wL at a given injection current.
+- **Coil Q.** The coil is an off-block pi model whose Q is 10 to 12 over the corners (`coil_q`),
+  with no de-Q resistor: with 16 nH the tank's own loss sets the swing, which the tail holds below
+  the devices' 1.98 V limit at ff_cold.
 - **No varactor device.** The kit's corner sections carry no varactor model, so the divider has no
-  fine tuning: its 3-bit bank of MIM capacitors with NMOS switches (1.6 to 1.9% a step at tt) is
-  set once by the trim, and the VCO's own varactors are MOS devices of the kit's transistors.
-- **Corner spread.** Tank capacitance moves about +-11% over the corners; the bank spans about -6
-  to +6% at tt and the trim takes up the rest. At ss_hot and ff_cold the trim lands on an end code
-  at a 150 MHz reference, and a 153.3 MHz (ss_hot) or 146.7 MHz (ff_cold) reference is beyond the
-  bank's reach (review case S3, row `ilfd_trim_reach`).
-- **No resonance at 2f0.** The tail node, where the second harmonic mixes with the input, carries
-  only 60 to 80 mV at 2f0: it is set by the core's commutation and loaded by about 690 um of device
-  width. The survey's ways to raise it (isolating the node, resonating it at 2f0 with an inductor)
-  are not in this first cut: a third coil would change the specification's two-coil plan.
-- **Injection pulls the free-running frequency.** Driven off-lock, the divider runs 1.0 to 1.4%
-  below its injection-off frequency, so its locked range is centred below the frequency that the
-  trim measures; the trim aims 3 counts (1.2%) above 10 x fref to centre it (`benches/sequence.py`).
+  fine tuning: its 3-bit bank of MIM capacitors with NMOS switches, weighted 1 : 2.0 : 4.2 for
+  near-equal steps of 2.0 to 2.6%, is set once by the trim, and a `trim` capacitance switched in
+  with injection off stands for the capacitance that injection adds, so the trimmed code's locked
+  range is centred on 10 x fref.
+- **Injection on a tail of its own.** On the core's shared tail a stronger injection pair took the
+  core's current at each 3f0 peak and stopped the oscillation at ss_hot; here the injection pair
+  has its own tail, AC-coupled to the core's tail node so that it still sees the core's 2f0, and
+  its gates are AC-coupled from the CML buffer and biased at the core's own gate level.
+- **No resonance at 2f0.** The published divider lifts the second harmonic at the common source
+  with a resonance there; Hagli's specification has two coils, so the tail's 2f0 stays at 56 to
+  110 mV, set by the core's commutation, and the injection ratio stays below what +-4.4% needs.
+- **Corner spread.** Tank capacitance moves about +-11% over the corners; the bank spans more than
+  +-8.2% and the trim reaches 10 x fref for a 146.7 and a 153.3 MHz reference at every corner
+  (row `ilfd_trim_reach`).
 
-Locking range against the relation df/f = (1/2Q) m / sqrt(1 - m^2), with m = I_inj,eff / I_osc:
-at tt the measured range is +-1.45% at Q of about 5 (element values of the schematic), which the
-relation gives for m = 0.14; the +-4% design target needs m = 0.37 at that Q. The effective m here
-is inferred from the measured range, not measured on its own. Figures: bench `ilfd` at tt
-(`signoff sim signoff/hagli.toml ilfd --corner tt`, transistors); the comparison at ss_hot and
-ff_cold stands on `signoff/pending` (`datasheet_ilfd`).
+ILFD_RELATION
 
 ## Bring-up: the behavioural loop and the swaps
 
 The loop was first closed on behavioural blocks (`benches/behav.spice`: one subcircuit a block with
 the block's own ports; `benches/loop_behav.sp`: the whole loop), then each block was swapped in as
 transistors one at a time with `benches/loop_swap.py --real BLOCK` at tt, the rest staying
-behavioural. These were hand runs at tt with the corner header (`--corner-header`), 2 us each,
-lock over the last 1 us:
+behavioural. These were hand runs of the first issue's blocks at tt with the corner header
+(`--corner-header`), 2 us each, lock over the last 1 us:
 
 | Real block | lock_ppm | vctrl at the end (V) |
 |---|---|---|
@@ -136,4 +143,5 @@ lock over the last 1 us:
 
 The ILFD swap failed the same way as the first whole transistor run (`docs/failures.md`, "loop"):
 its locked range lay below 4.5 GHz at the trimmed code. div4 (a 16-minute run, stopped) and vco
-were not swapped one at a time; the whole transistor deck (bench `loop`) runs every block.
+were not swapped one at a time. Bench `loop` now runs every block in transistors for ten
+reference cycles, and its settling run on the behavioural blocks fitted at the corner.
