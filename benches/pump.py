@@ -18,7 +18,7 @@ import numpy as np
 
 import measure
 import spice
-from lpf import NODE_C2_F, lpf_values
+from lpf import lpf_values
 from vco import vco_freq
 
 FREF = 150e6
@@ -29,6 +29,9 @@ BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 1
 KVCO_STEP = 0.05            # V either side of the point
 # A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
 # judged on the nominal runs, so a sample skips the VCO's gain and the spur
+# the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
+# so that the filter's impedance at fref, and the spur, read high
+NODE_C2_F = 0.2e-12
 SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
 
 
