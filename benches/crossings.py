@@ -18,8 +18,9 @@ CROSSINGS = [
     ("ff_rc_high", "ff_cold", {"res": "high", "cap": "high"}),
     ("ss_rc_low", "ss_hot", {"res": "low", "cap": "low"}),
 ]
-BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd_buf", "div2", "div5", "div4", "drv"]
-NOT_RUN = {"ilfd": "its design is changing", "loop": "its design is changing"}
+BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd", "ilfd_buf", "div2", "div5", "div4",
+           "align", "drv"]
+NOT_RUN = {"loop": "30 to 45 minutes a corner; its blocks run here one by one"}
 
 # the vco bench's short form: the window's two outer corners only (bands 0 and 15)
 VCO_SHORT = "python3 benches/crossings.py vco_short"
@@ -29,12 +30,15 @@ SHOWN = {
     "bias": ["icp_r_v", "startup_ns"], "pfd": ["reset_ps", "up_dn_skew_ps"],
     "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
     "vco": ["f_low_ghz", "f_high_ghz"], "cml_buf": ["swing_v", "i_ma"],
+    "ilfd": ["lock_low_ghz", "lock_high_ghz"], "align": ["first_err_worst_ns", "release_margin_ns"],
     "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
     "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
 }
 TARGETS = {
     ("cp", "mismatch_pct"): (None, 2.0),
-    ("cml_buf", "swing_v"): (0.7, None), ("div2", "band_ok"): (1, None),
+    ("cml_buf", "swing_v"): (0.7, None),
+    ("ilfd", "lock_low_ghz"): (None, 4.40), ("ilfd", "lock_high_ghz"): (4.60, None),
+    ("align", "first_err_worst_ns"): (None, 0.5), ("align", "release_margin_ns"): (0.1, None), ("div2", "band_ok"): (1, None),
     ("div5", "reset_ok"): (1, None), ("div4", "gray_ok"): (1, None),
     ("ilfd_buf", "f_out_mhz"): (1499, 1501), ("div2", "f_out_mhz"): (749, 751),
     ("div5", "f_out_mhz"): (149, 151), ("div4", "f_out_mhz"): (37.4, 37.6),
