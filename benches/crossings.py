@@ -57,12 +57,12 @@ def vco_short():
 
 
 def signoff_corners():
-    """signoff's own header of each corner, from a run of the filter's bench (a second long)."""
+    """signoff's own header of each corner, from a run of the divide-by-4's bench (seconds long)."""
     ref = os.path.join(OUT, "signoff")
-    r = subprocess.run(["signoff", "sim", CONFIG, "lpf", "--corner", "ss_hot,ff_cold", "--out", ref],
+    r = subprocess.run(["signoff", "sim", CONFIG, "div4", "--corner", "ss_hot,ff_cold", "--out", ref],
                        cwd=ROOT, capture_output=True, text=True)
     if r.returncode != 0:
-        sys.exit(f"signoff sim lpf failed:\n{r.stdout}{r.stderr}")
+        sys.exit(f"signoff sim div4 failed:\n{r.stdout}{r.stderr}")
     return ref
 
 
@@ -164,7 +164,7 @@ def main():
     jobs = []
     for name, near, change in CROSSINGS:
         c = dict(corners[near], **change)
-        with open(os.path.join(ref, "spec", "lpf", near, "header.spice")) as f:
+        with open(os.path.join(ref, "spec", "div4", near, "header.spice")) as f:
             header = crossing_header(f.read(), name, near, change)
         jobs += [(name, c, header, b) for b in only]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

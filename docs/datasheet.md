@@ -117,7 +117,25 @@ of 3f0 at the gates with 2f0 at the source gives the f0 injection current. What 
   +-8.2% and the trim reaches 10 x fref for a 146.7 and a 153.3 MHz reference at every corner
   (row `ilfd_trim_reach`).
 
-ILFD_RELATION
+Locking range against the relation df/f = (1/2Q) m / sqrt(1 - m^2), with m = I_inj / I_osc. Source:
+transistors (schematic netlists), bench `ilfd` in the clean-clone CI run named under the
+specification table; m is the ratio of the injection pair's f0 drain current to the core pair's,
+read in the locked run at 3 x the trim-state frequency, and Q is the corner's coil Q.
+
+| Corner | Trimmed code | Trim-state frequency (MHz) | Locked range (GHz) | Measured half-range | Centre against 3 f_trim | m | Relation | Peak device voltage (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 1496.4 | 4.4197-4.5965 | +-1.96% | +0.42% | 0.070 | +-0.32% | 1.888 |
+| ss_hot | 6 | 1488.5 | 4.3901-4.5764 | +-2.08% | +0.40% | 0.073 | +-0.37% | 1.811 |
+| ff_cold | 1 | 1488.0 | 4.3823-4.5372 | +-1.74% | -0.09% | 0.181 | +-0.77% | 1.950 |
+
+The measured range is three to six times what the relation gives for the measured m: the f0
+current of the injection pair alone misses part of the mechanism (the injection pair also
+modulates the tail's 2f0 that the core commutes), so m read this way is a lower bound and the
+comparison says only that the range is set by injection and Q as the relation's form has it. Read
+the other way, the measured +-2% at Q of 10 to 12 is an effective m of about 0.35 to 0.4; the rows'
++-4.4% needs about 0.7, which the published divider reaches with its resonance at 2f0. The rows
+`ilfd_lock_low` (met at ss_hot and ff_cold) and `ilfd_lock_high` (missed at every corner) stay on
+`signoff/pending` with eight attempts in `docs/attempts/ilfd_lock_range.md`.
 
 ## Bring-up: the behavioural loop and the swaps
 
