@@ -75,7 +75,33 @@ these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R 
 
 ## Specification table
 
-SPEC_TABLE
+Source and run: the clean-clone CI run of `.ci/run` on commit CIREF (2026-12-21); transistors are
+the schematic netlists of `blocks/`, no layout; model figures are estimates.
+
+| Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
+|---|---|---|---|---|---|---|---|
+| VCO lowest frequency | <= 4.40 GHz | transistors | 4.106 | 3.886 | 4.342 | band 0, vctrl 0.35 V, CML buffer and ILFD as load | met |
+| VCO highest frequency | >= 4.60 GHz | transistors | 4.916 | 4.690 | 5.163 | band 15, vctrl 1.35 V | met |
+| VCO band overlap | >= 1 band | transistors | 1.88 | 1.81 | 1.98 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
+| Kvco at 4.5 GHz | (design 130 MHz/V) | transistors | 135.7 | 165.0 | 131.4 | +-50 mV about the 4.5 GHz point | |
+| VCO peak device voltage | (<= 1.98 V) | transistors | 1.80 | 1.71 | 1.89 | every device, largest swing at both window ends | |
+| VCO current | (4 mA) | transistors | 4.03 | 4.25 | 4.02 | mA | |
+| ILFD lock, low edge | <= 4.40 GHz | transistors | 4.4197 | 4.3901 | 4.3823 | trimmed code (4, 6, 1), driven by the CML buffer through the VCO's tank at its swing | missed at tt |
+| ILFD lock, high edge | >= 4.60 GHz | transistors | 4.5965 | 4.5764 | 4.5372 | same | missed |
+| ILFD and CML peak device voltage | (<= 1.98 V) | transistors | 1.888 / 1.800 | 1.811 / 1.735 | 1.950 / 1.890 | in lock | |
+| ILFD, CML current | (2, 6 mA) | transistors | 2.68 / 5.77 | 2.78 / 5.83 | 2.71 / 5.89 | mA, in lock | |
+| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -62.7 / -63.1 | -59.9 / -60.7 | -64.5 / -63.8 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
+| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 27.0 / 23.2 | 40.5 / 29.8 | SPE_FF | worst over 20 samples and the three vctrl points | SPE_STATUS |
+| Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.38 | 0.54 | 0.34 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed) | met |
+| Bandwidth | 2-4 MHz | model | 2.32 | 2.82 | 2.14 | worst of 4.40, 4.50, 4.60 GHz, C2 with the vctrl node | met |
+| Phase margin | >= 55 deg | model | 65.4 | 65.1 | 60.9 | worst of the three | met |
+| Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
+LOOP_ROWS
+| Model against the transistor loop | <= 20% | | | | | phase step, frequency step | not built |
+
+The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
+which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
+0 and lock takes 21.8 us.
 
 ## Plots
 

@@ -1,7 +1,8 @@
 # Hagli review table
 
 One line a finding of the design review of the architecture (R1 to R12, and the finding made while
-planning), then the cases of the second review of the plan (S1 to S3). Each names the test or run
+planning), the cases of the second review of the plan (S1 to S3), the review of the first
+transistor loop (L1 to L8) and the review of the revised plan (V1 to V8). Each names the test or run
 that guards it and its latest result. "Later" names the part of the work that will carry the guard;
 such a finding stands on `signoff/pending` until then.
 
@@ -15,9 +16,9 @@ such a finding stands on `signoff/pending` until then.
 | R4 SAR need not end on the nearest code | logic bench `untested_neighbour`; the benches trim and search with the logic's algorithm (`measure.sar_nearest`), tested in `tests/test_measure.py` | passes; the search measures the untested neighbour only where it is code or band 0, since every other neighbour was a trial of the search |
 | R5 lock and loss of lock blind to an unlocked ILFD | pump's `vlo`/`vhi` comparators (bench `cp`); logic bench `ilfd_unlock` (the ILFD forced out of lock after lock) | `lol` 1.83 windows after the forced unlock, then relock (bench `logic`) |
 | R6 reference's return restarts mid-way on runt clocks | logic bench: `los_trim`, `los_search`, `glitch_return` | each restarts at the trim after `los` clears (27.3 us after the reference returns); passes |
-| R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | bench `pump` (clean-clone CI run) at the window's three points: worst spur -61.2 dBc (ss_hot, -40 C), worst nominal static phase error 33.7 ps, at vctrl 1.35 V at ss_hot, -40 C, where the up source is short of headroom; bench `vco` overlap at least 1.76 bands inside the window |
-| R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer as its load, vctrl at the window's ends only, rows at three corners | bench `vco` (clean-clone CI run): f_low 4.099 / 3.881 / 4.336 GHz, f_high 4.905 / 4.681 / 5.152 GHz, overlap 1.79 / 1.76 / 1.90 bands at tt / ss_hot / ff_cold: all three rows met at every corner |
-| R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | bench `ilfd` (clean-clone CI run): tt 4.454-4.584 GHz at code 5, ss_hot 4.443-4.504 at code 7, ff_cold 4.363-4.551 at code 1: both rows missed at every corner (docs/attempts/ilfd_lock_range.md); pending |
+| R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | clean-clone CI run: worst spur -59.9 dBc (ss_hot, -40 C), worst static phase error 40.5 ps (ss_hot, -40 C, 20 samples); vco overlap at least 1.81 bands inside the window |
+| R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer and the real ILFD as its load, vctrl at the window's ends only, rows at three corners | clean-clone CI run: f_low 4.106 / 3.886 / 4.342 GHz, f_high 4.916 / 4.690 / 5.163 GHz, overlap 1.88 / 1.81 / 1.98 bands at tt / ss_hot / ff_cold: met |
+| R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | clean-clone CI run: 4.4197-4.5965 GHz (tt, code 4), 4.3901-4.5764 (ss_hot, code 6), 4.3823-4.5372 (ff_cold, code 1): `ilfd_lock_low` missed at tt, `ilfd_lock_high` at every corner; pending |
 | R10 bandwidth cannot stay within 2-4 MHz | rows `bandwidth` at 4.40, 4.50 and 4.60 GHz at three corners, with Kvco, Icp and R printed (bench `model`) | met in helper runs of bench `model`: worst 3.46 / 3.85 / 3.48 MHz at tt / ss_hot / ff_cold (model estimate) |
 | R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist and the vctrl node's capacitance measured (benches `model`, `lpf`) | the node measures 0.55 to 0.64 pF, not the 0.2 pF assumed; worst pm_deg 59.1 / 56.8 / 59.5 deg (model estimate): met |
 | R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | worst 40.5 ps (ss_hot, -40 C) in helper runs after the pump's mending (attempts 4 to 8, docs/attempts/static_phase_error.md) |
@@ -36,7 +37,7 @@ such a finding stands on `signoff/pending` until then.
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
 | L1 device bypass invents a DC current | no bench sets `bypass`; bench `loop` rerun without it, its figures and plot remade; a loosened solver setting carries a recorded check run at the defaults | No bench sets bypass or loosens reltol: the loop decks run at the kit's defaults with 50 steps a VCO cycle (4.4 ps), so no check run is owed. A 15 ns timing of the whole deck at tt gave 74 s at those settings (58 s at 10 ps, 38 s with reltol 2e-3), so 1.3 us would take about 106 minutes a corner: the loop bench takes the specification's two runs at every corner (L4). Bench `loop` at tt (`make lock`): lock_ppm 3.28, power_mw 23.5; plot `docs/plots/lock_tt.png` redrawn from that run |
-| L2 ILFD locks over +-1.45% (tt), +-0.68% (ss_hot) | rows `ilfd_lock_low`, `ilfd_lock_high` at three corners (bench `ilfd`); the datasheet's comparison with the locking-range relation | Redesigned (16 nH coil, injection pair on its own tail with AC-coupled gates, weighted bank, trim capacitance). Bench `ilfd` (`signoff sim ... ilfd --corner X`, helper runs): 4.4197-4.5965 GHz at tt, 4.3901-4.5764 at ss_hot, 4.3823-4.5372 at ff_cold, about +-2%: `ilfd_lock_low` met at ss_hot and ff_cold, missed at tt; `ilfd_lock_high` missed at every corner; eight attempts (docs/attempts/ilfd_lock_range.md); pending |
+| L2 ILFD locks over +-1.45% (tt), +-0.68% (ss_hot) | rows `ilfd_lock_low`, `ilfd_lock_high` at three corners (bench `ilfd`); the datasheet's comparison with the locking-range relation | Redesigned (16 nH coil, injection pair on its own tail with AC-coupled gates, weighted bank, trim capacitance). Bench `ilfd` (clean-clone CI run): 4.4197-4.5965 GHz at tt, 4.3901-4.5764 at ss_hot, 4.3823-4.5372 at ff_cold, about +-2%: `ilfd_lock_low` met at ss_hot and ff_cold, missed at tt; `ilfd_lock_high` missed at every corner; eight attempts (docs/attempts/ilfd_lock_range.md); pending |
 | L3 the loop cannot start from a phase error | bench `loop` starts from the phase error that the closure allows (at least 0.5 ns), never phase-aligned | Bench `loop` starts from the closure's worst first error, at least 0.5 ns, with the sign worse for the ILFD (tt and ff_cold: -0.5 ns); its ten transistor cycles correct it with the right sign (tt: -500 to -229 ps; ff_cold: -500 to -413 ps) and count 10 |
 | L4 the whole transistor loop takes 33-37 minutes a corner in CI | each bench's time printed by `.ci/run`; the two-run form where a corner would take over 30 minutes | `.ci/run` prints each bench's wall time (run_s); the whole transistor loop would take about 106 minutes a corner, so every corner takes the two-run form, 30 to 44 minutes a corner in helper runs. The whole transistor lock run that `lock_typical` names is not made (pending `whole_loop`) |
 | L5 static phase error 60.5 ps at ss_hot, -40 C | row `static_phase_error` (bench `pump`, 20 samples, three corners, -40 and 125 C) | Pump buffer's NMOS half level-shifted, detector's up stages faster: worst over 20 samples 40.5 ps at ss_hot (-40 C), 29.8 ps at ss_hot (125 C), 27.0 / 23.2 ps at tt, 18.2 ps at ff_cold (-40 C, 13 samples) in helper runs of `signoff sim ... pump --samples 20 --at temp=-40,125`; every corner in the clean-clone CI run |
