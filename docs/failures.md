@@ -297,6 +297,14 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   runs within 0.05% of 4.5 GHz; the behavioural VCO takes the same offset. Run: `signoff sim
   signoff/hagli.toml loop --corner tt`, its phase-step run.
 
+- **The merged benches stopped in the first clean-clone run.** Symptom: bench `loop` stopped
+  with `KeyError: 0` at every corner, and benches `pump` and `model` with an import error
+  (`NODE_C2_F`). Cause: the blocks were reworked side by side; the ILFD bench's lock test now
+  returns a record rather than a tuple, and the filter bench no longer carried the vctrl node's
+  assumed capacitance. Fix: the loop bench reads the record's `ok`; the pump bench keeps its own
+  0.2 pF for the spur, below the 0.55 to 0.64 pF measured, so that the spur reads high. Run: the
+  clean-clone run of `.ci/run` on commit 34d40be, then the one on f1b40cc.
+
 ## model
 - **The vctrl node carries three times the capacitance assumed.** Symptom: the filter's C2 was
   sized as 0.55 pF plus 0.2 pF for the vctrl node; the node's own capacitance measures 0.63 pF at
