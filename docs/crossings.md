@@ -17,16 +17,18 @@ Source: transistors (the schematic netlists of `blocks/`).
 |---|---|---|---|---|---|
 | bias | icp_r_v | 4.862 | 4.868 | 4.628 | 5.224 |
 | bias | startup_ns | 164.9 | 85.81 | 133 | 97.16 |
-| pfd | reset_ps | 285 | 221.3 | 177.9 | 296.4 |
-| pfd | up_dn_skew_ps | -19.13 | -25.55 | -18.39 | -36.25 |
+| pfd | reset_ps | failed | 221.3 | 177.9 | 296.4 |
+| pfd | up_dn_skew_ps | failed | -25.55 | -18.39 | -36.25 |
 | cp | mismatch_pct | 0.7929 | 0.8013 | 0.2047 | 1.229 |
 | cp | leak_na | 0.005173 | 0.07981 | 0.007105 | 0.03138 |
-| lpf | r_kohm | 13.15 | 10.91 | 13.36 | 10.75 |
-| lpf | c1_pf | 24.54 | 19.44 | 24.54 | 19.45 |
-| vco | f_low_ghz | 3.888 | 4.331 | 3.892 | 4.327 |
-| vco | f_high_ghz | 4.676 | 5.155 | 4.684 | 5.137 |
-| cml_buf | swing_v | 0.6302 | 0.7132 | 0.6038 | 0.6603 |
-| cml_buf | i_ma | 3.146 | 5.891 | 2.98 | 5.909 |
+| lpf | r_kohm | 9.914 | 8.227 | 10.07 | 8.099 |
+| lpf | c1_pf | 32.92 | 26.11 | 32.92 | 26.11 |
+| vco | f_low_ghz | 3.896 | 4.335 | 3.901 | 4.33 |
+| vco | f_high_ghz | 4.681 | 5.167 | 4.695 | 5.147 |
+| cml_buf | swing_v | 0.5174 | 0.5011 | 0.4666 | 0.5506 |
+| cml_buf | i_ma | 4.261 | 7.823 | 4.029 | 8.258 |
+| ilfd | lock_low_ghz | failed | failed | failed | failed |
+| ilfd | lock_high_ghz | failed | failed | failed | failed |
 | ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 |
 | ilfd_buf | duty_pct | 50.29 | 51.13 | 48.84 | 51.15 |
 | div2 | f_out_mhz | 750 | 750 | 750 | 750 |
@@ -35,16 +37,24 @@ Source: transistors (the schematic netlists of `blocks/`).
 | div5 | reset_ok | 1 | 1 | 1 | 1 |
 | div4 | f_out_mhz | 37.5 | 37.5 | 37.5 | 37.5 |
 | div4 | gray_ok | 1 | 1 | 1 | 1 |
+| align | first_err_worst_ns | 0.3424 | 0.3476 | 0.335 | 0.3341 |
+| align | release_margin_ns | 0.3417 | 0.4319 | 0.4676 | 0.3381 |
 | drv | duty_pct | 50.09 | 49.92 | 50.61 | 49.88 |
 | drv | rise_ps | 136.2 | 113.5 | 96.59 | 129.4 |
 
-Not run: ilfd (its design is changing); loop (its design is changing).
+Not run: loop (30 to 45 minutes a corner; its blocks run here one by one).
 The vco bench runs in its short form: band 0 at vctrl 0.35 V and band 15 at 1.35 V.
 Design targets checked beside the rows: pump up/down mismatch at most 2% over the window,
 the CML swing at least 0.7 V at 4.6 GHz, the dividers' own checks and output frequencies.
 
 ## Findings
 
-- ss_cold, cml_buf: swing_v = 0.6302, design target at least 0.7
-- ff_rc_high, cml_buf: swing_v = 0.6038, design target at least 0.7
-- ss_rc_low, cml_buf: swing_v = 0.6603, design target at least 0.7
+- ss_cold, pfd: failed: no result in 10 minutes
+- ss_cold, cml_buf: swing_v = 0.5174, design target at least 0.7
+- ss_cold, ilfd: failed: bench failed after 31 s: no VCO swing known at corner ss_cold
+- ff_hot_1v71, cml_buf: swing_v = 0.5011, design target at least 0.7
+- ff_hot_1v71, ilfd: failed: bench failed after 51 s: no VCO swing known at corner ff_hot_1v71
+- ff_rc_high, cml_buf: swing_v = 0.4666, design target at least 0.7
+- ff_rc_high, ilfd: failed: bench failed after 36 s: no VCO swing known at corner ff_rc_high
+- ss_rc_low, cml_buf: swing_v = 0.5506, design target at least 0.7
+- ss_rc_low, ilfd: failed: bench failed after 37 s: no VCO swing known at corner ss_rc_low
