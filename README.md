@@ -45,7 +45,7 @@ loop budget, all run at the three corners. The ILFD's layout and the logic's flo
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit CIREF (2026-12-21): transistors are
+Figures from the clean-clone CI run of `.ci/run` on commit f1b40cc (2026-12-21): transistors are
 the schematic netlists of `blocks/` (no layout yet); model figures are estimates of the real-number
 models and the Python budget, fitted to the block benches at that corner. Each row at tt, ss_hot
 and ff_cold; the pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch
@@ -59,18 +59,19 @@ samples too.
 | ILFD lock, low edge (<= 4.40 GHz) | transistors | 4.4197 | 4.3901 | 4.3823 | missed at tt: pending |
 | ILFD lock, high edge (>= 4.60 GHz) | transistors | 4.5965 | 4.5764 | 4.5372 | missed: pending |
 | Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors | -62.7 / -63.1 | -59.9 / -60.7 | -64.5 / -63.8 | met, stretch met |
-| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 27.0 / 23.2 | 40.5 / 29.8 | SPE_FF | SPE_STATUS |
+| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 27.0 / 23.2 | 40.5 / 29.8 | 18.2 / 22.4 | met |
 | Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.38 | 0.54 | 0.34 | met, stretch met |
 | Bandwidth, worst of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model | 2.32 | 2.82 | 2.14 | met |
 | Phase margin, worst of the three (>= 55 deg) | model | 65.4 | 65.1 | 60.9 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-LOOP_ROWS
-| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | LOGIC | | | LOGIC_STATUS |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors | 1.42 | not locked | not locked | met at tt (`lock_typical`); missed at ss_hot and ff_cold (`lock_corners`): the VCO leaves the ILFD's range, pending |
+| Power while locked, tt (<= 36 mW) | transistors, ten reference cycles | 25.96 | | | met |
+| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 20 scenarios | | | met |
 | Model against the transistor loop, phase and frequency step (<= 20%) | | | | | not built: pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The project's own rows: `drift_window` (vctrl's least margin to the window's edge after a -40 to
-125 C swing in lock, >= 0 V): DRIFT; `ilfd_trim_reach` (trims that fail with the reference at 146.7
+125 C swing in lock, >= 0 V): 0.243 / 0.433 / 0.380 V at tt / ss_hot / ff_cold, met; `ilfd_trim_reach` (trims that fail with the reference at 146.7
 and 153.3 MHz): 0 at every corner, met; `band_search` and `p1_band` (the model's search ends on the
 nearest band, also after the VCO parked on the band furthest from the answer): met at every
 corner; `lock_time_ref_low` and `lock_time_ref_high` (lock from power-up with the reference at
@@ -81,8 +82,9 @@ The loop bench takes the specification's two runs at every corner: a settling ru
 the closure's worst phase error with the oscillator and dividers behavioural, fitted to their
 benches at that corner, and ten reference cycles with every block in transistors from the same
 start. The whole transistor loop at the kit's solver defaults would take about 106 minutes for
-1.3 us a corner (`signoff/pending`, `whole_loop`). The model simulates MODELSPEED microseconds of
-loop a CPU second; the transistor cycles run at TRSPEED.
+1.3 us a corner (`signoff/pending`, `whole_loop`). The model simulates 3.7 to 3.9 microseconds of
+loop a CPU second; the transistor cycles run at 0.00028 to 0.00033 microseconds a CPU second, and the behavioural
+settling run at 0.0094 (all three from the same CI run, bench `model` and bench `loop` at tt).
 
 Plots: `docs/plots/lock_tt.png` (vctrl and the phase error at the detector, bench `loop` at tt),
 `docs/plots/vco_tuning_tt.png` (the VCO's bands, bench `vco` at tt) and

@@ -75,7 +75,7 @@ these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R 
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit CIREF (2026-12-21); transistors are
+Source and run: the clean-clone CI run of `.ci/run` on commit f1b40cc (2026-12-21); transistors are
 the schematic netlists of `blocks/`, no layout; model figures are estimates.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
@@ -91,12 +91,15 @@ the schematic netlists of `blocks/`, no layout; model figures are estimates.
 | ILFD and CML peak device voltage | (<= 1.98 V) | transistors | 1.888 / 1.800 | 1.811 / 1.735 | 1.950 / 1.890 | in lock | |
 | ILFD, CML current | (2, 6 mA) | transistors | 2.68 / 5.77 | 2.78 / 5.83 | 2.71 / 5.89 | mA, in lock | |
 | Reference spur, -40 / 125 C | <= -42 dBc | transistors | -62.7 / -63.1 | -59.9 / -60.7 | -64.5 / -63.8 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
-| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 27.0 / 23.2 | 40.5 / 29.8 | SPE_FF | worst over 20 samples and the three vctrl points | SPE_STATUS |
+| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 27.0 / 23.2 | 40.5 / 29.8 | 18.2 / 22.4 | worst over 20 samples and the three vctrl points | met |
 | Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.38 | 0.54 | 0.34 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed) | met |
 | Bandwidth | 2-4 MHz | model | 2.32 | 2.82 | 2.14 | worst of 4.40, 4.50, 4.60 GHz, C2 with the vctrl node | met |
 | Phase margin | >= 55 deg | model | 65.4 | 65.1 | 60.9 | worst of the three | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-LOOP_ROWS
+| Loop lock, last 1 us | <= 100 ppm | two runs: settling run behavioural (fitted at the corner), ten cycles on transistors | 1.42 | not locked | not locked | from the closure's worst error, +0.5 ns; at ss_hot and ff_cold the settling run's VCO leaves the ILFD's range (4.5862 above 4.5703, 4.5478 above 4.5281 GHz) | met at tt, missed at ss_hot and ff_cold |
+| Ten transistor cycles: count, phase error first to last | count 10, right sign | transistors | 10, +0.500 to +0.208 ns | 10, +0.500 to -0.258 ns | 10, +0.500 to +0.422 ns | every block in transistors | correct |
+| Power while locked | <= 36 mW (tt) | transistors | 25.96 | (24.89) | (28.01) | the ten transistor cycles, drivers and spine load included | met |
+| Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 20 | | | no corner bears on it | met |
 | Model against the transistor loop | <= 20% | | | | | phase step, frequency step | not built |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),

@@ -19,10 +19,10 @@ such a finding stands on `signoff/pending` until then.
 | R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | clean-clone CI run: worst spur -59.9 dBc (ss_hot, -40 C), worst static phase error 40.5 ps (ss_hot, -40 C, 20 samples); vco overlap at least 1.81 bands inside the window |
 | R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer and the real ILFD as its load, vctrl at the window's ends only, rows at three corners | clean-clone CI run: f_low 4.106 / 3.886 / 4.342 GHz, f_high 4.916 / 4.690 / 5.163 GHz, overlap 1.88 / 1.81 / 1.98 bands at tt / ss_hot / ff_cold: met |
 | R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | clean-clone CI run: 4.4197-4.5965 GHz (tt, code 4), 4.3901-4.5764 (ss_hot, code 6), 4.3823-4.5372 (ff_cold, code 1): `ilfd_lock_low` missed at tt, `ilfd_lock_high` at every corner; pending |
-| R10 bandwidth cannot stay within 2-4 MHz | rows `bandwidth` at 4.40, 4.50 and 4.60 GHz at three corners, with Kvco, Icp and R printed (bench `model`) | met in helper runs of bench `model`: worst 3.46 / 3.85 / 3.48 MHz at tt / ss_hot / ff_cold (model estimate) |
-| R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist and the vctrl node's capacitance measured (benches `model`, `lpf`) | the node measures 0.55 to 0.64 pF, not the 0.2 pF assumed; worst pm_deg 59.1 / 56.8 / 59.5 deg (model estimate): met |
-| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | worst 40.5 ps (ss_hot, -40 C) in helper runs after the pump's mending (attempts 4 to 8, docs/attempts/static_phase_error.md) |
-| P1 band search through an unlocked ILFD looks on target | rows `p1_band` (the search after the VCO parked on the band furthest from the answer) and `band_search` (bench `model`, around the real logic) | the code table that the ILFD follows during the search sat one band off (band 8 in place of 9 at tt): mended in `rtl/regs.sv`; both rows met at three corners in helper runs |
+| R10 bandwidth cannot stay within 2-4 MHz | rows `bandwidth` at 4.40, 4.50 and 4.60 GHz at three corners, with Kvco, Icp and R printed (bench `model`) | met in the clean-clone CI run, bench `model`: worst 2.32 / 2.82 / 2.14 MHz at tt / ss_hot / ff_cold (model estimate) |
+| R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist and the vctrl node's capacitance measured (benches `model`, `lpf`) | the node measures 0.55 to 0.64 pF, not the 0.2 pF assumed; worst pm_deg 65.4 / 65.1 / 60.9 deg (clean-clone CI run, model estimate): met |
+| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | worst 40.5 ps (ss_hot, -40 C), 27.0 ps (tt), 22.4 ps (ff_cold) in the clean-clone CI run after the pump's mending: met (attempts 4 to 8, docs/attempts/static_phase_error.md) |
+| P1 band search through an unlocked ILFD looks on target | rows `p1_band` (the search after the VCO parked on the band furthest from the answer) and `band_search` (bench `model`, around the real logic) | the code table that the ILFD follows during the search sat one band off (band 8 in place of 9 at tt): mended in `rtl/regs.sv`; both rows met at three corners in the clean-clone CI run |
 
 ## Second review of the plan
 
@@ -36,12 +36,12 @@ such a finding stands on `signoff/pending` until then.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| L1 device bypass invents a DC current | no bench sets `bypass`; bench `loop` rerun without it, its figures and plot remade; a loosened solver setting carries a recorded check run at the defaults | No bench sets bypass or loosens reltol: the loop decks run at the kit's defaults with 50 steps a VCO cycle (4.4 ps), so no check run is owed. A 15 ns timing of the whole deck at tt gave 74 s at those settings (58 s at 10 ps, 38 s with reltol 2e-3), so 1.3 us would take about 106 minutes a corner: the loop bench takes the specification's two runs at every corner (L4). Bench `loop` at tt (`make lock`): lock_ppm 3.28, power_mw 23.5; plot `docs/plots/lock_tt.png` redrawn from that run |
+| L1 device bypass invents a DC current | no bench sets `bypass`; bench `loop` rerun without it, its figures and plot remade; a loosened solver setting carries a recorded check run at the defaults | No bench sets bypass or loosens reltol: the loop decks run at the kit's defaults with 50 steps a VCO cycle (4.4 ps), so no check run is owed. A 15 ns timing of the whole deck at tt gave 74 s at those settings (58 s at 10 ps, 38 s with reltol 2e-3), so 1.3 us would take about 106 minutes a corner: the loop bench takes the specification's two runs at every corner (L4). Bench `loop` at tt in the clean-clone CI run on commit f1b40cc: lock_ppm 1.42, power_mw 25.96; plot `docs/plots/lock_tt.png` redrawn from that run |
 | L2 ILFD locks over +-1.45% (tt), +-0.68% (ss_hot) | rows `ilfd_lock_low`, `ilfd_lock_high` at three corners (bench `ilfd`); the datasheet's comparison with the locking-range relation | Redesigned (16 nH coil, injection pair on its own tail with AC-coupled gates, weighted bank, trim capacitance). Bench `ilfd` (clean-clone CI run): 4.4197-4.5965 GHz at tt, 4.3901-4.5764 at ss_hot, 4.3823-4.5372 at ff_cold, about +-2%: `ilfd_lock_low` met at ss_hot and ff_cold, missed at tt; `ilfd_lock_high` missed at every corner; eight attempts (docs/attempts/ilfd_lock_range.md); pending |
-| L3 the loop cannot start from a phase error | bench `loop` starts from the phase error that the closure allows (at least 0.5 ns), never phase-aligned | Bench `loop` starts from the closure's worst first error, at least 0.5 ns, with the sign worse for the ILFD (tt and ff_cold: -0.5 ns); its ten transistor cycles correct it with the right sign (tt: -500 to -229 ps; ff_cold: -500 to -413 ps) and count 10 |
-| L4 the whole transistor loop takes 33-37 minutes a corner in CI | each bench's time printed by `.ci/run`; the two-run form where a corner would take over 30 minutes | `.ci/run` prints each bench's wall time (run_s); the whole transistor loop would take about 106 minutes a corner, so every corner takes the two-run form, 30 to 44 minutes a corner in helper runs. The whole transistor lock run that `lock_typical` names is not made (pending `whole_loop`) |
-| L5 static phase error 60.5 ps at ss_hot, -40 C | row `static_phase_error` (bench `pump`, 20 samples, three corners, -40 and 125 C) | Pump buffer's NMOS half level-shifted, detector's up stages faster: worst over 20 samples 40.5 ps at ss_hot (-40 C), 29.8 ps at ss_hot (125 C), 27.0 / 23.2 ps at tt, 18.2 ps at ff_cold (-40 C, 13 samples) in helper runs of `signoff sim ... pump --samples 20 --at temp=-40,125`; every corner in the clean-clone CI run |
-| L6 benches drive or load their block with what the loop lacks | bench `ilfd` drives the CML buffer with the VCO's swing through the tank's impedance; bench `vco` loads the CML buffer with the ILFD's injection devices | Bench `ilfd` drives the CML buffer through the VCO's own coil with the VCO's measured swing at the corner (0.983 / 0.959 / 1.095 V); bench `vco` loads the buffer with the real `ilfd` block and its coil; vco rows met at every corner (helper runs) |
+| L3 the loop cannot start from a phase error | bench `loop` starts from the phase error that the closure allows (at least 0.5 ns), never phase-aligned | Bench `loop` starts from the closure's worst first error, at least 0.5 ns, with the sign worse for the ILFD (tt and ff_cold: -0.5 ns); clean-clone CI run: start +0.5 ns at every corner; its ten transistor cycles count 10 and correct with the right sign (tt +0.500 to +0.208 ns, ss_hot +0.500 to -0.258 ns, ff_cold +0.500 to +0.422 ns); at ss_hot and ff_cold the settling run's VCO then leaves the ILFD's range (pending `lock_corners`) |
+| L4 the whole transistor loop takes 33-37 minutes a corner in CI | each bench's time printed by `.ci/run`; the two-run form where a corner would take over 30 minutes | `.ci/run` prints each bench's wall time (run_s); the whole transistor loop would take about 106 minutes a corner, so every corner takes the two-run form, the loop bench took 33 to 38 minutes a corner in the clean-clone CI run, and CI 79 minutes in all. The whole transistor lock run that `lock_typical` names is not made (pending `whole_loop`) |
+| L5 static phase error 60.5 ps at ss_hot, -40 C | row `static_phase_error` (bench `pump`, 20 samples, three corners, -40 and 125 C) | Pump buffer's NMOS half level-shifted, detector's up stages faster: clean-clone CI run, worst over 20 samples: 40.5 / 29.8 ps at ss_hot (-40 / 125 C), 27.0 / 23.2 ps at tt, 18.2 / 22.4 ps at ff_cold: met |
+| L6 benches drive or load their block with what the loop lacks | bench `ilfd` drives the CML buffer with the VCO's swing through the tank's impedance; bench `vco` loads the CML buffer with the ILFD's injection devices | Bench `ilfd` drives the CML buffer through the VCO's own coil with the VCO's measured swing at the corner (0.983 / 0.959 / 1.095 V); bench `vco` loads the buffer with the real `ilfd` block and its coil; vco rows met at every corner (clean-clone CI run) |
 | L7 the trim aims 3 counts above 10 x fref | bench `ilfd` and the logic trim on 10 x fref exactly (`benches/sequence.py`, `rtl/`) | The offset is gone: `benches/sequence.py` and `rtl/seq.sv` trim on 10 x fref exactly (count target 256); bench `ilfd` trims codes 4 / 6 / 1 at tt / ss_hot / ff_cold |
 | L8 36 mV of 9 GHz on vctrl from the varactors | bench `loop`'s vctrl waveform | Not judged a fault: the varactors now sit behind the same filter; the vctrl node's own capacitance was measured instead (0.636 pF at tt, bench `lpf`), and C2 counts it |
 
@@ -51,9 +51,9 @@ such a finding stands on `signoff/pending` until then.
 |---|---|---|
 | V1 injection pulls the locked range below the trim-state frequency | bench `ilfd` prints the trim-state frequency, the injected free-running frequency and the range's centre at three corners | Bench `ilfd`: the trim state switches in the capacitance that injection adds; the range's centre lies +0.42 / +0.40 / -0.09% from 3 x the trim-state frequency at tt / ss_hot / ff_cold (within +-0.5%); off-lock frequencies 1500.3 / 1492.2 / 1485.1 MHz against trim-state 1496.4 / 1488.5 / 1488.0 MHz |
 | V2 releasing div5 alone cannot bound the closure's error | div2's reset and block `align`; bench `loop` measures the first phase error at each corner and starts from it | div2's reset works at three corners (bench `div2`, reset_ok = 1); block `align` places the first feedback edge within -0.335 to +0.335 ns of a reference edge at tt, ss_hot and ff_cold (bench `align`); the loop deck itself releases the dividers with an ideal retimer of align's measured error |
-| V3 the plan's loop values give 3.3 MHz | rows `bandwidth`, `phase_margin` at 4.40, 4.50, 4.60 GHz at three corners (bench `model`) | R 9.0 kohm set from 155 MHz/V measured at 4.60 GHz (tt), C1 29.5 pF, C2 0.39 pF plus the node's 0.64 pF; bench `model` (model estimate, helper runs): worst bw_mhz 3.46 / 3.85 / 3.48 and pm_deg 59.1 / 56.8 / 59.5 deg at tt / ss_hot / ff_cold over 4.40, 4.50, 4.60 GHz: met |
-| V4 a +-7.7% bank has no margin | rows `ilfd_trim_reach` (bench `ilfd`) and `ilfd_code_reach` (the ILFD's own configuration, with its layout) | Bank weighted 1 : 2.0 : 4.2; `ilfd_trim_reach` met at every corner (bench `ilfd`, helper runs); `ilfd_code_reach` comes with the layout (issue 7) |
-| V5 a 12-16 nH tank at 4 mA overstresses devices | benches `vco` and `ilfd` print their peak device voltage at ff_cold | Bench `ilfd`: peak device voltage 1.888 / 1.811 / 1.950 V (ILFD), 1.800 / 1.735 / 1.890 V (CML) at tt / ss_hot / ff_cold; bench `vco` found 2.35 to 2.47 V in the VCO's bank switches and 2.0 V on its top varactor slices, mended (off switch gates to ib, varactor taps at 0.91 vdd): 1.800 / 1.710 / 1.890 V, every device at most vdd (helper runs) |
+| V3 the plan's loop values give 3.3 MHz | rows `bandwidth`, `phase_margin` at 4.40, 4.50, 4.60 GHz at three corners (bench `model`) | R 9.0 kohm set from 155 MHz/V measured at 4.60 GHz (tt), C1 29.5 pF, C2 0.39 pF plus the node's 0.64 pF; bench `model` in the clean-clone CI run (model estimate): worst bw_mhz 2.32 / 2.82 / 2.14 and pm_deg 65.4 / 65.1 / 60.9 deg at tt / ss_hot / ff_cold over 4.40, 4.50, 4.60 GHz: met |
+| V4 a +-7.7% bank has no margin | rows `ilfd_trim_reach` (bench `ilfd`) and `ilfd_code_reach` (the ILFD's own configuration, with its layout) | Bank weighted 1 : 2.0 : 4.2; `ilfd_trim_reach` met at every corner (bench `ilfd`, clean-clone CI run); `ilfd_code_reach` comes with the layout (issue 7) |
+| V5 a 12-16 nH tank at 4 mA overstresses devices | benches `vco` and `ilfd` print their peak device voltage at ff_cold | Bench `ilfd`: peak device voltage 1.888 / 1.811 / 1.950 V (ILFD), 1.800 / 1.735 / 1.890 V (CML) at tt / ss_hot / ff_cold; bench `vco` found 2.35 to 2.47 V in the VCO's bank switches and 2.0 V on its top varactor slices, mended (off switch gates to ib, varactor taps at 0.91 vdd): 1.800 / 1.710 / 1.890 V, every device at most vdd (clean-clone CI run) |
 | V6 CML sized by its pole; power split | bench `cml_buf`; row `power` | CML buffer at 6 mA with 112 ohm loads, sized against the ILFD's range: 0.57 V differential at the gates at tt (bench `cml_buf`), below the 0.7 V that the plan named, since more swing narrowed the range in every test (0.81 V gave +-1.5% against +-2.0%); `power` in the clean-clone CI run |
 | V7 the two-run form never tests the closure at a corner | bench `loop`'s transistor run starts from the locked codes with the closure's worst phase error; its behavioural ILFD free-runs outside its fitted range | Bench `loop`: its ten transistor cycles start from the locked codes and vctrl with the closure's worst error; its behavioural ILFD cannot unlock, so the bench checks the settling run's VCO against the ILFD's range measured at the corner and prints no lock figure where it leaves it |
 | V8 equal bits give unequal steps | bench `ilfd` prints each code's trim-state frequency; half the largest step in the budget | Bits weighted 1 : 2.0 : 4.2: steps of about 2.0 to 2.6% across the bank (bench `ilfd` prints each code's trim-state frequency) |
