@@ -64,7 +64,7 @@ samples too.
 | Bandwidth, worst of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model | 2.32 | 2.82 | 2.14 | met |
 | Phase margin, worst of the three (>= 55 deg) | model | 65.4 | 65.1 | 60.9 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors | 1.42 | not locked | not locked | met at tt (`lock_typical`); missed at ss_hot and ff_cold (`lock_corners`): the VCO leaves the ILFD's range, pending |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors | 1.42 | not locked | not locked | met at tt (`lock_typical`, on the two-run form where its row names the whole transistor loop: `whole_loop`); missed at ss_hot and ff_cold (`lock_corners`): the VCO leaves the ILFD's range, pending |
 | Power while locked, tt (<= 36 mW) | transistors, ten reference cycles | 25.96 | | | met |
 | Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 20 scenarios | | | met |
 | Model against the transistor loop, phase and frequency step (<= 20%) | | | | | not built: pending |
@@ -82,14 +82,14 @@ The loop bench takes the specification's two runs at every corner: a settling ru
 the closure's worst phase error with the oscillator and dividers behavioural, fitted to their
 benches at that corner, and ten reference cycles with every block in transistors from the same
 start. The whole transistor loop at the kit's solver defaults would take about 106 minutes for
-1.3 us a corner (`signoff/pending`, `whole_loop`). The model simulates 3.7 to 3.9 microseconds of
+1.3 us a corner (`signoff/pending`, `whole_loop`). The model simulates 3.7 to 4.0 microseconds of
 loop a CPU second; the transistor cycles run at 0.00028 to 0.00033 microseconds a CPU second, and the behavioural
 settling run at 0.0094 (all three from the same CI run, bench `model` and bench `loop` at tt).
 
 Plots: `docs/plots/lock_tt.png` (vctrl and the phase error at the detector, bench `loop` at tt),
 `docs/plots/vco_tuning_tt.png` (the VCO's bands, bench `vco` at tt) and
 `docs/plots/phase_noise_tt.png` (phase noise by source, bench `model` at tt, model estimate);
-`make plots` redraws them.
+all three drawn from the folders of the clean-clone CI run above; `make plots` redraws them.
 
 ## Commands
 
