@@ -33,6 +33,8 @@ lock:
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt
 	$(PY) benches/plot_vco.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
+	signoff sim signoff/hagli.toml model --corner tt
+	$(PY) benches/plot_phase_noise.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
 
 # The logic: its bench of scenarios around the models, and its reset test
 logic: reset-test
