@@ -80,16 +80,16 @@ def locked_at(fin, code, tag, extra="", nvec=5, save=""):
     return r
 
 
-def edge(code, f_in, f_out, side):
+def edge(code, f_in, f_out, side, steps=STEPS, prefix="lock"):
     """Bisection between a locked input f_in and an unlocked f_out: the last locked frequency,
     and the output frequency at the bracket's end (off lock)."""
-    r = locked_at(f_out, code, f"lock_{side}_bound")
+    r = locked_at(f_out, code, f"{prefix}_{side}_bound")
     if r["ok"]:
         return f_out, float("nan")  # locks at the bracket's end: the range reaches this far
     f_off = r["f_out"]
-    for k in range(STEPS):
+    for k in range(steps):
         f = (f_in + f_out) / 2
-        if locked_at(f, code, f"lock_{side}_{k}")["ok"]:
+        if locked_at(f, code, f"{prefix}_{side}_{k}")["ok"]:
             f_in = f
         else:
             f_out = f

@@ -83,20 +83,12 @@ def pump_current(vctrl):
 def ilfd_range(code):
     """The ILFD's locked input range at its code, driven through the CML buffer, by bisection
     from 4.5 GHz (bench ilfd's method with fewer steps)."""
-    def edge(f_in, f_out, side):
-        if ilfd.locked_at(f_out, code, f"loop_ilfd_{side}_out")["ok"]:
-            return f_out
-        for k in range(ILFD_STEPS):
-            f = (f_in + f_out) / 2
-            if ilfd.locked_at(f, code, f"loop_ilfd_{side}_{k}")["ok"]:
-                f_in = f
-            else:
-                f_out = f
-        return f_in
+    def edge(f_out, side):
+        return ilfd.edge(code, f0, f_out, side, ILFD_STEPS, "loop_ilfd")[0]
     f0 = N * FREF
     if not ilfd.locked_at(f0, code, "loop_ilfd_start")["ok"]:
         raise measure.MeasureError(f"ILFD code {code} does not lock at {f0 / 1e9:.4f} GHz")
-    return edge(f0, f0 * 0.9, "low"), edge(f0, f0 * 1.1, "high")
+    return edge(f0 * 0.9, "low"), edge(f0 * 1.1, "high")
 
 
 def transistor_start(tag, band, code, vctrl0, kvco):
