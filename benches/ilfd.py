@@ -107,16 +107,7 @@ def device_nets():
     nets, devs = [], []
     for cell in CELLS:
         x, outer = inst[cell]
-        found, ports = measure.mosfets(netlist, cell)
-        if len(ports) != len(outer):
-            raise MeasureError(f"{cell} has ports {ports}; the bench wires {len(outer)}")
-        for name, terms in found:
-            idx = []
-            for n in terms:
-                net = outer[ports.index(n)] if n in ports else f"{x}.{n}"
-                if net not in nets:
-                    nets.append(net)
-                idx.append(nets.index(net))
+        for name, idx in measure.terminal_nets(netlist, cell, x, outer, nets):
             devs.append((cell, name, idx))
     return nets, devs
 

@@ -327,6 +327,24 @@ def mosfets(netlist, cell):
     return devs, ports
 
 
+def terminal_nets(netlist, cell, instance, outer, nets):
+    """The MOSFETs of `cell`, placed as `instance` with its ports on the nets `outer`: a list of
+    (name, indices of its d, g, s in `nets`), `nets` taking each terminal's net that it lacks."""
+    found, ports = mosfets(netlist, cell)
+    if len(ports) != len(outer):
+        raise MeasureError(f"{cell} has ports {ports}; the bench wires {len(outer)}")
+    out = []
+    for name, terms in found:
+        idx = []
+        for n in terms:
+            net = outer[ports.index(n)] if n in ports else f"{instance}.{n}"
+            if net not in nets:
+                nets.append(net)
+            idx.append(nets.index(net))
+        out.append((name, idx))
+    return out
+
+
 def peak_device_voltage(terminals, mask=None):
     """The largest voltage between two of drain, gate and source over all devices: terminals is a
     list of (vd, vg, vs) arrays (the bulk's junctions are reverse-biased diodes and left out)."""

@@ -99,19 +99,9 @@ def vco_run(band, vctrl, tag, **params):
 def vco_peak(band, vctrl, tag):
     """Largest voltage between two terminals (drain, gate, source) of any VCO device, V."""
     outer = ["vdd_vco", "0", "tp", "tn", "vctrl", "b0", "b1", "b2", "b3", "en", "ib_vco"]
+    nets = []
     with open(spice.env("SIGNOFF_NETLIST")) as f:
-        devs, ports = measure.mosfets(f.read(), "vco")
-    if len(ports) != len(outer):
-        raise measure.MeasureError(f"vco has ports {ports}; the bench wires {len(outer)}")
-    nets, idx = [], []
-    for _name, terms in devs:
-        k = []
-        for n in terms:
-            net = outer[ports.index(n)] if n in ports else f"xvco.{n}"
-            if net not in nets:
-                nets.append(net)
-            k.append(nets.index(net))
-        idx.append(k)
+        devs = measure.terminal_nets(f.read(), "vco", "xvco", outer, nets)
     base = "wrdata vco.txt v(tp) v(tn) i(Vvco)"
     text = _deck(band, vctrl)
     if base not in text:
@@ -122,7 +112,7 @@ def vco_peak(band, vctrl, tag):
     t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(written))
     by_net = dict(zip(written, v[3:]), **{"0": np.zeros_like(t)})
     peak, who = 0.0, ""
-    for (name, _terms), k in zip(devs, idx):
+    for name, k in devs:
         p = measure.peak_device_voltage([[by_net[nets[j]] for j in k]], t >= T_SETTLE)
         if p > peak:
             peak, who = p, name

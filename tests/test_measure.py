@@ -314,6 +314,18 @@ def test_mosfets_missing_cell_or_devices():
         m.mosfets(".subckt c a b\nR1 a b 1k\n.ends c\n", "c")
 
 
+def test_terminal_nets_known():
+    nets = ["0"]
+    devs = m.terminal_nets(NETLIST, "pair", "xvco", ["vdd_vco", "0", "p", "n"], nets)
+    assert nets == ["0", "p", "n", "xvco.tail"]
+    assert devs == [("XM1", [1, 2, 3]), ("XM2", [2, 1, 3])]
+
+
+def test_terminal_nets_port_count_mismatch():
+    with pytest.raises(MeasureError, match="the bench wires 3"):
+        m.terminal_nets(NETLIST, "pair", "xvco", ["vdd", "0", "p"], [])
+
+
 def test_peak_device_voltage_known_answer():
     t = np.linspace(0, 1e-9, 1001)
     vp = 1.8 + 0.95 * np.sin(2 * np.pi * 1.5e9 * t)
