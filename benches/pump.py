@@ -27,11 +27,11 @@ POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
 BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point
-# A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
-# judged on the nominal runs, so a sample skips the VCO's gain and the spur
 # the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
 # so that the filter's impedance at fref, and the spur, read high
 NODE_C2_F = 0.2e-12
+# A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
+# judged on the nominal runs, so a sample skips the VCO's gain and the spur
 SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
 
 
