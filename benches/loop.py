@@ -29,12 +29,13 @@ TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run an
 START_ERR_MIN = 0.5e-9
 SETTLE_S = 2.3e-6            # settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
 LOCK_WINDOW_S = 1e-6
-TREL = 20e-9                 # the dividers' release request in the transistor runs
+TREL = 40e-9                 # the dividers' release, once the ILFD has locked (about 30 ns)
 REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
-FIRST_RUN_S = 34e-9          # the feedback's first edge comes about 4 ns after the release
+FIRST_RUN_S = 54e-9          # the feedback's first edge comes about 4 ns after the release
+MEAS_S = (28e-9, 36e-9)      # the deck's VCO and ILFD clock measures, before the release
 CYCLES = 10                  # reference cycles of the transistor run
 FREQ_STEP_V = 0.05
-ILFD_STEPS = 5               # bisection steps of the ILFD's range: 0.34% of 4.5 GHz
+ILFD_STEPS = 7               # bisection steps of the ILFD's range: 0.08% of 4.5 GHz
 
 
 def timed(fig, key, fn, *args):
@@ -92,19 +93,18 @@ def ilfd_range(code):
 
 
 def transistor_start(tag, band, code, vctrl0, kvco):
-    """A first run with the reference still: the VCO's frequency in the whole deck (three times
-    the ILFD clock's before the release) and the feedback's first edge. The VCO here runs off the
-    vco bench's curve by a few tenths of a percent, so vctrl0 is corrected by Kvco until the
-    VCO runs within 0.05% of N x FREF, in two more runs at most (kvco None: no correction, a
-    frequency step). Returns vctrl0, the VCO's frequency, the waveform of the last run and the
-    time simulated."""
-    vdd = spice.corner()["vdd"]
+    """A first run with the reference still: the VCO's own frequency in the whole deck over 36
+    cycles before the release, the mean vctrl over them, the ILFD's clock (a third of it once
+    locked) and the feedback's first edge. The VCO here runs off the vco bench's curve by a few
+    tenths of a percent, so vctrl0 is corrected by Kvco until the VCO runs within 0.05% of
+    N x FREF, in two more runs at most (kvco None: no correction, a frequency step). Returns
+    vctrl0, the VCO's frequency, the waveform of the last run and the time simulated."""
     sim_s = 0.0
     tried = []
     for k in range(3):
         if k:
             # the deck's own slope once two runs give it (a secant), the bench's before
-            if len(tried) > 1:
+            if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 2e-3:
                 kvco = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
             vctrl0 += (N * FREF - f_vco) / kvco
             if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
@@ -115,12 +115,25 @@ def transistor_start(tag, band, code, vctrl0, kvco):
         d = spice.run(name, spice.deck("loop", tstop=FIRST_RUN_S, **params)
                       .replace("loop.txt", f"{name}.txt"))
         sim_s += FIRST_RUN_S
-        v = measure.read_values(os.path.join(d, f"{name}.log"), ["t_clk_a", "t_clk_b"])
-        f_vco = 3 * 12 / (v["t_clk_b"] - v["t_clk_a"])
-        tried.append((vctrl0, f_vco))
+        v = measure.read_values(os.path.join(d, f"{name}.log"),
+                                ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
+        if not MEAS_S[0] < v["t_vco_a"] < v["t_vco_b"] < TREL:
+            raise measure.MeasureError(f"{name}: the VCO's 36 cycles do not fall before the "
+                                       f"release ({v['t_vco_a']:.3e}-{v['t_vco_b']:.3e} s)")
+        f_vco = 36 / (v["t_vco_b"] - v["t_vco_a"])
+        f_clk3 = 36 / (v["t_clk_b"] - v["t_clk_a"])
+        if abs(f_clk3 / f_vco - 1) > 1e-4:
+            raise measure.MeasureError(f"{name}: the ILFD is not locked before the release "
+                                       f"(3 x its clock {f_clk3 / 1e9:.4f} GHz, the VCO "
+                                       f"{f_vco / 1e9:.4f} GHz)")
+        t, (_, fb, vctrl, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
+        w = (t >= v["t_vco_a"]) & (t <= v["t_vco_b"])
+        v_mean = float(np.trapezoid(vctrl[w], t[w]) / (t[w][-1] - t[w][0]))
+        print(f"{name}: vctrl0 {vctrl0:.4f} V, mean {v_mean:.4f} V: the VCO {f_vco / 1e9:.5f} "
+              f"GHz, 3 x the ILFD clock {f_clk3 / 1e9:.5f} GHz", file=sys.stderr)
+        tried.append((v_mean, f_vco))
         if kvco is None or abs(f_vco / (N * FREF) - 1) < 5e-4:
             break
-    t, (_, fb, _, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
     return vctrl0, f_vco, t, fb, sim_s
 
 

@@ -6,7 +6,7 @@ Hagli whole loop in transistors (bench loop)
 * rising edge of the ILFD's clock after trel, where align releases them (bench align times the
 * closure itself); the reference stays low until tref0, which the bench sets from the feedback's
 * first edge for the closure's phase error.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=100n tmax=4.4p trel=20n tref0=1
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=100n tmax=4.4p trel=40n tref0=1
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
@@ -66,16 +66,19 @@ Xspine vdd 0 out spine_load
 Ikick_vco tn tp pulse(0 1m 10p 20p 20p 60p 1)
 Ikick_ilfd itn itp pulse(0 0.3m 30p 20p 20p 60p 1)
 
-* the ILFD's clock before the release: three times its frequency is the VCO's at vctrl0
-.meas tran t_clk_a when v(clk1g5)='vdd/2' rise=1 td=12n
-.meas tran t_clk_b when v(clk1g5)='vdd/2' rise=13 td=12n
+* before the release: 36 cycles of the VCO at vctrl0, and the ILFD's clock over the same time,
+* a third of it once the ILFD has locked (about 30 ns after start-up at ff_cold)
+.meas tran t_vco_a when v(tp,tn)=0 rise=1 td=28n
+.meas tran t_vco_b when v(tp,tn)=0 rise=37 td=28n
+.meas tran t_clk_a when v(clk1g5)='vdd/2' rise=1 td=28n
+.meas tran t_clk_b when v(clk1g5)='vdd/2' rise=13 td=28n
 
 * the filter starts at vctrl0, C1 too (its node in lpf is zero); the detector idle
 .ic v(vctrl)={vctrl0} v(xlpf.zero)={vctrl0} v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
 
 .control
 set num_threads=1
-save v(ref) v(fb) v(vctrl) i(Vdd) v(clk1g5) v(rst_n)
+save v(ref) v(fb) v(vctrl) i(Vdd) v(clk1g5) v(rst_n) v(tp) v(tn)
 tran 10p $&tstopc 0 $&tmaxc
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(Vdd)
 .endc
