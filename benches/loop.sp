@@ -68,8 +68,8 @@ Ikick_ilfd itn itp pulse(0 0.3m 30p 20p 20p 60p 1)
 
 * before the release: 36 cycles of the VCO at vctrl0, and the ILFD's clock over the same time,
 * a third of it once the ILFD has locked (about 30 ns after start-up at ff_cold)
-.meas tran t_vco_a when v(tp,tn)=0 rise=1 td=28n
-.meas tran t_vco_b when v(tp,tn)=0 rise=37 td=28n
+.meas tran t_vco_a when v(tp)=v(tn) rise=1 td=28n
+.meas tran t_vco_b when v(tp)=v(tn) rise=37 td=28n
 .meas tran t_clk_a when v(clk1g5)='vdd/2' rise=1 td=28n
 .meas tran t_clk_b when v(clk1g5)='vdd/2' rise=13 td=28n
 
