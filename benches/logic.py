@@ -18,7 +18,7 @@ COUNT = RTL + ["tb/tb_count.sv"]
 SCENARIOS = [
     ("loop", "trim"), ("loop", "band_search"), ("loop", "los_lock"), ("loop", "los_trim"),
     ("loop", "los_search"), ("loop", "glitch_return"), ("loop", "relock"),
-    ("loop", "dead_ilfd"), ("loop", "ilfd_unlock"), ("loop", "lock_long"),
+    ("loop", "dead_ilfd"), ("loop", "ilfd_unlock"), ("loop", "lock_long"), ("loop", "fast_feedback"),
     ("loop", "untested_neighbour"), ("loop", "reach"), ("loop", "beyond_reach"),
     ("count", "count_skew"), ("count", "coincident_0"), ("count", "coincident_1"),
     ("count", "coincident_2"), ("count", "coincident_3"),
@@ -28,7 +28,7 @@ SCENARIOS = [
 
 def build(out, name, sources):
     vvp = os.path.join(out, name + ".vvp")
-    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, cwd=ROOT,
+    r = subprocess.run(["iverilog", "-g2012", "-I", "tb", "-o", vvp] + sources, cwd=ROOT,
                        capture_output=True, text=True)
     if r.returncode != 0:
         print(r.stderr, file=sys.stderr)

@@ -62,12 +62,7 @@ module tb_count;
     {psel, penable, pwrite} <= 3'b000;
   endtask
 
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s: %s at %.3f us", name, what, $realtime / 1e3);
-    end
-  endtask
+  `include "check.svh"
 
   // every window against the feedback cycles that it should hold
   always @(posedge clk_logic)

@@ -37,12 +37,7 @@ module tb_loop;
     end else @(ref_on or ref_glitch);
   end
 
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL %s: %s at %.3f us", name, what, $realtime / 1e3);
-    end
-  endtask
+  `include "check.svh"
 
   task automatic wait_for_lock(input real us, output real t);
     real t0;
@@ -115,18 +110,30 @@ module tb_loop;
     check(t > 0, "no relock after the reference returned");
   endtask
 
+  // the reference's last edge (the falling edge, which clocks its divide-by-4) and fb4's period
+  real t_ref_fall = 0, t_fb4_rise = 0, t_fb4_period = 0;
+  always @(negedge ref_clk) t_ref_fall = $realtime;
+  always @(posedge dut.fb4_q0) begin
+    t_fb4_period = $realtime - t_fb4_rise;
+    t_fb4_rise   = $realtime;
+  end
+
+  // the reference stops after its current period; los is due within 8 fb4 cycles of its last
+  // edge, counted at fb4's own period, which is off 37.5 mhz during the trim and the search
   task automatic lose_reference(input real gap_ns);
-    real t0;
+    real t0, cycles;
     ref_on = 0;
     t0 = $realtime;
     fork : w
       @(posedge los);
-      #(12 * t_fb4);
+      #(t_ref + 12 * t_fb4);
     join_any
     disable w;
-    check(los === 1'b1, "los not within 12 fb4 cycles of the reference stopping");
-    $display("los_after_fb4_cycles = %.1f", ($realtime - t0) / t_fb4);
-    check(dut.hold === 1'b1, "hold not raised with los");
+    cycles = ($realtime - t_ref_fall) / t_fb4_period;
+    check(los === 1'b1 && cycles <= 8.0,
+          $sformatf("los %.2f fb4 cycles after the reference's last edge, not within 8", cycles));
+    $display("los_after_fb4_cycles = %.2f", cycles);
+    #(0.001) check(dut.hold === 1'b1, "hold not raised with los");
     #(gap_ns - ($realtime - t0));
   endtask
 
@@ -161,13 +168,18 @@ module tb_loop;
       end
 
       else if (name == "los_lock") begin
+        // the reference's last edge 0 to 3 of its periods after the edge that moved the activity
         power_up();
         wait_for_lock(40, t_lock);
         check(t_lock > 0, "no lock");
-        #(500.0);
-        lose_reference(3000);
-        ref_on = 1;
-        expect_restart_at_trim(40);
+        for (int k = 0; k < 4; k++) begin
+          #(500.0);
+          @(posedge dut.clk_logic);
+          repeat (k) @(negedge ref_clk);
+          lose_reference(3000);
+          ref_on = 1;
+          expect_restart_at_trim(40);
+        end
       end
 
       else if (name == "los_trim") begin
@@ -261,6 +273,38 @@ module tb_loop;
           #(10000 * t_fb4);
         join_any
         disable w;
+      end
+
+      else if (name == "fast_feedback") begin
+        // the feedback from 3.9 to 5.2 ghz, above band 15 at ff_cold (5.163 ghz), the ilfd
+        // following: fb4 up to 1.16 x clk_logic, 200 fb4 cycles a step and 4,000 at the top,
+        // while the overrides keep the sequence on band 15 and code 7 from power-up
+        real t_logic, t_min, f_ghz;
+        int  still_max;
+        power_up();
+        dut.u_vco.kvco       = 0;
+        dut.u_vco.curv       = 0;
+        dut.u_ilfd.lock_low  = 0.3;
+        dut.u_ilfd.lock_high = 0.3;
+        apb_write(4'd1, 8'hf7);
+        apb_write(4'd0, 8'h07);
+        t_logic   = 4 * t_ref;
+        still_max = 0;
+        for (int i = 0; i <= 13; i++) begin
+          f_ghz = 3.9 + 0.1 * i;
+          dut.u_vco.f_band[15] = f_ghz;
+          t_min = 1e9;
+          fork : w
+            begin @(posedge los); check(0, $sformatf("los at %.1f ghz with the reference running", f_ghz)); end
+            forever @(posedge dut.fb4_q0) if (t_fb4_period < t_min && t_fb4_period > 0) t_min = t_fb4_period;
+            forever @(posedge dut.fb4_q0) if (dut.u_ctrl.u_los.still > still_max) still_max = dut.u_ctrl.u_los.still;
+            #((i == 13 ? 4000 : 200) * 120 / f_ghz);
+          join_any
+          disable w;
+        end
+        check(t_logic / t_min > 1.15, $sformatf("fb4 at %.3f x clk_logic, not at the top", t_logic / t_min));
+        $display("fb4_over_clk_logic = %.3f", t_logic / t_min);
+        $display("los_still_max = %0d", still_max);
       end
 
       else if (name == "untested_neighbour") begin
