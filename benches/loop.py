@@ -113,7 +113,8 @@ def transistor_start(tag, band, code, vctrl0, kvco):
         params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
         name = f"{tag}_first{k}"
         d = spice.run(name, spice.deck("loop", tstop=FIRST_RUN_S, **params)
-                      .replace("loop.txt", f"{name}.txt"))
+                      .replace("loop.txt", f"{name}.txt")
+                      .replace("loop_osc.txt", f"{name}_osc.txt"))
         sim_s += FIRST_RUN_S
         v = measure.read_values(os.path.join(d, f"{name}.log"),
                                 ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
@@ -153,7 +154,7 @@ def transistor_run(tag, band, code, start, start_err, cycles):
     tref0 = fb_up[0] - start_err - REF_HALF_EDGE
     tstop = tref0 + (cycles + 0.3) * T_REF
     spice.run(tag, spice.deck("loop", tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **params)
-              .replace("loop.txt", f"{tag}.txt"))
+              .replace("loop.txt", f"{tag}.txt").replace("loop_osc.txt", f"{tag}_osc.txt"))
     t, (ref, fb, vctrl, idd) = measure.read_wrdata(os.path.join(d, f"{tag}.txt"), 4)
     return t, ref, fb, vctrl, -idd, tref0, tstop, tstop
 
@@ -179,6 +180,27 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
         params, tstop=f"{tref0 + SETTLE_S:.6e}", tref0=f"{tref0:.6e}")), d)
     t, (fb, ref, vctrl, isup, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 5)
     return t, fb, ref, vctrl, -isup, tref0, tref0 + SETTLE_S, 40e-9 + tref0 + SETTLE_S
+
+
+def ilfd_in_run(tag, t0, n):
+    """From a transistor run's oscillator waveforms: whether every period of the ILFD's clock
+    from t0 holds three VCO periods (a slip of the ILFD gives two or four), and the VCO's mean
+    frequency in each of n reference periods from t0."""
+    vdd = spice.corner()["vdd"]
+    t, (tp, tn, clk) = measure.read_wrdata(os.path.join(spice.workdir(), f"{tag}_osc.txt"), 3)
+    t_vco = measure.crossings(t, tp - tn, 0.0)
+    t_clk = measure.crossings(t, clk, vdd / 2)
+    t_clk = t_clk[(t_clk >= t0) & (t_clk <= t0 + n * T_REF)]
+    if len(t_clk) < 10 * n - 2:
+        raise measure.MeasureError(f"{tag}: {len(t_clk)} ILFD clock edges in {n} reference "
+                                   "periods")
+    per = np.array([np.count_nonzero((t_vco >= a) & (t_vco < b))
+                    for a, b in zip(t_clk[:-1], t_clk[1:])])
+    f = []
+    for k in range(n):
+        w = t_vco[(t_vco >= t0 + k * T_REF) & (t_vco < t0 + (k + 1) * T_REF)]
+        f.append((len(w) - 1) / (w[-1] - w[0]))
+    return bool(np.all(per == 3)), np.array(f)
 
 
 def cycle_means(t, x, t0, n):
@@ -267,16 +289,16 @@ def run():
     _, _, err = write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t, vctrl,
                              ref_up, fb_up)
     figs["settle_err_end_ps"] = float(err[-1]) * 1e12
-    # the ILFD would have left lock where the VCO, a reference period's mean, left its range
-    f_vco = f0 + k1 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) \
-        + k2 * (cycle_means(t, vctrl, tref0, int(SETTLE_S / T_REF) - 1) - 0.85) ** 2
+    # the VCO's frequency a reference period at a time, against the ILFD's locked range at its
+    # code: a static range, so a short excursion beyond it is judged on the transistor run below
+    n_settle = int(SETTLE_S / T_REF) - 1
+    v_cyc = cycle_means(t, vctrl, tref0, n_settle)
+    f_vco = f0 + k1 * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
     figs["settle_ilfd_margin_pct"] = 100 * min(np.min(f_vco) / f_lo - 1, 1 - np.max(f_vco) / f_hi)
-    unlocked = None
-    if figs["settle_ilfd_margin_pct"] < 0:
-        unlocked = (f"settling run: the VCO ran {np.min(f_vco) / 1e9:.4f}-"
-                    f"{np.max(f_vco) / 1e9:.4f} GHz, beyond the ILFD's range {f_lo / 1e9:.4f}-"
-                    f"{f_hi / 1e9:.4f} GHz: it would unlock, so the run shows no lock")
-        del figs["lock_ppm"]
+    figs["settle_f_vco_min_ghz"] = float(np.min(f_vco)) / 1e9
+    figs["settle_f_vco_max_ghz"] = float(np.max(f_vco)) / 1e9
+    beyond = np.nonzero((f_vco < f_lo) | (f_vco > f_hi))[0]
+    figs["settle_cycles_beyond"] = len(beyond)
 
     # ten reference cycles on transistors, the phase step
     t, ref, fb, vctrl, idd, tref0, tstop, _ = timed(
@@ -294,6 +316,33 @@ def run():
     figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl_tr) == np.sign(start_err)
                                      and abs(err[-1]) < abs(err[0]))
     figs["tr_count_ok"] = float(len(fb_in) == CYCLES)
+    held, f_tr = ilfd_in_run("phase_step", tref0, CYCLES)
+    figs.update(tr_ilfd_held=float(held), tr_f_vco_min_ghz=float(np.min(f_tr)) / 1e9,
+                tr_f_vco_max_ghz=float(np.max(f_tr)) / 1e9)
+
+    # the ILFD in the settling run: it would unlock where the VCO stays beyond its range after the
+    # ten transistor cycles, or within them unless the transistor run went at least as far
+    # beyond it with its ILFD dividing by three throughout
+    unlocked = None
+    late = beyond[beyond >= CYCLES]
+    early = beyond[beyond < CYCLES]
+    span = (f"the VCO ran {np.min(f_vco) / 1e9:.4f}-{np.max(f_vco) / 1e9:.4f} GHz against the "
+            f"ILFD's range {f_lo / 1e9:.4f}-{f_hi / 1e9:.4f} GHz")
+    if len(late):
+        unlocked = f"settling run: {span}, beyond it in reference cycle {late[0] + 1}"
+    elif len(early):
+        up = np.any(f_vco[early] > f_hi)
+        down = np.any(f_vco[early] < f_lo)
+        shown = held and (not up or np.max(f_tr) >= np.max(f_vco[:CYCLES])) \
+            and (not down or np.min(f_tr) <= np.min(f_vco[:CYCLES]))
+        if not shown:
+            unlocked = (f"settling run: {span}, beyond it in reference cycles {early[0] + 1}-"
+                        f"{early[-1] + 1}, where the transistor run "
+                        + ("slipped its ILFD" if not held else
+                           f"reached only {np.min(f_tr) / 1e9:.4f}-{np.max(f_tr) / 1e9:.4f} GHz"))
+    if unlocked:
+        del figs["lock_ppm"]
+        unlocked += ": it would unlock, so the run shows no lock"
 
     # a frequency step on transistors at tt: vctrl started 50 mV off, no phase error
     if c["name"] == "tt":

@@ -81,5 +81,6 @@ set num_threads=1
 save v(ref) v(fb) v(vctrl) i(Vdd) v(clk1g5) v(rst_n) v(tp) v(tn)
 tran 10p $&tstopc 0 $&tmaxc
 wrdata loop.txt v(ref) v(fb) v(vctrl) i(Vdd)
+wrdata loop_osc.txt v(tp) v(tn) v(clk1g5)
 .endc
 .end
