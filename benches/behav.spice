@@ -32,20 +32,24 @@ Bq vdd vss I = 0.3m*v(on,vss)
 * pfd_b: tri-state phase-frequency detector. up <- 1 on a rising ref edge, dn <- 1 on a rising
 * fb edge, both <- 0 when up AND dn; the AND's 170 ps plus the flip-flop's 30 ps reset give the
 * ~200 ps reset delay (both outputs high for 200 ps in lock), >= the pump's switch time.
-.subckt pfd_b vdd vss ref fb up upb dn dnb
+* rst_n = 0 holds both at 0.
+.subckt pfd_b vdd vss ref fb rst_n up upb dn dnb
 * Input gate load, 2 fF each
 Cref ref vss 2f
 Cfb fb vss 2f
-Ain [ref fb] [ref_d fb_d] pfd_in
+Crst rst_n vss 2f
+Ain [ref fb rst_n] [ref_d fb_d rstn_d] pfd_in
 Ahi hi_d pfd_one
 Aup hi_d ref_d NULL rst_d up_d upb_d pfd_ff
 Adn hi_d fb_d NULL rst_d dn_d dnb_d pfd_ff
-Arst [up_d dn_d] rst_d pfd_and
+Aboth [up_d dn_d] both_d pfd_and
+Arst [both_d ~rstn_d] rst_d pfd_or
 Aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] pfd_out
 .model pfd_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model pfd_one d_pullup(load=0)
 .model pfd_ff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
 .model pfd_and d_and(rise_delay=170p fall_delay=20p input_load=0)
+.model pfd_or d_or(rise_delay=1p fall_delay=1p input_load=0)
 .model pfd_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=30p t_fall=30p)
 * TSPC flip-flops and reset gate: 0.2 mA budget
 Bq vdd vss I = 0.2m

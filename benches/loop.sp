@@ -46,7 +46,7 @@ Arel_out [rel_d] [rst_n] rel_out
 
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5     $ the spine's spare bias, as its user loads it
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+Xpfd vdd 0 ref fb rst_n up upb dn dnb pfd
 Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp
 Xlpf vctrl 0 lpf
 Xvco vdd 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco

@@ -40,7 +40,7 @@ Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias_b
 XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
 * Phase detector, pump and filter
-Xpfd vdd 0 ref fb up upb dn dnb pfd_b
+Xpfd vdd 0 ref fb rst_n up upb dn dnb pfd_b
 Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp_b
 Xlpf vctrl 0 lpf_b
 

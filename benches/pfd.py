@@ -7,7 +7,12 @@ with 40 fF (a steering switch and its dummy).
   gain            (up width - dn width) per ps of offset, from dt = +-100 ps (1: the ideal)
   offset_ps       up width - dn width, the mean of dt = +-100 ps (the detector's own offset)
   wide_ps         up width at dt = 2 ns, less 2 ns (the tri-state holds past a reset's width)
-  idd_ua          supply current with the clocks aligned"""
+  idd_ua          supply current with the clocks aligned
+  rst_hold_ok     1 when rst_n low through two ref and fb edges gives no up or dn pulse, and the
+                  first pair after its release gives up minus dn of dt's sign (within a factor
+                  of two of dt), with fb leading and lagging by 300 ps
+  rst_first_lead_ps, rst_first_lag_ps
+                  up width minus dn width of that first pair, fb leading and lagging"""
 import os
 
 import numpy as np
@@ -18,6 +23,9 @@ import spice
 FREF = 150e6
 T_REF = 1 / FREF
 N_SETTLE, N_MEASURE = 2, 3
+# rst_n released 1 ns after the second reference edge, with ref high, as align releases it
+T_REL = 2 * T_REF + 1e-9
+RST_DT = 300e-12
 
 
 def pulses(tag, dt):
@@ -46,11 +54,41 @@ def pulses(tag, dt):
     return out
 
 
+def reset_check(tag, dt):
+    """rst_n low until T_REL through two ref and fb edges: (quiet, up width minus dn width of the
+    first pair after the release). quiet is False when up or dn crosses vdd/2 before that pair."""
+    vdd = spice.corner()["vdd"]
+    d = spice.run(tag, spice.deck("pfd", dt=dt, trel=T_REL))
+    t, (up, _, dn, _, _) = measure.read_wrdata(os.path.join(d, "pfd_out.txt"), 5)
+    os.rename(os.path.join(d, "pfd_out.txt"), os.path.join(d, tag + ".txt"))
+    t_pair = 3 * T_REF + min(dt, 0.0)
+    quiet = True
+    w = {}
+    for name, v in (("up", up), ("dn", dn)):
+        r = measure.crossings(t, v, vdd / 2, rising=True)
+        f = measure.crossings(t, v, vdd / 2, rising=False)
+        if np.any(r < t_pair - 100e-12):
+            quiet = False
+        r = r[(r >= t_pair - 100e-12) & (r < t_pair + T_REF / 2)]
+        if len(r) != 1:
+            raise measure.MeasureError(f"{tag}: {len(r)} {name} pulses in the first pair")
+        nxt = f[f > r[0]]
+        if not len(nxt):
+            raise measure.MeasureError(f"{tag}: the first {name} pulse does not end")
+        w[name] = nxt[0] - r[0]
+    return quiet, w["up"] - w["dn"]
+
+
 def bench():
     p0 = pulses("pfd_0", 0.0)
     pp = pulses("pfd_p100", 100e-12)
     pm = pulses("pfd_m100", -100e-12)
     pw = pulses("pfd_wide", 2e-9)
+    quiet_lead, first_lead = reset_check("pfd_rst_lead", -RST_DT)
+    quiet_lag, first_lag = reset_check("pfd_rst_lag", RST_DT)
+    # the right sign, and within a factor of two of the offset (a wrong pairing gives a period)
+    rst_ok = (quiet_lead and quiet_lag and -2 * RST_DT < first_lead < -RST_DT / 2
+              and RST_DT / 2 < first_lag < 2 * RST_DT)
     diff_p = pp["up"][0] - pp["dn"][0]
     diff_m = pm["up"][0] - pm["dn"][0]
     return {"reset_ps": (p0["up"][0] + p0["dn"][0]) / 2 * 1e12,
@@ -58,7 +96,10 @@ def bench():
             "gain": (diff_p - diff_m) / 200e-12,
             "offset_ps": (diff_p + diff_m) / 2 * 1e12,
             "wide_ps": (pw["up"][0] - 2e-9) * 1e12,
-            "idd_ua": p0["idd"] * 1e6}
+            "idd_ua": p0["idd"] * 1e6,
+            "rst_hold_ok": float(rst_ok),
+            "rst_first_lead_ps": first_lead * 1e12,
+            "rst_first_lag_ps": first_lag * 1e12}
 
 
 if __name__ == "__main__":

@@ -1,12 +1,15 @@
 * pfd bench: up and down pulse widths at a phase offset dt, 150 MHz ideal clocks with 50 ps edges
 * INCLUDES
-.param fref=150e6 dt=100e-12 tr=50e-12 cload=40f
+.param fref=150e6 dt=100e-12 tr=50e-12 cload=40f trel=0
 .option method=trap
 * ref and fb: ideal 150 MHz clocks; fb lags ref by dt (dt < 0: fb leads)
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {1/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {1/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
-Xpfd vdd 0 ref fb up upb dn dnb pfd
+* rst_n: low until trel, then high (trel = 0: high throughout)
+.param rst0={trel > 0 ? 0 : vdd}
+Vrst rst_n 0 pulse({rst0} {vdd} {trel} {tr} {tr} 1 2)
+Xpfd vdd 0 ref fb rst_n up upb dn dnb pfd
 * The detector's stage-2 nodes float while both clocks are low: start them precharged (up = dn = 0)
 .ic v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
 * Load: a steering switch and its dummy on each output, about 40 fF

@@ -18,7 +18,8 @@ XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * ref and fb: ideal 150 MHz clocks with 50 ps edges; fb lags ref by dt
 Vref ref 0 pulse(0 {vdd} {0.5/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {0.5/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
-Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd
+* the detector with its reset released (rst_n at vdd)
+Xpfd vdd 0 ref fb vdd pfd_up pfd_upb pfd_dn pfd_dnb pfd
 * Detector to pump: 1 ohm, or open (1 Tohm) when static; static drives: open, or 1 ohm
 Rpup pfd_up up {1 + static*1e12}
 Rpupb pfd_upb upb {1 + static*1e12}

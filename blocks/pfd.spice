@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb rst_n up upb dn dnb
 
 * ref flip-flop, tspc with d = vdd
 XMa1_ref arm_ref_p ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ minimum length, 150 MHz
@@ -20,8 +20,9 @@ XMb3_fb qb_fb_n armfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMc1_fb dnint qbfb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 XMc2_fb dnint qbfb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 
-* reset, nand and three inverters
+* reset, nand, two inverters and a nand with rst_n
 * the loop's delay is the pulse width in lock: above the pump's 200 ps switch time, no longer
+* rst_n low holds rst high: both flip-flops disarmed, up and dn low
 XMr1 rstb upint vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMr2 rstb dnint vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMr3 rstb upint rst_nand_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -31,7 +32,9 @@ XMd1n rstd1 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMd2p rstd2 rstd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMd2n rstd2 rstd1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMd3p rst rstd2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15     $ drives four disarm gates
-XMd3n rst rstd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMd3n rst rstd2 rst_hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XMd4p rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15  $ minimum: a static hold, off the loop's edge
+XMd4n rst_hold_n rst_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15  $ on in lock, at the foot
 
 * up and upb: two inverters, or a transmission gate and one inverter, crossing together
 XMu1p up_1 upint vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
