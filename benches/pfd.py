@@ -12,7 +12,8 @@ with 40 fF (a steering switch and its dummy).
                   first pair after its release gives up minus dn of dt's sign (within a factor
                   of two of dt), with fb leading and lagging by 300 ps
   rst_first_lead_ps, rst_first_lag_ps
-                  up width minus dn width of that first pair, fb leading and lagging"""
+                  up time minus dn time over the period of that first pair, fb leading and
+                  lagging"""
 import os
 
 import numpy as np
@@ -54,29 +55,31 @@ def pulses(tag, dt):
     return out
 
 
+def time_high(t, v, level, t0, t1):
+    """Time that v spends above level between t0 and t1, from its interpolated crossings."""
+    edges = sorted([(x, 1) for x in measure.crossings(t, v, level, rising=True) if t0 < x < t1]
+                   + [(x, 0) for x in measure.crossings(t, v, level, rising=False) if t0 < x < t1])
+    high, since, total = np.interp(t0, t, v) > level, t0, 0.0
+    for x, rise in edges:
+        if high and not rise:
+            total += x - since
+        high, since = bool(rise), x
+    return total + (t1 - since if high else 0.0)
+
+
 def reset_check(tag, dt):
-    """rst_n low until T_REL through two ref and fb edges: (quiet, up width minus dn width of the
-    first pair after the release). quiet is False when up or dn crosses vdd/2 before that pair."""
+    """rst_n low until T_REL through two ref and fb edges: (quiet, up time minus dn time over the
+    reference period that holds the first pair after the release). quiet is False when up or dn
+    reaches vdd/2 before that period."""
     vdd = spice.corner()["vdd"]
     d = spice.run(tag, spice.deck("pfd", dt=dt, trel=T_REL))
     t, (up, _, dn, _, _) = measure.read_wrdata(os.path.join(d, "pfd_out.txt"), 5)
     os.rename(os.path.join(d, "pfd_out.txt"), os.path.join(d, tag + ".txt"))
-    t_pair = 3 * T_REF + min(dt, 0.0)
-    quiet = True
-    w = {}
-    for name, v in (("up", up), ("dn", dn)):
-        r = measure.crossings(t, v, vdd / 2, rising=True)
-        f = measure.crossings(t, v, vdd / 2, rising=False)
-        if np.any(r < t_pair - 100e-12):
-            quiet = False
-        r = r[(r >= t_pair - 100e-12) & (r < t_pair + T_REF / 2)]
-        if len(r) != 1:
-            raise measure.MeasureError(f"{tag}: {len(r)} {name} pulses in the first pair")
-        nxt = f[f > r[0]]
-        if not len(nxt):
-            raise measure.MeasureError(f"{tag}: the first {name} pulse does not end")
-        w[name] = nxt[0] - r[0]
-    return quiet, w["up"] - w["dn"]
+    t0 = 3 * T_REF - 1e-9
+    before = t < t0
+    quiet = bool(up[before].max() < vdd / 2 and dn[before].max() < vdd / 2)
+    first = (time_high(t, up, vdd / 2, t0, t0 + T_REF) - time_high(t, dn, vdd / 2, t0, t0 + T_REF))
+    return quiet, first
 
 
 def bench():

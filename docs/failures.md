@@ -166,17 +166,19 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   final stages' NMOS from 1.5 to 3 um (faster falls): every point moves by +4 to +6 ps, -17.5 ps
   at the worst. Twice the whole stage moved them by +25 ps. Runs: scratch pump decks at ss,
   1.71 V, -40 C; tt, -40 C; ff, 1.89 V, 125 C.
-- **The detector ran on while the feedback dividers were held.** Symptom: in the whole
-  transistor loop at tt with the reference running through the dividers' hold, up rose on the
-  first reference edge and stayed high for the 20 ns hold, vctrl rose from 0.90 to 1.75 V before the
-  first feedback edge, and the reference edge that belonged to that edge was lost. Cause: the detector had no reset input, so nothing held it idle with the dividers.
-  Fix: an input rst_n, wired to align's rst_n with the dividers. The reset chain's last inverter
-  became a NAND with rst_n, so rst_n low holds rst high and both flip-flops disarmed. The edge that
-  ends a pulse in lock still rises through the same 2 um PMOS, so reset_ps moved by +0.5 to +1.0 ps
-  at the three corners and up_dn_skew_ps by under 0.01 ps. With the reset, vctrl stayed at 0.89 V
-  through the hold, and the first pair, fb 0.3 ns ahead, gave dn 532 ps against up 209 ps. Runs:
-  scratch `benches/loop.sp` decks at tt with the reference from 4 ns and the release at 20 ns, old
-  and new netlists; `signoff sim signoff/hagli.toml pfd` at the three corners (`rst_hold_ok` = 1).
+- **The detector ran on while the feedback dividers were held.** Symptom: in the whole transistor
+  loop at tt with the reference running through the dividers' hold, up rose on the first reference
+  edge and stayed high for the 20 ns hold, and the reference edge that belonged to the first
+  feedback edge was lost (that deck's pump does not hold, so vctrl rose from 0.90 to 1.75 V before
+  the first feedback edge; the sequencer's closure leaves the same up state to the pump when hold
+  falls). Cause: the detector had no reset input, so nothing held it idle with the dividers. Fix: an
+  input rst_n, wired to align's rst_n with the dividers. The reset chain's last inverter became a
+  NAND with rst_n, so rst_n low holds rst high and both flip-flops disarmed. The edge that ends a
+  pulse in lock still rises through the same 2 um PMOS, so reset_ps moved by +0.5 to +1.0 ps at the
+  three corners and up_dn_skew_ps by under 0.01 ps. With the reset, vctrl stayed at 0.89 V through
+  the hold, and the first pair, fb 0.3 ns ahead, gave dn 532 ps against up 209 ps. Runs: scratch
+  `benches/loop.sp` decks at tt with the reference from 4 ns and the release at 20 ns, old and new
+  netlists; `signoff sim signoff/hagli.toml pfd` at the three corners (`rst_hold_ok` = 1).
 
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
