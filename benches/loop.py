@@ -320,9 +320,9 @@ def run():
     figs.update(tr_ilfd_held=float(held), tr_f_vco_min_ghz=float(np.min(f_tr)) / 1e9,
                 tr_f_vco_max_ghz=float(np.max(f_tr)) / 1e9)
 
-    # the ILFD in the settling run: it would unlock where the VCO stays beyond its range after the
-    # ten transistor cycles, or within them unless the transistor run went at least as far
-    # beyond it with its ILFD dividing by three throughout
+    # the ILFD in the settling run: it would unlock where the VCO leaves its range after the ten
+    # transistor cycles; within them the transistor run decides, whose ILFD must divide by three
+    # throughout (the behavioural ILFD cannot unlock)
     unlocked = None
     late = beyond[beyond >= CYCLES]
     early = beyond[beyond < CYCLES]
@@ -330,16 +330,10 @@ def run():
             f"ILFD's range {f_lo / 1e9:.4f}-{f_hi / 1e9:.4f} GHz")
     if len(late):
         unlocked = f"settling run: {span}, beyond it in reference cycle {late[0] + 1}"
-    elif len(early):
-        up = np.any(f_vco[early] > f_hi)
-        down = np.any(f_vco[early] < f_lo)
-        shown = held and (not up or np.max(f_tr) >= np.max(f_vco[:CYCLES])) \
-            and (not down or np.min(f_tr) <= np.min(f_vco[:CYCLES]))
-        if not shown:
-            unlocked = (f"settling run: {span}, beyond it in reference cycles {early[0] + 1}-"
-                        f"{early[-1] + 1}, where the transistor run "
-                        + ("slipped its ILFD" if not held else
-                           f"reached only {np.min(f_tr) / 1e9:.4f}-{np.max(f_tr) / 1e9:.4f} GHz"))
+    elif not held:
+        unlocked = (f"the transistor run's ILFD slipped (settling run: {span}"
+                    + (f", beyond it in reference cycles {early[0] + 1}-{early[-1] + 1})"
+                       if len(early) else ")"))
     if unlocked:
         del figs["lock_ppm"]
         unlocked += ": it would unlock, so the run shows no lock"

@@ -23,18 +23,13 @@ module hagli (
   wire        vco_en, hold, fbdiv_rst_n, fb_rst_n;
   wire  [3:0] band;
   wire  [2:0] code;
-  wire        pfd_rst_n;
   logic [1:0] icp_scale;
   logic       vco_out, inj, ilfd_out, clk_ilfd, clk_750, fb, fb4_q0, fb4_q1;
   logic       clk_logic, ref4_q1;
-  bit         pfd_follows_reset;
-
-  initial pfd_follows_reset = param("pfd_rst") != 0.0;
-  assign pfd_rst_n = pfd_follows_reset ? fb_rst_n : 1'b1;
 
   bias     u_bias     (.en(1'b1), .ib_cp(ib_cp), .ib_vco(ib_vco), .ib_cml(ib_cml),
                        .ib_ilfd(ib_ilfd), .ib_buf(ib_buf));
-  pfd      u_pfd      (.ref_clk(ref_clk), .fb(fb), .rst_n(pfd_rst_n), .up(up), .dn(dn));
+  pfd      u_pfd      (.ref_clk(ref_clk), .fb(fb), .rst_n(fb_rst_n), .up(up), .dn(dn));
   cp       u_cp       (.up(up), .dn(dn), .hold(hold), .icp_scale(icp_scale), .ib(ib_cp),
                        .vctrl(vctrl), .i_out(i_pump), .vlo(vlo), .vhi(vhi));
   lpf      u_lpf      (.i_in(i_pump), .vctrl(vctrl));

@@ -118,7 +118,7 @@ module run;
     force dut.vco_en = 1'b1;
     force dut.hold = 1'b0;
     force dut.fb_rst_n = 1'b1;
-    force dut.pfd_rst_n = 1'b0;
+    force dut.u_pfd.rst_n = 1'b0;
     #(1e-6);
     dut.u_lpf.v1 = v0;
     dut.u_lpf.vc = v0;
@@ -128,8 +128,8 @@ module run;
     @(posedge dut.fb) t_fb2 = $realtime;
     t_first = t_fb2 + (t_fb2 - t_fb1) - err;
     #(4.0);
-    release dut.pfd_rst_n;
-    force dut.pfd_rst_n = 1'b1;
+    release dut.u_pfd.rst_n;
+    force dut.u_pfd.rst_n = 1'b1;
     fork
       begin #(t_first - $realtime); forever begin ref_clk = 1; #(t_ref / 2); ref_clk = 0; #(t_ref / 2); end end
     join_none

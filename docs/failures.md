@@ -397,10 +397,11 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   feedback dividers are held, the reference edges set the detector's up output. The first
   feedback edge then resets it just before its own reference edge, which starts a new up pulse
   that the next feedback edge ends, a full period of error. Fix in the model: the detector is
-  held idle with the feedback dividers (parameter `pfd_rst` = 1): vctrl then peaked at 1.04 V for
-  the same leading edge. The transistor detector needs the same reset from the align block's
-  rst_n. Run: `python3 model/sim.py --case power_up --set pfd_rst=0 --set align_delay_ns=2.45`,
-  against `pfd_rst=1` and against `align_delay_ns=2.75`.
+  held idle with the feedback dividers (then a parameter, `pfd_rst` = 1): vctrl then peaked at
+  1.04 V for the same leading edge. Run: `python3 model/sim.py --case power_up --set pfd_rst=0
+  --set align_delay_ns=2.45`, against `pfd_rst=1` and against `align_delay_ns=2.75`. The
+  transistor detector has since taken the same reset (see "cp and pfd"), and the model's detector
+  now always follows the dividers' rst_n, so the parameter is gone.
 - **Loss of reference declared late.** Symptom: `los` rose 9.6 to 10.8 fb4 cycles after the
   reference's last edge, where 8 is due. Cause: the detector waited for 8 still samples behind
   its two-flop synchroniser and the flop that compares each sample with the last, which adds 3
