@@ -29,7 +29,7 @@ loop budget, all run at the three corners. The ILFD's layout and the logic's flo
 | Block | File | What it is |
 |---|---|---|
 | bias | `blocks/bias.spice` | constant-gm reference with start-up, and a V_GS/R branch for the pump |
-| pfd | `blocks/pfd.spice` | TSPC tri-state phase-frequency detector |
+| pfd | `blocks/pfd.spice` | TSPC tri-state phase-frequency detector, held idle by align's rst_n with the feedback dividers |
 | cp | `blocks/cp.spice` | replica-biased charge pump, hold switch, window comparators |
 | lpf | `blocks/lpf.spice` | second-order passive filter (res_high_po, cap_mim_m3_1) |
 | vco | `blocks/vco.spice` | NMOS cross-coupled LC VCO, MOS varactor slices, 4-bit MIM bank |

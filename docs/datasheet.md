@@ -52,13 +52,18 @@ of the README does, and `model/hagli.sv` wires the models around the real logic.
    retries once.
 3. Band search with `hold` = 1 and the VCO on: a 4-step successive approximation on `band` plus the
    neighbour, the ILFD code following the band through the code table; then the trimmed code.
-4. Closure: the feedback dividers and the detector are held (`fbdiv_rst_n` low) and `align`
-   releases them on an ILFD edge retimed after a reference edge, then `hold` falls. Lock: two
+4. Closure: the feedback dividers and the detector are held (`fbdiv_rst_n` low; the detector's
+   own reset input, `rst_n` of block pfd, follows align's output with div2, div5 and the feedback
+   /4) and `align` releases them on an ILFD edge retimed after a reference edge, then `hold`
+   falls. Lock: two
    windows of 32 cycles within +-1 count with vctrl inside its window. Loss of lock (a count beyond
    +-3, or vctrl outside the window for a whole window) restarts at step 2.
-5. Loss of reference: an activity count of clk_logic, seen from the feedback /4, still for 8 of its
-   cycles sets `los`, which raises `hold` and holds the sequencer in reset; `los` clears after 16
-   windows' worth of activity, and the sequence restarts at step 2.
+5. Loss of reference: an activity count of clk_logic, synchronised into the feedback /4, still for
+   4 of its cycles behind the two-flop synchroniser sets `los` within 8 fb4 cycles of the
+   reference's last edge (5.6 to 6.8 in the logic bench), which raises `hold` and holds the
+   sequencer in reset; `los` clears after 16 windows' worth of activity, and the sequence restarts
+   at step 2. A reference lost during the closure itself sets no `los` (the feedback dividers are
+   held, so fb4 stands still): a listed miss (`signoff/pending`, `los_close`).
 
 ## Operating conditions
 

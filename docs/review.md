@@ -10,12 +10,12 @@ such a finding stands on `signoff/pending` until then.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| R1 loss of reference declared in lock | logic bench (bench `logic`): `lock_long` (10,000 fb4 cycles in lock with no `los`), `los_lock`, `los_trim`, `los_search` | no `los` in 10,000 locked cycles; `los` about 10 fb4 cycles after the reference stops (8 still cycles, then the synchroniser): the guard's 8 is not met as written, a listed miss (pending `los_guard`); the bench checks 12 |
+| R1 loss of reference declared in lock | logic bench (bench `logic`): `lock_long` (10,000 fb4 cycles in lock with no `los`), `fast_feedback` (the feedback stepped from 3.9 to 5.2 GHz with no `los`), `los_lock` (the reference stopped at four phases), `los_trim`, `los_search`, `glitch_return`, each counting from the reference's last edge and checking 8 | `python3 benches/logic.py` on commit b319cb6: no `los` in 10,000 locked cycles nor with fb4 at 1.156 times clk_logic; `los` 5.62 to 6.82 fb4 cycles after the reference's last edge (4 still samples behind the two-flop synchroniser, counted once it has filled); met |
 | R2 window count off by 4 at coincident edges | logic bench: `coincident_0` to `coincident_3`, reference-to-feedback skew over +-1 ns and +-T/2 at the four alignments | no window off by more than 1 at any alignment (bench `logic`, 0 failures) |
 | R3 ILFD trimmed at a bias it never runs at | bench `ilfd` and bench `loop` trim with the VCO off and the CML buffer biased; logic bench `dead_ilfd` (no oscillation: `trim_fail`, no lock) | bench `ilfd` trims in that state at three corners; `dead_ilfd` passes |
 | R4 SAR need not end on the nearest code | logic bench `untested_neighbour`; the benches trim and search with the logic's algorithm (`measure.sar_nearest`), tested in `tests/test_measure.py` | passes; the search measures the untested neighbour only where it is code or band 0, since every other neighbour was a trial of the search |
 | R5 lock and loss of lock blind to an unlocked ILFD | pump's `vlo`/`vhi` comparators (bench `cp`); logic bench `ilfd_unlock` (the ILFD forced out of lock after lock) | `lol` 1.83 windows after the forced unlock, then relock (bench `logic`) |
-| R6 reference's return restarts mid-way on runt clocks | logic bench: `los_trim`, `los_search`, `glitch_return` | each restarts at the trim after `los` clears (27.3 us after the reference returns); passes |
+| R6 reference's return restarts mid-way on runt clocks | logic bench: `los_trim`, `los_search`, `glitch_return` | each restarts at the trim after `los` clears (27.3 us after the reference returns); passes; a reference lost during the closure itself (the feedback dividers held, so fb4 stands still) sets no `los` and the sequence goes on to lock when it returns: found with a scratch scenario, listed (pending `los_close`) |
 | R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | clean-clone CI run: worst spur -59.9 dBc (ss_hot, -40 C), worst static phase error 40.5 ps (ss_hot, -40 C, 20 samples); vco overlap at least 1.81 bands inside the window |
 | R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer and the real ILFD as its load, vctrl at the window's ends only, rows at three corners | clean-clone CI run: f_low 4.106 / 3.886 / 4.342 GHz, f_high 4.916 / 4.690 / 5.163 GHz, overlap 1.88 / 1.81 / 1.98 bands at tt / ss_hot / ff_cold: met |
 | R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | clean-clone CI run: 4.4197-4.5965 GHz (tt, code 4), 4.3901-4.5764 (ss_hot, code 6), 4.3823-4.5372 (ff_cold, code 1): `ilfd_lock_low` missed at tt, `ilfd_lock_high` at every corner; pending |
@@ -50,7 +50,7 @@ such a finding stands on `signoff/pending` until then.
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
 | V1 injection pulls the locked range below the trim-state frequency | bench `ilfd` prints the trim-state frequency, the injected free-running frequency and the range's centre at three corners | Bench `ilfd`: the trim state switches in the capacitance that injection adds; the range's centre lies +0.42 / +0.40 / -0.09% from 3 x the trim-state frequency at tt / ss_hot / ff_cold (within +-0.5%); off-lock frequencies 1500.3 / 1492.2 / 1485.1 MHz against trim-state 1496.4 / 1488.5 / 1488.0 MHz |
-| V2 releasing div5 alone cannot bound the closure's error | div2's reset and block `align`; bench `loop` measures the first phase error at each corner and starts from it | div2's reset works at three corners (bench `div2`, reset_ok = 1); block `align` places the first feedback edge within -0.335 to +0.335 ns of a reference edge at tt, ss_hot and ff_cold (bench `align`); the loop deck itself releases the dividers with an ideal retimer of align's measured error |
+| V2 releasing div5 alone cannot bound the closure's error | div2's reset and block `align`; bench `loop` measures the first phase error at each corner and starts from it | div2's reset works at three corners (bench `div2`, reset_ok = 1); block `align` places the first feedback edge within -0.335 to +0.335 ns of a reference edge at tt, ss_hot and ff_cold (bench `align`); the loop deck itself releases the dividers with an ideal retimer of align's measured error; the detector is held idle with the dividers (pfd's rst_n from align's rst_n): bench `pfd` prints rst_hold_ok = 1 at tt, ss_hot and ff_cold (no up or dn pulse through two reference and feedback edges while held, the first pair after the release of the right sign), reset_ps 224.97 / 297.42 / 178.38 ps against 224.25 / 296.44 / 177.85 before |
 | V3 the plan's loop values give 3.3 MHz | rows `bandwidth`, `phase_margin` at 4.40, 4.50, 4.60 GHz at three corners (bench `model`) | R 9.0 kohm set from 155 MHz/V measured at 4.60 GHz (tt), C1 29.5 pF, C2 0.39 pF plus the node's 0.64 pF; bench `model` in the clean-clone CI run (model estimate): worst bw_mhz 2.32 / 2.82 / 2.14 and pm_deg 65.4 / 65.1 / 60.9 deg at tt / ss_hot / ff_cold over 4.40, 4.50, 4.60 GHz: met |
 | V4 a +-7.7% bank has no margin | rows `ilfd_trim_reach` (bench `ilfd`) and `ilfd_code_reach` (the ILFD's own configuration, with its layout) | Bank weighted 1 : 2.0 : 4.2; `ilfd_trim_reach` met at every corner (bench `ilfd`, clean-clone CI run); `ilfd_code_reach` comes with the layout (issue 7) |
 | V5 a 12-16 nH tank at 4 mA overstresses devices | benches `vco` and `ilfd` print their peak device voltage at ff_cold | Bench `ilfd`: peak device voltage 1.888 / 1.811 / 1.950 V (ILFD), 1.800 / 1.735 / 1.890 V (CML) at tt / ss_hot / ff_cold; bench `vco` found 2.35 to 2.47 V in the VCO's bank switches and 2.0 V on its top varactor slices, mended (off switch gates to ib, varactor taps at 0.91 vdd): 1.800 / 1.710 / 1.890 V, every device at most vdd (clean-clone CI run) |
