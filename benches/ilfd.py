@@ -9,7 +9,8 @@ import sequence  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v: 0.983, 0.959, 1.095)
+# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v: 0.983, 0.959, 1.095);
+# at any other corner (the crossings of make crossings) bench vco's swing_v there, in $VCO_SWING_V
 VCO_SWING = {"tt": 0.99, "ss_hot": 0.95, "ff_cold": 1.10}
 SPAN = 0.12           # bisection brackets: the start frequency -+12%
 STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz)
@@ -22,9 +23,13 @@ VECTORS = "v(vinp)-v(vinn) v(tp)-v(tn) v(xilfd.gp)-v(xilfd.gn) i(vilfd) i(vcml)"
 
 def ain():
     c = spice.corner()["name"]
-    if c not in VCO_SWING:
-        raise MeasureError(f"no VCO swing known at corner {c}")
-    return VCO_SWING[c]
+    if c in VCO_SWING:
+        return VCO_SWING[c]
+    v = os.environ.get("VCO_SWING_V")
+    if not v:
+        raise MeasureError(f"no VCO swing known at corner {c}: give bench vco's swing_v there "
+                           "in $VCO_SWING_V")
+    return float(v)
 
 
 def run_ilfd(tag, extra="", nvec=5, save="", **params):
