@@ -30,14 +30,16 @@ VCO_SHORT = "python3 benches/crossings.py vco_short"
 SHOWN = {
     "bias": ["icp_r_v", "startup_ns"], "pfd": ["reset_ps", "up_dn_skew_ps"],
     "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
-    "vco": ["f_low_ghz", "f_high_ghz", "swing_v"], "cml_buf": ["swing_v", "i_ma"],
-    "ilfd": ["lock_low_ghz", "lock_high_ghz"], "align": ["first_err_worst_ns", "release_margin_ns"],
+    "vco": ["f_low_ghz", "f_high_ghz", "swing_v", "vpeak_vco_v"], "cml_buf": ["swing_v", "i_ma"],
+    "ilfd": ["lock_low_ghz", "lock_high_ghz", "vpeak_ilfd_v", "vpeak_cml_v"], "align": ["first_err_worst_ns", "release_margin_ns"],
     "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
     "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
 }
 TARGETS = {
     ("cp", "mismatch_pct"): (None, 2.0),
     ("cml_buf", "swing_v"): (0.7, None),
+    ("vco", "vpeak_vco_v"): (None, 1.98), ("ilfd", "vpeak_ilfd_v"): (None, 1.98),
+    ("ilfd", "vpeak_cml_v"): (None, 1.98),
     ("align", "first_err_worst_ns"): (None, 0.5), ("align", "release_margin_ns"): (0.1, None), ("div2", "band_ok"): (1, None),
     ("div5", "reset_ok"): (1, None), ("div4", "gray_ok"): (1, None),
     ("ilfd_buf", "f_out_mhz"): (1499, 1501), ("div2", "f_out_mhz"): (749, 751),
@@ -48,7 +50,8 @@ TARGETS = {
 def vco_short():
     """Bench vco's f_low_ghz, f_high_ghz and swing_v, the swing found at 4.5 GHz as that bench
     finds it (the band that holds 4.5 GHz nearest the window's middle, 50 mV either side) but
-    with the band by bisection at the window's middle instead of all 16 bands."""
+    with the band by bisection at the window's middle instead of all 16 bands; vpeak_vco_v in the
+    run of largest swing among these."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import numpy as np
     import spice
@@ -58,8 +61,8 @@ def vco_short():
 
     def freq(b, v):
         if (b, v) not in runs:
-            runs[b, v] = vco.vco_freq(b, v, f"vco_b{b:02d}_v{int(round(v * 100)):03d}")
-        return runs[b, v]
+            runs[b, v] = vco.vco_run(b, v, f"vco_b{b:02d}_v{int(round(v * 100)):03d}")
+        return runs[b, v][0]
 
     def bench():
         lo, mid, hi = vco.WINDOW
@@ -89,6 +92,8 @@ def vco_short():
         _, sw_lo, _ = vco.vco_run(b45, v45 - vco.KVCO_STEP, "vco_kvco_lo")
         _, sw_hi, _ = vco.vco_run(b45, v45 + vco.KVCO_STEP, "vco_kvco_hi")
         figs.update(kvco_band=b45, kvco_vctrl_v=v45, swing_v=(sw_lo + sw_hi) / 2)
+        b_pk, v_pk = max(runs, key=lambda k: runs[k][1])
+        figs.update(swing_max_v=runs[b_pk, v_pk][1], vpeak_vco_v=vco.vco_peak(b_pk, v_pk, "vco_peak"))
         return figs
     spice.main(bench)
 
@@ -249,9 +254,10 @@ def write_table(results, only, corners):
               "The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing",
               "at 4.5 GHz in the band nearest the window's middle (found by bisection of the bands at",
               "0.85 V), which drives the ilfd bench at that crossing as the vco bench's swing does at the",
-              "three corners.",
+              "three corners; its peak device voltage is taken in the run of largest swing among its runs.",
               "Design targets checked beside the rows: pump up/down mismatch at most 2% over the window,",
-              "the CML swing at least 0.7 V at 4.6 GHz, the dividers' own checks and output frequencies.", "",
+              "the CML swing at least 0.7 V at 4.6 GHz, no device above 1.98 V (the VCO's, the ILFD's and the",
+              "CML buffer's in lock), the dividers' own checks and output frequencies.", "",
               "## Findings", ""]
     found = [f"- {name}, {b}: {m}" for name, _, _ in CROSSINGS for b in only
              for m in results[name, b][1]]

@@ -220,6 +220,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   to damp its common mode, which rang at 27.5 GHz with 1 V. Fix: the model's centre tap reaches
   vdd through 50 ohm, as the VCO's pair damps it: 1.80 V at tt. Run: scratch start run of
   `benches/ilfd.py` at tt, the device terminals written.
+- **Bench ilfd did not run at the crossings.** Symptom: "no VCO swing known at corner ss_cold" at
+  all four crossings of `make crossings`. Cause: the bench drives the CML buffer with the VCO's
+  swing from a table of the three sign-off corners, and the VCO's swing at 4.5 GHz moves from 0.73
+  to 1.37 V over the crossings. Fix: at any other corner the bench takes the vco bench's swing there
+  (`$VCO_SWING_V`), which `make crossings` measures first at each crossing; the table stays for the
+  three corners, whose figures are unchanged (tt: the same figures as the CI run). Run: `make
+  crossings`, and `signoff sim signoff/hagli.toml ilfd --corner tt`.
 
 ## lpf
 - **The vctrl node carries 0.64 pF, not the 0.2 pF assumed.** Symptom: the vctrl node measured
