@@ -17,18 +17,22 @@ Source: transistors (the schematic netlists of `blocks/`).
 |---|---|---|---|---|---|
 | bias | icp_r_v | 4.862 | 4.868 | 4.628 | 5.224 |
 | bias | startup_ns | 164.9 | 85.81 | 133 | 97.16 |
-| pfd | reset_ps | failed | 221.3 | 177.9 | 296.4 |
-| pfd | up_dn_skew_ps | failed | -25.55 | -18.39 | -36.25 |
+| pfd | reset_ps | 285 | 221.3 | 177.9 | 296.4 |
+| pfd | up_dn_skew_ps | -19.13 | -25.55 | -18.39 | -36.25 |
 | cp | mismatch_pct | 0.7929 | 0.8013 | 0.2047 | 1.229 |
 | cp | leak_na | 0.005173 | 0.07981 | 0.007105 | 0.03138 |
 | lpf | r_kohm | 9.914 | 8.227 | 10.07 | 8.099 |
 | lpf | c1_pf | 32.92 | 26.11 | 32.92 | 26.11 |
 | vco | f_low_ghz | 3.896 | 4.335 | 3.901 | 4.33 |
 | vco | f_high_ghz | 4.681 | 5.167 | 4.695 | 5.147 |
+| vco | swing_v | 0.7253 | 1.365 | 0.7739 | 1.346 |
+| vco | vpeak_vco_v | 1.71 | 1.869 | 1.89 | 1.932 |
 | cml_buf | swing_v | 0.5174 | 0.5011 | 0.4666 | 0.5506 |
 | cml_buf | i_ma | 4.261 | 7.823 | 4.029 | 8.258 |
-| ilfd | lock_low_ghz | failed | failed | failed | failed |
-| ilfd | lock_high_ghz | failed | failed | failed | failed |
+| ilfd | lock_low_ghz | 4.386 | 4.462 | 4.431 | 4.436 |
+| ilfd | lock_high_ghz | 4.591 | 4.637 | 4.601 | 4.618 |
+| ilfd | vpeak_ilfd_v | 1.767 | 1.821 | 1.94 | 1.824 |
+| ilfd | vpeak_cml_v | 1.71 | 2.012 | 1.89 | 2.083 |
 | ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 |
 | ilfd_buf | duty_pct | 50.29 | 51.13 | 48.84 | 51.15 |
 | div2 | f_out_mhz | 750 | 750 | 750 | 750 |
@@ -43,18 +47,23 @@ Source: transistors (the schematic netlists of `blocks/`).
 | drv | rise_ps | 136.2 | 113.5 | 96.59 | 129.4 |
 
 Not run: loop (30 to 45 minutes a corner; its blocks run here one by one).
-The vco bench runs in its short form: band 0 at vctrl 0.35 V and band 15 at 1.35 V.
+The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing
+at 4.5 GHz in the band nearest the window's middle (found by bisection of the bands at
+0.85 V), which drives the ilfd bench at that crossing as the vco bench's swing does at the
+three corners; its peak device voltage is taken in the run of largest swing among its runs.
 Design targets checked beside the rows: pump up/down mismatch at most 2% over the window,
-the CML swing at least 0.7 V at 4.6 GHz, the dividers' own checks and output frequencies.
+the CML swing at least 0.7 V at 4.6 GHz, no device above 1.98 V (the VCO's, the ILFD's and the
+CML buffer's in lock), the dividers' own checks and output frequencies.
 
 ## Findings
 
-- ss_cold, pfd: failed: no result in 10 minutes
 - ss_cold, cml_buf: swing_v = 0.5174, design target at least 0.7
-- ss_cold, ilfd: failed: bench failed after 31 s: no VCO swing known at corner ss_cold
+- ss_cold, ilfd: lock_high_ghz = 4.591, row ilfd_lock_high missed
 - ff_hot_1v71, cml_buf: swing_v = 0.5011, design target at least 0.7
-- ff_hot_1v71, ilfd: failed: bench failed after 51 s: no VCO swing known at corner ff_hot_1v71
+- ff_hot_1v71, ilfd: lock_low_ghz = 4.462, row ilfd_lock_low missed
+- ff_hot_1v71, ilfd: vpeak_cml_v = 2.012, design target at most 1.98
 - ff_rc_high, cml_buf: swing_v = 0.4666, design target at least 0.7
-- ff_rc_high, ilfd: failed: bench failed after 36 s: no VCO swing known at corner ff_rc_high
+- ff_rc_high, ilfd: lock_low_ghz = 4.431, row ilfd_lock_low missed
 - ss_rc_low, cml_buf: swing_v = 0.5506, design target at least 0.7
-- ss_rc_low, ilfd: failed: bench failed after 37 s: no VCO swing known at corner ss_rc_low
+- ss_rc_low, ilfd: lock_low_ghz = 4.436, row ilfd_lock_low missed
+- ss_rc_low, ilfd: vpeak_cml_v = 2.083, design target at most 1.98
