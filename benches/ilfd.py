@@ -9,8 +9,9 @@ import sequence  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v: 0.983, 0.959, 1.095);
-# at any other corner (the crossings of make crossings) bench vco's swing_v there, in $VCO_SWING_V
+# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v: 0.983, 0.959,
+# 1.095); at any other corner (the crossings of make crossings) bench vco's swing_v there, in
+# $VCO_SWING_V
 VCO_SWING = {"tt": 0.99, "ss_hot": 0.95, "ff_cold": 1.10}
 SPAN = 0.12           # bisection brackets: the start frequency -+12%
 STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz)
