@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings clean logic reset-test
+.PHONY: test unit signoff sim lock plots crossings step-compare clean logic reset-test
 
 # The tests: the measurement code's own, the logic's reset test, then the whole sign-off (its last line
 # is the verdict)
@@ -53,6 +53,15 @@ reset-test:
 # the three of the sign-off (docs/crossings.md)
 crossings:
 	$(PY) benches/crossings.py
+
+# Once and outside CI: the model against the whole transistor loop at tt, a phase step and a
+# frequency step of 1 us each on transistors (about 70 minutes, the two at once), then the model
+# from the same starts (docs/attempts/model_step.md)
+step-compare:
+	$(PY) benches/step_compare.py transistors
+	$(PY) benches/step_compare.py model
+	$(PY) benches/plot_step.py build/step_compare/tt build/step_compare/model_1 \
+		docs/plots/model_vs_transistor_tt.png
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
