@@ -29,7 +29,7 @@ fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=80, sharex=True)
 steps = [("phase_step", "phase step, feedback {:+.2f} ns at the start"),
          ("freq_step", "frequency step, vctrl started 50 mV high")]
 for col, (tag, title) in enumerate(steps):
-    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_traces.txt"))
+    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_grid.txt"))
     md = np.loadtxt(os.path.join(model_dir, f"{tag}_model.txt"))
     for row, (k, scale) in enumerate(((1, 1), (2, 1e12))):
         for src, d, style in (("transistors", tr, "-"), ("model", md, "--")):

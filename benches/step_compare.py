@@ -156,13 +156,30 @@ def curve_vctrl(info, f):
     return 0.85 + dv
 
 
+def transistor_trace(tag, st, step=1e-9):
+    """The transistor run as the model's closed case writes its own: vctrl and the phase error
+    at the detector (held from one feedback edge to the next, the start's error before the
+    first) every step from the first reference edge, so that model/compare.py treats both alike."""
+    import loop
+    import measure
+    vdd = loop.spice.corner()["vdd"]
+    t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(RUN, f"{tag}.txt"), 4)
+    t = t - st["tref0_s"] - loop.REF_HALF_EDGE
+    ref_up = measure.crossings(t, ref, vdd / 2)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    tf, err = measure.phase_errors(ref_up, fb_up[fb_up > -loop.T_REF / 2], loop.T_REF)
+    grid = np.arange(0.0, t[-1], step)
+    k = np.searchsorted(tf, grid, side="right")
+    pe = np.where(k > 0, err[np.maximum(k - 1, 0)], st["err_s"])
+    return grid, np.interp(grid, t, vctrl), pe
+
+
 def model(attempt="1", *sets):
     """The model's closed case from each transistor step's start, its figures against the
     transistors' (model/compare.py), for vctrl and for the phase error."""
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import compare
-    sys.path.insert(0, HERE)
-    import measure
+    signoff_env()
     info = json.load(open(os.path.join(RUN, "start.json")))
     fit = json.load(open(os.path.join(RUN, "fit.json")))
     extra = {k: float(v) for k, v in (s.split("=") for s in sets)}
@@ -173,7 +190,8 @@ def model(attempt="1", *sets):
     figs = {}
     for tag in ("phase_step", "freq_step"):
         st = json.load(open(os.path.join(RUN, f"{tag}.json")))
-        tr = np.loadtxt(os.path.join(RUN, f"{tag}_traces.txt"))
+        tr = np.column_stack(transistor_trace(tag, st))
+        np.savetxt(os.path.join(RUN, f"{tag}_grid.txt"), tr, header="t_s vctrl_v phase_err_s")
         v0 = curve_vctrl(info, st["f_vco_hz"])
         tm, vm, em = compare.closed_traces(params, info["band"], info["code"], v0, st["err_s"],
                                            os.path.join(d, tag), tstop=tr[-1, 0])
