@@ -149,11 +149,35 @@ def fitted_params(path, info, fit, extra=None):
     return p
 
 
-def curve_vctrl(info, f):
-    """The vctrl at which the band's fitted tuning curve gives f."""
-    k2, k1, c = info["k2"], info["k1"], info["f0_hz"] - f
-    dv = (-c / k1) if abs(k2) < 1e-3 else (-k1 + math.sqrt(k1 * k1 - 4 * k2 * c)) / (2 * k2)
-    return 0.85 + dv
+def model_vctrl(p, band, f):
+    """The vctrl at which the model's VCO (model/vco.sv) runs f in the band."""
+    fb = p[f"vco_f_b{band}_mhz"] * 1e6
+    k1 = p["vco_kvco_mhz_per_v"] * 1e6 * (fb / 4.5e9) ** 3
+    k2 = p["vco_curv_mhz_per_v2"] * 1e6
+    c = fb - f
+    dv = -c / k1 if abs(k2) < 1e-3 else (-k1 + math.sqrt(k1 * k1 - 4 * k2 * c)) / (2 * k2)
+    return p["cp_hold_v"] + dv
+
+
+def deck_curve():
+    """The VCO's frequency against vctrl in the whole transistor deck, from the start runs (the
+    36 cycles before the release, vctrl's mean over them): the model's VCO names that give it,
+    a quadratic about the hold voltage through every point."""
+    import measure
+    pts = []
+    for name in sorted(n[:-4] for n in os.listdir(RUN) if "_first" in n and n.endswith(".log")):
+        v = measure.read_values(os.path.join(RUN, f"{name}.log"), ["t_vco_a", "t_vco_b"])
+        t, (_, _, vctrl, _) = measure.read_wrdata(os.path.join(RUN, f"{name}.txt"), 4)
+        w = (t >= v["t_vco_a"]) & (t <= v["t_vco_b"])
+        pts.append((float(np.trapezoid(vctrl[w], t[w]) / (t[w][-1] - t[w][0])),
+                    36 / (v["t_vco_b"] - v["t_vco_a"])))
+    if len(pts) < 3:
+        raise SystemExit(f"{len(pts)} start runs: too few for the deck's curve")
+    v, f = np.array(pts).T
+    k2, k1, f0 = np.polyfit(v - 0.85, f, 2)
+    g = (f0 / 4.5e9) ** 3
+    print("deck's VCO: " + ", ".join(f"{a:.4f} V {b / 1e9:.5f} GHz" for a, b in pts), file=sys.stderr)
+    return {"vco_kvco_mhz_per_v": k1 / g / 1e6, "vco_curv_mhz_per_v2": k2 / 1e6}, f0 / 1e6
 
 
 def transistor_trace(tag, st, step=1e-9):
@@ -182,17 +206,24 @@ def model(attempt="1", *sets):
     signoff_env()
     info = json.load(open(os.path.join(RUN, "start.json")))
     fit = json.load(open(os.path.join(RUN, "fit.json")))
-    extra = {k: float(v) for k, v in (s.split("=") for s in sets)}
+    extra = {}
+    for a in sets:
+        if a == "deck_vco":
+            names, f0 = deck_curve()
+            extra.update(names, **{f"vco_f_b{info['band']}_mhz": f0})
+        else:
+            k, v = a.split("=")
+            extra[k] = float(v)
     d = os.path.join(OUT, f"model_{attempt}")
     os.makedirs(d, exist_ok=True)
     params = os.path.join(d, "params.txt")
-    fitted_params(params, info, fit, extra)
+    p = fitted_params(params, info, fit, extra)
     figs = {}
     for tag in ("phase_step", "freq_step"):
         st = json.load(open(os.path.join(RUN, f"{tag}.json")))
         tr = np.column_stack(transistor_trace(tag, st))
         np.savetxt(os.path.join(RUN, f"{tag}_grid.txt"), tr, header="t_s vctrl_v phase_err_s")
-        v0 = curve_vctrl(info, st["f_vco_hz"])
+        v0 = model_vctrl(p, info["band"], st["f_vco_hz"])
         tm, vm, em = compare.closed_traces(params, info["band"], info["code"], v0, st["err_s"],
                                            os.path.join(d, tag), tstop=tr[-1, 0])
         np.savetxt(os.path.join(d, f"{tag}_model.txt"), np.column_stack([tm, vm, em]),
