@@ -1,5 +1,6 @@
 """Draw the model against the whole transistor loop at tt for the phase step and the frequency
-step: vctrl (a reference period's mean) and the phase error at the detector.
+step: vctrl and the phase error at the detector, each a mean over the reference period centred
+on its time (the traces that benches/step_compare.py compares).
 Usage: python3 benches/plot_step.py RUN_DIR MODEL_DIR OUT.png"""
 import os
 import sys
@@ -15,26 +16,17 @@ figs = {}
 for line in open(os.path.join(model_dir, "figures.txt")):
     k, _, v = line.partition(" = ")
     figs[k.strip()] = float(v)
-t_ref = 1 / 150e6
-
-
-def period_mean(t, x):
-    """x averaged over one reference period, as the comparison reads it."""
-    grid = np.arange(t[0], t[-1], t_ref / 20)
-    xs = np.convolve(np.interp(grid, t, x), np.ones(20) / 20, mode="valid")
-    return grid[: len(xs)] + t_ref / 2, xs
 
 
 fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=80, sharex=True)
 steps = [("phase_step", "phase step, feedback {:+.2f} ns at the start"),
          ("freq_step", "frequency step, vctrl started 50 mV high")]
 for col, (tag, title) in enumerate(steps):
-    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_grid.txt"))
-    md = np.loadtxt(os.path.join(model_dir, f"{tag}_model.txt"))
+    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_mean.txt"))
+    md = np.loadtxt(os.path.join(model_dir, f"{tag}_mean.txt"))
     for row, (k, scale) in enumerate(((1, 1), (2, 1e12))):
         for src, d, style in (("transistors", tr, "-"), ("model", md, "--")):
-            t, x = period_mean(d[:, 0], d[:, k])
-            ax[row, col].plot(t * 1e6, x * scale, style, lw=1.2, label=src)
+            ax[row, col].plot(d[:, 0] * 1e6, d[:, k] * scale, style, lw=1.2, label=src)
         ax[row, col].grid(alpha=0.3)
     err = tr[0, 2] * 1e9 if tag == "phase_step" else 0.0
     ax[0, col].set_title(title.format(err) + f"\nlargest error {figs[f'{tag}_err_pct']:.0f}%",

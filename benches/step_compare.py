@@ -16,6 +16,9 @@ CONFIG = "signoff/hagli.toml"
 CORNER = "tt"
 CYCLES = 150                 # reference cycles of each transistor run, about 1.0 us
 START_ERR = 0.5e-9           # the phase step's size, bench loop's START_ERR_MIN
+T_REF = 1 / 150e6
+GRID_S = 0.1e-9              # the compared traces' step
+MODEL_STEP_NS = 0.02         # the model's trace step: its pump pulses are 0.2 ns wide
 FIT_NAMES = ("vco_f_b{band}_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "cp_icp_ua",
              "cp_mismatch_pct", "lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf", "pfd_reset_ps")
 
@@ -180,10 +183,21 @@ def deck_curve():
     return {"vco_kvco_mhz_per_v": k1 / g / 1e6, "vco_curv_mhz_per_v2": k2 / 1e6}, f0 / 1e6
 
 
-def transistor_trace(tag, st, step=1e-9):
-    """The transistor run as the model's closed case writes its own: vctrl and the phase error
-    at the detector (held from one feedback edge to the next, the start's error before the
-    first) every step from the first reference edge, so that model/compare.py treats both alike."""
+def period_mean(t, x, grid):
+    """x's exact mean over the reference period centred on each grid time (the window clipped
+    at the first reference edge, t = 0). vctrl carries the tank's ripple at twice the VCO
+    frequency, 80 mV peak to peak at tt, which a sampled trace would alias."""
+    t_ref = 1 / 150e6
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
+    lo = np.maximum(grid - t_ref / 2, 0.0)
+    hi = grid + t_ref / 2
+    return (np.interp(hi, t, q) - np.interp(lo, t, q)) / (hi - lo)
+
+
+def transistor_trace(tag, st):
+    """The transistor run from its first reference edge: t, vctrl and the phase error at the
+    detector (held from one feedback edge to the next, the start's error before the first), as
+    the model's closed case writes its own."""
     import loop
     import measure
     vdd = loop.spice.corner()["vdd"]
@@ -192,10 +206,10 @@ def transistor_trace(tag, st, step=1e-9):
     ref_up = measure.crossings(t, ref, vdd / 2)
     fb_up = measure.crossings(t, fb, vdd / 2)
     tf, err = measure.phase_errors(ref_up, fb_up[fb_up > -loop.T_REF / 2], loop.T_REF)
-    grid = np.arange(0.0, t[-1], step)
-    k = np.searchsorted(tf, grid, side="right")
+    w = t >= 0
+    k = np.searchsorted(tf, t[w], side="right")
     pe = np.where(k > 0, err[np.maximum(k - 1, 0)], st["err_s"])
-    return grid, np.interp(grid, t, vctrl), pe
+    return t[w], vctrl[w], pe
 
 
 def model(attempt="1", *sets):
@@ -206,7 +220,7 @@ def model(attempt="1", *sets):
     signoff_env()
     info = json.load(open(os.path.join(RUN, "start.json")))
     fit = json.load(open(os.path.join(RUN, "fit.json")))
-    extra = {}
+    extra = {"closed_step_ns": MODEL_STEP_NS}
     for a in sets:
         if a == "deck_vco":
             names, f0 = deck_curve()
@@ -221,13 +235,17 @@ def model(attempt="1", *sets):
     figs = {}
     for tag in ("phase_step", "freq_step"):
         st = json.load(open(os.path.join(RUN, f"{tag}.json")))
-        tr = np.column_stack(transistor_trace(tag, st))
-        np.savetxt(os.path.join(RUN, f"{tag}_grid.txt"), tr, header="t_s vctrl_v phase_err_s")
+        tt, vt, et = transistor_trace(tag, st)
+        grid = np.arange(0.0, tt[-1] - T_REF / 2, GRID_S)
+        tr = np.column_stack([grid, period_mean(tt, vt, grid), period_mean(tt, et, grid)])
         v0 = model_vctrl(p, info["band"], st["f_vco_hz"])
         tm, vm, em = compare.closed_traces(params, info["band"], info["code"], v0, st["err_s"],
-                                           os.path.join(d, tag), tstop=tr[-1, 0])
-        np.savetxt(os.path.join(d, f"{tag}_model.txt"), np.column_stack([tm, vm, em]),
-                   header="t_s vctrl_v phase_err_s")
+                                           os.path.join(d, tag), tstop=tt[-1])
+        md = np.column_stack([grid, period_mean(tm, vm, grid), period_mean(tm, em, grid)])
+        head = "t_s vctrl_v phase_err_s, means over the reference period centred on t"
+        np.savetxt(os.path.join(RUN, f"{tag}_mean.txt"), tr, header=head)
+        np.savetxt(os.path.join(d, f"{tag}_mean.txt"), md, header=head)
+        tm, vm, em = md.T
         figs[f"{tag}_model_vctrl0_v"] = v0
         errs = []
         for name, col, unit, scale in (("vctrl", 1, "mv", 1e3), ("err", 2, "ps", 1e12)):
