@@ -59,7 +59,8 @@ crossings:
 # from the same starts (docs/attempts/model_step.md)
 step-compare:
 	$(PY) benches/step_compare.py transistors
-	$(PY) benches/step_compare.py model
+	$(PY) benches/step_compare.py model 1
+	$(PY) benches/step_compare.py model 2 deck_vco
 	$(PY) benches/plot_step.py build/step_compare/tt build/step_compare/model_1 \
 		docs/plots/model_vs_transistor_tt.png
 

@@ -19,8 +19,6 @@ START_ERR = 0.5e-9           # the phase step's size, bench loop's START_ERR_MIN
 T_REF = 1 / 150e6
 GRID_S = 0.1e-9              # the compared traces' step
 MODEL_STEP_NS = 0.02         # the model's trace step: its pump pulses are 0.2 ns wide
-FIT_NAMES = ("vco_f_b{band}_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "cp_icp_ua",
-             "cp_mismatch_pct", "lpf_r_kohm", "lpf_c1_pf", "lpf_c2_pf", "pfd_reset_ps")
 
 
 def signoff_env():

@@ -369,6 +369,14 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   `tb/params_tt.txt`, which fails with the old table. Run: `signoff sim signoff/hagli.toml model
   --corner tt`, its power-up with a per-window monitor, then `model/sim.py` on its parameters.
 
+- **A sampled vctrl read 40 mV high.** Symptom: the whole transistor loop's vctrl, sampled every
+  1 ns for the comparison with the model, settled at 0.917 V where its exact mean over a reference
+  period is 0.878 V. Cause: vctrl carries the tank's ripple at twice the VCO frequency, 80 mV peak
+  to peak at tt; locked at 9 GHz, a 1 ns sample lands on the same phase of it every time (and
+  `model/compare.py` samples every 1/20 of a reference period, no better). Fix: the step
+  comparison gives both traces as exact means over the reference period, from the integral.
+  Run: `benches/step_compare.py transistors` at tt, its phase step.
+
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
   due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.

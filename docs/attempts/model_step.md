@@ -1,0 +1,98 @@
+# Attempts: the model against the whole transistor loop (rows model_phase_step, model_freq_step)
+
+The rows ask for at most 20% as the largest error of the model's peak, peak time and settling
+time against the whole transistor loop's, for a phase step (`loop.phase_step_err_pct`) and a
+frequency step (`loop.freq_step_err_pct`). Bench `loop` runs ten reference cycles on transistors,
+too short for a settling time, so these runs are made once and outside CI, at tt only, by
+`make step-compare` (`benches/step_compare.py`, plot `benches/plot_step.py`).
+
+## Method
+
+- Environment: signoff's own tt header (from `signoff sim signoff/hagli.toml div4 --corner tt`)
+  and every cell of bench `loop` in one netlist, with the variables that signoff sets, as
+  `benches/crossings.py` builds them. The deck is `benches/loop.sp` at the kit's solver defaults
+  with bench loop's maximum step of 4.4 ps, one thread a run, no device bypass.
+- Start: bench loop's own functions (`benches/loop.py`, imported): the ILFD trim (code 4, its
+  trim-state frequency 1496.39 MHz), the band search (band 8), the band's tuning curve, then
+  `transistor_start`, which corrects vctrl until the whole deck's VCO runs within 0.05% of
+  4.5 GHz before the release at 40 ns: 0.9680 V gave 4.51122 GHz, 0.8841 V gave 4.50101 GHz.
+- Phase step: `transistor_run` from vctrl 0.8841 V with the reference 0.5 ns before the
+  feedback's first edge (feedback late, bench loop's sign at tt since 3 x 1496.39 MHz lies below
+  4.5 GHz), 150 reference cycles.
+- Frequency step: a start 50 mV higher, 0.9341 V (the VCO at 4.50704 GHz, 0.156% fast), no
+  phase error, 150 reference cycles.
+- Model: `model/sim.py --case closed` (through `model/compare.py`) from the same band, code and
+  phase error, at the vctrl where the model's VCO runs the transistor start's frequency, for the
+  same length. Its parameters: `model/params_default.txt` (nominal, not a tt fit) with the loop's
+  parameters fitted at tt from the block benches in the same run: the band's tuning curve (bench
+  loop's three-point fit: 4484.14 MHz at 0.85 V, 136.6 MHz/V at 4.5 GHz, -6.6 MHz/V^2), the
+  ILFD's trim-state frequency, the pump at the start's vctrl (392.1 uA, -0.13% up/down), the
+  filter (9.03 kOhm, 29.43 pF, C2 0.387 pF and 0.581 pF of vctrl node) and the detector's reset
+  pulse (224 ps). Bench `model`'s full fit (its run folder) was not run: it takes two cores for
+  half an hour, which the two transistor runs held.
+- Figures: `model/compare.py`'s `response_figures` and `response_error_pct` on vctrl and on the
+  phase error at the detector (the error held from one feedback edge to the next), each given as
+  its exact mean over the reference period centred on each 0.1 ns, both sources alike (the model
+  written every 20 ps). Settled: within 5% of the peak deviation from the final value, the mean of
+  the last tenth. A step's figure is the largest error over both traces.
+
+## Runs
+
+`python3 benches/step_compare.py transistors` at tt (commit ac25c8b; the later commits change
+only the model's side): the phase step 3303 s and the frequency step 3377 s of ngspice's elapsed time for
+1.045 us each, run at once beside other helpers' runs; the three 54 ns start runs 120 to 192 s
+each. Then `python3 benches/step_compare.py model 1` (attempt 1) and `model 2 deck_vco`
+(attempt 2), a few seconds each. Folders: `build/step_compare/tt`, `build/step_compare/model_N`.
+
+## Figures at tt (attempt 1)
+
+| Step | Trace | Figure | Transistors | Model | Error |
+|---|---|---|---|---|---|
+| phase | phase error | peak | +499.6 ps | +498.3 ps | 0.3% |
+| phase | phase error | peak time | 3.3 ns | 3.3 ns | 0% |
+| phase | phase error | settling time | 494.7 ns | 522.7 ns | 5.7% |
+| phase | vctrl | peak | +221.4 mV | +226.5 mV | 2.3% |
+| phase | vctrl | peak time | 22.7 ns | 20.0 ns | 11.8% |
+| phase | vctrl | settling time | 349.7 ns | 191.7 ns | **45.2%** |
+| frequency | phase error | peak | -75.7 ps | -75.8 ps | 0.1% |
+| frequency | phase error | peak time | 116.3 ns | 123.3 ns | 6.0% |
+| frequency | phase error | settling time | 687.3 ns | 699.0 ns | 1.7% |
+| frequency | vctrl | peak | +55.1 mV | +50.0 mV | **10.5%** |
+| frequency | vctrl | peak time | 3.3 ns | 3.3 ns | 0% |
+| frequency | vctrl | settling time | 458.3 ns | 506.7 ns | 10.5% |
+
+`phase_step_err_pct` = 45.2 (5.7 on the phase error alone), `freq_step_err_pct` = 10.5 (6.0 on
+the phase error alone). Plot: `docs/plots/model_vs_transistor_tt.png`.
+
+## Attempts
+
+| # | What was tried | Figure | Run | Enough? |
+|---|---|---|---|---|
+| 1 | the model with the loop's parameters fitted at tt (above) | phase step 45.2%, frequency step 10.5% | `step_compare.py model 1` | frequency step met at tt; phase step missed by vctrl's settling time alone |
+| 2 | the VCO's curve from the whole deck's three start runs (0.8846 V 4.50101 GHz, 0.9346 V 4.50704, 0.9685 V 4.51122), a quadratic: 117 MHz/V, +32.9 MHz/V^2, 4496.93 MHz at 0.85 V, about 11% below the vco bench's slope | phase step 40.6% (phase error 11.7%: settles in 552.7 ns), frequency step 19.9% (phase error 14.9%: peak -82.7 ps at 133.7 ns) | `step_compare.py model 2 deck_vco` | no: the vctrl figures barely move and the phase error fits worse; not kept |
+
+## Why the phase step misses
+
+The phase error follows the transistors within 6% in both steps: the pump current, the filter
+and the vco bench's Kvco give the loop's bandwidth and damping. The miss is vctrl's settling time
+in the phase step, a figure on a knife edge: the transistors' vctrl undershoots its final value
+by 5.11% of its peak, just outside the 5% band, so it counts as settled only at 350 ns, while the
+model's undershoot is 3.35% and settles at 192 ns. With a 2% or a 10% band the same traces give
+11.8% (504 against 511 ns, 172 against 166 ns). The frequency step shows the same deeper
+undershoot on transistors (19.1% of the peak against 14.6%).
+
+What could deepen vctrl's undershoot without moving the phase error:
+- Kvco: a lower slope in the whole deck (attempt 2) slows the model's phase error and leaves
+  vctrl's undershoot where it was, so the vco bench's slope stays. The deck's own slope, read
+  before the release with the dividers held, is not the loop's.
+- Pump current and filter: they set the phase error's decay and overshoot, which agree within 6%.
+- The detector's dead zone and delay: the reset pulse (224 ps) removes any dead zone, and a
+  feedback path's delay under 1 ns costs under 1 degree at the loop's 2.5 MHz.
+- Not in the model: the VCO's ripple at twice its frequency on vctrl (80 mV peak to peak at tt)
+  and the pump's output charge at each pulse, both of which shift vctrl's mean against the VCO's
+  mean frequency. These are the next suspects, and neither is a parameter of the present model.
+
+The rows stay pending: they run at tt only, outside CI. Running them in CI at three corners
+takes two 1.05 us whole-deck runs a corner (55 to 57 minutes each at one thread beside one other
+run, plus about 10 minutes of start and block fits), beyond the 30 minutes a corner that CI
+allows.
