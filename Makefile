@@ -55,12 +55,17 @@ crossings:
 	$(PY) benches/crossings.py
 
 # Once and outside CI: the model against the whole transistor loop at tt, a phase step and a
-# frequency step of 1 us each on transistors (about 70 minutes, the two at once), then the model
-# from the same starts (docs/attempts/model_step.md)
+# frequency step of 1 us each on transistors (about 60 minutes, the two at once), then the model
+# from the same starts in each recorded fit (docs/attempts/model_step.md)
 step-compare:
 	$(PY) benches/step_compare.py transistors
 	$(PY) benches/step_compare.py model 1
 	$(PY) benches/step_compare.py model 2 deck_vco
+	signoff sim signoff/hagli.toml model --corner tt --out build/signoff/model_tt
+	$(PY) benches/step_compare.py model 3 base=build/signoff/model_tt/spec/model/tt/params.txt
+	$(PY) benches/step_compare.py pump_gain
+	$(PY) benches/step_compare.py model 4 deck_vco pump_gain=500
+	$(PY) benches/step_compare.py model 5 deck_vco pump_gain=100
 	$(PY) benches/plot_step.py build/step_compare/tt build/step_compare/model_1 \
 		docs/plots/model_vs_transistor_tt.png
 

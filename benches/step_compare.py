@@ -123,6 +123,26 @@ def transistors():
         fp.result(), ff.result()
 
 
+def pump_gain():
+    """The detector and pump's charge a period per second of phase error at the start's vctrl,
+    as an equivalent current: bench pump's deck (ideal clocks, vctrl held) at +-0.1 and
+    +-0.5 ns."""
+    signoff_env()
+    import pump
+    st = json.load(open(os.path.join(RUN, "phase_step.json")))
+    vc = round(st["vctrl0_v"], 3)
+    out = {"vctrl_v": vc}
+    for dt in (0.1e-9, 0.5e-9):
+        i_p = pump.pump_current(f"gain_p{dt * 1e12:.0f}", vc, dt)[2]
+        i_m = pump.pump_current(f"gain_m{dt * 1e12:.0f}", vc, -dt)[2]
+        out[f"icp_eff_{dt * 1e12:.0f}ps_ua"] = (i_p - i_m) / (2 * dt) * T_REF * 1e6
+        out[f"offset_{dt * 1e12:.0f}ps_ua"] = (i_p + i_m) / 2 * 1e6
+    with open(os.path.join(RUN, "pump_gain.json"), "w") as f:
+        json.dump(out, f, indent=1)
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+
+
 def fitted_params(path, info, fit, extra=None):
     """model/params_default.txt with the loop's parameters fitted at tt: the band's tuning curve
     from bench loop's fit, the ILFD's trim-state frequency at its code, the pump, the filter with
@@ -219,8 +239,15 @@ def model(attempt="1", *sets):
     info = json.load(open(os.path.join(RUN, "start.json")))
     fit = json.load(open(os.path.join(RUN, "fit.json")))
     extra = {"closed_step_ns": MODEL_STEP_NS}
+    base = None
     for a in sets:
-        if a == "deck_vco":
+        if a.startswith("base="):
+            base = a[5:]
+        elif a.startswith("pump_gain="):
+            # the pump's charge gain at +-dt ps from bench pump's deck (step_compare.py pump_gain)
+            g = json.load(open(os.path.join(RUN, "pump_gain.json")))
+            extra["cp_icp_ua"] = g[f"icp_eff_{a[10:]}ps_ua"]
+        elif a == "deck_vco":
             names, f0 = deck_curve()
             extra.update(names, **{f"vco_f_b{info['band']}_mhz": f0})
         else:
@@ -229,7 +256,14 @@ def model(attempt="1", *sets):
     d = os.path.join(OUT, f"model_{attempt}")
     os.makedirs(d, exist_ok=True)
     params = os.path.join(d, "params.txt")
-    p = fitted_params(params, info, fit, extra)
+    if base:
+        # a whole parameter file (bench model's fit at tt) in place of the loop's own fits
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import fit as model_fit
+        p = dict(model_fit.read_params(base), **extra)
+        model_fit.write_params(params, p, [f"{base} with {extra}"])
+    else:
+        p = fitted_params(params, info, fit, extra)
     figs = {}
     for tag in ("phase_step", "freq_step"):
         st = json.load(open(os.path.join(RUN, f"{tag}.json")))
@@ -262,4 +296,4 @@ def model(attempt="1", *sets):
 
 
 if __name__ == "__main__":
-    {"transistors": transistors, "model": model}[sys.argv[1]](*sys.argv[2:])
+    {"transistors": transistors, "pump_gain": pump_gain, "model": model}[sys.argv[1]](*sys.argv[2:])

@@ -28,8 +28,10 @@ too short for a settling time, so these runs are made once and outside CI, at tt
   loop's three-point fit: 4484.14 MHz at 0.85 V, 136.6 MHz/V at 4.5 GHz, -6.6 MHz/V^2), the
   ILFD's trim-state frequency, the pump at the start's vctrl (392.1 uA, -0.13% up/down), the
   filter (9.03 kOhm, 29.43 pF, C2 0.387 pF and 0.581 pF of vctrl node) and the detector's reset
-  pulse (224 ps). Bench `model`'s full fit (its run folder) was not run: it takes two cores for
-  half an hour, which the two transistor runs held.
+  pulse (224 ps). Attempt 3 takes bench `model`'s own tt fit instead (its run folder's
+  `params.txt`, from `signoff sim signoff/hagli.toml model --corner tt --out
+  build/signoff/model_tt`, 17 minutes on two workers), which differs in the whole VCO fit
+  (4485.84 MHz, 137.6 MHz/V, -2.7 MHz/V^2), the ILFD's measured range and the chain's delays.
 - Figures: `model/compare.py`'s `response_figures` and `response_error_pct` on vctrl and on the
   phase error at the detector (the error held from one feedback edge to the next), each given as
   its exact mean over the reference period centred on each 0.1 ns, both sources alike (the model
@@ -41,8 +43,9 @@ too short for a settling time, so these runs are made once and outside CI, at tt
 `python3 benches/step_compare.py transistors` at tt (commit ac25c8b; the later commits change
 only the model's side): the phase step 3303 s and the frequency step 3377 s of ngspice's elapsed time for
 1.045 us each, run at once beside other helpers' runs; the three 54 ns start runs 120 to 192 s
-each. Then `python3 benches/step_compare.py model 1` (attempt 1) and `model 2 deck_vco`
-(attempt 2), a few seconds each. Folders: `build/step_compare/tt`, `build/step_compare/model_N`.
+each. Then `python3 benches/step_compare.py model N ...` for each attempt below, a few seconds
+each, and `step_compare.py pump_gain` (four runs of bench pump's deck at vctrl 0.884 V, fb
+offset by +-0.1 and +-0.5 ns). Folders: `build/step_compare/tt`, `build/step_compare/model_N`.
 
 ## Figures at tt (attempt 1)
 
@@ -66,31 +69,46 @@ the phase error alone). Plot: `docs/plots/model_vs_transistor_tt.png`.
 
 ## Attempts
 
-| # | What was tried | Figure | Run | Enough? |
-|---|---|---|---|---|
-| 1 | the model with the loop's parameters fitted at tt (above) | phase step 45.2%, frequency step 10.5% | `step_compare.py model 1` | frequency step met at tt; phase step missed by vctrl's settling time alone |
-| 2 | the VCO's curve from the whole deck's three start runs (0.8846 V 4.50101 GHz, 0.9346 V 4.50704, 0.9685 V 4.51122), a quadratic: 117 MHz/V, +32.9 MHz/V^2, 4496.93 MHz at 0.85 V, about 11% below the vco bench's slope | phase step 40.6% (phase error 11.7%: settles in 552.7 ns), frequency step 19.9% (phase error 14.9%: peak -82.7 ps at 133.7 ns) | `step_compare.py model 2 deck_vco` | no: the vctrl figures barely move and the phase error fits worse; not kept |
+Largest error of the step (that of the phase error alone in brackets).
+
+| # | What was tried | Phase step | Frequency step | Run | Enough? |
+|---|---|---|---|---|---|
+| 1 | the loop's parameters fitted at tt (above) | 45.2% (5.7%) | 10.5% (6.0%) | `model 1` | frequency step met at tt; the phase step misses by vctrl's settling time alone |
+| 2 | the VCO's curve from the whole deck's three start runs (0.8846 V 4.50101 GHz, 0.9346 V 4.50704, 0.9685 V 4.51122): 117 MHz/V, +32.9 MHz/V^2, 4496.93 MHz at 0.85 V, 11% below the vco bench's slope | 40.6% (11.7%) | 19.9% (14.9%) | `model 2 deck_vco` | no: the phase error now settles late (553 ns) and peaks late in the frequency step (133.7 ns) |
+| 3 | bench model's own tt fit (`params.txt` of its run folder) | 46.4% (4.4%) | 10.9% (4.6%) | `model 3 base=...` | the same as 1: the loop's fit was not the cause |
+| 4 | 2, and the pump's charge gain at +-0.5 ns from bench pump's deck: 402.4 uA where the static current is 392.1 | 42.1% (9.8%) | 17.6% (12.9%) | `model 4 deck_vco pump_gain=500` | no |
+| 5 | 2, and the pump's charge gain at +-0.1 ns: 441.3 uA (the switches' edges add charge to short pulses) | 47.0% (3.3%) | 10.8% (5.4%) | `model 5 deck_vco pump_gain=100` | the best phase error, with the deck's Kvco and the pump's gain both measured; vctrl's settling time unchanged |
+
+The deck's Kvco is confirmed inside the loop: the VCO's frequency over each reference period
+(from the feedback's period) against vctrl's mean over it gives 117.5 MHz/V over the phase step's
+150 cycles and 112 MHz/V over its last 120, so the vco bench's 134 MHz/V is about 12% high in
+the whole deck. Attempt 1 matched the phase error with it only because the pump's gain at small
+errors is about 12% above its static current; attempt 5 takes both from their benches.
 
 ## Why the phase step misses
 
-The phase error follows the transistors within 6% in both steps: the pump current, the filter
-and the vco bench's Kvco give the loop's bandwidth and damping. The miss is vctrl's settling time
+The phase error follows the transistors within 6% in both steps: the model has the loop's
+bandwidth and damping (attempt 1 through two errors of about 12% that cancel, attempt 5 with the
+deck's Kvco and the pump's gain both measured). The miss is vctrl's settling time
 in the phase step, a figure on a knife edge: the transistors' vctrl undershoots its final value
 by 5.11% of its peak, just outside the 5% band, so it counts as settled only at 350 ns, while the
 model's undershoot is 3.35% and settles at 192 ns. With a 2% or a 10% band the same traces give
 11.8% (504 against 511 ns, 172 against 166 ns). The frequency step shows the same deeper
 undershoot on transistors (19.1% of the peak against 14.6%).
 
-What could deepen vctrl's undershoot without moving the phase error:
-- Kvco: a lower slope in the whole deck (attempt 2) slows the model's phase error and leaves
-  vctrl's undershoot where it was, so the vco bench's slope stays. The deck's own slope, read
-  before the release with the dividers held, is not the loop's.
-- Pump current and filter: they set the phase error's decay and overshoot, which agree within 6%.
+No fit moves vctrl's undershoot: 3.3 to 3.8% of the peak in the five attempts against 5.1% on
+transistors (14.6 to 15.8% against 19.1% in the frequency step).
+- Kvco and the pump's gain (attempts 2, 4, 5) set the phase error's decay and overshoot, which
+  agree within 3.3% and 5.4% in attempt 5, and move the undershoot by 0.5% of the peak at most.
+- The filter and the chain's delays (attempt 3, bench model's fit) change nothing visible.
 - The detector's dead zone and delay: the reset pulse (224 ps) removes any dead zone, and a
   feedback path's delay under 1 ns costs under 1 degree at the loop's 2.5 MHz.
-- Not in the model: the VCO's ripple at twice its frequency on vctrl (80 mV peak to peak at tt)
-  and the pump's output charge at each pulse, both of which shift vctrl's mean against the VCO's
-  mean frequency. These are the next suspects, and neither is a parameter of the present model.
+- Not in the model: the deck's slope changing along the step (112 MHz/V over the last 120
+  cycles near 0.87 V, 117.5 MHz/V over the whole step up to 1.1 V), the
+  pump's offset (-0.78 uA at +-0.1 ns, -1.31 uA at +-0.5 ns: its gain and offset change with
+  the pulse width) and the tank's ripple at twice the VCO frequency on vctrl (80 mV peak to
+  peak), which shifts vctrl's mean against the VCO's mean frequency. These are the next
+  suspects, and none is a parameter of the present model.
 
 The rows stay pending: they run at tt only, outside CI. Running them in CI at three corners
 takes two 1.05 us whole-deck runs a corner (55 to 57 minutes each at one thread beside one other
