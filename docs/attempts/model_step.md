@@ -41,9 +41,9 @@ too short for a settling time, so these runs are made once and outside CI, at tt
 ## Runs
 
 `python3 benches/step_compare.py transistors` at tt (commit ac25c8b; the later commits change
-only the model's side): the phase step 3303 s and the frequency step 3377 s of ngspice's elapsed time for
-1.045 us each, run at once beside other helpers' runs; the three 54 ns start runs 120 to 192 s
-each. Then `python3 benches/step_compare.py model N ...` for each attempt below, a few seconds
+only the model's side): the phase step took 3303 s and the frequency step 3377 s of ngspice's
+elapsed time for 1.045 us each, run at once beside other helpers' runs; the three 54 ns start
+runs 120 to 192 s each. Then `python3 benches/step_compare.py model N ...` for each attempt below, a few seconds
 each, and `step_compare.py pump_gain` (four runs of bench pump's deck at vctrl 0.884 V, fb
 offset by +-0.1 and +-0.5 ns). Folders: `build/step_compare/tt`, `build/step_compare/model_N`.
 
