@@ -66,11 +66,6 @@ def transistors():
     import sequence
     from vco import vco_freq
 
-    # the deck's VCO measures read the differential zero crossing as tp crossing tn: ngspice's
-    # measure takes no v(tp,tn) in this deck (no such vector)
-    deck = loop.spice.deck
-    loop.spice.deck = lambda name, **p: deck(name, **p).replace("v(tp,tn)=0", "v(tp)=v(tn)")
-
     code, _, trim_fail = sequence.trim_ilfd(lambda k: ilfd.ilfd_free_freq(k, f"trim_code{k}"))
     f_free = ilfd.ilfd_free_freq(code, "trim_state")
     band, _, band_fail = sequence.search_band(lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
