@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings step-compare clean logic reset-test
+.PHONY: test unit signoff sim lock plots crossings step-compare whole-loop clean logic reset-test
 
 # The tests: the measurement code's own, the logic's reset test, then the whole sign-off (its last line
 # is the verdict)
@@ -53,6 +53,10 @@ reset-test:
 # the three of the sign-off (docs/crossings.md)
 crossings:
 	$(PY) benches/crossings.py
+
+# Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread)
+whole-loop:
+	$(PY) benches/whole_loop.py
 
 # Once and outside CI: the model against the whole transistor loop at tt, a phase step and a
 # frequency step of 1 us each on transistors (about 60 minutes, the two at once), then the model

@@ -17,8 +17,8 @@ Source: transistors (the schematic netlists of `blocks/`).
 |---|---|---|---|---|---|
 | bias | icp_r_v | 4.862 | 4.868 | 4.628 | 5.224 |
 | bias | startup_ns | 164.9 | 85.81 | 133 | 97.16 |
-| pfd | reset_ps | 285 | 221.3 | 177.9 | 296.4 |
-| pfd | up_dn_skew_ps | -19.13 | -25.55 | -18.39 | -36.25 |
+| pfd | reset_ps | 286 | 222 | 178.4 | 297.4 |
+| pfd | up_dn_skew_ps | -19.13 | -25.54 | -18.39 | -36.25 |
 | cp | mismatch_pct | 0.7929 | 0.8013 | 0.2047 | 1.229 |
 | cp | leak_na | 0.005173 | 0.07981 | 0.007105 | 0.03138 |
 | lpf | r_kohm | 9.914 | 8.227 | 10.07 | 8.099 |
