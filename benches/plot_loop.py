@@ -27,6 +27,10 @@ for k, v in figs.items():
 fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=100, sharex="col")
 for col, (name, label) in enumerate(runs):
     t, vctrl, err = np.loadtxt(os.path.join(run_dir, name), unpack=True)
+    # a feedback edge less than a reference period into the run has no whole period of vctrl
+    # before it: that edge is left out of both traces
+    whole = t >= 1 / 150e6
+    t, vctrl, err = t[whole], vctrl[whole], err[whole]
     t = (t - t[0]) * 1e6
     ax[0, col].plot(t, vctrl, lw=1, marker="." if len(t) < 40 else None)
     ax[1, col].plot(t, err * 1e12, lw=1, marker="." if len(t) < 40 else None)
