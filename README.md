@@ -45,11 +45,12 @@ loop budget, all run at the three corners. The ILFD's layout and the logic's flo
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit f1b40cc (2026-12-21): transistors are
-the schematic netlists of `blocks/` (no layout yet); model figures are estimates of the real-number
-models and the Python budget, fitted to the block benches at that corner. Each row at tt, ss_hot
-and ff_cold; the pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch
-samples too.
+Figures from the clean-clone CI run of `.ci/run` on commit 64d58ab (2026-12-21; a second clean-clone
+run on cb5c9d9, which adds only the static phase error's pending row, gives the verdict): transistors
+are the schematic netlists of `blocks/` (no layout yet); model figures are estimates of the
+real-number models and the Python budget, fitted to the block benches at that corner. Each row at
+tt, ss_hot and ff_cold; the pump's rows at -40 and 125 C as well, the static phase error over 20
+mismatch samples too.
 
 | Row (limit) | Source | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -58,16 +59,16 @@ samples too.
 | VCO band overlap (>= 1 band) | transistors | 1.88 | 1.81 | 1.98 | met |
 | ILFD lock, low edge (<= 4.40 GHz) | transistors | 4.4197 | 4.3901 | 4.3823 | missed at tt: pending |
 | ILFD lock, high edge (>= 4.60 GHz) | transistors | 4.5965 | 4.5764 | 4.5372 | missed: pending |
-| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors | -62.7 / -63.1 | -59.9 / -60.7 | -64.5 / -63.8 | met, stretch met |
-| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 27.0 / 23.2 | 40.5 / 29.8 | 18.2 / 22.4 | met |
+| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors | -62.6 / -63.0 | -59.9 / -60.6 | -64.5 / -63.7 | met, stretch met |
+| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 28.5 / 23.5 | 216.3 / 33.0 | 25.4 / 23.0 | missed at ss_hot, -40 C (sample 1: the pump's up/down mismatch 51.9% at vctrl 1.35 V; sample 17 76.3 ps, the other 18 at most 31.9): pending |
 | Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.38 | 0.54 | 0.34 | met, stretch met |
 | Bandwidth, worst of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model | 2.32 | 2.82 | 2.14 | met |
 | Phase margin, worst of the three (>= 55 deg) | model | 65.4 | 65.1 | 60.9 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors | 1.42 | not locked | not locked | met at tt (`lock_typical`, on the two-run form where its row names the whole transistor loop: `whole_loop`); missed at ss_hot and ff_cold (`lock_corners`): the VCO leaves the ILFD's range, pending |
-| Power while locked, tt (<= 36 mW) | transistors, ten reference cycles | 25.96 | | | met |
-| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 20 scenarios | | | met |
-| Model against the transistor loop, phase and frequency step (<= 20%) | | | | | not built: pending |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors | 1.44 | 6e-8 | 0.016 | met at every corner (`lock_typical`, `lock_corners`); the whole transistor loop at tt, once outside CI: 77.2 ppm over its last 1 us (pending `whole_loop`) |
+| Power while locked, tt (<= 36 mW) | transistors, ten reference cycles | 25.95 | | | met; 27.7 mW over the last 1 us of the whole transistor loop at tt |
+| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 21 scenarios | | | met |
+| Model against the transistor loop, phase and frequency step (<= 20%) | model and transistors, tt only, outside CI (`make step-compare`) | 45.2 / 10.5 | | | phase step missed on vctrl's settling time, the phase error within 5.7%: pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The project's own rows: `drift_window` (vctrl's least margin to the window's edge after a -40 to
@@ -81,15 +82,28 @@ met.
 The loop bench takes the specification's two runs at every corner: a settling run of 2.3 us from
 the closure's worst phase error with the oscillator and dividers behavioural, fitted to their
 benches at that corner, and ten reference cycles with every block in transistors from the same
-start. The whole transistor loop at the kit's solver defaults would take about 106 minutes for
-1.3 us a corner (`signoff/pending`, `whole_loop`). The model simulates 3.7 to 4.0 microseconds of
-loop a CPU second; the transistor cycles run at 0.00028 to 0.00033 microseconds a CPU second, and the behavioural
-settling run at 0.0094 (all three from the same CI run, bench `model` and bench `loop` at tt).
+start. The behavioural ILFD cannot unlock, so the bench checks the real one: within the ten
+transistor cycles the transistor run's ILFD must divide by three in every period (at ff_cold the
+settling run's VCO crosses the ILFD's static range by 0.01% in two of those cycles, where the
+transistor VCO peaks 0.2% inside it), and after them the settling run's VCO must stay inside the
+range. The whole transistor loop takes about an hour a corner: 64 minutes for 1.343 us at tt at one
+thread beside the CI run (`make whole-loop`, once and outside CI; 77.2 ppm over its last 1 us,
+0.34 to 1.34 us, with the phase error still returning from its -85 ps undershoot; the ILFD divided
+by three in all 1950 of its periods). The model simulates 4.8 microseconds of loop a CPU second; the
+transistor cycles run at 0.00029 to 0.00039 microseconds a CPU second, and the behavioural settling
+run at 0.0099 (bench `model` and bench `loop` at tt in the CI run above).
 
 Plots: `docs/plots/lock_tt.png` (vctrl and the phase error at the detector, bench `loop` at tt),
-`docs/plots/vco_tuning_tt.png` (the VCO's bands, bench `vco` at tt) and
-`docs/plots/phase_noise_tt.png` (phase noise by source, bench `model` at tt, model estimate);
-all three drawn from the folders of the clean-clone CI run above; `make plots` redraws them.
+`docs/plots/lock_whole_tt.png` (the whole transistor loop at tt, the run above outside CI),
+`docs/plots/model_vs_transistor_tt.png` (model against transistors, phase and frequency steps at
+tt, `make step-compare`), `docs/plots/vco_tuning_tt.png` (the VCO's bands, bench `vco` at tt) and
+`docs/plots/phase_noise_tt.png` (phase noise by source, bench `model` at tt, model estimate). The
+lock, VCO and phase-noise plots are drawn from the folders of the CI run above; `make plots` redraws
+them.
+
+At the four crossings (`docs/crossings.md`) every block works; the ILFD's range misses 4.40-4.60
+GHz at each, by 9 to 62 MHz, and the CML buffer's input pair exceeds 1.98 V at ff_hot_1v71 and
+ss_rc_low (listed in `signoff/pending`, `crossings`).
 
 ## Commands
 

@@ -76,12 +76,18 @@ of the README does, and `model/hagli.sv` wires the models around the real logic.
 
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V,
 -40 C, low R and C). `docs/crossings.md` adds each block's shortest bench at four crossings of
-these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C).
+these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C). Every block
+works there. The ILFD's locked range at its trimmed code spans 4.386-4.591, 4.462-4.637,
+4.431-4.601 and 4.436-4.618 GHz at ss_cold, ff_hot_1v71, ff_rc_high and ss_rc_low (transistors,
+`make crossings`), short of 4.40-4.60 GHz as at the three corners. The CML buffer's input pair
+reaches 2.01 and 2.08 V in lock at ff_hot_1v71 and ss_rc_low, above the devices' 1.98 V: not yet
+mended (`signoff/pending`, `crossings`).
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit f1b40cc (2026-12-21); transistors are
-the schematic netlists of `blocks/`, no layout; model figures are estimates.
+Source and run: the clean-clone CI run of `.ci/run` on commit 64d58ab (2026-12-21; the run on
+cb5c9d9, which adds only a pending row, gives the verdict); transistors are the schematic netlists
+of `blocks/`, no layout; model figures are estimates.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,17 +101,18 @@ the schematic netlists of `blocks/`, no layout; model figures are estimates.
 | ILFD lock, high edge | >= 4.60 GHz | transistors | 4.5965 | 4.5764 | 4.5372 | same | missed |
 | ILFD and CML peak device voltage | (<= 1.98 V) | transistors | 1.888 / 1.800 | 1.811 / 1.735 | 1.950 / 1.890 | in lock | |
 | ILFD, CML current | (2, 6 mA) | transistors | 2.68 / 5.77 | 2.78 / 5.83 | 2.71 / 5.89 | mA, in lock | |
-| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -62.7 / -63.1 | -59.9 / -60.7 | -64.5 / -63.8 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
-| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 27.0 / 23.2 | 40.5 / 29.8 | 18.2 / 22.4 | worst over 20 samples and the three vctrl points | met |
+| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -62.6 / -63.0 | -59.9 / -60.6 | -64.5 / -63.7 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
+| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 28.5 / 23.5 | 216.3 / 33.0 | 25.4 / 23.0 | worst over 20 samples and the three vctrl points; at ss_hot, -40 C sample 1 has 51.9% up/down mismatch at vctrl 1.35 V (sample 17: 76.3 ps, the other 18 at most 31.9) | missed at ss_hot, -40 C |
 | Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.38 | 0.54 | 0.34 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed) | met |
 | Bandwidth | 2-4 MHz | model | 2.32 | 2.82 | 2.14 | worst of 4.40, 4.50, 4.60 GHz, C2 with the vctrl node | met |
 | Phase margin | >= 55 deg | model | 65.4 | 65.1 | 60.9 | worst of the three | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-| Loop lock, last 1 us | <= 100 ppm | two runs: settling run behavioural (fitted at the corner), ten cycles on transistors | 1.42 | not locked | not locked | from the closure's worst error, +0.5 ns; at ss_hot and ff_cold the settling run's VCO leaves the ILFD's range (4.5862 above 4.5703, 4.5478 above 4.5281 GHz) | met at tt, missed at ss_hot and ff_cold |
-| Ten transistor cycles: count, phase error first to last | count 10, right sign | transistors | 10, +0.500 to +0.208 ns | 10, +0.500 to -0.258 ns | 10, +0.500 to +0.422 ns | every block in transistors | correct |
-| Power while locked | <= 36 mW (tt) | transistors | 25.96 | (24.89) | (28.01) | the ten transistor cycles, drivers and spine load included | met |
-| Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 20 | | | no corner bears on it | met |
-| Model against the transistor loop | <= 20% | | | | | phase step, frequency step | not built |
+| Loop lock, last 1 us | <= 100 ppm | two runs: settling run behavioural (fitted at the corner), ten cycles on transistors | 1.44 | 6e-8 | 0.016 | from the closure's worst error, +0.5 ns; the settling run's VCO inside the ILFD's static range by 1.37 / 0.94 / -0.01% (at ff_cold two of the first ten cycles cross it, where the transistor run's VCO stays 0.2% inside and its ILFD divides by three throughout) | met |
+| Whole transistor loop, last 1 us of 1.343 us | <= 100 ppm | transistors, once outside CI (`make whole-loop`) | 77.2 | | | from +0.5 ns; the phase error -85 ps at 0.27 us, +1.3 ps at the end; the ILFD divides by three in all 1950 of its periods | met (CI's row uses the two runs) |
+| Ten transistor cycles: count, phase error first to last | count 10, right sign | transistors | 10, +0.500 to +0.202 ns | 10, +0.500 to +0.166 ns | 10, +0.500 to +0.208 ns | every block in transistors, the VCO started within 0.05% of 4.5 GHz | correct |
+| Power while locked | <= 36 mW (tt) | transistors | 25.95 | (24.90) | (28.01) | the ten transistor cycles, drivers and spine load included; 27.7 mW over the whole transistor loop's last 1 us at tt | met |
+| Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 21 | | | no corner bears on it | met |
+| Model against the transistor loop | <= 20% | model and transistors, tt only, outside CI (`make step-compare`) | 45.2 / 10.5 | | | phase step / frequency step, 1.05 us each; the phase error within 5.7 / 6.0%, the phase step missed on vctrl's settling time (`docs/attempts/model_step.md`) | missed (phase step); not in CI |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
@@ -120,6 +127,11 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
   closure's worst error (`make lock` from bench `loop`).
 - `docs/plots/phase_noise_tt.png`: the output's phase noise by source at tt (model estimate,
   `benches/plot_phase_noise.py` from bench `model`).
+- `docs/plots/lock_whole_tt.png`: the whole transistor loop at tt for 1.343 us from the closure's
+  +0.5 ns error (`benches/plot_whole.py`, from a scratch run of the whole deck made once outside
+  CI, which `make whole-loop` repeats).
+- `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, a phase
+  step and a frequency step at tt (`make step-compare`, outside CI).
 
 ## The divider against the published one
 

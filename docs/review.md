@@ -21,7 +21,7 @@ such a finding stands on `signoff/pending` until then.
 | R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | clean-clone CI run: 4.4197-4.5965 GHz (tt, code 4), 4.3901-4.5764 (ss_hot, code 6), 4.3823-4.5372 (ff_cold, code 1): `ilfd_lock_low` missed at tt, `ilfd_lock_high` at every corner; pending |
 | R10 bandwidth cannot stay within 2-4 MHz | rows `bandwidth` at 4.40, 4.50 and 4.60 GHz at three corners, with Kvco, Icp and R printed (bench `model`) | met in the clean-clone CI run, bench `model`: worst 2.32 / 2.82 / 2.14 MHz at tt / ss_hot / ff_cold (model estimate) |
 | R11 phase margin fails at the high-bandwidth end | `pm_deg` with C2 read from the netlist and the vctrl node's capacitance measured (benches `model`, `lpf`) | the node measures 0.55 to 0.64 pF, not the 0.2 pF assumed; worst pm_deg 65.4 / 65.1 / 60.9 deg (clean-clone CI run, model estimate): met |
-| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | worst 40.5 ps (ss_hot, -40 C), 27.0 ps (tt), 22.4 ps (ff_cold) in the clean-clone CI run after the pump's mending: met (attempts 4 to 8, docs/attempts/static_phase_error.md) |
+| R12 static phase error budget | bench `pump`: `spe_ps` with 20 mismatch samples at three corners and both temperature ends (row `static_phase_error`) | Clean-clone CI run on 64d58ab: missed at ss_hot, -40 C: sample 1 gives 216.3 ps with 51.9% up/down mismatch at vctrl 1.35 V (sample 17 76.3 ps, the other 18 at most 31.9); tt 28.5 ps, ff_cold 25.4 ps, ss_hot 125 C 33.0 ps. The detector's two new devices moved the mismatch draws of every later device, so these are new draws of the same pump, which met with the old draws (worst 40.5 ps, attempts 4 to 8 in docs/attempts/static_phase_error.md); pending, the cause in the pump not yet found |
 | P1 band search through an unlocked ILFD looks on target | rows `p1_band` (the search after the VCO parked on the band furthest from the answer) and `band_search` (bench `model`, around the real logic) | the code table that the ILFD follows during the search sat one band off (band 8 in place of 9 at tt): mended in `rtl/regs.sv`; both rows met at three corners in the clean-clone CI run |
 
 ## Second review of the plan
@@ -36,14 +36,14 @@ such a finding stands on `signoff/pending` until then.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| L1 device bypass invents a DC current | no bench sets `bypass`; bench `loop` rerun without it, its figures and plot remade; a loosened solver setting carries a recorded check run at the defaults | No bench sets bypass or loosens reltol: the loop decks run at the kit's defaults with 50 steps a VCO cycle (4.4 ps), so no check run is owed. A 15 ns timing of the whole deck at tt gave 74 s at those settings (58 s at 10 ps, 38 s with reltol 2e-3), so 1.3 us would take about 106 minutes a corner: the loop bench takes the specification's two runs at every corner (L4). Bench `loop` at tt in the clean-clone CI run on commit f1b40cc: lock_ppm 1.42, power_mw 25.96; plot `docs/plots/lock_tt.png` redrawn from that run |
+| L1 device bypass invents a DC current | no bench sets `bypass`; bench `loop` rerun without it, its figures and plot remade; a loosened solver setting carries a recorded check run at the defaults | No bench sets bypass or loosens reltol: the loop decks run at the kit's defaults with 50 steps a VCO cycle (4.4 ps), so no check run is owed. The whole transistor loop at those settings took 64 minutes for 1.343 us at tt (one thread, beside the CI run; once, outside CI): 77.2 ppm over its last 1 us, 27.7 mW; so the loop bench takes the specification's two runs at every corner (L4). Bench `loop` at tt in the clean-clone CI run on commit 64d58ab: lock_ppm 1.44, power_mw 25.95; plots `docs/plots/lock_tt.png` (that run) and `docs/plots/lock_whole_tt.png` (the whole run) |
 | L2 ILFD locks over +-1.45% (tt), +-0.68% (ss_hot) | rows `ilfd_lock_low`, `ilfd_lock_high` at three corners (bench `ilfd`); the datasheet's comparison with the locking-range relation | Redesigned (16 nH coil, injection pair on its own tail with AC-coupled gates, weighted bank, trim capacitance). Bench `ilfd` (clean-clone CI run): 4.4197-4.5965 GHz at tt, 4.3901-4.5764 at ss_hot, 4.3823-4.5372 at ff_cold, about +-2%: `ilfd_lock_low` met at ss_hot and ff_cold, missed at tt; `ilfd_lock_high` missed at every corner; eight attempts (docs/attempts/ilfd_lock_range.md); pending |
-| L3 the loop cannot start from a phase error | bench `loop` starts from the phase error that the closure allows (at least 0.5 ns), never phase-aligned | Bench `loop` starts from the closure's worst first error, at least 0.5 ns, with the sign worse for the ILFD (tt and ff_cold: -0.5 ns); clean-clone CI run: start +0.5 ns at every corner; its ten transistor cycles count 10 and correct with the right sign (tt +0.500 to +0.208 ns, ss_hot +0.500 to -0.258 ns, ff_cold +0.500 to +0.422 ns); at ss_hot and ff_cold the settling run's VCO then leaves the ILFD's range (pending `lock_corners`) |
-| L4 the whole transistor loop takes 33-37 minutes a corner in CI | each bench's time printed by `.ci/run`; the two-run form where a corner would take over 30 minutes | `.ci/run` prints each bench's wall time (run_s); the whole transistor loop would take about 106 minutes a corner, so every corner takes the two-run form, the loop bench took 33 to 38 minutes a corner in the clean-clone CI run, and CI 79 minutes in all. The whole transistor lock run that `lock_typical` names is not made (pending `whole_loop`) |
+| L3 the loop cannot start from a phase error | bench `loop` starts from the phase error that the closure allows (at least 0.5 ns), never phase-aligned | Bench `loop` starts from the closure's worst first error, at least 0.5 ns, with the sign worse for the ILFD, and from the vctrl at which the whole deck's own VCO runs within 0.05% of 4.5 GHz (read from the VCO before a release at 40 ns, after the ILFD has locked); clean-clone CI run on 64d58ab: start +0.5 ns at every corner, the ten transistor cycles count 10 and correct with the right sign (tt +0.500 to +0.202 ns, ss_hot +0.500 to +0.166 ns, ff_cold +0.500 to +0.208 ns), the ILFD divides by three throughout, lock met at every corner (1.44 / 6e-8 / 0.016 ppm) |
+| L4 the whole transistor loop takes 33-37 minutes a corner in CI | each bench's time printed by `.ci/run`; the two-run form where a corner would take over 30 minutes | `.ci/run` prints each bench's wall time (run_s); the whole transistor loop took 64 minutes for 1.343 us at tt, so every corner takes the two-run form; the loop bench took 30 to 38 minutes a corner in the clean-clone CI run on 64d58ab, and CI 90 minutes in all beside other runs. The whole transistor lock run was made once at tt outside CI (`make whole-loop`): 77.2 ppm; CI's `lock_typical` stays on the two-run form (pending `whole_loop`) |
 | L5 static phase error 60.5 ps at ss_hot, -40 C | row `static_phase_error` (bench `pump`, 20 samples, three corners, -40 and 125 C) | Pump buffer's NMOS half level-shifted, detector's up stages faster: clean-clone CI run, worst over 20 samples: 40.5 / 29.8 ps at ss_hot (-40 / 125 C), 27.0 / 23.2 ps at tt, 18.2 / 22.4 ps at ff_cold: met |
 | L6 benches drive or load their block with what the loop lacks | bench `ilfd` drives the CML buffer with the VCO's swing through the tank's impedance; bench `vco` loads the CML buffer with the ILFD's injection devices | Bench `ilfd` drives the CML buffer through the VCO's own coil with the VCO's measured swing at the corner (0.983 / 0.959 / 1.095 V); bench `vco` loads the buffer with the real `ilfd` block and its coil; vco rows met at every corner (clean-clone CI run) |
 | L7 the trim aims 3 counts above 10 x fref | bench `ilfd` and the logic trim on 10 x fref exactly (`benches/sequence.py`, `rtl/`) | The offset is gone: `benches/sequence.py` and `rtl/seq.sv` trim on 10 x fref exactly (count target 256); bench `ilfd` trims codes 4 / 6 / 1 at tt / ss_hot / ff_cold |
-| L8 36 mV of 9 GHz on vctrl from the varactors | bench `loop`'s vctrl waveform | Not judged a fault: the varactors now sit behind the same filter; the vctrl node's own capacitance was measured instead (0.636 pF at tt, bench `lpf`), and C2 counts it |
+| L8 36 mV of 9 GHz on vctrl from the varactors | bench `loop`'s vctrl waveform; the step comparison | Not mended. The vctrl node's capacitance is counted in C2 (0.636 pF at tt, bench `lpf`). The whole deck's VCO runs 0.27% (tt) to 0.43% (ff_cold) faster than bench vco's curve at the same vctrl, and its slope in the loop is 112 to 117.5 MHz/V against the bench's 134 at tt (`make step-compare`, `docs/attempts/model_step.md`), with 80 mV peak to peak at twice the VCO's frequency on vctrl there: the ripple is the first suspect. Bench `loop` corrects its start for the offset; the model's bandwidth takes the bench's Kvco, while the pump's gain at short pulses lies about 12% above its static current, so Icp x Kvco agrees within about 1% at tt; not checked at ss_hot and ff_cold |
 
 ## Review of the revised plan
 
@@ -55,5 +55,5 @@ such a finding stands on `signoff/pending` until then.
 | V4 a +-7.7% bank has no margin | rows `ilfd_trim_reach` (bench `ilfd`) and `ilfd_code_reach` (the ILFD's own configuration, with its layout) | Bank weighted 1 : 2.0 : 4.2; `ilfd_trim_reach` met at every corner (bench `ilfd`, clean-clone CI run); `ilfd_code_reach` comes with the layout (issue 7) |
 | V5 a 12-16 nH tank at 4 mA overstresses devices | benches `vco` and `ilfd` print their peak device voltage at ff_cold | Bench `ilfd`: peak device voltage 1.888 / 1.811 / 1.950 V (ILFD), 1.800 / 1.735 / 1.890 V (CML) at tt / ss_hot / ff_cold; bench `vco` found 2.35 to 2.47 V in the VCO's bank switches and 2.0 V on its top varactor slices, mended (off switch gates to ib, varactor taps at 0.91 vdd): 1.800 / 1.710 / 1.890 V, every device at most vdd (clean-clone CI run) |
 | V6 CML sized by its pole; power split | bench `cml_buf`; row `power` | CML buffer at 6 mA with 112 ohm loads, sized against the ILFD's range: 0.57 V differential at the gates at tt (bench `cml_buf`), below the 0.7 V that the plan named, since more swing narrowed the range in every test (0.81 V gave +-1.5% against +-2.0%); `power` in the clean-clone CI run |
-| V7 the two-run form never tests the closure at a corner | bench `loop`'s transistor run starts from the locked codes with the closure's worst phase error; its behavioural ILFD free-runs outside its fitted range | Bench `loop`: its ten transistor cycles start from the locked codes and vctrl with the closure's worst error; its behavioural ILFD cannot unlock, so the bench checks the settling run's VCO against the ILFD's range measured at the corner and prints no lock figure where it leaves it |
+| V7 the two-run form never tests the closure at a corner | bench `loop`'s transistor run starts from the locked codes with the closure's worst phase error; its behavioural ILFD free-runs outside its fitted range | Bench `loop`: its ten transistor cycles start from the locked codes and vctrl with the closure's worst error and check that the real ILFD divides by three in every period (tr_ilfd_held = 1 at every corner, CI run on 64d58ab); the behavioural ILFD cannot unlock, so the settling run's VCO must stay inside the ILFD's static range after those ten cycles, and the bench prints no lock figure where it does not; at ff_cold the settling run crosses that range by 0.01% in two of the first ten cycles, where the transistor VCO stays 0.2% inside |
 | V8 equal bits give unequal steps | bench `ilfd` prints each code's trim-state frequency; half the largest step in the budget | Bits weighted 1 : 2.0 : 4.2: steps of about 2.0 to 2.6% across the bank (bench `ilfd` prints each code's trim-state frequency) |

@@ -45,3 +45,16 @@ weakly (a sample at -2.4% moved by +4 ps, one at -0.3% by +12 ps), so it comes m
 timing of up against dn: the detector's minimum-size devices are the next suspect, then the
 replica amplifier's offset. The systematic part is the spread over the window, -17.5 to
 +10.4 ps at ss, -40 C.
+
+## The new draws (the detector's reset input)
+
+The detector's reset input (blocks/pfd.spice, two more devices) moved the mismatch draw of every
+device after it in the netlist, so the clean-clone CI run on commit 64d58ab drew 20 new samples of
+the same pump. At ss_hot, -40 C sample 1 gives 216.3 ps: at vctrl 1.35 V its up/down mismatch is
+51.9% (the pump's up current about 629 uA in that run's DC sweep, against a nominal 361 uA and the
+down side's 370), and sample 17 gives 76.3 ps; the other 18 samples there give at most 31.9 ps, and
+tt (28.5 ps), ff_cold (25.4 ps) and ss_hot at 125 C (33.0 ps) stay met. An up current far above
+its nominal, rather than below it, points at the replica amplifier's regulation at the window's
+top at ss, 1.71 V, -40 C rather than the up source's headroom; not yet analysed further, so no
+attempt is recorded against it yet.
+
