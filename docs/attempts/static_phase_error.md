@@ -55,6 +55,12 @@ the same pump. At ss_hot, -40 C sample 1 gives 216.3 ps: at vctrl 1.35 V its up/
 down side's 370), and sample 17 gives 76.3 ps; the other 18 samples there give at most 31.9 ps, and
 tt (28.5 ps), ff_cold (25.4 ps) and ss_hot at 125 C (33.0 ps) stay met. An up current far above
 its nominal, rather than below it, points at the replica amplifier's regulation at the window's
-top at ss, 1.71 V, -40 C rather than the up source's headroom; not yet analysed further, so no
-attempt is recorded against it yet.
+top at ss, 1.71 V, -40 C rather than the up source's headroom. A rerun of that sample's static
+deck (`pump_up.sp` of its run folder, with signoff's own `.spiceinit`: without its
+`ngbehavior=hsa` the same deck gives 347.7 uA there) shows the replica loop out of regulation at
+1.35 V: vrep 1.549 V against vctrl 1.35 V, vbp 0.254 V against 0.372 V at 0.85 V, with the
+amplifier's PMOS pair off at that common mode and its NMOS half's nodes far from their nominal
+(an_a 0.504 V, an_c 0.738 V); the state does not depend on the sweep's history. The amplifier's
+devices are small (w 0.5 to 2 um, l 2 um, tails of 1 to 1.25 uA), so a mismatch draw moves its
+mirrors far. No mend is tried yet, so no attempt is recorded against this miss.
 
