@@ -62,5 +62,7 @@ deck (`pump_up.sp` of its run folder, with signoff's own `.spiceinit`: without i
 amplifier's PMOS pair off at that common mode and its NMOS half's nodes far from their nominal
 (an_a 0.504 V, an_c 0.738 V); the state does not depend on the sweep's history. The amplifier's
 devices are small (w 0.5 to 2 um, l 2 um, tails of 1 to 1.25 uA), so a mismatch draw moves its
-mirrors far. No mend is tried yet, so no attempt is recorded against this miss.
+mirrors far. | # | What was tried | Figure | Run |
+|---|---|---|---|
+| 9 | the replica amplifier's NMOS half loaded by low-threshold PMOS (pfet_01v8_lvt, the same sizes), so that its 1.2 V gate drive at ss, -40 C no longer pulls the pair's drains below its sources at vctrl 1.35 V; on branch w-pump-lvt, not on main | sample 1 at ss_hot, -40 C: up current at 1.35 V 358.6 uA (was 629.1), 347.2 and 358.0 uA at 0.35 and 0.85 V; its down side, its static phase error and the other samples and corners not run yet | that sample's static deck with the cells file edited, signoff's `.spiceinit` |
 
