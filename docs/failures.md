@@ -180,6 +180,15 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   `benches/loop.sp` decks at tt with the reference from 4 ns and the release at 20 ns, old and new
   netlists; `signoff sim signoff/hagli.toml pfd` at the three corners (`rst_hold_ok` = 1).
 
+- **The replica loop loses regulation at the window's top in a mismatch sample.** Symptom: in
+  the clean-clone run on 64d58ab, ss_hot at -40 C, sample 1 read 216.3 ps of static phase error;
+  at vctrl 1.35 V its up current was 629.1 uA against 369.9 down (nominal 361). The samples were
+  new draws: the detector's two new devices moved every later device's draw. Cause: at ss, 1.71 V,
+  -40 C the replica amplifier's PMOS pair is off at 1.35 V, and its NMOS half's PMOS loads need
+  about 1.2 V of gate drive, which pulls the pair's drains (0.50 V) below its sources; vrep sat at
+  1.549 V and vbp at 0.254 V. Fix, not yet on main (branch w-pump-lvt): low-threshold PMOS loads in
+  the NMOS half; that sample's static deck then gives 358.6 uA at 1.35 V. Still to run through the
+  pump bench at every corner and sample (`signoff/pending`, static_phase_error).
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
   coil's Q of 11, the divider locked over less than +-0.5%. Cause: the injection gates sit at
@@ -325,6 +334,23 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   0.2 pF for the spur, below the 0.55 to 0.64 pF measured, so that the spur reads high. Run: the
   clean-clone run of `.ci/run` on commit 34d40be, then the one on f1b40cc.
 
+- **The start read through the ILFD's clock wandered by up to 1.4%.** Symptom: in the clean-clone
+  run on f1b40cc the transistor start at ss_hot ended at 4.5638 GHz (vctrl 1.219 V) where bench
+  vco's curve puts 4.5 GHz at 0.841 V, and the settling runs at ss_hot and ff_cold carried that
+  frequency step past the ILFD's range. Cause: the first run measured the VCO as three times the
+  ILFD's clock at 12 to 20 ns, while the ILFD was still slipping (at ff_cold it locks about 30 ns
+  after start-up), and the secant on those readings ran away. Fix: the deck measures 36 VCO
+  cycles of tp against tn at 28 to 36 ns with vctrl's mean over them, checks that three times the
+  ILFD's clock agrees within 0.01%, and releases the dividers at 40 ns. Run: `signoff sim
+  signoff/hagli.toml loop --corner ss_hot` and `--corner ff_cold` on commit 15aff82 and after.
+- **ngspice's measure reads no v(tp,tn).** Symptom: `.meas tran t_vco_a when v(tp,tn)=0` stopped
+  the start run ("no such vector as 'v(tp,tn)'"). Fix: `when v(tp)=v(tn)`. Run: the same.
+- **A deck rerun outside signoff gives other mismatch draws.** Symptom: a sample's static pump
+  deck, rerun by hand from its run folder, gave 347.7 uA where the bench had read 629.1 uA.
+  Cause: without signoff's `.spiceinit` (SPICE_USERINIT_DIR) ngspice runs without
+  `ngbehavior=hsa`, which changes how the kit's mismatch parameters are read. Fix: reruns take
+  signoff's own `.spiceinit`, and then agree. Run: the static deck of pump sample 1 at ss_hot,
+  -40 C, from the clean-clone run on 64d58ab.
 ## model
 - **The vctrl node carries three times the capacitance assumed.** Symptom: the filter's C2 was
   sized as 0.55 pF plus 0.2 pF for the vctrl node; the node's own capacitance measures 0.63 pF at
