@@ -46,7 +46,8 @@ loop budget, all run at the three corners. The ILFD's layout and the logic's flo
 ## Results
 
 Figures from the clean-clone CI run of `.ci/run` on commit 64d58ab (2026-12-21; a second clean-clone
-run on cb5c9d9, which adds only the static phase error's pending row, gives the verdict): transistors
+run on cb5c9d9, which adds only the static phase error's pending row, gives the verdict: SIGNOFF
+OPEN, every failure on `signoff/pending`, 70 minutes): transistors
 are the schematic netlists of `blocks/` (no layout yet); model figures are estimates of the
 real-number models and the Python budget, fitted to the block benches at that corner. Each row at
 tt, ss_hot and ff_cold; the pump's rows at -40 and 125 C as well, the static phase error over 20

@@ -86,7 +86,7 @@ mended (`signoff/pending`, `crossings`).
 ## Specification table
 
 Source and run: the clean-clone CI run of `.ci/run` on commit 64d58ab (2026-12-21; the run on
-cb5c9d9, which adds only a pending row, gives the verdict); transistors are the schematic netlists
+cb5c9d9, which adds only a pending row, gives the verdict, SIGNOFF OPEN); transistors are the schematic netlists
 of `blocks/`, no layout; model figures are estimates.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
