@@ -1,6 +1,7 @@
 """Draw the whole transistor loop's lock transient from a folder holding its whole.txt (make
 whole-loop writes build/step_compare/whole_tt): vctrl's mean over each reference period and the
-phase error at the detector.
+phase error at the detector, taken by bench loop's write_traces (which leaves them in
+RUN_DIR/whole_traces.txt).
 Usage: python3 benches/plot_whole.py RUN_DIR OUT.png"""
 import os
 import sys
@@ -9,9 +10,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 T_REF = 1 / 150e6
@@ -22,9 +23,8 @@ t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(run_dir, "whole.txt"),
 ref_up = measure.crossings(t, ref, VDD / 2)
 fb_up = measure.crossings(t, fb, VDD / 2)
 fb_up = fb_up[fb_up > ref_up[0] - T_REF / 2]
-tf, err = measure.phase_errors(ref_up, fb_up, T_REF)
-q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vctrl[1:] + vctrl[:-1]) / 2)])
-v = (np.interp(tf, t, q) - np.interp(tf - T_REF, t, q)) / T_REF
+tf, v, err = loop.write_traces(os.path.join(run_dir, "whole_traces.txt"), t, vctrl, ref_up,
+                               fb_up)
 x = (tf - tf[0]) * 1e6
 
 fig, ax = plt.subplots(2, 1, figsize=(7, 5), dpi=100, sharex=True)
