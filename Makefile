@@ -29,13 +29,13 @@ sim: layout
 # needs the bench's own traces, so a failed bench still stops here.
 lock: layout
 	-signoff sim signoff/hagli.toml loop --corner tt
-	$(PY) benches/plot_loop.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png
+	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png
 
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt
-	$(PY) benches/plot_vco.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
+	$(PY) plots/vco_tuning_tt.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
 	signoff sim signoff/hagli.toml model --corner tt
-	$(PY) benches/plot_phase_noise.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
+	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
 
 # The ILFD's layout, drawn by its script into build/layout/ilfd.gds
 layout:
@@ -43,11 +43,11 @@ layout:
 
 # The layout's plot, with the python that carries the klayout module
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_ilfd.py build/layout/ilfd.gds docs/plots/ilfd_layout.png
+	$(PYTHON_EXE) plots/ilfd_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png
 
 # The logic: its bench of scenarios around the models, and its reset test
 logic: reset-test
-	$(PY) benches/logic.py
+	$(PY) benches/logic/logic.py
 
 RTL = rtl/sync2.sv rtl/reset_sync.sv rtl/gray_counter.sv rtl/activity.sv rtl/los_detect.sv \
       rtl/fb_count.sv rtl/seq.sv rtl/regs.sv rtl/ctrl.sv
@@ -61,26 +61,26 @@ reset-test:
 # Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
 # the three of the sign-off (docs/crossings.md)
 crossings:
-	$(PY) benches/crossings.py
+	$(PY) benches/crossings/crossings.py
 
 # Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread)
 whole-loop:
-	$(PY) benches/whole_loop.py
+	$(PY) benches/whole_loop/whole_loop.py
 
 # Once and outside CI: the model against the whole transistor loop at tt, a phase step and a
 # frequency step of 1 us each on transistors (about 60 minutes, the two at once), then the model
 # from the same starts in each recorded fit (docs/attempts/model_step.md)
 step-compare:
-	$(PY) benches/step_compare.py transistors
-	$(PY) benches/step_compare.py model 1
-	$(PY) benches/step_compare.py model 2 deck_vco
+	$(PY) benches/step_compare/step_compare.py transistors
+	$(PY) benches/step_compare/step_compare.py model 1
+	$(PY) benches/step_compare/step_compare.py model 2 deck_vco
 	signoff sim signoff/hagli.toml model --corner tt --out build/signoff/model_tt
-	$(PY) benches/step_compare.py model 3 base=build/signoff/model_tt/spec/model/tt/params.txt
-	$(PY) benches/step_compare.py pump_gain
-	$(PY) benches/step_compare.py model 4 deck_vco pump_gain=500
-	$(PY) benches/step_compare.py model 5 deck_vco pump_gain=100
-	$(PY) benches/plot_step.py build/step_compare/tt build/step_compare/model_1 \
+	$(PY) benches/step_compare/step_compare.py model 3 base=build/signoff/model_tt/spec/model/tt/params.txt
+	$(PY) benches/step_compare/step_compare.py pump_gain
+	$(PY) benches/step_compare/step_compare.py model 4 deck_vco pump_gain=500
+	$(PY) benches/step_compare/step_compare.py model 5 deck_vco pump_gain=100
+	$(PY) plots/model_vs_transistor_tt.py build/step_compare/tt build/step_compare/model_1 \
 		docs/plots/model_vs_transistor_tt.png
 
 clean:
-	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
+	rm -rf build .pytest_cache tests/__pycache__ benches/*/__pycache__ model/__pycache__

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path[:0] = [os.path.join(os.path.dirname(__file__), "..", "benches", d) for d in ("lib", "ilfd", "crossings")]
 import measure as m  # noqa: E402
 from measure import MeasureError  # noqa: E402
 

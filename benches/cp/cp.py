@@ -1,0 +1,70 @@
+"""cp bench: the pump's up and down currents at vctrl 0.35, 0.85 and 1.35 V, their mismatch, the
+leakage into vctrl when idle, the hold voltage and the window comparators' trip points (DC sweeps
+of vctrl with the switches held static; the bias block feeds ib)."""
+import os
+import sys
+
+import numpy as np
+
+sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
+                for d in ("lib",)]
+import measure
+import spice
+
+POINTS = (0.35, 0.85, 1.35)  # the vctrl window's low end, middle and high end [R7]
+
+
+def sweep(tag, **params):
+    """One DC sweep of vctrl: returns vctrl, current into the vctrl source, vlo, vhi, supply."""
+    d = spice.run(tag, spice.deck("cp", **params))
+    t, (i_src, v, vlo, vhi, i_dd) = measure.read_wrdata(os.path.join(d, "cp_dc.txt"), 5)
+    os.rename(os.path.join(d, "cp_dc.txt"), os.path.join(d, tag + "_dc.txt"))
+    return t, i_src, v, vlo, vhi, -i_dd
+
+
+def at(x, xs, ys):
+    if not (xs[0] <= x <= xs[-1]):
+        raise measure.MeasureError(f"{x} outside the sweep")
+    return float(np.interp(x, xs, ys))
+
+
+def trip(xs, ys, level, rising):
+    c = measure.crossings(xs, ys, level, rising)
+    if len(c) != 1:
+        raise measure.MeasureError(f"{len(c)} comparator trips in the sweep, expected one")
+    return float(c[0])
+
+
+def bench():
+    vdd = spice.corner()["vdd"]
+    vs, i_up, _, _, _, idd_up = sweep("cp_up", vup=1)
+    _, i_dn, _, _, _, _ = sweep("cp_dn", vdn=1)
+    _, i_idle, _, vlo, vhi, idd = sweep("cp_idle")
+    # hold: vctrl fed through 10 Mohm, so the buffer sets it (an open node does not converge at
+    # ff_cold); 0.5 V across 10 Mohm is 50 nA, 50 uV at the buffer's output
+    _, _, v_hold, _, _, _ = sweep("cp_hold", vhold=1, rsrc="1e7")
+    figs = {}
+    mism = []
+    for p in POINTS:
+        # ngspice's i(Vctrl) is the current into the source's + node: up sources into it
+        up = at(p, vs, i_up) * 1e6
+        dn = -at(p, vs, i_dn) * 1e6
+        if up <= 0 or dn <= 0:
+            raise measure.MeasureError(f"no pump current at {p} V: up {up:.3g}, dn {dn:.3g} uA")
+        tag = f"{int(round(p * 100)):03d}"
+        figs[f"icp_up_ua_{tag}"] = up
+        figs[f"icp_dn_ua_{tag}"] = dn
+        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
+        mism.append(abs(200 * (up - dn) / (up + dn)))
+    figs["mismatch_pct"] = measure.worst(mism, "max")
+    win = (vs >= POINTS[0] - 1e-9) & (vs <= POINTS[-1] + 1e-9)
+    figs["leak_na"] = float(np.max(np.abs(i_idle[win]))) * 1e9
+    figs["hold_v"] = float(np.mean(v_hold))
+    figs["vlo_trip_v"] = trip(vs, vlo, vdd / 2, rising=False)   # vlo falls as vctrl rises past it
+    figs["vhi_trip_v"] = trip(vs, vhi, vdd / 2, rising=True)
+    figs["idd_ua"] = at(0.85, vs, idd) * 1e6
+    return figs
+
+
+if __name__ == "__main__":
+    spice.main(bench)

@@ -1,0 +1,273 @@
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+OUT = os.path.join(ROOT, "build", "crossings")
+CONFIG = "signoff/hagli.toml"
+WORKERS = 2  # ngspice runs at once
+
+# name, nearest corner, what the crossing changes in that corner
+CROSSINGS = [
+    ("ss_cold", "ss_hot", {"temp": -40.0}),
+    ("ff_hot_1v71", "ff_cold", {"vdd": 1.71, "temp": 125.0}),
+    ("ff_rc_high", "ff_cold", {"res": "high", "cap": "high"}),
+    ("ss_rc_low", "ss_hot", {"res": "low", "cap": "low"}),
+]
+BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd", "ilfd_buf", "div2", "div5", "div4",
+           "align", "drv"]
+NOT_RUN = {"loop": "30 to 45 minutes a corner; its blocks run here one by one"}
+
+# the vco bench's short form: the window's two outer corners (bands 0 and 15) and the swing at
+# 4.5 GHz, which bench ilfd takes as its VCO's swing at that crossing
+VCO_SHORT = "python3 benches/crossings/crossings.py vco_short"
+
+# figures shown in the table, and the design targets that say a block still works
+SHOWN = {
+    "bias": ["icp_r_v", "startup_ns"], "pfd": ["reset_ps", "up_dn_skew_ps"],
+    "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
+    "vco": ["f_low_ghz", "f_high_ghz", "swing_v", "vpeak_vco_v"], "cml_buf": ["swing_v", "i_ma"],
+    "ilfd": ["lock_low_ghz", "lock_high_ghz", "vpeak_ilfd_v", "vpeak_cml_v"], "align": ["first_err_worst_ns", "release_margin_ns"],
+    "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
+    "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
+}
+TARGETS = {
+    ("cp", "mismatch_pct"): (None, 2.0),
+    ("cml_buf", "swing_v"): (0.7, None),
+    ("vco", "vpeak_vco_v"): (None, 1.98), ("ilfd", "vpeak_ilfd_v"): (None, 1.98),
+    ("ilfd", "vpeak_cml_v"): (None, 1.98),
+    ("align", "first_err_worst_ns"): (None, 0.5), ("align", "release_margin_ns"): (0.1, None), ("div2", "band_ok"): (1, None),
+    ("div5", "reset_ok"): (1, None), ("div4", "gray_ok"): (1, None),
+    ("ilfd_buf", "f_out_mhz"): (1499, 1501), ("div2", "f_out_mhz"): (749, 751),
+    ("div5", "f_out_mhz"): (149, 151), ("div4", "f_out_mhz"): (37.4, 37.6),
+}
+
+
+def vco_short():
+    """Bench vco's f_low_ghz, f_high_ghz and swing_v, the swing found at 4.5 GHz as that bench
+    finds it (the band that holds 4.5 GHz nearest the window's middle, 50 mV either side) but
+    with the band by bisection at the window's middle instead of all 16 bands; vpeak_vco_v in the
+    run of largest swing among these."""
+    sys.path[:0] = [os.path.join(ROOT, "benches", d) for d in ("lib", "vco")]
+    import numpy as np
+    import spice
+    import vco
+
+    runs = {}
+
+    def freq(b, v):
+        if (b, v) not in runs:
+            runs[b, v] = vco.vco_run(b, v, f"vco_b{b:02d}_v{int(round(v * 100)):03d}")
+        return runs[b, v][0]
+
+    def bench():
+        lo, mid, hi = vco.WINDOW
+        figs = {"f_low_ghz": freq(0, lo) / 1e9, "f_high_ghz": freq(vco.BANDS - 1, hi) / 1e9}
+
+        # the two bands whose middles bracket 4.5 GHz (or the end band), then the bench's own choice
+        a, b = 0, vco.BANDS - 1
+        if freq(a, mid) >= vco.F_TARGET:
+            b = a
+        elif freq(b, mid) <= vco.F_TARGET:
+            a = b
+        while b - a > 1:
+            c = (a + b) // 2
+            if freq(c, mid) < vco.F_TARGET:
+                a = c
+            else:
+                b = c
+        cands = []
+        for band in sorted({a, b}):
+            f = [freq(band, v) for v in vco.WINDOW]
+            if f[0] <= vco.F_TARGET <= f[-1]:
+                v45 = float(np.interp(vco.F_TARGET, f, vco.WINDOW))
+                cands.append((abs(v45 - mid), band, v45))
+        if not cands:
+            raise vco.measure.MeasureError(f"bands {a} and {b} do not reach 4.5 GHz inside the window")
+        _, b45, v45 = min(cands)
+        _, sw_lo, _ = vco.vco_run(b45, v45 - vco.KVCO_STEP, "vco_kvco_lo")
+        _, sw_hi, _ = vco.vco_run(b45, v45 + vco.KVCO_STEP, "vco_kvco_hi")
+        figs.update(kvco_band=b45, kvco_vctrl_v=v45, swing_v=(sw_lo + sw_hi) / 2)
+        b_pk, v_pk = max(runs, key=lambda k: runs[k][1])
+        figs.update(swing_max_v=runs[b_pk, v_pk][1], vpeak_vco_v=vco.vco_peak(b_pk, v_pk, "vco_peak"))
+        return figs
+    spice.main(bench)
+
+
+def signoff_corners():
+    """signoff's own header of each corner, from a run of the divide-by-4's bench (seconds long)."""
+    ref = os.path.join(OUT, "signoff")
+    r = subprocess.run(["signoff", "sim", CONFIG, "div4", "--corner", "ss_hot,ff_cold", "--out", ref],
+                       cwd=ROOT, capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"signoff sim div4 failed:\n{r.stdout}{r.stderr}")
+    return ref
+
+
+def crossing_header(text, name, corner, change):
+    """The nearest corner's header with only the crossing's changes."""
+    def sub(pattern, new, count=0):
+        nonlocal text
+        text, n = re.subn(pattern, new, text, count=count, flags=re.M)
+        if n == 0:
+            sys.exit(f"{name}: no '{pattern}' in {corner}'s header")
+    sub(r"^\* .*$", f"* {name}: {corner} with " + ", ".join(f"{k} {v}" for k, v in change.items()), 1)
+    for k, v in change.items():
+        if k == "temp":
+            sub(r"^\.temp .*$", f".temp {v}")
+        elif k == "vdd":
+            sub(r"^\.param vdd=.*$", f".param vdd={v}")
+        else:
+            sub(rf"parameters_{k}_\w+\.spice", f"parameters_{k}_{v}.spice")
+            sub(rf"res_\w+?__cap_\w+?(__lin)?\.spice",
+                lambda m: f"res_{change['res']}__cap_{change['cap']}{m[1] or ''}.spice")
+    return text
+
+
+def judge(bench, figs, rows):
+    """Rows of the limits file and the blocks' design targets that a crossing misses."""
+    misses = []
+    for row in rows:
+        b, _, fig = row["figure"].partition(".")
+        if b != bench or row.get("stretch") or fig not in figs:
+            continue
+        if "max" in row and figs[fig] > row["max"] or "min" in row and figs[fig] < row["min"]:
+            misses.append(f"{fig} = {figs[fig]:.4g}, row {row['name']} missed")
+    for (b, fig), (lo, hi) in TARGETS.items():
+        if b == bench and fig in figs and (lo is not None and figs[fig] < lo
+                                            or hi is not None and figs[fig] > hi):
+            bound = f"at least {lo:g}" if lo is not None and figs[fig] < lo else f"at most {hi:g}"
+            misses.append(f"{fig} = {figs[fig]:.4g}, design target {bound}")
+    return misses
+
+
+def run_bench(job, benches, ref, limits, runs):
+    """One bench at one crossing, in its own folder, as signoff would run it; bench ilfd waits for
+    bench vco at the same crossing, whose swing at 4.5 GHz drives it."""
+    name, c, header, b = job
+    swing = {}
+    if b == "ilfd":
+        vfigs, _ = runs[name, "vco"].result()[1]
+        if "swing_v" not in vfigs:
+            print(f"{name} {b}: no VCO swing", flush=True)
+            return (name, b), ({}, ["failed: bench vco gave no swing at this crossing"])
+        swing["VCO_SWING_V"] = f"{vfigs['swing_v']:.3f}"
+    d = os.path.join(OUT, name, b)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "header.spice"), "w") as f:
+        f.write(header)
+    with open(os.path.join(d, "cells.spice"), "w") as f:
+        f.write(f"* The cells of bench {b}\n")
+        for cell in benches[b]["cell"]:
+            f.write(open(os.path.join(ROOT, "blocks", cell + ".spice")).read() + "\n")
+    env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1", QT_QPA_PLATFORM="offscreen",
+               OPENBLAS_NUM_THREADS="1", PDK="sky130A", SPICE_USERINIT_DIR=os.path.join(ref, "spice"),
+               SIGNOFF_CORNER=name, SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
+               SIGNOFF_TEMP=str(float(c["temp"])), SIGNOFF_RES=c.get("res", "typ"),
+               SIGNOFF_CAP=c.get("cap", "typ"), SIGNOFF_HBT="typ", SIGNOFF_SEED="",
+               SIGNOFF_DIR=d, SIGNOFF_NETLIST=os.path.join(d, "cells.spice"),
+               SIGNOFF_HEADER=os.path.join(d, "header.spice"),
+               **{f"SIGNOFF_{k.upper()}": str(v) for k, v in c.get("params", {}).items()}, **swing)
+    cmd = VCO_SHORT if b == "vco" else benches[b]["command"]
+    start = time.time()
+    r = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", cmd], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    with open(os.path.join(d, "command.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    figs = {}
+    for ln in r.stdout.splitlines():
+        k, sep, v = ln.partition(" = ")
+        try:
+            if sep:
+                figs[k.strip()] = float(v)
+        except ValueError:
+            pass
+    missing = [k for k in SHOWN[b] if k not in figs]
+    if r.returncode != 0:
+        misses = ["failed: " + (r.stderr.strip().splitlines() or ["no message"])[-1][:100]]
+    elif missing:
+        misses = ["missing: " + ", ".join(missing)]
+    else:
+        misses = judge(b, figs, limits["spec"])
+    print(f"{name} {b}: {time.time() - start:.0f} s, " + ("; ".join(misses) or "works"), flush=True)
+    return (name, b), (figs, misses)
+
+
+def main():
+    with open(os.path.join(ROOT, CONFIG), "rb") as f:
+        cfg = tomllib.load(f)
+    with open(os.path.join(ROOT, "signoff/hagli.limits.toml"), "rb") as f:
+        limits = tomllib.load(f)
+    corners = {c["name"]: c for c in limits["corner"]}
+    benches = {b["name"]: b for b in cfg["bench"]}
+    ref = signoff_corners()
+    only = sys.argv[1:] or BENCHES
+    if "ilfd" in only and "vco" not in only:
+        only = ["vco"] + only
+
+    jobs = []
+    for name, near, change in CROSSINGS:
+        c = dict(corners[near], **change)
+        with open(os.path.join(ref, "spec", "div4", near, "header.spice")) as f:
+            header = crossing_header(f.read(), name, near, change)
+        jobs += [(name, c, header, b) for b in only]
+    # vco first at every crossing, then ilfd (the longest), which waits for it: every vco run has
+    # started before an ilfd run can wait
+    jobs.sort(key=lambda j: {"vco": 0, "ilfd": 1}.get(j[3], 2))
+    runs = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for j in jobs:
+            runs[j[0], j[3]] = pool.submit(run_bench, j, benches, ref, limits, runs)
+    results = dict(f.result() for f in runs.values())
+
+    write_table(results, only, corners)
+    if any(m for _, m in results.values()):
+        sys.exit(1)
+
+
+def write_table(results, only, corners):
+    lines = ["# Crossings", "",
+             "Generated by `make crossings` (`benches/crossings/crossings.py`); do not edit. Each block's shortest",
+             "bench runs once, outside CI, at the corners that the ranges allow beyond the three of",
+             "`signoff/hagli.toml`. A crossing's header is signoff's own header of the nearest corner with",
+             "only the crossing's changes; the bench scripts run with the variables that signoff sets.",
+             "Source: transistors (the schematic netlists of `blocks/`).", "",
+             "| Crossing | From | Devices | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|---|"]
+    for name, near, change in CROSSINGS:
+        c = dict(corners[near], **change)
+        lines.append(f"| {name} | {near} | {c['process']} | {c['vdd']} | {c['temp']:g} | "
+                     f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} |")
+    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " |",
+              "|---|---|" + "---|" * len(CROSSINGS)]
+    for b in only:
+        for k in SHOWN[b]:
+            cells = []
+            for name, _, _ in CROSSINGS:
+                figs, _ = results[(name, b)]
+                cells.append(f"{figs[k]:.4g}" if k in figs else "failed")
+            lines.append(f"| {b} | {k} | " + " | ".join(cells) + " |")
+    lines += ["", "Not run: " + "; ".join(f"{b} ({why})" for b, why in NOT_RUN.items()) + ".",
+              "The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing",
+              "at 4.5 GHz in the band nearest the window's middle (found by bisection of the bands at",
+              "0.85 V), which drives the ilfd bench at that crossing as the vco bench's swing does at the",
+              "three corners; its peak device voltage is taken in the run of largest swing among its runs.",
+              "Design targets checked beside the rows: pump up/down mismatch at most 2% over the window,",
+              "the CML swing at least 0.7 V at 4.6 GHz, no device above 1.98 V (the VCO's, the ILFD's and the",
+              "CML buffer's in lock), the dividers' own checks and output frequencies.", "",
+              "## Findings", ""]
+    found = [f"- {name}, {b}: {m}" for name, _, _ in CROSSINGS for b in only
+             for m in results[name, b][1]]
+    lines += found or ["- Every block works and meets its rows at every crossing."]
+    with open(os.path.join(ROOT, "docs", "crossings.md"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["vco_short"]:
+        vco_short()
+    else:
+        main()

@@ -1,0 +1,84 @@
+"""Bench drift: does vctrl stay inside its window when the chip warms or cools after lock?
+(second review of the plan, case S1)
+
+At the corner's process and supply, for each direction (lock at -40 C then warm to 125 C, and lock
+at 125 C then cool to -40 C): search the band at the starting temperature as the logic does (a
+4-step successive approximation plus the neighbour, vctrl held at 0.85 V, counts quantised as the
+logic counts), then find the vctrl that gives N x fref in that band at the other temperature, from
+the band's tuning curve at the window's ends and middle (extrapolated past the window's ends).
+Prints, in volts, the least distance from that vctrl to the nearer edge of the window 0.35-1.35 V
+(negative: vctrl leaves the window, loss of lock fires and the running clock stops):
+  vctrl_margin_v   the worse of the two directions
+  and for each direction the band and the two vctrl values.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
+                for d in ("lib", "vco")]
+import measure  # noqa: E402
+import sequence  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+
+FREF = sequence.FREF
+N = sequence.N
+WINDOW = (0.35, 0.85, 1.35)
+TEMPS = (-40, 125)
+
+
+def freq_at(band, vctrl, temp):
+    """The VCO's frequency in this band at vctrl and temperature temp (the corner's process and
+    supply), with its CML load: the vco bench's deck with the temperature set after the header."""
+    tag = f"drift_b{band:02d}_v{int(round(vctrl * 100)):03d}_t{temp:+d}"
+    d = spice.run(tag, spice.before_end(vco._deck(band, vctrl), f".temp {temp}"))
+    path = os.path.join(d, tag + ".txt")
+    os.replace(os.path.join(d, "vco.txt"), path)
+    t, (vp, vn, _i) = measure.read_wrdata(path, 3)
+    return measure.frequency(t, vp - vn, 0.0, vco.T_SETTLE, vco.MIN_CYCLES)
+
+
+def vctrl_for(band, temp, target):
+    """vctrl for target in this band at temp; linear past the window's ends."""
+    f = np.array([freq_at(band, v, temp) for v in WINDOW])
+    if not np.all(np.diff(f) > 0):
+        raise measure.MeasureError(f"band {band} at {temp} C: f does not rise with vctrl: {f}")
+    if target < f[0]:
+        return WINDOW[0] - (f[0] - target) / ((f[1] - f[0]) / (WINDOW[1] - WINDOW[0]))
+    if target > f[-1]:
+        return WINDOW[-1] + (target - f[-1]) / ((f[2] - f[1]) / (WINDOW[2] - WINDOW[1]))
+    return float(np.interp(target, f, WINDOW))
+
+
+def margin(v):
+    return min(v - WINDOW[0], WINDOW[-1] - v)
+
+
+def direction(t_lock, t_after):
+    band, counts, fail = sequence.search_band(lambda b: freq_at(b, sequence.HOLD_V, t_lock))
+    if fail:
+        raise measure.MeasureError(f"band search at {t_lock} C failed: counts {counts}")
+    v_lock = vctrl_for(band, t_lock, N * FREF)
+    v_after = vctrl_for(band, t_after, N * FREF)
+    return band, v_lock, v_after
+
+
+def run():
+    figs = {}
+    worst = None
+    for t_lock, t_after in (TEMPS, TEMPS[::-1]):
+        band, v_lock, v_after = direction(t_lock, t_after)
+        key = "cold_to_hot" if t_lock < t_after else "hot_to_cold"
+        figs[f"{key}_band"] = band
+        figs[f"{key}_vctrl_lock_v"] = v_lock
+        figs[f"{key}_vctrl_after_v"] = v_after
+        m = margin(v_after)
+        worst = m if worst is None else min(worst, m)
+    figs["vctrl_margin_v"] = worst
+    return figs
+
+
+if __name__ == "__main__":
+    spice.main(run)

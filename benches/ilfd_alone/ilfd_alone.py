@@ -1,0 +1,106 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
+                for d in ("lib", "ilfd")]
+import ilfd  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# the cml buffer's outputs with the vco off and the buffer biased (trim state), from an operating
+# point and an ac run of bias and cml_buf, inputs at vdd, at each corner: the level (V) and, per
+# side in differential mode at 1.5 GHz, the resistance (ohm) and capacitance (F)
+CML_OUT = {"tt": (1.478, 102.3, 26.3e-15), "ss_hot": (1.326, 122.4, 27.5e-15),
+           "ff_cold": (1.612, 80.6, 25.2e-15)}
+# the ilfd_buf's inputs, an ac run of that block at the tank's level at each corner: per side at
+# 1.5 GHz, the resistance (ohm) and capacitance (F)
+BUF_IN = {"tt": (16.1e3, 4.55e-15), "ss_hot": (23.9e3, 5.02e-15), "ff_cold": (11.0e3, 5.66e-15)}
+# the bias's ib_ilfd output, bench bias at each corner
+IB_UA = {"tt": 100.23, "ss_hot": 104.31, "ff_cold": 100.64}
+CODES = 8
+F_REF_LOW, F_REF_HIGH, F_NOM = 146.7e6, 153.3e6, 1.5e9
+RATIO = 10
+T_FROM = 30e-9        # settled: the tank's amplitude and frequency are checked over what follows
+TSTOP = 60e-9
+SETTLED_AMP = 0.02    # the two halves of the measured span agree within 2% in amplitude
+SETTLED_F = 5e-4      # and within 0.05% in frequency
+
+
+def corner_value(table, what):
+    c = spice.corner()["name"]
+    if c not in table:
+        raise MeasureError(f"no {what} known at corner {c}")
+    return table[c]
+
+
+def envelope(t, v):
+    """Peak of |v| in each cycle between rising crossings: (times, peaks)."""
+    tc = measure.crossings(t, v, 0.0)
+    k = np.searchsorted(t, tc)
+    return tc[1:], np.array([np.max(np.abs(v[a:b])) for a, b in zip(k[:-1], k[1:])])
+
+
+def free_run(code):
+    """Frequency (Hz), differential peak swing, start time to 90% of it (s) and supply current
+    (A) of the ILFD alone at this code in the trim state."""
+    vinj, rinj, cinj = corner_value(CML_OUT, "cml_buf output")
+    rbuf, cbuf = corner_value(BUF_IN, "ilfd_buf input")
+    text = spice.deck("ilfd_alone", code=code, tstop=TSTOP, vinj=vinj, rinj=rinj,
+                      cinj=f"{cinj:.6g}", rbuf=rbuf, cbuf=f"{cbuf:.6g}",
+                      ib=f"{corner_value(IB_UA, 'ib_ilfd') * 1e-6:.6g}")
+    d = spice.run(f"code{code}", text)
+    path = os.path.join(d, f"code{code}.txt")
+    os.replace(os.path.join(d, "ilfd_alone.txt"), path)
+    t, (vd, _vp, _vn, idd) = measure.read_wrdata(path, 4)
+    if t[-1] < TSTOP * 0.999:
+        raise MeasureError(f"code {code}: the run ends at {t[-1]:g} s")
+    swing = ilfd.amplitude(t, vd, T_FROM)
+    if swing < ilfd.MIN_AMP:
+        raise measure.NoOscillation(f"code {code}: {swing * 1e3:.1f} mV differential after "
+                                    f"{T_FROM * 1e9:.0f} ns, no oscillation")
+    mid = (T_FROM + TSTOP) / 2
+    first = (t >= T_FROM) & (t < mid)
+    halves_f = [measure.frequency(t[first], vd[first], 0.0),
+                measure.frequency(t[t >= mid], vd[t >= mid], 0.0)]
+    halves_a = [ilfd.amplitude(t[first], vd[first], T_FROM), ilfd.amplitude(t, vd, mid)]
+    if (abs(halves_f[1] / halves_f[0] - 1) > SETTLED_F
+            or abs(halves_a[1] / halves_a[0] - 1) > SETTLED_AMP):
+        raise MeasureError(f"code {code}: not settled after {T_FROM * 1e9:.0f} ns "
+                           f"(halves {halves_f[0] / 1e6:.2f} and {halves_f[1] / 1e6:.2f} MHz, "
+                           f"{halves_a[0]:.3f} and {halves_a[1]:.3f} V)")
+    f = measure.frequency(t, vd, 0.0, t_start=T_FROM)
+    te, pk = envelope(t, vd)
+    start = te[np.nonzero(pk >= 0.9 * swing)[0][0]]
+    m = t >= T_FROM
+    i_dd = float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]))
+    return f, swing, start, i_dd
+
+
+def bench():
+    figs, f, swings, starts, currents = {}, [], [], [], []
+    for code in range(CODES):
+        fc, swing, start, i_dd = free_run(code)
+        print(f"code {code}: {fc / 1e6:.2f} MHz, {swing:.3f} V peak, 90% at "
+              f"{start * 1e9:.1f} ns, {i_dd * 1e3:.3f} mA", file=sys.stderr)
+        f.append(fc)
+        swings.append(swing)
+        starts.append(start)
+        currents.append(i_dd)
+        figs[f"f_code{code}_mhz"] = fc / 1e6
+    f_low, f_high = min(f), max(f)
+    figs["reach_margin_pct"] = 100 * min(RATIO * F_REF_LOW - f_low,
+                                         f_high - RATIO * F_REF_HIGH) / F_NOM
+    steps = 100 * np.diff(f) / np.array(f[:-1])
+    figs["step_min_pct"] = float(np.min(steps))
+    figs["step_max_pct"] = float(np.max(steps))
+    figs["swing_min_v"] = min(swings)
+    figs["start_max_ns"] = max(starts) * 1e9
+    figs["i_ilfd_ma"] = float(np.mean(currents)) * 1e3
+    return figs
+
+
+if __name__ == "__main__":
+    spice.main(bench)

@@ -1,0 +1,117 @@
+"""Running ngspice from a Hagli bench script: the corner's header and cells from signoff, one run
+folder, one thread, and a clear failure when ngspice fails or a measure is missing."""
+import concurrent.futures as cf
+import glob
+import os
+import subprocess
+import sys
+import time
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise MeasureError(f"${name} is not set: run the bench through signoff "
+                           f"(make sim BENCH=... CORNER=...)")
+    return v
+
+
+def corner():
+    """The corner's figures that a bench needs: name, vdd, temperature, coil Q."""
+    return {"name": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+            "temp": float(env("SIGNOFF_TEMP")), "coil_q": float(env("SIGNOFF_COIL_Q"))}
+
+
+def workdir():
+    return env("SIGNOFF_DIR")
+
+
+def _worker_folder(base):
+    d = os.path.join(base, f"worker{os.getpid()}")
+    os.makedirs(d, exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = d
+
+
+def pool(workers):
+    """Worker processes for a bench's independent runs, each with its own run folder."""
+    return cf.ProcessPoolExecutor(workers, initializer=_worker_folder, initargs=(workdir(),))
+
+
+def includes(coils=True):
+    """The lines that bring the corner's models, the bench's cells and the off-block coils."""
+    lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    if coils:
+        for c in ("coil_vco", "coil_ilfd", "spine_load"):
+            lines.append(f".include {ROOT}/coils/{c}.spice")
+    return "\n".join(lines)
+
+
+def deck(name, **params):
+    """A bench deck from benches/*/NAME.sp with its .param defaults overridden by params; its
+    first line `* INCLUDES` becomes the corner's includes."""
+    found = glob.glob(os.path.join(ROOT, "benches", "*", name + ".sp"))
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} decks named {name}.sp in the bench folders")
+    with open(found[0]) as f:
+        text = f.read()
+    if "* INCLUDES" not in text:
+        raise MeasureError(f"{found[0]} has no '* INCLUDES' line")
+    text = text.replace("* INCLUDES", includes(), 1)
+    over = "\n".join(f".param {k}={v}" for k, v in params.items())
+    return before_end(text, over, found[0])
+
+
+def before_end(text, extra, what="the deck"):
+    """The deck with extra lines just before its last line, .end: later .param and .temp lines
+    win in ngspice."""
+    if not extra:
+        return text
+    head, sep, tail = text.rpartition("\n.end")
+    if not sep or tail.strip():
+        raise MeasureError(f"{what} does not end with .end")
+    return head + "\n" + extra + sep + tail
+
+
+def run(tag, text, folder=None):
+    """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
+    and return the folder. Any ngspice error, a non-zero exit or a failed measure raises
+    MeasureError."""
+    d = folder or workdir()
+    path = os.path.join(d, tag + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(d, tag + ".log")
+    r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT)
+    out = open(log, errors="replace").read() if os.path.exists(log) else ""
+    lines = out.splitlines()
+    # a failed gmin stepping that a later stepping recovers is no error (the TSPC nodes float at DC)
+    bad = [ln for i, ln in enumerate(lines)
+           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
+           or "could not find a valid modelname" in ln
+           or ("failed" in ln.lower() and not ("stepping failed" in ln.lower() and any(
+               "stepping completed" in x.lower() for x in lines[i + 1:])))]
+    if r.returncode != 0 or bad:
+        raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
+                           + ("; ".join(bad[:3]) if bad else "see " + log))
+    return d
+
+
+def main(measure_fn):
+    """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
+    failure, saying why."""
+    start = time.time()
+    try:
+        figs = measure_fn()
+    except MeasureError as e:
+        print(f"bench failed after {time.time() - start:.0f} s: {e}", file=sys.stderr)
+        sys.exit(1)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    # the bench's wall time, for CI's log (a figure that no row judges)
+    print(f"run_s = {time.time() - start:.0f}")

@@ -1,0 +1,85 @@
+"""lpf bench: R, C1 and C2 of the filter from its admittance at vctrl (AC run), and the vctrl
+node's own capacitance at the pole frequency (VCO running, pump idle: benches/lpf/lpf_node.sp).
+
+Y(s) = s C2 + s C1 / (1 + s R C1). At 1 kHz the filter is a capacitor C1 + C2; at 1 GHz
+1/(w C1) is 7 ohm against R, so Re(Y) = 1/R and Im(Y) = w C2 + 1/(w R^2 C1). The three are then
+solved exactly from the two frequencies by a few fixed-point steps."""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
+                for d in ("lib",)]
+import measure
+import spice
+
+F_LOW = 1e3
+F_HIGH = 1e9
+F_POLE = 18e6
+# the loop's operating point at 4.5 GHz at tt: band 9, vctrl 0.7 V
+NODE_BAND = 9
+NODE_VCTRL = 0.7
+
+
+def lpf_values(tag="lpf_ac"):
+    """Run the filter's AC bench and return (R ohm, C1 F, C2 F) of the block itself."""
+    d = spice.run(tag, spice.deck("lpf"))
+    f, (yre, yim) = measure.read_wrdata(os.path.join(d, "lpf_ac.txt"), 2)
+    os.rename(os.path.join(d, "lpf_ac.txt"), os.path.join(d, tag + ".txt"))
+    y = yre + 1j * yim
+
+    def y_at(fx):
+        k = int(np.argmin(np.abs(f - fx)))
+        if abs(f[k] / fx - 1) > 1e-3:
+            raise measure.MeasureError(f"no AC point at {fx:g} Hz")
+        return y[k], 2 * math.pi * f[k]
+
+    y_lo, w_lo = y_at(F_LOW)
+    y_hi, w_hi = y_at(F_HIGH)
+    c_tot = y_lo.imag / w_lo
+    r, c2 = 1 / y_hi.real, 0.0
+    for _ in range(20):
+        c1 = c_tot - c2
+        # high frequency: 1/(Y - s C2) = R + 1/(s C1)
+        c2 = (y_hi.imag - w_hi * c1 / (1 + (w_hi * r * c1) ** 2)) / w_hi
+        r = (1 / (y_hi - 1j * w_hi * c2)).real
+        # low frequency: Im(Y) = w C2 + w C1 / (1 + (w R C1)^2)
+        c1 = (y_lo.imag / w_lo - c2) * (1 + (w_lo * r * c1) ** 2)
+        c_tot = c1 + c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasureError(f"filter fit failed: R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    return r, c1, c2
+
+
+def node_capacitance(band=NODE_BAND, vctrl=NODE_VCTRL, tag="lpf_node"):
+    """The vctrl node's capacitance without the filter (F): its current in quadrature with a
+    small drive at the pole frequency."""
+    d = spice.run(tag, spice.deck("lpf_node", band=band, v0=vctrl, fm=F_POLE))
+    t, (v, i) = measure.read_wrdata(os.path.join(d, "lpf_node.txt"), 2)
+    # the varactors' current at f0 and 2 f0 is far larger than the one at the pole: two running
+    # means of ten VCO periods take it out (0.6% off at 18 MHz); the fit leaves out the first
+    # half period, where the varactor gates' bias settles, and the means' last 5 ns
+    n = int(round(10 / 4.5e9 / (t[1] - t[0])))
+    box = np.ones(n) / n
+    i = np.convolve(np.convolve(i, box, "same"), box, "same")
+    _, _, c = measure.sine_fit(t, -i, F_POLE, 0.5 / F_POLE, t[-1] - 5e-9, tau=25e-9)
+    _, vm, _ = measure.sine_fit(t, v, F_POLE, 0.5 / F_POLE, t[-1] - 5e-9)
+    if not (c > 0 and vm > 0):
+        raise measure.MeasureError(f"vctrl node: quadrature current {c:g} A at {vm:g} V")
+    return c / (vm * 2 * math.pi * F_POLE)
+
+
+def bench():
+    r, c1, c2 = lpf_values()
+    c_node = node_capacitance()
+    c2_all = c2 + c_node
+    return {"r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+            "c_node_pf": c_node * 1e12, "c2_total_pf": c2_all * 1e12,
+            "zero_mhz": 1 / (2 * math.pi * r * c1) / 1e6,
+            "pole_mhz": 1 / (2 * math.pi * r * c1 * c2_all / (c1 + c2_all)) / 1e6}
+
+
+if __name__ == "__main__":
+    spice.main(bench)

@@ -1,0 +1,122 @@
+"""pump bench: static phase error and reference spur of the detector and pump at vctrl 0.35, 0.85
+and 1.35 V [R7], with the VCO's gain measured at the same corner.
+
+Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and
+fb are ideal 150 MHz clocks with fb offset by dt, and the average current into the source over
+whole reference periods after settling is zero at dt = the error (secant on two runs).
+Reference spur: in that lock condition the current's fundamental at fref through the filter's
+impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
+0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
+f(vctrl) from two runs 50 mV either side of the point.
+A mismatch sample (a run with a seed) measures the static phase error alone.
+Up and down currents and their mismatch come from the same deck with the switches held static
+(short transients at each point), so that a mismatch sample is the same sample as in the clocked
+runs."""
+import os
+import sys
+
+import numpy as np
+
+sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
+                for d in ("lib", "lpf", "vco")]
+import measure
+import spice
+from lpf import lpf_values
+from vco import vco_freq
+
+FREF = 150e6
+T_REF = 1 / FREF
+POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as in pump.sp's static runs
+N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
+BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
+KVCO_STEP = 0.05            # V either side of the point
+# the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
+# so that the filter's impedance at fref, and the spur, read high
+NODE_C2_F = 0.2e-12
+# A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
+# judged on the nominal runs, so a sample skips the VCO's gain and the spur
+SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
+
+
+def pump_current(tag, vc, dt):
+    """The current into vctrl over the measured periods: (t, i) and its average (A)."""
+    d = spice.run(tag, spice.deck("pump", vc=vc, dt=dt))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_i.txt"), 1)
+    os.rename(os.path.join(d, "pump_i.txt"), os.path.join(d, tag + "_i.txt"))
+    t0 = N_SETTLE * T_REF
+    t1 = (N_SETTLE + N_MEASURE) * T_REF
+    if t[-1] < t1 * (1 - 1e-6):
+        raise measure.MeasureError(f"{tag}: the run ends at {t[-1]:g} s, before {t1:g} s")
+    m = (t >= t0) & (t <= t1)
+    avg = np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
+    return t[m], i[m], float(avg)
+
+
+def static_current(tag, sup, sdn):
+    """Current into vctrl at POINTS with the switches held (sup, sdn), detector disconnected:
+    the last point of each of pump.sp's three short transients."""
+    d = spice.run(tag, spice.deck("pump", static=1, sup=sup, sdn=sdn))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_dc.txt"), 1)
+    os.rename(os.path.join(d, "pump_dc.txt"), os.path.join(d, tag + "_dc.txt"))
+    ends = list(np.nonzero(np.diff(t) < 0)[0]) + [len(t) - 1]
+    if len(ends) != len(POINTS) or np.any(t[ends] < 0.09e-9):
+        raise measure.MeasureError(f"{tag}: {len(ends)} static runs, expected {len(POINTS)}")
+    return i[ends]
+
+
+def bench():
+    # Up and down currents at the three points: ngspice's i(Vctrl) is the current into the
+    # source's + node, so up is positive and down negative
+    i_up = static_current("pump_up", 1, 0)
+    i_dn = -static_current("pump_dn", 0, 1)
+    r, c1, c2 = lpf_values()
+    z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
+    figs = {}
+    spe, spur, mism, icp, kvco = [], [], [], [], []
+    for k, p in enumerate(POINTS):
+        tag = f"{int(round(p * 100)):03d}"
+        up, dn = float(i_up[k]), float(i_dn[k])
+        if not (up > 0 and dn > 0):
+            raise measure.MeasureError(f"no pump current at {p} V: up {up:g}, dn {dn:g} A")
+        icp.append((up + dn) / 2 * 1e6)
+        mism.append(abs(200 * (up - dn) / (up + dn)))
+        # Secant: a run at dt = 0, a second at the zero that the pump's DC current predicts
+        dt_a, dt_b = 0.0, 0.0
+        t_a, i_a, avg_a = pump_current(f"pump_{tag}_a", p, dt_a)
+        dt_b = -avg_a * T_REF / ((up + dn) / 2)
+        t_b, i_b, avg_b = pump_current(f"pump_{tag}_b", p, dt_b)
+        dt0 = measure.zero_crossing([dt_a, dt_b], [avg_a, avg_b])
+        # The periodic current at dt0: the two runs' currents interpolated in dt on a 1 ps grid
+        # (the charge each period moves linearly with dt), then its fundamental at fref
+        grid = np.arange(t_a[0], t_a[-1], 1e-12)
+        lam = (dt0 - dt_a) / (dt_b - dt_a)
+        i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)
+        i1 = measure.fundamental(grid, i_0, FREF, grid[0])
+        figs[f"spe_ps_{tag}"] = dt0 * 1e12
+        figs[f"i1_ua_{tag}"] = i1 * 1e6
+        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
+        spe.append(abs(dt0) * 1e12)
+        if SAMPLE:
+            continue
+        f_lo = vco_freq(BAND, p - KVCO_STEP, f"vco_{tag}_lo")
+        f_hi = vco_freq(BAND, p + KVCO_STEP, f"vco_{tag}_hi")
+        kv = (f_hi - f_lo) / (2 * KVCO_STEP)
+        if not kv > 0:
+            raise measure.MeasureError(f"Kvco at {p} V is {kv:g} Hz/V: not rising")
+        s = measure.spur_dbc(i1, z_fref, kv, FREF)
+        figs[f"spur_dbc_{tag}"] = s
+        figs[f"kvco_mhz_per_v_{tag}"] = kv / 1e6
+        spur.append(s)
+        kvco.append(kv / 1e6)
+    figs["spe_ps"] = measure.worst(spe, "max")
+    figs["icp_ua"] = measure.worst(icp, "min")
+    figs["mismatch_pct"] = measure.worst(mism, "max")
+    if not SAMPLE:
+        figs["spur_dbc"] = measure.worst(spur, "max")
+        figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
+    figs["z_fref_ohm"] = z_fref
+    return figs
+
+
+if __name__ == "__main__":
+    spice.main(bench)
