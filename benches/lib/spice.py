@@ -3,6 +3,7 @@ folder, one thread, and a clear failure when ngspice fails or a measure is missi
 import concurrent.futures as cf
 import glob
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -113,5 +114,7 @@ def main(measure_fn):
         sys.exit(1)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    # the bench's wall time, for CI's log (a figure that no row judges)
+    # the bench's wall and CPU time (its own and its ngspice runs'), for CI's log; no row judges them
+    use = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"run_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.0f}")
