@@ -1,6 +1,7 @@
-"""Tuning curves of the VCO from a vco bench run: f against vctrl for each of the 16 bands, with
-the window (0.35-1.35 V) and the loop's span (4.40-4.60 GHz) marked.
-Usage: python3 benches/plot_vco.py RUN_DIR OUT.png (RUN_DIR holds the bench's bands.csv)."""
+"""Tuning curves of the VCO from a vco bench run: f against vctrl for each band that the bench ran
+(band 0, band 15 and the bands about the loop's span), with the window (0.35-1.35 V) and the
+loop's span (4.40-4.60 GHz) marked.
+Usage: python3 plots/vco_tuning_tt.py RUN_DIR OUT.png (RUN_DIR holds the bench's bands.csv)."""
 import csv
 import os
 import sys
@@ -17,8 +18,8 @@ def main(run_dir, out):
         for row in csv.DictReader(f):
             curves.setdefault(int(row["band"]), []).append((float(row["vctrl"]),
                                                              float(row["f_hz"]) / 1e9))
-    if len(curves) != 16:
-        sys.exit(f"{run_dir}/bands.csv: {len(curves)} bands, expected 16")
+    if not curves or any(len(c) < 2 for c in curves.values()):
+        sys.exit(f"{run_dir}/bands.csv: a band with fewer than two points")
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=110)
     ax.axhspan(4.40, 4.60, color="0.9", zorder=0, label="loop span 4.40-4.60 GHz")
     for b in sorted(curves):
@@ -29,7 +30,7 @@ def main(run_dir, out):
     ax.set_xlim(0.3, 1.45)
     ax.set_xlabel("vctrl (V), window 0.35-1.35 V")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"VCO tuning curves, bands 0-15 ({os.path.basename(os.path.normpath(run_dir))})",
+    ax.set_title(f"VCO tuning curves, the bands run ({os.path.basename(os.path.normpath(run_dir))})",
                  fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(loc="upper left", fontsize=7)
@@ -39,5 +40,5 @@ def main(run_dir, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_vco.py RUN_DIR OUT.png")
+        sys.exit("usage: vco_tuning_tt.py RUN_DIR OUT.png")
     main(sys.argv[1], sys.argv[2])

@@ -1,12 +1,14 @@
-"""vco bench: the VCO's 16 bands over the vctrl window, loaded by the CML buffer, which drives
-the ILFD's injection gates [R8].
+"""vco bench: the VCO's bands over the vctrl window, loaded by the CML buffer, which drives the
+ILFD's injection pair [R8].
 
 Each run is one transient of benches/vco/vco.sp (one band, one vctrl): the frequency of v(tp) - v(tn)
 from its interpolated rising zero crossings over the last 16 ns (60 cycles or more), after 5 ns to
 settle; the differential peak swing over the last 20 cycles; the VCO's supply current (block and
 coil centre tap) averaged after settling.
-Every band runs at vctrl = 0.35, 0.85 and 1.35 V (the window's ends [R8] and its middle, the hold
-voltage, for the tuning curves). Prints:
+The bench runs only the points that its figures read: band 0 and band 15 at both ends of the
+window, then both ends of each band that reaches 4.40-4.60 GHz and of one band either side, the
+set found from the bank's measured steps and widened until the bands beside it are shown to miss
+the span. Prints:
   f_low_ghz       band 0 at vctrl 0.35 V
   f_high_ghz      band 15 at vctrl 1.35 V
   overlap_bands   least overlap of adjacent bands that reach 4.40-4.60 GHz, in band steps
@@ -16,8 +18,11 @@ voltage, for the tuning curves). Prints:
   idd_ma          the VCO's supply current at that point
   vpeak_vco_v     largest voltage between two terminals of a VCO device, in the run of largest swing
                   and in the run of largest swing at vctrl 0.35 V
-Writes bands.csv (band, vctrl, f_hz) into the run folder for plots/vco_tuning_tt.py.
-vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import."""
+  runs            transients run
+Writes bands.csv (band, vctrl, f_hz) of every run into the run folder for plots/vco_tuning_tt.py.
+vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import;
+memory(band, vctrl, tag) the varactor bias network's step response that the model and loop
+benches import."""
 import csv
 import os
 import sys
@@ -31,12 +36,18 @@ import spice  # noqa: E402
 
 BANDS = 16
 WINDOW = (0.35, 0.85, 1.35)   # vctrl: the window's low end, hold voltage, high end [R7, R8]
+ENDS = (WINDOW[0], WINDOW[-1])
+SPAN = (4.40e9, 4.60e9)       # the loop's span, which the overlap row reads
 F_TARGET = 4.5e9
 KVCO_STEP = 0.05              # V either side of the 4.5 GHz point
 T_SETTLE = 5e-9               # vco.sp: tstop = 21 ns, so 16 ns are measured
 MIN_CYCLES = 60
 SWING_CYCLES = 20
-WORKERS = 3                   # each run on one thread in its own folder
+WORKERS = 2                   # each run on one thread in its own folder
+MEMORY_STEP = 0.05            # V: vctrl step of the memory runs
+MEMORY_T_STEP = 30e-9         # s: the step, after the bias network's first swing
+MEMORY_T_RESPONSE = 300e-9    # s: over three times the slow pole measured (80-95 ns)
+MEMORY_T_SKIP = 2e-9          # s: the tank's own transient after the step, left out of the fit
 # A run in which nothing oscillates: the loop bench's band search takes it as "no count"
 NoOscillation = measure.NoOscillation
 
@@ -44,7 +55,7 @@ NoOscillation = measure.NoOscillation
 # benches whose cells do not list cml_buf (pump); the vco bench itself always uses the buffer.
 BUF_STAND_IN = ["* cml_buf is not among this bench's cells: its input load stands in",
                 "Cbuf_inp tp 0 27f", "Cbuf_inn tn 0 27f"]
-BUF_LINES = ("Xbuf ", "Xilfd ", "Xicoil ")
+BUF_LINES = ("Xbuf ", "XMinj_", "XCinj_", "XRinj_")
 
 
 def _defines(path, cell, depth=0):
@@ -69,8 +80,6 @@ def _has_cml_buf():
 def _deck(band, vctrl, **params):
     text = spice.deck("vco", band=band, vctrl=f"{vctrl:.4f}", **params)
     if _has_cml_buf():
-        if not _defines(spice.env("SIGNOFF_NETLIST"), "ilfd"):
-            raise measure.MeasureError("the bench's cells have cml_buf without the ilfd that loads it")
         return text
     lines = [ln for ln in text.splitlines() if not ln.startswith(BUF_LINES)]
     k = next(i for i, ln in enumerate(lines) if ln.startswith("Xcoil "))
@@ -127,43 +136,145 @@ def vco_freq(band, vctrl, tag, **params):
     return vco_run(band, vctrl, tag, **params)[0]
 
 
+def _crossings(band, vctrl, tag, dvctrl, tstop):
+    d = spice.run(tag, _deck(band, vctrl, dvctrl=f"{dvctrl:.4f}", tstep=f"{MEMORY_T_STEP:.6e}",
+                             tstop=f"{tstop:.6e}"))
+    path = os.path.join(d, tag + ".txt")
+    os.replace(os.path.join(d, "vco.txt"), path)
+    t, (vp, vn, _i) = measure.read_wrdata(path, 3)
+    if t[-1] < tstop * (1 - 1e-6):
+        raise measure.MeasureError(f"{tag}: the run ends at {t[-1]:g} s")
+    return measure.crossings(t, vp - vn, 0.0)
+
+
+def _one_pole_fit(s, dn):
+    """Least-squares fit of a cycle count dn(s) after a step at s = 0 to
+    c + f1 s + f2 (s - tau (1 - exp(-s / tau))): the frequency moves f1 at once and f2 through
+    one pole tau. Linear in (c, f1, f2) at each tau; tau on a log grid, then refined."""
+    def solve(tau):
+        a = np.column_stack([np.ones_like(s), s, s - tau * (1 - np.exp(-s / tau))])
+        x, res, *_ = np.linalg.lstsq(a, dn, rcond=None)
+        return float(np.sum((a @ x - dn) ** 2)), x
+
+    grid = np.geomspace(1e-9, 3e-6, 200)
+    k = int(np.argmin([solve(tau)[0] for tau in grid]))
+    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
+    for _ in range(60):
+        m1, m2 = lo + (hi - lo) / 3, hi - (hi - lo) / 3
+        if solve(m1)[0] < solve(m2)[0]:
+            hi = m2
+        else:
+            lo = m1
+    tau = (lo + hi) / 2
+    _, (_c, f1, f2) = solve(tau)
+    return f1, f2, tau
+
+
+def memory(band, vctrl, tag, dv=MEMORY_STEP):
+    """The varactor bias network's memory: the VCO deck at this band, vctrl stepped by dv (V) at
+    30 ns from a source, less the same run without the step (the bias network still drifts), the
+    frequency read period by period over the 300 ns after the step and fitted as a part that
+    follows at once and the rest through one pole. The two runs go at once, in two folders.
+    Returns {"kvco_dc_hz_per_v": the whole change over dv (Hz/V),
+             "frac_fast": the part of it at once (0-1),
+             "tau_s": the pole's time constant (s)}."""
+    tstop = MEMORY_T_STEP + MEMORY_T_RESPONSE
+    pool = spice.pool(2)
+    step = pool.submit(_crossings, band, vctrl, f"{tag}_step", dv, tstop)
+    flat = pool.submit(_crossings, band, vctrl, f"{tag}_flat", 0.0, tstop)
+    tc_step, tc_flat = step.result(), flat.result()
+    pool.shutdown()
+
+    # cycles gained over the unstepped run at each crossing after the step: the sum of the two
+    # runs' period-by-period frequency difference, in which each period's interpolation error
+    # cancels in its neighbour's
+    tc_step = tc_step[tc_step >= MEMORY_T_STEP + MEMORY_T_SKIP]
+    tc_flat = tc_flat[tc_flat >= T_SETTLE]
+    if len(tc_step) < 100 or tc_flat[-1] < tc_step[-1]:
+        raise measure.MeasureError(f"{tag}: {len(tc_step)} cycles after the step")
+    n_flat = np.interp(tc_step, tc_flat, np.arange(len(tc_flat), dtype=float))
+    dn = np.arange(len(tc_step)) - (n_flat - n_flat[0])
+    f1, f2, tau = _one_pole_fit(tc_step - tc_step[0], dn)
+    if not (f1 + f2) * dv > 0:
+        raise measure.MeasureError(f"{tag}: the frequency moved {f1 + f2:g} Hz for {dv:g} V")
+    return {"kvco_dc_hz_per_v": float((f1 + f2) / dv), "frac_fast": float(f1 / (f1 + f2)),
+            "tau_s": float(tau)}
+
+
+def _tag(band, vctrl):
+    return f"vco_b{band:02d}_v{int(round(vctrl * 100)):03d}"
+
+
+def _predict(runs, band, vctrl):
+    """f (Hz) of a band at a window end from band 0 and band 15 there: the bank's capacitance is
+    binary-weighted, so 1/f^2 is taken as linear in the code."""
+    a, b = runs[(0, vctrl)][0] ** -2, runs[(BANDS - 1, vctrl)][0] ** -2
+    return (a + (b - a) * band / (BANDS - 1)) ** -0.5
+
+
+def _span_edges(runs):
+    """The first band whose top reaches SPAN's bottom and the last whose bottom lies under SPAN's
+    top: measured where run, else predicted, a prediction giving way to a measured band beyond it."""
+    def f(b, v):
+        return runs[(b, v)][0] if (b, v) in runs else _predict(runs, b, v)
+
+    def measured_miss(b, v, miss):
+        return any(miss(runs[(k, v)][0]) for k in range(BANDS) if (k, v) in runs
+                   and (k > b if v == ENDS[1] else k < b))
+    top = [b for b in range(BANDS) if f(b, ENDS[1]) >= SPAN[0]
+           and not measured_miss(b, ENDS[1], lambda x: x < SPAN[0])]
+    bottom = [b for b in range(BANDS) if f(b, ENDS[0]) <= SPAN[1]
+              and not measured_miss(b, ENDS[0], lambda x: x > SPAN[1])]
+    if not top or not bottom:
+        raise measure.MeasureError("no band reaches 4.40-4.60 GHz")
+    return min(top), max(bottom)
+
+
 def bench():
     pool = spice.pool(WORKERS)
-    runs = {(b, v): pool.submit(vco_run, b, v, f"vco_b{b:02d}_v{int(round(v * 100)):03d}")
-            for b in range(BANDS) for v in WINDOW}
-    rows, bands, swings, points = [], [], [], []
-    for b in range(BANDS):
-        f = []
-        for v in WINDOW:
-            fv, sw, _ = runs[(b, v)].result()
-            rows.append((b, v, fv))
-            f.append(fv)
-            swings.append(sw)
-            points.append((b, v))
-        if not f[0] < f[1] < f[2]:
-            raise measure.MeasureError(f"band {b}: f does not rise with vctrl: {f}")
-        bands.append(f)
-    with open(os.path.join(spice.workdir(), "bands.csv"), "w", newline="") as fh:
-        w = csv.writer(fh)
-        w.writerow(["band", "vctrl", "f_hz"])
-        for b, v, fv in rows:
-            w.writerow([b, f"{v:.3f}", f"{fv:.6e}"])
-    overlap = measure.band_overlap([(f[0], f[-1]) for f in bands])
+    runs = {}
+
+    def run_all(points):
+        futs = {p: pool.submit(vco_run, p[0], p[1], _tag(*p)) for p in points if p not in runs}
+        runs.update({p: fu.result() for p, fu in futs.items()})
+
+    # band 0 and 15 at both ends: the rows' ends and the bank's steps for the prediction
+    run_all([(b, v) for b in (0, BANDS - 1) for v in ENDS])
+
+    # both ends of the bands whose pairs the overlap reads, one band either side, until the
+    # edges are measured: the pair (k, k+1) counts where band k+1's top reaches 4.40 GHz and
+    # band k's bottom lies under 4.60 GHz
+    while True:
+        first, last = _span_edges(runs)
+        lo, hi = max(first - 1, 0), min(last + 1, BANDS - 1)
+        todo = [(b, v) for b in range(lo, hi + 1) for v in ENDS if (b, v) not in runs]
+        if not todo:
+            break
+        run_all(todo)
+    bands = list(range(lo, hi + 1))
+    for b in bands:
+        if not runs[(b, ENDS[0])][0] < runs[(b, ENDS[1])][0]:
+            raise measure.MeasureError(f"band {b}: f does not rise with vctrl")
+    overlap = measure.band_overlap([(runs[(b, ENDS[0])][0], runs[(b, ENDS[1])][0]) for b in bands],
+                                   *SPAN)
 
     # Kvco at 4.5 GHz, in the band that holds it nearest the window's middle
-    cands = [(abs(float(np.interp(F_TARGET, f, WINDOW)) - WINDOW[1]), b,
-              float(np.interp(F_TARGET, f, WINDOW)))
-             for b, f in enumerate(bands) if f[0] <= F_TARGET <= f[-1]]
+    cands = []
+    for b in bands:
+        f = [runs[(b, v)][0] for v in ENDS]
+        if f[0] <= F_TARGET <= f[1]:
+            v = float(np.interp(F_TARGET, f, ENDS))
+            cands.append((abs(v - WINDOW[1]), b, v))
     if not cands:
         raise measure.MeasureError("no band reaches 4.5 GHz inside the window")
     _, b45, v45 = min(cands)
     kv_lo = pool.submit(vco_run, b45, v45 - KVCO_STEP, "vco_kvco_lo")
     kv_hi = pool.submit(vco_run, b45, v45 + KVCO_STEP, "vco_kvco_hi")
+
     # the largest swing, and the largest at the window's low end, where the varactor gates stand
     # highest above vctrl
-    b_pk, v_pk = points[int(np.argmax(swings))]
-    low = [k for k, (_b, v) in enumerate(points) if v == WINDOW[0]]
-    b_lo, v_lo = points[max(low, key=lambda k: swings[k])]
+    b_pk, v_pk = max(runs, key=lambda p: runs[p][1])
+    b_lo, v_lo = max((p for p in runs if p[1] == ENDS[0]), key=lambda p: runs[p][1])
     peaks = [pool.submit(vco_peak, b_pk, v_pk, "vco_peak")]
     if (b_lo, v_lo) != (b_pk, v_pk):
         peaks.append(pool.submit(vco_peak, b_lo, v_lo, "vco_peak_low"))
@@ -173,18 +284,29 @@ def bench():
     pool.shutdown()
     if not kvco > 0:
         raise measure.MeasureError(f"Kvco at band {b45}, {v45:.3f} V is {kvco:g} Hz/V")
+    runs[(b45, v45 - KVCO_STEP)] = (f_lo, sw_lo, i_lo)
+    runs[(b45, v45 + KVCO_STEP)] = (f_hi, sw_hi, i_hi)
+
+    with open(os.path.join(spice.workdir(), "bands.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band", "vctrl", "f_hz"])
+        for b, v in sorted(runs):
+            w.writerow([b, f"{v:.3f}", f"{runs[(b, v)][0]:.6e}"])
     return {
-        "f_low_ghz": bands[0][0] / 1e9,
-        "f_high_ghz": bands[-1][-1] / 1e9,
+        "f_low_ghz": runs[(0, ENDS[0])][0] / 1e9,
+        "f_high_ghz": runs[(BANDS - 1, ENDS[1])][0] / 1e9,
         "overlap_bands": overlap,
+        "overlap_first_band": lo,
+        "overlap_last_band": hi,
         "kvco_mhz_per_v": kvco / 1e6,
         "kvco_band": b45,
         "kvco_vctrl_v": v45,
         "swing_v": (sw_lo + sw_hi) / 2,
-        "swing_min_v": min(swings),
+        "swing_min_v": min(r[1] for r in runs.values()),
         "idd_ma": (i_lo + i_hi) / 2 * 1e3,
-        "swing_max_v": max(swings),
+        "swing_max_v": max(r[1] for r in runs.values()),
         "vpeak_vco_v": vpeak,
+        "runs": len(runs) + len(peaks),
     }
 
 
