@@ -5,16 +5,15 @@ At the corner's process and supply, for each direction (lock at -40 C then warm 
 at 125 C then cool to -40 C): search the band at the starting temperature as the logic does (a
 4-step successive approximation plus the neighbour, vctrl held at 0.85 V, counts quantised as the
 logic counts), then find the vctrl that gives N x fref in that band at the other temperature, from
-the band's tuning curve at the window's ends and middle (extrapolated past the window's ends).
+the band's tuning curve at the window's middle and at the end on the target's side (linear
+between them, extrapolated past that end). The two directions run at once.
 Prints, in volts, the least distance from that vctrl to the nearer edge of the window 0.35-1.35 V
 (negative: vctrl leaves the window, loss of lock fires and the running clock stops):
   vctrl_margin_v   the worse of the two directions
-  and for each direction the band and the two vctrl values.
+  and for each direction the band, vctrl at the other temperature and the transients run.
 """
 import os
 import sys
-
-import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib", "vco")]
@@ -41,15 +40,15 @@ def freq_at(band, vctrl, temp):
 
 
 def vctrl_for(band, temp, target):
-    """vctrl for target in this band at temp; linear past the window's ends."""
-    f = np.array([freq_at(band, v, temp) for v in WINDOW])
-    if not np.all(np.diff(f) > 0):
-        raise measure.MeasureError(f"band {band} at {temp} C: f does not rise with vctrl: {f}")
-    if target < f[0]:
-        return WINDOW[0] - (f[0] - target) / ((f[1] - f[0]) / (WINDOW[1] - WINDOW[0]))
-    if target > f[-1]:
-        return WINDOW[-1] + (target - f[-1]) / ((f[2] - f[1]) / (WINDOW[2] - WINDOW[1]))
-    return float(np.interp(target, f, WINDOW))
+    """vctrl for target in this band at temp: the middle of the window, then the end on the
+    target's side; linear past that end. Returns (vctrl, runs)."""
+    f_mid = freq_at(band, WINDOW[1], temp)
+    end = WINDOW[0] if target < f_mid else WINDOW[-1]
+    f_end = freq_at(band, end, temp)
+    if not (f_end - f_mid) * (end - WINDOW[1]) > 0:
+        raise measure.MeasureError(f"band {band} at {temp} C: f does not rise with vctrl: "
+                                   f"{f_mid:g} Hz at {WINDOW[1]} V, {f_end:g} Hz at {end} V")
+    return WINDOW[1] + (target - f_mid) * (end - WINDOW[1]) / (f_end - f_mid), 2
 
 
 def margin(v):
@@ -60,23 +59,24 @@ def direction(t_lock, t_after):
     band, counts, fail = sequence.search_band(lambda b: freq_at(b, sequence.HOLD_V, t_lock))
     if fail:
         raise measure.MeasureError(f"band search at {t_lock} C failed: counts {counts}")
-    v_lock = vctrl_for(band, t_lock, N * FREF)
-    v_after = vctrl_for(band, t_after, N * FREF)
-    return band, v_lock, v_after
+    v_after, n = vctrl_for(band, t_after, N * FREF)
+    return band, v_after, len(counts) + n
 
 
 def run():
+    pool = spice.pool(2)
+    futs = {("cold_to_hot" if t_lock < t_after else "hot_to_cold"):
+            pool.submit(direction, t_lock, t_after) for t_lock, t_after in (TEMPS, TEMPS[::-1])}
     figs = {}
-    worst = None
-    for t_lock, t_after in (TEMPS, TEMPS[::-1]):
-        band, v_lock, v_after = direction(t_lock, t_after)
-        key = "cold_to_hot" if t_lock < t_after else "hot_to_cold"
+    margins = []
+    for key, fu in futs.items():
+        band, v_after, runs = fu.result()
         figs[f"{key}_band"] = band
-        figs[f"{key}_vctrl_lock_v"] = v_lock
         figs[f"{key}_vctrl_after_v"] = v_after
-        m = margin(v_after)
-        worst = m if worst is None else min(worst, m)
-    figs["vctrl_margin_v"] = worst
+        figs[f"{key}_runs"] = runs
+        margins.append(margin(v_after))
+    pool.shutdown()
+    figs["vctrl_margin_v"] = min(margins)
     return figs
 
 
