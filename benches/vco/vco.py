@@ -21,8 +21,8 @@ the span. Prints:
   runs            transients run
 Writes bands.csv (band, vctrl, f_hz) of every run into the run folder for plots/vco_tuning_tt.py.
 vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import;
-memory(band, vctrl, tag) the varactor bias network's step response that the model and loop
-benches import."""
+memory(band, vctrl, tag) the varactor bias network's step response and kvco_loop(band, vctrl, tag)
+the gain with vctrl on the loop filter, which the model and loop benches import."""
 import csv
 import os
 import sys
@@ -46,7 +46,7 @@ SWING_CYCLES = 20
 WORKERS = 2                   # each run on one thread in its own folder
 MEMORY_STEP = 0.05            # V: vctrl step of the memory runs
 MEMORY_T_STEP = 30e-9         # s: the step, after the bias network's first swing
-MEMORY_T_RESPONSE = 300e-9    # s: over three times the slow pole measured (80-95 ns)
+MEMORY_T_RESPONSE = 200e-9    # s: three times the slow pole (68-70 ns at tt)
 MEMORY_T_SKIP = 2e-9          # s: the tank's own transient after the step, left out of the fit
 # A run in which nothing oscillates: the loop bench's band search takes it as "no count"
 NoOscillation = measure.NoOscillation
@@ -173,7 +173,7 @@ def _one_pole_fit(s, dn):
 def memory(band, vctrl, tag, dv=MEMORY_STEP):
     """The varactor bias network's memory: the VCO deck at this band, vctrl stepped by dv (V) at
     30 ns from a source, less the same run without the step (the bias network still drifts), the
-    frequency read period by period over the 300 ns after the step and fitted as a part that
+    frequency read period by period over the 200 ns after the step and fitted as a part that
     follows at once and the rest through one pole. The two runs go at once, in two folders.
     Returns {"kvco_dc_hz_per_v": the whole change over dv (Hz/V),
              "frac_fast": the part of it at once (0-1),
@@ -188,9 +188,9 @@ def memory(band, vctrl, tag, dv=MEMORY_STEP):
     # cycles gained over the unstepped run at each crossing after the step: the sum of the two
     # runs' period-by-period frequency difference, in which each period's interpolation error
     # cancels in its neighbour's
-    tc_step = tc_step[tc_step >= MEMORY_T_STEP + MEMORY_T_SKIP]
     tc_flat = tc_flat[tc_flat >= T_SETTLE]
-    if len(tc_step) < 100 or tc_flat[-1] < tc_step[-1]:
+    tc_step = tc_step[(tc_step >= MEMORY_T_STEP + MEMORY_T_SKIP) & (tc_step <= tc_flat[-1])]
+    if len(tc_step) < 100:
         raise measure.MeasureError(f"{tag}: {len(tc_step)} cycles after the step")
     n_flat = np.interp(tc_step, tc_flat, np.arange(len(tc_flat), dtype=float))
     dn = np.arange(len(tc_step)) - (n_flat - n_flat[0])
@@ -199,6 +199,50 @@ def memory(band, vctrl, tag, dv=MEMORY_STEP):
         raise measure.MeasureError(f"{tag}: the frequency moved {f1 + f2:g} Hz for {dv:g} V")
     return {"kvco_dc_hz_per_v": float((f1 + f2) / dv), "frac_fast": float(f1 / (f1 + f2)),
             "tau_s": float(tau)}
+
+
+def _filter_fed(band, vctrl, tag):
+    """One transient with vctrl on the loop filter (blocks/lpf.spice, both capacitors precharged
+    to vctrl) in place of the source: (frequency Hz, vctrl's mean V, vctrl's peak to peak V) over
+    10-21 ns, after the filter's node has taken the varactors' charge."""
+    base = "wrdata vco.txt v(tp) v(tn) i(Vvco)"
+    text = _deck(band, vctrl).replace(base, base + " v(vctrl)", 1)
+    lines = [ln for ln in text.splitlines() if not ln.startswith("Vctrl ")]
+    text = spice.before_end("\n".join(lines) + "\n", "\n".join([
+        "* the loop filter in place of the source, precharged",
+        "Xlpf vctrl 0 lpf", f".ic v(vctrl)={vctrl:.4f} v(xlpf.zero)={vctrl:.4f}"]))
+    d = spice.run(tag, text)
+    path = os.path.join(d, tag + ".txt")
+    os.replace(os.path.join(d, "vco.txt"), path)
+    t, (vp, vn, _i, vc) = measure.read_wrdata(path, 4)
+    tc = measure.crossings(t, vp - vn, 0.0)
+    tc = tc[tc >= 10e-9]
+    if len(tc) < MIN_CYCLES // 2:
+        raise NoOscillation(f"{tag}: {len(tc)} cycles after 10 ns")
+    m = (t >= tc[0]) & (t <= tc[-1])
+    mean = np.trapezoid(vc[m], t[m]) / (t[m][-1] - t[m][0])
+    last = t >= tc[-1] - 2e-9
+    return (len(tc) - 1) / (tc[-1] - tc[0]), float(mean), float(np.ptp(vc[last]))
+
+
+def kvco_loop(band, vctrl, tag):
+    """Kvco as the loop sees it: vctrl on the loop filter, whose impedance at 2f0 lets the
+    varactors' channel charge put a ripple on it, which an ideal source shorts. Two runs at once
+    50 mV either side of vctrl; the slope of f against vctrl's mean. The bench's cells must list
+    lpf. Returns {"kvco_hz_per_v", "f_hz" (at vctrl's mean, interpolated), "ripple_v" (peak to
+    peak, the mean of the two runs)}."""
+    if not _defines(spice.env("SIGNOFF_NETLIST"), "lpf"):
+        raise measure.MeasureError("kvco_loop needs lpf among the bench's cells")
+    pool = spice.pool(2)
+    lo = pool.submit(_filter_fed, band, vctrl - KVCO_STEP, f"{tag}_lo")
+    hi = pool.submit(_filter_fed, band, vctrl + KVCO_STEP, f"{tag}_hi")
+    (f_lo, v_lo, pp_lo), (f_hi, v_hi, pp_hi) = lo.result(), hi.result()
+    pool.shutdown()
+    k = (f_hi - f_lo) / (v_hi - v_lo)
+    if not k > 0:
+        raise measure.MeasureError(f"{tag}: Kvco on the filter is {k:g} Hz/V")
+    return {"kvco_hz_per_v": float(k), "f_hz": float(f_lo + k * (vctrl - v_lo)),
+            "ripple_v": (pp_lo + pp_hi) / 2}
 
 
 def _tag(band, vctrl):
