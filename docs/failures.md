@@ -545,3 +545,24 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   Cause: the synchroniser's first two samples after reset are its reset value and were counted
   as still. Fix: the count starts once the synchroniser has filled; the largest still run is
   then 1 sample from 3.9 to 5.2 GHz. Run: `python3 benches/logic.py`, scenario `fast_feedback`.
+
+## vco (its gain in the loop)
+- **The loop sees a lower Kvco than bench vco, and a faster VCO.** Symptom: in the whole
+  transistor loop at tt the VCO's gain was 112 to 117 MHz/V against the bench's 134, with about
+  80 mV peak to peak of 2f0 on vctrl. Cause: the varactors' channel charge has a 2f0 part in
+  proportion to their C-V slope, which the bench's ideal source shorts and the loop filter does
+  not; the ripple, locked to the swing, shifts the varactors' mean capacitance. With vctrl on
+  blocks/lpf.spice (both capacitors precharged, two runs 50 mV apart, `vco.kvco_loop`) against
+  the source at the same points: tt band 8 at 0.966 V 123.2 against 136.0 MHz/V (0.906), the VCO
+  11.9 MHz (0.26%) faster, 80 mV of ripple; ss_hot band 13 at 0.837 V 154.9 against 164.9
+  (0.939), +10.7 MHz, 72 mV; ff_cold band 3 at 0.753 V 112.4 against 128.3 (0.876), +17.4 MHz,
+  97 mV. An ideal 20 pF on the filter's node takes the ripple to 3.3 mV and the gain to 135.5
+  MHz/V at tt, so the ripple is the cause of this part. The varactor bias network's memory (94%
+  at once, the rest through about 70 ns) leaves about 96% of the gain at the 2.9 MHz crossover,
+  which would put the loop near 118 MHz/V (arithmetic, not simulated). Not mended at the VCO:
+  any capacitance that shorts 2f0 at the varactors adds to the filter's C2 at the loop's
+  frequencies (1.02 pF, its pole at 17 MHz); 2 pF behind 200 ohm halves the ripple (27 mV,
+  130.7 MHz/V at tt) but would move that pole to about 6 MHz, some 17 degrees of phase at the
+  crossover (arithmetic). Fix: the model takes the gain and the frequency as the loop sees them, from
+  `vco.kvco_loop` at the corner's lock point. Runs: scratch runs of the vco bench's deck and
+  kvco_loop at tt, ss_hot and ff_cold on commit b52cb14, against bench vco's Kvco runs there.
