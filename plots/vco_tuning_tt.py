@@ -30,8 +30,8 @@ def main(run_dir, out):
     ax.set_xlim(0.3, 1.45)
     ax.set_xlabel("vctrl (V), window 0.35-1.35 V")
     ax.set_ylabel("f (GHz)")
-    ax.set_title(f"VCO tuning curves, the bands run ({os.path.basename(os.path.normpath(run_dir))})",
-                 fontsize=9)
+    run = os.path.basename(os.path.normpath(run_dir))
+    ax.set_title(f"VCO tuning curves, the bands run ({run})", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(loc="upper left", fontsize=7)
     fig.tight_layout()

@@ -258,7 +258,7 @@ def _predict(runs, band, vctrl):
 
 def _span_edges(runs):
     """The first band whose top reaches SPAN's bottom and the last whose bottom lies under SPAN's
-    top: measured where run, else predicted, a prediction giving way to a measured band beyond it."""
+    top: measured where run, else predicted; a prediction gives way to a measured band beyond."""
     def f(b, v):
         return runs[(b, v)][0] if (b, v) in runs else _predict(runs, b, v)
 

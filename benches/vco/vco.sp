@@ -1,4 +1,4 @@
-vco bench: one band at one vctrl, loaded by the CML buffer and the ILFD's injection pair as in the loop
+vco bench: one band at one vctrl, loaded by the CML buffer and the ILFD's injection pair
 * INCLUDES
 * band = {b3..b0} counts up in frequency; vctrl inside the window 0.35-1.35 V [R8].
 * tmax = 3.8 ps: 50 steps a cycle up to 5.2 GHz (the top band at ff_cold). tstop: 5 ns to settle,
