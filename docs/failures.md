@@ -556,7 +556,8 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   the source at the same points: tt band 8 at 0.966 V 123.2 against 136.0 MHz/V (0.906), the VCO
   11.9 MHz (0.26%) faster, 80 mV of ripple; ss_hot band 13 at 0.837 V 154.9 against 164.9
   (0.939), +10.7 MHz, 72 mV; ff_cold band 3 at 0.753 V 112.4 against 128.3 (0.876), +17.4 MHz,
-  97 mV. An ideal 20 pF on the filter's node takes the ripple to 3.3 mV and the gain to 135.5
+  97 mV. Across the window at tt, band 8: 0.883, 0.878 and 0.898 at 0.45, 0.70 and 1.25 V, the
+  VCO 20, 16 and 8 MHz faster. An ideal 20 pF on the filter's node takes the ripple to 3.3 mV and the gain to 135.5
   MHz/V at tt, so the ripple is the cause of this part. The varactor bias network's memory (94%
   at once, the rest through about 70 ns) leaves about 96% of the gain at the 2.9 MHz crossover,
   which would put the loop near 118 MHz/V (arithmetic, not simulated). Not mended at the VCO:

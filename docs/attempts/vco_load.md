@@ -16,9 +16,12 @@ point, the same runs with the whole extracted ILFD (source: transistors, the ILF
 
 The ILFD's schematic in its place gave -0.0060 to -0.0194% on the same points. Over the 22 band
 ends that bench `vco` then ran at tt, the change against the whole-ILFD run lies between -0.0050
-and -0.0112% (limit 0.05%). A run takes 3 to 4 s in place of 8 to 10 s. `.option klu` gave the
+and -0.0112% (limit 0.05%). At ss_hot and ff_cold, the same check on band 0, band 15 and the
+edge bands of each corner's overlap set (16 band ends) gives -0.0054 to -0.0113% and -0.0046 to
+-0.0086%. A run takes 3 to 4 s in place of 8 to 10 s. `.option klu` gave the
 same frequencies as SPARSE to the seventh digit on the whole-ILFD deck.
 
 Runs: `signoff sim signoff/hagli.toml vco --corner tt` on commit 0731c39 (whole ILFD, SPARSE,
 311 s wall, 572 s CPU) against scratch runs of the bench's deck at tt with each load (KLU), then
-the reworked bench at tt (46 s wall, 85 s CPU, 26 transients in place of 52).
+the reworked bench at tt (46 s wall, 85 s CPU, 26 transients in place of 52); at ss_hot and
+ff_cold the reworked bench on 2ee78c7 against scratch runs of the deck of 0731c39.
