@@ -1,10 +1,10 @@
 """vco bench: the VCO's bands over the vctrl window, loaded by the CML buffer, which drives the
 ILFD's injection pair [R8].
 
-Each run is one transient of benches/vco/vco.sp (one band, one vctrl): the frequency of v(tp) - v(tn)
-from its interpolated rising zero crossings over the last 16 ns (60 cycles or more), after 5 ns to
-settle; the differential peak swing over the last 20 cycles; the VCO's supply current (block and
-coil centre tap) averaged after settling.
+Each run is one transient of benches/vco/vco.sp (one band, one vctrl): the frequency of
+v(tp) - v(tn) from its interpolated rising zero crossings over the last 16 ns (60 cycles or more),
+after 5 ns to settle; the differential peak swing over the last 20 cycles; the VCO's supply
+current (block and coil centre tap) averaged after settling.
 The bench runs only the points that its figures read: band 0 and band 15 at both ends of the
 window, then both ends of each band that reaches 4.40-4.60 GHz and of one band either side, the
 set found from the bank's measured steps and widened until the bands beside it are shown to miss
@@ -153,7 +153,7 @@ def _one_pole_fit(s, dn):
     one pole tau. Linear in (c, f1, f2) at each tau; tau on a log grid, then refined."""
     def solve(tau):
         a = np.column_stack([np.ones_like(s), s, s - tau * (1 - np.exp(-s / tau))])
-        x, res, *_ = np.linalg.lstsq(a, dn, rcond=None)
+        x = np.linalg.lstsq(a, dn, rcond=None)[0]
         return float(np.sum((a @ x - dn) ** 2)), x
 
     grid = np.geomspace(1e-9, 3e-6, 200)
