@@ -46,7 +46,7 @@ SWING_CYCLES = 20
 WORKERS = 2                   # each run on one thread in its own folder
 MEMORY_STEP = 0.05            # V: vctrl step of the memory runs
 MEMORY_T_STEP = 30e-9         # s: the step, after the bias network's first swing
-MEMORY_T_RESPONSE = 200e-9    # s: three times the slow pole (68-70 ns at tt)
+MEMORY_T_RESPONSE = 300e-9    # s: tau within 5% of a 400 ns fit (ss_hot, 90 against 94 ns)
 MEMORY_T_SKIP = 2e-9          # s: the tank's own transient after the step, left out of the fit
 # A run in which nothing oscillates: the loop bench's band search takes it as "no count"
 NoOscillation = measure.NoOscillation
@@ -173,7 +173,7 @@ def _one_pole_fit(s, dn):
 def memory(band, vctrl, tag, dv=MEMORY_STEP):
     """The varactor bias network's memory: the VCO deck at this band, vctrl stepped by dv (V) at
     30 ns from a source, less the same run without the step (the bias network still drifts), the
-    frequency read period by period over the 200 ns after the step and fitted as a part that
+    frequency read period by period over the 300 ns after the step and fitted as a part that
     follows at once and the rest through one pole. The two runs go at once, in two folders.
     Returns {"kvco_dc_hz_per_v": the whole change over dv (Hz/V),
              "frac_fast": the part of it at once (0-1),
