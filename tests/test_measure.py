@@ -55,20 +55,104 @@ def test_crossings_falling_and_rising():
     assert dn[0] == pytest.approx(0.5e-9, rel=1e-4)
 
 
-def test_divider_locked_by_three():
-    fin = 4.5e9
-    t_in = np.arange(2000) / fin
-    t_out = 0.1e-9 + np.arange(600) * 3 / fin
-    ok, spread = m.divider_locked(t_out, t_in, 3)
-    assert ok and spread < 1e-6
+# --- Injection lock ---------------------------------------------------------------------------
+
+FIN = 4.5e9
 
 
-def test_divider_not_locked_when_free_running_off_ratio():
-    fin = 4.5e9
-    t_in = np.arange(2000) / fin
-    t_out = 0.1e-9 + np.arange(600) / 1.48e9
-    ok, spread = m.divider_locked(t_out, t_in, 3)
-    assert not ok and spread > 0.1
+def divided(fin=FIN, n_in=1500, offset=0.1e-9, error_ppm=0.0, slip_at=None):
+    """Input edges at fin and a divider's output edges at a third of it, its frequency off by
+    error_ppm, and one slip of an input period (a third of an output period) at slip_at."""
+    t_in = np.arange(n_in) / fin
+    t_out = offset + np.arange(n_in // 3 - 2) * 3 / fin * (1 + error_ppm * 1e-6)
+    if slip_at is not None:
+        t_out = np.where(t_out > slip_at, t_out + 1 / fin, t_out)
+    return t_out, t_in
+
+
+def test_lock_of_a_divider_by_three():
+    t_out, t_in = divided()
+    r = m.injection_locked(t_out, t_in, 3, 10e-9)
+    assert r["ok"] and r["slip"] < 1e-9 and r["ppm"] < 1e-6 and r["periods"] >= 200
+    assert r["phase"] == pytest.approx(0.1e-9 * FIN % 1, abs=1e-6)
+
+
+def test_one_slip_of_a_third_of_a_period_fails():
+    t_out, t_in = divided(slip_at=200e-9)
+    r = m.injection_locked(t_out, t_in, 3, 10e-9)
+    assert not r["ok"] and r["slip"] > 0.15
+
+
+def test_a_slip_before_the_window_is_not_judged():
+    t_out, t_in = divided(slip_at=5e-9)
+    assert m.injection_locked(t_out, t_in, 3, 10e-9)["ok"]
+
+
+def test_slips_every_forty_ns_give_a_beat_of_25_mhz():
+    t_in = np.arange(1500) / FIN
+    t_out = 0.1e-9 + np.arange(498) * 3 / FIN
+    for at in (70e-9, 110e-9, 150e-9, 190e-9, 230e-9, 270e-9, 310e-9):
+        t_out = np.where(t_out > at, t_out + 1 / FIN, t_out)
+    r = m.injection_locked(t_out, t_in, 3, 50e-9)
+    assert not r["ok"] and r["beat"] == pytest.approx(25e6, rel=0.01)
+
+
+def test_twenty_ppm_off_fails_though_the_phase_stays_in_bound():
+    t_out, t_in = divided(error_ppm=20)
+    r = m.injection_locked(t_out, t_in, 3, 10e-9)
+    assert not r["ok"] and r["slip"] < 0.1 and r["ppm"] == pytest.approx(20, rel=0.01)
+
+
+def test_free_running_off_the_ratio_fails():
+    t_in = np.arange(1500) / FIN
+    t_out = 0.1e-9 + np.arange(480) / 1.48e9
+    assert not m.injection_locked(t_out, t_in, 3, 10e-9)["ok"]
+
+
+def test_too_few_periods_after_settling_fails():
+    t_out, t_in = divided()
+    with pytest.raises(MeasureError, match="output periods"):
+        m.injection_locked(t_out, t_in, 3, 250e-9)
+
+
+def test_missing_or_short_input_fails():
+    t_out, t_in = divided()
+    for bad in ([], t_in[:300], t_in[100:]):
+        with pytest.raises(MeasureError):
+            m.injection_locked(t_out, bad, 3, 10e-9)
+
+
+def test_garbled_input_fails():
+    t_out, t_in = divided()
+    gap = np.delete(t_in, 700)
+    shuffled = t_in.copy()
+    shuffled[[600, 601]] = shuffled[[601, 600]]
+    nan = t_in.copy()
+    nan[650] = np.nan
+    for bad in (gap, shuffled, nan, t_in.reshape(-1, 3)):
+        with pytest.raises(MeasureError):
+            m.injection_locked(t_out, bad, 3, 10e-9)
+
+
+def waveforms(slip_at, t_end=330e-9, steps=50):
+    """A sine input and a divided sine output whose phase turns by a third of a period over
+    about a nanosecond at slip_at (none if None), sampled as a transient run samples them."""
+    t = np.arange(0, t_end, 1 / (FIN * steps))
+    turn = 0 if slip_at is None else (1 + np.tanh((t - slip_at) / 0.3e-9)) / 3 * math.pi
+    return t, np.sin(2 * math.pi * FIN * t), np.sin(2 * math.pi * FIN / 3 * t + 0.4 + turn)
+
+
+@pytest.mark.parametrize("slip_at, ok", [(None, True), (150e-9, False), (300e-9, False)])
+def test_lock_on_waveforms(slip_at, ok):
+    t, vin, vout = waveforms(slip_at)
+    r = m.injection_locked(m.crossings(t, vout, 0.0), m.crossings(t, vin, 0.0), 3, 50e-9)
+    assert r["ok"] == ok and r["periods"] >= 200
+
+
+def test_lock_of_a_flat_output_fails():
+    t, vin, _ = waveforms(None)
+    with pytest.raises(MeasureError, match="output periods"):
+        m.injection_locked(m.crossings(t, 0 * t, 0.0), m.crossings(t, vin, 0.0), 3, 50e-9)
 
 
 def test_fundamental_amplitude_of_a_pulse_train():

@@ -14,10 +14,18 @@ from measure import MeasureError  # noqa: E402
 # 1.095); at any other corner (the crossings of make crossings) bench vco's swing_v there, in
 # $VCO_SWING_V
 VCO_SWING = {"tt": 0.99, "ss_hot": 0.95, "ff_cold": 1.10}
-SPAN = 0.12           # bisection brackets: the start frequency -+12%
+SPAN = 0.12           # bisection brackets of edge(): the start frequency -+12%
 STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz)
 T_ON = 15e-9          # injection fully on (benches/ilfd/ilfd.sp ramps it in from 10 to 15 ns)
-T_SETTLE = 35e-9      # settling after the injection is on, before the 50 measured cycles
+# lock-in after the injection is on: 0.04% inside tt's low edge the phase is within 0.001 of an
+# output period 26 ns after, and the ILFD alone settles in 10 ns
+T_SETTLE = 40e-9
+PERIODS = 200         # output periods judged, locked, after settling
+T_FREE = 40e-9        # trim-state runs: the free-running frequency measured from 20 ns
+FIRST = 0.03          # the first run each side 3% from the start, beyond a range of about 2.4%
+RES = 5e-4            # each edge between a locked and an unlocked input 0.05% of the start apart
+RUNS = 8              # runs at most each side
+SHORT = 60            # output periods of a run expected off lock: two slips 0.3% past the edge
 MIN_AMP = 0.1         # V, differential peak: below it the tank is taken as not oscillating
 CELLS = ("ilfd", "cml_buf")
 VECTORS = "v(vinp)-v(vinn) v(tp)-v(tn) v(xilfd.gp)-v(xilfd.gn) i(vilfd) i(vcml)"
@@ -53,8 +61,8 @@ def amplitude(t, v, t_from):
 def ilfd_free_freq(code, tag):
     """Trim-state frequency (Hz) of the ILFD at `code`, or None where the tank does not
     oscillate. Importable: the loop bench trims with it."""
-    t_from = 30e-9
-    t, (_vin, vtank, _vg, _i, _ic) = run_ilfd(tag, code=code, ain=0, tstop=60e-9)
+    t_from = T_FREE / 2
+    t, (_vin, vtank, _vg, _i, _ic) = run_ilfd(tag, code=code, ain=0, tstop=T_FREE)
     if amplitude(t, vtank, t_from) < MIN_AMP:
         return None
     try:
@@ -63,11 +71,14 @@ def ilfd_free_freq(code, tag):
         return None
 
 
-def locked_at(fin, code, tag, extra="", nvec=5, save=""):
-    """One transient at input fin: a dict with locked, spread, the output's frequency and swing,
-    the supply currents, the gates' 3f0 swing, and the waveforms."""
+def locked_at(fin, code, tag, extra="", nvec=5, save="", periods=PERIODS):
+    """One transient at input fin: a dict with ok (locked: `periods` output periods after
+    settling with no slip and a third of the input's frequency), the lock test's figures (slip,
+    ppm, phase, beat), the output's frequency and swing, the supply currents, the gates' 3f0
+    swing, and the waveforms."""
     t_meas = T_ON + T_SETTLE
-    tstop = t_meas + 52 * 3 / fin
+    # 6% over the periods, for an output off lock and slower than a third of the input
+    tstop = t_meas + 1.06 * (periods + 1) * 3 / fin
     t, v = run_ilfd(tag, extra, nvec, save, code=code, ain=ain(), fin=fin, tstop=tstop)
     vin, vtank, vg, iilfd, icml = v[:5]
     m = t >= t_meas
@@ -79,11 +90,11 @@ def locked_at(fin, code, tag, extra="", nvec=5, save=""):
     except MeasureError:
         r["f_out"] = float("nan")
     if r["amp"] < MIN_AMP:
-        r["ok"], r["spread"] = False, float("inf")
+        r["ok"], r["spread"], r["beat"] = False, float("inf"), float("nan")
         return r
-    ok, spread = measure.divider_locked(measure.crossings(t, vtank, 0.0),
-                                        measure.crossings(t, vin, 0.0), 3, bound=0.1, last=50)
-    r["ok"], r["spread"] = ok, spread
+    r.update(measure.injection_locked(measure.crossings(t, vtank, 0.0),
+                                      measure.crossings(t, vin, 0.0), 3, t_meas, periods))
+    r["spread"] = r["slip"]
     return r
 
 
@@ -101,6 +112,75 @@ def edge(code, f_in, f_out, side, steps=STEPS, prefix="lock"):
         else:
             f_out = f
     return f_in, f_off
+
+
+def edge_estimate(f0, side, beats):
+    """The range's edge from the slips' rates of unlocked runs (input Hz to beat Hz): near the
+    edge the beat's square falls linearly to zero there, so through the two runs nearest it;
+    from one run, with the slope of the locking relation for a range reaching that run from f0,
+    beat^2 = 2 |f - f0| |f - edge|."""
+    off = sorted(beats, key=lambda f: abs(f - f0))
+    f1, b1 = off[0], beats[off[0]]
+    if len(off) > 1 and beats[off[1]] > b1:
+        f2, b2 = off[1], beats[off[1]]
+        return f1 - b1 ** 2 * (f2 - f1) / (b2 ** 2 - b1 ** 2)
+    return f1 - (1 if side == "high" else -1) * b1 ** 2 / (2 * abs(f1 - f0))
+
+
+def range_edge(code, f0, side):
+    """The locked range's edge on one side of a locked input f0: a first run FIRST out, a
+    second halfway to the edge that its slips give (both short: a slip shows a run unlocked),
+    then whole runs: just past the edge that the two give, then RES further out after a lock
+    (twice as far after each further lock), or just short of the edge that the two nearest
+    unlocked runs give after none, until a locked and an unlocked input lie within RES of f0.
+    Returns the last locked input, the first unlocked one and the runs made."""
+    s = 1 if side == "high" else -1
+    inside = near = f0  # locked over the whole count; no slip seen
+    beats, runs, periods, walk, locks = {}, 0, SHORT, False, 0
+    f = f0 * (1 + s * FIRST)
+    while runs < RUNS:
+        r = locked_at(f, code, f"lock_{side}_{runs}", periods=periods)
+        runs += 1
+        print(f"{side} {f / 1e9:.5f} GHz: " + ("locked" if r["ok"] else "unlocked")
+              + f" ({periods} periods), slip {r['spread']:.4f} of a period, "
+              f"{r.get('ppm', float('nan')):.2f} ppm, beat {r['beat'] / 1e6:.3f} MHz",
+              file=sys.stderr)
+        if not r["ok"]:
+            beats[f] = r["beat"]
+        else:
+            near = f
+            if periods == PERIODS:
+                inside = f
+        if not beats:
+            f = f * (1 + s * FIRST / 3)  # no slip this far out: a third further
+            continue
+        outside = min(beats, key=lambda x: abs(x - f0))
+        if abs(outside - near) <= RES * f0 * (1 + 1e-6):
+            if inside == near:
+                return inside, outside, runs
+            f, periods = near, PERIODS  # no slip in a short run: a lock needs the whole count
+            continue
+        out = 1 if outside > near else -1
+        e = edge_estimate(f0, side, beats)
+        if len(beats) == 1:
+            # a second unlocked run halfway to the estimate, for the line through two
+            f = (outside + e) / 2 if (e - near) * out > 0 else (outside + near) / 2
+        elif not walk:
+            # the line through two runs far out falls short of the edge by up to 0.1%
+            walk = True
+            f = e + out * RES * f0 / 2
+        elif r["ok"]:
+            locks += 1
+            f = near + out * RES * f0 * 2 ** (locks - 1)
+        else:
+            locks = 0
+            f = e - out * RES * f0 / 2
+        # within the bracket, at least RES/2 from its ends
+        lo, hi = sorted((near, outside))
+        f = min(max(f, lo + RES * f0 / 2), hi - RES * f0 / 2)
+        periods = SHORT if len(beats) < 2 else PERIODS
+    raise MeasureError(f"code {code}: no {side} edge within {RES:.2%} of the start after "
+                       f"{RUNS} runs (locked up to {inside / 1e9:.5f} GHz)")
 
 
 def device_nets():
@@ -191,18 +271,18 @@ def bench():
             peak[cell] = p
             print(f"{cell}: {name} {p:.3f} V", file=sys.stderr)
 
-    # the locking range by bisection of the input
-    low, f_off_low = edge(code, f0, f0 * (1 - SPAN), "low")
-    high, f_off_high = edge(code, f0, f0 * (1 + SPAN), "high")
+    # the locking range: each edge from the slips' rates off lock, bracketed to RES
+    with spice.pool(2) as pool:
+        sides = [pool.submit(range_edge, code, f0, side) for side in ("low", "high")]
+        (low, off_low, runs_low), (high, off_high, runs_high) = (x.result() for x in sides)
     figs["lock_low_ghz"] = low / 1e9
     figs["lock_high_ghz"] = high / 1e9
+    figs["unlock_low_ghz"] = off_low / 1e9
+    figs["unlock_high_ghz"] = off_high / 1e9
+    figs["edge_runs"] = runs_low + runs_high
     figs["lock_centre_ghz"] = (low + high) / 2e9
     figs["lock_range_pct"] = 100 * (high - low) / (high + low)
     figs["centre_offset_pct"] = 100 * ((low + high) / 2 / f0 - 1)
-    off = [f for f in (f_off_low, f_off_high) if np.isfinite(f)]
-    if not off:
-        raise MeasureError("the range reaches both bracket ends: no off-lock frequency measured")
-    figs["f_inj_free_mhz"] = float(np.mean(off)) / 1e6
     figs["i_ilfd_ma"] = r["i_ilfd"] * 1e3
     figs["i_cml_ma"] = r["i_cml"] * 1e3
     figs["v_gate_v"] = r["v_gate"]

@@ -6,7 +6,7 @@ ilfd bench: divide-by-3 ILFD driven through the CML buffer from a VCO tank (ain 
 * the vco tank: coil_vco tuned to fin with the buffer's input, its loss from coil_q at 4.5 GHz
 .param lvco=1.2n cvco={1/(pow(6.283185307*fin,2)*lvco) - 12.5f - 18f}
 .param rsvco={6.283185307*4.5e9*lvco/coil_q} rpvco={pow(6.283185307*fin*lvco,2)/rsvco}
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 * the ILFD and its coil draw their supply through Vilfd, the buffer through Vcml

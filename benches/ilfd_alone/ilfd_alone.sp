@@ -3,7 +3,7 @@ ilfd alone: trim state, injection gates at the cml buffer's output level, coil o
 .param code=0 vinj=1.478 rinj=102.3 cinj=26.3f rbuf=16.1k cbuf=4.55f ib=100.2u tstop=60n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .param tmax={1/(200*1.8e9)}
-.option method=trap
+.option method=trap klu
 
 Vdd vdd 0 {vdd}
 * the ILFD and its coil draw their supply through Vilfd

@@ -111,27 +111,62 @@ def frequency_error_ppm(edge_times, f_target, t_from):
     return abs(f / f_target - 1.0) * 1e6
 
 
-def divider_locked(out_edges, in_edges, ratio, bound=0.1, last=50):
-    """An injection-locked divider by `ratio` is locked when the phase of its output edges
-    against every ratio-th input edge stays within `bound` of an output period over its last
-    `last` output cycles. Returns (locked, phase_spread_in_output_periods)."""
-    out_edges = np.asarray(out_edges, float)
-    in_edges = np.asarray(in_edges, float)
-    if len(out_edges) < last + 1 or len(in_edges) < ratio * (last + 1):
-        raise MeasureError(f"{len(out_edges)} output and {len(in_edges)} input edges; "
-                           f"need {last + 1} and {ratio * (last + 1)}")
-    oe = out_edges[-(last + 1):]
-    t_out = np.mean(np.diff(oe))
-    t_in = np.mean(np.diff(in_edges[-ratio * (last + 1):]))
-    # phase of each output edge against the latest input edge before it, in input periods
-    k = np.searchsorted(in_edges, oe) - 1
-    if np.any(k < 0):
-        raise MeasureError("an output edge comes before the first input edge")
-    # against every ratio-th input edge: unwrap the input edge index modulo ratio
-    ph = (oe - in_edges[k]) / t_in + k
-    ph = ph - ratio * np.arange(len(oe))  # constant when the output runs at in/ratio in lock
-    spread = (np.max(ph) - np.min(ph)) * t_in / t_out
-    return bool(spread <= bound), float(spread)
+def injection_locked(out_edges, in_edges, ratio, t_from, periods=200, bound=0.1, ppm=10.0):
+    """An injection-locked divider by `ratio` is locked when, over at least `periods` output
+    periods from t_from, the phase of its output edges against every ratio-th input edge stays
+    within `bound` of an output period of its mean (no slip) and the output's frequency lies within
+    `ppm` of the input's over ratio. Returns a dict: ok; slip, the phase's largest excursion from
+    its mean in output periods; ppm, the frequency's error; phase, the mean position of an output
+    edge in the input's period (0 to 1); periods, the output periods judged; beat, the rate of
+    slips (Hz) off lock. Too few output periods, or input edges that are missing, out of order or
+    irregular, raise MeasureError."""
+    oe = np.asarray(out_edges, float)
+    ie = np.asarray(in_edges, float)
+    if oe.ndim != 1 or ie.ndim != 1 or not (np.all(np.isfinite(oe)) and np.all(np.isfinite(ie))):
+        raise MeasureError("edge times that are not a finite list")
+    if np.any(np.diff(oe) <= 0) or np.any(np.diff(ie) <= 0):
+        raise MeasureError("edge times out of order")
+    oe = oe[oe >= t_from]
+    n = len(oe) - 1
+    if n < periods:
+        raise MeasureError(f"{max(n, 0)} output periods after {t_from:g} s; need {periods}")
+
+    # the input's edges over the window, one before its first output edge to one after its last;
+    # a run's last output edge may come after its last input edge
+    if len(ie) > 1 and np.count_nonzero(oe > ie[-1]) == 1:
+        oe, n = oe[:-1], n - 1
+    first = np.searchsorted(ie, oe[0], side="right") - 1
+    last = np.searchsorted(ie, oe[-1], side="right")
+    if first < 0 or last >= len(ie):
+        raise MeasureError(f"{len(ie)} input edges do not cover the output's "
+                           f"{oe[0]:g} to {oe[-1]:g} s")
+    if n < periods:
+        raise MeasureError(f"{n} output periods after {t_from:g} s within the input; "
+                           f"need {periods}")
+    gaps = np.diff(ie[first:last + 1])
+    if np.max(gaps) > 1.01 * np.median(gaps) or np.min(gaps) < 0.99 * np.median(gaps):
+        raise MeasureError(f"input periods from {np.min(gaps):g} to {np.max(gaps):g} s: "
+                           "input edges missing or garbled")
+
+    # each output edge as a fractional count of input edges; ratio of them an output period
+    k = np.searchsorted(ie, oe, side="right") - 1
+    count = k + (oe - ie[k]) / (ie[k + 1] - ie[k])
+    psi = count - ratio * np.arange(n + 1)
+    slip = float(np.max(np.abs(psi - np.mean(psi)))) / ratio
+    err = abs(ratio * n / (count[-1] - count[0]) - 1) * 1e6
+
+    # off lock, the slips' rate (Hz): psi steps by one input period a slip, halfway between
+    # the phase where it lingers and the next
+    rest = psi[np.argmin(np.abs(np.diff(psi)))] % 1.0
+    turns = np.floor(psi - rest - 0.5)
+    at = np.nonzero(np.diff(turns))[0]
+    times = (oe[at] + oe[at + 1]) / 2
+    if len(at) >= 2:
+        beat = (len(at) - 1) / (times[-1] - times[0])
+    else:
+        beat = abs(psi[-1] - psi[0]) / (oe[-1] - oe[0])
+    return {"ok": bool(slip <= bound and err <= ppm), "slip": slip, "ppm": float(err),
+            "phase": float(np.mean(psi) % 1.0), "periods": n, "beat": float(beat)}
 
 
 def bisect_highest(ok, lo, hi, steps, what):

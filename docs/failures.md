@@ -285,6 +285,17 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   schematic renamed and exchanged in that way gives its own figures exactly (0.069622), the
   netlist of single fingers with dummies 0.0659. Run: `signoff sim` of bench `ilfd` at tt on the
   hand-made netlists, through scratch configurations.
+- **The lock test passed a divider that slips.** Symptom: bench `ilfd` gave tt's low edge as
+  4.3961 GHz, where a 300 ns run of the extracted ILFD at code 4 slips a third of an output period
+  every 47 ns (the design review saw slips near 145 and 285 ns on an earlier netlist), while
+  4.3980 GHz holds with its phase settled 26 ns after the injection is on. Cause: the test judged
+  the phase over the last 50 output periods (33 ns) of an 85 ns run, shorter than the slips'
+  period just past the edge, and never looked at the frequency. Fix: one test,
+  `measure.injection_locked`, for every bench that judges the ILFD's lock: 200 output periods
+  after 40 ns of settling, the phase within a tenth of an output period of its mean, and the
+  output within 10 ppm of a third of the input; known-answer tests on a slipping divider, one 20
+  ppm off, too few periods and missing or garbled input. Run: scratch 300 ns runs of
+  `benches/ilfd/ilfd.sp` at 4.3961 and 4.3980 GHz, tt, on commit 0731c39.
 
 ## ILFD layout
 - **Supply shorted to the bank's gates in the first extraction.** Symptom: `signoff extract`
