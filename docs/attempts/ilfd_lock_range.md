@@ -50,3 +50,13 @@ free-running frequency on 10 x fref (the specification's trim) puts the top edge
 Next: a 2f0 resonance at the common source (a third, off-block coil, for the specification's
 owner), or a tail node with less capacitance so that its 2f0 grows; the rows stay on
 `signoff/pending` with the figures of attempt 7.
+
+Measured again with the lock test of 200 output periods (no slip, the output within 10 ppm of a
+third of the input, each edge between a locked and an unlocked run at most 0.05% apart), on the
+extracted layout at the trimmed code (`signoff sim signoff/hagli.toml ilfd --corner X` on commit
+c8fcef5): tt 4.3975 to 4.6169 GHz, ss_hot 4.3853 to 4.5954 GHz, ff_cold 4.4302 to 4.6353 GHz,
+against 4.3961 to 4.6158, 4.3836 to 4.5964 and 4.4297 to 4.6365 GHz with the 50-period test of
+the clean-clone CI run on 43d12fb. The edges moved by 0.01 to 0.04%, within the new step of
+0.05%, and the rows stand as they were: `ilfd_lock_low` missed at ff_cold, `ilfd_lock_high` at
+ss_hot. At tt, 4.3961 GHz slips every 47 ns in a 300 ns run, and the runs bracket the low edge
+between 4.3959 (unlocked) and 4.3966 GHz (locked).
