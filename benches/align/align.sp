@@ -9,6 +9,7 @@ Hagli loop closure: align releasing div2, div5 and the feedback div4 (bench alig
 .csparam tstep={1/fclk/50}
 .csparam tstop={tref0+nref/fref}
 .option method=trap
+.option klu
 
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {0.5/fref-tedge} {1/fref})

@@ -8,6 +8,7 @@ bias: output currents, core current, start-up (en step or vdd ramp), compliance,
 * (the capacitive currents' integration error), which read as false output currents; this
 * bench has no oscillation for gear's damping to hide
 .option method=gear
+.option klu
 
 * --- Supply: a step to vdd (vdd0 = vdd) or a power-up ramp from vdd0 = 0 over tramp ---------
 Vsup vdd 0 PWL(0 {vdd0} {tramp} {vdd})

@@ -10,6 +10,7 @@ Hagli TSPC divide-by-2 (bench div2)
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}
 .option method=trap
+.option klu
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})

@@ -10,6 +10,7 @@ Hagli static Johnson divide-by-4 (bench div4)
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}
 .option method=trap
+.option klu
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})

@@ -11,6 +11,7 @@ Hagli static divide-by-5 (bench div5)
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}
 .option method=trap
+.option klu
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})

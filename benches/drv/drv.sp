@@ -4,6 +4,7 @@
 .param tedge=40p
 .param ncyc=12
 .option method=trap
+.option klu
 Vdd vdd 0 {vdd}
 * div2 output: 0 / vdd, 50% duty, 40 ps edges
 Vin in 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})

@@ -4,6 +4,7 @@
 .param vin=0.4
 .param ncyc=40
 .option method=trap
+.option klu
 Vdd vdd 0 {vdd}
 * ILFD tank: common mode vdd (coil centre tap), vin a side, differential
 Vinp inp 0 sin({vdd} {vin} {fin})

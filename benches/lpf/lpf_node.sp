@@ -10,6 +10,7 @@ lpf bench: the vctrl node's own capacitance, VCO running and pump idle (bench lp
 .csparam tstop={2/fm}
 .csparam tstep={tmax}
 .option method=trap
+.option klu
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

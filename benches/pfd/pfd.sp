@@ -2,6 +2,7 @@
 * INCLUDES
 .param fref=150e6 dt=100e-12 tr=50e-12 cload=40f trel=0
 .option method=trap
+.option klu
 * ref and fb: ideal 150 MHz clocks; fb lags ref by dt (dt < 0: fb leads)
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {1/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
