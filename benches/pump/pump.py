@@ -3,15 +3,19 @@ and 1.35 V [R7], with the VCO's gain measured at the same corner.
 
 Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and
 fb are ideal 150 MHz clocks with fb offset by dt, and the average current into the source over
-whole reference periods after settling is zero at dt = the error (secant on two runs).
+whole reference periods after settling is zero at dt = the error: a secant on a run at dt = 0
+and a run at the zero that it and the static up and down currents predict; where that run lands
+more than 3 ps from the secant's zero, a third run there, and the secant of the two near it.
 Reference spur: in that lock condition the current's fundamental at fref through the filter's
 impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
 0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
 f(vctrl) from two runs 50 mV either side of the point.
-A mismatch sample (a run with a seed) measures the static phase error alone.
+A mismatch sample (a run with a seed) measures the static phase error alone, on shorter runs:
+the run at dt = 0 measures one period after one to settle (it only places the next run), the runs
+near the zero one period after two.
 Up and down currents and their mismatch come from the same deck with the switches held static
 (short transients at each point), so that a mismatch sample is the same sample as in the clocked
-runs."""
+runs. Each step runs the three points in one ngspice process."""
 import os
 import sys
 
@@ -28,6 +32,12 @@ FREF = 150e6
 T_REF = 1 / FREF
 POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as in pump.sp's static runs
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
+# a mismatch sample's two runs (settle, measure): the first only places the second, which lands
+# within a few ps of the zero, where one period after two reads within 0.1 ps of three
+SAMPLE_PERIODS = ((1, 1), (2, 1))
+# a second run landing further than this from the zero gets a third, and the zero is then the
+# secant of the two near it (the errors of 25 ps and more, which the row's worst comes from)
+FAR_S = 3e-12
 BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point
 # the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
@@ -52,6 +62,30 @@ def pump_current(tag, vc, dt):
     return t[m], i[m], float(avg)
 
 
+def sweep_currents(tag, dts, n_settle=N_SETTLE, n_measure=N_MEASURE):
+    """The current into vctrl at POINTS, fb lagging by dts[k] at point k, in one run: (t, i) over
+    the measured periods and its average (A) for each point."""
+    dt_params = {f"dt{int(round(p * 100)):03d}": dt for p, dt in zip(POINTS, dts)}
+    tstop = f"{(n_settle + n_measure) * T_REF:.9g}"
+    d = spice.run(tag, spice.deck("pump", sweep=1, tstop=tstop, **dt_params))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_i.txt"), 1)
+    os.rename(os.path.join(d, "pump_i.txt"), os.path.join(d, tag + "_i.txt"))
+    starts = [0] + list(np.nonzero(np.diff(t) < 0)[0] + 1) + [len(t)]
+    if len(starts) != len(POINTS) + 1:
+        raise measure.MeasureError(f"{tag}: {len(starts) - 1} runs, expected {len(POINTS)}")
+    t0 = n_settle * T_REF
+    t1 = (n_settle + n_measure) * T_REF
+    out = []
+    for a, b in zip(starts[:-1], starts[1:]):
+        tk, ik = t[a:b], i[a:b]
+        # the deck's $&tstop keeps six digits: a run may end 0.1 ps short of the last period
+        if tk[-1] < t1 * (1 - 1e-5):
+            raise measure.MeasureError(f"{tag}: a run ends at {tk[-1]:g} s, before {t1:g} s")
+        m = (tk >= t0) & (tk <= t1)
+        out.append((tk[m], ik[m], float(np.trapezoid(ik[m], tk[m]) / (tk[m][-1] - tk[m][0]))))
+    return out
+
+
 def static_current(tag, sup, sdn):
     """Current into vctrl at POINTS with the switches held (sup, sdn), detector disconnected:
     the last point of each of pump.sp's three short transients."""
@@ -64,40 +98,61 @@ def static_current(tag, sup, sdn):
     return i[ends]
 
 
+def static_currents(tag):
+    """Up and down currents at POINTS (A, both positive) from one run: ngspice's i(Vctrl) is the
+    current into the source's + node, so up is positive and down negative."""
+    d = spice.run(tag, spice.deck("pump", static=1, sup=1, sdn=0, states=2))
+    t, (i,) = measure.read_wrdata(os.path.join(d, "pump_dc.txt"), 1)
+    os.rename(os.path.join(d, "pump_dc.txt"), os.path.join(d, tag + "_dc.txt"))
+    ends = list(np.nonzero(np.diff(t) < 0)[0]) + [len(t) - 1]
+    if len(ends) != 2 * len(POINTS) or np.any(t[ends] < 0.09e-9):
+        raise measure.MeasureError(f"{tag}: {len(ends)} static runs, expected {2 * len(POINTS)}")
+    return i[ends[:len(POINTS)]], -i[ends[len(POINTS):]]
+
+
 def bench():
-    # Up and down currents at the three points: ngspice's i(Vctrl) is the current into the
-    # source's + node, so up is positive and down negative
-    i_up = static_current("pump_up", 1, 0)
-    i_dn = -static_current("pump_dn", 0, 1)
-    r, c1, c2 = lpf_values()
-    z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
+    i_up, i_dn = static_currents("pump_static")
+    for p, up, dn in zip(POINTS, i_up, i_dn):
+        if not (up > 0 and dn > 0):
+            raise measure.MeasureError(f"no pump current at {p} V: up {up:g}, dn {dn:g} A")
+
+    # Secant: a run at dt = 0, a second at the zero that it and the pump's DC current predict
+    (s_a, m_a), (s_b, m_b) = SAMPLE_PERIODS if SAMPLE else ((N_SETTLE, N_MEASURE),) * 2
+    runs_a = sweep_currents("pump_a", [0.0] * len(POINTS), s_a, m_a)
+    dts_b = [-run[2] * T_REF / ((up + dn) / 2) for run, up, dn in zip(runs_a, i_up, i_dn)]
+    runs_b = sweep_currents("pump_b", dts_b, s_b, m_b)
+    pairs = [[(0.0, a), (dt, b)] for a, dt, b in zip(runs_a, dts_b, runs_b)]
+    zeros = [measure.zero_crossing([x for x, _ in pr], [r[2] for _, r in pr]) for pr in pairs]
+    if any(abs(z - dt) > FAR_S for z, dt in zip(zeros, dts_b)):
+        runs_c = sweep_currents("pump_c", zeros, s_b, m_b)
+        for k, (z, dt) in enumerate(zip(zeros, dts_b)):
+            if abs(z - dt) > FAR_S:
+                pairs[k] = [pairs[k][1], (z, runs_c[k])]
+
+    if not SAMPLE:
+        r, c1, c2 = lpf_values()
+        z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
     figs = {}
     spe, spur, mism, icp, kvco = [], [], [], [], []
     for k, p in enumerate(POINTS):
         tag = f"{int(round(p * 100)):03d}"
         up, dn = float(i_up[k]), float(i_dn[k])
-        if not (up > 0 and dn > 0):
-            raise measure.MeasureError(f"no pump current at {p} V: up {up:g}, dn {dn:g} A")
         icp.append((up + dn) / 2 * 1e6)
         mism.append(abs(200 * (up - dn) / (up + dn)))
-        # Secant: a run at dt = 0, a second at the zero that the pump's DC current predicts
-        dt_a, dt_b = 0.0, 0.0
-        t_a, i_a, avg_a = pump_current(f"pump_{tag}_a", p, dt_a)
-        dt_b = -avg_a * T_REF / ((up + dn) / 2)
-        t_b, i_b, avg_b = pump_current(f"pump_{tag}_b", p, dt_b)
+        (dt_a, (t_a, i_a, avg_a)), (dt_b, (t_b, i_b, avg_b)) = pairs[k]
         dt0 = measure.zero_crossing([dt_a, dt_b], [avg_a, avg_b])
+        figs[f"spe_ps_{tag}"] = dt0 * 1e12
+        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
+        spe.append(abs(dt0) * 1e12)
+        if SAMPLE:
+            continue
         # The periodic current at dt0: the two runs' currents interpolated in dt on a 1 ps grid
         # (the charge each period moves linearly with dt), then its fundamental at fref
         grid = np.arange(t_a[0], t_a[-1], 1e-12)
         lam = (dt0 - dt_a) / (dt_b - dt_a)
         i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)
         i1 = measure.fundamental(grid, i_0, FREF, grid[0])
-        figs[f"spe_ps_{tag}"] = dt0 * 1e12
         figs[f"i1_ua_{tag}"] = i1 * 1e6
-        figs[f"mismatch_pct_{tag}"] = 200 * (up - dn) / (up + dn)
-        spe.append(abs(dt0) * 1e12)
-        if SAMPLE:
-            continue
         f_lo = vco_freq(BAND, p - KVCO_STEP, f"vco_{tag}_lo")
         f_hi = vco_freq(BAND, p + KVCO_STEP, f"vco_{tag}_hi")
         kv = (f_hi - f_lo) / (2 * KVCO_STEP)
@@ -114,7 +169,7 @@ def bench():
     if not SAMPLE:
         figs["spur_dbc"] = measure.worst(spur, "max")
         figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
-    figs["z_fref_ohm"] = z_fref
+        figs["z_fref_ohm"] = z_fref
     return figs
 
 

@@ -5,9 +5,25 @@
 * static = 1: the pump's switches held by sup/sdn instead of the detector (static up and down
 * currents in the same deck, so a mismatch sample is the same sample as in the clocked runs)
 .param static=0 sup=0 sdn=0 tstop=33.3333n
+* states = 2: a second static pass with sup and sdn swapped
+.param states=1
+* sweep = 1: the window's three points in one run, each with fb lagging by its own dt
+.param sweep=0 dt035=0 dt085=0 dt135=0
 .csparam tstop={tstop}
 .csparam static={static}
+.csparam states={states}
+.csparam sup={sup}
+.csparam sdn={sdn}
+.csparam sweep={sweep}
+.csparam dt035={dt035}
+.csparam dt085={dt085}
+.csparam dt135={dt135}
+* vhigh, not vdd: after a tran, vdd names the node's vector
+.csparam vhigh={vdd}
+.csparam fref={fref}
+.csparam tr={tr}
 .option method=trap
+.option klu
 Vdd vdd 0 {vdd}
 * Bias: the bias block feeds ib_cp (20 uA) into the pump's diode; the other outputs into diodes
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
@@ -54,13 +70,55 @@ if static > 0
     tran 1p 0.1n 0 10p
     wrdata pump_dc.txt i(Vctrl)
   end
+  if states > 1
+    let v_up = sdn * vhigh
+    let v_upb = (1 - sdn) * vhigh
+    let v_dn = sup * vhigh
+    let v_dnb = (1 - sup) * vhigh
+    alter Vsup dc = $&v_up
+    alter Vsupb dc = $&v_upb
+    alter Vsdn dc = $&v_dn
+    alter Vsdnb dc = $&v_dnb
+    foreach vc 0.35 0.85 1.35
+      alter Vctrl dc = $vc
+      tran 1p 0.1n 0 10p
+      wrdata pump_dc.txt i(Vctrl)
+    end
+  end
   unset appendwrite
 else
-  * tstop: 5 reference periods (33.3 ns), 2 to settle the detector's state and the replica
-  * loop's response to the kicks, 3 measured; 10 ps steps at most (about 23 across an up/down
-  * pulse: the charge per period agrees within 0.3% with 5 ps steps, but is 5% off with 20 ps)
-  tran 1p $&tstop 0 10p
-  wrdata pump_i.txt i(Vctrl)
+  * tstop: 5 reference periods (33.3 ns) by default, 2 to settle the detector's state and the
+  * replica loop's response to the kicks, 3 measured; 10 ps steps at most (about 23 across an
+  * up/down pulse: the charge per period agrees within 0.3% with 5 ps steps, but is 5% off with
+  * 20 ps)
+  if sweep > 0
+    set appendwrite
+    let dts = vector(3)
+    let dts[0] = dt035
+    let dts[1] = dt085
+    let dts[2] = dt135
+    let k = 0
+    foreach vc 0.35 0.85 1.35
+      alter Vctrl dc = $vc
+      * fb's pulse as a vector: a $& expansion keeps only five digits
+      let fb_pulse = vector(7)
+      let fb_pulse[0] = 0
+      let fb_pulse[1] = vhigh
+      let fb_pulse[2] = 0.5/fref + dts[k]
+      let fb_pulse[3] = tr
+      let fb_pulse[4] = tr
+      let fb_pulse[5] = 0.5/fref - tr
+      let fb_pulse[6] = 1/fref
+      alter @Vfb[pulse] = fb_pulse
+      tran 1p $&tstop 0 10p
+      wrdata pump_i.txt i(Vctrl)
+      let k = k + 1
+    end
+    unset appendwrite
+  else
+    tran 1p $&tstop 0 10p
+    wrdata pump_i.txt i(Vctrl)
+  end
 end
 .endc
 .end
