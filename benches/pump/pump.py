@@ -36,7 +36,7 @@ N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
 # within a few ps of the zero, where one period after two reads within 0.1 ps of three
 SAMPLE_PERIODS = ((1, 1), (2, 1))
 # a second run landing further than this from the zero gets a third, and the zero is then the
-# secant of the two near it (the errors of 25 ps and more, which the row's worst comes from)
+# secant of the two near it (large errors, which the row's worst comes from)
 FAR_S = 3e-12
 BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point

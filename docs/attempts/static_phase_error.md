@@ -66,3 +66,81 @@ mirrors far. | # | What was tried | Figure | Run |
 |---|---|---|---|
 | 9 | the replica amplifier's NMOS half loaded by low-threshold PMOS (pfet_01v8_lvt, the same sizes), so that its 1.2 V gate drive at ss, -40 C no longer pulls the pair's drains below its sources at vctrl 1.35 V | sample 1 at ss_hot, -40 C: up current at 1.35 V 358.6 uA (was 629.1) in its static deck; then the pump bench, 20 samples: met, worst 41.3 ps (ss_hot, -40 C, sample 1), 32.9 ps at ss_hot 125 C, 31.5 / 23.6 ps at tt (-40 / 125 C), 26.4 / 19.7 ps at ff_cold; nominal spurs unchanged (worst -59.9 dBc) | that sample's static deck with the cells file edited, signoff's `.spiceinit`; then `signoff sim signoff/hagli.toml pump --corner tt,ss_hot,ff_cold --samples 20 --at temp=-40,125` on commit a262399 |
 
+
+## Mismatch samples in fewer runs
+
+The row runs bench pump 120 times with a seed (20 samples, three corners, -40 and 125 C). Each
+sample ran nine ngspice processes before: the static up and down decks, the filter's AC run, and
+at each of the three vctrl points a run at dt = 0 and a second at the zero that it and the static
+currents predict, each five reference periods long (two to settle, three measured), 30 simulated
+periods in all.
+
+A sample now runs three processes, and a fourth for about one sample in seven.
+
+| Step | Runs | Periods a point (settle + measure) |
+|---|---|---|
+| Static up and down currents | one process, both switch states | 0.1 ns transients |
+| At dt = 0 | one process, the three points | 1 + 1 |
+| At the zero that this step and the static currents predict | one process, the three points | 2 + 1 |
+| At the secant's zero, where the step before landed over 3 ps from it | one process, the three points | 2 + 1 |
+
+The error is the secant's zero of the last two runs of each point. A sample skips the filter's
+AC run and the VCO runs, which only the spur reads. The nominal run keeps the five-period runs,
+now three points to a process, and printed the same figures as before at tt (-40 and 125 C) and
+ss_hot (-40 C), the pairs compared.
+
+One run a point is not enough. A sample's run cannot read the nominal's zero or slope, since
+signoff runs each sample as a bench run of its own and benches share no results. The static
+currents do not predict the zero either, since the spread between samples follows the
+detector's timing more than the pump's mismatch (attempt 8). A single run at dt = 0 with the
+static up or down current over the reference period as the slope misses the zero by up to 4.8 ps
+(46.07 against 41.31 ps, ss_hot, -40 C, sample 1, 1.35 V), because the slope from 0 to the zero
+is 1.02 to 1.25 times that current over the period, and up to 1.72 times where the zero lies
+within 2 ps of 0. The first run therefore only places the second. The second landed within 3 ps
+of the zero in 102 of the row's 120 samples; the other 18, each with an error of 17 ps or more at
+some point, took the third.
+
+### Check against the five-period secant
+
+Old: the five-period secant (commit 0731c39, `signoff sim signoff/hagli.toml pump --corner ss_hot
+--at temp=-40 --samples 5 -j 2` and the same at tt with two samples). New: the method above
+(commit f5a2dbe, the row's run below), the same samples. Static phase error in ps, old / new.
+
+| Corner | Sample | 0.35 V | 0.85 V | 1.35 V | Third run |
+|---|---|---|---|---|---|
+| ss_hot, -40 C | 1 | +19.47 / +19.50 | +29.23 / +29.15 | +41.31 / +41.04 | yes |
+| ss_hot, -40 C | 2 | -11.70 / -11.70 | -0.34 / -0.39 | +4.82 / +4.87 | no |
+| ss_hot, -40 C | 3 | -20.97 / -21.01 | +1.30 / +1.27 | +7.06 / +7.09 | no |
+| ss_hot, -40 C | 4 | -25.02 / -25.01 | -4.14 / -4.14 | +4.90 / +4.89 | no |
+| ss_hot, -40 C | 5 | -6.22 / -6.37 | +12.63 / +12.64 | +17.71 / +17.81 | no |
+| tt, -40 C | 1 | +16.24 / +16.26 | +25.59 / +25.68 | +31.49 / +31.09 | yes |
+| tt, -40 C | 2 | -5.07 / -5.12 | +3.63 / +3.68 | +6.55 / +6.54 | no |
+
+The largest difference is 0.40 ps (tt, -40 C, sample 1, 1.35 V). Two five-period runs 0.5 ps
+apart near three of the zeros put them at 41.32, 29.14 and 31.27 ps, where the old method reads
+41.31, 29.23 and 31.49 and the new one 41.04, 29.15 and 31.09. The slope between the two runs
+at 41.0 and 41.5 ps was 2.9 times the static current over the period, so the average current is
+not smooth in dt at the scale of 0.3 ps of equivalent offset, most likely from the time-step grid
+moving with the edges. That is the figure's resolution, and the two methods agree within it.
+
+### The row's run
+
+`signoff sim signoff/hagli.toml pump --corner tt,ss_hot,ff_cold --samples 20 --at temp=-40,125
+-j 2` on commit f5a2dbe: 23 min 16 s on two workers, 42 min 16 s of CPU, 120 samples and the six
+nominal runs; 18 samples took the third run. Worst of 20 samples and the three points, against
+the run on a262399 above (attempt 9).
+
+| Corner | -40 C | 125 C | Before (-40 / 125 C) |
+|---|---|---|---|
+| tt | 31.09 (sample 1) | 23.65 (sample 1) | 31.5 / 23.6 |
+| ss_hot | 41.04 (sample 1) | 32.64 (sample 1) | 41.3 / 32.9 |
+| ff_cold | 26.39 (sample 1) | 19.90 (sample 10) | 26.4 / 19.7 |
+
+The row is met, worst 41.04 ps (ss_hot, -40 C, sample 1). The spur row reads the nominal runs,
+unchanged at worst -59.88 dBc (ss_hot, -40 C).
+
+One sample alone (ss_hot, -40 C, the bench's command run by hand with signoff's environment, on a
+machine shared with other runs): sample 1, which takes the third run, 44.0 s wall and 42.9 s of
+CPU before, 31.8 s and 31.3 s after; sample 2, 37.9 s and 36.7 s before, 19.2 s and 18.8 s after.
+The nominal run alone (ss_hot, -40 C, the same way) took 93.0 s before and 93.6 s after, with the
+same figures; about 60 s of it are the six VCO runs that the spur needs.
