@@ -12,7 +12,7 @@ yet) and the run that printed it.
 | Port | Direction | Level | Meaning |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V +-5% | one rail for every block |
-| ref | in | CMOS, 146.7-153.3 MHz | reference clock (150 MHz nominal) |
+| ref, refb | in | CMOS, 146.7-153.3 MHz | reference clock (150 MHz nominal) and its complement, as the reference's receiver gives them; the detector takes ref, the logic's /4 counts refb's rising edges (ref's falling edges) |
 | out | out | CMOS, 750 MHz | fabric clock, driving one clock-spine segment (`coils/spine_load.spice`) |
 | en | in | CMOS | bias enable (1: on) |
 | rst_n | in | CMOS | the logic's reset (0: reset) |
@@ -26,8 +26,12 @@ hold (opens the pump and ties vctrl to 0.85 V), band[3:0], code[2:0], icp_scale[
 fbdiv_rst_n (the feedback dividers held; `align` releases them), vlo and vhi (vctrl below 0.35 V or
 above 1.35 V), fb4_q0 and fb4_q1 (the feedback /4's Johnson phases).
 
-There is no top-level cell yet: the loop decks of `benches/` wire the blocks as the block diagram
-of the README does, and `model/hagli.sv` wires the models around the real logic.
+The top-level subcircuit `hagli` (`blocks/hagli.spice`) wires every analog block once, with the
+coils; its ports are the pins above that the analog part has (vdd, vss, ref, refb, out, and ib_buf,
+the spine's spare bias current) and the controls that the logic drives or reads (en is vco_en,
+hold, b0 to b3, c0 to c2, trim, icp_s0, icp_s1, rst_req_n is fbdiv_rst_n, ref4_q0, ref4_q1,
+fb4_q0, fb4_q1, vlo, vhi). Every loop deck instantiates it; `model/hagli.sv` wires the models
+around the real logic in the same way.
 
 ## Registers
 
