@@ -32,13 +32,31 @@ def filter_impedance(f, r, c1, c2):
     return z1 * z2 / (z1 + z2)
 
 
-def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N e^(-s tau): pump, filter, VCO, divider and the
-    loop's delay (Gardner, "Charge-Pump Phase-Lock Loops", IEEE Trans. Communications, 1980).
-    kvco in Hz/V; delay in s."""
+def vco_memory(f, memory=None):
+    """The VCO's gain against its DC gain when the varactors' bias network remembers: a share
+    `fast` of a vctrl change at once, the rest through one pole of `tau`,
+    fast + (1 - fast) / (1 + s tau). memory: (fast, tau) or None (no memory)."""
     s = 2j * np.pi * np.asarray(f, float)
-    return (icp / (2 * np.pi)) * filter_impedance(f, r, c1, c2) * (2 * np.pi * kvco / s) / n \
-        * np.exp(-s * delay)
+    if memory is None:
+        return np.ones_like(s)
+    fast, tau = memory
+    need(tau=tau)
+    try:
+        fast = float(fast)
+    except (TypeError, ValueError):
+        raise BudgetError(f"memory: the fast share is not a number ({fast!r})")
+    if not 0 < fast <= 1:
+        raise BudgetError(f"memory: a fast share of {fast:g} lies outside (0, 1]")
+    return fast + (1 - fast) / (1 + s * tau)
+
+
+def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
+    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco M(s) / s / N e^(-s tau): pump, filter, VCO with its
+    varactors' memory M, divider and the loop's delay (Gardner, "Charge-Pump Phase-Lock Loops",
+    IEEE Trans. Communications, 1980). kvco in Hz/V, its DC gain; delay in s."""
+    s = 2j * np.pi * np.asarray(f, float)
+    return (icp / (2 * np.pi)) * filter_impedance(f, r, c1, c2) \
+        * (2 * np.pi * kvco * vco_memory(f, memory) / s) / n * np.exp(-s * delay)
 
 
 def loop_delay(t_ref, t_path):
@@ -48,12 +66,13 @@ def loop_delay(t_ref, t_path):
     return t_ref / 2 + t_path
 
 
-def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, f_lo=1e4, f_hi=1e9):
+def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, memory=None, f_lo=1e4, f_hi=1e9):
     """The unity-gain frequency of the open loop, Hz (bisection on log f)."""
     need(icp=icp, kvco=kvco, r=r, c1=c1, c2=c2, n=n)
+    vco_memory(f_lo, memory)
 
     def mag(f):
-        return abs(open_loop_gain(f, icp, kvco, r, c1, c2, n, delay))
+        return abs(open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory))
 
     if not (mag(f_lo) > 1 > mag(f_hi)):
         raise BudgetError(f"no unity-gain crossing between {f_lo:g} and {f_hi:g} Hz")
@@ -67,29 +86,34 @@ def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, f_lo=1e4, f_hi=1e9):
     return math.exp((a + b) / 2)
 
 
-def open_loop_phase_deg(f, r, c1, c2, delay=0.0):
+def open_loop_phase_deg(f, r, c1, c2, delay=0.0, memory=None):
     """Phase of G, unwrapped: two integrators (-180), the zero at 1/(R C1), the pole at
-    (C1 + C2)/(R C1 C2) and the delay."""
+    (C1 + C2)/(R C1 C2), the delay, and the memory's pole at 1/tau with its zero at
+    1/(fast tau)."""
     w = 2 * math.pi * f
+    m = 0.0
+    if memory is not None:
+        fast, tau = memory
+        m = math.atan(fast * w * tau) - math.atan(w * tau)
     return -180 + math.degrees(math.atan(w * r * c1) - math.atan(w * r * c1 * c2 / (c1 + c2))
-                               - w * delay)
+                               - w * delay + m)
 
 
-def phase_margin(icp, kvco, r, c1, c2, n, delay=0.0):
+def phase_margin(icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
     """180 degrees plus the open loop's phase at its unity-gain frequency."""
-    fc = bandwidth(icp, kvco, r, c1, c2, n, delay)
-    return 180 + open_loop_phase_deg(fc, r, c1, c2, delay)
+    fc = bandwidth(icp, kvco, r, c1, c2, n, delay, memory)
+    return 180 + open_loop_phase_deg(fc, r, c1, c2, delay, memory)
 
 
-def closed_loop_in(f, icp, kvco, r, c1, c2, n, delay=0.0):
+def closed_loop_in(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
     """|N G / (1 + G)|: the reference's, the detector's and the pump's phase at the VCO."""
-    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay)
+    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory)
     return np.abs(n * g / (1 + g))
 
 
-def closed_loop_vco(f, icp, kvco, r, c1, c2, n, delay=0.0):
+def closed_loop_vco(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
     """|1 / (1 + G)|: the VCO's own phase at its output, high-passed by the loop."""
-    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay)
+    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory)
     return np.abs(1 / (1 + g))
 
 
@@ -186,13 +210,14 @@ def offsets(f1=1e4, f2=40e6, per_decade=50):
 
 def phase_noise_by_source(p, f=None):
     """Each source's phase PSD at the VCO (rad^2/Hz, one-sided) over f, through the loop.
-    p holds: icp, kvco, r, c1, c2, n, delay, t_ref, temp_k, s_pump_on (array over f), t_on,
+    p holds: icp, kvco, r, c1, c2, n, delay, memory (or None), t_ref, temp_k, s_pump_on (array
+    over f), t_on,
     vco (array over f: free-running phase PSD), ref_floor_dbc, sigma_fb (feedback path's edge
     jitter at fref), sigma_out (output path's edge jitter at f_out), n_out (VCO / output)."""
     if f is None:
         f = offsets()
     loop = dict(icp=p["icp"], kvco=p["kvco"], r=p["r"], c1=p["c1"], c2=p["c2"], n=p["n"],
-                delay=p["delay"])
+                delay=p["delay"], memory=p.get("memory"))
     h_in = closed_loop_in(f, **loop) ** 2
     h_vco = closed_loop_vco(f, **loop) ** 2
     f_ref = 1 / p["t_ref"]
@@ -204,6 +229,7 @@ def phase_noise_by_source(p, f=None):
         "dividers": edge_jitter_phase_psd(p["sigma_fb"], f_ref) * h_in
         + edge_jitter_phase_psd(p["sigma_out"], f_ref * p["n"] / p["n_out"]) * p["n_out"] ** 2,
         "resistor": vctrl_phase_psd(f, resistor_vctrl_psd(f, p["r"], p["c1"], p["c2"],
-                                                          p["temp_k"]), p["kvco"]) * h_vco,
+                                                          p["temp_k"]), p["kvco"])
+        * np.abs(vco_memory(f, loop["memory"])) ** 2 * h_vco,
     }
     return f, src

@@ -164,6 +164,52 @@ def test_garbled_noise_inputs():
         budget.edge_jitter(0.0, 1e10, 300)
 
 
+def test_memory_none_and_whole_fast_share_change_nothing():
+    lp = textbook(0.707)
+    assert budget.bandwidth(**lp, memory=(1.0, 90e-9)) == pytest.approx(budget.bandwidth(**lp),
+                                                                        rel=1e-9)
+    assert budget.phase_margin(**lp, memory=(1.0, 90e-9)) == pytest.approx(
+        budget.phase_margin(**lp), abs=1e-9)
+
+
+def test_memory_known_answer_at_the_crossover():
+    # 5.5% through a pole of 87.5 ns at 2.9 MHz: atan(0.945 x) - atan(x), x = w tau = 1.594,
+    # costs 1.5 degrees, and |M| is 0.96
+    f, fast, tau = 2.9e6, 0.945, 87.5e-9
+    x = 2 * math.pi * f * tau
+    m = budget.vco_memory(f, (fast, tau))
+    assert complex(m) == pytest.approx(fast + (1 - fast) / (1 + 1j * x), rel=1e-12)
+    assert abs(m) == pytest.approx(0.960, abs=1e-3)
+    cost = math.degrees(math.atan(fast * x) - math.atan(x))
+    assert cost == pytest.approx(-1.48, abs=0.01)
+    r, c1, c2 = 10e3, 25e-12, 0.9e-12
+    assert budget.open_loop_phase_deg(f, r, c1, c2, 1e-9, (fast, tau)) - \
+        budget.open_loop_phase_deg(f, r, c1, c2, 1e-9) == pytest.approx(cost, abs=1e-9)
+
+
+def test_memory_phase_is_the_gains_angle():
+    r, c1, c2, tau = 9e3, 29e-12, 1e-12, 3.9e-9
+    for f in (3e5, 2e6, 2.5e7):
+        g = budget.open_loop_gain(f, 4e-4, 1.2e8, r, c1, c2, N, tau, (0.9, 80e-9))
+        want = budget.open_loop_phase_deg(f, r, c1, c2, tau, (0.9, 80e-9))
+        assert (math.degrees(np.angle(g)) - want) % 360 == pytest.approx(0, abs=1e-6)
+
+
+def test_memory_lowers_the_crossover_and_the_margin():
+    lp = textbook(1.0)
+    fc = budget.bandwidth(**lp)
+    mem = (0.9, 1 / (2 * math.pi * fc / 3))
+    assert budget.bandwidth(**lp, memory=mem) < fc
+    assert budget.phase_margin(**lp, memory=mem) < budget.phase_margin(**lp)
+
+
+@pytest.mark.parametrize("mem", [(0.0, 9e-8), (1.5, 9e-8), (float("nan"), 9e-8), (None, 9e-8),
+                                 (0.9, 0.0), (0.9, -1e-9), (0.9, float("inf"))])
+def test_garbled_memory(mem):
+    with pytest.raises(BudgetError):
+        budget.bandwidth(**textbook(1.0), memory=mem)
+
+
 # the fit's own functions (model/fit.py)
 import fit  # noqa: E402
 from fit import FitError  # noqa: E402
@@ -227,30 +273,106 @@ from compare import CompareError  # noqa: E402
 
 
 def test_response_figures_known_answer():
-    # x = A (t / tau) e^(1 - t / tau): peak A at tau; settled below 5% of A after u e^(1-u) = 0.05
+    # x = A (t / tau) e^(1 - t / tau): peak A at tau; within 5% of A after u e^(1 - u) = 0.05
     tau, a = 100e-9, 0.2
     t = np.linspace(0, 3e-6, 30001)
     x = 0.85 + a * (t / tau) * np.exp(1 - t / tau)
-    got = compare.response_figures(t, x)
+    got = compare.response_figures(t, x, a, 0.05)
     u = 1.0
     for _ in range(60):
         u = 1 + math.log(u / 0.05)
-    assert got["peak"] == pytest.approx(a, rel=5e-3)
-    assert got["peak_time"] == pytest.approx(tau, rel=0.05)
-    assert got["settle_time"] == pytest.approx(u * tau, rel=0.02)
-    err, _, _ = compare.response_error_pct((t, x), (t, x))
+    assert got["peak"] == pytest.approx(a, rel=1e-3)
+    assert got["peak_time"] == pytest.approx(tau, rel=1e-3)
+    assert got["settle_time"] == pytest.approx(u * tau, rel=1e-3)
+    assert compare.initial_deviation(x, 0.85, got["peak"]) == pytest.approx(a, rel=1e-3)
+    err, band, _, _ = compare.compare_responses((t, x), (t, x))
     assert err == pytest.approx(0, abs=1e-9)
+    assert band == compare.BAND
+
+
+def test_phase_step_size_is_its_start():
+    t = np.linspace(0, 2e-6, 2001)
+    x = 0.5e-9 * np.exp(-t / 100e-9)
+    f = compare.response_figures(t, x, 0.5e-9, 0.02)
+    assert compare.initial_deviation(x, f["final"], f["peak"]) == pytest.approx(0.5e-9, rel=1e-6)
+    assert f["settle_time"] == pytest.approx(100e-9 * math.log(50), rel=1e-3)
+
+
+def undershoot(depth, t):
+    """A decaying response from 1 with one undershoot of `depth` near 8 tau, then settled."""
+    tau = 50e-9
+    s = t - t[0]
+    return np.exp(-s / tau) - depth * np.exp(-((s - 8 * tau) / tau) ** 2)
+
+
+@pytest.mark.parametrize("depth, band", [(0.021, 0.01), (0.018, 0.01), (0.03, 0.02),
+                                         (0.010, 0.02)])
+def test_band_moves_to_one_percent_near_an_extremum_at_two(depth, band):
+    t = np.linspace(1e-9, 2e-6, 4001)
+    x = undershoot(depth, t)
+    ext = compare.extrema(t, x)
+    assert ext[0] == pytest.approx(1.0, abs=1e-4)
+    assert min(ext) == pytest.approx(-depth, rel=0.1)
+    _, got, _, _ = compare.compare_responses((t, undershoot(0.0, t)), (t, x))
+    assert got == band
+    # either response's extremum moves it, and the same band serves both
+    _, got, _, _ = compare.compare_responses((t, x), (t, undershoot(0.0, t)))
+    assert got == band
+
+
+def test_worst_of_peak_time_and_settling():
+    t = np.linspace(0, 3e-6, 30001)
+    tau = 100e-9
+    tr = 0.2 * (t / tau) * np.exp(1 - t / tau)
+    md = 0.2 * (t / (1.1 * tau)) * np.exp(1 - t / (1.1 * tau))
+    err, _, a, b = compare.compare_responses((t, md), (t, tr))
+    assert a["peak_time"] / b["peak_time"] == pytest.approx(1.1, rel=1e-3)
+    assert err == pytest.approx(10, rel=2e-2)
 
 
 def test_response_figures_garbled(tmp_path):
     t = np.linspace(0, 1e-6, 1000)
     with pytest.raises(CompareError):
-        compare.response_figures(t, np.full_like(t, 0.85))
+        compare.response_figures(t, np.full_like(t, 0.85), 0.1, 0.02)
     with pytest.raises(CompareError):
-        compare.response_figures(t[:5], t[:5])
+        compare.response_figures(t[:5], t[:5], 0.1, 0.02)
+    # still moving in the record's last tenth: not settled
+    with pytest.raises(CompareError):
+        compare.response_figures(t, 0.85 + 0.1 * np.exp(-t / 400e-9), 0.1, 0.005)
     p = tmp_path / "closed.txt"
     p.write_text("t_s vctrl_v phase_err_s\n0 0.8 0\n1e-9 0.8\n")
     with pytest.raises(CompareError):
         compare.read_closed(p)
+    p.write_text("".join(f"{k * 1e-9} 0.8 x\n" for k in range(20)))
+    with pytest.raises(CompareError):
+        compare.read_closed(p)
     with pytest.raises(CompareError):
         compare.read_closed(tmp_path / "missing.txt")
+
+
+def test_per_edge_mean_is_the_period_integral():
+    t = np.linspace(0, 100e-9, 100001)
+    v = 0.8 + 0.01 * np.sin(2 * np.pi * 150e6 * t) + 0.001 * t / 1e-9
+    tf = np.array([10e-9, 30e-9, 50e-9])
+    tf_, vm, _ = compare.per_edge(t, v, tf, np.zeros(3))
+    # a whole period of the sine averages out; the ramp gives its midpoint
+    assert vm == pytest.approx(0.8 + 0.001 * (tf - compare.T_REF / 2) / 1e-9, abs=1e-7)
+
+
+def test_step_error_model_against_itself(tmp_path):
+    """The loop bench's path on the model alone: the model's own phase step written as a bench's
+    traces (absolute times, one row a feedback edge) compares with the model run again from the
+    same start within rounding."""
+    params = str(tmp_path / "params.txt")
+    compare.loop_params(params, band=7, code=4, f0=4.484e9, k1=1.2e8, k2=-3e6, icp=392e-6,
+                        r=9.03e3, c1=29.4e-12, c2=0.99e-12, f_trim=1.5e9, f_lo=4.40e9,
+                        f_hi=4.61e9, memory={"frac_fast": 0.945, "tau_s": 87.5e-9})
+    start = dict(band=7, code=4, f_vco_hz=4.5e9, phase_err_s=0.5e-9)
+    (t, v, e), _ = compare.closed_traces(params, start, str(tmp_path / "ref"), 0.8e-6)
+    tr = tmp_path / "phase_step_traces.txt"
+    np.savetxt(tr, np.column_stack([t + 1.234e-6, v, e]), header="t_s vctrl_v phase_err_s")
+    got = compare.step_error("phase_step", params, start, str(tr), str(tmp_path / "out"))
+    assert got["phase_step_err_pct"] < 0.5
+    assert got["phase_step_err_model_peak_ps"] == pytest.approx(500, abs=50)
+    assert got["phase_step_vctrl_band_pct"] in (1.0, 2.0)
+    assert (tmp_path / "out" / "phase_step_model_traces.txt").exists()
