@@ -1,5 +1,7 @@
-"""The loop model against the transistor loop: the model's closed-loop traces from a start
-(band, code, vctrl0, phase error), and the peak, peak time and settling time of a response."""
+"""The loop model against the transistor loop: the model's closed-loop response from the
+transistors' start, both reduced to one row a feedback edge (vctrl's mean over the reference
+period before it and the phase error at the detector), and the peak, peak time and settling
+time of each response."""
 import math
 import os
 import re
@@ -9,26 +11,77 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+
 T_REF = 1 / 150e6
-SETTLE_TOL = 0.05   # settled: within 5% of the peak deviation from the final value
+BAND = 0.02         # settled: within 2% of the step's initial deviation
+BAND_NEAR = 0.01    # or 1% where an extremum of either response lies near 2%
+NEAR = 0.005        # within half a point
+MODEL_STEP_NS = 0.02  # the model's trace step: its pump pulses are 0.2 ns wide
 # model/sim.py's names for the closed case's start
 START_NAMES = {"band": "closed_band", "code": "closed_code", "vctrl0": "closed_vctrl0_v",
-               "phase_err": "closed_phase_err_ns", "tstop": "closed_us"}
+               "phase_err": "closed_phase_err_ns", "tstop": "closed_us",
+               "step": "closed_step_ns"}
 
 
 class CompareError(Exception):
     """A trace or a run that cannot give the figures."""
 
 
-def closed_traces(params, band, code, vctrl0, phase_err, out_dir, tstop=None):
-    """Run `model/sim.py --case closed` from the start and return (t_s, vctrl_v, phase_err_s)
-    from out_dir/closed.txt. params: the fitted parameter file of the corner; phase_err in s
-    (feedback after reference > 0), tstop in s."""
-    sets = {START_NAMES["band"]: int(band), START_NAMES["code"]: int(code),
-            START_NAMES["vctrl0"]: f"{vctrl0:.6g}",
-            START_NAMES["phase_err"]: f"{phase_err * 1e9:.6g}"}
-    if tstop is not None:
-        sets[START_NAMES["tstop"]] = f"{tstop * 1e6:.6g}"
+def read_columns(path, ncol):
+    """A whitespace table of ncol numbers a row (# comments and a header line allowed)."""
+    if not os.path.exists(path):
+        raise CompareError(f"{path}: no such file")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            s = line.split("#", 1)[0].split()
+            if not s or re.match(r"^[A-Za-z_]", s[0]):
+                continue
+            if len(s) != ncol:
+                raise CompareError(f"{path}:{n}: {len(s)} columns, expected {ncol}")
+            try:
+                rows.append([float(x) for x in s])
+            except ValueError:
+                raise CompareError(f"{path}:{n}: unparsed line: {line.strip()[:60]}")
+    a = np.array(rows)
+    if len(a) < 10 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
+        raise CompareError(f"{path}: too few rows, non-finite values or time not rising")
+    return a.T
+
+
+def read_closed(path):
+    """closed.txt or a bench's traces: columns t_s vctrl_v phase_err_s."""
+    return tuple(read_columns(path, 3))
+
+
+def model_vctrl(p, band, f):
+    """The vctrl at which the model's VCO (model/vco.sv) runs f in the band."""
+    fb = p[f"vco_f_b{band}_mhz"] * 1e6
+    k1 = p["vco_kvco_mhz_per_v"] * 1e6 * (fb / 4.5e9) ** 3
+    k2 = p["vco_curv_mhz_per_v2"] * 1e6
+    c = fb - f
+    dv = -c / k1 if abs(k2) < 1e-3 else (-k1 + math.sqrt(k1 * k1 - 4 * k2 * c)) / (2 * k2)
+    return p["cp_hold_v"] + dv
+
+
+def closed_traces(params, start, out_dir, tstop):
+    """Run `model/sim.py --case closed` from the start and return one row a feedback edge:
+    (t_s from the first reference edge, vctrl's mean over the reference period before the edge,
+    the phase error). start: band, code, phase_err_s (feedback after reference > 0), and
+    vctrl0_v or f_vco_hz (the model's VCO then starts at that frequency)."""
+    p = fit.read_params(params)
+    v0 = start.get("vctrl0_v")
+    if "f_vco_hz" in start:
+        v0 = model_vctrl(p, int(start["band"]), start["f_vco_hz"])
+    if v0 is None:
+        raise CompareError("the start gives neither vctrl0_v nor f_vco_hz")
+    sets = {START_NAMES["band"]: int(start["band"]), START_NAMES["code"]: int(start["code"]),
+            START_NAMES["vctrl0"]: f"{v0:.6g}",
+            START_NAMES["phase_err"]: f"{start['phase_err_s'] * 1e9:.6g}",
+            START_NAMES["tstop"]: f"{(tstop + 2 * T_REF) * 1e6:.6g}",
+            START_NAMES["step"]: MODEL_STEP_NS}
     cmd = [sys.executable, os.path.join(ROOT, "model", "sim.py"), "--params", params,
            "--case", "closed", "--out", out_dir]
     for k, v in sets.items():
@@ -38,67 +91,154 @@ def closed_traces(params, band, code, vctrl0, phase_err, out_dir, tstop=None):
     if r.returncode != 0:
         raise CompareError(f"model/sim.py --case closed: exit {r.returncode}: "
                            f"{(r.stderr or r.stdout).strip()[-300:]}")
-    return read_closed(os.path.join(out_dir, "closed.txt"))
+    t, v, _ = read_closed(os.path.join(out_dir, "closed.txt"))
+    tf, err = read_columns(os.path.join(out_dir, "closed_fb.txt"), 2)
+    return per_edge(t, v, tf, err), v0
 
 
-def read_closed(path):
-    """closed.txt: columns t_s vctrl_v phase_err_s (# comments, a header line allowed)."""
-    if not os.path.exists(path):
-        raise CompareError(f"{path}: no such file")
-    rows = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            s = line.split("#", 1)[0].split()
-            if not s or re.match(r"^[A-Za-z_]", s[0]):
-                continue
-            if len(s) != 3:
-                raise CompareError(f"{path}:{n}: {len(s)} columns, expected 3")
-            try:
-                rows.append([float(x) for x in s])
-            except ValueError:
-                raise CompareError(f"{path}:{n}: unparsed line: {line.strip()[:60]}")
-    a = np.array(rows)
-    if len(a) < 10 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
-        raise CompareError(f"{path}: too few rows, non-finite values or time not rising")
-    return a[:, 0], a[:, 1], a[:, 2]
+def per_edge(t, v, tf, err, t_ref=T_REF):
+    """vctrl's mean over the reference period before each feedback edge (its exact integral, the
+    period clipped at the trace's start, before which vctrl stood at its first value)."""
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    keep = (tf > t[0]) & (tf <= t[-1])
+    tf, err = tf[keep], err[keep]
+    lo = np.maximum(tf - t_ref, t[0])
+    vm = (np.interp(tf, t, q) - np.interp(lo, t, q) + v[0] * (lo - (tf - t_ref))) / t_ref
+    return tf, vm, err
 
 
-def response_figures(t, x, t_avg=T_REF):
-    """Peak deviation from the final value (signed), its time, and the settling time (the last
-    time the deviation exceeds SETTLE_TOL of the peak), on x averaged over one reference period
-    (the transistor trace's ripple out). The final value is the mean of the last tenth."""
+def extrema(t, dev):
+    """The signed extremum of each stretch between the deviation's zero crossings, in order."""
+    s = np.sign(dev)
+    cut = np.nonzero(s[1:] * s[:-1] < 0)[0] + 1
+    return [float(seg[np.argmax(np.abs(seg))]) for seg in np.split(dev, cut) if len(seg)]
+
+
+def response_figures(t, x, size, band):
+    """Peak (signed deviation from the final value), its time, and the settling time: the time,
+    interpolated, after which |x - final| stays within band x size. The final value is the mean
+    of the record's last tenth, which the response must reach before."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
-    if len(t) < 10 or t[-1] - t[0] < 10 * t_avg:
+    if len(t) < 10 or t[-1] - t[0] < 10 * T_REF:
         raise CompareError("a trace shorter than ten reference periods")
-    grid = np.arange(t[0], t[-1], t_avg / 20)
-    xi = np.interp(grid, t, x)
-    k = 20
-    xs = np.convolve(xi, np.ones(k) / k, mode="valid")
-    ts = grid[: len(xs)] + t_avg / 2
-    final = float(np.mean(xs[int(0.9 * len(xs)):]))
-    dev = xs - final
-    i = int(np.argmax(np.abs(dev)))
-    peak = float(dev[i])
-    if peak == 0:
+    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    final = float(np.mean(x[tail]))
+    dev = x - final
+    k = int(np.argmax(np.abs(dev)))
+    if abs(dev[k]) <= 1e-9 * np.max(np.abs(x)):
         raise CompareError("a flat trace: no response")
-    out = np.nonzero(np.abs(dev) > SETTLE_TOL * abs(peak))[0]
-    settle = float(ts[out[-1]] - t[0])
-    if out[-1] >= int(0.9 * len(xs)):
-        raise CompareError("the response has not settled inside the trace")
-    return {"peak": peak, "peak_time": float(ts[i] - t[0]), "settle_time": settle}
+    lim = band * abs(size)
+    out = np.nonzero(np.abs(dev) > lim)[0]
+    if not len(out):
+        settle = 0.0
+    else:
+        j = int(out[-1])
+        if j + 1 >= len(t) or tail[j]:
+            raise CompareError(f"the response has not settled within {band * 100:g}% before "
+                               "the record's last tenth")
+        a, b = abs(dev[j]), abs(dev[j + 1])
+        settle = float(t[j] + (a - lim) / (a - b) * (t[j + 1] - t[j]))
+    return {"peak": float(dev[k]), "peak_time": float(t[k]), "settle_time": settle,
+            "final": final}
 
 
-def response_error_pct(model, transistor):
-    """The largest relative error of the model's peak, peak time and settling time against the
-    transistors', in percent. model, transistor: (t, x) pairs."""
-    a = response_figures(*model)
-    b = response_figures(*transistor)
+def initial_deviation(x, final, peak):
+    """The step's initial deviation of a response: its first value's distance from the final
+    value, or its peak where it starts near its final value (vctrl after a phase step)."""
+    d = abs(x[0] - final)
+    return d if d >= 0.25 * abs(peak) else abs(peak)
+
+
+def settle_band(model, transistor, size):
+    """2%, or 1% where an extremum of either response after its peak lies within half a point
+    of 2% of size: model, transistor are (t, dev) pairs."""
+    for t, dev in (model, transistor):
+        ext = extrema(t, dev)
+        k = int(np.argmax(np.abs(ext)))
+        if any(abs(abs(e) / size - BAND) <= NEAR for e in ext[k + 1:]):
+            return BAND_NEAR
+    return BAND
+
+
+def compare_responses(model, transistor):
+    """Figures of one response (t, x) of the model and of the transistors, on the same band:
+    the transistors' initial deviation sets its size. Returns (error %, band, model's,
+    transistors')."""
+    pre = {}
+    for name, (t, x) in (("model", model), ("tr", transistor)):
+        f = response_figures(t, x, 1.0, 1e9)
+        pre[name] = (t, np.asarray(x) - f["final"], f)
+    _, dev_tr, f_tr = pre["tr"]
+    size = initial_deviation(dev_tr + f_tr["final"], f_tr["final"], f_tr["peak"])
+    band = settle_band(pre["model"][:2], pre["tr"][:2], size)
+    a = response_figures(*model, size, band)
+    b = response_figures(*transistor, size, band)
     errs = []
     for k in ("peak", "peak_time", "settle_time"):
         if b[k] == 0:
-            raise CompareError(f"transistor {k} is zero")
+            raise CompareError(f"the transistors' {k} is zero")
         errs.append(abs(a[k] - b[k]) / abs(b[k]) * 100)
     if not all(math.isfinite(e) for e in errs):
         raise CompareError("an error is not finite")
-    return max(errs), a, b
+    a["size"] = b["size"] = size
+    return max(errs), band, a, b
+
+
+def step_error(kind, params_path, start, traces_path, out_dir):
+    """The model's response against the transistors' for one step (kind: phase_step or
+    freq_step): the model run from the transistors' start (closed_traces), both read one row a
+    feedback edge from the first reference edge. traces_path: the bench's traces (t_s vctrl_v
+    phase_err_s, one row a feedback edge, t from the run's start). Returns figures named
+    KIND_..., the largest error first."""
+    t, v, e = read_closed(traces_path)
+    # the first reference edge: the one nearest the first feedback edge
+    t = t - (t[0] - e[0])
+    (tm, vm, em), v0 = closed_traces(params_path, start, os.path.join(out_dir, kind), t[-1])
+    tm_keep = tm <= t[-1] + T_REF / 2
+    tm, vm, em = tm[tm_keep], vm[tm_keep], em[tm_keep]
+    out = {f"{kind}_model_vctrl0_v": v0}
+    errs = []
+    for name, unit, scale, xm, xt in (("vctrl", "mv", 1e3, vm, v), ("err", "ps", 1e12, em, e)):
+        err, band, a, b = compare_responses((tm, xm), (t, xt))
+        errs.append(err)
+        out[f"{kind}_{name}_err_pct"] = err
+        out[f"{kind}_{name}_band_pct"] = band * 100
+        out[f"{kind}_{name}_band_{unit}"] = band * a["size"] * scale
+        for src, x in (("model", a), ("tr", b)):
+            out[f"{kind}_{name}_{src}_peak_{unit}"] = x["peak"] * scale
+            out[f"{kind}_{name}_{src}_peak_time_ns"] = x["peak_time"] * 1e9
+            out[f"{kind}_{name}_{src}_settle_ns"] = x["settle_time"] * 1e9
+    np.savetxt(os.path.join(out_dir, f"{kind}_model_traces.txt"), np.column_stack([tm, vm, em]),
+               header="t_s vctrl_v phase_err_s, one row a feedback edge")
+    return dict({f"{kind}_err_pct": max(errs)}, **out)
+
+
+def loop_params(path, band, code, f0, k1, k2, icp, r, c1, c2, f_trim, f_lo, f_hi, memory,
+                vctrl=None, kvco=None, f_vco=None):
+    """Write the model's parameters for the loop bench's steps: model/params_default.txt with
+    what the loop bench measured at its corner. The band's tuning f0 + k1 dv + k2 dv^2 about
+    0.85 V (the hold voltage), moved so that it runs f_vco at vctrl with the slope kvco where
+    those are given (the whole deck's own VCO); the pump's current, the filter with the vctrl
+    node in c2; the ILFD's trim-state frequency at its code, its locked input range and the
+    lag from it; the varactors' memory (vco.memory's dict). SI units."""
+    p = fit.read_params(os.path.join(ROOT, "model", "params_default.txt"))
+    v_hold = p["cp_hold_v"]
+    if vctrl is not None and kvco is not None:
+        k1 = kvco - 2 * k2 * (vctrl - v_hold)
+    if vctrl is not None and f_vco is not None:
+        f0 = f_vco - k1 * (vctrl - v_hold) - k2 * (vctrl - v_hold) ** 2
+    g = (f0 / 4.5e9) ** 3
+    p.update({f"vco_f_b{band}_mhz": f0 / 1e6, "vco_kvco_mhz_per_v": k1 / g / 1e6,
+              "vco_curv_mhz_per_v2": k2 / 1e6, "vco_fast_frac": memory["frac_fast"],
+              "vco_memory_ns": memory["tau_s"] * 1e9,
+              f"ilfd_ftrim_c{code}_mhz": f_trim / 1e6,
+              "ilfd_lock_low_pct": (1 - f_lo / (3 * f_trim)) * 100,
+              "ilfd_lock_high_pct": (f_hi / (3 * f_trim) - 1) * 100,
+              "ilfd_lag_ns": fit.ilfd_lag(f_lo, f_hi) * 1e9,
+              "cp_icp_ua": icp * 1e6, "cp_mismatch_pct": 0.0,
+              "lpf_r_kohm": r / 1e3, "lpf_c1_pf": c1 * 1e12, "lpf_c2_pf": c2 * 1e12,
+              "closed_band": band, "closed_code": code})
+    fit.write_params(path, p, ["loop model parameters for the step comparison, from the loop "
+                               "bench's own measurements at its corner"])
+    return p

@@ -10,10 +10,10 @@ module run;
   logic clk_out, lock, lol, los, trim_fail;
   string kind, out;
   real t_ref, t_lock, t_end, t_r = 0, closure_err = 0, vctrl_max = 0;
-  bit  is_closed = 0;
+  bit  is_closed = 0, ref_on = 0;
   int  ilfd_unlocks = 0;
   real t_unlock = -1, t_closed = 0;
-  int fd;
+  int fd, fd_fb;
   int band_start;
   logic [3:0] park_band;
   logic [2:0] park_code;
@@ -118,7 +118,15 @@ module run;
     force dut.vco_en = 1'b1;
     force dut.hold = 1'b0;
     force dut.fb_rst_n = 1'b1;
-    force dut.u_pfd.rst_n = 1'b0;
+    // the detector idle until the reference starts: a dn that a feedback edge sets is cleared
+    // at once (a force on its rst_n port would force fb_rst_n, the same net, and hold the
+    // dividers)
+    fork
+      while (!ref_on) begin
+        @(posedge dut.dn);
+        if (!ref_on) dut.u_pfd.dn = 1'b0;
+      end
+    join_none
     #(1e-6);
     dut.u_lpf.v1 = v0;
     dut.u_lpf.vc = v0;
@@ -128,14 +136,16 @@ module run;
     @(posedge dut.fb) t_fb2 = $realtime;
     t_first = t_fb2 + (t_fb2 - t_fb1) - err;
     #(4.0);
-    release dut.u_pfd.rst_n;
-    force dut.u_pfd.rst_n = 1'b1;
+    ref_on = 1;
     fork
       begin #(t_first - $realtime); forever begin ref_clk = 1; #(t_ref / 2); ref_clk = 0; #(t_ref / 2); end end
     join_none
     fd = $fopen({out, "/closed.txt"}, "w");
     if (fd == 0) $fatal(1, "cannot write %s/closed.txt", out);
     $fdisplay(fd, "# t_s vctrl_v phase_err_s");
+    fd_fb = $fopen({out, "/closed_fb.txt"}, "w");
+    if (fd_fb == 0) $fatal(1, "cannot write %s/closed_fb.txt", out);
+    $fdisplay(fd_fb, "# t_s phase_err_s, one row a feedback edge");
     pe = err;
     #(t_first - $realtime);
     fork
@@ -143,6 +153,7 @@ module run;
         @(posedge dut.fb);
         // the nearest reference edge of the ideal grid
         pe = $realtime - (t_first + $floor(($realtime - t_first) / t_ref + 0.5) * t_ref);
+        $fdisplay(fd_fb, "%.9e %.6e", ($realtime - t_first) * 1e-9, pe * 1e-9);
       end
     join_none
     while ($realtime < t_first + t_stop) begin
@@ -150,6 +161,7 @@ module run;
       #(step);
     end
     $fclose(fd);
+    $fclose(fd_fb);
     $display("vctrl_end_v = %.4f", dut.vctrl);
     $display("phase_err_end_ps = %.2f", pe * 1e3);
   endtask

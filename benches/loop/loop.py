@@ -344,6 +344,29 @@ def run():
         for k, v in figs.items():
             print(f"{k} = {v:.6g}", file=sys.stderr)
         raise measure.MeasureError(unlocked)
+
+    # the model against the transistors' steps, fitted here (the whole deck's own VCO, the
+    # varactors' memory, the ILFD's range and lag) and started as they were; a step that cannot
+    # be compared prints why and leaves its row without a figure
+    try:
+        import vco
+        sys.path.insert(0, os.path.join(spice.ROOT, "model"))
+        import compare
+        d = spice.workdir()
+        fs = locals().get("fs_start")
+        kvco_deck = (fs[1] - f_tr) / (fs[0] - vctrl_tr) if fs else None
+        mem = vco.memory(band, vctrl_tr, "memory")
+        p_path = os.path.join(d, "model_params.txt")
+        compare.loop_params(p_path, band, code, f0, k1, k2, icp, r, c1, c2 + c_node, f_free, f_lo,
+                            f_hi, mem, vctrl=vctrl_tr, kvco=kvco_deck, f_vco=f_tr)
+        starts = {"phase_step": dict(band=band, code=code, f_vco_hz=f_tr, phase_err_s=start_err)}
+        if fs:
+            starts["freq_step"] = dict(band=band, code=code, f_vco_hz=fs[1], phase_err_s=0.0)
+        for kind, st in starts.items():
+            figs.update(compare.step_error(kind, p_path, st, os.path.join(d, f"{kind}_traces.txt"),
+                                           d))
+    except Exception as e:
+        print(f"model against the transistor steps: not compared: {e}", file=sys.stderr)
     return figs
 
 
