@@ -67,13 +67,14 @@ module ilfd (
     while (ib > ib_min) begin
       in_lock = locked();
       if (in_lock) begin
-        // enter in the steady state, the output's phase continuous
+        // enter at an input edge in the steady state, the output's phase continuous
+        @(posedge injp or posedge trim);
         f_c    = f_trim[c] * (1 + (lock_high - lock_low) / 2);
         phi    = n_half / 2.0 + ($realtime - t_half) * f_c;
         if (phi > (n_half + 1) / 2.0) phi = (n_half + 1) / 2.0;
         e      = lag * (f_in / 3 - f_c);
         t_prev = $realtime;
-        while (locked() && ib > ib_min) begin
+        while (!trim && locked() && ib > ib_min) begin
           @(posedge injp or posedge trim);
           if (trim) break;
           // a third of an input cycle on, phi = phi_in / 3 - e

@@ -131,7 +131,9 @@ module run;
     dut.u_lpf.v1 = v0;
     dut.u_lpf.vc = v0;
     dut.u_lpf.vctrl = v0;
-    // the feedback's period from two edges, then the reference against the third
+    // the feedback's period from two edges once the ilfd has settled in lock (eight of its
+    // lags), then the reference against the third
+    repeat (6) @(posedge dut.fb);
     @(posedge dut.fb) t_fb1 = $realtime;
     @(posedge dut.fb) t_fb2 = $realtime;
     t_first = t_fb2 + (t_fb2 - t_fb1) - err;

@@ -256,6 +256,14 @@ def test_params_round_trip_and_garbled(tmp_path):
         fit.write_params(p, {"x": float("inf")})
 
 
+def test_ilfd_lag_from_the_range():
+    # +-2.4% about 4.5 GHz: a half-range of 36 MHz at 1.5 GHz, 1 / (2 pi 36 MHz) = 4.42 ns
+    assert fit.ilfd_lag(4.5e9 * 0.976, 4.5e9 * 1.024) == pytest.approx(4.421e-9, rel=1e-3)
+    for lo, hi in ((4.6e9, 4.4e9), (0.0, 4.5e9), (4.5e9, 4.5e9)):
+        with pytest.raises(FitError):
+            fit.ilfd_lag(lo, hi)
+
+
 def test_psd_and_node_capacitance():
     f = np.logspace(3, 9, 61)
     assert fit.psd_at(f, np.full(61, 2e-11), 4.5e6) == pytest.approx(4e-22, rel=1e-9)

@@ -62,12 +62,15 @@ P1_START = "band_start"           # model/sim.py's name for the band the search 
 
 
 def job_cp():
-    """The pump's DC sweeps of vctrl: up, down, idle and hold. Currents into vctrl, A."""
+    """The pump's DC sweeps of vctrl: up, down, idle and hold, currents into vctrl (A), and the
+    window comparators' trips (V)."""
+    vdd = spice.corner()["vdd"]
     vs, i_up, _, _, _, _ = cp.sweep("model_cp_up", vup=1)
     _, i_dn, _, _, _, _ = cp.sweep("model_cp_dn", vdn=1)
-    _, i_idle, _, _, _, _ = cp.sweep("model_cp_idle")
+    _, i_idle, _, vlo, vhi, _ = cp.sweep("model_cp_idle")
     _, i_hold, _, _, _, _ = cp.sweep("model_cp_hold", vhold=1)
-    return vs, i_up, i_dn, i_idle, i_hold
+    trips = (cp.trip(vs, vlo, vdd / 2, rising=False), cp.trip(vs, vhi, vdd / 2, rising=True))
+    return vs, i_up, i_dn, i_idle, i_hold, trips
 
 
 def job_vco(band, vctrl, tag, hold=0):
@@ -283,7 +286,7 @@ MEASURED = ["vco_f_b*_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "vco_fa
             "ilfd_lock_low_pct", "ilfd_lock_high_pct", "ilfd_lag_ns", "ilfd_delay_ps",
             "ilfd_buf_delay_ps", "div2_delay_ps", "div5_delay_ps", "div4_delay_ps",
             "drv_delay_ps", "pfd_reset_ps", "pfd_delay_ps", "cp_icp_ua", "cp_mismatch_pct",
-            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "lpf_r_kohm", "lpf_c1_pf",
+            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "cp_vlo_v", "cp_vhi_v", "lpf_r_kohm", "lpf_c1_pf",
             "lpf_c2_pf (the vctrl node's own capacitance included)"]
 
 
@@ -361,6 +364,8 @@ def fitted_params(c, m):
     p["cp_leak_ua"] = m["leak"] * 1e6
     p["cp_hold_v"] = m["v_hold"]
     p["cp_hold_kohm"] = m["r_hold"] / 1e3
+    p["cp_vlo_v"] = m["v_lo"]
+    p["cp_vhi_v"] = m["v_hi"]
     p["lpf_r_kohm"] = m["r"] / 1e3
     p["lpf_c1_pf"] = m["c1"] * 1e12
     p["lpf_c2_pf"] = m["c2"] * 1e12
@@ -380,13 +385,13 @@ def bench(figs):
     t0 = time.time()
     fut_cp = pool.submit(job_cp)
     fut_free = {k: pool.submit(job_ilfd_free, k) for k in range(8)}
-    vs, i_up, i_dn, i_idle, i_hold = fut_cp.result()
+    vs, i_up, i_dn, i_idle, i_hold, (v_lo, v_hi) = fut_cp.result()
     v_hold = measure.zero_crossing(vs, i_hold)
     # the hold buffer's output resistance: its current falls 1/R a volt about the hold voltage
     r_hold = -1 / fit.slope_at(vs, i_hold, v_hold)
     if not r_hold > 0:
         raise measure.MeasureError(f"the hold buffer's resistance is {r_hold:g} ohm")
-    m.update(v_hold=v_hold, r_hold=r_hold)
+    m.update(v_hold=v_hold, r_hold=r_hold, v_lo=v_lo, v_hi=v_hi)
 
     # VCO: the bank's five basis bands at the hold voltage, through the filter and hold buffer
     fut_band = {b: pool.submit(job_vco, b, v_hold, f"band{b:02d}_hold", 1) for b in BASIS}
@@ -420,17 +425,16 @@ def bench(figs):
         return b, lo, hi
 
     def slope(b, lo, hi):
-        (f_lo, v_lo, rip_lo), (f_hi, v_hi, rip_hi) = lo.result(), hi.result()
-        k = (f_hi - f_lo) / (v_hi - v_lo)
+        (f_lo, vm_lo, rip_lo), (f_hi, vm_hi, rip_hi) = lo.result(), hi.result()
+        k = (f_hi - f_lo) / (vm_hi - vm_lo)
         if not k > 0:
             raise measure.MeasureError(f"band {b}: Kvco {k:g} Hz/V")
-        return (b, (v_lo + v_hi) / 2, k, (f_lo + f_hi) / 2, max(rip_lo, rip_hi))
+        return (b, (vm_lo + vm_hi) / 2, k, (f_lo + f_hi) / 2, max(rip_lo, rip_hi))
 
     pts = {4.50e9: slope(*kvco_at(4.50e9, KVCO_PLACE))}
     k45 = pts[4.50e9][2]
     futs = {fx: kvco_at(fx, k45) for fx in (4.40e9, 4.60e9)}
     b45, v45 = pts[4.50e9][0], pts[4.50e9][1] + (4.5e9 - pts[4.50e9][3]) / k45
-    fut_mem = pool.submit(job_memory, b45, v45)
     fut_vctrl = pool.submit(job_vctrl, b45, v45)
     fut_isf = pool.submit(job_isf, b45, v45, 4.5e9)
     for fx, fu in futs.items():
@@ -488,8 +492,13 @@ def bench(figs):
     m.update(code=code, free=free, lock_lo=lock_lo, lock_hi=lock_hi, pull=pull,
              delay_cml=delays[0], delay_ilfd=d_ilfd)
 
-    # the varactors' memory and the VCO's noise
-    mem = fut_mem.result()
+    # the VCO's noise, then the varactors' memory (vco.memory runs its two runs at once, so it
+    # waits for the pool)
+    phases, h, bias_pts, t_per = fut_isf.result()
+    fut_vn = [pool.submit(job_vco_noise, b45, v45, vp, vn, j) for j, (vp, vn) in enumerate(bias_pts)]
+    noise = [fu.result() for fu in fut_vn]
+    pool.shutdown()
+    mem = job_memory(b45, v45)
     for k in ("kvco_dc_hz_per_v", "frac_fast", "tau_s"):
         if k not in mem or not math.isfinite(mem[k]):
             raise measure.MeasureError(f"vco.memory gave no {k}")
@@ -498,10 +507,6 @@ def bench(figs):
                                    f"pole {mem['tau_s']:g} s")
     m["memory"] = mem
     memory = (mem["frac_fast"], mem["tau_s"])
-    phases, h, bias_pts, t_per = fut_isf.result()
-    fut_vn = [pool.submit(job_vco_noise, b45, v45, vp, vn, j) for j, (vp, vn) in enumerate(bias_pts)]
-    noise = [fu.result() for fu in fut_vn]
-    pool.shutdown()
     timing["blocks"] = time.time() - t0
 
     # fitted parameters
@@ -595,6 +600,8 @@ def bench(figs):
     figs["vco_curv_mhz_per_v2"] = curv / 1e6
     figs["hold_v"] = v_hold
     figs["hold_kohm"] = r_hold / 1e3
+    figs["vlo_v"] = v_lo
+    figs["vhi_v"] = v_hi
     figs["leak_ua"] = -icp_idle * 1e6
     timing["budget"] = time.time() - t0
 

@@ -511,6 +511,21 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   comparison gives both traces as exact means over the reference period, from the integral.
   Run: `benches/step_compare.py transistors` at tt, its phase step.
 
+- **The model's closed case never ended.** Symptom: `model/sim.py --case closed` on the default
+  parameters ran for minutes with no feedback edge. Cause: the case forced the detector's `rst_n`
+  port low and `fb_rst_n` high; Icarus collapses a port into the net it connects, so the later
+  force held `fb_rst_n` itself, and with it div2, div5 and the feedback div4, low. Fix: the case
+  forces only `fb_rst_n` and clears a `dn` that a feedback edge sets before the reference starts.
+  Run: `model/sim.py --case closed --set closed_us=0.6` (a monitor every 50 ns), before and after.
+- **Kvco with vctrl on a source read 12% high.** Symptom: the whole transistor loop's VCO gain is
+  112 to 117 MHz/V at tt where the VCO's bench, vctrl on a source, gives 134. Cause: the varactors'
+  channel charge puts 82 to 95 mV peak to peak at twice the VCO frequency on vctrl when it is
+  driven through the filter, as in the loop; the source shorts it. Through the filter, the pump
+  idle and its hold buffer on the node, the same VCO gives 113.9, 119.8 and 128.1 MHz/V at 4.40,
+  4.50 and 4.60 GHz. Fix in the model: bench `model` measures the bands and Kvco through the
+  filter (`benches/model/model_kvco.sp`), and the bandwidth at 4.40 GHz falls to 2.07 MHz, near
+  the row's 2 MHz. Run: `signoff sim signoff/hagli.toml model --corner tt` on 157d545.
+
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
   due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.
