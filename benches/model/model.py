@@ -47,11 +47,12 @@ ILFD_SPAN = 0.05                  # lock search brackets: -+5% about the start
 ILFD_STEPS = 4                    # 0.31% of 4.5 GHz
 REF_FLOOR_DBC = -150              # the reference's floor: an assumption, not a measurement
 C_NODE_AT = 20e6                  # the vctrl node's capacitance taken near the filter's pole
-KICKS = 16                        # charge kicks in the impulse-sensitivity run, one a grid phase
+KICKS = 32                        # charge kicks in the impulse-sensitivity run
 KICK_Q = 10e-15                   # C a kick, about 1% of the tank's charge swing
 KICK_W = 5e-12
 KICK_GAP = 6                      # cycles between kicks
-KICK_START = 6e-9                 # the tank settled, ten cycles of bias points before the kicks
+# 16 kicks from 6 ns read an ISF of 22.7 s/C rms against 7.4 from this run (docs/failures.md)
+KICK_START = 10e-9
 NOISE_POINTS = 8                  # bias points over half a cycle (the other half is its mirror)
 # CMOS stages from an edge in to the edge out, for each block's edge jitter
 STAGES = {"ilfd_buf": 3, "div2": 3, "div5": 3, "drv": 4}
@@ -197,8 +198,8 @@ def job_chain():
 
 
 def job_isf(band, vc, f0):
-    """One transient of the VCO with KICKS differential charge kicks, one a KICK_GAP cycles, the
-    k-th at k / KICKS of its cycle: returns kick phases, timing shifts per charge, and tp, tn at
+    """One transient of the VCO with KICKS differential charge kicks, one a KICK_GAP cycles, each
+    at its own phase: returns kick phases, timing shifts per charge, and tp, tn at
     NOISE_POINTS phases over half a cycle before the first kick."""
     period = 1 / f0
     kicks = [KICK_START + k * KICK_GAP * period + (k / KICKS) * period for k in range(KICKS)]
@@ -215,7 +216,7 @@ def job_isf(band, vc, f0):
     os.replace(os.path.join(d, "vco.txt"), os.path.join(d, "model_isf.txt"))
     vd = vp - vn
     tc = measure.crossings(t, vd, 0.0)
-    tc = tc[tc >= 3e-9]
+    tc = tc[tc >= 5e-9]
     t_per = float(np.mean(np.diff(tc[tc < kicks[0]])))
     mid = np.array(kicks) + KICK_W / 2
     shifts = fit.kick_shifts(tc, mid, t_per)
