@@ -287,7 +287,8 @@ MEASURED = ["vco_f_b*_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "vco_fa
             "ilfd_lock_low_pct", "ilfd_lock_high_pct", "ilfd_lag_ns", "ilfd_delay_ps",
             "ilfd_buf_delay_ps", "div2_delay_ps", "div5_delay_ps", "div4_delay_ps",
             "drv_delay_ps", "pfd_reset_ps", "pfd_delay_ps", "cp_icp_ua", "cp_mismatch_pct",
-            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "cp_vlo_v", "cp_vhi_v", "lpf_r_kohm", "lpf_c1_pf",
+            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "cp_vlo_v", "cp_vhi_v", "lpf_r_kohm",
+            "lpf_c1_pf",
             "lpf_c2_pf (the vctrl node's own capacitance included)"]
 
 
@@ -496,7 +497,8 @@ def bench(figs):
     # the VCO's noise, then the varactors' memory (vco.memory runs its two runs at once, so it
     # waits for the pool)
     phases, h, bias_pts, t_per = fut_isf.result()
-    fut_vn = [pool.submit(job_vco_noise, b45, v45, vp, vn, j) for j, (vp, vn) in enumerate(bias_pts)]
+    fut_vn = [pool.submit(job_vco_noise, b45, v45, vp, vn, j)
+              for j, (vp, vn) in enumerate(bias_pts)]
     noise = [fu.result() for fu in fut_vn]
     pool.shutdown()
     mem = job_memory(b45, v45)

@@ -526,13 +526,15 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   filter (`benches/model/model_kvco.sp`), and the bandwidth at 4.40 GHz falls to 2.07 MHz, near
   the row's 2 MHz. Run: `signoff sim signoff/hagli.toml model --corner tt` on 157d545.
 - **The shortened impulse-sensitivity run read three times the ISF.** Symptom: 16 kicks from
-  6 ns gave an ISF of 22.7 s/C rms at tt where 32 kicks from 10 ns give 7.4 s/C on the same VCO
-  and point; 16 of the 32 kicks alone give 6.7 s/C. Cause: the VCO's frequency still drifts at
-  the start of the run (the varactors' bias network, a pole of 70 to 90 ns), and the kicks'
-  phases step with time, so the drift reads as a dependence on phase; the earlier run drifts more.
-  Fix: the run keeps 32 kicks from 10 ns. The drift's share of that run's ISF is not yet
-  separated; the VCO gives 0.05 ps of the 0.36 ps jitter at tt either way. Run: the bench's
-  `job_isf` at tt, band 8, 0.805 V, with 16 kicks from 6 ns and 32 from 10 ns (scratch).
+  6 ns gave an ISF of 22.7 s/C rms at tt where 32 kicks from 10 ns give 7.4 s/C on the same deck
+  and point (16 of the 32 kicks alone give 6.7 s/C), and the same 32 kicks on the VCO deck whose
+  buffer ends on the ILFD's injection pair alone give 23.7 s/C. Cause: the VCO's frequency still
+  drifts in the run (the varactors' bias network, a pole of 70 to 90 ns), and the kicks' phases
+  step with time, so the drift reads as a dependence on phase. Not mended: the run keeps its 32
+  kicks from 10 ns and its figure is in doubt by a factor of three. The VCO gives 0.02 to 0.06 ps
+  of the 0.36 ps jitter at tt, the pump 0.34 ps. Run: the bench's `job_isf` at tt, band 8,
+  0.805 V, 16 kicks from 6 ns and 32 from 10 ns (scratch), and `signoff sim signoff/hagli.toml
+  model --corner tt` with the lighter deck.
 
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
