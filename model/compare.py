@@ -115,8 +115,8 @@ def extrema(t, dev):
 
 
 def response_figures(t, x, size, band):
-    """Peak (signed deviation from the final value), its time, and the settling time: the time,
-    interpolated, after which |x - final| stays within band x size. The final value is the mean
+    """Peak (signed deviation from the final value) and its time, interpolated, and the settling
+    time: the time, interpolated, after which |x - final| stays within band x size. The final value is the mean
     of the record's last tenth, which the response must reach before."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
@@ -139,8 +139,15 @@ def response_figures(t, x, size, band):
                                "the record's last tenth")
         a, b = abs(dev[j]), abs(dev[j + 1])
         settle = float(t[j] + (a - lim) / (a - b) * (t[j + 1] - t[j]))
-    return {"peak": float(dev[k]), "peak_time": float(t[k]), "settle_time": settle,
-            "final": final}
+    peak, t_peak = float(dev[k]), float(t[k])
+    if 0 < k < len(t) - 1:
+        # the parabola through the largest sample and its neighbours: rows come a reference
+        # period apart, coarse against a peak some four periods after the step
+        a, b, c = np.polyfit(t[k - 1:k + 2] - t[k], dev[k - 1:k + 2], 2)
+        if a * peak < 0:
+            t_peak = float(t[k] - b / (2 * a))
+            peak = float(c - b * b / (4 * a))
+    return {"peak": peak, "peak_time": t_peak, "settle_time": settle, "final": final}
 
 
 def initial_deviation(x, final, peak):

@@ -298,6 +298,16 @@ def test_response_figures_known_answer():
     assert band == compare.BAND
 
 
+def test_peak_between_rows_a_reference_period_apart():
+    # the peak at 25 ns falls between rows at 0.5 + k 6.67 ns: the parabola finds it within 2%
+    tau, a = 25e-9, 0.23
+    t = 0.5e-9 + np.arange(150) / 150e6
+    x = 0.85 + a * (t / tau) * np.exp(1 - t / tau)
+    got = compare.response_figures(t, x, a, 0.02)
+    assert got["peak_time"] == pytest.approx(tau, rel=0.02)
+    assert got["peak"] == pytest.approx(a, rel=0.01)
+
+
 def test_phase_step_size_is_its_start():
     t = np.linspace(0, 2e-6, 2001)
     x = 0.5e-9 * np.exp(-t / 100e-9)
