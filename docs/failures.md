@@ -527,8 +527,9 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   the row's 2 MHz. Run: `signoff sim signoff/hagli.toml model --corner tt` on 157d545.
 - **The shortened impulse-sensitivity run read three times the ISF.** Symptom: 16 kicks from
   6 ns gave an ISF of 22.7 s/C rms at tt where 32 kicks from 10 ns give 7.4 s/C on the same deck
-  and point (16 of the 32 kicks alone give 6.7 s/C), and the same 32 kicks on the VCO deck whose
-  buffer ends on the ILFD's injection pair alone give 23.7 s/C. Cause: the VCO's frequency still
+  and point (16 of the 32 kicks alone give 6.7 s/C), the same 32 kicks on the VCO deck whose
+  buffer ends on the ILFD's injection pair alone give 23.7 s/C, and the bench before this cut
+  gave 22.3 s/C at its own point. Cause: the VCO's frequency still
   drifts in the run (the varactors' bias network, a pole of 70 to 90 ns), and the kicks' phases
   step with time, so the drift reads as a dependence on phase. Not mended: the run keeps its 32
   kicks from 10 ns and its figure is in doubt by a factor of three. The VCO gives 0.02 to 0.06 ps
