@@ -536,6 +536,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   of the 0.36 ps jitter at tt, the pump 0.34 ps. Run: the bench's `job_isf` at tt, band 8,
   0.805 V, 16 kicks from 6 ns and 32 from 10 ns (scratch), and `signoff sim signoff/hagli.toml
   model --corner tt` with the lighter deck.
+- **Bandwidth 1.95 MHz at ff_cold.** Symptom: with the VCO's gain as the loop sees it, the
+  budget gives 1.95 MHz at 4.50 GHz at ff_cold (row: at least 2), 2.04 and 2.28 MHz at 4.40 and
+  4.60 GHz, and 2.08 MHz at 4.40 GHz at tt. Cause: Kvco through the filter is 101.8 MHz/V at the
+  4.50 GHz point at ff_cold (109.8 with vctrl on a source), the varactors' memory takes 6% of it
+  above 2.4 MHz, and the filter was sized on the source-fed gain. Not mended here: Icp R or the
+  2f0 on vctrl at the VCO are the levers. Run: `signoff sim signoff/hagli.toml model --corner
+  ff_cold` on 8ce6ac9 with `vco.memory` from the VCO's branch.
 
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
