@@ -1,13 +1,15 @@
 `timescale 1ns/1fs
-// parameters from a plain `name value` file (+params=FILE), read once a name
+// parameters from a plain `name value` file (+params=FILE), read once a name; a name that the
+// file lacks comes from model/params_default.txt, as sim.py merges them
 package params;
 
-  function automatic real param(input string name);
-    string file, key, rest;
+  bit found;
+
+  // the name's value in the file; found says whether the file has it
+  function automatic real lookup(input string file, input string name);
+    string key, rest;
     real   value;
     int    fd, r;
-    bit    found;
-    if (!$value$plusargs("params=%s", file)) file = "model/params_default.txt";
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "cannot open the parameter file %s", file);
     found = 0;
@@ -22,8 +24,22 @@ package params;
       end
     end
     $fclose(fd);
-    if (!found) $fatal(1, "%s: parameter %s missing", file, name);
     return value;
+  endfunction
+
+  function automatic real param(input string name);
+    string file, defaults;
+    real   value;
+    defaults = "model/params_default.txt";
+    if (!$value$plusargs("params=%s", file)) file = defaults;
+    value = lookup(file, name);
+    if (found) return value;
+    if (file != defaults) begin
+      value = lookup(defaults, name);
+      if (found) return value;
+    end
+    $fatal(1, "%s: parameter %s missing", file, name);
+    return 0.0;
   endfunction
 
 endpackage
