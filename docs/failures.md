@@ -522,6 +522,39 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   comparison gives both traces as exact means over the reference period, from the integral.
   Run: `benches/step_compare.py transistors` at tt, its phase step.
 
+- **The model's closed case never ended.** Symptom: `model/sim.py --case closed` on the default
+  parameters ran for minutes with no feedback edge. Cause: the case forced the detector's `rst_n`
+  port low and `fb_rst_n` high; Icarus collapses a port into the net it connects, so the later
+  force held `fb_rst_n` itself, and with it div2, div5 and the feedback div4, low. Fix: the case
+  forces only `fb_rst_n` and clears a `dn` that a feedback edge sets before the reference starts.
+  Run: `model/sim.py --case closed --set closed_us=0.6` (a monitor every 50 ns), before and after.
+- **Kvco with vctrl on a source read 12% high.** Symptom: the whole transistor loop's VCO gain is
+  112 to 117 MHz/V at tt where the VCO's bench, vctrl on a source, gives 134. Cause: the varactors'
+  channel charge puts 82 to 95 mV peak to peak at twice the VCO frequency on vctrl when it is
+  driven through the filter, as in the loop; the source shorts it. Through the filter, the pump
+  idle and its hold buffer on the node, the same VCO gives 113.9, 119.8 and 128.1 MHz/V at 4.40,
+  4.50 and 4.60 GHz. Fix in the model: bench `model` measures the bands and Kvco through the
+  filter (`benches/model/model_kvco.sp`), and the bandwidth at 4.40 GHz falls to 2.07 MHz, near
+  the row's 2 MHz. Run: `signoff sim signoff/hagli.toml model --corner tt` on 157d545.
+- **The shortened impulse-sensitivity run read three times the ISF.** Symptom: 16 kicks from
+  6 ns gave an ISF of 22.7 s/C rms at tt where 32 kicks from 10 ns give 7.4 s/C on the same deck
+  and point (16 of the 32 kicks alone give 6.7 s/C), the same 32 kicks on the VCO deck whose
+  buffer ends on the ILFD's injection pair alone give 23.7 s/C, and the bench before this cut
+  gave 22.3 s/C at its own point. Cause: the VCO's frequency still
+  drifts in the run (the varactors' bias network, a pole of 70 to 90 ns), and the kicks' phases
+  step with time, so the drift reads as a dependence on phase. Not mended: the run keeps its 32
+  kicks from 10 ns and its figure is in doubt by a factor of three. The VCO gives 0.02 to 0.06 ps
+  of the 0.36 ps jitter at tt, the pump 0.34 ps. Run: the bench's `job_isf` at tt, band 8,
+  0.805 V, 16 kicks from 6 ns and 32 from 10 ns (scratch), and `signoff sim signoff/hagli.toml
+  model --corner tt` with the lighter deck.
+- **Bandwidth 1.95 MHz at ff_cold.** Symptom: with the VCO's gain as the loop sees it, the
+  budget gives 1.95 MHz at 4.50 GHz at ff_cold (row: at least 2), 2.04 and 2.28 MHz at 4.40 and
+  4.60 GHz, and 2.08 MHz at 4.40 GHz at tt. Cause: Kvco through the filter is 101.8 MHz/V at the
+  4.50 GHz point at ff_cold (109.8 with vctrl on a source), the varactors' memory takes 6% of it
+  above 2.4 MHz, and the filter was sized on the source-fed gain. Not mended here: Icp R or the
+  2f0 on vctrl at the VCO are the levers. Run: `signoff sim signoff/hagli.toml model --corner
+  ff_cold` on 8ce6ac9 with `vco.memory` from the VCO's branch.
+
 ## logic
 - **Windows read 4 counts off.** Symptom: at ILFD code 5 a trim window read 266 where 262 was
   due, and band 8 read 254 for 258, so the band search chose band 8 over the nearer band 7.
