@@ -145,10 +145,12 @@ whole-loop` the whole transistor loop at tt for 1.3 us (each about an hour, once
 
 ## Folders
 
-`blocks/` one subcircuit a block · `coils/` off-block coil pi models and the spine load ·
-`benches/` ngspice decks, the scripts that run them, the measurement module (`measure.py`) ·
-`rtl/` the logic · `tb/` its bench and reset test · `model/` real-number SystemVerilog models, the
-model runner and the Python budget · `layout/` the ILFD's Magic script and its plot ·
-`signoff/` configurations and pending list · `tests/` measurement and budget tests, the layout's
-planted fault · `docs/` datasheet, design-failure notes, review table, attempts,
-crossings, plots.
+`blocks/` one subcircuit a block, and the top-level subcircuit `hagli` that wires them ·
+`coils/` off-block coil pi models and the spine load · `benches/` one folder a bench (its ngspice
+decks and the script that runs them), `benches/lib/` the measurement, simulation and sequence
+helpers they share · `plots/` one script a plot of `docs/plots/`, named after it · `rtl/` the
+logic · `tb/` its bench and reset test · `model/` real-number SystemVerilog models, the model
+runner, the comparison with the transistors and the Python budget · `layout/` the ILFD's Magic
+script · `signoff/` configurations and pending list · `tests/` measurement, count and budget
+tests, the layout's planted fault · `docs/` datasheet, design-failure notes, review table,
+attempts, crossings, model parameters, plots.
