@@ -436,6 +436,26 @@ def phase_errors(ref_edges, fb_edges, period):
     return fb, err
 
 
+def count_error(slow_edges, fast_edges, ratio):
+    """The largest difference from `ratio` of the fast clock's edges counted between consecutive
+    slow edges (a divider's output against its input): 0 when every period divides by ratio.
+    The slow edges are first moved by one constant to sit half a fast period from the fast
+    edges on average, so that a divider's delay near a whole fast period cannot make an edge
+    count in the wrong period."""
+    s = np.asarray(slow_edges, float)
+    f = np.asarray(fast_edges, float)
+    if len(s) < 2:
+        raise MeasureError(f"{len(s)} divided edges: no period to count")
+    if len(f) < 4 or f[1] >= s[0] or f[-2] <= s[-1]:
+        raise MeasureError("the input's edges do not cover the divided edges")
+    k = np.searchsorted(f, s) - 1
+    period = f[k + 1] - f[k]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (s - f[k]) / period))) / (2 * np.pi)
+    s = s + (0.5 - phase % 1.0) * float(np.mean(period))
+    counts = np.diff(np.searchsorted(f, s))
+    return int(np.max(np.abs(counts - ratio)))
+
+
 def response_figures(t, x, t_from=None, final=None, band=0.05):
     """Peak, peak time and settling time of a response x(t) to a step at t[0]: the peak is the
     largest deviation from the final value at or after t_from (signed); the settling time is the
