@@ -1,6 +1,8 @@
 """Bench loop: the loop at one corner in the specification's two runs, a settling run on
-behavioural blocks fitted here and ten reference cycles on transistors, both from the closure's
-worst phase error (docs/failures.md, "loop", for why the whole transistor loop does not fit).
+behavioural blocks fitted here, and the whole IP on transistors (blocks/hagli.spice) from the
+settled codes and vctrl: a phase step from the closure's worst phase error, which also shows the
+count and the correction, and a frequency step, the two run at once (docs/failures.md, "loop",
+for why the whole transistor loop does not settle in CI).
 """
 import math
 import os
@@ -30,18 +32,20 @@ TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run an
 START_ERR_MIN = 0.5e-9
 SETTLE_S = 2.3e-6            # settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
 LOCK_WINDOW_S = 1e-6
-TREL = 40e-9                 # the dividers' release, once the ILFD has locked (about 30 ns)
-REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
-FIRST_RUN_S = 54e-9          # the feedback's first edge comes about 4 ns after the release
-MEAS_S = (28e-9, 36e-9)      # the deck's VCO and ILFD clock measures, before the release
-CYCLES = 10                  # reference cycles of the transistor run
+REF_HALF_EDGE = 25e-12       # the behavioural reference crosses vdd/2 half its 50 ps edge late
+TREF0 = 1e-9                 # the transistor deck's first reference edge
+NBEFORE = 7                  # reference edges up to the one that arms align, just after 38 ns
+FIRST_RUN_S = 49.5e-9        # the feedback's first edge comes near the 8th reference edge
+MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
+CYCLES = 10                  # reference cycles that show the count and the correction
+STEP_S = 0.6e-6              # each step on transistors, from its first reference edge
 FREQ_STEP_V = 0.05
-ILFD_STEPS = 7               # bisection steps of the ILFD's range: 0.08% of 4.5 GHz
+POWER_CYCLES = 40            # the power row's reference periods, at the phase step's end
 
 
 def timed(fig, key, fn, *args):
-    """Run fn, whose last result is the simulated time of its ngspice runs; record their wall
-    time and simulated microseconds per CPU second."""
+    """Run fn, whose result holds the simulated time of its ngspice runs (a dict's sim_s or a
+    tuple's last item); record their wall time and simulated microseconds per CPU second."""
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
     out = fn(*args)
@@ -50,7 +54,8 @@ def timed(fig, key, fn, *args):
     fig[f"{key}_wall_s"] = time.time() - t0
     if not cpu > 0:
         raise measure.MeasureError(f"{key}: no CPU time recorded for its ngspice runs")
-    fig[f"{key}_us_per_cpu_s"] = out[-1] * 1e6 / cpu
+    sim_s = out["sim_s"] if isinstance(out, dict) else out[-1]
+    fig[f"{key}_us_per_cpu_s"] = sim_s * 1e6 / cpu
     return out
 
 
@@ -82,24 +87,29 @@ def pump_current(vctrl):
     return (up + dn) / 2
 
 
-def ilfd_range(code):
-    """The ILFD's locked input range at its code, driven through the CML buffer, by bisection
-    from 4.5 GHz (bench ilfd's method with fewer steps)."""
-    def edge(f_out, side):
-        return ilfd.edge(code, f0, f_out, side, ILFD_STEPS, "loop_ilfd")[0]
-    f0 = N * FREF
-    if not ilfd.locked_at(f0, code, "loop_ilfd_start")["ok"]:
-        raise measure.MeasureError(f"ILFD code {code} does not lock at {f0 / 1e9:.4f} GHz")
-    return edge(f0 * 0.9, "low"), edge(f0 * 1.1, "high")
+def hagli_deck(tag, **params):
+    """Bench deck loop.sp on the corner's cells, blocks/hagli.spice after them, its files named
+    after tag."""
+    netlist = f".include {spice.env('SIGNOFF_NETLIST')}"
+    text = spice.deck("loop", tmax=TMAX, tref0=TREF0, nbefore=NBEFORE, **params)
+    if netlist not in text:
+        raise measure.MeasureError("the loop deck does not include the corner's netlist")
+    text = text.replace(netlist, f"{netlist}\n.include {spice.ROOT}/blocks/hagli.spice", 1)
+    for f in ("loop.txt", "loop_osc.txt", "loop_pump.txt"):
+        text = text.replace(f, f.replace("loop", tag))
+    return text
 
 
-def transistor_start(tag, band, code, vctrl0, kvco):
-    """A first run with the reference still: the VCO's own frequency in the whole deck over 36
-    cycles before the release, the mean vctrl over them, the ILFD's clock (a third of it once
-    locked) and the feedback's first edge. The VCO here runs off the vco bench's curve by a few
-    tenths of a percent, so vctrl0 is corrected by Kvco until the VCO runs within 0.05% of
-    N x FREF, in two more runs at most (kvco None: no correction, a frequency step). Returns
-    vctrl0, the VCO's frequency, the waveform of the last run and the time simulated."""
+def transistor_start(tag, band, code, vctrl0, kvco, folder=None):
+    """First runs up to the feedback's first edge: the VCO's own frequency in the whole deck
+    over 36 cycles before the request, the mean vctrl over them, the ILFD's clock (a third of it
+    once locked), and the closure as align makes it, the first feedback edge against the
+    reference edge it meets. The VCO here runs off the vco bench's curve by a few tenths of a
+    percent, so vctrl0 is corrected by Kvco until the VCO runs within 0.05% of N x FREF, in two
+    more runs at most (kvco None: no correction, a frequency step)."""
+    d = folder or spice.workdir()
+    vdd = spice.corner()["vdd"]
+    trq = TREF0 + (NBEFORE - 1.5) * T_REF + 0.5e-9
     sim_s = 0.0
     tried = []
     for k in range(3):
@@ -111,24 +121,22 @@ def transistor_start(tag, band, code, vctrl0, kvco):
             if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
                 raise measure.MeasureError(f"{tag}: the VCO runs {f_vco / 1e9:.4f} GHz; 4.5 GHz "
                                            f"would need vctrl {vctrl0:.3f} V, outside the window")
-        params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
         name = f"{tag}_first{k}"
-        d = spice.run(name, spice.deck("loop", tstop=FIRST_RUN_S, **params)
-                      .replace("loop.txt", f"{name}.txt")
-                      .replace("loop_osc.txt", f"{name}_osc.txt"))
+        spice.run(name, hagli_deck(name, tstop=FIRST_RUN_S, band=band, code=code,
+                                   vctrl0=f"{vctrl0:.4f}"), d)
         sim_s += FIRST_RUN_S
         v = measure.read_values(os.path.join(d, f"{name}.log"),
                                 ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
-        if not MEAS_S[0] < v["t_vco_a"] < v["t_vco_b"] < TREL:
+        if not MEAS_S < v["t_vco_a"] < v["t_vco_b"] < trq:
             raise measure.MeasureError(f"{name}: the VCO's 36 cycles do not fall before the "
-                                       f"release ({v['t_vco_a']:.3e}-{v['t_vco_b']:.3e} s)")
+                                       f"request ({v['t_vco_a']:.3e}-{v['t_vco_b']:.3e} s)")
         f_vco = 36 / (v["t_vco_b"] - v["t_vco_a"])
         f_clk3 = 36 / (v["t_clk_b"] - v["t_clk_a"])
         if abs(f_clk3 / f_vco - 1) > 1e-4:
-            raise measure.MeasureError(f"{name}: the ILFD is not locked before the release "
+            raise measure.MeasureError(f"{name}: the ILFD is not locked before the request "
                                        f"(3 x its clock {f_clk3 / 1e9:.4f} GHz, the VCO "
                                        f"{f_vco / 1e9:.4f} GHz)")
-        t, (_, fb, vctrl, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
+        t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
         w = (t >= v["t_vco_a"]) & (t <= v["t_vco_b"])
         v_mean = float(np.trapezoid(vctrl[w], t[w]) / (t[w][-1] - t[w][0]))
         print(f"{name}: vctrl0 {vctrl0:.4f} V, mean {v_mean:.4f} V: the VCO {f_vco / 1e9:.5f} "
@@ -136,28 +144,92 @@ def transistor_start(tag, band, code, vctrl0, kvco):
         tried.append((v_mean, f_vco))
         if kvco is None or abs(f_vco / (N * FREF) - 1) < 5e-4:
             break
-    return vctrl0, f_vco, t, fb, sim_s
 
-
-def transistor_run(tag, band, code, start, start_err, cycles):
-    """The whole transistor deck from the preset codes and the start that transistor_start
-    found: the run proper starts the reference start_err before the feedback's first edge
-    (positive: feedback late) and lasts `cycles` reference periods. Returns t, ref, fb, vctrl,
-    supply current, the reference's first edge, the end, and the time simulated."""
-    vdd = spice.corner()["vdd"]
-    vctrl0, _, t, fb, _ = start
-    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, trel=TREL)
-    d = spice.workdir()
+    # the closure: one release after the request, one feedback edge, at the reference edge
+    # after the one that armed align
+    tp, (_, _, rst_n) = measure.read_wrdata(os.path.join(d, f"{name}_pump.txt"), 3)
+    rel = measure.crossings(tp, rst_n, vdd / 2)
+    ref_up = measure.crossings(t, ref, vdd / 2)
     fb_up = measure.crossings(t, fb, vdd / 2)
-    fb_up = fb_up[fb_up > TREL]
-    if len(fb_up) < 1:
-        raise measure.MeasureError(f"{tag}: no feedback edge within {FIRST_RUN_S * 1e9:.0f} ns")
-    tref0 = fb_up[0] - start_err - REF_HALF_EDGE
-    tstop = tref0 + (cycles + 0.3) * T_REF
-    spice.run(tag, spice.deck("loop", tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **params)
-              .replace("loop.txt", f"{tag}.txt").replace("loop_osc.txt", f"{tag}_osc.txt"))
+    if len(rel) != 1 or not trq < rel[0] < FIRST_RUN_S or len(fb_up) != 1:
+        raise measure.MeasureError(f"{name}: {len(rel)} releases and {len(fb_up)} feedback "
+                                   f"edges after the request at {trq * 1e9:.2f} ns")
+    _, err = measure.phase_errors(ref_up, fb_up, T_REF)
+    t_ref = fb_up[0] - err[0]
+    if abs(t_ref - (TREF0 + NBEFORE * T_REF)) > 0.3e-9:
+        raise measure.MeasureError(f"{name}: the first feedback edge meets the reference edge at "
+                                   f"{t_ref * 1e9:.3f} ns, not the one after align's arming")
+    print(f"{name}: released at {rel[0] * 1e9:.3f} ns, the first feedback edge "
+          f"{err[0] * 1e12:+.1f} ps from the reference", file=sys.stderr)
+    return {"vctrl0": vctrl0, "f_vco": f_vco, "closure_err": float(err[0]),
+            "t_release": float(rel[0]), "t_ref": float(t_ref), "sim_s": sim_s}
+
+
+def step_deck(tag, band, code, start, start_err, span_s):
+    """The whole deck from a start: the reference's edges from the closure's on come late by
+    what turns the closure's own error into start_err (positive: feedback late). Returns the
+    deck and the time of that reference edge."""
+    tjump = start["closure_err"] - start_err
+    t_ref = start["t_ref"] + tjump
+    text = hagli_deck(tag, tstop=f"{t_ref + span_s + 1e-9:.6e}", tjump=f"{tjump:.6e}", band=band,
+                      code=code, vctrl0=f"{start['vctrl0']:.4f}")
+    return text, t_ref
+
+
+def simulate(tag, text):
+    """One ngspice run in this worker's folder: the folder, its wall and CPU seconds."""
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.time()
+    d = spice.run(tag, text)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return d, time.time() - t0, (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+
+
+def step_run(d, tag, t_ref, span_s):
+    """A step's waveforms from its first reference edge: t, vctrl and supply current, the
+    reference's and the feedback's edges, the VCO's edges and the ILFD clock's."""
+    vdd = spice.corner()["vdd"]
     t, (ref, fb, vctrl, idd) = measure.read_wrdata(os.path.join(d, f"{tag}.txt"), 4)
-    return t, ref, fb, vctrl, -idd, tref0, tstop, tstop
+    ref_up = measure.crossings(t, ref, vdd / 2)
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    fb_up = fb_up[fb_up > t_ref - T_REF / 2]
+    if len(fb_up) < math.floor(span_s * FREF):
+        raise measure.MeasureError(f"{tag}: {len(fb_up)} feedback edges in "
+                                   f"{span_s * 1e9:.0f} ns")
+    to, (tp, tn, clk) = measure.read_wrdata(os.path.join(d, f"{tag}_osc.txt"), 3)
+    return {"t": t, "vctrl": vctrl, "idd": -idd, "ref_up": ref_up, "fb_up": fb_up,
+            "vco_up": measure.crossings(to, tp - tn, 0.0),
+            "clk_up": measure.crossings(to, clk, vdd / 2)}
+
+
+def ilfd_divides(r):
+    """Whether every period of the ILFD's clock between the first and the last feedback edge
+    holds three VCO periods (a slip of the ILFD gives two or four)."""
+    clk = r["clk_up"][(r["clk_up"] >= r["fb_up"][0]) & (r["clk_up"] <= r["fb_up"][-1])]
+    if len(clk) < 10 * (len(r["fb_up"]) - 1) - 2:
+        raise measure.MeasureError(f"{len(clk)} ILFD clock edges in {len(r['fb_up']) - 1} "
+                                   "feedback periods")
+    return measure.count_error(clk, r["vco_up"], 3) == 0
+
+
+def cycle_means(t, x, t0, n):
+    """The mean of x over each of n reference periods from t0."""
+    return np.array([np.mean(x[(t >= t0 + k * T_REF) & (t < t0 + (k + 1) * T_REF)])
+                     for k in range(n)])
+
+
+def power_mw(t, idd, t_from, t_to, vdd):
+    n = math.floor((t_to - t_from) / T_REF + 1e-9)
+    w = (t >= t_to - n * T_REF) & (t <= t_to)
+    return float(np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0])) * vdd * 1e3
+
+
+def write_start(path, start, start_err, band, code, t_ref):
+    with open(path, "w") as f:
+        for k, v in (("vctrl0_v", start["vctrl0"]), ("start_err_s", start_err),
+                     ("band", band), ("code", code), ("f_vco_hz", start["f_vco"]),
+                     ("t_ref_s", t_ref)):
+            f.write(f"{k} = {v:.9g}\n")
 
 
 def behavioural_run(tag, band, code, vctrl0, start_err, fit):
@@ -183,39 +255,6 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     return t, fb, ref, vctrl, -isup, tref0, tref0 + SETTLE_S, 40e-9 + tref0 + SETTLE_S
 
 
-def ilfd_in_run(tag, t0, n):
-    """From a transistor run's oscillator waveforms: whether every period of the ILFD's clock
-    from t0 holds three VCO periods (a slip of the ILFD gives two or four), and the VCO's mean
-    frequency in each of n reference periods from t0."""
-    vdd = spice.corner()["vdd"]
-    t, (tp, tn, clk) = measure.read_wrdata(os.path.join(spice.workdir(), f"{tag}_osc.txt"), 3)
-    t_vco = measure.crossings(t, tp - tn, 0.0)
-    t_clk = measure.crossings(t, clk, vdd / 2)
-    t_clk = t_clk[(t_clk >= t0) & (t_clk <= t0 + n * T_REF)]
-    if len(t_clk) < 10 * n - 2:
-        raise measure.MeasureError(f"{tag}: {len(t_clk)} ILFD clock edges in {n} reference "
-                                   "periods")
-    per = np.array([np.count_nonzero((t_vco >= a) & (t_vco < b))
-                    for a, b in zip(t_clk[:-1], t_clk[1:])])
-    f = []
-    for k in range(n):
-        w = t_vco[(t_vco >= t0 + k * T_REF) & (t_vco < t0 + (k + 1) * T_REF)]
-        f.append((len(w) - 1) / (w[-1] - w[0]))
-    return bool(np.all(per == 3)), np.array(f)
-
-
-def cycle_means(t, x, t0, n):
-    """The mean of x over each of n reference periods from t0."""
-    return np.array([np.mean(x[(t >= t0 + k * T_REF) & (t < t0 + (k + 1) * T_REF)])
-                     for k in range(n)])
-
-
-def power_mw(t, idd, t_from, t_to, vdd):
-    n = math.floor((t_to - t_from) / T_REF + 1e-9)
-    w = (t >= t_to - n * T_REF) & (t <= t_to)
-    return float(np.trapezoid(idd[w], t[w]) / (t[w][-1] - t[w][0])) * vdd * 1e3
-
-
 def run():
     c = spice.corner()
     vdd = c["vdd"]
@@ -239,11 +278,9 @@ def run():
     r, c1, c2 = lpf.lpf_values("loop_lpf_ac")
     c_node = lpf.node_capacitance(band, vctrl0, "loop_lpf_node")
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
-    f_lo, f_hi = ilfd_range(code)
     figs.update(vctrl0_v=vctrl0, kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6, r_kohm=r / 1e3,
                 c1_pf=c1 * 1e12, c2_total_pf=(c2 + c_node) * 1e12,
-                fc_mhz=icp * r * kvco / (2 * math.pi * N) / 1e6,
-                ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9)
+                fc_mhz=icp * r * kvco / (2 * math.pi * N) / 1e6)
 
     # the closure's first phase error, its worse sign for the ILFD: the locked range is centred
     # on the trim-state frequency, so 4.5 GHz below 3 f_free lies nearer the low edge, which a
@@ -256,94 +293,109 @@ def run():
     figs.update(first_err_min_ns=e_min * 1e9, first_err_max_ns=e_max * 1e9,
                 release_margin_ns=margin * 1e9, start_err_ns=start_err * 1e9)
 
-    # the VCO in the whole deck: the vctrl that gives 4.5 GHz there; the behavioural VCO takes
-    # the same offset from the vco bench's curve
+    # the whole deck's starts: the vctrl that gives 4.5 GHz there, then 50 mV above it; the
+    # behavioural VCO takes the same offset from the vco bench's curve
     start = timed(figs, "start", transistor_start, "phase_step", band, code, vctrl0, kvco)
-    vctrl_tr, f_tr = start[0], start[1]
+    vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
     f0 += f_tr - f_curve
     figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
-                vco_deck_offset_pct=100 * (f_tr / f_curve - 1))
+                vco_deck_offset_pct=100 * (f_tr / f_curve - 1),
+                closure_err_deck_ns=start["closure_err"] * 1e9)
+    fs_start = timed(figs, "freq_step_start", transistor_start, "freq_step", band, code,
+                     vctrl_tr + FREQ_STEP_V, None)
+    figs.update(fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
+                fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9)
 
-    # settling run, behavioural, fitted here
-    fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r:.5e}", lpf_c1=f"{c1:.5e}",
-               lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
-               vco_k2=f"{k2:.6e}")
-    t, fb, ref, vctrl, isup, tref0, tend, _ = timed(
-        figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
-    ref_up = measure.crossings(t, ref, vdd / 2)
-    fb_up = measure.crossings(t, fb, vdd / 2)
-    figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
-    figs["settle_vctrl_end_v"] = float(np.mean(vctrl[t >= tend - LOCK_WINDOW_S]))
-    figs["settle_power_mw"] = power_mw(t, isup, tend - LOCK_WINDOW_S, tend, vdd)
-    _, _, err = measure.write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t, vctrl,
-                             ref_up, fb_up)
-    figs["settle_err_end_ps"] = float(err[-1]) * 1e12
-    # the VCO's frequency a reference period at a time, against the ILFD's locked range at its
-    # code: a static range, so a short excursion beyond it is judged on the transistor run below
-    n_settle = int(SETTLE_S / T_REF) - 1
-    v_cyc = cycle_means(t, vctrl, tref0, n_settle)
-    f_vco = f0 + k1 * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
-    figs["settle_ilfd_margin_pct"] = 100 * min(np.min(f_vco) / f_lo - 1, 1 - np.max(f_vco) / f_hi)
-    figs["settle_f_vco_min_ghz"] = float(np.min(f_vco)) / 1e9
-    figs["settle_f_vco_max_ghz"] = float(np.max(f_vco)) / 1e9
-    beyond = np.nonzero((f_vco < f_lo) | (f_vco > f_hi))[0]
-    figs["settle_cycles_beyond"] = len(beyond)
+    # the two steps on transistors, at once, each in its own folder
+    steps = {"phase_step": (start, start_err), "freq_step": (fs_start, 0.0)}
+    decks = {tag: step_deck(tag, band, code, st, err, STEP_S) for tag, (st, err) in steps.items()}
+    with spice.pool(2) as pool:
+        jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
-    # ten reference cycles on transistors, the phase step
-    t, ref, fb, vctrl, idd, tref0, tstop, _ = timed(
-        figs, "phase_step", transistor_run, "phase_step", band, code, start, start_err, CYCLES)
-    ref_up = measure.crossings(t, ref, vdd / 2)
-    fb_up = measure.crossings(t, fb, vdd / 2)
-    fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
-    _, v_err, err = measure.write_traces(os.path.join(spice.workdir(), "phase_step_traces.txt"), t,
-                                 vctrl, ref_up, fb_in)
-    vm = cycle_means(t, vctrl, tref0, CYCLES)
-    figs.update(tr_count=len(fb_in), tr_err_first_ns=err[0] * 1e9, tr_err_last_ns=err[-1] * 1e9,
-                tr_vctrl_step_mv=(vm[1] - vctrl_tr) * 1e3,
-                power_mw=power_mw(t, idd, tref0 + 2 * T_REF, tref0 + CYCLES * T_REF, vdd))
-    # a correction of the right sign: vctrl moves the way the error asks, the error shrinks
-    figs["tr_correction_ok"] = float(np.sign(vm[1] - vctrl_tr) == np.sign(start_err)
-                                     and abs(err[-1]) < abs(err[0]))
-    figs["tr_count_ok"] = float(len(fb_in) == CYCLES)
-    held, f_tr = ilfd_in_run("phase_step", tref0, CYCLES)
-    figs.update(tr_ilfd_held=float(held), tr_f_vco_min_ghz=float(np.min(f_tr)) / 1e9,
-                tr_f_vco_max_ghz=float(np.max(f_tr)) / 1e9)
-
-    # the ILFD in the settling run: it would unlock where the VCO leaves its range after the ten
-    # transistor cycles; within them the transistor run decides, whose ILFD must divide by three
-    # throughout (the behavioural ILFD cannot unlock)
-    unlocked = None
-    late = beyond[beyond >= CYCLES]
-    early = beyond[beyond < CYCLES]
-    span = (f"the VCO ran {np.min(f_vco) / 1e9:.4f}-{np.max(f_vco) / 1e9:.4f} GHz against the "
-            f"ILFD's range {f_lo / 1e9:.4f}-{f_hi / 1e9:.4f} GHz")
-    if len(late):
-        unlocked = f"settling run: {span}, beyond it in reference cycle {late[0] + 1}"
-    elif not held:
-        unlocked = (f"the transistor run's ILFD slipped (settling run: {span}"
-                    + (f", beyond it in reference cycles {early[0] + 1}-{early[-1] + 1})"
-                       if len(early) else ")"))
-    if unlocked:
-        del figs["lock_ppm"]
-        unlocked += ": it would unlock, so the run shows no lock"
-
-    # a frequency step on transistors at tt: vctrl started 50 mV off, no phase error
-    if c["name"] == "tt":
-        fs_start = timed(figs, "freq_step_start", transistor_start, "freq_step", band, code,
-                         vctrl_tr + FREQ_STEP_V, None)
-        t, ref, fb, vctrl, _, tref0, _, _ = timed(
-            figs, "freq_step", transistor_run, "freq_step", band, code, fs_start, 0.0, CYCLES)
+        # meanwhile the settling run, behavioural, fitted here
+        fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r:.5e}", lpf_c1=f"{c1:.5e}",
+                   lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
+                   vco_k2=f"{k2:.6e}")
+        t, fb, ref, vctrl, isup, tref0, tend, _ = timed(
+            figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
         ref_up = measure.crossings(t, ref, vdd / 2)
         fb_up = measure.crossings(t, fb, vdd / 2)
-        fb_in = fb_up[(fb_up > tref0 - T_REF / 2) & (fb_up <= tref0 + (CYCLES - 0.5) * T_REF)]
-        _, _, err = measure.write_traces(os.path.join(spice.workdir(), "freq_step_traces.txt"), t,
-                                 vctrl, ref_up, fb_in)
-        figs["fs_err_peak_ps"] = float(err[np.argmax(np.abs(err))]) * 1e12
-    if unlocked:
-        for k, v in figs.items():
-            print(f"{k} = {v:.6g}", file=sys.stderr)
-        raise measure.MeasureError(unlocked)
+        figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
+        figs["settle_vctrl_end_v"] = float(np.mean(vctrl[t >= tend - LOCK_WINDOW_S]))
+        figs["settle_power_mw"] = power_mw(t, isup, tend - LOCK_WINDOW_S, tend, vdd)
+        _, _, err = measure.write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t,
+                                         vctrl, ref_up, fb_up)
+        figs["settle_err_end_ps"] = float(err[-1]) * 1e12
+        # the VCO's frequency a reference period at a time
+        n_settle = int(SETTLE_S / T_REF) - 1
+        v_cyc = cycle_means(t, vctrl, tref0, n_settle)
+        f_vco = f0 + k1 * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
+        figs["settle_f_vco_min_ghz"] = float(np.min(f_vco)) / 1e9
+        figs["settle_f_vco_max_ghz"] = float(np.max(f_vco)) / 1e9
+
+        # the ILFD locked at the settling run's lowest and highest VCO frequency
+        for side in ("min", "max"):
+            f = figs[f"settle_f_vco_{side}_ghz"] * 1e9
+            figs[f"ilfd_locked_at_{side}"] = float(ilfd.locked_at(f, code, f"ilfd_{side}")["ok"])
+
+        done = {tag: job.result() for tag, job in jobs.items()}
+
+    # each step: its traces and start for the model, the count, the ILFD's division
+    runs = {}
+    for tag, (d, wall, cpu) in done.items():
+        st, err0 = steps[tag]
+        t_ref = decks[tag][1]
+        figs.update({f"{tag}_wall_s": wall, f"{tag}_cpu_s": cpu})
+        r = runs[tag] = step_run(d, tag, t_ref, STEP_S)
+        _, v, err = measure.write_traces(os.path.join(spice.workdir(), f"{tag}_traces.txt"),
+                                         r["t"] - t_ref, r["vctrl"], r["ref_up"] - t_ref,
+                                         r["fb_up"] - t_ref)
+        write_start(os.path.join(spice.workdir(), f"{tag}_start.txt"), st, err0, band, code,
+                    t_ref)
+        r["err"] = err
+        pre = (r["t"] >= t_ref - T_REF) & (r["t"] < t_ref - START_ERR_MIN - 0.1e-9)
+        r["v_pre"] = float(np.mean(r["vctrl"][pre]))
+        figs.update({f"{tag}_vctrl0_v": st["vctrl0"], f"{tag}_start_err_ns": err0 * 1e9,
+                     f"{tag}_err_first_ns": err[0] * 1e9,
+                     f"{tag}_err_peak_ps": float(err[np.argmax(np.abs(err))]) * 1e12,
+                     f"{tag}_err_end_ps": float(err[-1]) * 1e12,
+                     f"{tag}_vctrl_end_v": float(v[-1]),
+                     f"{tag}_count_err": measure.count_error(r["fb_up"], r["vco_up"], N),
+                     f"{tag}_ilfd_divides": float(ilfd_divides(r))})
+        f_fb = N / np.diff(r["fb_up"])
+        figs.update({f"{tag}_f_vco_min_ghz": float(np.min(f_fb)) / 1e9,
+                     f"{tag}_f_vco_max_ghz": float(np.max(f_fb)) / 1e9})
+        if abs(err[0] - err0) > 20e-12:
+            raise measure.MeasureError(f"{tag}: the first phase error is {err[0] * 1e12:.1f} ps "
+                                       f"where the start set {err0 * 1e12:.1f} ps")
+
+    # the phase step is the lock run: its count, its correction over the first cycles, its power
+    r = runs["phase_step"]
+    t_ref = decks["phase_step"][1]
+    vm = cycle_means(r["t"], r["vctrl"], t_ref, CYCLES)
+    figs["vco_count_err"] = figs["phase_step_count_err"]
+    figs["correction_ok"] = float(np.sign(vm[1] - r["v_pre"]) == np.sign(start_err)
+                                  and abs(r["err"][CYCLES - 1]) < abs(r["err"][0]))
+    figs.update(tr_vctrl_step_mv=(vm[1] - r["v_pre"]) * 1e3,
+                tr_err_cycle10_ns=r["err"][CYCLES - 1] * 1e9)
+    t_end = t_ref + math.floor(STEP_S * FREF + 1e-9) * T_REF
+    figs["power_mw"] = power_mw(r["t"], r["idd"], t_end - POWER_CYCLES * T_REF, t_end, vdd)
+
+    # lock_ppm stands only on a lock run that counts 30, corrects the right way and keeps the
+    # ILFD dividing by three, and an ILFD that holds the settling run's VCO frequencies
+    why = [w for w, ok in (("a feedback period counts other than 30 VCO periods",
+                            figs["vco_count_err"] == 0),
+                           ("the correction is wrong", figs["correction_ok"] == 1),
+                           ("the ILFD slips in the phase step",
+                            figs["phase_step_ilfd_divides"] == 1),
+                           ("the ILFD does not lock at the settling run's lowest VCO frequency",
+                            figs["ilfd_locked_at_min"] == 1),
+                           ("the ILFD does not lock at the settling run's highest VCO frequency",
+                            figs["ilfd_locked_at_max"] == 1)) if not ok]
+    if why:
+        del figs["lock_ppm"]
+        print("no lock: " + "; ".join(why), file=sys.stderr)
     return figs
 
 
