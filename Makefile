@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings step-compare whole-loop clean logic reset-test layout layout-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot
 
 # The tests: the measurement code's own, the logic's reset test, the ILFD's layout and its own
 # sign-off, then the whole sign-off on the extracted ILFD (its last line is the verdict)
@@ -63,24 +63,10 @@ reset-test:
 crossings:
 	$(PY) benches/crossings/crossings.py
 
-# Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread)
+# Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread),
+# into build/whole_loop/tt
 whole-loop:
 	$(PY) benches/whole_loop/whole_loop.py
-
-# Once and outside CI: the model against the whole transistor loop at tt, a phase step and a
-# frequency step of 1 us each on transistors (about 60 minutes, the two at once), then the model
-# from the same starts in each recorded fit (docs/attempts/model_step.md)
-step-compare:
-	$(PY) benches/step_compare/step_compare.py transistors
-	$(PY) benches/step_compare/step_compare.py model 1
-	$(PY) benches/step_compare/step_compare.py model 2 deck_vco
-	signoff sim signoff/hagli.toml model --corner tt --out build/signoff/model_tt
-	$(PY) benches/step_compare/step_compare.py model 3 base=build/signoff/model_tt/spec/model/tt/params.txt
-	$(PY) benches/step_compare/step_compare.py pump_gain
-	$(PY) benches/step_compare/step_compare.py model 4 deck_vco pump_gain=500
-	$(PY) benches/step_compare/step_compare.py model 5 deck_vco pump_gain=100
-	$(PY) plots/model_vs_transistor_tt.py build/step_compare/tt build/step_compare/model_1 \
-		docs/plots/model_vs_transistor_tt.png
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/*/__pycache__ model/__pycache__
