@@ -260,11 +260,16 @@ def run():
     vdd = c["vdd"]
     figs = {}
 
-    code, code_counts, trim_fail = sequence.trim_ilfd(
-        lambda k: ilfd.ilfd_free_freq(k, f"trim_code{k}"))
+    f_trim = {}
+
+    def free_freq(k):
+        f_trim[k] = ilfd.ilfd_free_freq(k, f"trim_code{k}")
+        return f_trim[k]
+
+    code, code_counts, trim_fail = sequence.trim_ilfd(free_freq)
     if trim_fail:
         raise measure.MeasureError(f"ILFD trim failed: counts {code_counts}")
-    f_free = ilfd.ilfd_free_freq(code, "trim_state")
+    f_free = f_trim[code]
     band, band_counts, band_fail = sequence.search_band(
         lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
     if band_fail:
