@@ -38,7 +38,7 @@ NBEFORE = 7                  # reference edges up to the one that arms align, ju
 FIRST_RUN_S = 49.5e-9        # the feedback's first edge comes near the 8th reference edge
 MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
 CYCLES = 10                  # reference cycles that show the count and the correction
-STEP_S = 0.6e-6              # each step on transistors, from its first reference edge
+STEP_S = 1.0e-6              # each step from its first reference edge: 2% settling near 0.9 us
 FREQ_STEP_V = 0.05
 POWER_CYCLES = 40            # the power row's reference periods, at the phase step's end
 
