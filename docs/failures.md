@@ -439,6 +439,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   `ngbehavior=hsa`, which changes how the kit's mismatch parameters are read. Fix: reruns take
   signoff's own `.spiceinit`, and then agree. Run: the static deck of pump sample 1 at ss_hot,
   -40 C, from the clean-clone run on 64d58ab.
+- **A phase step of 0.6 us did not settle to 2%.** Symptom: in the transistor phase step at
+  tt (the whole IP on `hagli`, the feedback 0.5 ns early), the phase error crossed zero near
+  125 ns, overshot to +95 ps at 270 ns and was still +28.7 ps at 0.6 us, outside the 2% band of
+  +-10 ps; in the frequency step vctrl's period mean still rose through 0.872 V at 0.6 us. Cause:
+  the filter zero's tail (R C1 = 266 ns) after a 19% overshoot of the phase error. Fix: each step
+  runs 1.0 us from its first reference edge; a linear loop on the same pump and filter settles
+  to 2% in 0.73 to 0.90 us. Run: `signoff sim signoff/hagli.toml loop --corner tt` on d7aa9e8.
 ## model
 - **The vctrl node carries three times the capacitance assumed.** Symptom: the filter's C2 was
   sized as 0.55 pF plus 0.2 pF for the vctrl node; the node's own capacitance measures 0.63 pF at
