@@ -128,6 +128,14 @@ def response_figures(t, x, size, band):
     k = int(np.argmax(np.abs(dev)))
     if abs(dev[k]) <= 1e-9 * np.max(np.abs(x)):
         raise CompareError("a flat trace: no response")
+    if k == 0:
+        # a response that starts at its largest deviation (the step itself: the phase error of a
+        # phase step, vctrl of a frequency step) peaks in its overshoot, the largest deviation
+        # of the other sign beyond 1% of the start; with none, its peak stays the start and its
+        # time the step's
+        other = np.nonzero(-np.sign(dev[0]) * dev > 0.01 * abs(dev[0]))[0]
+        if len(other):
+            k = int(other[np.argmax(np.abs(dev[other]))])
     lim = band * abs(size)
     out = np.nonzero(np.abs(dev) > lim)[0]
     if not len(out):
@@ -183,6 +191,9 @@ def compare_responses(model, transistor):
     b = response_figures(*transistor, size, band)
     errs = []
     for k in ("peak", "peak_time", "settle_time"):
+        if k == "peak_time" and a[k] == b[k] == transistor[0][0]:
+            errs.append(0.0)  # both peak at the step itself
+            continue
         if b[k] == 0:
             raise CompareError(f"the transistors' {k} is zero")
         errs.append(abs(a[k] - b[k]) / abs(b[k]) * 100)

@@ -391,6 +391,25 @@ def test_step_error_model_against_itself(tmp_path):
     np.savetxt(tr, np.column_stack([t + 1.234e-6, v, e]), header="t_s vctrl_v phase_err_s")
     got = compare.step_error("phase_step", params, start, str(tr), str(tmp_path / "out"))
     assert got["phase_step_err_pct"] < 0.5
-    assert got["phase_step_err_model_peak_ps"] == pytest.approx(500, abs=50)
+    # the phase error starts at its largest deviation, the step itself: its peak is the undershoot
+    assert -150 < got["phase_step_err_model_peak_ps"] < -20
+    assert got["phase_step_err_model_peak_time_ns"] > 50
     assert got["phase_step_vctrl_band_pct"] in (1.0, 2.0)
     assert (tmp_path / "out" / "phase_step_model_traces.txt").exists()
+
+
+def test_peak_of_a_response_that_starts_at_its_largest_deviation():
+    """A decaying response with an undershoot peaks in the undershoot; without one it peaks at
+    its start, and two such responses differ by no peak time."""
+    t = np.arange(200) / 150e6
+    tau = 60e-9
+    under = np.exp(-t / tau) * np.cos(2 * np.pi * t / 400e-9)
+    f = compare.response_figures(t, under, 1.0, 0.02)
+    k = int(np.argmin(under))
+    assert f["peak"] < 0
+    assert f["peak_time"] == pytest.approx(t[k], abs=2 / 150e6)
+    mono = np.exp(-t / tau)
+    g = compare.response_figures(t, mono, 1.0, 0.02)
+    assert g["peak_time"] == t[0] and g["peak"] == pytest.approx(1.0, abs=1e-3)
+    err, _, a, b = compare.compare_responses((t, mono), (t, 1.02 * mono))
+    assert err == pytest.approx(100 * (1 - 1 / 1.02), abs=0.5)
