@@ -30,6 +30,7 @@ sim: layout
 lock: layout
 	-signoff sim signoff/hagli.toml loop --corner tt
 	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png
+	$(PY) plots/model_vs_transistor_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/model_vs_transistor_tt.png
 
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt

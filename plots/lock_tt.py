@@ -1,7 +1,7 @@
 """Draw the loop's lock transient from a loop bench's run folder: vctrl and the phase error at the
-detector, in the behavioural settling run and in the ten reference cycles on transistors; prints
-the bench's figures.
-Usage: python3 benches/plot_loop.py RUN_DIR OUT.png"""
+detector, in the settling run (behavioural oscillator and dividers, the rest in transistors) and
+in the phase step on the whole transistor deck; prints the bench's figures.
+Usage: python3 plots/lock_tt.py RUN_DIR OUT.png"""
 import os
 import sys
 
@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 run_dir, out = sys.argv[1], sys.argv[2]
-runs = [("settle_traces.txt", "settling run, behavioural blocks fitted at the corner"),
-        ("phase_step_traces.txt", "ten reference cycles, transistors")]
+runs = [("settle_traces.txt", "settling run: behavioural oscillator, transistor pump and filter"),
+        ("phase_step_traces.txt", "phase step, every block in transistors")]
 figs = {}
 log = os.path.join(run_dir, "command.log")
 if os.path.exists(log):

@@ -1,7 +1,7 @@
-"""Draw the model against the whole transistor loop at tt for the phase step and the frequency
-step: vctrl and the phase error at the detector, each a mean over the reference period centred
-on its time (the traces that benches/step_compare/step_compare.py compares).
-Usage: python3 plots/model_vs_transistor_tt.py RUN_DIR MODEL_DIR OUT.png"""
+"""Draw the model against the whole transistor loop for the phase step and the frequency step,
+from a loop bench's run folder: vctrl (its mean over the reference period before each feedback
+edge, less its final value) and the phase error at the detector, one point a feedback edge.
+Usage: python3 plots/model_vs_transistor_tt.py RUN_DIR OUT.png"""
 import os
 import sys
 
@@ -11,22 +11,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-run_dir, model_dir, out = sys.argv[1:4]
+run_dir, out = sys.argv[1:3]
 figs = {}
-for line in open(os.path.join(model_dir, "figures.txt")):
-    k, _, v = line.partition(" = ")
-    figs[k.strip()] = float(v)
-
+for line in open(os.path.join(run_dir, "command.log")):
+    k, sep, v = line.partition(" = ")
+    if sep:
+        figs[k.strip()] = float(v)
 
 fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=80, sharex=True)
 steps = [("phase_step", "phase step, feedback {:+.2f} ns at the start"),
          ("freq_step", "frequency step, vctrl started 50 mV high")]
 for col, (tag, title) in enumerate(steps):
-    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_mean.txt"))
-    md = np.loadtxt(os.path.join(model_dir, f"{tag}_mean.txt"))
+    tr = np.loadtxt(os.path.join(run_dir, f"{tag}_traces.txt"))
+    md = np.loadtxt(os.path.join(run_dir, f"{tag}_model_traces.txt"))
+    # the transistors' first reference edge on the model's time, as the comparison takes it
+    tr[:, 0] -= tr[0, 0] - tr[0, 2]
     for row, (k, scale) in enumerate(((1, 1e3), (2, 1e12))):
         for src, d, style in (("transistors", tr, "-"), ("model", md, "--")):
-            # vctrl from its final value: the model's VCO runs 4.5 GHz some 90 mV higher
             x = d[:, k] - (np.mean(d[int(0.9 * len(d)):, k]) if k == 1 else 0)
             ax[row, col].plot(d[:, 0] * 1e6, x * scale, style, lw=1.2, label=src)
         ax[row, col].grid(alpha=0.3)
@@ -37,7 +38,8 @@ for col, (tag, title) in enumerate(steps):
 ax[0, 0].set_ylabel("vctrl less its final value (mV)")
 ax[1, 0].set_ylabel("phase error, fb - ref (ps)")
 ax[0, 0].legend(fontsize=8)
-fig.suptitle("Hagli at tt: the loop model against the whole transistor loop", fontsize=10)
+corner = os.path.basename(os.path.normpath(run_dir))
+fig.suptitle(f"Hagli at {corner}: the loop model against the whole transistor loop", fontsize=10)
 fig.tight_layout()
 fig.savefig(out)
 print(f"wrote {out}")
