@@ -34,6 +34,9 @@ TREL = 40e-9                 # the dividers' release, once the ILFD has locked (
 REF_HALF_EDGE = 25e-12       # the reference crosses vdd/2 half its 50 ps edge after tref0
 FIRST_RUN_S = 54e-9          # the feedback's first edge comes about 4 ns after the release
 MEAS_S = (28e-9, 36e-9)      # the deck's VCO and ILFD clock measures, before the release
+TARM_S = 5e-9                # settling run: the reference's edge that arms align
+FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after its release
+VCO_FIT_PCT = 0.02
 CYCLES = 10                  # reference cycles of the transistor run
 FREQ_STEP_V = 0.05
 ILFD_STEPS = 7               # bisection steps of the ILFD's range: 0.08% of 4.5 GHz
@@ -160,27 +163,95 @@ def transistor_run(tag, band, code, start, start_err, cycles):
     return t, ref, fb, vctrl, -idd, tref0, tstop, tstop
 
 
+def clock_to_q(t, clk, q, vdd):
+    """The mean time from a rising crossing of clk to the next rising crossing of q."""
+    c = measure.crossings(t, clk, vdd / 2)
+    e = measure.crossings(t, q, vdd / 2)
+    e = e[e > c[0]] if len(c) else e
+    if len(e) < 1:
+        raise measure.MeasureError("no output edge after a clock edge: no clock-to-q delay")
+    return float(np.mean(e - c[np.searchsorted(c, e) - 1]))
+
+
 def behavioural_run(tag, band, code, vctrl0, start_err, fit):
-    """The settling run on behavioural blocks (benches/loop/behav.spice) fitted at this corner: a
-    first run finds the feedback's first edge, the run proper starts the reference start_err
-    before it. Returns t, fb, ref, vctrl, supply current, the reference's first edge, the end,
-    and the time simulated."""
-    params = dict(band=band, code=code, vctrl0=f"{vctrl0:.4f}", tmax=TMAX, **fit)
-    header = spice.env("SIGNOFF_HEADER")
-    blocks = os.path.join(spice.ROOT, "blocks")
+    """The settling run on hagli with the oscillator and the dividers behavioural
+    (benches/loop/behav.spice) and bias, pfd, cp, lpf and align in transistors. The oscillator
+    takes the band's curve from fit and is checked free-running against it; the dividers take
+    their clock-to-q from one closure of bench align's deck on transistors at this corner. A first
+    run finds the feedback's first edge after align's release; the run proper moves the
+    reference's edges after the arming one so that the first of them comes start_err before it.
+    Prints the oscillator's error, the delays and the CPU time; returns t, fb, ref, vctrl, supply
+    current, the reference's first edge after arming, the end, and the time simulated."""
+    vdd = spice.corner()["vdd"]
     d = os.path.join(spice.workdir(), tag)
     os.makedirs(d, exist_ok=True)
-    vdd = spice.corner()["vdd"]
-    spice.run("first", loop_swap.loop_deck([], header, blocks, dict(params, tstop="40n")), d)
-    t, (fb, _, _, _, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 5)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # the dividers' clock to q on transistors
+    text = spice.deck("align", phi="0").replace("align_wave.txt", "dividers.txt")
+    spice.run("dividers", text, d)
+    t, (_, clk, _, clk750, fb, _) = measure.read_wrdata(os.path.join(d, "dividers.txt"), 6)
+    div2_s = clock_to_q(t, clk, clk750, vdd)
+    div5_s = clock_to_q(t, clk750, fb, vdd)
+    sim_s = t[-1]
+    model = dict(vco_f0=fit["vco_f0"], vco_k1=fit["vco_k1"], vco_k2=fit["vco_k2"],
+                 div2_delay=f"{div2_s:.5e}", div5_delay=f"{div5_s:.5e}")
+
+    # the oscillator free-running at vctrl0 against its fit, the delays as set
+    spice.run("osc_free", loop_swap.deck("osc_free", d, dict(model, vctrl0=f"{vctrl0:.4f}")), d)
+    t, (clk, clk750, fb) = measure.read_wrdata(os.path.join(d, "osc_free.txt"), 3)
+    f0, k1, k2 = (float(fit[k]) for k in ("vco_f0", "vco_k1", "vco_k2"))
+    f_fit = f0 + k1 * (vctrl0 - 0.85) + k2 * (vctrl0 - 0.85) ** 2
+    f_clk = 3 * measure.frequency(t, clk, vdd / 2, FREE_FROM_S)
+    f_fb = N * measure.frequency(t, fb, vdd / 2, FREE_FROM_S)
+    vco_err_pct = 100 * max(abs(f_clk / f_fit - 1), abs(f_fb / f_fit - 1))
+    delay_err = max(abs(clock_to_q(t, clk, clk750, vdd) - div2_s),
+                    abs(clock_to_q(t, clk750, fb, vdd) - div5_s))
+    sim_s += t[-1]
+    print(f"settle_vco_err_pct = {vco_err_pct:.6g}")
+    print(f"settle_div2_ps = {div2_s * 1e12:.6g}")
+    print(f"settle_div5_ps = {div5_s * 1e12:.6g}")
+    if vco_err_pct > VCO_FIT_PCT:
+        raise measure.MeasureError(f"{tag}: the behavioural oscillator runs {vco_err_pct:.4f}% "
+                                   f"off its fit at {vctrl0:.4f} V")
+    if delay_err > 1e-12:
+        raise measure.MeasureError(f"{tag}: the behavioural dividers' delays are "
+                                   f"{delay_err * 1e12:.2f} ps off those measured")
+
+    # a first run to the feedback's first edge after the release
+    params = dict(model, band=band, code=code, vctrl0=f"{vctrl0:.4f}", tarm=f"{TARM_S:.6e}")
+    t_first = TARM_S + 1.5 * T_REF
+    spice.run("first", loop_swap.deck("loop_behav", d, dict(params, tstop=f"{t_first:.6e}")), d)
+    t, (fb, ref, _, _, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
+    sim_s += t_first
     fb_up = measure.crossings(t, fb, vdd / 2)
-    if len(fb_up) < 1:
-        raise measure.MeasureError(f"{tag}: no feedback edge in 40 ns")
+    rel = measure.crossings(t, rst_n, vdd / 2)
+    if len(fb_up) < 1 or len(rel) != 1:
+        raise measure.MeasureError(f"{tag}: {len(rel)} releases and {len(fb_up)} feedback edges "
+                                   f"in {t_first * 1e9:.1f} ns")
     tref0 = fb_up[0] - start_err - REF_HALF_EDGE
-    spice.run("settle", loop_swap.loop_deck([], header, blocks, dict(
-        params, tstop=f"{tref0 + SETTLE_S:.6e}", tref0=f"{tref0:.6e}")), d)
-    t, (fb, ref, vctrl, isup, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 5)
-    return t, fb, ref, vctrl, -isup, tref0, tref0 + SETTLE_S, 40e-9 + tref0 + SETTLE_S
+    if not (TARM_S < rel[0] < tref0 and TARM_S + T_REF / 2 < tref0):
+        raise measure.MeasureError(f"{tag}: released at {rel[0] * 1e9:.3f} ns, the first compared "
+                                   f"reference edge due at {tref0 * 1e9:.3f} ns")
+    print(f"{tag}: released at {rel[0] * 1e9:.3f} ns, first feedback edge {fb_up[0] * 1e9:.3f} "
+          f"ns, {(fb_up[0] - TARM_S - T_REF - REF_HALF_EDGE) * 1e9:+.3f} ns from the reference "
+          "as align leaves it", file=sys.stderr)
+
+    # the run proper
+    tend = tref0 + SETTLE_S
+    spice.run("settle", loop_swap.deck("loop_behav", d, dict(
+        params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d)
+    t, (fb, ref, vctrl, isup, _, _, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
+    sim_s += tend
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    ref_up = measure.crossings(t, ref, vdd / 2)
+    err0 = fb_up[0] - ref_up[ref_up > tref0][0]
+    if abs(err0 - start_err) > 5e-12:
+        raise measure.MeasureError(f"{tag}: the first phase error is {err0 * 1e9:+.4f} ns, not "
+                                   f"{start_err * 1e9:+.4f} ns")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"settle_cpu_s = {(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.6g}")
+    return t, fb, ref, vctrl, -isup, tref0, tend, sim_s
 
 
 def ilfd_in_run(tag, t0, n):

@@ -1,81 +1,59 @@
-loop_behav: Hagli's whole loop on behavioural blocks (benches/behav.spice), 150 MHz x 30
+Hagli loop settling run, oscillator and dividers behavioural (bench loop)
 * INCLUDES
-* loop_swap.py puts here the corner header, benches/behav.spice, the real blocks it swaps in and
-* the coils; by hand: .include /tmp/hdr/tt.spice, behav.spice and ../coils/*.spice.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=3u tref0=0 tmax=4.4p
-.param hold=0 icp_scale=1
-* Code bits, LSB first, each 0 or vdd
-.param b0v={vdd*(floor(band)-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
-.param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*(floor(band/8)-2*floor(band/16))}
-.param c0v={vdd*(floor(code)-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))}
-.param c2v={vdd*(floor(code/4)-2*floor(code/8))}
-.param s0v={vdd*(floor(icp_scale)-2*floor(icp_scale/2))} s1v={vdd*(floor(icp_scale/2)-2*floor(icp_scale/4))}
-.param holdv={vdd*hold}
-.csparam tstop={tstop}
+* hagli_settle is blocks/hagli.spice with the oscillator's and the dividers' instances named for
+* their cells in behav.spice (loop_swap.py writes it). The request rises as the logic raises it,
+* 0.5 ns after a falling reference edge; the reference's next rising edge, at tarm, arms align,
+* which releases the dividers and the detector on the ILFD's clock. The reference's later edges
+* start at tref0, which the bench sets from the first feedback edge for the closure's phase error.
+.param fref=150e6 band=8 code=4 vctrl0=0.85 tarm=5n tref0={5n+1/fref} tstop=20n
+* 10 ps steps at most: the pump's pulses within 1 ps, the feedback's edges within 0.2 ps of a run
+* at 5 ps (20 ps: 5 ps and 1.5 ps)
+.param tmax=10p
+.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
+.param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
+.param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
+.param treq={tarm-0.5/fref+0.5n}
+.csparam tstopc={tstop}
 .csparam tmaxc={tmax}
+.option method=trap klu
 
-* Supply (its current is the loop's supply current) and static controls
-Vsupply vdd 0 {vdd}
+* one 1.8 V rail for the whole IP
+Vdd vdd 0 {vdd}
+
+* reference: the arming edge, then every edge from tref0; 50 ps edges
+Varm ref ref_later pulse(0 {vdd} {tarm} 50p 50p {0.5/fref-50p} 1)
+Vref ref_later 0 pulse(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+Brefb refb 0 V = {vdd}-v(ref)
+Vreq rst_req_n 0 pwl(0 0 {treq} 0 {treq+50p} {vdd})
+
+* controls as the sequencer leaves them after its search: loop closed, Icp x1, trim off
+Vb0 b0 0 {b0*vdd}
+Vb1 b1 0 {b1*vdd}
+Vb2 b2 0 {b2*vdd}
+Vb3 b3 0 {b3*vdd}
+Vc0 c0 0 {c0*vdd}
+Vc1 c1 0 {c1*vdd}
+Vc2 c2 0 {c2*vdd}
+Vhold hold 0 0
+Vis0 icp_s0 0 {vdd}
+Vis1 icp_s1 0 0
 Ven en 0 {vdd}
 Vtrim trim 0 0
-Vrst rst_n 0 {vdd}
-Vhold hold 0 {holdv}
-Vs0 icp_s0 0 {s0v}
-Vs1 icp_s1 0 {s1v}
-Vb0 b0 0 {b0v}
-Vb1 b1 0 {b1v}
-Vb2 b2 0 {b2v}
-Vb3 b3 0 {b3v}
-Vc0 c0 0 {c0v}
-Vc1 c1 0 {c1v}
-Vc2 c2 0 {c2v}
 
-* Reference: ideal 0/vdd square at fref from tref0, 50 ps edges, and its complement for the
-* reference div4
-Vref ref 0 PULSE(0 {vdd} {tref0} 50p 50p {0.5/fref-50p} {1/fref})
-Vrefb refb 0 PULSE({vdd} 0 {tref0} 50p 50p {0.5/fref-50p} {1/fref})
+Xhagli vdd 0 ref refb out ib_buf en hold b0 b1 b2 b3 c0 c1 c2 trim icp_s0 icp_s1
++ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi hagli_settle
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5    $ the spine's spare bias, as its user loads it
 
-* Bias; ib_buf (the spine's spare) into the benches' diode-connected load
-Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias_b
-XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-
-* Phase detector, pump and filter
-Xpfd vdd 0 ref fb rst_n up upb dn dnb pfd_b
-Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp_b
-Xlpf vctrl 0 lpf_b
-
-* VCO on its off-block coil (vco_b is the tank capacitance and pair, like the real vco, so both
-* use the same coil instance); CML buffer into the ILFD's injection gates
-Xvco vdd 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco_b
-Xcoil_vco tp tn vdd 0 coil_vco
-Xcml vdd 0 tp tn injp injn en ib_cml cml_buf_b
-* Start-up kick: 1 mA for 80 ps from tn to tp at 10 ps, for the noise a real tank starts from
-* (the deck's DC point is balanced and would otherwise stay there)
-Ikick tn tp PULSE(0 1m 10p 20p 20p 60p 1)
-
-* ILFD /3 on its off-block coil, its buffer, and the dividers: 1.5 GHz -> 750 MHz -> 150 MHz
-Xilfd vdd 0 ilfd_p ilfd_n injp injn c0 c1 c2 trim ib_ilfd ilfd_b
-Xcoil_ilfd ilfd_p ilfd_n vdd 0 coil_ilfd
-Xilfdbuf vdd 0 ilfd_p ilfd_n clk1g5 clk1g5b ilfd_buf_b
-Xdiv2 vdd 0 clk1g5 rst_n clk750 clk750b div2_b
-Xdiv5 vdd 0 clk750 rst_n fb div5_b
-Xdiv4ref vdd 0 refb rst_n ref4_q0 ref4_q1 div4_b
-Xdiv4fb vdd 0 fb rst_n fb4_q0 fb4_q1 div4_b
-
-* Driver into the clock spine
-Xdrv vdd 0 clk750 out drv_b
-Xspine vdd 0 out spine_load
-
-.ic v(vctrl)={vctrl0}
-.option method=trap
+* the filter starts at vctrl0, C1 too; the detector idle
+.ic v(xhagli.vctrl)={vctrl0} v(xhagli.xlpf.zero)={vctrl0} v(xhagli.xpfd.qbref)={vdd}
++ v(xhagli.xpfd.qbfb)={vdd}
 
 .control
 set num_threads=1
-save v(fb) v(ref) v(vctrl) i(vsupply) v(out)
-* 50 steps a cycle at the VCO: tmax = 1 / (50 x 4.5 GHz) = 4.4 ps
-tran 20p $&tstop 0 $&tmaxc
-* Written on a uniform 20 ps grid (a crossing interpolated on the 30-40 ps edges is good to ~1 ps)
-linearize v(fb) v(ref) v(vctrl) i(vsupply) v(out)
-wrdata loop.txt v(fb) v(ref) v(vctrl) i(vsupply) v(out)
+save v(xhagli.fb) v(ref) v(xhagli.vctrl) i(Vdd) v(xhagli.up) v(xhagli.dn) v(xhagli.rst_n)
+tran 10p $&tstopc 0 $&tmaxc
+* a uniform 10 ps grid, on which crossings of the 40-50 ps edges interpolate to a fraction of a ps
+linearize v(xhagli.fb) v(ref) v(xhagli.vctrl) i(Vdd) v(xhagli.up) v(xhagli.dn) v(xhagli.rst_n)
+wrdata loop.txt v(xhagli.fb) v(ref) v(xhagli.vctrl) i(Vdd) v(xhagli.up) v(xhagli.dn) v(xhagli.rst_n)
 .endc
 .end

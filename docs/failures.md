@@ -545,3 +545,28 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   Cause: the synchroniser's first two samples after reset are its reset value and were counted
   as still. Fix: the count starts once the synchroniser has filled; the largest still run is
   then 1 sample from 3.9 to 5.2 GHz. Run: `python3 benches/logic.py`, scenario `fast_feedback`.
+
+## loop (settling run)
+
+- **Behavioural dividers whose edges moved with the time step.** Symptom: the behavioural chain
+  free-running at a held vctrl, at 10 ps steps, gave div2's clock to q a scatter of 2.0 to 2.8 ps
+  rms and the feedback's frequency up to 28 ppm off the oscillator's (0.2 to 0.3 ps and 3 ppm at 2
+  ps steps). Cause: the dividers were master-slave latches of B-sources and capacitors opened by the
+  clock. The gate opens within a picosecond, between two time points, so each edge began at
+  whichever time point first saw the clock past its threshold; the solver's charge tolerance did not
+  shorten the steps around edges of so little charge. Fix: the dividers count cycles of the ILFD
+  clock's phase from their release and give their edges as functions of that phase, with the
+  measured clock-to-q taken as a phase: the delays then scatter by 0.002 ps and both frequencies lie
+  within 1 ppm of the fit. Run: `osc_free.sp` at tt by hand, at 10 and 2 ps steps, before and after.
+- **The phase integrator started off zero.** Symptom: a first integrator read 450.005 cycles in
+  100 ns at 4.5 GHz. Cause: its start switch was `u(time)`, which ngspice takes as 0.5 at the
+  operating point, so half the current flowed into the start conductance: the phase began at
+  -0.0045. Fix: `time > 0 ? ... : ...`, which gives 450.000. Run: a scratch deck of the integrator
+  alone.
+- **20 ps steps widen the pump's pulses.** Symptom: the settling deck at tt, 112 ns from the closure,
+  gave the detector's reset pulses 214 to 216 ps at 20 ps steps, 208 to 211 ps at 10 and 5 ps, and
+  217 to 238 ps at 50 ps; the feedback's edges moved by 1.5 ps at 20 ps and 7 ps at 50 ps. Cause:
+  the detector's reset chain and the pump's switches turn within 30 to 50 ps, and the truncation
+  control does not shorten the steps around so little charge, so the step limit sets the
+  accuracy. Fix: 10 ps steps at most, whose pulses lie within 1 ps and edges within 0.2 ps of the
+  5 ps run. Run: that deck at 5, 10, 20, 50 and 100 ps.
