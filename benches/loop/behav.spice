@@ -48,8 +48,8 @@ Bphase clk1g5_phase 0 V = v(inp,vss)
 
 * The dividers count the clock's cycles from its first rising edge after their release: rel follows
 * the clock's phase within 5 ps while rst_n is low and holds it once rst_n rises. Their outputs are
-* squares of that count, each edge its clock edge plus the clock-to-q delays that the bench
-* measured, taken as a phase at 1.5 GHz.
+* squares of that count with edges of 40 ps from 10 to 90%, each edge its clock edge plus the
+* clock-to-q delays that the bench measured, taken as a phase at 1.5 GHz.
 
 * q rises on the first rising clk edge after the release and toggles on each one after it
 .subckt div2_b vdd vss clk rst_n q qb
