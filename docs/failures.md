@@ -611,3 +611,21 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   crossover (arithmetic). Fix: the model takes the gain and the frequency as the loop sees them, from
   `vco.kvco_loop` at the corner's lock point. Runs: scratch runs of the vco bench's deck and
   kvco_loop at tt, ss_hot and ff_cold on commit b52cb14, against bench vco's Kvco runs there.
+
+## lpf (retuned for the loop's gain)
+- **Bandwidth 1.95 MHz at ff_cold with the filter sized on the source-fed Kvco.** Symptom: bench
+  `model` gave 1.946 MHz at 4.50 GHz at ff_cold (row: at least 2), 2.079 at tt and 2.498 at
+  ss_hot, phase margin 62.9, 64.6 and 58.4 deg. Cause: R 9.0 kohm was set for 2.9 MHz from
+  155 MHz/V measured with vctrl on a source at 4.60 GHz; through the filter the loop sees 0.91
+  to 0.93 of that gain (119.8, 148.9 and 101.8 MHz/V at 4.50 GHz at tt, ss_hot and ff_cold), and
+  the varactors' memory takes about 6% more above 2 MHz. The budget also leaves out the ILFD's
+  lag (4.8 ns, a loop pole near 33 MHz) that the real-number model has: with it the old filter
+  held 55.0 deg at ff_cold. Fix: R 11.25 kohm, C1 36.8 pF in five plates (zero 0.38 MHz),
+  C2 0.30 pF (0.90 pF with the node, pole 15 MHz), searched with the budget on the fitted
+  parameters of bench `model` at the three corners and kept at 58 deg with the lag as a pole.
+  Bench `model` then gives 2.50 to 2.78 MHz at tt, 3.03 to 3.31 at ss_hot and 2.30 to 2.40 at
+  ff_cold, phase margin at least 66.8, 64.2 and 66.0 deg (58.5 deg at ss_hot with the lag,
+  arithmetic on those figures). The smaller C2 lets 5 to 10 mV more 2f0 onto vctrl and raises the
+  spur by 1.4 dB, to -58.4 dBc at worst (ss_hot, -40 C). Runs: `signoff sim signoff/hagli.toml
+  model --corner tt` (and ss_hot, ff_cold), `pump --corner tt,ss_hot,ff_cold --samples 0 --at
+  temp=-40,125` and `lpf --corner tt` on c1da6f6.
