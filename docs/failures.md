@@ -625,7 +625,7 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   parameters of bench `model` at the three corners and kept at 58 deg with the lag as a pole.
   Bench `model` then gives 2.50 to 2.78 MHz at tt, 3.03 to 3.31 at ss_hot and 2.30 to 2.40 at
   ff_cold, phase margin at least 66.8, 64.2 and 66.0 deg (58.5 deg at ss_hot with the lag,
-  arithmetic on those figures). The smaller C2 lets 5 to 10 mV more 2f0 onto vctrl and raises the
+  arithmetic on those figures). The smaller C2 lets 4 to 10 mV more 2f0 onto vctrl and raises the
   spur by 1.4 dB, to -58.4 dBc at worst (ss_hot, -40 C). Runs: `signoff sim signoff/hagli.toml
   model --corner tt` (and ss_hot, ff_cold), `pump --corner tt,ss_hot,ff_cold --samples 0 --at
   temp=-40,125` and `lpf --corner tt` on c1da6f6.
