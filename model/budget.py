@@ -50,13 +50,16 @@ def vco_memory(f, memory=None):
     return fast + (1 - fast) / (1 + s * tau)
 
 
-def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco M(s) / s / N e^(-s tau): pump, filter, VCO with its
-    varactors' memory M, divider and the loop's delay (Gardner, "Charge-Pump Phase-Lock Loops",
-    IEEE Trans. Communications, 1980). kvco in Hz/V, its DC gain; delay in s."""
+def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
+    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco M(s) / s / N e^(-s tau) / (1 + s lag): pump, filter,
+    VCO with its varactors' memory M, divider, the loop's delay (Gardner, "Charge-Pump
+    Phase-Lock Loops", IEEE Trans. Communications, 1980) and the injection-locked divider's
+    first-order lag (Adler, "A Study of Locking Phenomena in Oscillators", Proc. IRE, 1946).
+    kvco in Hz/V, its DC gain; delay and lag in s."""
     s = 2j * np.pi * np.asarray(f, float)
     return (icp / (2 * np.pi)) * filter_impedance(f, r, c1, c2) \
-        * (2 * np.pi * kvco * vco_memory(f, memory) / s) / n * np.exp(-s * delay)
+        * (2 * np.pi * kvco * vco_memory(f, memory) / s) / n * np.exp(-s * delay) \
+        / (1 + s * lag)
 
 
 def loop_delay(t_ref, t_path):
@@ -66,13 +69,13 @@ def loop_delay(t_ref, t_path):
     return t_ref / 2 + t_path
 
 
-def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, memory=None, f_lo=1e4, f_hi=1e9):
+def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0, f_lo=1e4, f_hi=1e9):
     """The unity-gain frequency of the open loop, Hz (bisection on log f)."""
     need(icp=icp, kvco=kvco, r=r, c1=c1, c2=c2, n=n)
     vco_memory(f_lo, memory)
 
     def mag(f):
-        return abs(open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory))
+        return abs(open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory, lag))
 
     if not (mag(f_lo) > 1 > mag(f_hi)):
         raise BudgetError(f"no unity-gain crossing between {f_lo:g} and {f_hi:g} Hz")
@@ -86,34 +89,35 @@ def bandwidth(icp, kvco, r, c1, c2, n, delay=0.0, memory=None, f_lo=1e4, f_hi=1e
     return math.exp((a + b) / 2)
 
 
-def open_loop_phase_deg(f, r, c1, c2, delay=0.0, memory=None):
+def open_loop_phase_deg(f, r, c1, c2, delay=0.0, memory=None, lag=0.0):
     """Phase of G, unwrapped: two integrators (-180), the zero at 1/(R C1), the pole at
-    (C1 + C2)/(R C1 C2), the delay, and the memory's pole at 1/tau with its zero at
-    1/(fast tau)."""
+    (C1 + C2)/(R C1 C2), the delay, the memory's pole at 1/tau with its zero at
+    1/(fast tau), and the divider's lag."""
     w = 2 * math.pi * f
     m = 0.0
     if memory is not None:
         fast, tau = memory
         m = math.atan(fast * w * tau) - math.atan(w * tau)
     return -180 + math.degrees(math.atan(w * r * c1) - math.atan(w * r * c1 * c2 / (c1 + c2))
-                               - w * delay + m)
+                               - w * delay + m - math.atan(w * lag))
 
 
-def phase_margin(icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
+def phase_margin(icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
     """180 degrees plus the open loop's phase at its unity-gain frequency."""
-    fc = bandwidth(icp, kvco, r, c1, c2, n, delay, memory)
-    return 180 + open_loop_phase_deg(fc, r, c1, c2, delay, memory)
+    fc = bandwidth(icp, kvco, r, c1, c2, n, delay, memory, lag)
+    return 180 + open_loop_phase_deg(fc, r, c1, c2, delay, memory, lag)
 
 
-def closed_loop_in(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
-    """|N G / (1 + G)|: the reference's, the detector's and the pump's phase at the VCO."""
-    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory)
-    return np.abs(n * g / (1 + g))
+def closed_loop_in(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
+    """|N G (1 + s lag) / (1 + G)|: the reference's, the detector's and the pump's phase at the
+    VCO, which comes before the divider's lag."""
+    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory, lag)
+    return np.abs(n * g * (1 + 2j * np.pi * np.asarray(f, float) * lag) / (1 + g))
 
 
-def closed_loop_vco(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None):
+def closed_loop_vco(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
     """|1 / (1 + G)|: the VCO's own phase at its output, high-passed by the loop."""
-    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory)
+    g = open_loop_gain(f, icp, kvco, r, c1, c2, n, delay, memory, lag)
     return np.abs(1 / (1 + g))
 
 
@@ -217,7 +221,7 @@ def phase_noise_by_source(p, f=None):
     if f is None:
         f = offsets()
     loop = dict(icp=p["icp"], kvco=p["kvco"], r=p["r"], c1=p["c1"], c2=p["c2"], n=p["n"],
-                delay=p["delay"], memory=p.get("memory"))
+                delay=p["delay"], memory=p.get("memory"), lag=p.get("lag", 0.0))
     h_in = closed_loop_in(f, **loop) ** 2
     h_vco = closed_loop_vco(f, **loop) ** 2
     f_ref = 1 / p["t_ref"]

@@ -413,3 +413,17 @@ def test_peak_of_a_response_that_starts_at_its_largest_deviation():
     assert g["peak_time"] == t[0] and g["peak"] == pytest.approx(1.0, abs=1e-3)
     err, _, a, b = compare.compare_responses((t, mono), (t, 1.02 * mono))
     assert err == pytest.approx(100 * (1 - 1 / 1.02), abs=0.5)
+
+
+def test_the_dividers_lag_costs_its_phase_at_the_crossover():
+    """A first-order lag in the feedback path takes atan(2 pi fc lag) from the phase margin
+    and leaves the bandwidth within a few percent; the VCO's phase from the reference keeps
+    the lag out, so at low offsets it still reads N."""
+    p = dict(icp=392e-6, kvco=1.2e8, r=11.25e3, c1=36.8e-12, c2=0.94e-12, n=30, delay=4e-9,
+             memory=(0.94, 80e-9))
+    fc0, pm0 = budget.bandwidth(**p), budget.phase_margin(**p)
+    fc1, pm1 = budget.bandwidth(**p, lag=4.8e-9), budget.phase_margin(**p, lag=4.8e-9)
+    assert fc1 == pytest.approx(fc0, rel=0.03)
+    assert pm0 - pm1 == pytest.approx(math.degrees(math.atan(2 * math.pi * fc1 * 4.8e-9)),
+                                      abs=0.3)
+    assert budget.closed_loop_in(1e4, **p, lag=4.8e-9) == pytest.approx(30, rel=1e-3)

@@ -527,7 +527,8 @@ def bench(figs):
     bws, pms = [], []
     for fx in F_POINTS:
         tag = int(fx / 1e7)
-        lp = dict(icp=icp, kvco=kvco_pt[fx], r=r, c1=c1, c2=c2, n=N, delay=delay, memory=memory)
+        lp = dict(icp=icp, kvco=kvco_pt[fx], r=r, c1=c1, c2=c2, n=N, delay=delay, memory=memory,
+                  lag=tau_l)
         bw = budget.bandwidth(**lp)
         pm = budget.phase_margin(**lp)
         figs[f"bw_mhz_{tag}"] = bw / 1e6
@@ -574,6 +575,7 @@ def bench(figs):
     sigma_fb = math.sqrt(sig["ilfd_buf"] ** 2 + sig["div2"] ** 2 + sig["div5"] ** 2)
     sigma_out = math.sqrt(sig["ilfd_buf"] ** 2 + sig["div2"] ** 2 + sig["drv"] ** 2)
     p = dict(icp=icp, kvco=kvco_pt[4.5e9], r=r, c1=c1, c2=c2, n=N, delay=delay, memory=memory,
+             lag=tau_l,
              t_ref=t_ref, temp_k=temp_k, s_pump_on=s_pump_on, t_on=t_on, vco=s_vco,
              ref_floor_dbc=REF_FLOOR_DBC, sigma_fb=sigma_fb, sigma_out=sigma_out, n_out=N_OUT)
     f, src = budget.phase_noise_by_source(p, f)
