@@ -661,3 +661,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   spur by 1.4 dB, to -58.4 dBc at worst (ss_hot, -40 C). Runs: `signoff sim signoff/hagli.toml
   model --corner tt` (and ss_hot, ff_cold), `pump --corner tt,ss_hot,ff_cold --samples 0 --at
   temp=-40,125` and `lpf --corner tt` on c1da6f6.
+
+## loop (the bench's reading of ngspice's log)
+- **A recovered operating point read as a failure.** Symptom: in the clean-clone CI run on
+  6d3cbb2, bench loop at ff_cold stopped after 546 s on its first whole-deck run: "Dynamic gmin
+  stepping failed; True gmin stepping failed; source stepping failed". Cause: with the retuned
+  filter the deck's DC point at ff_cold needs ngspice's last fallback, the transient operating
+  point, which finished ("Transient op finished successfully") and the run went on to its end;
+  the bench excused a failed stepping only where a later stepping completed. Fix: the transient
+  operating point's success counts as that recovery too (`benches/lib/spice.py`). Run: the next
+  clean-clone CI run.
