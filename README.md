@@ -118,8 +118,8 @@ ss_rc_low (listed in `signoff/pending`, `crossings`).
 ## Commands
 
 The main job, the loop locking at the typical corner (prints its figures and draws
-`docs/plots/lock_tt.png`: vctrl and the phase error at the detector, the settling run and the ten
-transistor cycles; about 45 minutes):
+`docs/plots/lock_tt.png`, vctrl and the phase error at the detector in the settling run and the
+phase step, and `docs/plots/model_vs_transistor_tt.png`; about 40 minutes):
 
     make lock
 
@@ -138,10 +138,9 @@ While designing: `make sim BENCH=vco CORNER=tt` runs one bench at one corner (be
 pump, loop, model, logic, drift, and one per block: bias, pfd, cp, lpf, cml_buf, ilfd_buf, div2,
 div5, div4, align, drv); `make logic` runs the logic bench and the reset test; `make plots` redraws
 the plots; `make crossings` runs each block's shortest bench at the corners that the ranges allow
-beyond the three of sign-off (`docs/crossings.md`, once and outside CI); `make step-compare` runs
-the model against 1.05 us phase and frequency steps of the whole transistor loop at tt, and `make
-whole-loop` the whole transistor loop at tt for 1.3 us (each about an hour, once and outside CI);
-`make clean` removes the build.
+beyond the three of sign-off (`docs/crossings.md`, once and outside CI); `make whole-loop` runs
+the whole transistor loop at tt for 1.3 us (about an hour, once and outside CI); `make clean`
+removes the build.
 
 ## Folders
 

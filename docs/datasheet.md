@@ -136,20 +136,23 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
 
 ## Plots
 
-- `docs/plots/vco_tuning_tt.png`: the VCO's 16 bands over the vctrl window at tt (transistors,
-  the extracted ILFD as the buffer's load; drawn by `benches/plot_vco.py` from bench `vco` of the
-  clean-clone run on 43d12fb; `make plots` redraws it).
+- `docs/plots/vco_tuning_tt.png`: the VCO's bands over the vctrl window at tt (transistors,
+  the ILFD's injection pair as the buffer's load; the bands that bench `vco` runs, drawn by
+  `plots/vco_tuning_tt.py` from the clean-clone run on {COMMIT}; `make plots` redraws it).
 - `docs/plots/lock_tt.png`: vctrl and the phase error at the detector at tt, the settling run
-  (oscillator and dividers behavioural, fitted at tt) and the ten transistor cycles from the
-  closure's worst error (`benches/plot_loop.py` from bench `loop` of the same run; `make lock`).
+  (oscillator and dividers behavioural, fitted at tt; bias, pfd, cp, lpf and align in
+  transistors) and the phase step on the whole transistor deck from the closure's worst error
+  (`plots/lock_tt.py` from bench `loop` of the same run; `make lock`).
 - `docs/plots/phase_noise_tt.png`: the output's phase noise by source at tt (model estimate,
-  `benches/plot_phase_noise.py` from bench `model` of the same run).
+  `plots/phase_noise_tt.py` from bench `model` of the same run).
 - `docs/plots/lock_whole_tt.png`: the whole transistor loop at tt for 1.343 us from the closure's
-  +0.5 ns error, with the ILFD's schematic (`benches/plot_whole.py`, from a scratch run of the
-  whole deck made once outside CI on the netlists of 324adfc, which `make whole-loop` repeats).
+  +0.5 ns error, with the ILFD's schematic and the filter before its retune
+  (`plots/lock_whole_tt.py`, from a scratch run of the whole deck made once outside CI on the
+  netlists of 324adfc; `make whole-loop` runs today's deck, not rerun).
 - `docs/plots/ilfd_layout.png`: the drawn ILFD (`make layout-plot`).
-- `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, a phase
-  step and a frequency step at tt (`make step-compare`, outside CI).
+- `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, the
+  phase step and the frequency step at tt (`plots/model_vs_transistor_tt.py` from bench `loop` of
+  the clean-clone run on {COMMIT}; `make lock`).
 
 ## The divider against the published one
 
@@ -252,5 +255,8 @@ behavioural. These were hand runs of the first issue's blocks at tt with the cor
 
 The ILFD swap failed the same way as the first whole transistor run (`docs/failures.md`, "loop"):
 its locked range lay below 4.5 GHz at the trimmed code. div4 (a 16-minute run, stopped) and vco
-were not swapped one at a time. Bench `loop` now runs every block in transistors for ten
-reference cycles, and its settling run on the behavioural blocks fitted at the corner.
+were not swapped one at a time. The swap script and those first behavioural blocks are gone:
+`benches/loop/loop_swap.py` now writes the settling run's variant of `hagli` (the oscillator and
+the dividers behavioural in the phase domain, `benches/loop/behav.spice`; bias, pfd, cp, lpf and
+align in transistors), and bench `loop` runs every block in transistors for the phase and
+frequency steps of 1 us.
