@@ -41,6 +41,7 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 | div4 | `blocks/div4.spice` | static Johnson divide-by-4 (reference and feedback, for the logic) |
 | align | `blocks/align.spice` | the loop's closure: releases div2, div5 and the feedback div4 on a retimed ILFD edge after a reference edge |
 | drv | `blocks/drv.spice` | tapered inverters into the clock spine (`coils/spine_load.spice`) |
+| hagli | `blocks/hagli.spice` | the top-level subcircuit: every analog block above wired once, with the coils; its ports the IP's pins and the logic's controls |
 | ctrl | `rtl/ctrl.sv` | the sequencer, its counters, loss-of-reference detector and registers |
 
 ## Results
