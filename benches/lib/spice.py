@@ -91,14 +91,12 @@ def run(tag, text, folder=None):
                        stderr=subprocess.STDOUT)
     out = open(log, errors="replace").read() if os.path.exists(log) else ""
     lines = out.splitlines()
-    # a failed stepping that a later stepping or ngspice's transient operating point recovers is
-    # no error (the TSPC nodes float at DC)
-    recovered = ("stepping completed", "transient op finished successfully")
+    # a failed gmin stepping that a later stepping recovers is no error (the TSPC nodes float at DC)
     bad = [ln for i, ln in enumerate(lines)
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
            or "could not find a valid modelname" in ln
            or ("failed" in ln.lower() and not ("stepping failed" in ln.lower() and any(
-               r in x.lower() for x in lines[i + 1:] for r in recovered)))]
+               "stepping completed" in x.lower() for x in lines[i + 1:])))]
     if r.returncode != 0 or bad:
         raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
                            + ("; ".join(bad[:3]) if bad else "see " + log))

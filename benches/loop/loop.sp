@@ -14,7 +14,9 @@ Hagli loop on transistors (bench loop)
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
 .csparam tstopc={tstop}
 .csparam tmaxc={tmax}
-.option method=trap klu
+* sparse, not klu: with klu the operating point fails at ff_cold and its transient fallback
+* drops the .ic on vctrl
+.option method=trap
 
 * one 1.8 V rail for the whole IP, so that its current is the power row's
 Vdd vdd 0 {vdd}

@@ -662,12 +662,14 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   model --corner tt` (and ss_hot, ff_cold), `pump --corner tt,ss_hot,ff_cold --samples 0 --at
   temp=-40,125` and `lpf --corner tt` on c1da6f6.
 
-## loop (the bench's reading of ngspice's log)
-- **A recovered operating point read as a failure.** Symptom: in the clean-clone CI run on
-  6d3cbb2, bench loop at ff_cold stopped after 546 s on its first whole-deck run: "Dynamic gmin
-  stepping failed; True gmin stepping failed; source stepping failed". Cause: with the retuned
-  filter the deck's DC point at ff_cold needs ngspice's last fallback, the transient operating
-  point, which finished ("Transient op finished successfully") and the run went on to its end;
-  the bench excused a failed stepping only where a later stepping completed. Fix: the transient
-  operating point's success counts as that recovery too (`benches/lib/spice.py`). Run: the next
-  clean-clone CI run.
+## loop (the whole deck's operating point at ff_cold)
+- **KLU lost the loop deck's starting vctrl.** Symptom: in the clean-clone CI run on 6d3cbb2,
+  bench loop at ff_cold stopped after 546 s on its first whole-deck run: "Dynamic gmin stepping
+  failed; True gmin stepping failed; source stepping failed", then ngspice's transient operating
+  point finished. Excusing that fallback (dc2601d) showed why it must stay an error: the run then
+  started with vctrl at 0.143 V where its .ic set 0.738 V, and the VCO ran 4.459 GHz, so the next
+  CI run stopped with "4.5 GHz would need vctrl 1.524 V". Cause: the operating point with
+  `.option klu`; the same deck with the default sparse solver completes its source stepping and
+  holds vctrl at 0.7376 V (three 0.2 ns runs of that deck by hand: klu, klu with a .nodeset, and
+  sparse). Fix: the loop decks (loop.sp, loop_behav.sp) solve with sparse, about 20% slower in
+  their transients; the fallback stays an error. Run: bench loop at ff_cold after the fix.
