@@ -23,17 +23,22 @@ steps = [("phase_step", "phase step, feedback {:+.2f} ns at the start"),
          ("freq_step", "frequency step, vctrl started 50 mV high")]
 for col, (tag, title) in enumerate(steps):
     tr = np.loadtxt(os.path.join(run_dir, f"{tag}_traces.txt"))
-    md = np.loadtxt(os.path.join(run_dir, f"{tag}_model_traces.txt"))
+    # a step that the bench could not compare has no model traces: its transistors alone
+    path = os.path.join(run_dir, f"{tag}_model_traces.txt")
+    md = np.loadtxt(path) if os.path.exists(path) else None
     # the transistors' first reference edge on the model's time, as the comparison takes it
     tr[:, 0] -= tr[0, 0] - tr[0, 2]
     for row, (k, scale) in enumerate(((1, 1e3), (2, 1e12))):
         for src, d, style in (("transistors", tr, "-"), ("model", md, "--")):
+            if d is None:
+                continue
             x = d[:, k] - (np.mean(d[int(0.9 * len(d)):, k]) if k == 1 else 0)
             ax[row, col].plot(d[:, 0] * 1e6, x * scale, style, lw=1.2, label=src)
         ax[row, col].grid(alpha=0.3)
     err = tr[0, 2] * 1e9 if tag == "phase_step" else 0.0
-    ax[0, col].set_title(title.format(err) + f"\nlargest error {figs[f'{tag}_err_pct']:.0f}%",
-                         fontsize=9)
+    said = (f"largest error {figs[f'{tag}_err_pct']:.0f}%" if f"{tag}_err_pct" in figs
+            else "not compared: not settled in the record")
+    ax[0, col].set_title(title.format(err) + "\n" + said, fontsize=9)
     ax[1, col].set_xlabel("time from the first reference edge (us)")
 ax[0, 0].set_ylabel("vctrl less its final value (mV)")
 ax[1, 0].set_ylabel("phase error, fb - ref (ps)")

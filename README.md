@@ -46,75 +46,109 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit 43d12fb (2026-12-21), except the rows
-that name another run: transistors are the schematic netlists of `blocks/` with the ILFD's
+Figures from the clean-clone CI run of `.ci/run` on commit dc2601d (2026-12-22), except bench `loop` at ff_cold,
+which stopped there on a deck fault since mended (docs/failures.md, "loop (the whole deck's operating
+point at ff_cold)"): its figures come from `signoff sim signoff/hagli.toml loop --corner ff_cold` on
+9360f8c, which runs the loop decks on the default sparse solver where the CI run's tt and ss_hot
+loop runs used klu (not rerun at tt and ss_hot). In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
 extracted layout in their place (every bench that lists the ILFD simulates its extracted netlist:
-vco, ilfd, pump, model and loop); figures in brackets are the ILFD's schematic, from the
-clean-clone run on 64d58ab; model figures are estimates of the real-number models and the Python
-budget, fitted to the block benches at that corner. Each row at tt, ss_hot and ff_cold; the pump's
-rows at -40 and 125 C as well, the static phase error over 20 mismatch samples too.
+vco, ilfd, pump, model and loop); model figures are estimates of the real-number models and the
+Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and ff_cold; the
+pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch samples too.
 
 | Row (limit) | Source | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
 | VCO lowest frequency (<= 4.40 GHz) | transistors, extracted ILFD | 4.106 | 3.887 | 4.342 | met |
-| VCO highest frequency (>= 4.60 GHz) | transistors, extracted ILFD | 4.917 | 4.691 | 5.164 | met |
+| VCO highest frequency (>= 4.60 GHz) | transistors, extracted ILFD | 4.917 | 4.690 | 5.164 | met |
 | VCO band overlap (>= 1 band) | transistors, extracted ILFD | 1.88 | 1.81 | 1.98 | met |
-| ILFD lock, low edge (<= 4.40 GHz) | extracted layout (schematic) | 4.3961 (4.4197) | 4.3836 (4.3901) | 4.4297 (4.3823) | missed at ff_cold: pending |
-| ILFD lock, high edge (>= 4.60 GHz) | extracted layout (schematic) | 4.6158 (4.5965) | 4.5964 (4.5764) | 4.6365 (4.5372) | missed at ss_hot: pending |
-| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco with the extracted ILFD as load | -62.6 / -63.0 | -59.9 / -60.6 | -64.5 / -63.7 | met, stretch met |
-| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 31.5 / 23.6 | 41.3 / 32.9 | 26.4 / 19.7 | met (216.3 ps at ss_hot, -40 C in the run on 64d58ab, before the replica amplifier's mend) |
-| Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.38 | 0.54 | 0.34 | met, stretch met |
-| Bandwidth, worst of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model | 2.32 | 2.82 | 2.14 | met |
-| Phase margin, worst of the three (>= 55 deg) | model | 65.4 | 65.1 | 60.9 | met |
+| ILFD lock, low edge (<= 4.40 GHz) | extracted layout, 200-period lock test | 4.3975 | 4.3853 | 4.4302 | missed at ff_cold: pending |
+| ILFD lock, high edge (>= 4.60 GHz) | extracted layout, 200-period lock test | 4.6169 | 4.5954 | 4.6353 | missed at ss_hot: pending |
+| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco of band 8 with the ILFD's injection pair as load | -61.2 / -61.6 | -58.4 / -59.2 | -63.1 / -62.3 | met, stretch met |
+| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 31.1 / 23.7 | 41.0 / 32.6 | 26.4 / 19.9 | met |
+| Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.40 | 0.58 | 0.32 | met, stretch met |
+| Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.49 | 3.30 | 2.30 | met |
+| Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 62.0 | 58.5 | 62.0 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | two runs: behavioural settling, fitted at the corner; ten cycles on transistors; extracted ILFD | 0.59 (1.44) | 6e-8 (6e-8) | 0.95 (0.016) | met at every corner (`lock_typical`, `lock_corners`); the whole transistor loop at tt, once outside CI on the ILFD's schematic: 77.2 ppm over its last 1 us (pending `whole_loop`) |
-| Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, ten reference cycles | 25.86 (25.95) | | | met; 27.7 mW over the last 1 us of the whole transistor loop at tt (ILFD's schematic) |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 1.98 | 3.41 | {FF_PPM} | met at every corner (`lock_typical`, `lock_corners`) |
+| VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | {FF_CNT} | met (`lock_count`) |
+| Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | {FF_COR} | met (`lock_correction`) |
+| Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 26.23 | | | met |
 | Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 21 scenarios | | | met |
-| Model against the transistor loop, phase and frequency step (<= 20%) | model and transistors, tt only, outside CI (`make step-compare`) | 45.2 / 10.5 | | | phase step missed on vctrl's settling time, the phase error within 5.7%: pending |
+| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 1 us | 12.1 | 16.1 | {FF_PS} | {PS_ST} |
+| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | {FF_FS} | no figure: the transistors' phase error has not settled within 1% of its peak before the last tenth of the 1 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The ILFD is drawn (`layout/ilfd.tcl`, `make layout`): DRC and LVS clean, 17691 um2, 837 fF of
 wiring, and its own row on the extracted block alone, `ilfd_code_reach` (`signoff/ilfd.toml`):
-+5.09 / +0.21 / +0.16% at tt / ss_hot / ff_cold, met, SIGNOFF PASS for that configuration in the
-clean-clone run on 43d12fb. The extracted ILFD and its schematic of the run on 64d58ab differ in
-more than the layout: the drawn wiring took the tank 7.7% down, so Cf1 and Cf2 were cut, and the
-coil's model now couples its halves (docs/failures.md, ILFD layout). The model's rows, the spur and
-the static phase error read the same on both to the figures shown.
++5.09 / +0.21 / +0.16% at tt / ss_hot / ff_cold, met, SIGNOFF PASS for that configuration in the same run. The
+ILFD's range figures come from the lock test of 200 output periods after settling, no slip and
+within 10 ppm (the 50-period test before it called 4.3961 GHz locked at tt, where a 300 ns run
+slips every 47 ns); they moved by 0.01 to 0.04% with it.
 
 The project's own rows: `drift_window` (vctrl's least margin to the window's edge after a -40 to
-125 C swing in lock, >= 0 V): 0.240 / 0.430 / 0.378 V at tt / ss_hot / ff_cold, met; `ilfd_trim_reach` (trims that fail with the reference at 146.7
-and 153.3 MHz): 0 at every corner, met; `band_search` and `p1_band` (the model's search ends on the
-nearest band, also after the VCO parked on the band furthest from the answer): met at every
-corner; `lock_time_ref_low` and `lock_time_ref_high` (lock from power-up with the reference at
-146.7 and 153.3 MHz, <= 30 us, model): 17.9 / 17.1 us at tt and ss_hot, 21.8 / 17.1 us at ff_cold,
-met.
+125 C swing in lock, >= 0 V): 0.242 / 0.432 / 0.380 V at tt / ss_hot / ff_cold, met;
+`ilfd_trim_reach` (trims that fail with the reference at 146.7 and 153.3 MHz): 0 at every corner,
+met; `band_search` and `p1_band` (the model's search ends on the nearest band, also after the VCO
+parked on the band furthest from the answer): met at every corner; `lock_time_ref_low` and
+`lock_time_ref_high` (lock from power-up with the reference at 146.7 and 153.3 MHz, <= 30 us,
+model): 17.9 / 17.1 us at tt and ss_hot, 21.8 / 17.1 us at ff_cold, met.
 
-The loop bench takes the specification's two runs at every corner: a settling run of 2.3 us from
-the closure's worst phase error with the oscillator and dividers behavioural, fitted to their
-benches at that corner, and ten reference cycles with every block in transistors from the same
-start. The behavioural ILFD cannot unlock, so the bench checks the real one: within the ten
-transistor cycles the transistor run's ILFD must divide by three in every period, and after them
-the settling run's VCO must stay inside the range. On the extracted ILFD the settling run's VCO
-stays inside it by 1.65 / 1.39 / 1.02% at tt / ss_hot / ff_cold, and the transistor run's ILFD
-divides by three throughout at each. The whole transistor loop takes about an hour a corner: 64 minutes for 1.343 us at tt at one
-thread beside the CI run (`make whole-loop`, once and outside CI; 77.2 ppm over its last 1 us,
-0.34 to 1.34 us, with the phase error still returning from its -85 ps undershoot; the ILFD divided
-by three in all 1950 of its periods). The model simulates 4.8 microseconds of loop a CPU second; the
-transistor cycles run at 0.00029 to 0.00039 microseconds a CPU second, and the behavioural settling
-run at 0.0099 (bench `model` and bench `loop` at tt in the clean-clone run on 64d58ab).
+The loop bench takes the specification's two runs at every corner, both on the top-level
+subcircuit `hagli`. The settling run (2.3 us from the closure's worst phase error of 0.5 ns) keeps
+bias, pfd, cp, lpf and align in transistors; the oscillator (VCO, CML buffer, ILFD, ilfd_buf) and
+the dividers are behavioural in the phase domain: the phase is integrated from vctrl through the
+band's tuning curve fitted at the corner, and the dividers' edges come at the divided phase with
+div2's and div5's clock-to-q measured on transistors there. A free-running check holds that
+oscillator within 0.02% of its fit (0.0002% at tt and ss_hot). The whole-transistor runs start from the trimmed code,
+the band found and the vctrl at which the deck's own VCO runs within 0.05% of 4.5 GHz, with the
+reference and its complement through 50 ohm with 100 ps edges and `align` releasing the dividers
+from a request: the phase step (the first feedback edge 0.5 ns from the reference) and the
+frequency step (vctrl 50 mV above the lock point, no phase error), 1 us each, at once. The phase
+step gives `lock_count` (the VCO periods between consecutive feedback edges, every one 30),
+`lock_correction` (vctrl moves the way that shrinks the phase error, and it shrinks over the first
+ten cycles) and the power row; lock_ppm is printed only when both hold, the ILFD divides by three
+in every period of both steps, and the ILFD locks, by the 200-period test, at the settling run's
+lowest and highest VCO frequency. The model is fitted in the same bench (the band's curve moved to
+the deck's own VCO and its slope between the two starts, the pump's current, the filter with the
+vctrl node, the ILFD's range measured beside the steps and its lag from it, the varactors' memory
+from a 50 mV step of the VCO deck) and run from the same starts: `model_phase_step` and
+`model_freq_step` compare the peak, peak time and settling time of vctrl and of the phase error,
+settling taken to 2% of the step's size, or 1% where an extremum of either response lies within
+half a point of 2%. The whole transistor loop at tt was run once outside CI before this
+revision, on the ILFD's schematic (64 minutes for 1.343 us, 77.2 ppm over its last 1 us;
+`make whole-loop` repeats it on today's deck, not rerun).
 
-Plots: `docs/plots/lock_tt.png` (vctrl and the phase error at the detector, bench `loop` at tt),
-`docs/plots/lock_whole_tt.png` (the whole transistor loop at tt, the run above outside CI),
-`docs/plots/model_vs_transistor_tt.png` (model against transistors, phase and frequency steps at
-tt, `make step-compare`), `docs/plots/vco_tuning_tt.png` (the VCO's bands, bench `vco` at tt) and
-`docs/plots/phase_noise_tt.png` (phase noise by source, bench `model` at tt, model estimate) and
-`docs/plots/ilfd_layout.png` (the drawn ILFD, `make layout-plot`). The lock, VCO and phase-noise
-plots are drawn from the folders of the clean-clone run on 43d12fb; `make plots` redraws them. The
-whole transistor loop and the step comparison ran on the ILFD's schematic.
+The VCO's gain as the loop sees it is 0.91 to 0.93 of bench vco's: the varactors put 80 to 110 mV
+peak to peak of 2f0 on vctrl, which the bench's source shorts (docs/failures.md, "vco (its gain in
+the loop)"). Bench model measures it with vctrl through the real filter, the budget takes it with
+the varactors' memory and the ILFD's lag, and the filter was retuned for it: R 11.25 kohm, C1
+36.8 pF, C2 0.30 pF (zero 0.38 MHz, pole 15 MHz with the node's 0.64 pF), where 9.0 kohm and
+29.5 pF left 1.95 MHz at ff_cold.
 
-At the four crossings (`docs/crossings.md`) every block works; the ILFD's range misses 4.40-4.60
-GHz at each, by 9 to 62 MHz, and the CML buffer's input pair exceeds 1.98 V at ff_hot_1v71 and
-ss_rc_low (listed in `signoff/pending`, `crossings`).
+Plots: `docs/plots/lock_tt.png` (vctrl and the phase error at the detector, the settling run and
+the phase step, bench `loop` at tt), `docs/plots/model_vs_transistor_tt.png` (the model against
+the transistors, phase and frequency steps, bench `loop` at tt), `docs/plots/vco_tuning_tt.png`
+(the bands that bench `vco` runs at tt), `docs/plots/phase_noise_tt.png` (phase noise by source,
+bench `model` at tt, model estimate) and `docs/plots/ilfd_layout.png` (the drawn ILFD, `make
+layout-plot`). The first four are drawn from the folders of the clean-clone run on dc2601d; `make
+plots` redraws them. `docs/plots/lock_whole_tt.png` is the whole transistor loop at tt of the run
+outside CI named above.
+
+At the four crossings (`docs/crossings.md`, on the netlists of 64d58ab) every block works; the
+ILFD's range misses 4.40-4.60 GHz at each, by 9 to 62 MHz, and the CML buffer's input pair exceeds
+1.98 V at ff_hot_1v71 and ss_rc_low (listed in `signoff/pending`, `crossings`).
+
+## What CI runs
+
+`.ci/run` installs numpy, pytest and matplotlib and runs `make test`: the measurement, count and
+budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`signoff run
+signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
+the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
+time. The clean-clone run on dc2601d took 56 minutes and 5.73 CPU-hours of bench time on 8
+cores; the loop bench is the longest chain (53 minutes a corner beside the other benches: two
+1 us whole-transistor steps at once, the settling run and the ILFD's runs beside them). The bench loop at ff_cold stopped in that run after 9 minutes; with it whole, and the
+loop decks on sparse (about 20% slower in their transients), CI takes about an hour. The aim of
+30 minutes is not met while the step rows run on transistors at three corners.
 
 ## Commands
 

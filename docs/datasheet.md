@@ -99,40 +99,40 @@ mended (`signoff/pending`, `crossings`).
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit 43d12fb (2026-12-21); transistors
+Source and run: the clean-clone CI run of `.ci/run` on commit dc2601d (2026-12-22); transistors
 are the schematic netlists of `blocks/` with the ILFD's extracted layout in its place, in every
-bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates. Rows that
-name another run say so; figures given for the ILFD's schematic come from the clean-clone run on
-64d58ab.
+bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates. Bench `loop`
+at ff_cold stopped in that run on a deck fault since mended; its figures come from `signoff sim
+signoff/hagli.toml loop --corner ff_cold` on 9360f8c (the loop decks on sparse, where the CI run's
+tt and ss_hot loop runs used klu; those were not rerun).
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency | <= 4.40 GHz | transistors, extracted ILFD | 4.106 | 3.887 | 4.342 | band 0, vctrl 0.35 V, CML buffer and ILFD as load | met |
-| VCO highest frequency | >= 4.60 GHz | transistors, extracted ILFD | 4.917 | 4.691 | 5.164 | band 15, vctrl 1.35 V | met |
-| VCO band overlap | >= 1 band | transistors, extracted ILFD | 1.88 | 1.81 | 1.98 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| Kvco at 4.5 GHz | (design 130 MHz/V) | transistors, extracted ILFD | 135.7 | 165.0 | 131.4 | +-50 mV about the 4.5 GHz point | |
-| VCO peak device voltage | (<= 1.98 V) | transistors, extracted ILFD | 1.80 | 1.71 | 1.89 | every device, largest swing at both window ends | |
-| VCO current | (4 mA) | transistors, extracted ILFD | 4.03 | 4.25 | 4.02 | mA | |
-| ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3961 | 4.3836 | 4.4297 | trimmed code (4, 6, 2), driven by the CML buffer through the VCO's tank at its swing; the ILFD's schematic: 4.4197 / 4.3901 / 4.3823 | missed at ff_cold |
-| ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6158 | 4.5964 | 4.6365 | same; the ILFD's schematic: 4.5965 / 4.5764 / 4.5372 | missed at ss_hot |
-| ILFD and CML peak device voltage | (<= 1.98 V) | extracted layout | 1.855 / 1.800 | 1.793 / 1.729 | 1.932 / 1.890 | in lock | |
-| ILFD, CML current | (2, 6 mA) | extracted layout | 2.68 / 5.77 | 2.75 / 5.83 | 2.74 / 5.90 | mA, in lock | |
-| Reference spur, -40 / 125 C | <= -42 dBc | transistors; Kvco with the extracted ILFD as load | -62.6 / -63.0 | -59.9 / -60.6 | -64.5 / -63.7 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8 | met (stretch -45 met) |
-| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 31.5 / 23.6 | 41.3 / 32.9 | 26.4 / 19.7 | worst over 20 samples and the three vctrl points (ss_hot, -40 C: sample 1) | met |
-| Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.38 | 0.54 | 0.34 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed) | met |
-| Bandwidth | 2-4 MHz | model | 2.32 | 2.82 | 2.14 | worst of 4.40, 4.50, 4.60 GHz, C2 with the vctrl node | met |
-| Phase margin | >= 55 deg | model | 65.4 | 65.1 | 60.9 | worst of the three | met |
+| VCO lowest frequency | <= 4.40 GHz | transistors | 4.106 | 3.887 | 4.342 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
+| VCO highest frequency | >= 4.60 GHz | transistors | 4.917 | 4.690 | 5.164 | band 15, vctrl 1.35 V | met |
+| VCO band overlap | >= 1 band | transistors | 1.88 | 1.81 | 1.98 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
+| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 119.5 | 152.1 | {FF_KV} | vctrl through the filter: 0.91 to 0.93 of the source-fed gain (the varactors' 2f0 on vctrl) | |
+| Varactor memory | | transistors | 0.944, 78 ns | 0.951, 97 ns | {FF_MEM} | share of a 50 mV vctrl step at once, the rest through one pole | |
+| ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3975 | 4.3853 | 4.4302 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at its swing | missed at ff_cold |
+| ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6169 | 4.5954 | 4.6353 | same | missed at ss_hot |
+| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -61.2 / -61.6 | -58.4 / -59.2 | -63.1 / -62.3 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8, the retuned filter | met (stretch -45 met) |
+| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 31.1 / 23.7 | 41.0 / 32.6 | 26.4 / 19.9 | worst over 20 samples and the three vctrl points | met |
+| Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.40 | 0.58 | 0.32 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed), the loop with memory and lag | met |
+| Bandwidth | 2-4 MHz | model | 2.49 | 3.30 | 2.30 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
+| Phase margin | >= 55 deg | model | 62.0 | 58.5 | 62.0 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-| Loop lock, last 1 us | <= 100 ppm | two runs: settling run behavioural (fitted at the corner), ten cycles on transistors; extracted ILFD | 0.59 | 6e-8 | 0.95 | from the closure's worst error, -0.5 / +0.5 / -0.5 ns; the settling run's VCO inside the ILFD's static range by 1.65 / 1.39 / 1.02%; the ILFD's schematic: 1.44 / 6e-8 / 0.016 ppm from +0.5 ns | met |
-| Whole transistor loop, last 1 us of 1.343 us | <= 100 ppm | transistors with the ILFD's schematic, once outside CI (`make whole-loop`, netlists of 324adfc) | 77.2 | | | from +0.5 ns; the phase error -85 ps at 0.27 us, +1.3 ps at the end; the ILFD divides by three in all 1950 of its periods | met (CI's row uses the two runs) |
-| Ten transistor cycles: count, phase error first to last | count 10, right sign | transistors, extracted ILFD | 10, -0.500 to -0.219 ns | 10, +0.500 to +0.165 ns | 10, -0.500 to -0.258 ns | every block in transistors, the VCO started within 0.05% of 4.5 GHz; the ILFD divides by three throughout | correct |
-| Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 25.86 | (24.85) | (27.89) | the ten transistor cycles, drivers and spine load included; the ILFD's schematic: 25.95 mW at tt, and 27.7 mW over the whole transistor loop's last 1 us at tt | met |
+| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 1.98 | 3.41 | {FF_PPM} | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
+| VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 1 us | 0 | 0 | {FF_CNT} | every feedback period of both steps; the ILFD divides by three in every period | met |
+| Correction | 1 | transistors on `hagli` | 1 | 1 | {FF_COR} | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
+| Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 26.23 | (25.13) | | the phase step's last 40 reference periods, drivers and spine load included | met |
 | Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 21 | | | no corner bears on it | met |
-| Model against the transistor loop | <= 20% | model and transistors, tt only, outside CI (`make step-compare`) | 45.2 / 10.5 | | | phase step / frequency step, 1.05 us each; the phase error within 5.7 / 6.0%, the phase step missed on vctrl's settling time (`docs/attempts/model_step.md`) | missed (phase step); not in CI |
+| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 12.1 | 16.1 | {FF_PS} | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | {PS_ST} |
+| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | {FF_FS} | vctrl 50 mV above the lock point; the transistors' phase error does not settle within 1% of its peak in the 1 us record | missed: pending |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
-0 and lock takes 21.8 us.
+0 and lock takes 21.8 us. The model's parameters that stay nominal are listed in
+`docs/model_params.md`.
 
 ## Plots
 

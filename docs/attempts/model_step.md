@@ -114,3 +114,30 @@ The rows stay pending: they run at tt only, outside CI. Running them in CI at th
 takes two 1.05 us whole-deck runs a corner (55 to 57 minutes each at one thread beside one other
 run, plus about 10 minutes of start and block fits), beyond the 30 minutes a corner that CI
 allows.
+
+## Attempt 6: in CI at three corners, bench loop
+
+What changed: the two steps run in bench `loop` at every corner on the top-level `hagli`, 1 us
+each and at once, from the starts that bench finds (the phase step from the closure's 0.5 ns, the
+frequency step from vctrl 50 mV above the lock point). The model is fitted in the same bench: the
+band's curve moved to the deck's own VCO and its slope between the two starts (119.5 MHz/V at tt
+against bench vco's 136), the varactors' memory from a 50 mV step of the VCO deck (`vco.memory`),
+the ILFD's range measured beside the steps and its lag from it (4.8 ns at tt), the pump and the
+filter with the vctrl node. The comparison (`model/compare.py`) takes vctrl and the phase error,
+settling to 2% of the step's size or 1% where an extremum lies within half a point of 2%, and a
+response that starts at its largest deviation peaks in its overshoot. The filter was retuned before
+this run (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF).
+
+| Corner | Phase step: largest error | of which | Frequency step |
+|---|---|---|---|
+| tt | 12.1% | vctrl's (settling) | not settled within 1% in the 1 us record |
+| ss_hot | 16.1% | the phase error's | not settled |
+| ff_cold | {FF_PS}% | | {FF_FS} |
+
+Runs: the clean-clone CI run on dc2601d at tt and ss_hot; `signoff sim signoff/hagli.toml loop
+--corner ff_cold` on 9360f8c at ff_cold. The phase step is met at every corner where it was
+measured. The frequency step gives no figure: after it the transistors' phase error peaks at -58 to
+-64 ps near 90 ns and then creeps back through the filter's zero (R C1 = 414 ns), so the last
+tenth of 1 us is not yet flat and the response has not settled within the band there. A record
+long enough (about 2 us) costs some 30 CPU-minutes a corner more than CI's 75 minutes allow beside
+the other benches; the row stays pending with this analysis.
