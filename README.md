@@ -69,13 +69,13 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.49 | 3.30 | 2.30 | met |
 | Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 62.0 | 58.5 | 62.0 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 1.98 | 3.41 | {FF_PPM} | met at every corner (`lock_typical`, `lock_corners`) |
-| VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | {FF_CNT} | met (`lock_count`) |
-| Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | {FF_COR} | met (`lock_correction`) |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 1.98 | 3.41 | 0.73 | met at every corner (`lock_typical`, `lock_corners`) |
+| VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | 0 | met (`lock_count`) |
+| Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | 1 | met (`lock_correction`) |
 | Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 26.23 | | | met |
 | Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 21 scenarios | | | met |
-| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 1 us | 12.1 | 16.1 | {FF_PS} | {PS_ST} |
-| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | {FF_FS} | no figure: the transistors' phase error has not settled within 1% of its peak before the last tenth of the 1 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
+| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 1 us | 12.1 | 16.1 | 32.4 | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
+| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | 35.5 | not settled at tt and ss_hot; 35.5% at ff_cold (vctrl's): the transistors' phase error has not settled within 1% of its peak before the last tenth of the 1 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The ILFD is drawn (`layout/ilfd.tcl`, `make layout`): DRC and LVS clean, 17691 um2, 837 fF of
@@ -146,8 +146,8 @@ signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, s
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
 time. The clean-clone run on dc2601d took 56 minutes and 5.73 CPU-hours of bench time on 8
 cores; the loop bench is the longest chain (53 minutes a corner beside the other benches: two
-1 us whole-transistor steps at once, the settling run and the ILFD's runs beside them). The bench loop at ff_cold stopped in that run after 9 minutes; with it whole, and the
-loop decks on sparse (about 20% slower in their transients), CI takes about an hour. The aim of
+1 us whole-transistor steps at once, the settling run and the ILFD's runs beside them). Bench loop at ff_cold stopped in that run after 9 minutes; run alone on 9360f8c, with the loop
+decks on sparse, it took 59 minutes and 2.1 CPU-hours, so the whole CI comes near an hour or more. The aim of
 30 minutes is not met while the step rows run on transistors at three corners.
 
 ## Commands

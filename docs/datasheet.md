@@ -111,8 +111,8 @@ tt and ss_hot loop runs used klu; those were not rerun).
 | VCO lowest frequency | <= 4.40 GHz | transistors | 4.106 | 3.887 | 4.342 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
 | VCO highest frequency | >= 4.60 GHz | transistors | 4.917 | 4.690 | 5.164 | band 15, vctrl 1.35 V | met |
 | VCO band overlap | >= 1 band | transistors | 1.88 | 1.81 | 1.98 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 119.5 | 152.1 | {FF_KV} | vctrl through the filter: 0.91 to 0.93 of the source-fed gain (the varactors' 2f0 on vctrl) | |
-| Varactor memory | | transistors | 0.944, 78 ns | 0.951, 97 ns | {FF_MEM} | share of a 50 mV vctrl step at once, the rest through one pole | |
+| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 119.5 | 152.1 | 116.1 | vctrl through the filter: 0.91 to 0.93 of the source-fed gain (the varactors' 2f0 on vctrl) | |
+| Varactor memory | | transistors | 0.944, 78 ns | 0.951, 97 ns | 0.947, 103 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
 | ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3975 | 4.3853 | 4.4302 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at its swing | missed at ff_cold |
 | ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6169 | 4.5954 | 4.6353 | same | missed at ss_hot |
 | Reference spur, -40 / 125 C | <= -42 dBc | transistors | -61.2 / -61.6 | -58.4 / -59.2 | -63.1 / -62.3 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8, the retuned filter | met (stretch -45 met) |
@@ -121,13 +121,13 @@ tt and ss_hot loop runs used klu; those were not rerun).
 | Bandwidth | 2-4 MHz | model | 2.49 | 3.30 | 2.30 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
 | Phase margin | >= 55 deg | model | 62.0 | 58.5 | 62.0 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 1.98 | 3.41 | {FF_PPM} | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
-| VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 1 us | 0 | 0 | {FF_CNT} | every feedback period of both steps; the ILFD divides by three in every period | met |
-| Correction | 1 | transistors on `hagli` | 1 | 1 | {FF_COR} | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
+| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 1.98 | 3.41 | 0.73 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
+| VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 1 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
+| Correction | 1 | transistors on `hagli` | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
 | Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 26.23 | (25.13) | | the phase step's last 40 reference periods, drivers and spine load included | met |
 | Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 21 | | | no corner bears on it | met |
-| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 12.1 | 16.1 | {FF_PS} | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | {PS_ST} |
-| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | {FF_FS} | vctrl 50 mV above the lock point; the transistors' phase error does not settle within 1% of its peak in the 1 us record | missed: pending |
+| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 12.1 | 16.1 | 32.4 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
+| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | 35.5 | vctrl 50 mV above the lock point; at tt and ss_hot the transistors' phase error does not settle within 1% of its peak in the 1 us record | missed: pending |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code

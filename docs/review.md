@@ -75,16 +75,16 @@ and their results come with that issue.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| E1 the settling run makes the pump, detector, filter and bias behavioural | rows `lock_typical`, `lock_corners` on the settling run with bias, pfd, cp, lpf and align in transistors and a phase-domain oscillator (bench `loop`) | Bench `loop`'s settling run keeps bias, pfd, cp, lpf and align in transistors (on `hagli`, the oscillator and dividers behavioural in the phase domain): lock_ppm 1.98 / 3.41 at tt / ss_hot (clean-clone run on dc2601d), {FF_PPM} at ff_cold (`signoff sim` on 9360f8c): met |
-| E2 the ten transistor cycles count edges in a window; ideal closure and reference | rows `lock_count` (`loop.vco_count_err`) and `lock_correction` (`loop.correction_ok`); the transistor run on `hagli` with `align` in transistors and the reference through 50 ohm; a known-answer test of the count on synthetic edges (`tests/`) | vco_count_err 0 and correction_ok 1 at tt and ss_hot (clean-clone run on dc2601d) and ff_cold ({FF_CNT}, {FF_COR}; `signoff sim` on 9360f8c); `tests/test_count.py` reads 1 for /29 and /31: met |
+| E1 the settling run makes the pump, detector, filter and bias behavioural | rows `lock_typical`, `lock_corners` on the settling run with bias, pfd, cp, lpf and align in transistors and a phase-domain oscillator (bench `loop`) | Bench `loop`'s settling run keeps bias, pfd, cp, lpf and align in transistors (on `hagli`, the oscillator and dividers behavioural in the phase domain): lock_ppm 1.98 / 3.41 at tt / ss_hot (clean-clone run on dc2601d), 0.73 at ff_cold (`signoff sim` on 9360f8c): met |
+| E2 the ten transistor cycles count edges in a window; ideal closure and reference | rows `lock_count` (`loop.vco_count_err`) and `lock_correction` (`loop.correction_ok`); the transistor run on `hagli` with `align` in transistors and the reference through 50 ohm; a known-answer test of the count on synthetic edges (`tests/`) | vco_count_err 0 and correction_ok 1 at tt and ss_hot (clean-clone run on dc2601d) and ff_cold (0, 1; `signoff sim` on 9360f8c); `tests/test_count.py` reads 1 for /29 and /31: met |
 | E3 the ILFD's lock test judges 50 periods | rows `ilfd_lock_low`, `ilfd_lock_high`; the lock test of 200 output periods, no slip, 10 ppm (`measure`), with known-answer tests on a slipping waveform (`tests/test_measure.py`) | Bench `ilfd` with `measure.injection_locked` (at least 200 output periods after 40 ns of settling, the phase within 0.1 of an output period of its mean, within 10 ppm; known-answer tests on locked, slipping, 20 ppm off, short and garbled inputs in `tests/test_measure.py`), each edge from the slips' rates of two short runs and then whole runs 0.05% apart: 4.3975-4.6169 / 4.3853-4.5954 / 4.4302-4.6353 GHz at tt / ss_hot / ff_cold in the clean-clone run on dc2601d (0.01 to 0.04% from the 50-period test's figures); missed at ff_cold (low) and ss_hot (high): pending |
-| E4 the behavioural VCO runs 0.167% below its fit | bench `loop` prints the behavioural oscillator's free-running error against its fit and fails beyond 0.02% | settle_vco_err_pct 0.0002% at tt and ss_hot (clean-clone run on dc2601d), {FF_VERR}% at ff_cold: met |
+| E4 the behavioural VCO runs 0.167% below its fit | bench `loop` prints the behavioural oscillator's free-running error against its fit and fails beyond 0.02% | settle_vco_err_pct 0.0002% at tt and ss_hot (clean-clone run on dc2601d), 0.0001% at ff_cold: met |
 | E5 junction areas and wire loads missing in pfd, cp, bias, ilfd_buf, drv | rows `static_phase_error`, `ref_spur`, `jitter` rerun | carried by the next issue |
 | E6 the model's ILFD pull and other parameters nominal | rows `band_search`, `p1_band`; bench `model` fits every parameter that a row depends on at the corner (`docs/model_params.md` lists what stays nominal) | Bench `model` fits at the corner the ILFD's trim-state and injected frequencies of every code, the detector's, the chain's and div4's delays, the pump's current, leakage, hold voltage and hold resistance, the window comparators' trip points, the VCO's gain through the filter, the varactors' memory and the ILFD's range and lag; `docs/model_params.md` lists what stays nominal and why. `band_search` and `p1_band` met at three corners in the clean-clone run on dc2601d |
 | E7 benches drive and load with typed-in values | the rows of benches `ilfd`, `ilfd_alone`, `cml_buf` | carried by the next issue |
 | E8 the spur takes band 8's Kvco at every corner | row `ref_spur` | carried by the next issue |
 | E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on dc2601d took 3387 s (56 minutes) and 5.73 CPU-hours of bench time, with bench loop at ff_cold stopped after 9 minutes on a deck fault since mended; bench loop took 53 minutes a corner beside the others, vco 1 to 1.5 minutes (26 runs, was 52), ilfd 10 to 13 (9 to 10 runs), model about 20, a pump sample 20 to 45 s. A whole run on the mended code is left to the submission's CI |
-| E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop`'s settling run keeps bias, pfd, cp, lpf and align in transistors (on `hagli`, the oscillator and dividers behavioural in the phase domain): lock_ppm 1.98 / 3.41 at tt / ss_hot (clean-clone run on dc2601d), {FF_PPM} at ff_cold (`signoff sim` on 9360f8c): met0 |
+| E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 1 us phase and frequency steps on transistors: phase step 12.1 / 16.1 / 32.4% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.5% at ff_cold (clean-clone run on dc2601d; ff_cold by `signoff sim` on 9360f8c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
 | E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | carried by the next issue; the figures with the new lock test: 4.4302 GHz low at ff_cold, 4.5954 GHz high at ss_hot (clean-clone run on dc2601d) |
 | E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage; `make crossings` rerun | carried by the next issue |
 | E13 a reference lost during the closure sets no `los` | a logic-bench scenario of its own | carried by the next issue (pending `los_close`) |

@@ -132,12 +132,15 @@ this run (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF).
 |---|---|---|---|
 | tt | 12.1% | vctrl's (settling) | not settled within 1% in the 1 us record |
 | ss_hot | 16.1% | the phase error's | not settled |
-| ff_cold | {FF_PS}% | | {FF_FS} |
+| ff_cold | 32.4% | vctrl's | 35.5% (vctrl's; the phase error's 6.3%) |
 
 Runs: the clean-clone CI run on dc2601d at tt and ss_hot; `signoff sim signoff/hagli.toml loop
---corner ff_cold` on 9360f8c at ff_cold. The phase step is met at every corner where it was
-measured. The frequency step gives no figure: after it the transistors' phase error peaks at -58 to
--64 ps near 90 ns and then creeps back through the filter's zero (R C1 = 414 ns), so the last
-tenth of 1 us is not yet flat and the response has not settled within the band there. A record
-long enough (about 2 us) costs some 30 CPU-minutes a corner more than CI's 75 minutes allow beside
-the other benches; the row stays pending with this analysis.
+--corner ff_cold` on 9360f8c at ff_cold. The phase step is met at tt and ss_hot and missed at
+ff_cold, on vctrl's response (its phase error within 13.4%). At tt and ss_hot the frequency step
+gives no figure: after it the transistors' phase error peaks at -58 to -64 ps near 90 ns and then
+creeps back through the filter's zero (R C1 = 414 ns), so the last tenth of 1 us is not yet flat and
+the response has not settled within the band there; at ff_cold it reads 35.5%, again on vctrl (the
+phase error within 6.3%). A record long enough (about 2 us) costs some 30 CPU-minutes a corner more
+than CI's 75 minutes allow beside the other benches. Both rows stay pending with this analysis and
+their best figures; the next suspect is vctrl's own response, where the model and the transistors
+part most.
