@@ -207,7 +207,7 @@ def step_error(kind, params_path, start, traces_path, out_dir):
     """The model's response against the transistors' for one step (kind: phase_step or
     freq_step): the model run from the transistors' start (closed_traces), both read one row a
     feedback edge from the first reference edge. traces_path: the bench's traces (t_s vctrl_v
-    phase_err_s, one row a feedback edge, t from the run's start). Returns figures named
+    phase_err_s, one row a feedback edge, t from any origin). Returns figures named
     KIND_..., the largest error first."""
     t, v, e = read_closed(traces_path)
     # the first reference edge: the one nearest the first feedback edge
