@@ -77,6 +77,46 @@ def before_end(text, extra, what="the deck"):
     return head + "\n" + extra + sep + tail
 
 
+def source_nodes(text):
+    """The nodes of a deck's top-level voltage sources (V lines, B lines with V=)."""
+    nodes, depth = set(), 0
+    for ln in text.split("\n"):
+        s = ln.split()
+        if not s:
+            continue
+        if s[0].lower() == ".subckt":
+            depth += 1
+        elif s[0].lower() == ".ends":
+            depth -= 1
+        elif depth == 0 and len(s) > 2 and (s[0][0] in "vV" or (
+                s[0][0] in "bB" and "v=" in ln.lower().replace(" ", ""))):
+            nodes.update(n.lower() for n in s[1:3])
+    return nodes
+
+
+def read_point(path):
+    """The first point of an ngspice raw file written with filetype=ascii: {vector: value}."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file (the simulation wrote nothing)")
+    lines = open(path, errors="replace").read().split("\n")
+    try:
+        n = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        at = lines.index("Variables:")
+        names = [lines[at + 1 + k].split("\t")[2] for k in range(n)]
+        vals = []
+        for ln in lines[lines.index("Values:") + 1:]:
+            s = ln.split()
+            if s:
+                vals.append(float(s[-1]))
+            if len(vals) == n:
+                break
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii raw file that can be read")
+    if len(vals) != n:
+        raise MeasureError(f"{path}: {len(vals)} values for {n} vectors")
+    return dict(zip(names, vals))
+
+
 def run(tag, text, folder=None):
     """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
     and return the folder. Any ngspice error, a non-zero exit or a failed measure raises

@@ -42,12 +42,14 @@ NBEFORE = 7                  # reference edges up to the one that arms align, ju
 FIRST_RUN_S = 49.5e-9        # the feedback's first edge comes near the 8th reference edge
 MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
 CYCLES = 10                  # reference cycles that show the count and the correction
-STEP_S = 1.0e-6              # each step from its first reference edge: 2% settling near 0.9 us
+STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
+                             # to its band in 0.44 to 0.66 us at the three corners of 1 us runs
 TARM_S = 5e-9                # settling run: the reference's edge that arms align
 FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after its release
 VCO_FIT_PCT = 0.02
 FREQ_STEP_V = 0.05
-POWER_CYCLES = 40            # the power row's reference periods, at the phase step's end
+POWER_CYCLES = 40
+KLU = ".option method=trap klu"            # the power row's reference periods, at the phase step's end
 
 
 def timed(fig, key, fn, *args):
@@ -107,50 +109,59 @@ def hagli_deck(tag, **params):
     return text
 
 
-def transistor_start(tag, band, code, vctrl0, kvco, folder=None):
-    """First runs up to the feedback's first edge: the VCO's own frequency in the whole deck
-    over 36 cycles before the request, the mean vctrl over them, the ILFD's clock (a third of it
-    once locked), and the closure as align makes it, the first feedback edge against the
-    reference edge it meets. The VCO here runs off the vco bench's curve by a few tenths of a
-    percent, so vctrl0 is corrected by Kvco until the VCO runs within 0.05% of N x FREF, in two
-    more runs at most (kvco None: no correction, a frequency step)."""
+def operating_point(tag, text, folder):
+    """The .nodeset lines that start the deck's klu run at its transient operating point, found
+    by the same deck on sparse up to its first time point: klu's own operating point fails at
+    ff_cold (docs/failures.md). A nodeset is a first guess, the solution stays the deck's. Nodes
+    that a top-level source fixes stay out (a nodeset on them stops klu, 'out of memory'), as do
+    the devices' internal nodes."""
+    if text.count(KLU) != 1 or text.count(".control") != 1:
+        raise measure.MeasureError(f"{tag}: the deck has no single '{KLU}' and .control block")
+    head, _, rest = text.partition(".control")
+    _, _, tail = rest.partition(".endc")
+    op = head.replace(KLU, ".option method=trap") + (
+        f".control\nset num_threads=1\nset filetype=ascii\ntran 1p 1p\n"
+        f"write {tag}_op.raw all\n.endc") + tail
+    op = "\n".join(ln for ln in op.split("\n") if not ln.lower().startswith(".meas"))
+    spice.run(f"{tag}_op", op, folder)
+    point = spice.read_point(os.path.join(folder, f"{tag}_op.raw"))
+    if point.get("time") != 0.0:
+        raise measure.MeasureError(f"{tag}_op: its first point is not at time 0")
+    fixed = spice.source_nodes(text) | {"0"}
+    lines = [f"+ {k}={v:.9g}" for k, v in point.items()
+             if k.startswith("v(") and "#" not in k and k[2:-1] not in fixed]
+    if not any(k == "v(xhagli.vctrl)" for k, _ in (ln[2:].split("=") for ln in lines)):
+        raise measure.MeasureError(f"{tag}_op: no vctrl in the operating point")
+    return ".nodeset\n" + "\n".join(lines)
+
+
+def first_run(name, band, code, vctrl0, folder=None):
+    """One run of the whole deck up to the feedback's first edge: the VCO's own frequency over
+    36 cycles before the request, the mean vctrl over them, the ILFD's clock (a third of it once
+    locked), and the closure as align makes it, the first feedback edge against the reference
+    edge it meets; with the run's operating point as a nodeset, for the steps from it."""
     d = folder or spice.workdir()
     vdd = spice.corner()["vdd"]
     trq = TREF0 + (NBEFORE - 1.5) * T_REF + 0.5e-9
-    sim_s = 0.0
-    tried = []
-    for k in range(3):
-        if k:
-            # the deck's own slope once two runs give it (a secant), the bench's before
-            if len(tried) > 1 and abs(tried[-1][0] - tried[-2][0]) > 2e-3:
-                kvco = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            vctrl0 += (N * FREF - f_vco) / kvco
-            if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
-                raise measure.MeasureError(f"{tag}: the VCO runs {f_vco / 1e9:.4f} GHz; 4.5 GHz "
-                                           f"would need vctrl {vctrl0:.3f} V, outside the window")
-        name = f"{tag}_first{k}"
-        spice.run(name, hagli_deck(name, tstop=FIRST_RUN_S, band=band, code=code,
-                                   vctrl0=f"{vctrl0:.4f}"), d)
-        sim_s += FIRST_RUN_S
-        v = measure.read_values(os.path.join(d, f"{name}.log"),
-                                ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
-        if not MEAS_S < v["t_vco_a"] < v["t_vco_b"] < trq:
-            raise measure.MeasureError(f"{name}: the VCO's 36 cycles do not fall before the "
-                                       f"request ({v['t_vco_a']:.3e}-{v['t_vco_b']:.3e} s)")
-        f_vco = 36 / (v["t_vco_b"] - v["t_vco_a"])
-        f_clk3 = 36 / (v["t_clk_b"] - v["t_clk_a"])
-        if abs(f_clk3 / f_vco - 1) > 1e-4:
-            raise measure.MeasureError(f"{name}: the ILFD is not locked before the request "
-                                       f"(3 x its clock {f_clk3 / 1e9:.4f} GHz, the VCO "
-                                       f"{f_vco / 1e9:.4f} GHz)")
-        t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
-        w = (t >= v["t_vco_a"]) & (t <= v["t_vco_b"])
-        v_mean = float(np.trapezoid(vctrl[w], t[w]) / (t[w][-1] - t[w][0]))
-        print(f"{name}: vctrl0 {vctrl0:.4f} V, mean {v_mean:.4f} V: the VCO {f_vco / 1e9:.5f} "
-              f"GHz, 3 x the ILFD clock {f_clk3 / 1e9:.5f} GHz", file=sys.stderr)
-        tried.append((v_mean, f_vco))
-        if kvco is None or abs(f_vco / (N * FREF) - 1) < 5e-4:
-            break
+    text = hagli_deck(name, tstop=FIRST_RUN_S, band=band, code=code, vctrl0=f"{vctrl0:.4f}")
+    nodeset = operating_point(name, text, d)
+    spice.run(name, spice.before_end(text, nodeset), d)
+    v = measure.read_values(os.path.join(d, f"{name}.log"),
+                            ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
+    if not MEAS_S < v["t_vco_a"] < v["t_vco_b"] < trq:
+        raise measure.MeasureError(f"{name}: the VCO's 36 cycles do not fall before the "
+                                   f"request ({v['t_vco_a']:.3e}-{v['t_vco_b']:.3e} s)")
+    f_vco = 36 / (v["t_vco_b"] - v["t_vco_a"])
+    f_clk3 = 36 / (v["t_clk_b"] - v["t_clk_a"])
+    if abs(f_clk3 / f_vco - 1) > 1e-4:
+        raise measure.MeasureError(f"{name}: the ILFD is not locked before the request "
+                                   f"(3 x its clock {f_clk3 / 1e9:.4f} GHz, the VCO "
+                                   f"{f_vco / 1e9:.4f} GHz)")
+    t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(d, f"{name}.txt"), 4)
+    w = (t >= v["t_vco_a"]) & (t <= v["t_vco_b"])
+    v_mean = float(np.trapezoid(vctrl[w], t[w]) / (t[w][-1] - t[w][0]))
+    print(f"{name}: vctrl0 {vctrl0:.4f} V, mean {v_mean:.4f} V: the VCO {f_vco / 1e9:.5f} "
+          f"GHz, 3 x the ILFD clock {f_clk3 / 1e9:.5f} GHz", file=sys.stderr)
 
     # the closure: one release after the request, one feedback edge, at the reference edge
     # after the one that armed align
@@ -168,19 +179,59 @@ def transistor_start(tag, band, code, vctrl0, kvco, folder=None):
                                    f"{t_ref * 1e9:.3f} ns, not the one after align's arming")
     print(f"{name}: released at {rel[0] * 1e9:.3f} ns, the first feedback edge "
           f"{err[0] * 1e12:+.1f} ps from the reference", file=sys.stderr)
-    return {"vctrl0": vctrl0, "f_vco": f_vco, "closure_err": float(err[0]),
-            "t_release": float(rel[0]), "t_ref": float(t_ref), "sim_s": sim_s}
+    return {"vctrl0": vctrl0, "v_mean": v_mean, "f_vco": f_vco, "closure_err": float(err[0]),
+            "t_release": float(rel[0]), "t_ref": float(t_ref), "nodeset": nodeset,
+            "sim_s": FIRST_RUN_S}
+
+
+def transistor_starts(tag, band, code, vctrl0, kvco, other=None, offset=0.0):
+    """The whole deck's start for tag: vctrl0 corrected by Kvco until the VCO runs within 0.05%
+    of N x FREF, in two more runs at most (the deck's VCO runs off the vco bench's curve by a few
+    tenths of a percent). With other, the start of a second step offset volts above it, run
+    beside each correction (and after the first run where that needs none). Returns the two
+    starts (the second None without other) and the time simulated."""
+    tried, sim_s = [], 0.0
+    with spice.pool(2) as pool:
+        beside = None
+        for k in range(3):
+            if k:
+                # the deck's own slope once two runs give it (a secant), the bench's before
+                if len(tried) > 1 and abs(tried[-1]["v_mean"] - tried[-2]["v_mean"]) > 2e-3:
+                    kvco = ((tried[-1]["f_vco"] - tried[-2]["f_vco"])
+                            / (tried[-1]["v_mean"] - tried[-2]["v_mean"]))
+                vctrl0 += (N * FREF - tried[-1]["f_vco"]) / kvco
+                if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
+                    raise measure.MeasureError(
+                        f"{tag}: the VCO runs {tried[-1]['f_vco'] / 1e9:.4f} GHz; 4.5 GHz would "
+                        f"need vctrl {vctrl0:.3f} V, outside the window")
+                if other:
+                    beside = pool.submit(first_run, f"{other}_first{k}", band, code,
+                                         vctrl0 + offset)
+            tried.append(first_run(f"{tag}_first{k}", band, code, vctrl0))
+            sim_s += FIRST_RUN_S
+            if abs(tried[-1]["f_vco"] / (N * FREF) - 1) < 5e-4:
+                break
+            if beside is not None:
+                beside.result()
+                sim_s += FIRST_RUN_S
+                beside = None
+        second = None
+        if other:
+            second = (beside.result() if beside is not None
+                      else first_run(f"{other}_first{k}", band, code, vctrl0 + offset))
+            sim_s += FIRST_RUN_S
+    return tried[-1], second, sim_s
 
 
 def step_deck(tag, band, code, start, start_err, span_s):
-    """The whole deck from a start: the reference's edges from the closure's on come late by
-    what turns the closure's own error into start_err (positive: feedback late). Returns the
-    deck and the time of that reference edge."""
+    """The whole deck from a start, at the start's operating point: the reference's edges from
+    the closure's on come late by what turns the closure's own error into start_err (positive:
+    feedback late). Returns the deck and the time of that reference edge."""
     tjump = start["closure_err"] - start_err
     t_ref = start["t_ref"] + tjump
     text = hagli_deck(tag, tstop=f"{t_ref + span_s + 1e-9:.6e}", tjump=f"{tjump:.6e}", band=band,
                       code=code, vctrl0=f"{start['vctrl0']:.4f}")
-    return text, t_ref
+    return spice.before_end(text, start["nodeset"]), t_ref
 
 
 def simulate(tag, text):
@@ -352,15 +403,10 @@ def run():
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
     figs.update(trim_code=code, band=band)
 
-    # fits at this corner
+    # the whole deck's starts: the vctrl that gives 4.5 GHz there, and 50 mV above it for the
+    # frequency step; the behavioural VCO takes the same offset from the vco bench's curve
     vctrl0, f0, k1, k2 = tuning_fit(band)
-    icp = pump_current(vctrl0)
-    r_lpf, c1, c2 = lpf.lpf_values("loop_lpf_ac")
-    c_node = lpf.node_capacitance(band, vctrl0, "loop_lpf_node")
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
-    figs.update(vctrl0_v=vctrl0, kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6, r_kohm=r_lpf / 1e3,
-                c1_pf=c1 * 1e12, c2_total_pf=(c2 + c_node) * 1e12,
-                fc_mhz=icp * r_lpf * kvco / (2 * math.pi * N) / 1e6)
 
     # the closure's first phase error, its worse sign for the ILFD: the locked range is centred
     # on the trim-state frequency, so 4.5 GHz below 3 f_free lies nearer the low edge, which a
@@ -370,21 +416,19 @@ def run():
         raise measure.MeasureError("the closure does not divide by 30 or does not reset")
     sign = -1.0 if 3 * f_free > N * FREF else 1.0
     start_err = sign * max(-e_min, e_max, START_ERR_MIN)
-    figs.update(first_err_min_ns=e_min * 1e9, first_err_max_ns=e_max * 1e9,
-                release_margin_ns=margin * 1e9, start_err_ns=start_err * 1e9)
+    figs.update(vctrl0_v=vctrl0, kvco_mhz_per_v=kvco / 1e6, first_err_min_ns=e_min * 1e9,
+                first_err_max_ns=e_max * 1e9, release_margin_ns=margin * 1e9,
+                start_err_ns=start_err * 1e9)
 
-    # the whole deck's starts: the vctrl that gives 4.5 GHz there, then 50 mV above it; the
-    # behavioural VCO takes the same offset from the vco bench's curve
-    start = timed(figs, "start", transistor_start, "phase_step", band, code, vctrl0, kvco)
+    start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
+                               vctrl0, kvco, "freq_step", FREQ_STEP_V)
     vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
     f0 += f_tr - f_curve
     figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
                 vco_deck_offset_pct=100 * (f_tr / f_curve - 1),
-                closure_err_deck_ns=start["closure_err"] * 1e9)
-    fs_start = timed(figs, "freq_step_start", transistor_start, "freq_step", band, code,
-                     vctrl_tr + FREQ_STEP_V, None)
-    figs.update(fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
+                closure_err_deck_ns=start["closure_err"] * 1e9,
+                fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
                 fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9)
 
     # the two steps on transistors, at once, each in its own folder
@@ -393,7 +437,14 @@ def run():
     with spice.pool(2) as pool:
         jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
-        # meanwhile the settling run, behavioural, fitted here
+        # meanwhile the pump's and the filter's fits, then the settling run, behavioural,
+        # fitted here
+        icp = pump_current(vctrl_tr)
+        r_lpf, c1, c2 = lpf.lpf_values("loop_lpf_ac")
+        c_node = lpf.node_capacitance(band, vctrl_tr, "loop_lpf_node")
+        figs.update(icp_ua=icp * 1e6, r_kohm=r_lpf / 1e3, c1_pf=c1 * 1e12,
+                    c2_total_pf=(c2 + c_node) * 1e12,
+                    fc_mhz=icp * r_lpf * kvco / (2 * math.pi * N) / 1e6)
         fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r_lpf:.5e}", lpf_c1=f"{c1:.5e}",
                    lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
                    vco_k2=f"{k2:.6e}")

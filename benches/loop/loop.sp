@@ -14,9 +14,9 @@ Hagli loop on transistors (bench loop)
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}
 .csparam tstopc={tstop}
 .csparam tmaxc={tmax}
-* sparse, not klu: with klu the operating point fails at ff_cold and its transient fallback
-* drops the .ic on vctrl
-.option method=trap
+* klu from a nodeset: klu's own operating point fails at ff_cold, so the bench finds it on
+* sparse first and gives it as the nodeset (loop.py, operating_point)
+.option method=trap klu
 
 * one 1.8 V rail for the whole IP, so that its current is the power row's
 Vdd vdd 0 {vdd}

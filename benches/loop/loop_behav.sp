@@ -15,9 +15,7 @@ Hagli loop settling run, oscillator and dividers behavioural (bench loop)
 .param treq={tarm-0.5/fref+0.5n}
 .csparam tstopc={tstop}
 .csparam tmaxc={tmax}
-* sparse, not klu: with klu the operating point fails at ff_cold and its transient fallback
-* drops the .ic on vctrl
-.option method=trap
+.option method=trap klu
 
 * one 1.8 V rail for the whole IP
 Vdd vdd 0 {vdd}

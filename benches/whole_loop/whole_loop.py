@@ -67,7 +67,7 @@ def main():
     vctrl0, _, k1, k2 = loop.tuning_fit(band)
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
     start_err = (-1.0 if 3 * f_free > loop.N * loop.FREF else 1.0) * loop.START_ERR_MIN
-    start = loop.transistor_start("whole", band, code, vctrl0, kvco)
+    start, _, _ = loop.transistor_starts("whole", band, code, vctrl0, kvco)
     span = CYCLES * loop.T_REF
     text, t_ref = loop.step_deck("whole", band, code, start, start_err, span)
     loop.spice.run("whole", text)

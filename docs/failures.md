@@ -673,3 +673,15 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   holds vctrl at 0.7376 V (three 0.2 ns runs of that deck by hand: klu, klu with a .nodeset, and
   sparse). Fix: the loop decks (loop.sp, loop_behav.sp) solve with sparse, about 20% slower in
   their transients; the fallback stays an error. Run: bench loop at ff_cold after the fix.
+- **Sparse put the loop bench, and CI, over time.** Symptom: the CI run of the sparse fix took
+  4757 s, over the 75 minutes of issue 13; bench loop at ff_cold alone took 59 minutes, its two
+  1 us steps 2591 and 2532 CPU-s. Cause: the whole deck's transients on sparse. Fix: the whole
+  deck (loop.sp) solves with klu from a nodeset, its operating point found first by the same
+  deck on sparse up to its first time point (a 16 s run), the nodes that a top-level source fixes
+  left out: a nodeset on those stopped klu with "doAnalyses: out of memory". Checked by hand at
+  ff_cold on the deck of phase_step_first1 (vctrl 0.5887 V, 49.5 ns): the same 11379 time points
+  as sparse, waveforms within 27 uV, the same four measures to six digits, 50 s against 66 s
+  beside each other. The settling deck (loop_behav.sp) finds its own operating point with klu at
+  ff_cold (dynamic gmin stepping, as sparse), its first 15 ns run on the same time points as
+  sparse, its voltages within 3 uV and its supply current within 67 uA at the edges, and solves
+  with klu again. Run: bench loop at tt and ff_cold after the fix.
