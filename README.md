@@ -46,11 +46,8 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit dc2601d (2026-12-22), except bench `loop` at ff_cold,
-which stopped there on a deck fault since mended (docs/failures.md, "loop (the whole deck's operating
-point at ff_cold)"): its figures come from `signoff sim signoff/hagli.toml loop --corner ff_cold` on
-9360f8c, which runs the loop decks on the default sparse solver where the CI run's tt and ss_hot
-loop runs used klu (not rerun at tt and ss_hot). In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
+Figures from the clean-clone CI run of `.ci/run` on commit ea7fe4c (2026-12-22, 3621 s, SIGNOFF
+OPEN with every failure on `signoff/pending`). In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
 extracted layout in their place (every bench that lists the ILFD simulates its extracted netlist:
 vco, ilfd, pump, model and loop); model figures are estimates of the real-number models and the
 Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and ff_cold; the
@@ -74,8 +71,8 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | 1 | met (`lock_correction`) |
 | Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 26.23 | | | met |
 | Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 21 scenarios | | | met |
-| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 1 us | 12.1 | 16.1 | 32.4 | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
-| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | 35.5 | not settled at tt and ss_hot; 35.5% at ff_cold (vctrl's): the transistors' phase error has not settled within 1% of its peak before the last tenth of the 1 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
+| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 0.8 us | 11.2 | 19.2 | 29.2 | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
+| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | 35.5 | not settled at tt and ss_hot; 35.5% at ff_cold (vctrl's): the transistors' phase error has not settled within 1% of its peak before the last tenth of the 0.8 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The ILFD is drawn (`layout/ilfd.tcl`, `make layout`): DRC and LVS clean, 17691 um2, 837 fF of
@@ -103,7 +100,8 @@ oscillator within 0.02% of its fit (0.0002% at tt and ss_hot). The whole-transis
 the band found and the vctrl at which the deck's own VCO runs within 0.05% of 4.5 GHz, with the
 reference and its complement through 50 ohm with 100 ps edges and `align` releasing the dividers
 from a request: the phase step (the first feedback edge 0.5 ns from the reference) and the
-frequency step (vctrl 50 mV above the lock point, no phase error), 1 us each, at once. The phase
+frequency step (vctrl 50 mV above the lock point, no phase error), 0.8 us each, at once, on klu
+from the operating point that the same deck finds on sparse (klu's own fails at ff_cold). The phase
 step gives `lock_count` (the VCO periods between consecutive feedback edges, every one 30),
 `lock_correction` (vctrl moves the way that shrinks the phase error, and it shrinks over the first
 ten cycles) and the power row; lock_ppm is printed only when both hold, the ILFD divides by three
@@ -144,11 +142,12 @@ ILFD's range misses 4.40-4.60 GHz at each, by 9 to 62 MHz, and the CML buffer's 
 budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`signoff run
 signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
-time. The clean-clone run on dc2601d took 56 minutes and 5.73 CPU-hours of bench time on 8
-cores; the loop bench is the longest chain (53 minutes a corner beside the other benches: two
-1 us whole-transistor steps at once, the settling run and the ILFD's runs beside them). Bench loop at ff_cold stopped in that run after 9 minutes; run alone on 9360f8c, with the loop
-decks on sparse, it took 59 minutes and 2.1 CPU-hours, so the whole CI comes near an hour or more. The aim of
-30 minutes is not met while the step rows run on transistors at three corners.
+time. The clean-clone run on ea7fe4c took 3621 s (60 minutes) and 7.58 CPU-hours of bench time
+on 8 cores, within the 75 minutes of issue 13. The loop bench is the longest chain: 56 to 58
+minutes a corner beside the other benches (two 0.8 us whole-transistor steps at once, 45 minutes
+each there; the settling run and the ILFD's runs beside them), 28 to 30 minutes alone at tt and
+ff_cold (`signoff sim` on 7a2fcc3). The aim of 30 minutes is not met while the step rows run on
+transistors at three corners.
 
 ## Commands
 

@@ -99,12 +99,9 @@ mended (`signoff/pending`, `crossings`).
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit dc2601d (2026-12-22); transistors
+Source and run: the clean-clone CI run of `.ci/run` on commit ea7fe4c (2026-12-22); transistors
 are the schematic netlists of `blocks/` with the ILFD's extracted layout in its place, in every
-bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates. Bench `loop`
-at ff_cold stopped in that run on a deck fault since mended; its figures come from `signoff sim
-signoff/hagli.toml loop --corner ff_cold` on 9360f8c (the loop decks on sparse, where the CI run's
-tt and ss_hot loop runs used klu; those were not rerun).
+bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
 |---|---|---|---|---|---|---|---|
@@ -122,12 +119,12 @@ tt and ss_hot loop runs used klu; those were not rerun).
 | Phase margin | >= 55 deg | model | 62.0 | 58.5 | 62.0 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
 | Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 1.98 | 3.41 | 0.73 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
-| VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 1 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
+| VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 0.8 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
 | Correction | 1 | transistors on `hagli` | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
 | Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 26.23 | (25.13) | | the phase step's last 40 reference periods, drivers and spine load included | met |
 | Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 21 | | | no corner bears on it | met |
-| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 12.1 | 16.1 | 32.4 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
-| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | 35.5 | vctrl 50 mV above the lock point; at tt and ss_hot the transistors' phase error does not settle within 1% of its peak in the 1 us record | missed: pending |
+| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 11.2 | 19.2 | 29.2 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
+| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | 35.5 | vctrl 50 mV above the lock point; at tt and ss_hot the transistors' phase error does not settle within 1% of its peak in the 0.8 us record | missed: pending |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
@@ -259,4 +256,4 @@ were not swapped one at a time. The swap script and those first behavioural bloc
 `benches/loop/loop_swap.py` now writes the settling run's variant of `hagli` (the oscillator and
 the dividers behavioural in the phase domain, `benches/loop/behav.spice`; bias, pfd, cp, lpf and
 align in transistors), and bench `loop` runs every block in transistors for the phase and
-frequency steps of 1 us.
+frequency steps of 0.8 us.

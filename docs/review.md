@@ -83,8 +83,8 @@ and their results come with that issue.
 | E6 the model's ILFD pull and other parameters nominal | rows `band_search`, `p1_band`; bench `model` fits every parameter that a row depends on at the corner (`docs/model_params.md` lists what stays nominal) | Bench `model` fits at the corner the ILFD's trim-state and injected frequencies of every code, the detector's, the chain's and div4's delays, the pump's current, leakage, hold voltage and hold resistance, the window comparators' trip points, the VCO's gain through the filter, the varactors' memory and the ILFD's range and lag; `docs/model_params.md` lists what stays nominal and why. `band_search` and `p1_band` met at three corners in the clean-clone run on dc2601d |
 | E7 benches drive and load with typed-in values | the rows of benches `ilfd`, `ilfd_alone`, `cml_buf` | carried by the next issue |
 | E8 the spur takes band 8's Kvco at every corner | row `ref_spur` | carried by the next issue |
-| E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on dc2601d took 3387 s (56 minutes) and 5.73 CPU-hours of bench time, with bench loop at ff_cold stopped after 9 minutes on a deck fault since mended; bench loop took 53 minutes a corner beside the others, vco 1 to 1.5 minutes (26 runs, was 52), ilfd 10 to 13 (9 to 10 runs), model about 20, a pump sample 20 to 45 s. A whole run on the mended code is left to the submission's CI |
-| E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 1 us phase and frequency steps on transistors: phase step 12.1 / 16.1 / 32.4% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.5% at ff_cold (clean-clone run on dc2601d; ff_cold by `signoff sim` on 9360f8c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
+| E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on ea7fe4c took 3621 s (60 minutes) and 7.58 CPU-hours of bench time, exit 0: bench loop 56 to 58 minutes a corner beside the others (its two 0.8 us transistor steps on klu from the operating point that the deck finds on sparse, 45 minutes each there; 28 to 30 minutes alone at tt and ff_cold by `signoff sim` on 7a2fcc3), model 23 to 26 minutes, ilfd 12 to 17, vco 1 to 1.5 (26 runs, was 52), a pump sample 20 to 45 s. The aim of 30 minutes is not met |
+| E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 0.8 us phase and frequency steps on transistors: phase step 11.23 / 19.18 / 29.22% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.46% at ff_cold (clean-clone run on ea7fe4c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
 | E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | carried by the next issue; the figures with the new lock test: 4.4302 GHz low at ff_cold, 4.5954 GHz high at ss_hot (clean-clone run on dc2601d) |
 | E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage; `make crossings` rerun | carried by the next issue |
 | E13 a reference lost during the closure sets no `los` | a logic-bench scenario of its own | carried by the next issue (pending `los_close`) |
@@ -95,7 +95,7 @@ and their results come with that issue.
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
 | F1 the ILFD's budget cannot close | rows `ilfd_lock_low`, `ilfd_lock_high` | carried by the next issue |
-| F2 the CI time did not add up | `.ci/run`'s printed times; one transistor run a corner serves `lock_count`, `lock_correction` and `model_phase_step`, the frequency step a second beside it | One 1 us transistor run a corner gives `lock_count`, `lock_correction`, power and `model_phase_step`; the frequency step runs beside it. CI as under E9 |
+| F2 the CI time did not add up | `.ci/run`'s printed times; one transistor run a corner serves `lock_count`, `lock_correction` and `model_phase_step`, the frequency step a second beside it | One 0.8 us transistor run a corner gives `lock_count`, `lock_correction`, power and `model_phase_step`; the frequency step runs beside it. CI as under E9 (3621 s on ea7fe4c) |
 | F3 the VCO's memory in the loop gain | rows `bandwidth`, `phase_margin` with the memory fitted at each corner (bench `model`) | Bench `model` fits the memory at each corner from a 50 mV step of the VCO deck (`vco.memory`: 0.94 at once and about 70 to 90 ns, alike at tt and ss_hot) and the budget takes it, with the VCO's gain through the filter and the ILFD's lag, into the loop gain: bandwidth 2.49 / 3.30 / 2.30 MHz, phase margin 62.0 / 58.5 / 62.0 deg at tt / ss_hot / ff_cold (model estimate, clean-clone run on dc2601d), met after the filter's retune (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF; with 9.0 kohm and 29.5 pF the bandwidth read 1.95 MHz at ff_cold) |
 | F4 the device-voltage rule fails by construction | the project row on every bench's peak device voltage | carried by the next issue |
 | F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | carried by the next issue |

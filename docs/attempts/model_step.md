@@ -144,3 +144,10 @@ phase error within 6.3%). A record long enough (about 2 us) costs some 30 CPU-mi
 than CI's 75 minutes allow beside the other benches. Both rows stay pending with this analysis and
 their best figures; the next suspect is vctrl's own response, where the model and the transistors
 part most.
+
+Since attempt 6 (not a new attempt: no change aimed at these rows): bench loop's steps were cut
+to 0.8 us and run on klu from the deck's sparse operating point to bring CI within 75 minutes.
+The clean-clone CI run on ea7fe4c reads the phase step at 11.23 / 19.18 / 29.22% (tt vctrl's,
+ss_hot the phase error's with vctrl's 9.94, ff_cold vctrl's with the phase error's 13.6) and the
+frequency step unsettled at tt and ss_hot, 35.46% at ff_cold. The shorter record leaves the
+frequency step's tail less room to settle, so both rows stay pending on attempt 6's analysis.
