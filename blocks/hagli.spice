@@ -11,8 +11,9 @@ Xlpf vctrl vss lpf
 Xvco vdd vss tp tn vctrl b0 b1 b2 b3 en ib_vco vco
 Xcoil_vco tp tn vdd vss coil_vco
 Xcml vdd vss tp tn injp injn en ib_cml cml_buf
-Xilfd vdd vss itp itn injp injn c0 c1 c2 trim ib_ilfd ilfd
+Xilfd vdd vss itp itn injp injn c0 c1 c2 trim ib_ilfd tx_a tx_b ilfd
 Xcoil_ilfd itp itn vdd vss coil_ilfd
+Xcoil_tx tx_a tx_b vss coil_tx
 Xilfdbuf vdd vss itp itn clk1g5 clk1g5b ilfd_buf
 
 * feedback dividers, released together by align on a retimed 1.5 GHz edge

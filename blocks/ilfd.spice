@@ -1,4 +1,4 @@
-.subckt ilfd vdd vss tp tn injp injn c0 c1 c2 trim ib
+.subckt ilfd vdd vss tp tn injp injn c0 c1 c2 trim ib tx_a tx_b
 
 * tail
 XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 100 uA reference
@@ -9,11 +9,11 @@ XCib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                
 XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7 as=8.1 pd=51 ps=60              $ still starts at ss_hot
 XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7 as=8.1 pd=51 ps=60
 
-* injection pair: gate at 3f0, source on the tail's 2f0, drain current at f0
-XMti tail_i ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=16 ad=9.3 as=10.4 pd=69 ps=78    $ 1.6 mA of its own: it cannot starve the core
-XCtx tail tail_i sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ the core's 2f0 onto its sources
-XM3 tp gp tail_i vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163    $ widest range of 96-192 um
-XM4 tn gn tail_i vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163
+* injection pair: gate at 3f0, source on the tail's 2f0 through coil_tx, drain current at f0
+XMti tx_b ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=16 ad=9.3 as=10.4 pd=69 ps=78    $ 1.6 mA of its own: it cannot starve the core
+XCtx tail tx_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                          $ 2 pF, series-tuned at 2f0 by coil_tx
+XM3 tp gp tx_b vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163    $ widest range of 96-192 um
+XM4 tn gn tx_b vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.9 as=22 pd=154 ps=163
 XCcp injp gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 5x the gate
 XCcn injn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRgp gp vdd vss sky130_fd_pr__res_high_po w=0.35 l=20                                      $ the core's gate level: same overdrive

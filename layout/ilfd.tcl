@@ -6,8 +6,8 @@ box values 0 0 0 0
 
 # nets in the channel, bottom up: met3 tracks, met2 risers from the devices, met4 drops from the caps
 # a spare track ("-") on each side of the tank's pair keeps its capacitance between its two ends
-set nets {ib tail tail_i gp gn - tp tn - injp injn vss vdd trim trim_g c0 c0b b0p c1 b0n c1b b1p c2 b1n c2b b2p trp b2n trn}
-set ports {vdd vss tp tn injp injn c0 c1 c2 trim ib}
+set nets {ib tail tx_a tx_b gp gn - tp tn - injp injn vss vdd trim trim_g c0 c0b b0p c1 b0n c1b b1p c2 b1n c2b b2p trp b2n trn}
+set ports {vdd vss tp tn injp injn c0 c1 c2 trim ib tx_a tx_b}
 set k 0
 foreach n $nets {set track($n) [expr {1.0 + 1.2 * $k}]; set xmin($n) 1e9; set xmax($n) -1e9; incr k}
 set nets [lsearch -all -inline -not $nets -]
@@ -179,7 +179,7 @@ proc cap {name x w top bottom} {
 # devices, left to right
 set x 0
 set x [group $x 4 6 0.15 {xm1 tail tn tp} {xm2 tail tp tn}]
-set x [group $x 4 18 0.15 {xm3 tail_i gp tp} {xm4 tail_i gn tn}]
+set x [group $x 4 18 0.15 {xm3 tx_b gp tp} {xm4 tx_b gn tn}]
 foreach {name w nf d g s} {xms2 5.25 4 b2p c2b b2n xms1 5 2 b1p c1b b1n xms0 5 1 b0p c0b b0n xmtrs 5 1 trp trim_g trn} {
     set x [fet sky130_fd_pr__nfet_01v8 $name $x $w 0.15 $nf $d $g $s vss]
 }
@@ -189,7 +189,7 @@ foreach {name l a b} {xrb0p 16 b0p c0 xrb0n 16 b0n c0 xrtrp 16 trp trim xrtrn 16
 }
 set x [fet sky130_fd_pr__nfet_01v8 xmt [expr {$x + 1.0}] 4 0.3 10 tail ib vss vss]
 set x [fet sky130_fd_pr__nfet_01v8 xmd $x 4 0.3 1 ib ib vss vss]
-set x [fet sky130_fd_pr__nfet_01v8 xmti $x 4 0.3 16 tail_i ib vss vss]
+set x [fet sky130_fd_pr__nfet_01v8 xmti $x 4 0.3 16 tx_b ib vss vss]
 foreach {name l a b} {xrgp 20 gp vdd xrgn 20 gn vdd} {
     set x [res $name [expr {$x + 0.5}] $l $a $b]
 }
@@ -203,7 +203,7 @@ set x 0
 foreach {name w a b} {xcf1 9.33 tp tn xcf2 9.33 tn tp xcb2p 11.96 tp b2p xcb2n 11.96 tn b2n
                       xcb1p 8.27 tp b1p xcb1n 8.27 tn b1n xcb0p 5.8 tp b0p xcb0n 5.8 tn b0n
                       xctrp 3.4 tp trp xctrn 3.4 tn trn xccp 22 injp gp xccn 22 injn gn
-                      xctx 22 tail tail_i xcib 10 ib vss} {
+                      xctx 30 tail tx_a xcib 10 ib vss} {
     set x [cap $name $x $w $a $b]
 }
 

@@ -34,8 +34,9 @@ XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2
 Xcml vdd_cml 0 vinp vinn injp injn vdd ib_cml cml_buf
-Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd ilfd
+Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd tx_a tx_b ilfd
 Xcoil tp tn vdd_ilfd 0 coil_ilfd
+Xcoil_tx tx_a tx_b 0 coil_tx
 Xbuf vdd 0 tp tn out outb ilfd_buf
 
 .tran {tmax} {tstop} 0 {tmax}

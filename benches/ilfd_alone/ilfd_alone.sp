@@ -35,8 +35,9 @@ Cbufn tn 0 {cbuf}
 * a 0.5 ns differential kick starts the tank in a symmetric simulation
 Ikick tn tp PULSE(0 100u 0.1n 50p 50p 0.5n 1)
 
-Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd ilfd
+Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd tx_a tx_b ilfd
 Xcoil tp tn vdd_ilfd 0 coil_ilfd
+Xcoil_tx tx_a tx_b 0 coil_tx
 
 .tran {tmax} {tstop} 0 {tmax}
 .control

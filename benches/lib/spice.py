@@ -46,7 +46,7 @@ def includes(coils=True):
     """The lines that bring the corner's models, the bench's cells and the off-block coils."""
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     if coils:
-        for c in ("coil_vco", "coil_ilfd", "spine_load"):
+        for c in ("coil_vco", "coil_ilfd", "coil_tx", "spine_load"):
             lines.append(f".include {ROOT}/coils/{c}.spice")
     return "\n".join(lines)
 

@@ -29,7 +29,7 @@ Voutn outn vss 0
 .ends cml_buf_b
 
 * locked: a third of the injected phase
-.subckt ilfd_b vdd vss tp tn injp injn c0 c1 c2 trim ib
+.subckt ilfd_b vdd vss tp tn injp injn c0 c1 c2 trim ib tx_a tx_b
 XMd ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3    $ the bias's load, as in ilfd
 Btp tp vss V = v(injp,vss)/3
 Vtn tn vss 0
@@ -37,6 +37,9 @@ Vtn tn vss 0
 
 .subckt coil_ilfd_b p n ct vss
 .ends coil_ilfd_b
+
+.subckt coil_tx_b a b vss
+.ends coil_tx_b
 
 * rising edges a quarter cycle into each cycle of the phase, 40 ps from 10 to 90%; the phase also
 * onto the global node clk1g5_phase, whose cycles the dividers count

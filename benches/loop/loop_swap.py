@@ -9,7 +9,7 @@ import spice
 HERE = os.path.dirname(os.path.abspath(__file__))
 # instance: its block; the feedback div4 only, the reference's stays in transistors
 BEHAVIOURAL = {"Xvco": "vco", "Xcoil_vco": "coil_vco", "Xcml": "cml_buf", "Xilfd": "ilfd",
-               "Xcoil_ilfd": "coil_ilfd", "Xilfdbuf": "ilfd_buf", "Xdiv2": "div2",
+               "Xcoil_ilfd": "coil_ilfd", "Xcoil_tx": "coil_tx", "Xilfdbuf": "ilfd_buf", "Xdiv2": "div2",
                "Xdiv5": "div5", "Xdiv4fb": "div4", "Xdrv": "drv"}
 
 

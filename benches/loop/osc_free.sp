@@ -13,7 +13,7 @@ Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 
 Xvco vdd 0 tp tn vctrl 0 0 0 0 en ib_vco vco_b
 Xcml vdd 0 tp tn injp injn en ib_cml cml_buf_b
-Xilfd vdd 0 itp itn injp injn 0 0 0 0 ib_ilfd ilfd_b
+Xilfd vdd 0 itp itn injp injn 0 0 0 0 ib_ilfd tx_a tx_b ilfd_b
 Xilfdbuf vdd 0 itp itn clk1g5 clk1g5b ilfd_buf_b
 Xdiv2 vdd 0 clk1g5 rst_n clk750 clk750b div2_b
 Xdiv5 vdd 0 clk750 rst_n fb div5_b

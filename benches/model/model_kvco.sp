@@ -38,8 +38,9 @@ Xvco vdd 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco
 Xcoil tp tn vdd 0 coil_vco
 * the CML buffer loads the tank and drives the ILFD's injection gates (code 5, trim low)
 Xbuf vdd 0 tp tn injp injn vdd ib_cml cml_buf
-Xilfd vdd 0 itp itn injp injn vdd 0 vdd 0 ib_ilfd ilfd
+Xilfd vdd 0 itp itn injp injn vdd 0 vdd 0 ib_ilfd tx_a tx_b ilfd
 Xicoil itp itn vdd 0 coil_ilfd
+Xicoil_tx tx_a tx_b 0 coil_tx
 
 .tran {tmax} {tstop} 0 {tmax}
 .control
