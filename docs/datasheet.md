@@ -135,7 +135,7 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
 
 - `docs/plots/vco_tuning_tt.png`: the VCO's bands over the vctrl window at tt (transistors,
   the ILFD's injection pair as the buffer's load; the bands that bench `vco` runs, drawn by
-  `plots/vco_tuning_tt.py` from the clean-clone run on {COMMIT}; `make plots` redraws it).
+  `plots/vco_tuning_tt.py` from the clean-clone run on dc2601d; `make plots` redraws it).
 - `docs/plots/lock_tt.png`: vctrl and the phase error at the detector at tt, the settling run
   (oscillator and dividers behavioural, fitted at tt; bias, pfd, cp, lpf and align in
   transistors) and the phase step on the whole transistor deck from the closure's worst error
@@ -149,7 +149,7 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
 - `docs/plots/ilfd_layout.png`: the drawn ILFD (`make layout-plot`).
 - `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, the
   phase step and the frequency step at tt (`plots/model_vs_transistor_tt.py` from bench `loop` of
-  the clean-clone run on {COMMIT}; `make lock`).
+  the clean-clone run on dc2601d; `make lock`).
 
 ## The divider against the published one
 
