@@ -39,8 +39,11 @@ plots: lock
 	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
 
 # The ILFD's layout, drawn by its script into build/layout/ilfd.gds
+# (magic exits 0 after an error in a script, so the GDS is removed first and looked for after)
 layout:
+	rm -f build/layout/ilfd.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl </dev/null
+	test -s build/layout/ilfd.gds
 
 # The layout's plot, with the python that carries the klayout module
 layout-plot: layout
