@@ -290,9 +290,10 @@ foreach k {n p} m {1 -1} own [list $tailside $inv] {
     foreach d $own {set x [fet $d $x]}
 }
 
-# the caps: each side's tank caps and its coil pad beside the axis, then the others
+# the caps: each side's tank caps and its coil pad beside the axis, then the others; the shared
+# ones and pads beyond, the tail's on the tail's side, the rest beside the inverters
 foreach k {n p} {set ends($k) $far($k)}
-foreach d $shared {if {"vss" in [pins $d]} {lappend ends(n) $d} else {lappend ends(p) $d}}
+foreach d $shared {if {"vss" in [pins $d]} {lappend ends(p) $d} else {lappend ends(n) $d}}
 foreach k {n p} m {1 -1} t {tn tp} {
     set mx $m
     set x 0.75
@@ -300,7 +301,7 @@ foreach k {n p} m {1 -1} t {tn tp} {
     set x [pad $t $x]
     foreach d $ends($k) {set x [cap $d $x]}
     foreach n $coil {
-        if {$n ni {tp tn} && (($k eq "n") == ($n eq "vdd"))} {set x [pad $n $x]}
+        if {$n ni {tp tn} && (($k eq "p") == ($n eq "vdd"))} {set x [pad $n $x]}
     }
 }
 set axis_x $xa

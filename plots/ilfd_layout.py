@@ -1,6 +1,5 @@
-"""Generates docs/plots/ilfd_layout.png from the ILFD's layout (make layout first), its layers coloured
-by the kit's own layer properties. Run with the python that has the klayout module:
-$PYTHON_EXE layout/plot_ilfd.py build/layout/ilfd.gds docs/plots/ilfd_layout.png"""
+# run with the python that has the klayout module (make layout-plot):
+# $PYTHON_EXE plots/ilfd_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png
 
 import os
 import sys
