@@ -68,6 +68,7 @@ foreach k {p n} {set caps($k) {}; set res($k) {}}
 foreach d $order {
     set m [model $d]
     set s [sides $d]
+    if {[size $d m 1] != 1 && $m ne "sky130_fd_pr__cap_mim_m3_1"} {error "ilfd.tcl: $d has m=[size $d m], which this drawing does not repeat"}
     lassign [pins $d] a b c
     if {$m eq "sky130_fd_pr__cap_mim_m3_1"} {
         if {$s eq ""} {lappend shared $d} elseif {[llength $s] == 1} {lappend caps($s) $d} else {lappend caps([side $a]) $d}
@@ -253,9 +254,10 @@ proc cap {d x} {
     set nl [expr {int(ceil($l / 30.0 - 1e-9))}]
     set pw [expr {double($w) / $nw}]
     set pl [expr {double($l) / $nl}]
-    for {set k 0} {$k < $nw * $nl} {incr k} {
+    set n [expr {$nw * $nl * int([size $d m 1])}]
+    for {set k 0} {$k < $n} {incr k} {
         set cx [expr {$x + $pw / 2.0 + 0.93}]
-        lappend caprow [list cap [expr {$nw * $nl > 1 ? "${d}_$k" : $d}] [X $cx] $pw $pl $mx]
+        lappend caprow [list cap [expr {$n > 1 ? "${d}_$k" : $d}] [X $cx] $pw $pl $mx]
         mark $top [X [expr {$cx - 0.73}]]
         mark $bottom [X [expr {$cx + $pw / 2.0 + 0.67}]]
         lappend caprow [list drop $top [X [expr {$cx - 0.73}]] $pl 0.4] [list drop $bottom [X [expr {$cx + $pw / 2.0 + 0.67}]] $pl 0.2]
@@ -314,7 +316,7 @@ set hi [expr {max($xmax(tp), 2 * $axis_x - $xmin(tn))}]
 set xmin(tp) $lo; set xmax(tp) $hi
 set xmin(tn) [expr {2 * $axis_x - $hi}]; set xmax(tn) [expr {2 * $axis_x - $lo}]
 
-# tracks: tp at the bottom, a free track, tn, a free track, then the others packed above
+# tracks: tp and tn at the bottom, by the devices; the others packed above
 # with a net's twin beside it on the same track when their spans leave room
 set items {}
 foreach n [array names xmin] {
@@ -333,12 +335,12 @@ foreach e [lsort -real -index 0 $items] {
     while {$k < [llength $rows] && [lindex $rows $k] > [lindex $e 0] - 2.5} {incr k}
     if {$k == [llength $rows]} {lappend rows 0}
     lset rows $k [lindex $e 1]
-    foreach n [lrange $e 2 end] {set row($n) [expr {$k + 4}]}
+    foreach n [lrange $e 2 end] {set row($n) [expr {$k + 2}]}
 }
 set row(tp) 0
-set row(tn) 2
+set row(tn) 1
 foreach n [array names row] {set track($n) [expr {1.0 + 1.2 * $row($n)}]}
-set ctop [expr {1.0 + 1.2 * ([llength $rows] + 3) + 1.5}]
+set ctop [expr {1.0 + 1.2 * ([llength $rows] + 1) + 1.5}]
 
 foreach e $risers {
     lassign $e n x y0
