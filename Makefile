@@ -38,8 +38,8 @@ plots: lock
 	signoff sim signoff/hagli.toml model --corner tt
 	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
 
-# The ILFD's layout, drawn by its script into build/layout/ilfd.gds
-# (magic exits 0 after an error in a script, so the GDS is removed first and looked for after)
+# The ILFD's layout, drawn by its script into build/layout/ilfd.gds. Magic exits 0 after an
+# error in its script, so the GDS is removed first and looked for after.
 layout:
 	rm -f build/layout/ilfd.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl </dev/null

@@ -272,7 +272,7 @@ proc pad {n x} {
     return [expr {$x + 6.0}]
 }
 
-# the axis: the switches that join the halves, a resistor across the tank
+# the axis: the switches that join the halves, resistors across the tank or on shared nets
 set risers {}
 set caprow {}
 set x 0.0
