@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 
+import device_voltage
 from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -123,6 +124,9 @@ def run(tag, text, folder=None):
     MeasureError."""
     d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
+    names = None
+    if device_voltage.recording():
+        text, names = device_voltage.probe(text, d)
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(d, tag + ".log")
@@ -140,15 +144,22 @@ def run(tag, text, folder=None):
     if r.returncode != 0 or bad:
         raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
                            + ("; ".join(bad[:3]) if bad else "see " + log))
+    if names:
+        device_voltage.collect(d, tag, names)
     return d
 
 
-def main(measure_fn):
+def main(measure_fn, devices=False):
     """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
-    failure, saying why."""
+    failure, saying why. With devices, every transient is probed and the bench prints the peak
+    device voltages over all its runs (device_voltage)."""
     start = time.time()
     try:
+        if devices:
+            device_voltage.record()
         figs = measure_fn()
+        if devices:
+            figs.update(device_voltage.peaks(workdir()))
     except MeasureError as e:
         print(f"bench failed after {time.time() - start:.0f} s: {e}", file=sys.stderr)
         sys.exit(1)
