@@ -8,10 +8,20 @@ XMinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XCbias vss vbias_tail vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
 
+* input coupling: the gates sit at vcm, apart from the tank, whose nodes peak near 2.7 V
+XCc_p inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10                 $ 0.2 pF, 0.76 of the swing on the gate
+XCc_n inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRg_p gp vcm vss sky130_fd_pr__res_high_po w=0.35 l=20            $ 40 MHz corner, 1% of the tank's loss
+XRg_n gn vcm vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRcm_hi vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=20         $ 0.8 vdd: V_GS 1.72 V at the largest swing
+XRcm_lo vcm vcm_en vss sky130_fd_pr__res_high_po w=0.35 l=80
+XMcm_en vcm_en en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15       $ no divider current with en low
+XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * tail and pair
 XMtail tail vbias_tail vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.3 nf=60 ad=34.8 as=35.4 pd=258 ps=263   $ 6 mA
-XMp outn inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7         $ steers 6 mA on the vco's +-0.48 V
-XMn outp inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+XMp outn gp tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.8   $ steers 6 mA on the vco's +-0.48 V, tail saturated at vcm
+XMn outp gn tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.8
 
 * loads, 112 ohm a side: pole near 8 GHz into the injection gates
 XRLp1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.7

@@ -17,6 +17,21 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   got a tail of its own; the buffer keeps 112 ohm loads and 6 mA, 0.5 to 0.6 V at the gates, which
   is not what limits the range there (0.87 V gave +-1.3% against +-1.5% at 0.52 V). Run: scratch
   chirp runs of `benches/ilfd.sp` at tt.
+- **The input pair's V_GS reached 2.35 V.** Symptom: on the rule's own pairs (abs(V_GS),
+  abs(V_GD), abs(V_DS)) the pair's V_GS peaked at 2.24 V at ff_hot_1v71 and 2.35 V at ss_rc_low
+  in the vco bench's run of largest swing (band 15, vctrl 1.35 V at ss_rc_low), where the tank's
+  nodes swing from 0.82 to 2.67 V; the ilfd bench's 2.01 and 2.08 V at those crossings were the
+  same pair. Cause: the gates sat on the tank, and the tail, held near 0.3 V by the tail device at
+  the edge of saturation, cannot follow the gate's peak. Fix: the gates AC-coupled (0.2 pF MIM,
+  20 kohm to vcm) and biased at vcm = 0.8 vdd from a divider switched off with en, and the pair
+  widened from 20 to 40 um so that the tail stays saturated at the lower common mode: V_GS 1.72
+  and 1.60 V in the same runs. A divider at 0.6 to 0.75 vdd with the 20 um pair gave V_GS 1.72
+  to 1.92 V but dropped the current at ss_hot to 4.2 to 4.7 mA (the tail in triode). Bench
+  cml_buf at tt, ss_hot, ff_cold: swing 0.569, 0.624, 0.491 V before and 0.594, 0.690, 0.496 V
+  after; current 5.82, 5.83, 5.92 mA before and 5.78, 5.81, 5.82 mA after; input capacitance 34
+  to 35 fF before and 48 to 52 fF after. Runs: scratch runs of the vco bench's largest-swing deck
+  at ss_rc_low and ff_hot_1v71 with each candidate, then `signoff sim signoff/hagli.toml cml_buf`
+  at the three corners and `python3 benches/crossings/crossings.py vco cml_buf`.
 
 ## ilfd_buf
 - **Slow edges at ss_hot.** Symptom: output edges of 131/111 ps at ss_hot with two stages. Cause:
@@ -119,6 +134,16 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   118 to 161 MHz/V across the window, 0.15 V earlier). Kvco at 4.5 GHz is then 136, 165 and
   131 MHz/V at tt, ss_hot and ff_cold. Runs: `signoff sim signoff/hagli.toml vco`
   at the three corners (top tap alone, then all taps), scratch vctrl sweeps at ss_hot and tt.
+- **Coupled coil halves took the top slice's gate to 2.00 V over vctrl.** Symptom: with
+  `coils/coil_vco.spice`'s halves coupled (k = 0.6, 1.2 nH and Q kept), bench vco's vdev_max_v at
+  ff_cold is 1.998 V, the gate of the nfet slice on the 0.91 vdd tap against vctrl at band 15,
+  vctrl 0.35 V (1.986 V after settling; 1.89 V with the halves uncoupled); 1.848 and 1.742 V at tt
+  and ss_hot. Cause: not isolated yet. The coupled halves leave the tank's common mode 0.15 nH a side in
+  place of 0.6 nH, and the slice's gate peak rose by 0.1 V while the largest differential swing
+  stayed within 1% (1.373 and 1.365 V).
+  Fix: not made yet (the top tap or the slice's coupling ratio in blocks/vco.spice); row
+  device_v_vco fails at ff_cold. Runs: `signoff sim signoff/hagli.toml vco` at the three corners
+  before and after the coupling.
 
 ## cp and pfd
 - **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
