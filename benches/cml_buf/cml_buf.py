@@ -52,4 +52,4 @@ def measure():
 
 
 if __name__ == "__main__":
-    spice.main(measure)
+    spice.main(measure, devices=True)

@@ -67,4 +67,4 @@ def bench():
 
 
 if __name__ == "__main__":
-    spice.main(bench)
+    spice.main(bench, devices=True)

@@ -73,4 +73,4 @@ def measure():
 
 
 if __name__ == "__main__":
-    main(measure)
+    main(measure, devices=True)

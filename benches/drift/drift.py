@@ -81,4 +81,4 @@ def run():
 
 
 if __name__ == "__main__":
-    spice.main(run)
+    spice.main(run, devices=True)

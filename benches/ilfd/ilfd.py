@@ -299,4 +299,4 @@ def bench():
 
 
 if __name__ == "__main__":
-    spice.main(bench)
+    spice.main(bench, devices=True)

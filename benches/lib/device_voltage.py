@@ -1,8 +1,8 @@
 """The device-voltage rule on every MOSFET of a deck: abs(V_GS), abs(V_GD) and abs(V_DS) at most
 1.98 V, and each source or drain junction's reverse bias to its bulk within the kit's rating.
 
-A bench that records (spice.main(..., devices=True)) has each transient deck that spice.run
-runs probed: its MOSFETs found in the deck and the files it includes (the corner's netlist among
+A bench that records (spice.main(..., devices=True)) has each deck that spice.run runs probed
+(its transients, DC sweeps and operating points): its MOSFETs found in the deck and the files it includes (the corner's netlist among
 them), their terminal nets saved, and after each transient ngspice itself takes the peak of each
 pair over the whole record, so that no waveform is written. Each run leaves TAG.devices in its
 folder; peaks() takes the largest over the bench's runs."""
@@ -131,20 +131,22 @@ def _v(a):
 
 
 def probe(text, here="."):
-    """The deck with its MOSFETs' terminal nets saved and, after each transient in its control
-    block, the peak of each terminal pair and junction printed as devv_p<k> and devv_j<k>; and
-    the list of what each of those names holds. A deck with no transient is returned as it is,
-    with no list."""
+    """The deck with its MOSFETs' terminal nets saved and, after each transient, DC sweep or
+    operating point in its control block, the peak of each terminal pair and junction printed as
+    devv_p<k> and devv_j<k>; and the list of what each of those names holds. A deck with none of
+    them (an AC or noise deck) is returned as it is, with no list."""
     lines = text.split("\n")
     low = [ln.strip().lower() for ln in lines]
-    has_tran = any(x.startswith(".tran") for x in low)
+    cards = {x.split()[0] for x in low if x.startswith(".")}
+    real = bool(cards & {".tran", ".dc", ".op"}) and not cards & {".ac", ".noise", ".pz"}
     runs, inside = [], False
     for k, x in enumerate(low):
         if x.startswith(".control"):
             inside = True
         elif x.startswith(".endc"):
             inside = False
-        elif inside and (x.split()[:1] == ["tran"] or (x.split()[:1] == ["run"] and has_tran)):
+        elif inside and x.split()[:1] in (["tran"], ["dc"], ["op"]) or (
+                inside and x.split()[:1] == ["run"] and real):
             runs.append(k)
     if not runs:
         return text, None
@@ -184,7 +186,8 @@ def probe(text, here="."):
 
 def collect(folder, tag, names):
     """Read a probed run's peaks from its log into TAG.devices: the largest pair and junction
-    with the device and pair that set them. Every name must be printed at least once."""
+    with the device and pair that set them, and each top-level instance's. Every name must be
+    printed at least once."""
     got = {}
     with open(os.path.join(folder, tag + ".log"), errors="replace") as f:
         for ln in f:
@@ -202,12 +205,25 @@ def collect(folder, tag, names):
         if want:
             k = max(range(len(want)), key=lambda i: got[kind, i])
             out[label] = [got[kind, k], want[k]]
-    with open(os.path.join(folder, tag + ".devices"), "w") as f:
+        # each top-level instance's own largest, for the bench's log
+        for i, what in enumerate(want):
+            group = f"{label} {what.split('.')[0] if '.' in what else 'bench'}"
+            if group not in out or got[kind, i] > out[group][0]:
+                out[group] = [got[kind, i], what]
+    # a tag that the bench runs again in the same folder keeps the larger of its runs
+    path = os.path.join(folder, tag + ".devices")
+    if os.path.exists(path):
+        with open(path) as f:
+            old = json.load(f)
+        if old.get("token") == out["token"]:
+            out.update({k: v for k, v in old.items() if isinstance(v, list)
+                        and (k not in out or v[0] > out[k][0])})
+    with open(path, "w") as f:
         json.dump(out, f)
 
 
 def record():
-    """Probe every transient that this bench runs from now on, in this process and its workers."""
+    """Probe every deck that this bench runs from now on, in this process and its workers."""
     os.environ[TOKEN] = f"{os.getpid()}-{time.time_ns()}"
 
 
@@ -226,7 +242,7 @@ def peaks(base):
         if r.get("token") == token:
             runs.append(r)
     if not runs:
-        raise MeasureError("device voltages: no transient of this bench was probed")
+        raise MeasureError("device voltages: no run of this bench was probed")
     figs = {}
     for label, fig in (("pairs", "vdev_max_v"), ("junctions", "vjunction_max_v")):
         have = [r for r in runs if label in r]
@@ -235,5 +251,9 @@ def peaks(base):
         r = max(have, key=lambda x: x[label][0])
         figs[fig] = r[label][0]
         print(f"{fig}: {r[label][0]:.4f} V, {r[label][1]} in run {r['tag']} "
-              f"(largest of {len(have)} runs)", file=sys.stderr)
+              f"(largest of the runs under {len(have)} names)", file=sys.stderr)
+        for group in sorted({g for x in runs for g in x if g.startswith(label + " ")}):
+            r = max((x for x in runs if group in x), key=lambda x: x[group][0])
+            print(f"  {group.split()[1]}: {r[group][0]:.4f} V, {r[group][1]} in run {r['tag']}",
+                  file=sys.stderr)
     return figs
