@@ -162,13 +162,11 @@ def probe(text, here="."):
                 junctions.setdefault((hi, lo), f"{name} {what}")
     nets = sorted({n for p in list(pairs) + list(junctions) for n in p} - set(GROUND))
 
-    measure = []
-    for k, (a, c) in enumerate(pairs):
-        measure += [f"let devv_p{k} = vecmax(abs({_v(a)}-{_v(c)}))", f"print devv_p{k}",
-                    f"unlet devv_p{k}"]
-    for k, (hi, lo) in enumerate(junctions):
-        measure += [f"let devv_j{k} = vecmax({_v(hi)}-{_v(lo)})", f"print devv_j{k}",
-                    f"unlet devv_j{k}"]
+    measure = [f"let devv_p{k} = vecmax(abs({_v(a)}-{_v(c)}))" for k, (a, c) in enumerate(pairs)]
+    measure += [f"let devv_j{k} = vecmax({_v(hi)}-{_v(lo)})" for k, (hi, lo) in enumerate(junctions)]
+    names = [f"devv_p{k}" for k in range(len(pairs))] + [f"devv_j{k}" for k in range(len(junctions))]
+    for i in range(0, len(names), 40):
+        measure += ["print " + " ".join(names[i:i + 40]), "unlet " + " ".join(names[i:i + 40])]
     saves = []
     if any(re.match(r"\.?save\b", x) for x in low):
         saves = ["save " + " ".join(f"v({n})" for n in nets[i:i + 40])
