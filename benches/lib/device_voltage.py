@@ -1,11 +1,11 @@
 """The device-voltage rule on every MOSFET of a deck: abs(V_GS), abs(V_GD) and abs(V_DS) at most
 1.98 V, and each source or drain junction's reverse bias to its bulk within the kit's rating.
 
-A bench that records (spice.main(..., devices=True)) has each deck that spice.run runs probed
-(its transients, DC sweeps and operating points): its MOSFETs found in the deck and the files it includes (the corner's netlist among
-them), their terminal nets saved, and after each transient ngspice itself takes the peak of each
-pair over the whole record, so that no waveform is written. Each run leaves TAG.devices in its
-folder; peaks() takes the largest over the bench's runs."""
+A bench that records (spice.main(..., devices=True)) has each deck that spice.run runs probed:
+its MOSFETs found in the deck and the files it includes (the corner's netlist among them), their
+terminal nets saved, and after each transient, DC sweep or operating point ngspice itself takes
+the peak of each pair over the whole record, so that no waveform is written. Each run leaves
+TAG.devices in its folder; peaks() takes the largest over all the bench's runs."""
 import glob
 import json
 import os
@@ -248,7 +248,8 @@ def peaks(base):
             raise MeasureError(f"device voltages: no {label} in this bench's runs")
         r = max(have, key=lambda x: x[label][0])
         figs[fig] = r[label][0]
-        print(f"{fig}: {r[label][0]:.4f} V, {r[label][1]} in run {r['tag']} "
+        limit = RULE_V if label == "pairs" else JUNCTION_V
+        print(f"{fig}: {r[label][0]:.4f} V (limit {limit:g} V), {r[label][1]} in run {r['tag']} "
               f"(largest of the runs under {len(have)} names)", file=sys.stderr)
         for group in sorted({g for x in runs for g in x if g.startswith(label + " ")}):
             r = max((x for x in runs if group in x), key=lambda x: x[group][0])
