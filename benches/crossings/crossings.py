@@ -261,6 +261,10 @@ def kept_rows(only):
         m = re.match(r"- (\w+), (\w+): ", ln)
         if m and m[1] in names and m[2] not in only:
             found.append((m[1], m[2], ln))
+    # a kept finding names the commit that its bench ran on
+    ran = {b: r[-1].strip("| ").split(" | ")[-1] for b, r in rows.items()}
+    found = [(c, b, ln if ln.endswith(")") and "(run on " in ln else f"{ln} (run on {ran[b]})")
+             for c, b, ln in found]
     return rows, found
 
 
@@ -304,7 +308,9 @@ def write_table(results, only, corners):
               "the CML swing at least 0.7 V at 4.6 GHz, no device above 1.98 V (the VCO's, the ILFD's and the",
               "CML buffer's in lock), the dividers' own checks and output frequencies.", "",
               "## Findings", ""]
-    order = {b: i for i, b in enumerate(BENCHES + only)}
+    order = {}
+    for b in BENCHES + only:
+        order.setdefault(b, len(order))
     found = [(name, b, f"- {name}, {b}: {m}") for name, _, _ in CROSSINGS for b in only
              for m in results[name, b][1]] + kept
     names = [n for n, _, _ in CROSSINGS]
