@@ -30,7 +30,8 @@ VCO_SHORT = "python3 benches/crossings/crossings.py vco_short"
 SHOWN = {
     "bias": ["icp_r_v", "startup_ns"], "pfd": ["reset_ps", "up_dn_skew_ps"],
     "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
-    "vco": ["f_low_ghz", "f_high_ghz", "swing_v", "vpeak_vco_v"], "cml_buf": ["swing_v", "i_ma"],
+    "vco": ["f_low_ghz", "f_high_ghz", "swing_v", "vpeak_vco_v", "vdev_max_v", "vjunction_max_v"],
+    "cml_buf": ["swing_v", "i_ma", "vdev_max_v", "vjunction_max_v"],
     "ilfd": ["lock_low_ghz", "lock_high_ghz", "vpeak_ilfd_v", "vpeak_cml_v"], "align": ["first_err_worst_ns", "release_margin_ns"],
     "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
     "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
@@ -95,7 +96,7 @@ def vco_short():
         b_pk, v_pk = max(runs, key=lambda k: runs[k][1])
         figs.update(swing_max_v=runs[b_pk, v_pk][1], vpeak_vco_v=vco.vco_peak(b_pk, v_pk, "vco_peak"))
         return figs
-    spice.main(bench)
+    spice.main(bench, devices=True)
 
 
 def signoff_corners():
@@ -103,8 +104,10 @@ def signoff_corners():
     ref = os.path.join(OUT, "signoff")
     r = subprocess.run(["signoff", "sim", CONFIG, "div4", "--corner", "ss_hot,ff_cold", "--out", ref],
                        cwd=ROOT, capture_output=True, text=True)
-    if r.returncode != 0:
-        sys.exit(f"signoff sim div4 failed:\n{r.stdout}{r.stderr}")
+    # a row that the divider misses still leaves the headers, which are all this run is for
+    headers = [os.path.join(ref, "spec", "div4", c, "header.spice") for c in ("ss_hot", "ff_cold")]
+    if not all(os.path.exists(h) for h in headers):
+        sys.exit(f"signoff sim div4 wrote no corner headers:\n{r.stdout}{r.stderr}")
     return ref
 
 
@@ -129,7 +132,8 @@ def crossing_header(text, name, corner, change):
 
 
 def judge(bench, figs, rows):
-    """Rows of the limits file and the blocks' design targets that a crossing misses."""
+    """Rows of the limits file and the project's own, and the blocks' design targets, that a
+    crossing misses."""
     misses = []
     for row in rows:
         b, _, fig = row["figure"].partition(".")
@@ -145,7 +149,7 @@ def judge(bench, figs, rows):
     return misses
 
 
-def run_bench(job, benches, ref, limits, runs):
+def run_bench(job, benches, ref, rows, runs):
     """One bench at one crossing, in its own folder, as signoff would run it; bench ilfd waits for
     bench vco at the same crossing, whose swing at 4.5 GHz drives it."""
     name, c, header, b = job
@@ -192,7 +196,7 @@ def run_bench(job, benches, ref, limits, runs):
     elif missing:
         misses = ["missing: " + ", ".join(missing)]
     else:
-        misses = judge(b, figs, limits["spec"])
+        misses = judge(b, figs, rows)
     print(f"{name} {b}: {time.time() - start:.0f} s, " + ("; ".join(misses) or "works"), flush=True)
     return (name, b), (figs, misses)
 
@@ -202,6 +206,7 @@ def main():
         cfg = tomllib.load(f)
     with open(os.path.join(ROOT, "signoff/hagli.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
+    rows = limits["spec"] + cfg.get("spec", [])
     corners = {c["name"]: c for c in limits["corner"]}
     benches = {b["name"]: b for b in cfg["bench"]}
     ref = signoff_corners()
@@ -221,7 +226,7 @@ def main():
     runs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for j in jobs:
-            runs[j[0], j[3]] = pool.submit(run_bench, j, benches, ref, limits, runs)
+            runs[j[0], j[3]] = pool.submit(run_bench, j, benches, ref, rows, runs)
     results = dict(f.result() for f in runs.values())
 
     write_table(results, only, corners)
@@ -229,39 +234,88 @@ def main():
         sys.exit(1)
 
 
+def commit():
+    """The commit that the benches run on, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + ("+changes" if dirty else "")
+
+
+def kept_rows(only):
+    """The rows and findings of docs/crossings.md for the benches not rerun: {bench: [row]} and
+    [(crossing, bench, line)]. The table of an earlier version, without its commit column, takes
+    the commit that made it (f4eddd5)."""
+    path = os.path.join(ROOT, "docs", "crossings.md")
+    rows, found = {}, []
+    if not os.path.exists(path):
+        return rows, found
+    names = [n for n, _, _ in CROSSINGS]
+    for ln in open(path).read().splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if ln.startswith("| ") and cells[0] in SHOWN and cells[0] not in only:
+            if len(cells) == 2 + len(names):
+                cells.append("f4eddd5")
+            rows.setdefault(cells[0], []).append("| " + " | ".join(cells) + " |")
+        m = re.match(r"- (\w+), (\w+): ", ln)
+        if m and m[1] in names and m[2] not in only:
+            found.append((m[1], m[2], ln))
+    # a kept finding names the commit that its bench ran on
+    ran = {b: r[-1].strip("| ").split(" | ")[-1] for b, r in rows.items()}
+    found = [(c, b, ln if ln.endswith(")") and "(run on " in ln else f"{ln} (run on {ran[b]})")
+             for c, b, ln in found]
+    return rows, found
+
+
 def write_table(results, only, corners):
+    rows, kept = kept_rows(only)
+    run_on = commit()
     lines = ["# Crossings", "",
              "Generated by `make crossings` (`benches/crossings/crossings.py`); do not edit. Each block's shortest",
              "bench runs once, outside CI, at the corners that the ranges allow beyond the three of",
              "`signoff/hagli.toml`. A crossing's header is signoff's own header of the nearest corner with",
              "only the crossing's changes; the bench scripts run with the variables that signoff sets.",
+             "`benches/crossings/crossings.py BENCH ...` reruns some benches and keeps the other rows; the",
+             "last column names the commit that each row ran on.",
              "Source: transistors (the schematic netlists of `blocks/`).", "",
              "| Crossing | From | Devices | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|---|"]
     for name, near, change in CROSSINGS:
         c = dict(corners[near], **change)
         lines.append(f"| {name} | {near} | {c['process']} | {c['vdd']} | {c['temp']:g} | "
                      f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} |")
-    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " |",
-              "|---|---|" + "---|" * len(CROSSINGS)]
-    for b in only:
+    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " | Run on |",
+              "|---|---|" + "---|" * len(CROSSINGS) + "---|"]
+    for b in BENCHES + [x for x in only if x not in BENCHES]:
+        if b not in only:
+            lines += rows.get(b, [])
+            continue
         for k in SHOWN[b]:
             cells = []
             for name, _, _ in CROSSINGS:
                 figs, _ = results[(name, b)]
                 cells.append(f"{figs[k]:.4g}" if k in figs else "failed")
-            lines.append(f"| {b} | {k} | " + " | ".join(cells) + " |")
+            lines.append(f"| {b} | {k} | " + " | ".join(cells) + f" | {run_on} |")
     lines += ["", "Not run: " + "; ".join(f"{b} ({why})" for b, why in NOT_RUN.items()) + ".",
               "The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing",
               "at 4.5 GHz in the band nearest the window's middle (found by bisection of the bands at",
               "0.85 V), which drives the ilfd bench at that crossing as the vco bench's swing does at the",
               "three corners; its peak device voltage is taken in the run of largest swing among its runs.",
+              "vdev_max_v is the largest abs(V_GS), abs(V_GD) or abs(V_DS) of any MOSFET in the bench's runs,",
+              "over their whole records, and vjunction_max_v the largest reverse bias of a source or drain to",
+              "its bulk (the vco bench's runs hold the CML buffer too, driven by the VCO's own tank).",
               "Design targets checked beside the rows: pump up/down mismatch at most 2% over the window,",
               "the CML swing at least 0.7 V at 4.6 GHz, no device above 1.98 V (the VCO's, the ILFD's and the",
               "CML buffer's in lock), the dividers' own checks and output frequencies.", "",
               "## Findings", ""]
-    found = [f"- {name}, {b}: {m}" for name, _, _ in CROSSINGS for b in only
-             for m in results[name, b][1]]
-    lines += found or ["- Every block works and meets its rows at every crossing."]
+    order = {}
+    for b in BENCHES + only:
+        order.setdefault(b, len(order))
+    found = [(name, b, f"- {name}, {b}: {m}") for name, _, _ in CROSSINGS for b in only
+             for m in results[name, b][1]] + kept
+    names = [n for n, _, _ in CROSSINGS]
+    found.sort(key=lambda x: (names.index(x[0]), order[x[1]]))
+    lines += [x[2] for x in found] or ["- Every block works and meets its rows at every crossing."]
     with open(os.path.join(ROOT, "docs", "crossings.md"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
