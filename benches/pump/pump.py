@@ -9,7 +9,9 @@ more than 3 ps from the secant's zero, a third run there, and the secant of the 
 Reference spur: in that lock condition the current's fundamental at fref through the filter's
 impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
 0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
-f(vctrl) from two runs 50 mV either side of the point.
+f(vctrl) from two runs 50 mV either side of the point, in the band that holds 4.5 GHz at the
+corner, chosen as bench vco chooses it (vco.band_45) from both ends of the band that bands 0 and
+15 predict and of its neighbours. That search runs on a worker beside the pump's runs.
 A mismatch sample (a run with a seed) measures the static phase error alone, on shorter runs:
 the run at dt = 0 measures one period after one to settle (it only places the next run), the runs
 near the zero one period after two.
@@ -26,6 +28,7 @@ sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__f
 import measure
 import spice
 from lpf import lpf_values
+import vco
 from vco import vco_freq
 
 FREF = 150e6
@@ -38,7 +41,6 @@ SAMPLE_PERIODS = ((1, 1), (2, 1))
 # a second run landing further than this from the zero gets a third, and the zero is then the
 # secant of the two near it (large errors, which the row's worst comes from)
 FAR_S = 3e-12
-BAND = 8                    # the band that holds 4.5 GHz at tt (architecture: 16 bands)
 KVCO_STEP = 0.05            # V either side of the point
 # the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
 # so that the filter's impedance at fref, and the spur, read high
@@ -110,7 +112,42 @@ def static_currents(tag):
     return i[ends[:len(POINTS)]], -i[ends[len(POINTS):]]
 
 
+def lock_band():
+    """The band that holds 4.5 GHz nearest the window's middle: vco.band_45 over bands run at both
+    window ends, first the band that bands 0 and 15 predict (vco._predict) and one either side,
+    widened until the choice lies inside the bands run (the choice's vctrl moves one way with the
+    band). Runs one VCO transient at a time."""
+    runs = {}
+
+    def run_ends(bands):
+        for b in bands:
+            for v in vco.ENDS:
+                if (b, v) not in runs:
+                    runs[(b, v)] = vco.vco_run(b, v, vco._tag(b, v))
+
+    run_ends((0, vco.BANDS - 1))
+    predicted = {(b, v): (vco._predict(runs, b, v),) for b in range(vco.BANDS) for v in vco.ENDS}
+    guess = vco.band_45(predicted, range(vco.BANDS))
+    if guess is None:
+        raise measure.MeasureError("no band is predicted to hold 4.5 GHz inside the window")
+    lo, hi = max(guess[0] - 1, 0), min(guess[0] + 1, vco.BANDS - 1)
+    while True:
+        run_ends(range(lo, hi + 1))
+        found = vco.band_45(runs, range(lo, hi + 1))
+        if found is None:
+            raise measure.MeasureError(f"bands {lo} to {hi} do not hold 4.5 GHz inside the window")
+        if found[0] == lo and lo > 0:
+            lo -= 1
+        elif found[0] == hi and hi < vco.BANDS - 1:
+            hi += 1
+        else:
+            return found[0]
+
+
 def bench():
+    if not SAMPLE:
+        search = spice.pool(1)
+        band_run = search.submit(lock_band)
     i_up, i_dn = static_currents("pump_static")
     for p, up, dn in zip(POINTS, i_up, i_dn):
         if not (up > 0 and dn > 0):
@@ -132,6 +169,12 @@ def bench():
     if not SAMPLE:
         r, c1, c2 = lpf_values()
         z_fref = measure.lpf_impedance(FREF, r, c1, c2 + NODE_C2_F)
+        band = band_run.result()
+        search.shutdown()
+        workers = spice.pool(2)
+        f_runs = {(p, s): workers.submit(vco_freq, band, p + s * KVCO_STEP,
+                                         f"vco_{int(round(p * 100)):03d}_{'hi' if s > 0 else 'lo'}")
+                  for p in POINTS for s in (-1, 1)}
     figs = {}
     spe, spur, mism, icp, kvco = [], [], [], [], []
     for k, p in enumerate(POINTS):
@@ -153,9 +196,7 @@ def bench():
         i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)
         i1 = measure.fundamental(grid, i_0, FREF, grid[0])
         figs[f"i1_ua_{tag}"] = i1 * 1e6
-        f_lo = vco_freq(BAND, p - KVCO_STEP, f"vco_{tag}_lo")
-        f_hi = vco_freq(BAND, p + KVCO_STEP, f"vco_{tag}_hi")
-        kv = (f_hi - f_lo) / (2 * KVCO_STEP)
+        kv = (f_runs[(p, 1)].result() - f_runs[(p, -1)].result()) / (2 * KVCO_STEP)
         if not kv > 0:
             raise measure.MeasureError(f"Kvco at {p} V is {kv:g} Hz/V: not rising")
         s = measure.spur_dbc(i1, z_fref, kv, FREF)
@@ -170,6 +211,8 @@ def bench():
         figs["spur_dbc"] = measure.worst(spur, "max")
         figs["kvco_mhz_per_v"] = measure.worst(kvco, "max")
         figs["z_fref_ohm"] = z_fref
+        figs["kvco_band"] = band
+        workers.shutdown()
     return figs
 
 

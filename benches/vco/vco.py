@@ -20,7 +20,8 @@ the span. Prints:
                   and in the run of largest swing at vctrl 0.35 V
   runs            transients run
 Writes bands.csv (band, vctrl, f_hz) of every run into the run folder for plots/vco_tuning_tt.py.
-vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import;
+vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import and
+band_45(runs, bands) the choice of the 4.5 GHz band that the pump bench imports;
 memory(band, vctrl, tag) the varactor bias network's step response and kvco_loop(band, vctrl, tag)
 the gain with vctrl on the loop filter, which the model and loop benches import."""
 import csv
@@ -274,6 +275,18 @@ def _span_edges(runs):
     return min(top), max(bottom)
 
 
+def band_45(runs, bands):
+    """Of bands, each run at both window ends (runs[(band, vctrl)][0] in Hz), the band that holds
+    4.5 GHz with its vctrl nearest the window's middle: (band, vctrl), or None if none holds it."""
+    cands = []
+    for b in bands:
+        f = [runs[(b, v)][0] for v in ENDS]
+        if f[0] <= F_TARGET <= f[1]:
+            v = float(np.interp(F_TARGET, f, ENDS))
+            cands.append((abs(v - WINDOW[1]), b, v))
+    return min(cands)[1:] if cands else None
+
+
 def bench():
     pool = spice.pool(WORKERS)
     runs = {}
@@ -303,15 +316,10 @@ def bench():
                                    *SPAN)
 
     # Kvco at 4.5 GHz, in the band that holds it nearest the window's middle
-    cands = []
-    for b in bands:
-        f = [runs[(b, v)][0] for v in ENDS]
-        if f[0] <= F_TARGET <= f[1]:
-            v = float(np.interp(F_TARGET, f, ENDS))
-            cands.append((abs(v - WINDOW[1]), b, v))
-    if not cands:
+    found = band_45(runs, bands)
+    if found is None:
         raise measure.MeasureError("no band reaches 4.5 GHz inside the window")
-    _, b45, v45 = min(cands)
+    b45, v45 = found
     kv_lo = pool.submit(vco_run, b45, v45 - KVCO_STEP, "vco_kvco_lo")
     kv_hi = pool.submit(vco_run, b45, v45 + KVCO_STEP, "vco_kvco_hi")
 
