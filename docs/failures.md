@@ -685,3 +685,28 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   ff_cold (dynamic gmin stepping, as sparse), its first 15 ns run on the same time points as
   sparse, its voltages within 3 uV and its supply current within 67 uA at the edges, and solves
   with klu again. Run: bench loop at tt and ff_cold after the fix.
+
+## pfd, cp, bias, ilfd_buf and drv (junction areas)
+- **The detector and pump were balanced without junctions.** Symptom: pfd, bias, ilfd_buf and drv
+  gave their devices no diffusion areas (the kit's fet subcircuits then take zero), cp gave them
+  to 4 of its 98 devices, and pfd and cp carried no wire loads. With the areas and the wire loads
+  the detector's reset pulse went from 225 / 297 / 178 ps to 280 / 377 / 218 ps at tt / ss_hot /
+  ff_cold, and the pump's nominal static phase error moved by +4 to +13 ps at every point; the
+  worst of the 20 samples went from 41.0 to 59.1 ps (ss_hot, -40 C, sample 1, vctrl 1.35 V),
+  0.9 ps inside the row. Cause: the detector's output edges at the switch gates, which the dn
+  stage's size had balanced at tt, moved with the added drain and wire capacitance. Fix: the dn
+  and dnb final PMOS from 10 to 12 um. The nominal errors are then within 5 ps of their old
+  values at the three corners and both temperatures (tt, -40 C: -11.2 / 7.4 / 10.3 ps at 0.35 /
+  0.85 / 1.35 V, against -10.6 / 5.7 / 8.3 ps; 8 um gave 4.2 / 18.5 / 20.8 and 14 um -19.9 /
+  0.8 / 3.7 ps), the worst sample is 52.9 ps (the same sample) and the reset pulse 286 / 382 /
+  223 ps. Runs: `signoff sim signoff/hagli.toml pfd cp bias ilfd_buf drv --corner
+  tt,ss_hot,ff_cold` and `signoff sim signoff/hagli.toml pump --corner tt,ss_hot,ff_cold
+  --samples 20` on ee24e28, on 65cc202 and with the 12 um stage; scratch pump runs at tt with 6,
+  8, 12 and 14 um.
+  The areas follow the kit's generator: each fet's source and drain are contacted strips 0.29 um
+  long (0.145 um from the gate to the contact's centre, half the 0.17 um contact, 0.06 um of
+  diffusion beyond it), one strip shared between fingers and the outer strips on the source. With
+  wf = w / nf, a device has nf / 2 drain strips and nf / 2 + 1 source strips for even nf and
+  (nf + 1) / 2 of each for odd nf, each strip wf x 0.29 um2 with 2 (wf + 0.29) um of perimeter.
+  Wire loads at 0.1 fF/um: ref 100 um, fb 50 um, the reset net 20 um, and 30 um each for up,
+  upb, dn and dnb.
