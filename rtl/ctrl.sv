@@ -31,7 +31,7 @@ module ctrl #(
   logic [1:0]    activity_gray;
   logic [NW-1:0] n;
   logic          vlo_s, vhi_s, los_s;
-  logic          hold_seq;
+  logic          hold_seq, fbdiv_rst_n_seq;
   logic          restart, code_ovr_en, band_ovr_en;
   logic [2:0]    code_ovr, trim_code;
   logic [3:0]    band_ovr, band_found, state_code;
@@ -60,7 +60,7 @@ module ctrl #(
     .clk(clk_logic), .rst_n(seq_rst_n), .por_n(por_n), .n(n), .vlo(vlo_s), .vhi(vhi_s),
     .restart(restart), .code_ovr_en(code_ovr_en), .code_ovr(code_ovr),
     .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .code_table(code_table),
-    .vco_en(vco_en), .hold(hold_seq), .fbdiv_rst_n(fbdiv_rst_n), .band(band), .code(code),
+    .vco_en(vco_en), .hold(hold_seq), .fbdiv_rst_n(fbdiv_rst_n_seq), .band(band), .code(code),
     .lock(lock), .lol(lol), .trim_fail(trim_fail), .trim_code(trim_code),
     .band_found(band_found), .last_count(last_count), .state_code(state_code)
   );
@@ -74,8 +74,10 @@ module ctrl #(
     .trim_code(trim_code), .band_found(band_found), .last_count(last_count)
   );
 
-  // loss of reference raises hold at once, without the stopped clock
-  assign hold = hold_seq || los;
+  // loss of reference raises hold at once, without the stopped clock; the feedback dividers run
+  // meanwhile (align frees them after 16 ilfd cycles of a still reference), so that los can clear
+  assign hold        = hold_seq || los;
+  assign fbdiv_rst_n = fbdiv_rst_n_seq || los;
 
 `ifndef SYNTHESIS
   always @(posedge clk_logic)

@@ -137,6 +137,46 @@ module tb_loop;
     #(gap_ns - ($realtime - t0));
   endtask
 
+  // with the feedback dividers held for the closure, fb4 stands still: align frees them after 16
+  // ilfd cycles of a still reference, and los is due within 8 fb4 cycles (320 ilfd cycles) more
+  localparam real LOS_HELD_ILFD = 16 + 8 * 40;
+  real t_ilfd_rise = 0, t_ilfd_period = 0;
+  always @(posedge dut.clk_ilfd) begin
+    t_ilfd_period = $realtime - t_ilfd_rise;
+    t_ilfd_rise   = $realtime;
+  end
+
+  task automatic lose_reference_held(input real gap_ns, output bit seen);
+    real t0, cycles;
+    int  fb4_edges;
+    check(dut.fb_rst_n === 1'b0, "the feedback dividers not held as the reference stops");
+    ref_on = 0;
+    t0 = $realtime;
+    fork : w
+      @(posedge los);
+      #(t_ref + 2 * LOS_HELD_ILFD * t_ref / 10);
+    join_any
+    disable w;
+    cycles = ($realtime - t_ref_fall) / t_ilfd_period;
+    check(los === 1'b1 && cycles <= LOS_HELD_ILFD,
+          $sformatf("los %.1f ilfd cycles after the reference's last edge, not within %.0f", cycles,
+                    LOS_HELD_ILFD));
+    seen = los === 1'b1;
+    $display("los_after_ilfd_cycles = %.1f", cycles);
+    #(0.001) check(dut.hold === 1'b1 && dut.fbdiv_rst_n === 1'b1,
+                   "hold not raised, or the dividers' request held, with los");
+    // the feedback dividers run while los is set, about one fb4 edge in 40 ilfd cycles
+    fb4_edges = 0;
+    fork : f
+      forever @(posedge dut.fb4_q0) fb4_edges++;
+      #(gap_ns - ($realtime - t0));
+    join_any
+    disable f;
+    check(fb4_edges > 0.8 * (gap_ns - LOS_HELD_ILFD * t_ilfd_period) / (40 * t_ilfd_period),
+          $sformatf("%0d fb4 edges while los was set", fb4_edges));
+    check(los === 1'b1, "los cleared with the reference lost");
+  endtask
+
   real t_lock, t_lol;
 
   initial begin
@@ -196,6 +236,28 @@ module tb_loop;
         lose_reference(2000);
         ref_on = 1;
         expect_restart_at_trim(40);
+      end
+
+      else if (name == "los_close") begin
+        // the reference stops with the feedback dividers held for the closure: as the hold
+        // begins, half-way through it, and as the request rises before align sees a reference edge
+        bit seen;
+        power_up();
+        for (int k = 0; k < 3; k++) begin
+          if (k > 0) apb_write(4'd0, 8'h01);
+          if (k < 2) wait (state == S_CLOSE);
+          else wait (state == S_RELEASE);
+          if (k == 1) begin
+            @(posedge dut.clk_logic);
+            repeat (2) @(negedge ref_clk);
+          end
+          #(1.0);
+          lose_reference_held(3000, seen);
+          ref_on = 1;
+          // with no los there is nothing to clear: the rest would wait for ever
+          if (!seen) break;
+          expect_restart_at_trim(40);
+        end
       end
 
       else if (name == "glitch_return") begin

@@ -6,7 +6,10 @@ first_err_min_ns, first_err_max_ns and first_err_worst_ns (the first feedback ed
 nearest reference edge; positive: feedback late), release_margin_ns (the least time from rst_n's
 rise to the next rising clk edge: div2 needs 0.17 ns at ss_hot), fb_ok (1 when every phase gives
 three feedback periods of 6.67 ns after the first edge) and reset_ok (1 when rst_n falls within
-1 ns of the request at every phase)."""
+1 ns of the request at every phase). Then the reference stands still, low and then high, with the
+request low: lost_cycles_low and lost_cycles_high (clk cycles from its last edge to rst_n's rise)
+and lost_ok (1 when rst_n rose only then, the dividers ran, and rst_n fell within 1 ns of the
+reference's return)."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -95,11 +98,37 @@ def sweep(prefix="align"):
     return e_hi, e_lo, min(margins), all(r[2] for r in res), all(r[3] for r in res)
 
 
+def lost(level, folder):
+    """The reference stands still low (level 0) or high (1) with the request low: clk cycles from
+    its last edge to rst_n's rise, and whether rst_n stayed low before, the dividers ran, and
+    rst_n fell within 1 ns of the reference's return and stayed low."""
+    vdd = spice.corner()["vdd"]
+    tag = f"align_lost{level}"
+    text = spice.deck("align_lost", level=level)
+    spice.run(tag, text.replace("align_lost_wave.txt", tag + ".txt"), folder)
+    t, (ref, _clk, rst_n, fb) = measure.read_wrdata(os.path.join(folder, tag + ".txt"), 4)
+    edges = np.sort(np.concatenate([measure.crossings(t, ref, vdd / 2, rising=r)
+                                    for r in (True, False)]))
+    gap = np.argmax(np.diff(edges))
+    t_last, t_back = edges[gap], edges[gap + 1]
+    ups = measure.crossings(t, rst_n, vdd / 2)
+    downs = measure.crossings(t, rst_n, vdd / 2, rising=False)
+    if len(ups) != 1 or not t_last < ups[0] < t_back:
+        raise measure.MeasureError(f"level {level}: rst_n rose {len(ups)} times, not once after "
+                                   "the reference stopped")
+    fb_up = measure.crossings(t, fb, vdd / 2)
+    ran = np.count_nonzero((fb_up > ups[0]) & (fb_up < t_back)) >= 3
+    fell = len(downs) == 1 and t_back < downs[0] < t_back + 1e-9
+    return (ups[0] - t_last) * FCLK, ran and fell
+
+
 def bench():
     e_min, e_max, margin, fb_ok, reset_ok = sweep()
+    (c_low, ok_low), (c_high, ok_high) = [lost(level, folders()[0]) for level in (0, 1)]
     return {"first_err_min_ns": e_min * 1e9, "first_err_max_ns": e_max * 1e9,
             "first_err_worst_ns": max(-e_min, e_max) * 1e9, "release_margin_ns": margin * 1e9,
-            "fb_ok": float(fb_ok), "reset_ok": float(reset_ok)}
+            "fb_ok": float(fb_ok), "reset_ok": float(reset_ok), "lost_cycles_low": c_low,
+            "lost_cycles_high": c_high, "lost_ok": float(ok_low and ok_high)}
 
 
 if __name__ == "__main__":

@@ -25,6 +25,9 @@ Cclk750 clk750 0 5f
 Cfb fb 0 3f
 Crst rst_n 0 2f
 
+* the watchdog's flops have no reset of their own: they start clear, as a reference edge leaves them
+.ic v(xalign.w0)=0 v(xalign.w1)=0 v(xalign.w2)=0 v(xalign.w3)=0 v(xalign.lost)=0
+
 .control
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep

@@ -17,7 +17,7 @@ LOOP = [s for s in sim.SOURCES if s != "model/run.sv"] + ["tb/tb_loop.sv"]
 COUNT = RTL + ["tb/tb_count.sv"]
 SCENARIOS = [
     ("loop", "trim"), ("loop", "band_search"), ("loop", "los_lock"), ("loop", "los_trim"),
-    ("loop", "los_search"), ("loop", "glitch_return"), ("loop", "relock"),
+    ("loop", "los_search"), ("loop", "los_close"), ("loop", "glitch_return"), ("loop", "relock"),
     ("loop", "dead_ilfd"), ("loop", "ilfd_unlock"), ("loop", "lock_long"), ("loop", "fast_feedback"),
     ("loop", "untested_neighbour"), ("loop", "reach"), ("loop", "beyond_reach"),
     ("count", "count_skew"), ("count", "coincident_0"), ("count", "coincident_1"),
