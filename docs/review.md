@@ -15,7 +15,7 @@ such a finding stands on `signoff/pending` until then.
 | R3 ILFD trimmed at a bias it never runs at | bench `ilfd` and bench `loop` trim with the VCO off and the CML buffer biased; logic bench `dead_ilfd` (no oscillation: `trim_fail`, no lock) | bench `ilfd` trims in that state at three corners; `dead_ilfd` passes |
 | R4 SAR need not end on the nearest code | logic bench `untested_neighbour`; the benches trim and search with the logic's algorithm (`measure.sar_nearest`), tested in `tests/test_measure.py` | passes; the search measures the untested neighbour only where it is code or band 0, since every other neighbour was a trial of the search |
 | R5 lock and loss of lock blind to an unlocked ILFD | pump's `vlo`/`vhi` comparators (bench `cp`); logic bench `ilfd_unlock` (the ILFD forced out of lock after lock) | `lol` 1.83 windows after the forced unlock, then relock (bench `logic`) |
-| R6 reference's return restarts mid-way on runt clocks | logic bench: `los_trim`, `los_search`, `glitch_return` | each restarts at the trim after `los` clears (27.3 us after the reference returns); passes; a reference lost during the closure itself (the feedback dividers held, so fb4 stands still) sets no `los` and the sequence goes on to lock when it returns: found with a scratch scenario, listed (pending `los_close`) |
+| R6 reference's return restarts mid-way on runt clocks | logic bench: `los_trim`, `los_search`, `los_close`, `glitch_return` | `signoff sim signoff/hagli.toml logic` on commit 8109752: 0 failures in 22 scenarios; each restarts at the trim after `los` clears (27.3 to 27.4 us after the reference returns) and locks, `los_close` too, where the reference is lost with the feedback dividers held for the closure (`align` frees them after 16 ILFD cycles of a still reference, E13, F5); met |
 | R7 no vctrl room for drift; pump headroom at 1.71 V | bench `pump` at vctrl 0.35, 0.85 and 1.35 V; bench `vco` overlap inside the window | clean-clone CI run: worst spur -59.9 dBc (ss_hot, -40 C), worst static phase error 41.3 ps (ss_hot, -40 C, 20 samples, pump bench on a262399); vco overlap at least 1.81 bands inside the window |
 | R8 VCO bench measures a VCO the loop lacks | bench `vco` with the CML buffer and the real ILFD as its load, vctrl at the window's ends only, rows at three corners | clean-clone CI run: f_low 4.106 / 3.886 / 4.342 GHz, f_high 4.916 / 4.690 / 5.163 GHz, overlap 1.88 / 1.81 / 1.98 bands at tt / ss_hot / ff_cold: met |
 | R9 ILFD locking range budgeted at the wrong corner | bench `ilfd` rows at three corners; the relation compared in the datasheet | clean-clone CI run: 4.4197-4.5965 GHz (tt, code 4), 4.3901-4.5764 (ss_hot, code 6), 4.3823-4.5372 (ff_cold, code 1): `ilfd_lock_low` missed at tt, `ilfd_lock_high` at every corner; pending |
@@ -87,7 +87,7 @@ and their results come with that issue.
 | E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 0.8 us phase and frequency steps on transistors: phase step 11.23 / 19.18 / 29.22% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.46% at ff_cold (clean-clone run on ea7fe4c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
 | E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | carried by the next issue; the figures with the new lock test: 4.4302 GHz low at ff_cold, 4.5954 GHz high at ss_hot (clean-clone run on dc2601d) |
 | E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage; `make crossings` rerun | carried by the next issue |
-| E13 a reference lost during the closure sets no `los` | a logic-bench scenario of its own | carried by the next issue (pending `los_close`) |
+| E13 a reference lost during the closure sets no `los` | logic-bench scenario `los_close`; bench `align`'s `lost_cycles_low`, `lost_cycles_high` and `lost_ok` | While it holds the feedback dividers, `align` counts ILFD cycles from the reference's last edge and frees them after 16, so that fb4 runs and the detector sets `los`; the logic lets them run while `los` is set. `signoff sim signoff/hagli.toml logic` on commit 8109752: `los_close` passes, the reference lost as the hold begins, half-way and as the request rises, `los` 261.0 to 261.3 ILFD cycles after its last edge (at most 336), cleared 27.4 us after its return, then the trim and lock. `signoff sim signoff/hagli.toml align` at tt / ss_hot / ff_cold on the same commit (schematic): the dividers freed 17.7 / 18.1 / 17.4 ILFD cycles after the last edge, stopped low or high, `lost_ok` 1; the closure's first error as before (worst 0.3349 / 0.3341 / 0.3350 ns); met |
 | E14 `benches/` one room of 53 files | none (style is not checked) | `benches/` is one folder a bench with `benches/lib/` the shared helpers, `plots/` one script a plot (commit f550702): the eleven short block benches at tt printed the same figures before and after the move |
 
 ## Reading of the revised plan
@@ -98,4 +98,4 @@ and their results come with that issue.
 | F2 the CI time did not add up | `.ci/run`'s printed times; one transistor run a corner serves `lock_count`, `lock_correction` and `model_phase_step`, the frequency step a second beside it | One 0.8 us transistor run a corner gives `lock_count`, `lock_correction`, power and `model_phase_step`; the frequency step runs beside it. CI as under E9 (3621 s on ea7fe4c) |
 | F3 the VCO's memory in the loop gain | rows `bandwidth`, `phase_margin` with the memory fitted at each corner (bench `model`) | Bench `model` fits the memory at each corner from a 50 mV step of the VCO deck (`vco.memory`: 0.94 at once and about 70 to 90 ns, alike at tt and ss_hot) and the budget takes it, with the VCO's gain through the filter and the ILFD's lag, into the loop gain: bandwidth 2.49 / 3.30 / 2.30 MHz, phase margin 62.0 / 58.5 / 62.0 deg at tt / ss_hot / ff_cold (model estimate, clean-clone run on dc2601d), met after the filter's retune (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF; with 9.0 kohm and 29.5 pF the bandwidth read 1.95 MHz at ff_cold) |
 | F4 the device-voltage rule fails by construction | the project row on every bench's peak device voltage | carried by the next issue |
-| F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | carried by the next issue |
+| F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | Scenario `los_close` of the logic bench, with `align` freeing the held dividers after 16 ILFD cycles of a still reference: `los` set, the dividers running while it is set, cleared after the return, restart at the trim and lock, 0 failures (`signoff sim signoff/hagli.toml logic` on commit 8109752, as under E13); met |
