@@ -8,8 +8,8 @@ rise to the next rising clk edge: div2 needs 0.17 ns at ss_hot), fb_ok (1 when e
 three feedback periods of 6.67 ns after the first edge) and reset_ok (1 when rst_n falls within
 1 ns of the request at every phase). Then the reference stands still, low and then high, with the
 request low: lost_cycles_low and lost_cycles_high (clk cycles from its last edge to rst_n's rise)
-and lost_ok (1 when rst_n rose only then, the dividers ran, and rst_n fell within 1 ns of the
-reference's return)."""
+and lost_ok (1 when rst_n stayed low until then and rose once, the dividers ran, and rst_n fell
+within 1 ns of the reference's return)."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -119,7 +119,8 @@ def lost(level, folder):
     fb_up = measure.crossings(t, fb, vdd / 2)
     ran = np.count_nonzero((fb_up > ups[0]) & (fb_up < t_back)) >= 3
     fell = len(downs) == 1 and t_back < downs[0] < t_back + 1e-9
-    return (ups[0] - t_last) * FCLK, ran and fell
+    held = np.max(rst_n[t < t_last]) < vdd / 2
+    return (ups[0] - t_last) * FCLK, held and ran and fell
 
 
 def bench():

@@ -25,8 +25,9 @@ Cclk750 clk750 0 5f
 Cfb fb 0 3f
 Crst rst_n 0 2f
 
-* the watchdog's flops have no reset of their own: they start clear, as a reference edge leaves them
+* the watchdog's flops start clear, as a reference edge leaves them
 .ic v(xalign.w0)=0 v(xalign.w1)=0 v(xalign.w2)=0 v(xalign.w3)=0 v(xalign.lost)=0
++ v(xalign.w0_b)={vdd} v(xalign.w1_b)={vdd} v(xalign.w2_b)={vdd} v(xalign.w3_b)={vdd} v(xalign.lost_qb)={vdd}
 
 .control
 set num_threads=1
