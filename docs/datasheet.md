@@ -66,16 +66,16 @@ around the real logic in the same way.
    4 of its cycles behind the two-flop synchroniser sets `los` within 8 fb4 cycles of the
    reference's last edge (5.6 to 6.8 in the logic bench), which raises `hold` and holds the
    sequencer in reset; `los` clears after 16 windows' worth of activity, and the sequence restarts
-   at step 2. While the feedback dividers are held for the closure, fb4 stands still with them,
-   so `align` counts ILFD cycles from the reference's last edge and frees the dividers after 16.
-   fb4 then runs and sets `los` as above, at most 336 ILFD cycles (16, and 8 fb4 cycles) after
-   the reference's last edge. The dividers run while `los` is set, so that it clears. The
-   reference's return holds them again until `align` releases them on its retimed edge, and the
-   sequence restarts at step 2 and locks. Bench `align` (schematic, `signoff sim` at tt, ss_hot
-   and ff_cold on commit 8109752) gives 17.7, 18.1 and 17.4 ILFD cycles from the last edge to the
-   release, the reference stopped low or high. The logic bench's scenario `los_close` (model
-   around the real logic, same commit) loses the reference as the hold begins, half-way through it
-   and as the request rises. Each time `los` follows 261 ILFD cycles after the last edge and
+   at step 2. While the feedback dividers are held for the closure, fb4 stands still with them, so
+   `align` counts ILFD cycles from the reference's last edge and frees the dividers after 16. fb4
+   then runs and sets `los` as above, at most 336 ILFD cycles (16, and 8 fb4 cycles) after the
+   reference's last edge. The dividers run while `los` is set, so that it clears. The reference's
+   return holds them again until `align` releases them on its retimed edge, and the sequence
+   restarts at step 2 and locks. Bench `align` (schematic, `signoff sim` at tt, ss_hot and ff_cold
+   on commit 6147d24) gives 17.7, 18.1 and 17.4 ILFD cycles from the last edge to the release, the
+   reference stopped low or high. The logic bench's scenario `los_close` (model around the real
+   logic, `signoff sim` on commit 8109752) loses the reference as the hold begins, half-way through
+   it and as the request rises. Each time `los` follows 261 ILFD cycles after the last edge and
    clears 27.4 us after the return, and the sequence restarts at step 2 and locks.
 
 ## Operating conditions

@@ -87,7 +87,7 @@ and their results come with that issue.
 | E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 0.8 us phase and frequency steps on transistors: phase step 11.23 / 19.18 / 29.22% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.46% at ff_cold (clean-clone run on ea7fe4c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
 | E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | carried by the next issue; the figures with the new lock test: 4.4302 GHz low at ff_cold, 4.5954 GHz high at ss_hot (clean-clone run on dc2601d) |
 | E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage; `make crossings` rerun | carried by the next issue |
-| E13 a reference lost during the closure sets no `los` | logic-bench scenario `los_close`; bench `align`'s `lost_cycles_low`, `lost_cycles_high` and `lost_ok` | While it holds the feedback dividers, `align` counts ILFD cycles from the reference's last edge and frees them after 16, so that fb4 runs and the detector sets `los`; the logic lets them run while `los` is set. `signoff sim signoff/hagli.toml logic` on commit 8109752: `los_close` passes, the reference lost as the hold begins, half-way and as the request rises, `los` 261.0 to 261.3 ILFD cycles after its last edge (at most 336), cleared 27.4 us after its return, then the trim and lock. `signoff sim signoff/hagli.toml align` at tt / ss_hot / ff_cold on the same commit (schematic): the dividers freed 17.7 / 18.1 / 17.4 ILFD cycles after the last edge, stopped low or high, `lost_ok` 1; the closure's first error as before (worst 0.3349 / 0.3341 / 0.3350 ns); met |
+| E13 a reference lost during the closure sets no `los` | logic-bench scenario `los_close`; bench `align`'s `lost_cycles_low`, `lost_cycles_high` and `lost_ok` | While it holds the feedback dividers, `align` counts ILFD cycles from the reference's last edge and frees them after 16, so that fb4 runs and the detector sets `los`; the logic lets them run while `los` is set. `signoff sim signoff/hagli.toml logic` on commit 8109752: `los_close` passes, the reference lost as the hold begins, half-way and as the request rises, `los` 261.0 to 261.3 ILFD cycles after its last edge (at most 336), cleared 27.4 us after its return, then the trim and lock. `signoff sim signoff/hagli.toml align` at tt / ss_hot / ff_cold on commit 6147d24 (schematic): the dividers freed 17.7 / 18.1 / 17.4 ILFD cycles after the last edge, stopped low or high, `lost_ok` 1; the closure's first error as before (worst 0.3349 / 0.3341 / 0.3350 ns); met |
 | E14 `benches/` one room of 53 files | none (style is not checked) | `benches/` is one folder a bench with `benches/lib/` the shared helpers, `plots/` one script a plot (commit f550702): the eleven short block benches at tt printed the same figures before and after the move |
 
 ## Reading of the revised plan
