@@ -72,9 +72,12 @@ Ikick_ilfd xhagli.itn xhagli.itp pulse(0 0.3m 30p 20p 20p 60p 1)
 .meas tran t_clk_a when v(xhagli.clk1g5)='vdd/2' rise=1 td=28n
 .meas tran t_clk_b when v(xhagli.clk1g5)='vdd/2' rise=13 td=28n
 
-* the filter starts at vctrl0, C1 too; the detector idle
+* the filter starts at vctrl0, C1 too; the detector idle; align's lost-reference count clear
 .ic v(xhagli.vctrl)={vctrl0} v(xhagli.xlpf.zero)={vctrl0} v(xhagli.xpfd.qbref)={vdd}
 + v(xhagli.xpfd.qbfb)={vdd}
++ v(xhagli.xalign.w0)=0 v(xhagli.xalign.w1)=0 v(xhagli.xalign.w2)=0 v(xhagli.xalign.w3)=0
++ v(xhagli.xalign.lost)=0 v(xhagli.xalign.w0_b)={vdd} v(xhagli.xalign.w1_b)={vdd}
++ v(xhagli.xalign.w2_b)={vdd} v(xhagli.xalign.w3_b)={vdd} v(xhagli.xalign.lost_qb)={vdd}
 
 .control
 set num_threads=1

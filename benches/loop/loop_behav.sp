@@ -44,9 +44,12 @@ Xhagli vdd 0 ref refb out ib_buf en hold b0 b1 b2 b3 c0 c1 c2 trim icp_s0 icp_s1
 + rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi hagli_settle
 XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5    $ the spine's spare bias, as its user loads it
 
-* the filter starts at vctrl0, C1 too; the detector idle
+* the filter starts at vctrl0, C1 too; the detector idle; align's lost-reference count clear
 .ic v(xhagli.vctrl)={vctrl0} v(xhagli.xlpf.zero)={vctrl0} v(xhagli.xpfd.qbref)={vdd}
 + v(xhagli.xpfd.qbfb)={vdd}
++ v(xhagli.xalign.w0)=0 v(xhagli.xalign.w1)=0 v(xhagli.xalign.w2)=0 v(xhagli.xalign.w3)=0
++ v(xhagli.xalign.lost)=0 v(xhagli.xalign.w0_b)={vdd} v(xhagli.xalign.w1_b)={vdd}
++ v(xhagli.xalign.w2_b)={vdd} v(xhagli.xalign.w3_b)={vdd} v(xhagli.xalign.lost_qb)={vdd}
 
 .control
 set num_threads=1
