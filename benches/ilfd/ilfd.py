@@ -4,16 +4,13 @@ import sys
 import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
-                for d in ("lib",)]
+                for d in ("lib", "vco")]
 import measure  # noqa: E402
 import sequence  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# the VCO's differential peak swing at 4.5 GHz, bench vco at each corner (swing_v: 0.983, 0.959,
-# 1.095); at any other corner (the crossings of make crossings) bench vco's swing_v there, in
-# $VCO_SWING_V
-VCO_SWING = {"tt": 0.99, "ss_hot": 0.95, "ff_cold": 1.10}
 SPAN = 0.12           # bisection brackets of edge(): the start frequency -+12%
 STEPS = 8             # bisection steps each side (0.26% of 4.5 GHz)
 T_ON = 15e-9          # injection fully on (benches/ilfd/ilfd.sp ramps it in from 10 to 15 ns)
@@ -29,17 +26,65 @@ SHORT = 60            # output periods of a run expected off lock: two slips 0.3
 MIN_AMP = 0.1         # V, differential peak: below it the tank is taken as not oscillating
 CELLS = ("ilfd", "cml_buf")
 VECTORS = "v(vinp)-v(vinn) v(tp)-v(tn) v(xilfd.gp)-v(xilfd.gn) i(vilfd) i(vcml)"
+VCO_VECTORS = "wrdata vco.txt v(tp) v(tn) i(Vvco)"
+_drive = {}
 
 
-def ain():
-    c = spice.corner()["name"]
-    if c in VCO_SWING:
-        return VCO_SWING[c]
-    v = os.environ.get("VCO_SWING_V")
-    if not v:
-        raise MeasureError(f"no VCO swing known at corner {c}: give bench vco's swing_v there "
-                           "in $VCO_SWING_V")
-    return float(v)
+def vco_text(band):
+    """Bench vco's deck at this band and the hold voltage, with the vco block from the bench's
+    cells or, where they do not list it, from its schematic."""
+    text = vco._deck(band, sequence.HOLD_V)
+    netlist = spice.env("SIGNOFF_NETLIST")
+    if vco._defines(netlist, "vco"):
+        return text, open(netlist).read()
+    path = os.path.join(spice.ROOT, "blocks", "vco.spice")
+    inc = f".include {netlist}"
+    return text.replace(inc, f"{inc}\n.include {path}", 1), open(path).read()
+
+
+def vco_drive():
+    """The VCO, loaded by the buffer and the injection pair as bench vco loads it, at the band
+    that the logic's search picks at the hold voltage: its fundamental's differential peak (V),
+    its tank's differential resistance (ohm: that peak over the fundamental of the pair's
+    half-difference current, which makes up the tank's loss) and its frequency (Hz)."""
+    def freq(band):
+        text, _ = vco_text(band)
+        d = spice.run(f"vco_band{band}", text)
+        t, (vp, vn, _i) = measure.read_wrdata(os.path.join(d, "vco.txt"), 3)
+        return measure.frequency(t, vp - vn, 0.0, vco.T_SETTLE, vco.MIN_CYCLES)
+
+    band, _, fail = sequence.search_band(freq)
+    if fail:
+        raise MeasureError(f"the band search at the hold voltage fails (band {band})")
+    text, netlist = vco_text(band)
+    if not vco._defines(spice.env("SIGNOFF_NETLIST"), "vco"):
+        print("vco is not among the bench's cells: its schematic drives the buffer",
+              file=sys.stderr)
+    probes = measure.pair_drain_currents(netlist, "vco", "xvco", "tail", {"tp": "tn", "tn": "tp"})
+    ids = probes["tp"] + probes["tn"]
+    if VCO_VECTORS not in text:
+        raise MeasureError(f"benches/vco/vco.sp has no line '{VCO_VECTORS}'")
+    text = text.replace(VCO_VECTORS, f"{VCO_VECTORS} " + " ".join(ids), 1)
+    text = text.replace("\nrun\n", f"\nsave all {' '.join(ids)}\nrun\n", 1)
+    d = spice.run("vco_drive", text)
+    t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(ids))
+    vd = v[0] - v[1]
+    f = measure.frequency(t, vd, 0.0, vco.T_SETTLE, vco.MIN_CYCLES)
+    by_probe = iter(v[3:])
+    i1, i2 = (sum(next(by_probe) for _ in probes[side]) for side in ("tp", "tn"))
+    t_from = t[-1] - vco.SWING_CYCLES / f
+    swing = measure.fundamental(t, vd, f, t_from)
+    r = swing / measure.fundamental(t, (i1 - i2) / 2, f, t_from)
+    print(f"vco: band {band} at {sequence.HOLD_V} V, {f / 1e9:.4f} GHz, {swing:.3f} V, "
+          f"tank {r:.1f} ohm", file=sys.stderr)
+    return swing, r, f
+
+
+def drive():
+    """vco_drive() once a process: the pool's workers measure it for themselves."""
+    if not _drive:
+        _drive["vco"] = vco_drive()
+    return _drive["vco"]
 
 
 def run_ilfd(tag, extra="", nvec=5, save="", **params):
@@ -71,15 +116,17 @@ def ilfd_free_freq(code, tag):
         return None
 
 
-def locked_at(fin, code, tag, extra="", nvec=5, save="", periods=PERIODS):
-    """One transient at input fin: a dict with ok (locked: `periods` output periods after
-    settling with no slip and a third of the input's frequency), the lock test's figures (slip,
-    ppm, phase, beat), the output's frequency and swing, the supply currents, the gates' 3f0
-    swing, and the waveforms."""
+def locked_at(fin, code, tag, extra="", nvec=5, save="", periods=PERIODS, vco_at=None):
+    """One transient at input fin, driven as vco_at (vco_drive()'s figures) gives or, without
+    it, as drive() measures: a dict with ok (locked: `periods` output periods after settling with
+    no slip and a third of the input's frequency), the lock test's figures (slip, ppm, phase,
+    beat), the output's frequency and swing, the supply currents, the gates' 3f0 swing, and the
+    waveforms."""
     t_meas = T_ON + T_SETTLE
     # 6% over the periods, for an output off lock and slower than a third of the input
     tstop = t_meas + 1.06 * (periods + 1) * 3 / fin
-    t, v = run_ilfd(tag, extra, nvec, save, code=code, ain=ain(), fin=fin, tstop=tstop)
+    ain, rvco, _f = vco_at or drive()
+    t, v = run_ilfd(tag, extra, nvec, save, code=code, ain=ain, rvco=rvco, fin=fin, tstop=tstop)
     vin, vtank, vg, iilfd, icml = v[:5]
     m = t >= t_meas
     r = {"t": t, "v": v, "m": m, "amp": amplitude(t, vtank, t_meas),
@@ -98,16 +145,16 @@ def locked_at(fin, code, tag, extra="", nvec=5, save="", periods=PERIODS):
     return r
 
 
-def edge(code, f_in, f_out, side, steps=STEPS, prefix="lock"):
+def edge(code, f_in, f_out, side, steps=STEPS, prefix="lock", vco_at=None):
     """Bisection between a locked input f_in and an unlocked f_out: the last locked frequency,
     and the output frequency at the bracket's end (off lock)."""
-    r = locked_at(f_out, code, f"{prefix}_{side}_bound")
+    r = locked_at(f_out, code, f"{prefix}_{side}_bound", vco_at=vco_at)
     if r["ok"]:
         return f_out, float("nan")  # locks at the bracket's end: the range reaches this far
     f_off = r["f_out"]
     for k in range(steps):
         f = (f_in + f_out) / 2
-        if locked_at(f, code, f"{prefix}_{side}_{k}")["ok"]:
+        if locked_at(f, code, f"{prefix}_{side}_{k}", vco_at=vco_at)["ok"]:
             f_in = f
         else:
             f_out = f
@@ -127,7 +174,7 @@ def edge_estimate(f0, side, beats):
     return f1 - (1 if side == "high" else -1) * b1 ** 2 / (2 * abs(f1 - f0))
 
 
-def range_edge(code, f0, side):
+def range_edge(code, f0, side, vco_at=None):
     """The locked range's edge on one side of a locked input f0: a first run FIRST out, a
     second halfway to the edge that its slips give (both short: a slip shows a run unlocked),
     then whole runs: just past the edge that the two give, then RES further out after a lock
@@ -139,7 +186,7 @@ def range_edge(code, f0, side):
     beats, runs, periods, walk, locks = {}, 0, SHORT, False, 0
     f = f0 * (1 + s * FIRST)
     while runs < RUNS:
-        r = locked_at(f, code, f"lock_{side}_{runs}", periods=periods)
+        r = locked_at(f, code, f"lock_{side}_{runs}", periods=periods, vco_at=vco_at)
         runs += 1
         print(f"{side} {f / 1e9:.5f} GHz: " + ("locked" if r["ok"] else "unlocked")
               + f" ({periods} periods), slip {r['spread']:.4f} of a period, "
@@ -187,7 +234,7 @@ def device_nets():
     """The nets to write for the terminals of the ILFD's and the buffer's MOSFETs, and each
     device's (cell, indices of d, g, s in that list)."""
     inst = {"ilfd": ("xilfd", ["vdd_ilfd", "0", "tp", "tn", "injp", "injn", "c0", "c1", "c2",
-                               "trim", "ib_ilfd"]),
+                               "trim", "ib_ilfd", "tx_a", "tx_b"]),
             "cml_buf": ("xcml", ["vdd_cml", "0", "vinp", "vinn", "injp", "injn", "vdd", "ib_cml"])}
     with open(spice.env("SIGNOFF_NETLIST")) as f:
         netlist = f.read()
@@ -205,7 +252,7 @@ def pair_probes():
     with open(spice.env("SIGNOFF_NETLIST")) as f:
         netlist = f.read()
     core = measure.pair_drain_currents(netlist, "ilfd", "xilfd", "tail", {"tp": "tn", "tn": "tp"})
-    inj = measure.pair_drain_currents(netlist, "ilfd", "xilfd", "tail_i", {"tp": "gp", "tn": "gn"})
+    inj = measure.pair_drain_currents(netlist, "ilfd", "xilfd", "tx_b", {"tp": "gp", "tn": "gn"})
     return core["tp"], core["tn"], inj["tp"], inj["tn"]
 
 
@@ -246,7 +293,9 @@ def bench():
     ids = [p for side in sides for p in side]
     written = [n for n in nets if n != "0"]
     extra = " ".join(f"v({n})" for n in written) + " " + " ".join(ids)
-    r = locked_at(f0, code, "lock_start", extra, 5 + len(written) + len(ids), " ".join(ids))
+    vco_at = drive()
+    r = locked_at(f0, code, "lock_start", extra, 5 + len(written) + len(ids), " ".join(ids),
+                  vco_at=vco_at)
     if not r["ok"]:
         raise MeasureError(f"code {code}: no lock at 3 f_free = {f0 / 1e9:.4f} GHz "
                            f"(phase spread {r['spread']:.2f} output periods)")
@@ -257,8 +306,8 @@ def bench():
     by_probe = iter(r["v"][5 + len(written):])
     i1, i2, i3, i4 = (sum(next(by_probe) for _ in side) * np.sign(by_net[d] - by_net[s])
                       for side, d, s in zip(sides, ("tp", "tn", "tp", "tn"),
-                                            ("xilfd.tail",) * 2 + ("xilfd.tail_i",) * 2))
-    for d, s in (("tp", "xilfd.tail"), ("tp", "xilfd.tail_i")):
+                                            ("xilfd.tail",) * 2 + ("tx_b",) * 2))
+    for d, s in (("tp", "xilfd.tail"), ("tp", "tx_b")):
         print(f"{d} above {s}: at least {np.min((by_net[d] - by_net[s])[r['m']]):.3f} V",
               file=sys.stderr)
     t_from = r["t"][r["m"]][0]
@@ -273,7 +322,7 @@ def bench():
 
     # the locking range: each edge from the slips' rates off lock, bracketed to RES
     with spice.pool(2) as pool:
-        sides = [pool.submit(range_edge, code, f0, side) for side in ("low", "high")]
+        sides = [pool.submit(range_edge, code, f0, side, vco_at) for side in ("low", "high")]
         (low, off_low, runs_low), (high, off_high, runs_high) = (x.result() for x in sides)
     figs["lock_low_ghz"] = low / 1e9
     figs["lock_high_ghz"] = high / 1e9
@@ -287,6 +336,8 @@ def bench():
     figs["i_cml_ma"] = r["i_cml"] * 1e3
     figs["v_gate_v"] = r["v_gate"]
     figs["v_vco_v"] = r["v_vco"]
+    figs["vco_swing_v"], figs["vco_tank_ohm"], f_vco = vco_at
+    figs["vco_ghz"] = f_vco / 1e9
     figs["swing_v"] = r["amp"]
     figs["vpeak_ilfd_v"] = peak["ilfd"]
     figs["vpeak_cml_v"] = peak["cml_buf"]

@@ -1,11 +1,13 @@
 ilfd bench: divide-by-3 ILFD driven through the CML buffer from a VCO tank (ain = 0: trim state)
 * INCLUDES
-.param code=4 fin=4.5e9 ain=1.0 tstop=90n
+.param code=4 fin=4.5e9 ain=1.0 rvco=300 tstop=90n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .param tmax={ain > 0 ? 1/(50*fin) : 1/(50*1.6e9)}
-* the vco tank: coil_vco tuned to fin with the buffer's input, its loss from coil_q at 4.5 GHz
+* the vco tank: coil_vco tuned to fin with the buffer's input; rvco, the vco's tank resistance as
+* measured, is the coil's loss in parallel with rxvco
 .param lvco=1.2n cvco={1/(pow(6.283185307*fin,2)*lvco) - 12.5f - 18f}
 .param rsvco={6.283185307*4.5e9*lvco/coil_q} rpvco={pow(6.283185307*fin*lvco,2)/rsvco}
+.param rxvco={1/(1/rvco - 1/rpvco)}
 .option method=trap klu
 
 Vdd vdd 0 {vdd}
@@ -20,7 +22,8 @@ Vtrim trim 0 {ain > 0 ? 0 : vdd}
 
 * the VCO: a Norton current into its own tank, ain differential peak at the tank, ramped in
 * from 10 to 15 ns after the ILFD has started, as in the loop (trim first)
-Bvco vinn vinp I = {ain/rpvco}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
+Bvco vinn vinp I = {ain/rvco}*min(1, max(0, (time-10n)/5n))*sin(6.283185307*{fin}*time)
+Rxvco vinp vinn {rxvco}
 * its centre tap through 50 ohm: the VCO's pair damps the tank's common mode, which else rings
 Xvcoil vinp vinn vct 0 coil_vco
 Rvct vct vdd 50

@@ -4,22 +4,15 @@ import sys
 import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
-                for d in ("lib", "ilfd")]
+                for d in ("lib", "ilfd", "vco")]
 import ilfd  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# the cml buffer's outputs with the vco off and the buffer biased (trim state), from an operating
-# point and an ac run of bias and cml_buf, inputs at vdd, at each corner: the level (V) and, per
-# side in differential mode at 1.5 GHz, the resistance (ohm) and capacitance (F)
-CML_OUT = {"tt": (1.478, 102.3, 26.3e-15), "ss_hot": (1.326, 122.4, 27.5e-15),
-           "ff_cold": (1.612, 80.6, 25.2e-15)}
-# the ilfd_buf's inputs, an ac run of that block at the tank's level at each corner: per side at
-# 1.5 GHz, the resistance (ohm) and capacitance (F)
-BUF_IN = {"tt": (16.1e3, 4.55e-15), "ss_hot": (23.9e3, 5.02e-15), "ff_cold": (11.0e3, 5.66e-15)}
-# the bias's ib_ilfd output, bench bias at each corner
-IB_UA = {"tt": 100.23, "ss_hot": 104.31, "ff_cold": 100.64}
+# the blocks around the ILFD in the trim state, from the bench's cells or their schematics
+AROUND = ("bias", "cml_buf", "ilfd_buf")
 CODES = 8
 F_REF_LOW, F_REF_HIGH, F_NOM = 146.7e6, 153.3e6, 1.5e9
 RATIO = 10
@@ -29,11 +22,15 @@ SETTLED_AMP = 0.02    # the two halves of the measured span agree within 2% in a
 SETTLED_F = 5e-4      # and within 0.05% in frequency
 
 
-def corner_value(table, what):
-    c = spice.corner()["name"]
-    if c not in table:
-        raise MeasureError(f"no {what} known at corner {c}")
-    return table[c]
+def around():
+    """The include lines of the blocks around the ILFD that the bench's cells do not list."""
+    netlist = spice.env("SIGNOFF_NETLIST")
+    missing = [c for c in AROUND if not vco._defines(netlist, c)]
+    if missing:
+        print(f"{', '.join(missing)} not among the bench's cells: their schematics",
+              file=sys.stderr)
+    return "\n".join(f".include {os.path.join(spice.ROOT, 'blocks', c + '.spice')}"
+                     for c in missing)
 
 
 def envelope(t, v):
@@ -46,11 +43,7 @@ def envelope(t, v):
 def free_run(code):
     """Frequency (Hz), differential peak swing, start time to 90% of it (s) and supply current
     (A) of the ILFD alone at this code in the trim state."""
-    vinj, rinj, cinj = corner_value(CML_OUT, "cml_buf output")
-    rbuf, cbuf = corner_value(BUF_IN, "ilfd_buf input")
-    text = spice.deck("ilfd_alone", code=code, tstop=TSTOP, vinj=vinj, rinj=rinj,
-                      cinj=f"{cinj:.6g}", rbuf=rbuf, cbuf=f"{cbuf:.6g}",
-                      ib=f"{corner_value(IB_UA, 'ib_ilfd') * 1e-6:.6g}")
+    text = spice.before_end(spice.deck("ilfd_alone", code=code, tstop=TSTOP), around())
     d = spice.run(f"code{code}", text)
     path = os.path.join(d, f"code{code}.txt")
     os.replace(os.path.join(d, "ilfd_alone.txt"), path)

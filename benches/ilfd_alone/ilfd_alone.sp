@@ -1,6 +1,6 @@
-ilfd alone: trim state, injection gates at the cml buffer's output level, coil off-block
+ilfd alone: trim state, the vco off, the cml buffer biased, coil off-block
 * INCLUDES
-.param code=0 vinj=1.478 rinj=102.3 cinj=26.3f rbuf=16.1k cbuf=4.55f ib=100.2u tstop=60n
+.param code=0 tstop=60n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .param tmax={1/(200*1.8e9)}
 .option method=trap klu
@@ -13,24 +13,14 @@ Vc1 c1 0 {c1v}
 Vc2 c2 0 {c2v}
 Vtrim trim 0 {vdd}
 
-* the bias's ib_ilfd output
-Iib vdd ib_ilfd {ib}
+* the bias's outputs that the ilfd and the buffer do not take, loaded as their blocks load them
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
+XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 nf=2
+XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
-* the cml buffer's outputs with the vco off: their level behind their own resistance and
-* capacitance, which the gates' f0 swing sees (an ideal source raises every code by 1.3 to 1.9%)
-Vinjp injp_s 0 {vinj}
-Vinjn injn_s 0 {vinj}
-Rinjp injp_s injp {rinj}
-Rinjn injn_s injn {rinj}
-Cinjp injp 0 {cinj}
-Cinjn injn 0 {cinj}
-
-* the ilfd_buf's inputs, their resistance and capacitance a side at 1.5 GHz; the resistance
-* returns to the tank's own dc level
-Rbufp tp vdd_ilfd {rbuf}
-Rbufn tn vdd_ilfd {rbuf}
-Cbufp tp 0 {cbuf}
-Cbufn tn 0 {cbuf}
+* the vco off: its tank rests at vdd through the coil's centre tap
+Xcml vdd 0 vdd vdd injp injn vdd ib_cml cml_buf
 
 * a 0.5 ns differential kick starts the tank in a symmetric simulation
 Ikick tn tp PULSE(0 100u 0.1n 50p 50p 0.5n 1)
@@ -38,6 +28,7 @@ Ikick tn tp PULSE(0 100u 0.1n 50p 50p 0.5n 1)
 Xilfd vdd_ilfd 0 tp tn injp injn c0 c1 c2 trim ib_ilfd tx_a tx_b ilfd
 Xcoil tp tn vdd_ilfd 0 coil_ilfd
 Xcoil_tx tx_a tx_b 0 coil_tx
+Xbuf vdd 0 tp tn out outb ilfd_buf
 
 .tran {tmax} {tstop} 0 {tmax}
 .control
