@@ -296,6 +296,32 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   output within 10 ppm of a third of the input; known-answer tests on a slipping divider, one 20
   ppm off, too few periods and missing or garbled input. Run: scratch 300 ns runs of
   `benches/ilfd/ilfd.sp` at 4.3961 and 4.3980 GHz, tt, on commit 0731c39.
+- **Chirp runs overstated the locked range.** Symptom: with the series-tuned coupling, a 3.5 pF
+  tail capacitor and a 4 kohm de-Q, an input swept from the range's centre outwards held lock over
+  +-3.27% at tt (code 2, schematic), but the fixed-frequency runs of the 200-period test locked over
+  4.3955 to 4.6344 GHz, +-2.65%. Cause: the divider is bistable outside the range it acquires: at
+  4.385 GHz, 0.24% past that edge, a 400 ns run from the free-running start beats at 63 MHz with
+  the tank's swing moving between 0.50 and 1.04 V, while the sweep from the centre stays locked down
+  to 4.370 GHz. The review's chirp figures were hold ranges. Fix: every candidate compared by
+  fixed-frequency bisection; the core's tail at 1.6 mA with a 3 kohm de-Q widened the acquired range
+  to +-3.13% at tt, where the de-Q alone added 0.04 points. Run: scratch chirp and fixed runs of the
+  bench ilfd deck at tt with an ideal 0.99 V drive.
+- **Bench ilfd stopped at the new pins.** Symptom: the bench could not find the injection pair's
+  drain probes once the pair's sources moved to pin tx_b. Cause: it looked for the pair on the old
+  inner node `tail_i` and wired the block's ports without tx_a and tx_b. Fix: the pair found by
+  its source on tx_b, the two pins in the bench's port list. Run: `signoff sim signoff/hagli.toml
+  ilfd --corner tt` on 38cefef.
+- **The trim state overshot at ss_hot.** Symptom: with the trim state taking out 1.45% of f the
+  range at ss_hot lay 0.65% below three times the trim-state frequency and locked up to 4.5979 GHz,
+  2 MHz short of 4.60. Cause: the MIM trim capacitor is larger at ss_hot's high-capacitance corner,
+  and the range there is the narrowest (+-2.83%). Fix: 1.2% of f (4.5 um plates): the centre at tt
+  moved from +0.81% (0.7% of f) to +0.23%. Run: `signoff sim signoff/hagli.toml ilfd --corner
+  ss_hot` on the extracted layout with 5 um plates, the design of 38cefef otherwise.
+- **Bench ilfd ran out of runs at ff_cold.** Symptom: "no high edge within 0.05% of the start
+  after 8 runs (locked up to 4.69430 GHz)". Cause: the range had grown to about +-3.6%, so the
+  first run 3% out locked and the walk to the edge took more runs than the bench allowed. Fix: the
+  first run 3.5% out and ten runs a side at most. Run: `signoff sim signoff/hagli.toml ilfd
+  --corner ff_cold` on 38cefef.
 
 ## ILFD layout
 - **Supply shorted to the bank's gates in the first extraction.** Symptom: `signoff extract`

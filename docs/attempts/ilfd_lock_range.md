@@ -15,6 +15,7 @@ layout comes in the third issue.
 | 6 | the injection pair on a tail of its own, AC-coupled to the core's tail through 1 pF so that the core's 2f0 reaches its sources: 96, 144 and 192 um at 1.2, 1.6 and 2.4 mA, core 48 um at 0.8 to 1.0 mA | +-1.5% (96 um), +-2.0% (144 um) and +-1.8% (192 um) at tt; 144 um beside a 1.0 mA core +-1.8% at ss_hot and +-1.8% at ff_cold, and no quench at any corner | scratch chirp runs at tt, ss_hot, ff_cold |
 | 7 | design 6 as the block: 16 nH coil, core 48 um on 1.0 mA, injection pair 144 um on its own 1.6 mA tail, gates AC-coupled at vdd; 6 mA CML buffer driven by the VCO's swing through the VCO's tank; bank weighted 1 : 2.0 : 4.2; the trim state takes out 0.7% of f; trim on 10 x fref with no offset | tt 4.4197 to 4.5965 GHz at code 4 (+-1.96%); ss_hot 4.3901 to 4.5764 at code 6 (+-2.08%); ff_cold 4.3823 to 4.5372 at code 1 (+-1.74%); trim reach met at all three | `signoff sim signoff/hagli.toml ilfd --corner tt` (also ss_hot, ff_cold) on commit 9ca78f2 |
 | 8 | design 7 with the core's tail at 0.8 mA, or with 190 ohm buffer loads (0.81 V at the gates, the architecture's 0.7 V and more) | 0.8 mA: the same +-2.0% at tt; 0.81 V at the gates: +-1.5%, narrower than the 0.60 V of design 7 (+-2.0% in the same sweep) | scratch chirp runs at tt, code 4 |
+| 9 | the injection pair's common source series-tuned to the core's tail (pins tx_a, tx_b: 1.2 to 4.8 pF with coil_tx's 0.7 to 2.8 nH, a shunt capacitor at tx_b), a de-Q resistor across the tank (2 to 4 kohm), the injection pair's tail at 0.8 to 3.2 mA, the core's at 0.8 to 2.0 mA; then the bank's bits for even steps and the trim state centred | see the ninth attempt below | scratch chirp and fixed runs of the bench deck on the schematic at tt, ss_hot and ff_cold; `signoff sim signoff/hagli.toml ilfd --corner X` on the extracted layout |
 
 Best figures (attempt 7, the design now in `blocks/ilfd.spice`; `signoff sim signoff/hagli.toml
 ilfd --corner X`): tt 4.4197 to 4.5965 GHz, ss_hot 4.3901 to 4.5764 GHz, ff_cold 4.3823 to
@@ -60,3 +61,82 @@ the clean-clone CI run on 43d12fb. The edges moved by 0.01 to 0.04%, within the 
 0.05%, and the rows stand as they were: `ilfd_lock_low` missed at ff_cold, `ilfd_lock_high` at
 ss_hot. At tt, 4.3961 GHz slips every 47 ns in a 300 ns run, and the runs bracket the low edge
 between 4.3959 (unlocked) and 4.3966 GHz (locked).
+
+## Ninth attempt: the series-tuned coupling, a stronger core with a de-Q, the bank, the trim
+
+The block as the ninth attempt starts: the core's tail reaches the injection pair's common source
+(pin tx_b) through a 1.8 pF MIM (`XCtx`, pin tx_a) and `coils/coil_tx` (1.4 nH) between the pins.
+Candidates were compared in scratch decks, bench ilfd's deck with an ideal differential sine at
+the VCO's swing (0.99, 0.95, 1.10 V) and the schematic ILFD at the code nearest 1.5 GHz: chirps
+(the input swept 6% out of 3 f_free in 280 ns) and then fixed-frequency runs of the 200-period
+test, each edge bisected to 0.03%.
+
+The chirps proved to be hold ranges, not what the divider acquires from its free-running start:
+the same candidate held +-3.27% in a chirp and acquired +-2.65% in fixed runs at tt, and just past
+the fixed edge it stays off lock for 400 ns, its swing beating between 0.50 and 1.04 V at 63 MHz
+(`docs/failures.md`). Every choice below rests on fixed runs, except where a line says chirp.
+
+| Change at tt, schematic, code 2 (fixed runs unless marked) | Locked range |
+|---|---|
+| the block before this attempt (1.8 pF, 1.4 nH, core 1.0 mA, no de-Q) | 4.3999 to 4.6353 GHz, +-2.61% |
+| series path 0.7 to 2.8 nH, each with the capacitor for 3 GHz, and 1.2 to 3.5 pF with 1.4 nH (chirp) | +-2.82 to 3.10%, the same within 0.1 point above 1.8 pF |
+| no path (10 fF), or the capacitor with no coil (chirp) | +-1.62%, +-2.72% |
+| a shunt capacitor of 2 to 6 pF at tx_b, the series path resonant with it (chirp) | centre moved up 1.4%, +-2.56% |
+| injection pair's tail 0.8, 1.2, 2.4, 3.2 mA (chirp) | +-2.90, 2.98, 2.81, 2.68% |
+| 3.5 pF and a de-Q of 4 or 2 kohm, core 1.0 mA | +-2.65%, +-2.16% |
+| 3.5 pF, core 1.2 mA, no de-Q or 4 kohm | +-2.78%, +-2.81% |
+| 3.5 pF, core 1.6 mA, no de-Q, 4 kohm or 3 kohm | +-2.60%, +-3.06%, +-3.13% |
+| 1.8 pF, core 1.6 mA, 4 kohm | +-3.05% |
+| 3.5 pF, core 2.0 mA, 4 kohm | +-2.88% |
+
+The series path is needed (+-1.6% without it) but its tuning is not: over 0.7 to 2.8 nH and 1.2 to
+3.5 pF the range moved by 0.3 points, since the path's reactance (26 ohm at 3 GHz) is small beside
+the injection pair's source resistance and the tail's, and its Q is near 0.5. The path stays at
+1.8 pF and 1.4 nH. What widened the acquired range was the core's current with a de-Q together:
+each alone did not. The block now has the core's tail at 1.6 mA and 3 kohm of res_high_po across
+the tank (the coil's Q of 11 loaded to about 7.1 at tt); the ILFD draws 3.29 mA at tt against
+2.65 before. The tank starts at ss_hot within 5.6 ns at every code, at 0.77 V or more.
+
+The bank was then sized on the extracted layout of the new drawing (mirrored halves, sizes read
+from `blocks/ilfd.spice`). Each code's trim-state frequency at the three corners gave each bit's
+share of the tank's capacitance (0.85 to 0.91 of its MIM at tt, 1.00 to 1.05 at ss_hot, 0.70 to
+0.78 at ff_cold). Bits of 1 : 1.88 : 3.76 (5.83, 8.06 and 11.48 um plates) and fixed capacitors
+of 9.14 um put the step from code 3 to 4 in line with its neighbours (2.23% at tt, between 2.14
+and 2.19) and a code within 0.3% of 1.5 GHz at each corner. Steps of one fixed size are not
+possible with MIM bits: the step grows with the code, on a smaller total, and is smaller where
+the bits' share is smaller (ff_cold). They span 1.83 to 2.61% at tt, 1.92 to 2.81% at ss_hot and
+1.70 to 2.35% at ff_cold (`signoff sim signoff/ilfd.toml ilfd_alone --corner X` on 38cefef:
+tt 1381.9 to 1606.4 MHz, ss_hot 1316.1 to 1544.0, ff_cold 1452.7 to 1670.3; `ilfd_code_reach`
+4.89, 0.73, 0.95%, met).
+
+The trim state takes capacitance out (trim = 1 turns its switch off). With 0.7% of f the range's
+centre lay 0.81% above three times the trim-state frequency at tt (bench ilfd), and by chirps
+0.40% at ss_hot and 1.05% at ff_cold; with 1.45% it lay 0.65% below at ss_hot and missed 4.60 GHz
+by 2 MHz; with 1.2% (4.5 um plates) it lies +0.23% at tt, -0.27% at ss_hot and +0.68% at ff_cold.
+One capacitor cannot centre all three within +-0.3%: the offset spreads over 0.95 points between
+ss_hot and ff_cold, and the trim capacitor sits where the narrowest range (ss_hot) keeps 4.60 GHz;
+ff_cold misses the centring by 0.38 points, inside its widest range.
+
+Bench ilfd on the extracted layout (`signoff sim signoff/hagli.toml ilfd --corner X`, tt and
+ss_hot on 38cefef, ff_cold on 23bbb4c, which differs only in the edge search's run count), the
+CML buffer driven through the VCO's tank at the swing and tank resistance of the VCO measured in
+the same run (band search at the hold voltage: tt band 8, 0.993 V, 328 ohm; ss_hot band 13,
+0.960 V, 308 ohm; ff_cold band 3, 1.109 V, 359 ohm; the VCO's schematic, since the bench's cells
+do not list it):
+
+| Corner | Trimmed code, f_free | Locked range | Width | Centre against 3 f_free | Injected f0 current ratio, relation |
+|---|---|---|---|---|---|
+| tt | 4, 1495.8 MHz | 4.3478 to 4.6476 GHz | +-3.33% | +0.23% | 0.25, +-1.19% |
+| ss_hot | 6, 1501.1 MHz | 4.3648 to 4.6171 GHz | +-2.81% | -0.27% | 0.16, +-0.81% |
+| ff_cold | 2, 1500.8 MHz | 4.3727 to 4.6932 GHz | +-3.54% | +0.68% | 0.33, +-1.48% |
+
+Both rows are met at the three corners on the extracted layout. The width itself stays under the
+budget's +-3.7% (2.22% of input, half a step, the centring): the rows are met because the trimmed
+code lands within 0.3% of 1.5 GHz at each corner and the centre within 0.7%, which the corners'
+spread (the same code runs 4.6% lower at ss_hot and 4.6% higher at ff_cold than at tt, about two
+steps) allows with these steps. A trim that lands half a step away, as at another corner or
+reference frequency, leaves 2.22 + 1.2 + 0.3 = 3.7% to cover against +-2.8 to 3.6%. By the locking
+relation, +-3.33% at tt with the loaded Q of about 7.1 is an effective injection ratio of 0.43,
++-2.81% at ss_hot (Q about 6.7) 0.35 and +-3.54% at ff_cold (Q about 7.4) 0.46; the pair's own f0
+current against the core's reads 0.16 to 0.33, which gives under half the measured width. Every
+device stays within 1.95 V between two terminals at ff_cold (1.98 V allowed).
