@@ -23,7 +23,7 @@ BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd", "ilfd_buf", "di
 NOT_RUN = {"loop": "30 to 45 minutes a corner; its blocks run here one by one"}
 
 # the vco bench's short form: the window's two outer corners (bands 0 and 15) and the swing at
-# 4.5 GHz, which bench ilfd takes as its VCO's swing at that crossing
+# 4.5 GHz
 VCO_SHORT = "python3 benches/crossings/crossings.py vco_short"
 
 # figures shown in the table, and the design targets that say a block still works
@@ -150,16 +150,8 @@ def judge(bench, figs, rows):
 
 
 def run_bench(job, benches, ref, rows, runs):
-    """One bench at one crossing, in its own folder, as signoff would run it; bench ilfd waits for
-    bench vco at the same crossing, whose swing at 4.5 GHz drives it."""
+    """One bench at one crossing, in its own folder, as signoff would run it."""
     name, c, header, b = job
-    swing = {}
-    if b == "ilfd":
-        vfigs, _ = runs[name, "vco"].result()[1]
-        if "swing_v" not in vfigs:
-            print(f"{name} {b}: no VCO swing", flush=True)
-            return (name, b), ({}, ["failed: bench vco gave no swing at this crossing"])
-        swing["VCO_SWING_V"] = f"{vfigs['swing_v']:.3f}"
     d = os.path.join(OUT, name, b)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "header.spice"), "w") as f:
@@ -175,7 +167,7 @@ def run_bench(job, benches, ref, rows, runs):
                SIGNOFF_CAP=c.get("cap", "typ"), SIGNOFF_HBT="typ", SIGNOFF_SEED="",
                SIGNOFF_DIR=d, SIGNOFF_NETLIST=os.path.join(d, "cells.spice"),
                SIGNOFF_HEADER=os.path.join(d, "header.spice"),
-               **{f"SIGNOFF_{k.upper()}": str(v) for k, v in c.get("params", {}).items()}, **swing)
+               **{f"SIGNOFF_{k.upper()}": str(v) for k, v in c.get("params", {}).items()})
     cmd = VCO_SHORT if b == "vco" else benches[b]["command"]
     start = time.time()
     r = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", cmd], cwd=ROOT, env=env,
