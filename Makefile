@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot
 
 # The tests: the measurement code's own, the logic's reset test, the ILFD's layout and its own
 # sign-off, then the whole sign-off on the extracted ILFD (its last line is the verdict)
@@ -44,6 +44,11 @@ layout:
 	rm -f build/layout/ilfd.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl </dev/null
 	test -s build/layout/ilfd.gds
+
+# The ILFD's locking range against the relation, from bench ilfd's three corners of the last
+# `make signoff` (or `.ci/run`)
+ilfd-range-plot:
+	$(PY) plots/ilfd_range.py build/signoff/hagli/spec/ilfd docs/plots/ilfd_range.png
 
 # The layout's plot, with the python that carries the klayout module
 layout-plot: layout
