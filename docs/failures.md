@@ -63,6 +63,21 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   capacitive currents. Fix: the bias bench integrates with gear (commented in its deck); its
   currents then equal the operating point's. Run: scratch trap against gear decks at tt.
 
+- **Start-up kick past the rails.** Symptom: bench `bias` gave a peak device voltage of 2.31, 2.17
+  and 2.42 V at tt, ss_hot and ff_cold, across Msu_inj's gate and drain on the en step, at 101 ns,
+  1 ns after en rose (sense at -0.51 V at tt while pbias was still at vdd). Cause: when enb fell,
+  Msu_pu's long channel (w = 0.42, l = 10) formed and drew its charge from sense, a node of a few
+  femtofarads held only by the off Msu_off. A real edge: the block's own enable inverter drives enb
+  whatever en's slope. With 134 fF at sense a second kick showed at ff_cold: pbias's fall when the
+  injector fires pulled nbias to -95 mV through Mcore4's and Mcore2's gate-drain capacitance, with
+  pmir still at vdd (Mref_n 1.986 V at 238 ns). Fix: 134 fF MIM from sense to vss and 77 fF from
+  nbias to vss: 1.864, 1.766 and 1.963 V at tt, ss_hot and ff_cold (Msu_inj's gate and drain, the
+  en step; sense's dip 70 mV at ff_cold). The currents are unchanged; the start-up after en takes
+  243, 313 and 183 ns instead of 115, 122 and 101, and the power-up 1.10, 1.14 and 1.05 us instead
+  of 0.85, 0.83 and 0.86, inside the 2 us that the sequence counts. Run: `signoff sim
+  signoff/hagli.toml bias` at the three corners before and after, the waveforms of sense, enb,
+  pbias, nbias and pmir written from the bench's own step deck.
+
 ## div2
 - **Duty cycle 46%.** Symptom: q's duty was 46.2% at tt, 45.6% at ss_hot, 47.1% at ff_cold.
   Cause: the internal toggle node rose through two stages (the second discharges, then the third's
