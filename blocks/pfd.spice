@@ -1,8 +1,9 @@
 .subckt pfd vdd vss ref fb rst_n up upb dn dnb
 
 * ref flip-flop, tspc with d = vdd
-XMa1_ref arm_ref_p ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum length, 150 MHz
-XMa2_ref armref rst arm_ref_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa1_ref armref ref arm_ref_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ minimum length, 150 MHz
+* rst's device at vdd, ref's at armref: the node between them floats only during reset
+XMa2_ref arm_ref_p rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMa3_ref armref rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMb1_ref qbref armref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2_ref qbref ref qb_ref_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,8 +12,8 @@ XMc1_ref upint qbref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.
 XMc2_ref upint qbref vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
 
 * fb flip-flop
-XMa1_fb arm_fb_p fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa2_fb armfb rst arm_fb_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa1_fb armfb fb arm_fb_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMa2_fb arm_fb_p rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMa3_fb armfb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMb1_fb qbfb armfb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2_fb qbfb fb qb_fb_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,4 +63,12 @@ Cw_fb fb vss 5f
 
 * wire load, 20 um of met1 to both flip-flops' disarm gates
 Cw_rst rst vss 2f
+
+* dynamic nodes, 9 fF each: a turning-off clock or reset device's channel charge lifts them
+* 0.26 to 0.34 V past the rails at tt without it
+XCarm_ref_p arm_ref_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCarm_fb_p arm_fb_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCarmref armref vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCarmfb armfb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCrst_nand_n rst_nand_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends pfd

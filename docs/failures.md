@@ -62,7 +62,6 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   microseconds while every node voltage stood still. Cause: trapezoidal integration error in the
   capacitive currents. Fix: the bias bench integrates with gear (commented in its deck); its
   currents then equal the operating point's. Run: scratch trap against gear decks at tt.
-
 - **Start-up kick past the rails.** Symptom: bench `bias` gave a peak device voltage of 2.31, 2.17
   and 2.42 V at tt, ss_hot and ff_cold, across Msu_inj's gate and drain on the en step, at 101 ns,
   1 ns after en rose (sense at -0.51 V at tt while pbias was still at vdd). Cause: when enb fell,
@@ -230,6 +229,25 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   sample's static deck then gives 358.6 uA at 1.35 V, and the pump bench's 20 samples at three
   corners and both temperature ends give at most 41.3 ps (`signoff sim ... pump --samples 20` on
   commit a262399).
+- **Dynamic nodes past the rails.** Symptom: bench `pfd` gave a peak device voltage of 2.120,
+  1.971 and 2.221 V at tt, ss_hot and ff_cold, and bench `pump` 2.117 V at tt (2.195 at -40 C,
+  up to 2.206 in the mismatch samples), all across Ma2's drain and source. Cause: at every clock
+  edge, in lock as much as in the bench, the channel charge of the turning-off clock device lifted
+  the node between Ma1 and Ma2 and armref (armfb) 0.26 to 0.34 V above vdd at tt (arm_fb_p 2.138 V
+  at 6.98 ns, 0.3 ns after fb rose); reset then pulled armref to 0 while that node floated high
+  behind the off devices. The rstb NAND's stack node dipped likewise below vss. Not the bench's
+  ideal edges: a 100 ps edge changed the peak by 0.04 V. Fix: rst's device at vdd and the clock's
+  at armref, so that the node between them floats only during reset, and 9 fF MIM at that node,
+  at armref (armfb) and at the NAND's stack node. A capacitor at the middle node with the old
+  order gave nine up pulses in three periods (its charge re-armed the flip-flop when reset fell).
+  pfd: 1.944, 1.837 and 2.038 V; the reset pulse 304, 422 and 230 ps (280, 377 and 218 before),
+  the offset -27, -28 and -18 ps (-22, -20 and -15). pump at tt: 1.947 V (1.955 at -40 C, at most
+  1.958 in the samples), the static phase error at most 30.7 ps (25.2 before, 60 allowed) and
+  the spur -56.2 dBc at worst (-57.7). At ff_cold qbref's kick when ref rises remains, 2.038 V on
+  Mc2's gate (a 9 fF capacitor there gave 2.019 V with the reset chain's own inverters next, and
+  a 299 ps reset). Run: `signoff sim signoff/hagli.toml pfd` at the three corners and `signoff
+  sim signoff/hagli.toml pump --corner tt`, before and after; waveforms from the bench's pfd_0 deck.
+
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
   coil's Q of 11, the divider locked over less than +-0.5%. Cause: the injection gates sit at
