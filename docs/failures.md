@@ -97,6 +97,18 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   a late edge, which align keeps clear of. Duty 49.7, 50.4, 49.6% and f_max 6.77, 5.29,
   8.16 GHz at tt, ss_hot, ff_cold, as before. Run: `signoff sim signoff/hagli.toml div2` at the
   three corners (reset_ok = 1); scratch release sweeps at ss_hot and ff_cold.
+- **Clock feedthrough past the rails.** Symptom: bench `div2` gave a peak device voltage of
+  2.166, 2.038 and 2.306 V at tt, ss_hot and ff_cold, M2p's drain to source. The 1.5 GHz run
+  alone gives 2.131 V at tt and 2.282 V at ff_cold after its resets (from 15 ns on), so the
+  bisection's runs with short ideal edges add little. Cause: at each rising clk edge with toggle
+  low, M2p's turn-off lifts stack1, sample and stack0 (1.97 to 1.99 V at ff_cold), toggle then
+  rises and M1p's turn-off lifts the isolated stack1 to 2.235 V, while M3n pulls sample to 0
+  (16.1 ns at ff_cold). eval, toggle and stack2 pass the rails too (M5n 2.12 V, M3n 2.08 V at
+  ff_cold). A 100 ps clock edge lowered the peak at ff_cold by 0.04 V only. Fix: not made. In the
+  same 1.5 GHz run at tt M5n's drain to source reaches 2.009 V, so a capacitor at stack1 alone
+  would not meet the row; row device_v_div2 stands pending. Run:
+  `signoff sim signoff/hagli.toml div2` at the three corners; the bench's deck at 1.5 GHz with
+  its waveforms written.
 
 ## align
 - **The first error moved with the corner.** Symptom: a reference flop, four flops on falling
@@ -107,6 +119,27 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   a replica of those delays (nine inverters, 0.5 ns at tt), followed by one rising and three
   falling retiming flops: -0.335 to +0.335 ns at all three corners. Run: `signoff sim
   signoff/hagli.toml align` at tt, ss_hot and ff_cold, before and after.
+- **Device voltage carried from the dividers.** Symptom: bench `align` gave a peak device
+  voltage of 2.143, 2.080 and 2.280 V at tt, ss_hot and ff_cold, each on div2's M2p or M7p in the
+  bench's divider chain; align's own devices reach 1.952 V at ss_hot and 2.172 V at ff_cold (Mwgp2,
+  and 2.159 V on the reset NAND of its flip-flop xw0). Cause: div2's clock feedthrough (above) and,
+  at ff_cold, the same kicks in align's own flip-flops as in div5's. Fix: not made; row
+  device_v_align stands pending. Run: `signoff sim signoff/hagli.toml align` at the three corners.
+
+## div4 and div5
+- **Flip-flop nodes past the rails.** Symptom: bench `div4` gave 2.027, 1.906 and 2.192 V at tt,
+  ss_hot and ff_cold; bench `div5` 2.137, 2.026 and 2.209 V. Cause, div4: in steady counting
+  (after 70 ns) the minimum-width flip-flop's held nodes are kicked by the clock through the
+  transmission gates: at tt s_hold reaches 1.953 V while q0 falls to -0.074 V at a clk edge
+  (240.4 ns, Msbp1's gate to drain 2.027 V); at ff_cold the master's feedback inverter against
+  mf, 2.192 V. Cause, div5: the bench's peak comes from the f_max bisection (2.9 GHz and 26 ps
+  edges at tt, which the block never sees); its 750 MHz run gives 2.035 V at tt on the mid-run
+  reset (rst_n falls at 48.8 ns, the NAND stack node mf_stack dips to -0.207 V with Mmfn2 off,
+  Mmfn1 2.035 V at 50.07 ns) and 1.961 V in steady counting; at ff_cold 2.144 V on the reset and
+  2.041 V in steady counting (the slave's output inverter gate). Both are real. Fix: not made.
+  The NAND's rst_n device moved next to mf (a hand run at tt) left 2.021 V on it; rows
+  device_v_div4 and device_v_div5 stand pending. Run: `signoff sim signoff/hagli.toml div4` and
+  `div5` at the three corners, the benches' decks probed from 10, 53, 60 and 70 ns on.
 
 ## vco
 - **Hand runs disagreed with signoff.** Symptom: a 4.06 mA tail and 0.975 V swing by hand, but
