@@ -15,8 +15,8 @@ XCtail tail vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                            
 XM1 tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06    $ gm 3x tank loss at Q 10
 XM2 tn tp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* varactor gate ladder, 183 kohm
-XRvb0 vdd vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=16                   $ 0.91 vdd: gate peak 1.85 V over vctrl 0.35 V
+* varactor gate ladder, 187 kohm
+XRvb0 vdd vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=20                   $ 0.89 vdd: gate 1.96 V over vctrl 0.35 V at ff_cold
 XRvb1 vb_hi vb_mid vss sky130_fd_pr__res_high_po w=0.35 l=40                  $ taps 0.22 vdd apart: the slices keep their spacing
 XRvb2 vb_mid vb_lo vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRvb3 vb_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=84

@@ -188,9 +188,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   and ss_hot. Cause: not isolated yet. The coupled halves leave the tank's common mode 0.15 nH a side in
   place of 0.6 nH, and the slice's gate peak rose by 0.1 V while the largest differential swing
   stayed within 1% (1.373 and 1.365 V).
-  Fix: not made yet (the top tap or the slice's coupling ratio in blocks/vco.spice); row
-  device_v_vco fails at ff_cold. Runs: `signoff sim signoff/hagli.toml vco` at the three corners
-  before and after the coupling.
+  Fix: the ladder's top resistor 16 to 20 um, so that the top tap sits at 0.89 vdd (the mid and
+  low taps 0.015 and 0.010 vdd lower with it): 1.825, 1.742 and 1.963 V at tt, ss_hot and
+  ff_cold, vco_low 4.121, 3.884 and 4.374 GHz, vco_high
+  4.940, 4.702 and 5.185 GHz, vco_overlap 1.48, 1.51 and 1.55 bands, Kvco at the lock point 121.5,
+  151.2 and 106.1 MHz/V (119.6, 147.3 and 105.1 before). Runs: `signoff sim signoff/hagli.toml
+  vco` at the three corners before and after the coupling, and before and after the tap (on
+  commit c9f1153 with the tap changed).
 
 ## cp and pfd
 - **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
