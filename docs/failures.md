@@ -62,6 +62,20 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   microseconds while every node voltage stood still. Cause: trapezoidal integration error in the
   capacitive currents. Fix: the bias bench integrates with gear (commented in its deck); its
   currents then equal the operating point's. Run: scratch trap against gear decks at tt.
+- **Start-up kick past the rails.** Symptom: bench `bias` gave a peak device voltage of 2.31, 2.17
+  and 2.42 V at tt, ss_hot and ff_cold, across Msu_inj's gate and drain on the en step, at 101 ns,
+  1 ns after en rose (sense at -0.51 V at tt while pbias was still at vdd). Cause: when enb fell,
+  Msu_pu's long channel (w = 0.42, l = 10) formed and drew its charge from sense, a node of a few
+  femtofarads held only by the off Msu_off. A real edge: the block's own enable inverter drives enb
+  whatever en's slope. With 134 fF at sense a second kick showed at ff_cold: pbias's fall when the
+  injector fires pulled nbias to -95 mV through Mcore4's and Mcore2's gate-drain capacitance, with
+  pmir still at vdd (Mref_n 1.986 V at 238 ns). Fix: 134 fF MIM from sense to vss and 77 fF from
+  nbias to vss: 1.864, 1.766 and 1.963 V at tt, ss_hot and ff_cold (Msu_inj's gate and drain, the
+  en step; sense's dip 70 mV at ff_cold). The currents are unchanged; the start-up after en takes
+  243, 313 and 183 ns instead of 115, 122 and 101, and the power-up 1.10, 1.14 and 1.05 us instead
+  of 0.85, 0.83 and 0.86, inside the 2 us that the sequence counts. Run: `signoff sim
+  signoff/hagli.toml bias` at the three corners before and after, the waveforms of sense, enb,
+  pbias, nbias and pmir written from the bench's own step deck.
 
 ## div2
 - **Duty cycle 46%.** Symptom: q's duty was 46.2% at tt, 45.6% at ss_hot, 47.1% at ff_cold.
@@ -83,6 +97,18 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   a late edge, which align keeps clear of. Duty 49.7, 50.4, 49.6% and f_max 6.77, 5.29,
   8.16 GHz at tt, ss_hot, ff_cold, as before. Run: `signoff sim signoff/hagli.toml div2` at the
   three corners (reset_ok = 1); scratch release sweeps at ss_hot and ff_cold.
+- **Clock feedthrough past the rails.** Symptom: bench `div2` gave a peak device voltage of
+  2.166, 2.038 and 2.306 V at tt, ss_hot and ff_cold, M2p's drain to source. The 1.5 GHz run
+  alone gives 2.131 V at tt and 2.282 V at ff_cold after its resets (from 15 ns on), so the
+  bisection's runs with short ideal edges add little. Cause: at each rising clk edge with toggle
+  low, M2p's turn-off lifts stack1, sample and stack0 (1.97 to 1.99 V at ff_cold), toggle then
+  rises and M1p's turn-off lifts the isolated stack1 to 2.235 V, while M3n pulls sample to 0
+  (16.1 ns at ff_cold). eval, toggle and stack2 pass the rails too (M5n 2.12 V, M3n 2.08 V at
+  ff_cold). A 100 ps clock edge lowered the peak at ff_cold by 0.04 V only. Fix: not made. In the
+  same 1.5 GHz run at tt M5n's drain to source reaches 2.009 V, so a capacitor at stack1 alone
+  would not meet the row; row device_v_div2 stands pending. Run:
+  `signoff sim signoff/hagli.toml div2` at the three corners; the bench's deck at 1.5 GHz with
+  its waveforms written.
 
 ## align
 - **The first error moved with the corner.** Symptom: a reference flop, four flops on falling
@@ -93,6 +119,27 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   a replica of those delays (nine inverters, 0.5 ns at tt), followed by one rising and three
   falling retiming flops: -0.335 to +0.335 ns at all three corners. Run: `signoff sim
   signoff/hagli.toml align` at tt, ss_hot and ff_cold, before and after.
+- **Device voltage carried from the dividers.** Symptom: bench `align` gave a peak device
+  voltage of 2.143, 2.080 and 2.280 V at tt, ss_hot and ff_cold, each on div2's M2p or M7p in the
+  bench's divider chain; align's own devices reach 1.952 V at ss_hot and 2.172 V at ff_cold (Mwgp2,
+  and 2.159 V on the reset NAND of its flip-flop xw0). Cause: div2's clock feedthrough (above) and,
+  at ff_cold, the same kicks in align's own flip-flops as in div5's. Fix: not made; row
+  device_v_align stands pending. Run: `signoff sim signoff/hagli.toml align` at the three corners.
+
+## div4 and div5
+- **Flip-flop nodes past the rails.** Symptom: bench `div4` gave 2.027, 1.906 and 2.192 V at tt,
+  ss_hot and ff_cold; bench `div5` 2.137, 2.026 and 2.209 V. Cause, div4: in steady counting
+  (after 70 ns) the minimum-width flip-flop's held nodes are kicked by the clock through the
+  transmission gates: at tt s_hold reaches 1.953 V while q0 falls to -0.074 V at a clk edge
+  (240.4 ns, Msbp1's gate to drain 2.027 V); at ff_cold the master's feedback inverter against
+  mf, 2.192 V. Cause, div5: the bench's peak comes from the f_max bisection (2.9 GHz and 26 ps
+  edges at tt, which the block never sees); its 750 MHz run gives 2.035 V at tt on the mid-run
+  reset (rst_n falls at 48.8 ns, the NAND stack node mf_stack dips to -0.207 V with Mmfn2 off,
+  Mmfn1 2.035 V at 50.07 ns) and 1.961 V in steady counting; at ff_cold 2.144 V on the reset and
+  2.041 V in steady counting (the slave's output inverter gate). Both are real. Fix: not made.
+  The NAND's rst_n device moved next to mf (a hand run at tt) left 2.021 V on it; rows
+  device_v_div4 and device_v_div5 stand pending. Run: `signoff sim signoff/hagli.toml div4` and
+  `div5` at the three corners, the benches' decks probed from 10, 53, 60 and 70 ns on.
 
 ## vco
 - **Hand runs disagreed with signoff.** Symptom: a 4.06 mA tail and 0.975 V swing by hand, but
@@ -141,9 +188,13 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   and ss_hot. Cause: not isolated yet. The coupled halves leave the tank's common mode 0.15 nH a side in
   place of 0.6 nH, and the slice's gate peak rose by 0.1 V while the largest differential swing
   stayed within 1% (1.373 and 1.365 V).
-  Fix: not made yet (the top tap or the slice's coupling ratio in blocks/vco.spice); row
-  device_v_vco fails at ff_cold. Runs: `signoff sim signoff/hagli.toml vco` at the three corners
-  before and after the coupling.
+  Fix: the ladder's top resistor 16 to 20 um, so that the top tap sits at 0.89 vdd (the mid and
+  low taps 0.015 and 0.010 vdd lower with it): 1.825, 1.742 and 1.963 V at tt, ss_hot and
+  ff_cold, vco_low 4.121, 3.884 and 4.374 GHz, vco_high
+  4.940, 4.702 and 5.185 GHz, vco_overlap 1.48, 1.51 and 1.55 bands, Kvco at the lock point 121.5,
+  151.2 and 106.1 MHz/V (119.6, 147.3 and 105.1 before). Runs: `signoff sim signoff/hagli.toml
+  vco` at the three corners before and after the coupling, and before and after the tap (on
+  commit c9f1153 with the tap changed).
 
 ## cp and pfd
 - **The replica amplifier could not reach low enough.** Symptom: -4.4% up/down mismatch at
@@ -215,6 +266,25 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   sample's static deck then gives 358.6 uA at 1.35 V, and the pump bench's 20 samples at three
   corners and both temperature ends give at most 41.3 ps (`signoff sim ... pump --samples 20` on
   commit a262399).
+- **Dynamic nodes past the rails.** Symptom: bench `pfd` gave a peak device voltage of 2.120,
+  1.971 and 2.221 V at tt, ss_hot and ff_cold, and bench `pump` 2.117 V at tt (2.195 at -40 C,
+  up to 2.206 in the mismatch samples), all across Ma2's drain and source. Cause: at every clock
+  edge, in lock as much as in the bench, the channel charge of the turning-off clock device lifted
+  the node between Ma1 and Ma2 and armref (armfb) 0.26 to 0.34 V above vdd at tt (arm_fb_p 2.138 V
+  at 6.98 ns, 0.3 ns after fb rose); reset then pulled armref to 0 while that node floated high
+  behind the off devices. The rstb NAND's stack node dipped likewise below vss. Not the bench's
+  ideal edges: a 100 ps edge changed the peak by 0.04 V. Fix: rst's device at vdd and the clock's
+  at armref, so that the node between them floats only during reset, and 9 fF MIM at that node,
+  at armref (armfb) and at the NAND's stack node. A capacitor at the middle node with the old
+  order gave nine up pulses in three periods (its charge re-armed the flip-flop when reset fell).
+  pfd: 1.944, 1.837 and 2.038 V; the reset pulse 304, 422 and 230 ps (280, 377 and 218 before),
+  the offset -27, -28 and -18 ps (-22, -20 and -15). pump at tt: 1.947 V (1.955 at -40 C, at most
+  1.958 in the samples), the static phase error at most 30.7 ps (25.2 before, 60 allowed) and
+  the spur -56.2 dBc at worst (-57.7). At ff_cold qbref's kick when ref rises remains, 2.038 V on
+  Mc2's gate (a 9 fF capacitor there gave 2.019 V with the reset chain's own inverters next, and
+  a 299 ps reset). Run: `signoff sim signoff/hagli.toml pfd` at the three corners and `signoff
+  sim signoff/hagli.toml pump --corner tt`, before and after; waveforms from the bench's pfd_0 deck.
+
 ## ilfd
 - **Lock range under +-0.5% at tt.** Symptom: with a 24 um core, a 24 um injection pair and the
   coil's Q of 11, the divider locked over less than +-0.5%. Cause: the injection gates sit at
