@@ -41,7 +41,7 @@ def main(bench_dir, png):
             if name not in figs:
                 sys.exit(f"{path}: no {name}")
         half, ratio = figs["lock_range_pct"], figs["i_inj_ratio"]
-        ax.plot(m, relation_pct(m, q), color=colour, lw=1, label=f"relation, Q {q:g} ({corner})")
+        ax.plot(m, relation_pct(m, q), color=colour, lw=1, label=f"relation at the coil's Q {q:g} ({corner})")
         ax.plot([ratio], [half], "o", color=colour, label=f"measured, m of the f0 currents ({corner})")
         m_eff = np.interp(half, relation_pct(m, q), m)
         ax.plot([m_eff], [half], "s", mfc="none", color=colour)
@@ -50,7 +50,7 @@ def main(bench_dir, png):
     ax.set_ylim(0, 8)
     ax.set_xlabel("injection ratio m")
     ax.set_ylabel("locking half-range (%)")
-    ax.set_title("ILFD locking range, extracted layout (squares: m that the relation needs)", fontsize=8)
+    ax.set_title("ILFD locking range, extracted layout (squares: m that the relation needs at the coil's Q)", fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6, loc="upper left")
     fig.tight_layout()

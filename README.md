@@ -46,8 +46,9 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit ea7fe4c (2026-12-22, 3621 s, SIGNOFF
-OPEN with every failure on `signoff/pending`). In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
+Figures from the clean-clone CI run of `.ci/run` on commit cb1d2d5 (2026-12-22, 4104 s). Its
+verdict was SIGNOFF FAIL on one row then missing from `signoff/pending`, `device_v_pump` at ff_cold
+(2.042 V), now listed; every other failure was on the list. In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
 extracted layout in their place (every bench that lists the ILFD simulates its extracted netlist:
 vco, ilfd, pump, model and loop); model figures are estimates of the real-number models and the
 Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and ff_cold; the
@@ -55,35 +56,42 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 
 | Row (limit) | Source | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| VCO lowest frequency (<= 4.40 GHz) | transistors, extracted ILFD | 4.106 | 3.887 | 4.342 | met |
-| VCO highest frequency (>= 4.60 GHz) | transistors, extracted ILFD | 4.917 | 4.690 | 5.164 | met |
-| VCO band overlap (>= 1 band) | transistors, extracted ILFD | 1.88 | 1.81 | 1.98 | met |
-| ILFD lock, low edge (<= 4.40 GHz) | extracted layout, 200-period lock test | 4.3975 | 4.3853 | 4.4302 | missed at ff_cold: pending |
-| ILFD lock, high edge (>= 4.60 GHz) | extracted layout, 200-period lock test | 4.6169 | 4.5954 | 4.6353 | missed at ss_hot: pending |
-| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco of band 8 with the ILFD's injection pair as load | -61.2 / -61.6 | -58.4 / -59.2 | -63.1 / -62.3 | met, stretch met |
-| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 31.1 / 23.7 | 41.0 / 32.6 | 26.4 / 19.9 | met |
-| Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.40 | 0.58 | 0.32 | met, stretch met |
-| Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.49 | 3.30 | 2.30 | met |
-| Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 62.0 | 58.5 | 62.0 | met |
+| VCO lowest frequency (<= 4.40 GHz) | transistors, extracted ILFD | 4.121 | 3.884 | 4.374 | met |
+| VCO highest frequency (>= 4.60 GHz) | transistors, extracted ILFD | 4.940 | 4.702 | 5.185 | met |
+| VCO band overlap (>= 1 band) | transistors, extracted ILFD | 1.48 | 1.51 | 1.55 | met |
+| ILFD lock, low edge (<= 4.40 GHz) | extracted layout, 200-period lock test | 4.3446 | 4.3652 | 4.3687 | met |
+| ILFD lock, high edge (>= 4.60 GHz) | extracted layout, 200-period lock test | 4.6482 | 4.6205 | 4.6946 | met |
+| Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco of the band that holds 4.5 GHz at the corner | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met, stretch met |
+| Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
+| Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.49 | 0.71 | 0.38 | met, stretch met |
+| Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.53 | 3.30 | 2.31 | met |
+| Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 63.4 | 59.5 | 63.2 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 1.98 | 3.41 | 0.73 | met at every corner (`lock_typical`, `lock_corners`) |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 4.00 | 4.23 | 0.58 | met at every corner (`lock_typical`, `lock_corners`) |
 | VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | 0 | met (`lock_count`) |
 | Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | 1 | met (`lock_correction`) |
-| Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 26.23 | | | met |
-| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 21 scenarios | | | met |
-| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 0.8 us | 11.2 | 19.2 | 29.2 | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
-| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | 35.5 | not settled at tt and ss_hot; 35.5% at ff_cold (vctrl's): the transistors' phase error has not settled within 1% of its peak before the last tenth of the 0.8 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
+| Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 27.26 | | | met |
+| Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 22 scenarios | | | met |
+| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop; transistors on `hagli`, 0.8 us | 16.2 | 23.0 | 17.6 | met at tt and ff_cold, missed at ss_hot: pending |
+| Model against the transistor loop, frequency step (<= 20%) | as the phase step | not settled | not settled | 8.5 | met at ff_cold; at tt and ss_hot the transistors' phase error has not settled within 1% of its peak before the last tenth of the 0.8 us record (it creeps through the filter's zero, R C1 = 414 ns): pending |
 | Flow rows | | | | | not built: the fourth issue |
 
-The ILFD is drawn (`layout/ilfd.tcl`, `make layout`): DRC and LVS clean, 17691 um2, 837 fF of
-wiring, and its own row on the extracted block alone, `ilfd_code_reach` (`signoff/ilfd.toml`):
-+5.09 / +0.21 / +0.16% at tt / ss_hot / ff_cold, met, SIGNOFF PASS for that configuration in the same run. The
-ILFD's range figures come from the lock test of 200 output periods after settling, no slip and
-within 10 ppm (the 50-period test before it called 4.3961 GHz locked at tt, where a 300 ns run
-slips every 47 ns); they moved by 0.01 to 0.04% with it.
+The ILFD is drawn (`layout/ilfd.tcl`, `make layout`) as mirror-image halves with its sizes read
+from its netlist: DRC and LVS clean, 19293 um2, 864.5 fF of wiring (262 fF on the tank's two ends),
+and its own row on the extracted block alone, `ilfd_code_reach` (`signoff/ilfd.toml`), met at the
+three corners, SIGNOFF PASS for that configuration in the same run (its layout fault caught). Its
+second harmonic reaches the injection pair through 1.8 pF and an off-block 1.4 nH coil
+(`coils/coil_tx.spice`); the datasheet's ILFD section compares the range with the locking-range
+relation (`docs/plots/ilfd_range.png`).
+
+Device voltages (rows `device_v_BENCH` and `junction_v_BENCH`, every transistor bench but loop and
+model): abs(V_GS), abs(V_GD) and abs(V_DS) within 1.98 V at the three corners in bias, cp, lpf,
+vco, cml_buf, ilfd, ilfd_buf, drv and drift; over it, pending, in pfd and pump at ff_cold (2.038,
+2.042 V) and in div2, div4, div5 and align (2.03 to 2.31 V, clock feedthrough at their dynamic
+and flip-flop nodes); every junction within the kit's 5.0 V.
 
 The project's own rows: `drift_window` (vctrl's least margin to the window's edge after a -40 to
-125 C swing in lock, >= 0 V): 0.242 / 0.432 / 0.380 V at tt / ss_hot / ff_cold, met;
+125 C swing in lock, >= 0 V): 0.337 / 0.217 / 0.125 V at tt / ss_hot / ff_cold, met;
 `ilfd_trim_reach` (trims that fail with the reference at 146.7 and 153.3 MHz): 0 at every corner,
 met; `band_search` and `p1_band` (the model's search ends on the nearest band, also after the VCO
 parked on the band furthest from the answer): met at every corner; `lock_time_ref_low` and
@@ -142,11 +150,12 @@ ILFD's range misses 4.40-4.60 GHz at each, by 9 to 62 MHz, and the CML buffer's 
 budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`signoff run
 signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
-time. The clean-clone run on ea7fe4c took 3621 s (60 minutes) and 7.58 CPU-hours of bench time
-on 8 cores, within the 75 minutes of issue 13. The loop bench is the longest chain: 56 to 58
-minutes a corner beside the other benches (two 0.8 us whole-transistor steps at once, 45 minutes
-each there; the settling run and the ILFD's runs beside them), 28 to 30 minutes alone at tt and
-ff_cold (`signoff sim` on 7a2fcc3). The aim of 30 minutes is not met while the step rows run on
+time. The clean-clone run on cb1d2d5 took 4104 s (68 minutes) and 8.5 CPU-hours of bench time on
+8 cores, within 75 minutes. The loop bench is the longest chain: 61 to 64 minutes a corner beside
+the other benches (two 0.8 us whole-transistor steps at once, the settling run and the ILFD's runs
+beside them), 30 minutes alone at tt on the netlists before the last mends of bias, pfd and the
+VCO (`signoff sim`, 1825 s); its time-out is
+70 minutes. The aim of 30 minutes is not met while the step rows run on
 transistors at three corners.
 
 ## Commands

@@ -95,45 +95,50 @@ resonance from 3.05 to 6.10 GHz (a scratch AC run, not committed, of the extract
 from 2f0 (3 GHz):
 with uncoupled halves it sat at 3.48 GHz on the schematic and at 2.98 GHz with the drawn wiring,
 where the locked range left the trim state (`docs/failures.md`, ILFD layout). The ILFD has been
-run at k = 0.6 only. The VCO's coil model (`coils/coil_vco.spice`, 1.2 nH) keeps uncoupled halves.
+run at k = 0.6 only. The VCO's coil (`coils/coil_vco.spice`, 1.2 nH between its ends, centre
+tap to vdd, 25 fF a side) couples its halves with k = 0.6 as well. The ILFD's second coil
+(`coils/coil_tx.spice`): 1.4 nH between the ILFD's pins `tx_a` and `tx_b`, Q above at 3 GHz, 20 fF
+from each end to the substrate; it tunes the path of the core's second harmonic to the injection
+pair near 2f0.
 
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V,
 -40 C, low R and C). `docs/crossings.md` adds each block's shortest bench at four crossings of
-these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C). Every block
-works there. The ILFD's locked range at its trimmed code spans 4.386-4.591, 4.462-4.637,
-4.431-4.601 and 4.436-4.618 GHz at ss_cold, ff_hot_1v71, ff_rc_high and ss_rc_low (transistors,
-`make crossings`), short of 4.40-4.60 GHz as at the three corners. The CML buffer's input pair
-reaches 2.01 and 2.08 V in lock at ff_hot_1v71 and ss_rc_low, above the devices' 1.98 V: not yet
-mended (`signoff/pending`, `crossings`).
+these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C). The VCO
+and the CML buffer were rerun there on this issue's netlists (commit 6da0718: every device within
+1.90 V, the CML swing 0.47 to 0.67 V against its 0.7 V design target); the other blocks' rows predate
+the series-tuned ILFD, the junction areas and the mends of bias, pfd and align, and were not rerun,
+so the new ILFD's range at the crossings is not known (`signoff/pending`, `crossings`).
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit ea7fe4c (2026-12-22); transistors
+Source and run: the clean-clone CI run of `.ci/run` on commit cb1d2d5 (2026-12-22); transistors
 are the schematic netlists of `blocks/` with the ILFD's extracted layout in its place, in every
 bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates.
 
 | Row | Limit | Source | tt | ss_hot | ff_cold | Condition | Status |
 |---|---|---|---|---|---|---|---|
-| VCO lowest frequency | <= 4.40 GHz | transistors | 4.106 | 3.887 | 4.342 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
-| VCO highest frequency | >= 4.60 GHz | transistors | 4.917 | 4.690 | 5.164 | band 15, vctrl 1.35 V | met |
-| VCO band overlap | >= 1 band | transistors | 1.88 | 1.81 | 1.98 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 119.5 | 152.1 | 116.1 | vctrl through the filter: 0.91 to 0.93 of the source-fed gain (the varactors' 2f0 on vctrl) | |
-| Varactor memory | | transistors | 0.944, 78 ns | 0.951, 97 ns | 0.947, 103 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
-| ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3975 | 4.3853 | 4.4302 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at its swing | missed at ff_cold |
-| ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6169 | 4.5954 | 4.6353 | same | missed at ss_hot |
-| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -61.2 / -61.6 | -58.4 / -59.2 | -63.1 / -62.3 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco in band 8, the retuned filter | met (stretch -45 met) |
-| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 31.1 / 23.7 | 41.0 / 32.6 | 26.4 / 19.9 | worst over 20 samples and the three vctrl points | met |
-| Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.40 | 0.58 | 0.32 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed), the loop with memory and lag | met |
-| Bandwidth | 2-4 MHz | model | 2.49 | 3.30 | 2.30 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
-| Phase margin | >= 55 deg | model | 62.0 | 58.5 | 62.0 | worst of the three, with the varactors' memory and the ILFD's lag | met |
+| VCO lowest frequency | <= 4.40 GHz | transistors | 4.121 | 3.884 | 4.374 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
+| VCO highest frequency | >= 4.60 GHz | transistors | 4.940 | 4.702 | 5.185 | band 15, vctrl 1.35 V | met |
+| VCO band overlap | >= 1 band | transistors | 1.48 | 1.51 | 1.55 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
+| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 121.7 | 140.9 | 106.5 | vctrl through the filter: 0.99 to 1.01 of the source-fed gain, now that the coil's coupled halves keep the varactors' 2f0 off vctrl | |
+| Varactor memory | | transistors | 0.942, 93 ns | 0.947, 107 ns | 0.937, 75 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
+| ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3446 | 4.3652 | 4.3687 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at the VCO's swing measured in the same run | met |
+| ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6482 | 4.6205 | 4.6946 | same | met |
+| Reference spur, -40 / 125 C | <= -42 dBc | transistors | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco of the band that holds 4.5 GHz at the corner | met (stretch -45 met) |
+| Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | worst over 20 samples and the three vctrl points | met |
+| Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.49 | 0.71 | 0.38 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed), the loop with memory and lag | met |
+| Bandwidth | 2-4 MHz | model | 2.53 | 3.30 | 2.31 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
+| Phase margin | >= 55 deg | model | 63.4 | 59.5 | 63.2 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 1.98 | 3.41 | 0.73 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
+| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 4.00 | 4.23 | 0.58 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
 | VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 0.8 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
 | Correction | 1 | transistors on `hagli` | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
-| Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 26.23 | (25.13) | | the phase step's last 40 reference periods, drivers and spine load included | met |
-| Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 21 | | | no corner bears on it | met |
-| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 11.2 | 19.2 | 29.2 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | met at tt and ss_hot, missed at ff_cold (vctrl's peak, peak time or settling): pending |
-| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | 35.5 | vctrl 50 mV above the lock point; at tt and ss_hot the transistors' phase error does not settle within 1% of its peak in the 0.8 us record | missed: pending |
+| Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 27.26 | (26.12) | (29.44) | the phase step's last 40 reference periods, drivers and spine load included | met |
+| Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 22 | | | no corner bears on it | met |
+| Device voltage, abs(V_GS), abs(V_GD), abs(V_DS) (project rows) | <= 1.98 V | transistors, each bench's runs | 2.17 | 2.08 | 2.31 | worst bench; within the rule in bias, cp, lpf, vco, cml_buf, ilfd, ilfd_buf, drv, drift at every corner; over it in div2, div4, div5, align at two or three corners and pfd, pump at ff_cold (2.04 V): clock feedthrough at dynamic and flip-flop nodes | pending |
+| Junction reverse bias (project rows) | <= 5.0 V | same | 2.48 | 2.34 | 2.71 | worst bench | met |
+| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, transistors on `hagli` | 16.2 | 23.0 | 17.6 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band | met at tt and ff_cold, missed at ss_hot: pending |
+| Model against the transistor loop, frequency step | <= 20% | same | not settled | not settled | 8.5 | vctrl 50 mV above the lock point; at tt and ss_hot the transistors' phase error does not settle within 1% of its peak in the 0.8 us record | met at ff_cold, otherwise pending |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
@@ -156,6 +161,9 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
   (`plots/lock_whole_tt.py`, from a scratch run of the whole deck made once outside CI on the
   netlists of 324adfc; `make whole-loop` runs today's deck, not rerun).
 - `docs/plots/ilfd_layout.png`: the drawn ILFD (`make layout-plot`).
+- `docs/plots/ilfd_range.png`: the ILFD's locked range at its trimmed code at three corners
+  against the locking-range relation (`plots/ilfd_range.py`, bench `ilfd` of the clean-clone run
+  named in the specification table; `make ilfd-range-plot`).
 - `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, the
   phase step and the frequency step at tt (`plots/model_vs_transistor_tt.py` from bench `loop` of
   the clean-clone run on dc2601d; `make lock`).
@@ -170,72 +178,87 @@ of 3f0 at the gates with 2f0 at the source gives the f0 injection current. What 
 
 - **Frequency scale.** The published divider takes its input at W band; Hagli's takes 4.5 GHz in a
   130 nm kit. The tank is a 16 nH off-block coil, the largest wL that the bank and devices leave
-  room for at 1.5 GHz, since the locking range grows with wL at a given injection current.
-- **Coil Q.** The coil is an off-block pi model whose Q is 10 to 12 over the corners (`coil_q`),
-  with no de-Q resistor: with 16 nH the tank's own loss sets the swing, which the tail holds below
-  the devices' 1.98 V limit at ff_cold. Its two halves are coupled (k = 0.6), as a centre-tapped
-  octagon's are: the common mode then sees 1 nH instead of 4, and its
-  resonance moves from 3.05 to 6.10 GHz (a scratch AC run, not committed, of the extracted ILFD at tt, code 4), far from
-  the 2f0 that the published divider resonates at its common source instead; with uncoupled halves and the drawn wiring it sat on 2f0 and
-  moved the locked range off the trim state.
+  room for at 1.5 GHz, since the locking range grows with wL at a given injection current. Its
+  two halves are coupled (k = 0.6), as a centre-tapped octagon's are, which keeps the tank's common
+  mode far above 2f0.
+- **Coil Q.** The coil is an off-block pi model whose Q is 10 to 12 over the corners (`coil_q`).
+  A 3 kohm de-Q resistor across the tank (res_high_po) loads it to about 7 and, with the core's
+  tail at 1.6 mA, widens the range that the divider acquires from a fixed input: neither alone did
+  (tt, code 2, fixed-input runs of the schematic: +-2.61% as before, +-2.60% with 1.6 mA alone,
+  +-3.13% with both).
+- **Series-tuned coupling of the second harmonic.** The published divider resonates the common
+  source at 2f0. Here the core's tail reaches the injection pair's common source through 1.8 pF in
+  series with an off-block 1.4 nH coil (`coils/coil_tx`, pins `tx_a` and `tx_b`), resonant near
+  2f0. The injection pair's common source is about 25 ohm at 3 GHz, so its pull follows the 2f0
+  current that the path passes, not the 2f0 voltage: without the path the range is about +-1.6%.
+  Its tuning matters little once it is there (1.2 to 3.5 pF and 0.7 to 2.8 nH move the range by
+  about 0.3 points).
 - **No varactor device.** The kit's corner sections carry no varactor model, so the divider has no
-  fine tuning: its 3-bit bank of MIM capacitors with NMOS switches, weighted 1 : 2.0 : 4.2 for
-  near-equal steps of 2.0 to 2.6% on the schematic (1.6 to 3.0% drawn), is set once by the trim, and a `trim` capacitance switched in
-  with injection off stands for the capacitance that injection adds, so the trimmed code's locked
-  range is centred on 10 x fref.
-- **Injection on a tail of its own.** On the core's shared tail a stronger injection pair took the
-  core's current at each 3f0 peak and stopped the oscillation at ss_hot; here the injection pair
-  has its own tail, AC-coupled to the core's tail node so that it still sees the core's 2f0, and
-  its gates are AC-coupled from the CML buffer and biased at the core's own gate level.
-- **No resonance at 2f0.** The published divider lifts the second harmonic at the common source
-  with a resonance there; Hagli's specification has two coils, so the tail's 2f0 stays at 56 to
-  110 mV, set by the core's commutation, and the injection ratio stays below what +-4.4% needs.
-- **Corner spread.** Tank capacitance moves about +-11% over the corners; the bank spans more than
-  +-8.2% and the trim reaches 10 x fref for a 146.7 and a 153.3 MHz reference at every corner
-  (row `ilfd_trim_reach`).
+  fine tuning: a 3-bit bank of MIM capacitors with NMOS switches, weighted 1 : 1.88 : 3.76 for
+  near-equal steps (1.8 to 2.6% at tt, 1.9 to 2.8% at ss_hot, 1.7 to 2.4% at ff_cold; fixed MIM
+  bits give steps that grow with the code), is set once by the trim. The trim state takes out
+  1.2% of f with injection off, standing for what injection takes out, so that the trimmed code's
+  locked range is centred on 10 x fref.
+- **Injection on a tail of its own.** The injection pair has its own 1.6 mA tail, so a strong
+  injection cannot starve the core, and its gates are AC-coupled from the CML buffer and biased at
+  the core's own gate level.
+- **Corner spread.** The same code runs about 4.6% lower at ss_hot and 4.6% higher at ff_cold than
+  at tt; the bank spans more than +-8.2% and the trim reaches 10 x fref for a 146.7 and a 153.3 MHz
+  reference at every corner (row `ilfd_trim_reach`).
 
-Locking range against the relation df/f = (1/2Q) m / sqrt(1 - m^2), with m = I_inj / I_osc. Source:
-the extracted layout (`layout/ilfd.tcl`, capacitance only), bench `ilfd` in the clean-clone CI run
-on 73a4ee6; m is the ratio of the injection pair's f0 drain current to the core pair's, read on
-the extracted devices (found by their terminal nets, parallel fingers summed) in the locked run at
-3 x the trim-state frequency, and Q is the corner's coil Q.
+Locking range against the relation df/f = (1/2Q) m / sqrt(1 - m^2), with m the injection ratio.
+Source: the extracted layout, bench `ilfd` (`signoff sim signoff/hagli.toml ilfd --corner X`, tt
+and ss_hot on 38cefef, ff_cold on 23bbb4c), the CML buffer driven through the VCO's tank at the
+swing and tank resistance of the VCO measured in the same run; the 200-period lock test. Q is the
+tank's loaded Q with the de-Q; m (pair) is the injection pair's f0 drain current against the core
+pair's, read on the extracted devices in the locked run; m (effective) is the ratio at which the
+relation gives the measured width.
 
-| Corner | Trimmed code | Trim-state frequency (MHz) | Locked range (GHz) | Measured half-range | Centre against 3 f_trim | m | Relation | Peak device voltage (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 1502.7 | 4.3961-4.6158 | +-2.44% | -0.05% | 0.164 | +-0.76% | 1.855 |
-| ss_hot | 6 | 1497.7 | 4.3836-4.5964 | +-2.37% | -0.07% | 0.161 | +-0.82% | 1.793 |
-| ff_cold | 2 | 1515.7 | 4.4297-4.6365 | +-2.28% | -0.30% | 0.169 | +-0.72% | 1.932 |
+| Corner | Trimmed code, trim-state f | Locked range (GHz) | Width | Centre against 3 f_trim | Loaded Q | m (pair), relation | m (effective) |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 1495.8 MHz | 4.3478-4.6476 | +-3.33% | +0.23% | about 7.1 | 0.25, +-1.19% | 0.43 |
+| ss_hot | 6, 1501.1 MHz | 4.3648-4.6171 | +-2.81% | -0.27% | about 6.7 | 0.16, +-0.81% | 0.35 |
+| ff_cold | 2, 1500.8 MHz | 4.3727-4.6932 | +-3.54% | +0.68% | about 7.4 | 0.33, +-1.48% | 0.46 |
 
-The same bench on the schematic before the layout (uncoupled coil halves, Cf at 10.45 um, clean-clone
-CI run on 64d58ab) gave +-1.96 / +-2.08 / +-1.74% with m of 0.070 / 0.073 / 0.181. The drawn ILFD
-locks wider and centred on its trim state because the coil model's halves are now coupled, which
-lifts the tank's common-mode resonance off 2f0 (docs/failures.md, ILFD layout).
-
-The measured range is about three times what the relation gives for the measured m: the f0
-current of the injection pair alone misses part of the mechanism (the injection pair also
-modulates the tail's 2f0 that the core commutes), so m read this way is a lower bound and the
-comparison says only that the range is set by injection and Q as the relation's form has it. Read
-the other way, the measured +-2.3 to 2.4% at Q of 10 to 12 is an effective m of about 0.43 to 0.48;
-the rows' +-4.4% needs about 0.7, which the published divider reaches with its resonance at 2f0.
-With the range met at tt, the rows miss where the trimmed code lies off 10 x fref: at ff_cold code 2
-runs 1.04% high and the low edge is 4.4297 GHz; at ss_hot the high edge is 4.5964 GHz. The rows
-`ilfd_lock_low` and `ilfd_lock_high` stay on `signoff/pending` with eight attempts in
-`docs/attempts/ilfd_lock_range.md`.
+The pair's own f0 current explains under half the width: the rest of the pull comes through the
+pair's 3f0-modulated capacitance and conductance on the tank, which that ratio leaves out, so the
+comparison says only that the range is set by injection and Q as the relation's form has it. Both
+rows are met at the three corners because the trimmed code lands within 0.3% of 1.5 GHz at each.
+The width stays under the budget's +-3.7% (2.22% of input, half a step, the centring), and one trim
+capacitor cannot centre all three corners within +-0.3% (ff_cold sits at +0.68%, inside its widest
+range); both are recorded with the ninth attempt in `docs/attempts/ilfd_lock_range.md`. Plot:
+`docs/plots/ilfd_range.png` (`make ilfd-range-plot`, from bench ilfd's three corners of the
+clean-clone CI run named in the specification table): it draws the relation at the coil's own Q
+(10, 11, 12), without the de-Q, so the m at which it meets the measured width lies higher there
+(0.50 to 0.65) than in the table, which takes the loaded Q.
 
 ### The drawing
 
-`layout/ilfd.tcl` places the kit's own device generators in Magic and wires them on hand-placed
-third-metal tracks: the core pair and the injection pair each as halves in a b b a order between
-shorted dummies inside one substrate ring, every other NMOS in its own ring and each PMOS in an
-n-well ring, the MIM capacitors above the devices, and the coil's two ends and its centre tap on
-top-metal pads. 17691 um2; DRC clean in the kit's KLayout deck and Magic's rules, LVS matched to
-`blocks/ilfd.spice`, 837 fF of wiring (140 fF on each tank end, 35 fF of it between them); plot
-`docs/plots/ilfd_layout.png` (`make layout-plot`). With the wiring Cf1 and Cf2 are 9.33 um
-instead of 10.45. The ILFD alone (`signoff/ilfd.toml`, row `ilfd_code_reach`, its coil off-block,
-the trim state, the injection gates at the CML buffer's level): codes 0 to 7 span 1380.7-1609.4,
-1306.9-1536.2 and 1464.5-1691.6 MHz at tt, ss_hot and ff_cold, a reach of +5.09, +0.21 and +0.16%
-beyond 10 x 146.7 and 10 x 153.3 MHz (met; clean-clone CI run on 73a4ee6). The drawn bank's steps
-are 1.6 to 3.0%, the step from code 3 to 4 the widest, above the plan's 2.6%.
+`layout/ilfd.tcl` places the kit's own device generators in Magic, each device's sizes read from
+`blocks/ilfd.spice`, as two mirror-image halves about the cross-coupled and injection pairs: each
+side's fixed, trim and bank capacitors and its coil pad beside its own tank node, the switches that
+join the two sides and the de-Q resistor on the axis, tp and tn on adjacent third-metal tracks of
+equal length (70.0 um). The coils stay off-block on top-metal pads (tp, tn, the centre tap, tx_a,
+tx_b). 19293 um2; DRC clean in the kit's KLayout deck and Magic's rules, LVS matched to
+`blocks/ilfd.spice` (`signoff run signoff/ilfd.toml`); plot `docs/plots/ilfd_layout.png` (`make
+layout-plot`). Wiring capacitance per net, summed from the extraction (each coupling capacitance
+counted on both its nets, the MIMs' own plate-edge capacitance included), on the drawing before the
+final sizes (ad1724c; the sizes since moved the total by little, not re-summed):
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| tp / tn | 131.3 / 130.9 (24.7 between them) | gp / gn | 85.5 / 83.3 |
+| tail | 138.1 | ib | 64.2 |
+| tx_b / tx_a | 106.5 / 102.0 | injp / injn | 46.7 / 47.0 |
+| vss / vdd | 328.4 / 45.9 | b2p / b2n, b1p / b1n, b0p / b0n | 39.9 / 36.3, 28.2 / 26.5, 22.0 / 22.3 |
+| trp / trn | 18.4 / 20.2 | trim, c0, c1, c2 | 32.1, 30.9, 29.8, 32.0 |
+| c0b, c1b, c2b, trim_g | 18.3, 20.9, 22.6, 18.6 | all nets | 864.5 (the old drawing 880.9) |
+
+The wiring takes code 4 down 6.6% at tt (the schematic at 1591.6 MHz against 1485.8 extracted; the
+old drawing 7.0%). The ILFD alone (`signoff/ilfd.toml`, row `ilfd_code_reach`, its coil
+off-block, the trim state, driven by the real bias, CML buffer and ilfd_buf): codes 0 to 7 span
+1382.6-1607.4, 1316.8-1544.8 and 1452.7-1670.3 MHz at tt, ss_hot and ff_cold, a reach of 4.96,
+0.79 and 0.95% beyond 10 x 146.7 and 10 x 153.3 MHz (met; `signoff sim` on 23bbb4c).
 
 ## Bring-up: the behavioural loop and the swaps
 

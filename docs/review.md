@@ -69,24 +69,23 @@ such a finding stands on `signoff/pending` until then.
 
 ## Review of the corners and the drawn ILFD
 
-Findings E5, E7, E8, E11, E12 and E13 are carried by the next issue (the ILFD's series-tuned
-injection over its whole range, and the blocks' junctions and ratings); their guards are named here
-and their results come with that issue.
+Findings E5, E7, E8, E11, E12 and E13 were carried by the issue on the ILFD's series-tuned
+injection and the blocks' junctions and ratings; their results are below.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
 | E1 the settling run makes the pump, detector, filter and bias behavioural | rows `lock_typical`, `lock_corners` on the settling run with bias, pfd, cp, lpf and align in transistors and a phase-domain oscillator (bench `loop`) | Bench `loop`'s settling run keeps bias, pfd, cp, lpf and align in transistors (on `hagli`, the oscillator and dividers behavioural in the phase domain): lock_ppm 1.98 / 3.41 at tt / ss_hot (clean-clone run on dc2601d), 0.73 at ff_cold (`signoff sim` on 9360f8c): met |
 | E2 the ten transistor cycles count edges in a window; ideal closure and reference | rows `lock_count` (`loop.vco_count_err`) and `lock_correction` (`loop.correction_ok`); the transistor run on `hagli` with `align` in transistors and the reference through 50 ohm; a known-answer test of the count on synthetic edges (`tests/`) | vco_count_err 0 and correction_ok 1 at tt and ss_hot (clean-clone run on dc2601d) and ff_cold (0, 1; `signoff sim` on 9360f8c); `tests/test_count.py` reads 1 for /29 and /31: met |
-| E3 the ILFD's lock test judges 50 periods | rows `ilfd_lock_low`, `ilfd_lock_high`; the lock test of 200 output periods, no slip, 10 ppm (`measure`), with known-answer tests on a slipping waveform (`tests/test_measure.py`) | Bench `ilfd` with `measure.injection_locked` (at least 200 output periods after 40 ns of settling, the phase within 0.1 of an output period of its mean, within 10 ppm; known-answer tests on locked, slipping, 20 ppm off, short and garbled inputs in `tests/test_measure.py`), each edge from the slips' rates of two short runs and then whole runs 0.05% apart: 4.3975-4.6169 / 4.3853-4.5954 / 4.4302-4.6353 GHz at tt / ss_hot / ff_cold in the clean-clone run on dc2601d (0.01 to 0.04% from the 50-period test's figures); missed at ff_cold (low) and ss_hot (high): pending |
+| E3 the ILFD's lock test judges 50 periods | rows `ilfd_lock_low`, `ilfd_lock_high`; the lock test of 200 output periods, no slip, 10 ppm (`measure`), with known-answer tests on a slipping waveform (`tests/test_measure.py`) | Bench `ilfd` with `measure.injection_locked` (at least 200 output periods after 40 ns of settling, the phase within 0.1 of an output period of its mean, within 10 ppm; known-answer tests on locked, slipping, 20 ppm off, short and garbled inputs in `tests/test_measure.py`), each edge from the slips' rates of two short runs and then whole runs 0.05% apart: 4.3975-4.6169 / 4.3853-4.5954 / 4.4302-4.6353 GHz at tt / ss_hot / ff_cold in the clean-clone run on dc2601d (0.01 to 0.04% from the 50-period test's figures), missed at ff_cold (low) and ss_hot (high); the series-tuned ILFD (E11) meets both at three corners with the same test |
 | E4 the behavioural VCO runs 0.167% below its fit | bench `loop` prints the behavioural oscillator's free-running error against its fit and fails beyond 0.02% | settle_vco_err_pct 0.0002% at tt and ss_hot (clean-clone run on dc2601d), 0.0001% at ff_cold: met |
-| E5 junction areas and wire loads missing in pfd, cp, bias, ilfd_buf, drv | rows `static_phase_error`, `ref_spur`, `jitter` rerun | carried by the next issue |
+| E5 junction areas and wire loads missing in pfd, cp, bias, ilfd_buf, drv | rows `static_phase_error`, `ref_spur`, `jitter` rerun | Junction areas (the kit generators' 0.29 um contacted strip each side of a finger) on every device of pfd, cp, bias, ilfd_buf and drv, wire loads on ref, fb and the reset net of pfd and on up, upb, dn and dnb of cp (commit 65cc202). The detector's reset pulse grew from 225 to 280 ps at tt, and the worst static phase error reached 59.1 ps at ss_hot, -40 C (60 allowed); the dn stage's final PMOS from 10 to 12 um brought it to 52.9 ps (`signoff sim pump` with 20 samples at three corners on 3d30c94, schematic). The rows' figures at three corners: the clean-clone CI run in the README |
 | E6 the model's ILFD pull and other parameters nominal | rows `band_search`, `p1_band`; bench `model` fits every parameter that a row depends on at the corner (`docs/model_params.md` lists what stays nominal) | Bench `model` fits at the corner the ILFD's trim-state and injected frequencies of every code, the detector's, the chain's and div4's delays, the pump's current, leakage, hold voltage and hold resistance, the window comparators' trip points, the VCO's gain through the filter, the varactors' memory and the ILFD's range and lag; `docs/model_params.md` lists what stays nominal and why. `band_search` and `p1_band` met at three corners in the clean-clone run on dc2601d |
-| E7 benches drive and load with typed-in values | the rows of benches `ilfd`, `ilfd_alone`, `cml_buf` | carried by the next issue |
-| E8 the spur takes band 8's Kvco at every corner | row `ref_spur` | carried by the next issue |
-| E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on ea7fe4c took 3621 s (60 minutes) and 7.58 CPU-hours of bench time, exit 0: bench loop 56 to 58 minutes a corner beside the others (its two 0.8 us transistor steps on klu from the operating point that the deck finds on sparse, 45 minutes each there; 28 to 30 minutes alone at tt and ff_cold by `signoff sim` on 7a2fcc3), model 23 to 26 minutes, ilfd 12 to 17, vco 1 to 1.5 (26 runs, was 52), a pump sample 20 to 45 s. The aim of 30 minutes is not met |
+| E7 benches drive and load with typed-in values | the rows of benches `ilfd`, `ilfd_alone`, `cml_buf` | Bench `ilfd` drives the CML buffer through the VCO's tank at the swing and tank resistance of the VCO measured in the same run (band search at the hold voltage), bench `ilfd_alone` is driven by the real bias, CML buffer and ilfd_buf, bench `cml_buf` is loaded by the real `ilfd` (its extracted layout, a cell of the bench): 0.600 V at the injection gates at 4.6 GHz at tt (commit 38cefef). Rows met: the clean-clone CI run in the README |
+| E8 the spur takes band 8's Kvco at every corner | row `ref_spur` | Bench `pump` takes the Kvco of the band that holds 4.5 GHz at the corner, found as bench `vco` finds it (`vco.band_45`): bands 8, 13 and 3 at tt, ss_hot and ff_cold; the spur reads 1.2 to 1.4 dB higher at ss_hot and 0.8 dB lower at ff_cold than with band 8 (`signoff sim pump` on 3cb3a18). Met: the CI run in the README |
+| E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on cb1d2d5 took 4104 s (68 minutes) and 8.5 CPU-hours of bench time: bench loop 61 to 64 minutes a corner beside the others (30 alone at tt; align's lost-reference count and the new ILFD added about 7%), model 19 to 22, ilfd 10 to 22, vco 1.5 to 2, a pump sample 20 to 70 s. Its verdict was SIGNOFF FAIL on `device_v_pump` at ff_cold, a row then missing from `signoff/pending` and listed since; the earlier run on ea7fe4c took 3621 s. The aim of 30 minutes is not met |
 | E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 0.8 us phase and frequency steps on transistors: phase step 11.23 / 19.18 / 29.22% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.46% at ff_cold (clean-clone run on ea7fe4c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
-| E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | carried by the next issue; the figures with the new lock test: 4.4302 GHz low at ff_cold, 4.5954 GHz high at ss_hot (clean-clone run on dc2601d) |
-| E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage; `make crossings` rerun | carried by the next issue |
+| E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | The series-tuned coupling (1.8 pF and the off-block 1.4 nH `coil_tx`), the core at 1.6 mA with a 3 kohm de-Q, bits of 1 : 1.88 : 3.76, the trim state at 1.2% of f, the layout redrawn as mirrored halves: bench `ilfd` on the extracted layout locks 4.3478-4.6476 / 4.3648-4.6171 / 4.3727-4.6932 GHz at tt / ss_hot / ff_cold (`signoff sim` on 38cefef and 23bbb4c), met; `ilfd_code_reach` 4.96 / 0.79 / 0.95%, met. Ninth attempt in docs/attempts/ilfd_lock_range.md; the CI run's figures in the README |
+| E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage (`device_v_*`, `junction_v_*`); `make crossings` rerun | The VCO's coil halves coupled (k = 0.6, 1.2 nH and Q kept); the CML input pair AC-coupled to 0.8 vdd and widened to 40 um: its V_GS at the VCO's largest swing 2.35 to 1.72 V at ss_rc_low and 2.24 to 1.60 V at ff_hot_1v71 (scratch runs), and at the crossings every device of vco and cml_buf within 1.90 V (`crossings.py vco cml_buf` on 6da0718). The other blocks' crossings were not rerun (pending `crossings`) |
 | E13 a reference lost during the closure sets no `los` | logic-bench scenario `los_close`; bench `align`'s `lost_cycles_low`, `lost_cycles_high` and `lost_ok` | While it holds the feedback dividers, `align` counts ILFD cycles from the reference's last edge and frees them after 16, so that fb4 runs and the detector sets `los`; the logic lets them run while `los` is set. `signoff sim signoff/hagli.toml logic` on commit 8109752: `los_close` passes, the reference lost as the hold begins, half-way and as the request rises, `los` 261.0 to 261.3 ILFD cycles after its last edge (at most 336), cleared 27.4 us after its return, then the trim and lock. `signoff sim signoff/hagli.toml align` at tt / ss_hot / ff_cold on commit 6147d24 (schematic): the dividers freed 17.7 / 18.1 / 17.4 ILFD cycles after the last edge, stopped low or high, `lost_ok` 1; the closure's first error as before (worst 0.3349 / 0.3341 / 0.3350 ns); met |
 | E14 `benches/` one room of 53 files | none (style is not checked) | `benches/` is one folder a bench with `benches/lib/` the shared helpers, `plots/` one script a plot (commit f550702): the eleven short block benches at tt printed the same figures before and after the move |
 
@@ -94,8 +93,8 @@ and their results come with that issue.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| F1 the ILFD's budget cannot close | rows `ilfd_lock_low`, `ilfd_lock_high` | carried by the next issue |
-| F2 the CI time did not add up | `.ci/run`'s printed times; one transistor run a corner serves `lock_count`, `lock_correction` and `model_phase_step`, the frequency step a second beside it | One 0.8 us transistor run a corner gives `lock_count`, `lock_correction`, power and `model_phase_step`; the frequency step runs beside it. CI as under E9 (3621 s on ea7fe4c) |
+| F1 the ILFD's budget cannot close | rows `ilfd_lock_low`, `ilfd_lock_high` | Met at three corners (E11) because the trimmed code lands within 0.3% of 1.5 GHz at each; the width, +-2.81 to 3.54%, stays under the budget's +-3.7%, and the trim-state centring is +0.23 / -0.27 / +0.68% (+-0.3% aimed): a trim half a step away would miss, as the ninth attempt records |
+| F2 the CI time did not add up | `.ci/run`'s printed times; one transistor run a corner serves `lock_count`, `lock_correction` and `model_phase_step`, the frequency step a second beside it | One 0.8 us transistor run a corner gives `lock_count`, `lock_correction`, power and `model_phase_step`; the frequency step runs beside it. CI as under E9 (4104 s on cb1d2d5) |
 | F3 the VCO's memory in the loop gain | rows `bandwidth`, `phase_margin` with the memory fitted at each corner (bench `model`) | Bench `model` fits the memory at each corner from a 50 mV step of the VCO deck (`vco.memory`: 0.94 at once and about 70 to 90 ns, alike at tt and ss_hot) and the budget takes it, with the VCO's gain through the filter and the ILFD's lag, into the loop gain: bandwidth 2.49 / 3.30 / 2.30 MHz, phase margin 62.0 / 58.5 / 62.0 deg at tt / ss_hot / ff_cold (model estimate, clean-clone run on dc2601d), met after the filter's retune (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF; with 9.0 kohm and 29.5 pF the bandwidth read 1.95 MHz at ff_cold) |
-| F4 the device-voltage rule fails by construction | the project row on every bench's peak device voltage | carried by the next issue |
+| F4 the device-voltage rule fails by construction | rows `device_v_BENCH` (abs(V_GS), abs(V_GD), abs(V_DS) at most 1.98 V) and `junction_v_BENCH` (a junction's reverse bias within the kit's 5.0 V) on the peak that every transistor bench but loop and model prints (`benches/lib/device_voltage.py`) | Met after mends in bias (its start-up kicks, 134 and 77 fF), pfd at tt and ss_hot (the reset device at vdd, 9 fF at the dynamic nodes), the VCO (the top varactor tap at 0.89 vdd) and the CML buffer. Still over 1.98 V and pending: pfd at ff_cold (2.038 V), div2, div4, div5 and align (2.03 to 2.31 V, clock feedthrough at the TSPC and flip-flop nodes in operation). Loop and model print none. Figures: the CI run in the README |
 | F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | Scenario `los_close` of the logic bench, with `align` freeing the held dividers after 16 ILFD cycles of a still reference: `los` set, the dividers running while it is set, cleared after the return, restart at the trim and lock, 0 failures (`signoff sim signoff/hagli.toml logic` on commit 8109752, as under E13); met |
