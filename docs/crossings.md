@@ -17,40 +17,40 @@ Source: transistors (the schematic netlists of `blocks/`).
 
 | Bench | Figure | ss_cold | ff_hot_1v71 | ff_rc_high | ss_rc_low | Run on |
 |---|---|---|---|---|---|---|
-| bias | icp_r_v | 4.862 | 4.868 | 4.628 | 5.224 | f4eddd5 |
-| bias | startup_ns | 164.9 | 85.81 | 133 | 97.16 | f4eddd5 |
-| pfd | reset_ps | 286 | 222 | 178.4 | 297.4 | f4eddd5 |
-| pfd | up_dn_skew_ps | -19.13 | -25.54 | -18.39 | -36.25 | f4eddd5 |
-| cp | mismatch_pct | 0.7929 | 0.8013 | 0.2047 | 1.229 | f4eddd5 |
-| cp | leak_na | 0.005173 | 0.07981 | 0.007105 | 0.03138 | f4eddd5 |
-| lpf | r_kohm | 9.914 | 8.227 | 10.07 | 8.099 | f4eddd5 |
-| lpf | c1_pf | 32.92 | 26.11 | 32.92 | 26.11 | f4eddd5 |
-| vco | f_low_ghz | 3.897 | 4.341 | 3.907 | 4.342 | 6da0718 |
-| vco | f_high_ghz | 4.702 | 5.143 | 4.716 | 5.139 | 6da0718 |
-| vco | swing_v | 0.7063 | 1.325 | 0.7561 | 1.326 | 6da0718 |
-| vco | vpeak_vco_v | 1.71 | 1.785 | 1.89 | 1.876 | 6da0718 |
-| vco | vdev_max_v | 1.724 | 1.805 | 1.901 | 1.877 | 6da0718 |
-| vco | vjunction_max_v | 2.14 | 2.619 | 2.352 | 2.626 | 6da0718 |
+| bias | icp_r_v | 4.862 | 4.869 | 4.628 | 5.224 | d60a25f |
+| bias | startup_ns | 367.3 | 197.6 | 239.2 | 249.8 | d60a25f |
+| pfd | reset_ps | 400.2 | 297.1 | 239.3 | 410.4 | d60a25f |
+| pfd | up_dn_skew_ps | -29.01 | -34.07 | -26.07 | -47.17 | d60a25f |
+| cp | mismatch_pct | 0.3928 | 0.8049 | 0.2067 | 1.008 | d60a25f |
+| cp | leak_na | 0.005173 | 0.1066 | 0.007105 | 0.01501 | d60a25f |
+| lpf | r_kohm | 12.35 | 10.25 | 12.55 | 10.09 | d60a25f |
+| lpf | c1_pf | 41.15 | 32.64 | 41.15 | 32.64 | d60a25f |
+| vco | f_low_ghz | 3.899 | 4.343 | 3.908 | 4.344 | d60a25f |
+| vco | f_high_ghz | 4.705 | 5.145 | 4.72 | 5.141 | d60a25f |
+| vco | swing_v | 0.706 | 1.325 | 0.7561 | 1.326 | d60a25f |
+| vco | vpeak_vco_v | 1.71 | 1.786 | 1.89 | 1.877 | d60a25f |
+| vco | vdev_max_v | 1.724 | 1.788 | 1.901 | 1.878 | d60a25f |
+| vco | vjunction_max_v | 2.141 | 2.618 | 2.352 | 2.625 | d60a25f |
 | cml_buf | swing_v | 0.5343 | 0.6178 | 0.4687 | 0.6733 | 6da0718 |
 | cml_buf | i_ma | 4.238 | 7.727 | 3.942 | 8.06 | 6da0718 |
 | cml_buf | vdev_max_v | 1.71 | 1.711 | 1.891 | 1.711 | 6da0718 |
 | cml_buf | vjunction_max_v | 1.725 | 1.723 | 1.905 | 1.723 | 6da0718 |
-| ilfd | lock_low_ghz | 4.386 | 4.462 | 4.431 | 4.436 | f4eddd5 |
-| ilfd | lock_high_ghz | 4.591 | 4.637 | 4.601 | 4.618 | f4eddd5 |
-| ilfd | vpeak_ilfd_v | 1.767 | 1.821 | 1.94 | 1.824 | f4eddd5 |
-| ilfd | vpeak_cml_v | 1.71 | 2.012 | 1.89 | 2.083 | f4eddd5 |
-| ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 | f4eddd5 |
-| ilfd_buf | duty_pct | 50.29 | 51.13 | 48.84 | 51.15 | f4eddd5 |
-| div2 | f_out_mhz | 750 | 750 | 750 | 750 | f4eddd5 |
-| div2 | band_ok | 1 | 1 | 1 | 1 | f4eddd5 |
-| div5 | f_out_mhz | 150 | 150 | 150 | 150 | f4eddd5 |
-| div5 | reset_ok | 1 | 1 | 1 | 1 | f4eddd5 |
-| div4 | f_out_mhz | 37.5 | 37.5 | 37.5 | 37.5 | f4eddd5 |
-| div4 | gray_ok | 1 | 1 | 1 | 1 | f4eddd5 |
-| align | first_err_worst_ns | 0.3424 | 0.3476 | 0.335 | 0.3341 | f4eddd5 |
-| align | release_margin_ns | 0.3417 | 0.4319 | 0.4676 | 0.3381 | f4eddd5 |
-| drv | duty_pct | 50.09 | 49.92 | 50.61 | 49.88 | f4eddd5 |
-| drv | rise_ps | 136.2 | 113.5 | 96.59 | 129.4 | f4eddd5 |
+| ilfd | lock_low_ghz | 4.299 | 4.512 | 4.342 | 4.46 | d60a25f |
+| ilfd | lock_high_ghz | 4.612 | 4.668 | 4.613 | 4.652 | d60a25f |
+| ilfd | vpeak_ilfd_v | 1.777 | 1.789 | 1.95 | 1.804 | d60a25f |
+| ilfd | vpeak_cml_v | 1.71 | 1.71 | 1.89 | 1.71 | d60a25f |
+| ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 | d60a25f |
+| ilfd_buf | duty_pct | 51.58 | 51.12 | 48.8 | 51.14 | d60a25f |
+| div2 | f_out_mhz | 750 | 750 | 750 | 750 | d60a25f |
+| div2 | band_ok | 1 | 1 | 1 | 1 | d60a25f |
+| div5 | f_out_mhz | 150 | 150 | 150 | 150 | d60a25f |
+| div5 | reset_ok | 1 | 1 | 1 | 1 | d60a25f |
+| div4 | f_out_mhz | 37.5 | 37.5 | 37.5 | 37.5 | d60a25f |
+| div4 | gray_ok | 1 | 1 | 1 | 1 | d60a25f |
+| align | first_err_worst_ns | 0.3424 | 0.3476 | 0.335 | 0.3341 | d60a25f |
+| align | release_margin_ns | 0.3407 | 0.4316 | 0.4669 | 0.3377 | d60a25f |
+| drv | duty_pct | 50.15 | 49.92 | 50.68 | 49.86 | d60a25f |
+| drv | rise_ps | 138.5 | 115.2 | 97.7 | 131.9 | d60a25f |
 
 Not run: loop (30 to 45 minutes a corner; its blocks run here one by one).
 The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing
@@ -66,13 +66,28 @@ CML buffer's in lock), the dividers' own checks and output frequencies.
 
 ## Findings
 
-- ss_cold, cml_buf: swing_v = 0.5343, design target at least 0.7
-- ss_cold, ilfd: lock_high_ghz = 4.591, row ilfd_lock_high missed (run on f4eddd5)
-- ff_hot_1v71, cml_buf: swing_v = 0.6178, design target at least 0.7
-- ff_hot_1v71, ilfd: lock_low_ghz = 4.462, row ilfd_lock_low missed (run on f4eddd5)
-- ff_hot_1v71, ilfd: vpeak_cml_v = 2.012, design target at most 1.98 (run on f4eddd5)
-- ff_rc_high, cml_buf: swing_v = 0.4687, design target at least 0.7
-- ff_rc_high, ilfd: lock_low_ghz = 4.431, row ilfd_lock_low missed (run on f4eddd5)
-- ss_rc_low, cml_buf: swing_v = 0.6733, design target at least 0.7
-- ss_rc_low, ilfd: lock_low_ghz = 4.436, row ilfd_lock_low missed (run on f4eddd5)
-- ss_rc_low, ilfd: vpeak_cml_v = 2.083, design target at most 1.98 (run on f4eddd5)
+- ss_cold, cml_buf: swing_v = 0.5343, design target at least 0.7 (run on 6da0718)
+- ss_cold, div2: vdev_max_v = 2.099, row device_v_div2 missed
+- ss_cold, div5: vdev_max_v = 2.021, row device_v_div5 missed
+- ss_cold, div4: vdev_max_v = 2.02, row device_v_div4 missed
+- ss_cold, align: vdev_max_v = 2.106, row device_v_align missed
+- ff_hot_1v71, cml_buf: swing_v = 0.6178, design target at least 0.7 (run on 6da0718)
+- ff_hot_1v71, ilfd: lock_low_ghz = 4.512, row ilfd_lock_low missed
+- ff_hot_1v71, ilfd: trim_reach_fails = 1, row ilfd_trim_reach missed
+- ff_hot_1v71, div2: vdev_max_v = 2.057, row device_v_div2 missed
+- ff_hot_1v71, div5: vdev_max_v = 2.028, row device_v_div5 missed
+- ff_hot_1v71, div4: vdev_max_v = 1.985, row device_v_div4 missed
+- ff_hot_1v71, align: vdev_max_v = 2.05, row device_v_align missed
+- ff_rc_high, pfd: vdev_max_v = 2.029, row device_v_pfd missed
+- ff_rc_high, cml_buf: swing_v = 0.4687, design target at least 0.7 (run on 6da0718)
+- ff_rc_high, ilfd: vdev_max_v = 1.99, row device_v_ilfd missed
+- ff_rc_high, div2: vdev_max_v = 2.306, row device_v_div2 missed
+- ff_rc_high, div5: vdev_max_v = 2.209, row device_v_div5 missed
+- ff_rc_high, div4: vdev_max_v = 2.192, row device_v_div4 missed
+- ff_rc_high, align: vdev_max_v = 2.28, row device_v_align missed
+- ss_rc_low, cml_buf: swing_v = 0.6733, design target at least 0.7 (run on 6da0718)
+- ss_rc_low, ilfd: lock_low_ghz = 4.46, row ilfd_lock_low missed
+- ss_rc_low, ilfd: trim_reach_fails = 1, row ilfd_trim_reach missed
+- ss_rc_low, div2: vdev_max_v = 2.038, row device_v_div2 missed
+- ss_rc_low, div5: vdev_max_v = 2.026, row device_v_div5 missed
+- ss_rc_low, align: vdev_max_v = 2.079, row device_v_align missed
