@@ -104,10 +104,12 @@ pair near 2f0.
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V,
 -40 C, low R and C). `docs/crossings.md` adds each block's shortest bench at four crossings of
 these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C). The VCO
-and the CML buffer were rerun there on this issue's netlists (commit 6da0718: every device within
-1.90 V, the CML swing 0.47 to 0.67 V against its 0.7 V design target); the other blocks' rows predate
-the series-tuned ILFD, the junction areas and the mends of bias, pfd and align, and were not rerun,
-so the new ILFD's range at the crossings is not known (`signoff/pending`, `crossings`).
+and the CML buffer ran there on commit 6da0718, the other blocks on d60a25f, all on their schematic
+netlists (`make crossings`, outside CI). Every device of vco and cml_buf stays within 1.90 V; the
+CML swing is 0.47 to 0.67 V against its 0.7 V design target. The ILFD's schematic misses its trim
+reach and its low edge at ff_hot_1v71 (4.512 GHz) and ss_rc_low (4.460 GHz); its extracted layout,
+whose wiring takes the tank 6.6% down at tt, was not run there. div2, div4, div5, align and pfd
+exceed 1.98 V at the crossings as at the corners (`signoff/pending`, `crossings`).
 
 ## Specification table
 

@@ -85,7 +85,7 @@ injection and the blocks' junctions and ratings; their results are below.
 | E9 CI at 7171 s of its 7200 s | `.ci/run` prints each bench's wall and CPU time and stays within 75 minutes | The clean-clone run on cb1d2d5 took 4104 s (68 minutes) and 8.5 CPU-hours of bench time: bench loop 61 to 64 minutes a corner beside the others (30 alone at tt; align's lost-reference count and the new ILFD added about 7%), model 19 to 22, ilfd 10 to 22, vco 1.5 to 2, a pump sample 20 to 70 s. Its verdict was SIGNOFF FAIL on `device_v_pump` at ff_cold, a row then missing from `signoff/pending` and listed since; the earlier run on ea7fe4c took 3621 s. The aim of 30 minutes is not met |
 | E10 the model's step responses miss the transistors' | rows `model_phase_step`, `model_freq_step` at three corners (bench `loop`) | Bench `loop` at three corners: the model fitted there (the deck's own VCO and slope, the memory, the ILFD's range and lag) against the 0.8 us phase and frequency steps on transistors: phase step 11.23 / 19.18 / 29.22% at tt / ss_hot / ff_cold, frequency step not settled within 1% in the record at tt and ss_hot and 35.46% at ff_cold (clean-clone run on ea7fe4c): met at tt and ss_hot for the phase step, otherwise missed: pending (docs/attempts/model_step.md, attempt 6) |
 | E11 the drawn ILFD misses at ff_cold and ss_hot | rows `ilfd_lock_low`, `ilfd_lock_high`, `ilfd_code_reach` | The series-tuned coupling (1.8 pF and the off-block 1.4 nH `coil_tx`), the core at 1.6 mA with a 3 kohm de-Q, bits of 1 : 1.88 : 3.76, the trim state at 1.2% of f, the layout redrawn as mirrored halves: bench `ilfd` on the extracted layout locks 4.3478-4.6476 / 4.3648-4.6171 / 4.3727-4.6932 GHz at tt / ss_hot / ff_cold (`signoff sim` on 38cefef and 23bbb4c), met; `ilfd_code_reach` 4.96 / 0.79 / 0.95%, met. Ninth attempt in docs/attempts/ilfd_lock_range.md; the CI run's figures in the README |
-| E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage (`device_v_*`, `junction_v_*`); `make crossings` rerun | The VCO's coil halves coupled (k = 0.6, 1.2 nH and Q kept); the CML input pair AC-coupled to 0.8 vdd and widened to 40 um: its V_GS at the VCO's largest swing 2.35 to 1.72 V at ss_rc_low and 2.24 to 1.60 V at ff_hot_1v71 (scratch runs), and at the crossings every device of vco and cml_buf within 1.90 V (`crossings.py vco cml_buf` on 6da0718). The other blocks' crossings were not rerun (pending `crossings`) |
+| E12 the CML input at 2.01 and 2.08 V at the crossings; the VCO's coil halves uncoupled | a project row on every bench's peak device voltage (`device_v_*`, `junction_v_*`); `make crossings` rerun | The VCO's coil halves coupled (k = 0.6, 1.2 nH and Q kept); the CML input pair AC-coupled to 0.8 vdd and widened to 40 um: its V_GS at the VCO's largest swing 2.35 to 1.72 V at ss_rc_low and 2.24 to 1.60 V at ff_hot_1v71 (scratch runs), and at the crossings every device of vco and cml_buf within 1.90 V (`crossings.py vco cml_buf` on 6da0718); the other blocks on d60a25f, on schematics: the ILFD's schematic misses its trim reach at ff_hot_1v71 and ss_rc_low, div2, div4, div5, align and pfd exceed 1.98 V (pending `crossings`) |
 | E13 a reference lost during the closure sets no `los` | logic-bench scenario `los_close`; bench `align`'s `lost_cycles_low`, `lost_cycles_high` and `lost_ok` | While it holds the feedback dividers, `align` counts ILFD cycles from the reference's last edge and frees them after 16, so that fb4 runs and the detector sets `los`; the logic lets them run while `los` is set. `signoff sim signoff/hagli.toml logic` on commit 8109752: `los_close` passes, the reference lost as the hold begins, half-way and as the request rises, `los` 261.0 to 261.3 ILFD cycles after its last edge (at most 336), cleared 27.4 us after its return, then the trim and lock. `signoff sim signoff/hagli.toml align` at tt / ss_hot / ff_cold on commit 6147d24 (schematic): the dividers freed 17.7 / 18.1 / 17.4 ILFD cycles after the last edge, stopped low or high, `lost_ok` 1; the closure's first error as before (worst 0.3349 / 0.3341 / 0.3350 ns); met |
 | E14 `benches/` one room of 53 files | none (style is not checked) | `benches/` is one folder a bench with `benches/lib/` the shared helpers, `plots/` one script a plot (commit f550702): the eleven short block benches at tt printed the same figures before and after the move |
 
