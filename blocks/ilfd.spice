@@ -19,7 +19,7 @@ XCcn injn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRgp gp vdd vss sky130_fd_pr__res_high_po w=0.35 l=20                                      $ the core's gate level: same overdrive
 XRgn gn vdd vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* de-Q across the tank, 3 kohm: coil's Q 11 to 7.4 at tt
+* de-Q across the tank, 3 kohm: coil's Q 11 to 7.1 at tt
 XRq tp tn vss sky130_fd_pr__res_high_po w=0.69 l=5.4                                       $ with the 1.6 mA core, widest of 2-4 kohm
 
 * fixed capacitance
@@ -30,7 +30,7 @@ XCf2 tn tp sky130_fd_pr__cap_mim_m3_1 w=9.14 l=9.14
 * what injection takes out; the gate falls to ib, not vss, when off
 XMtg_p trim_g trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMtg_n trim_g trim ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XCtrp tp trp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5                                        $ 1.2 % of f: centres tt, ss_hot, ff_cold
+XCtrp tp trp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5                                        $ 1.2 % of f: centre -0.3 to +0.7 %
 XCtrn tn trn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XMtrs trp trim_g trn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
 XRtrp trp trim vss sky130_fd_pr__res_high_po w=0.35 l=16
@@ -43,7 +43,7 @@ XMi1p c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMi1n c1b c1 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMi2p c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMi2n c2b c2 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XCb0p tp b0p sky130_fd_pr__cap_mim_m3_1 w=5.83 l=5.83                                    $ weights 1 : 1.88 : 3.76, even steps
+XCb0p tp b0p sky130_fd_pr__cap_mim_m3_1 w=5.83 l=5.83                                    $ weights 1 : 1.88 : 3.76, code 3-4 in line
 XCb0n tn b0n sky130_fd_pr__cap_mim_m3_1 w=5.83 l=5.83
 XMs0 b0p c0b b0n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 XCb1p tp b1p sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06

@@ -95,19 +95,19 @@ the injection pair's source resistance and the tail's, and its Q is near 0.5. Th
 1.8 pF and 1.4 nH. What widened the acquired range was the core's current with a de-Q together:
 each alone did not. The block now has the core's tail at 1.6 mA and 3 kohm of res_high_po across
 the tank (the coil's Q of 11 loaded to about 7.1 at tt); the ILFD draws 3.29 mA at tt against
-2.65 before. The tank starts at ss_hot within 5.6 ns at every code, at 0.77 V or more.
+2.65 before (bench ilfd). The tank starts at ss_hot within 5.6 ns at every code, at 0.77 V or more.
 
 The bank was then sized on the extracted layout of the new drawing (mirrored halves, sizes read
 from `blocks/ilfd.spice`). Each code's trim-state frequency at the three corners gave each bit's
 share of the tank's capacitance (0.85 to 0.91 of its MIM at tt, 1.00 to 1.05 at ss_hot, 0.70 to
 0.78 at ff_cold). Bits of 1 : 1.88 : 3.76 (5.83, 8.06 and 11.48 um plates) and fixed capacitors
-of 9.14 um put the step from code 3 to 4 in line with its neighbours (2.23% at tt, between 2.14
+of 9.14 um put the step from code 3 to 4 in line with its neighbours (2.24% at tt, between 2.14
 and 2.19) and a code within 0.3% of 1.5 GHz at each corner. Steps of one fixed size are not
 possible with MIM bits: the step grows with the code, on a smaller total, and is smaller where
-the bits' share is smaller (ff_cold). They span 1.83 to 2.61% at tt, 1.92 to 2.81% at ss_hot and
-1.70 to 2.35% at ff_cold (`signoff sim signoff/ilfd.toml ilfd_alone --corner X` on 38cefef:
-tt 1381.9 to 1606.4 MHz, ss_hot 1316.1 to 1544.0, ff_cold 1452.7 to 1670.3; `ilfd_code_reach`
-4.89, 0.73, 0.95%, met).
+the bits' share is smaller (ff_cold). They span 1.83 to 2.60% at tt, 1.93 to 2.80% at ss_hot and
+1.70 to 2.35% at ff_cold (`signoff sim signoff/ilfd.toml ilfd_alone --corner X` on 23bbb4c,
+extracted: tt 1382.6 to 1607.4 MHz, ss_hot 1316.8 to 1544.8, ff_cold 1452.7 to 1670.3;
+`ilfd_code_reach` 4.96, 0.79, 0.95%, met; the tank at 90% of its swing within 5.6 ns).
 
 The trim state takes capacitance out (trim = 1 turns its switch off). With 0.7% of f the range's
 centre lay 0.81% above three times the trim-state frequency at tt (bench ilfd), and by chirps
