@@ -241,7 +241,7 @@ clean-clone CI run named in the specification table): it draws the relation at t
 side's fixed, trim and bank capacitors and its coil pad beside its own tank node, the switches that
 join the two sides and the de-Q resistor on the axis, tp and tn on adjacent third-metal tracks of
 equal length (70.0 um). The coils stay off-block on top-metal pads (tp, tn, the centre tap, tx_a,
-tx_b). 19293 um2; DRC clean in the kit's KLayout deck and Magic's rules, LVS matched to
+tx_b). 19334 um2; DRC clean in the kit's KLayout deck and Magic's rules, LVS matched to
 `blocks/ilfd.spice` (`signoff run signoff/ilfd.toml`); plot `docs/plots/ilfd_layout.png` (`make
 layout-plot`). Wiring capacitance per net, summed from the extraction (each coupling capacitance
 counted on both its nets, the MIMs' own plate-edge capacitance included), on the drawing before the
