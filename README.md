@@ -77,7 +77,8 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | Flow rows | | | | | not built: the fourth issue |
 
 The ILFD is drawn (`layout/ilfd.tcl`, `make layout`) as mirror-image halves with its sizes read
-from its netlist: DRC and LVS clean, 19334 um2, 864.5 fF of wiring (262 fF on the tank's two ends),
+from its netlist: DRC and LVS clean, 19334 um2, 864.5 fF of wiring summed on the drawing before the
+final sizes (ad1724c) (262 fF on the tank's two ends),
 and its own row on the extracted block alone, `ilfd_code_reach` (`signoff/ilfd.toml`), met at the
 three corners, SIGNOFF PASS for that configuration in the same run (its layout fault caught). Its
 second harmonic reaches the injection pair through 1.8 pF and an off-block 1.4 nH coil
