@@ -9,9 +9,8 @@ import sys
 import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
-                for d in ("lib", "vco")]
+                for d in ("lib",)]
 import spice
-import vco
 from measure import MeasureError, read_wrdata
 
 
@@ -22,18 +21,10 @@ def fourier(t, x, f, t0, t1):
     return np.trapezoid(x[m] * np.exp(-1j * w * t[m]), t[m]) * 2 / (t1 - t0)
 
 
-def load():
-    """The ilfd block's include line where the bench's cells do not list it: its schematic."""
-    if vco._defines(spice.env("SIGNOFF_NETLIST"), "ilfd"):
-        return ""
-    print("ilfd is not among the bench's cells: its schematic loads the buffer", file=sys.stderr)
-    return f".include {os.path.join(spice.ROOT, 'blocks', 'ilfd.spice')}"
-
-
 def one(fin, tag="", **over):
     ncyc = 30
-    text = spice.deck("cml_buf", fin=fin, ncyc=ncyc, **over)
-    d = spice.run(f"cml_buf_{fin / 1e9:.1f}g{tag}", spice.before_end(text, load()))
+    d = spice.run(f"cml_buf_{fin / 1e9:.1f}g{tag}",
+                  spice.deck("cml_buf", fin=fin, ncyc=ncyc, **over))
     t, (vp, vn, vi, ii, idd, vib) = read_wrdata(os.path.join(d, "cml_buf.dat"), 6)
     t1 = ncyc / fin
     t0 = t1 - 20 / fin  # last 20 cycles, after 10 to settle

@@ -31,15 +31,9 @@ _drive = {}
 
 
 def vco_text(band):
-    """Bench vco's deck at this band and the hold voltage, with the vco block from the bench's
-    cells or, where they do not list it, from its schematic."""
-    text = vco._deck(band, sequence.HOLD_V)
-    netlist = spice.env("SIGNOFF_NETLIST")
-    if vco._defines(netlist, "vco"):
-        return text, open(netlist).read()
-    path = os.path.join(spice.ROOT, "blocks", "vco.spice")
-    inc = f".include {netlist}"
-    return text.replace(inc, f"{inc}\n.include {path}", 1), open(path).read()
+    """Bench vco's deck at this band and the hold voltage, and the bench's cells (vco among
+    them) as text."""
+    return vco._deck(band, sequence.HOLD_V), open(spice.env("SIGNOFF_NETLIST")).read()
 
 
 def vco_drive():
@@ -57,9 +51,6 @@ def vco_drive():
     if fail:
         raise MeasureError(f"the band search at the hold voltage fails (band {band})")
     text, netlist = vco_text(band)
-    if not vco._defines(spice.env("SIGNOFF_NETLIST"), "vco"):
-        print("vco is not among the bench's cells: its schematic drives the buffer",
-              file=sys.stderr)
     probes = measure.pair_drain_currents(netlist, "vco", "xvco", "tail", {"tp": "tn", "tn": "tp"})
     ids = probes["tp"] + probes["tn"]
     if VCO_VECTORS not in text:
