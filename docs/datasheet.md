@@ -122,7 +122,7 @@ bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are esti
 | VCO lowest frequency | <= 4.40 GHz | transistors | 4.121 | 3.884 | 4.374 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
 | VCO highest frequency | >= 4.60 GHz | transistors | 4.940 | 4.702 | 5.185 | band 15, vctrl 1.35 V | met |
 | VCO band overlap | >= 1 band | transistors | 1.48 | 1.51 | 1.55 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 121.7 | 140.9 | 106.5 | vctrl through the filter: 0.99 to 1.01 of the source-fed gain, now that the coil's coupled halves keep the varactors' 2f0 off vctrl | |
+| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 121.7 | 140.9 | 106.5 | vctrl through the filter: 0.99 to 1.01 of the source-fed gain (0.91 to 0.93 before the coil's halves were coupled; the 2f0 on vctrl not read since) | |
 | Varactor memory | | transistors | 0.942, 93 ns | 0.947, 107 ns | 0.937, 75 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
 | ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3446 | 4.3652 | 4.3687 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at the VCO's swing measured in the same run | met |
 | ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6482 | 4.6205 | 4.6946 | same | met |
