@@ -13,7 +13,7 @@ module run;
   bit  is_closed = 0, ref_on = 0;
   int  ilfd_unlocks = 0;
   real t_unlock = -1, t_closed = 0;
-  int fd, fd_fb;
+  int fd, fd_fb, fd_swing = 0;
   int band_start;
   logic [3:0] park_band;
   logic [2:0] park_code;
@@ -55,6 +55,22 @@ module run;
       forever begin
         @(dut.vctrl);
         if (is_closed && !dut.hold && dut.vctrl > vctrl_max) vctrl_max = dut.vctrl;
+      end
+      // the vco's rising edges from align's release, for the closure's swing
+      begin
+        wait (dut.vco_en);
+        @(posedge dut.fb_rst_n);
+        $display("release_us = %.4f", $realtime / 1e3);
+        fd_swing = $fopen({out, "/closure.txt"}, "w");
+        if (fd_swing == 0) $fatal(1, "cannot write %s/closure.txt", out);
+        $fdisplay(fd_swing, "# t_ns vctrl_v hold, one row a rising vco edge from align's release");
+        // to the run's end, or to a retrim that stops the vco
+        while (dut.vco_en) begin
+          @(posedge dut.vco_out or negedge dut.vco_en);
+          if (dut.vco_en) $fdisplay(fd_swing, "%.6f %.5f %0d", $realtime, dut.vctrl, dut.hold);
+        end
+        $fclose(fd_swing);
+        fd_swing = 0;
       end
       // the vco parked on band_start, the ilfd code following it, before the search's first
       // trial: the sequencer waits meanwhile
@@ -103,6 +119,7 @@ module run;
     $display("vctrl_v = %.4f", dut.vctrl);
     $display("lol = %0d", lol);
     $display("los = %0d", los);
+    if (fd_swing != 0) $fclose(fd_swing);
   endtask
 
   // closed from preset codes and vctrl, the first reference edge placed against a feedback edge

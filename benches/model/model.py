@@ -301,6 +301,24 @@ def band_ok(band, f_hold):
     return 0 <= b < len(f_hold) and dist(b) <= min(dist(k) for k in range(len(f_hold))) + 1
 
 
+def closure_swing(path, fref):
+    """The VCO's frequency over each of its cycles from align's release (model/run.sv's
+    closure.txt) against N x fref: the largest deviation above and below (fractions), the time of
+    the larger after the release (s), the highest and lowest frequency (Hz), the span traced (s)."""
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise measure.MeasureError(f"closure trace {path}: {e}")
+    if d.shape[1] != 3 or d.shape[0] < 2 * N:
+        raise measure.MeasureError(f"closure trace {path}: {d.shape[0]} vco edges after the release")
+    t = d[:, 0] * 1e-9
+    f = 1 / np.diff(t)
+    dev = f / (N * fref) - 1
+    k = int(np.argmax(np.abs(dev)))
+    return (float(dev.max()), float(dev.min()), float(t[k + 1] - t[0]), float(f.max()),
+            float(f.min()), float(t[-1] - t[0]))
+
+
 def run_sim(params_path, case, sets=(), out=None):
     """model/sim.py for one case: its figures as a dict; a failure raises."""
     cmd = [sys.executable, os.path.join(ROOT, "model", "sim.py"), "--params", params_path,
@@ -614,7 +632,8 @@ def bench(figs):
     t1 = time.time()
     if not os.path.exists(os.path.join(ROOT, "model", "sim.py")):
         raise measure.MeasureError("model/sim.py is not there: no lock_us, no model cases")
-    pu = run_sim(params_path, "power_up", out=os.path.join(base, "power_up"))
+    pu = run_sim(params_path, "power_up", [f"ref_mhz={FREF / 1e6:.6g}"],
+                 out=os.path.join(base, "power_up"))
     figs["lock_us"] = pu["lock_us"]
     figs["model_locked"] = pu["locked"]
     figs["sim_us_per_cpu_s"] = pu["sim_us_per_cpu_s"]
@@ -625,10 +644,36 @@ def bench(figs):
     # the band nearest N x fref in frequency at the hold voltage, which a count may miss by one
     figs["band_nearest"] = min(range(16), key=lambda b: abs(f_hold[b] - N * FREF))
     figs["band_model"] = pu["band"]
-    for fr, name in ((146.7, "ref_low"), (153.3, "ref_high")):
-        r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr}"], out=os.path.join(base, name))
+    runs = {"ref_nom": (FREF, pu, "power_up")}
+    for fr, name in ((sequence.FREF_LOW, "ref_low"), (sequence.FREF_HIGH, "ref_high")):
+        r_ = run_sim(params_path, "power_up", [f"ref_mhz={fr / 1e6:.6g}"],
+                     out=os.path.join(base, name))
         figs[f"lock_us_{name}"] = r_["lock_us"]
         figs[f"locked_{name}"] = r_["locked"]
+        runs[name] = (fr, r_, name)
+
+    # the closure's swing: the vco's cycles after align's release in those three runs, against
+    # the model ilfd's range at the code that each run's trim picked (the range measured at the
+    # trimmed code, in percent, taken for every code)
+    swings = []
+    for name, (fr, r_, folder) in runs.items():
+        up, down, at, f_max, f_min, span = closure_swing(
+            os.path.join(base, folder, "closure.txt"), fr)
+        k = int(r_["code"])
+        f3 = 3e6 * params[f"ilfd_ftrim_c{k}_mhz"]
+        edge_lo = f3 * (1 - params["ilfd_lock_low_pct"] / 100)
+        edge_hi = f3 * (1 + params["ilfd_lock_high_pct"] / 100)
+        figs[f"closure_swing_pct_{name}"] = 100 * max(up, -down)
+        figs[f"closure_swing_up_pct_{name}"] = 100 * up
+        figs[f"closure_swing_down_pct_{name}"] = 100 * down
+        figs[f"closure_swing_at_us_{name}"] = at * 1e6
+        figs[f"closure_traced_us_{name}"] = span * 1e6
+        figs[f"closure_ilfd_code_{name}"] = k
+        figs[f"closure_ilfd_margin_pct_{name}"] = 100 * min(edge_hi - f_max,
+                                                            f_min - edge_lo) / (N * fr)
+        figs[f"closure_ilfd_unlocks_{name}"] = r_["ilfd_unlocks"]
+        swings.append(max(up, -down))
+    figs["closure_swing_pct"] = 100 * max(swings)
     figs["band_ok"] = float(band_ok(pu["band"], f_hold))
     # the band search run after the vco stood on the band furthest from the answer, the ilfd code
     # following it: it must end on the nearest band all the same, and lock (its row holds at
