@@ -4,7 +4,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot closure-plot
 
 # The tests: the measurement code's own, the logic's reset test, the ILFD's layout and its own
 # sign-off, then the whole sign-off on the extracted ILFD (its last line is the verdict)
@@ -37,6 +37,10 @@ plots: lock
 	$(PY) plots/vco_tuning_tt.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
 	signoff sim signoff/hagli.toml model --corner tt
 	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
+
+# The closure's swing from the last bench model run at CORNER (make sim BENCH=model CORNER=ss_hot)
+closure-plot:
+	$(PY) plots/closure_swing.py $(SIMDIR).model/spec/model/$(CORNER) docs/plots/closure_swing_$(CORNER).png
 
 # The ILFD's layout, drawn by its script into build/layout/ilfd.gds. Magic exits 0 after an
 # error in its script, so the GDS is removed first and looked for after.
