@@ -67,6 +67,7 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.53 | 3.30 | 2.31 | met |
 | Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 63.4 | 59.5 | 63.2 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
+| Closure's swing, worst of 146.7 / 150 / 153.3 MHz (<= 2.22%) | model around the real logic, `signoff sim` on de70482 | 0.81 | 1.27 | 0.78 | met |
 | Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural; extracted ILFD | 4.00 | 4.23 | 0.58 | met at every corner (`lock_typical`, `lock_corners`) |
 | VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | 0 | met (`lock_count`) |
 | Correction of the right sign (1) | transistors on `hagli`, the phase step | 1 | 1 | 1 | met (`lock_correction`) |

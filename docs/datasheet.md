@@ -132,6 +132,7 @@ bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are esti
 | Bandwidth | 2-4 MHz | model | 2.53 | 3.30 | 2.31 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
 | Phase margin | >= 55 deg | model | 63.4 | 59.5 | 63.2 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
+| Closure's frequency swing | <= 2.22% | model around the real logic | 0.81 | 1.27 | 0.78 | largest deviation of one VCO cycle from 30 x fref after align's release, worst of the power-up runs at 146.7, 150 and 153.3 MHz (`signoff sim` on de70482, not the CI run above) | met |
 | Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain | 4.00 | 4.23 | 0.58 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
 | VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 0.8 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
 | Correction | 1 | transistors on `hagli` | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, which shrinks over ten cycles | met |
@@ -147,6 +148,63 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
 0 and lock takes 21.8 us. The model's parameters that stay nominal are listed in
 `docs/model_params.md`.
 
+## The closure's swing
+
+Bench `model` records every rising VCO edge from align's release to the end of its three runs from
+power-up, with the reference at 146.7, 150 and 153.3 MHz (the runs that give the lock times). Row
+`closure_swing` is the largest deviation of one VCO cycle's frequency from 30 times the reference
+in those runs. The margin is the distance from the highest and lowest cycle to the model ILFD's
+range at the code that the run's trim picked, as a share of 30 times the reference. Figures are
+from `signoff sim signoff/hagli.toml model --corner C` on commit de70482 (model around the real
+logic, fitted in the same run; estimates).
+
+| Corner | Reference (MHz) | ILFD code | Swing up, down (%) | Largest, after the release | Margin to the ILFD's range (%) |
+|---|---|---|---|---|---|
+| tt | 146.7 / 150 / 153.3 | 3 / 4 / 5 | +0.25, -0.58 / +0.81, -0.12 / +0.27, -0.12 | 1 / 37 / 1 ns | 2.69 / 2.47 / 3.01 |
+| ss_hot | 146.7 / 150 / 153.3 | 5 / 6 / 7 | +0.22, -0.07 / +1.04, -0.14 / +1.27, -0.58 | 27 / 38 / 50 ns | 2.21 / 1.63 / 1.81 |
+| ff_cold | 146.7 / 150 / 153.3 | 1 / 2 / 3 | +0.78, -0.34 / +0.60, -0.13 / +0.47, -0.12 | 25 / 37 / 43 ns | 2.10 / 2.81 / 3.04 |
+
+At the release the VCO runs at its band's frequency at the hold voltage, within the band search's
+resolution of 30 times the reference (-0.58 to +0.75%). About 20 ns later `hold` falls, and the
+first detector pulses lift vctrl by up to 0.5 V, so that the VCO overshoots in the next 20 to 30 ns.
+Each pump pulse steps the voltage on C2 and shows as a saw of about 0.3% on the cycle's frequency.
+At ss_hot and 153.3 MHz the mean over each feedback period peaks at +0.95% against +1.27% for one
+cycle. The swing falls within 0.1% in 80 to 550 ns, and the model's ILFD stays locked in every run.
+The model gives every code the range that bench `model` measures at the trimmed code, in percent.
+Bench `ilfd` tests the codes that the trim picks on the extracted layout across 2.22% (row
+`ilfd_trim_pairs`, not built yet), which lies above the largest swing measured here, 1.27%.
+`docs/plots/closure_swing_ss_hot.png` draws the ss_hot runs.
+
+## Jitter by source
+
+Each source's integrated jitter, 10 kHz to 40 MHz at 4.5 GHz, from bench `model` (model estimate:
+pump .noise and the detector's reset as its duty, the VCO's impulse sensitivity, the dividers'
+edges, the assumed reference floor, the filter resistor). The earlier column is `signoff sim
+signoff/hagli.toml model --corner C` on commit 9360f8c, before the detector and pump gained their
+junction areas, in a scratch worktree. The later column is the same command on de70482. Both runs
+reproduce their CI figures (0.40 / 0.58 / 0.32 and 0.49 / 0.71 / 0.38 ps).
+
+| Source (ps rms) | tt, 9360f8c | tt, de70482 | ss_hot, 9360f8c | ss_hot, de70482 | ff_cold, 9360f8c | ff_cold, de70482 |
+|---|---|---|---|---|---|---|
+| Pump | 0.373 | 0.465 | 0.555 | 0.688 | 0.290 | 0.358 |
+| VCO | 0.049 | 0.054 | 0.058 | 0.064 | 0.042 | 0.049 |
+| Reference floor (assumed) | 0.114 | 0.113 | 0.126 | 0.124 | 0.108 | 0.109 |
+| Dividers and driver | 0.042 | 0.042 | 0.063 | 0.064 | 0.030 | 0.030 |
+| Filter resistor | 0.047 | 0.046 | 0.067 | 0.066 | 0.035 | 0.035 |
+| Total | 0.398 | 0.486 | 0.579 | 0.708 | 0.315 | 0.380 |
+| Detector's reset (ps) | 225 | 308 | 297 | 425 | 178 | 235 |
+
+The pump's term grew, and it accounts for the whole rise (98 to 100% of it in quadrature); the other
+sources moved by 0.008 ps or less. Its current noise reaches vctrl for the reset's duty, and the
+reset grew from 225 to 308 ps at tt, from 297 to 425 ps at ss_hot and from 178 to 235 ps at
+ff_cold. The longer duty alone takes the pump's term to 0.436, 0.663 and 0.333 ps. The rest comes
+from the pump's own noise density above 3 MHz, where it peaks. The peak moved down towards the
+loop's bandwidth, near 6 to 10 MHz at tt (59.7 against 45.5 pA/rtHz at 6 MHz) and from about
+20 MHz to 10 MHz at ff_cold. The loop itself changed the pump's term by 0.015 ps or less: the new
+source through the earlier loop gives 0.467, 0.703 and 0.355 ps. The commits between the two runs
+that touch the detector or the pump are the junction areas (65cc202), the detector's dn PMOS
+(3d30c94) and the reset device moved to vdd with 9 fF at the dynamic nodes (577444c).
+
 ## Plots
 
 - `docs/plots/vco_tuning_tt.png`: the VCO's bands over the vctrl window at tt (transistors,
@@ -158,6 +216,10 @@ which is why it reads the same; with the reference at 146.7 MHz at ff_cold the t
   (`plots/lock_tt.py` from bench `loop` of the same run; `make lock`).
 - `docs/plots/phase_noise_tt.png`: the output's phase noise by source at tt (model estimate,
   `plots/phase_noise_tt.py` from bench `model` of the same run).
+- `docs/plots/closure_swing_ss_hot.png`: each VCO cycle's frequency after align's release at
+  ss_hot, in the three runs from power-up, with the model ILFD's range at each run's code (model
+  estimate, `plots/closure_swing.py` from `signoff sim` of bench `model` at ss_hot on de70482;
+  `make sim closure-plot BENCH=model CORNER=ss_hot`).
 - `docs/plots/lock_whole_tt.png`: the whole transistor loop at tt for 1.343 us from the closure's
   +0.5 ns error, with the ILFD's schematic and the filter before its retune
   (`plots/lock_whole_tt.py`, from a scratch run of the whole deck made once outside CI on the
