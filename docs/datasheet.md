@@ -203,7 +203,11 @@ loop's bandwidth, near 6 to 10 MHz at tt (59.7 against 45.5 pA/rtHz at 6 MHz) an
 20 MHz to 10 MHz at ff_cold. The loop itself changed the pump's term by 0.015 ps or less: the new
 source through the earlier loop gives 0.467, 0.703 and 0.355 ps. The commits between the two runs
 that touch the detector or the pump are the junction areas (65cc202), the detector's dn PMOS
-(3d30c94) and the reset device moved to vdd with 9 fF at the dynamic nodes (577444c).
+(3d30c94) and the reset device moved to vdd with 9 fF at the dynamic nodes (577444c). A third run,
+the same command at tt on ea615bd (the junction work merged, before 577444c), splits them: total
+0.465 ps, pump 0.443 ps, reset 286 ps, the pump's density 56.2 pA/rtHz at 6 MHz. The junction areas
+thus raised the total from 0.398 to 0.465 ps, and 577444c from 0.465 to 0.486 ps through its longer
+reset (286 to 308 ps). Neither run was made at ss_hot or ff_cold for ea615bd.
 
 ## Plots
 
