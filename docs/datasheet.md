@@ -205,11 +205,12 @@ source through the earlier loop gives 0.467, 0.703 and 0.355 ps. The commits bet
 that touch the detector or the pump are the junction areas (65cc202), the detector's dn PMOS
 (3d30c94) and the reset device moved to vdd with 9 fF at the dynamic nodes (577444c). A third run,
 the same command at tt on ea615bd (the junction work merged, before 577444c), splits them: total
-0.465 ps, pump 0.443 ps, reset 286 ps, the pump's density 56.2 pA/rtHz at 6 MHz. From 9360f8c to ea615bd
-the pump's term rose from 0.373 to 0.443 ps, and only the junction work touched the detector and
-pump there. The VCO's term rose from 0.049 to 0.055 ps over the same commits, which also coupled
-the VCO coil's halves and added the ILFD's coil. From ea615bd to de70482 the pump's term rose from
-0.443 to 0.465 ps with 577444c's longer reset (286 to 308 ps). Neither run was made at ss_hot or ff_cold for ea615bd.
+0.465 ps, pump 0.443 ps, reset 286 ps, the pump's density 56.2 pA/rtHz at 6 MHz. From 9360f8c to
+ea615bd the pump's term rose from 0.373 to 0.443 ps, and only the junction work touched the
+detector and pump there. The VCO's term rose from 0.049 to 0.055 ps over the same commits, which
+also coupled the VCO coil's halves and added the ILFD's coil. From ea615bd to de70482 the pump's
+term rose from 0.443 to 0.465 ps with 577444c's longer reset (286 to 308 ps). The ea615bd run was
+made at tt only.
 
 ## Plots
 
