@@ -343,7 +343,8 @@ def run_sim(params_path, case, sets=(), out=None):
             except ValueError:
                 raise measure.MeasureError(f"model/sim.py: unparsed figure: {ln.strip()[:60]}")
     if case == "power_up":
-        for k in ("model_locked", "lock_us", "band", "sim_us", "sim_us_per_cpu_s"):
+        for k in ("model_locked", "lock_us", "band", "code", "ilfd_unlocks", "sim_us",
+                  "sim_us_per_cpu_s"):
             if k not in figs:
                 raise measure.MeasureError(f"model/sim.py power_up printed no {k}")
         if bool(figs["model_locked"]) == unlocked:
