@@ -204,13 +204,21 @@ loop's bandwidth, near 6 to 10 MHz at tt (59.7 against 45.5 pA/rtHz at 6 MHz) an
 source through the earlier loop gives 0.467, 0.703 and 0.355 ps. The commits between the two runs
 that touch the detector or the pump are the junction areas (65cc202), the detector's dn PMOS
 (3d30c94) and the reset device moved to vdd with 9 fF at the dynamic nodes (577444c). A third run,
-the same command at tt on ea615bd (the junction work merged, before 577444c), splits them: total
-0.465 ps, pump 0.443 ps, reset 286 ps, the pump's density 56.2 pA/rtHz at 6 MHz. From 9360f8c to
-ea615bd the pump's term rose from 0.373 to 0.443 ps, and only the junction work touched the
-detector and pump there. The VCO's term rose from 0.049 to 0.055 ps over the same commits, which
-also coupled the VCO coil's halves and added the ILFD's coil. From ea615bd to de70482 the pump's
-term rose from 0.443 to 0.465 ps with 577444c's longer reset (286 to 308 ps). The ea615bd run was
-made at tt only.
+the same command on ea615bd (the junction work merged, before 577444c), splits them:
+
+| At ea615bd | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Total (ps rms) | 0.465 | 0.669 | 0.369 |
+| Pump (ps rms) | 0.443 | 0.648 | 0.346 |
+| VCO (ps rms) | 0.055 | 0.064 | 0.050 |
+| Detector's reset (ps) | 286 | 382 | 223 |
+
+From 9360f8c to ea615bd the pump's term rose by 0.070, 0.093 and 0.056 ps at tt, ss_hot and
+ff_cold, and only the junction work touched the detector and pump there. The VCO's term rose by
+0.006 to 0.008 ps over the same commits, which also coupled the VCO coil's halves and added the
+ILFD's coil. From ea615bd to de70482 the pump's term rose by a further 0.022, 0.040 and 0.012 ps
+with 577444c's longer reset, and the other terms stood within 0.001 ps. The junction areas thus
+made 70 to 82% of the rise in the total and 577444c the rest.
 
 ## Plots
 
