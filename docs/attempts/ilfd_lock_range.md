@@ -71,10 +71,11 @@ the VCO's swing (0.99, 0.95, 1.10 V) and the schematic ILFD at the code nearest 
 (the input swept 6% out of 3 f_free in 280 ns) and then fixed-frequency runs of the 200-period
 test, each edge bisected to 0.03%.
 
-The chirps proved to be hold ranges, not what the divider acquires from its free-running start:
-the same candidate held +-3.27% in a chirp and acquired +-2.65% in fixed runs at tt, and just past
-the fixed edge it stays off lock for 400 ns, its swing beating between 0.50 and 1.04 V at 63 MHz
-(`docs/failures.md`). Every choice below rests on fixed runs, except where a line says chirp.
+The chirps proved to be hold ranges, not what the divider acquires from its free-running start: the
+same candidate held +-3.27% in a chirp and acquired +-2.65% in fixed runs at tt, and just past the
+fixed edge it stays off lock for 400 ns, its swing beating between 0.50 and 1.04 V at 63 MHz
+(section "Chirp runs overstated the locked range" below). Every choice below rests on fixed runs,
+except where a line says chirp.
 
 | Change at tt, schematic, code 2 (fixed runs unless marked) | Locked range |
 |---|---|
@@ -140,3 +141,118 @@ relation, +-3.33% at tt with the loaded Q of about 7.1 is an effective injection
 +-2.81% at ss_hot (Q about 6.7) 0.35 and +-3.54% at ff_cold (Q about 7.4) 0.46; the pair's own f0
 current against the core's reads 0.16 to 0.33, which gives under half the measured width. Every
 device stays within 1.95 V between two terminals at ff_cold (1.98 V allowed).
+
+## Design failures in full
+
+The notes of *Hagli design failures* whose attempts this record keeps, each in full under its note's
+title (the runs are `signoff sim signoff/hagli.toml BENCH --corner X` unless named otherwise, and
+"scratch" runs were hand runs of the block's bench deck).
+
+### A larger swing quenched the ILFD
+
+Symptom: with 190 and 250 ohm loads (0.83 and 0.86 V differential at the injection gates) the ILFD's
+oscillation died at tt once the input reached its range. Cause: in an ILFD whose injection pair
+shares the core's tail, the pair's mean current grows with the square of its gate swing and is taken
+from the core. Fix: the ILFD's injection pair got a tail of its own; the buffer keeps 112 ohm loads
+and 6 mA, 0.5 to 0.6 V at the gates, which is not what limits the range there (0.87 V gave +-1.3%
+against +-1.5% at 0.52 V). Run: scratch chirp runs of `benches/ilfd.sp` at tt.
+
+### Lock range under +-0.5% at tt
+
+Symptom: with a 24 um core, a 24 um injection pair and the coil's Q of 11, the divider locked over
+less than +-0.5%. Cause: the injection gates sit at 1.42 V with the tail at 0.9 V, and the body
+effect added about 0.2 V of threshold, so the injection pair barely conducted. Fix: the injection
+pair at 192 um with its body on the tail, a 700 ohm de-Q resistor, the core at 96 um: +-1.45% (still
+short: see the attempts). Run: scratch range scans at tt.
+
+### Injection quenched the oscillation
+
+Symptom: only the 4.5 GHz forced response of about 55 mV was left. Cause: a wide injection pair
+beside a narrow core (12 against 96 um), or an injection common mode raised to 1.6 to 1.8 V, took
+the tail current at each 3f0 peak and the core's negative resistance fell below the tank loss. Fix:
+the core at 96 um, the common mode left at the CML buffer's 1.42 V. Run: scratch scans at tt.
+
+### Locked range off-centre (first cut)
+
+Symptom: at every corner the locked range's top edge sits about 0.1 to 0.3% above 3 f_free and the
+range reaches about 3% below it (tt, code 4: 4.373 to 4.502 GHz for a trim-state f_free of 1499.6
+MHz), so a trim on 10 x fref leaves 4.5 GHz on the top edge. Cause: injection pulls the ILFD's own
+frequency down: driven off-lock through the CML buffer at 4.0 and 4.9 GHz, code 4 runs at 1478.7 and
+1485.6 MHz, 1.0 to 1.4% below its injection-off 1499.6 MHz (the injection pair's mean current grows
+with its gate swing, at the core's expense, in a tank whose Q the de-Q resistor has brought to about
+5). Fix, in the sequence: the trim aims 3 counts (1.2%) above 10 x fref (`benches/sequence.py`),
+which at tt picks code 5 and centres 4.5 GHz in the range; the logic will carry it as a register's
+reset value. Run: `benches/ilfd.py`'s `run_ilfd` by hand at tt with ain = 0 and 0.5 at 4.0 and 4.9
+GHz.
+
+### No oscillation with the injection pair's body on the tail
+
+Symptom: the 16 nH tank never started at tt. Cause: at the 1.0 V tail the body tie gave the
+injection pair a threshold 0.3 V below the core's, so it took 83% of the shared tail (0.59 against
+0.12 mA a device). Fix: both bodies at vss. Run: scratch operating point at tt.
+
+### Injection quenched the oscillation at ss_hot
+
+Symptom: with the injection pair (96 um) and the core (48 um) on one 1.43 mA tail, the tank died at
+ss_hot when the input left the locked range's top, and never restarted; at tt the same happened with
+0.83 V at the gates or a 1.1 mA tail. Cause: the pair's mean current grows with its 3f0 swing and
+starves the core. Fix: the injection pair has its own 1.6 mA tail, AC-coupled to the core's through
+1 pF, which carries the core's 2f0 to its sources; no quench at any corner. Run: scratch chirp runs
+at tt and ss_hot.
+
+### Gates below the core's level gave no injection
+
+Symptom: with the AC-coupled gates biased 0.2 or 0.4 V below vdd (a replica with a lower overdrive)
+the ILFD's frequency did not move over 4.2 to 4.8 GHz. Fix: gates at vdd, the core's own gate level,
+so the pair's overdrive is the core's, which the tail current holds. Run: scratch chirp runs at tt.
+
+### The locked range sits above the injected free-running frequency
+
+Symptom: with the new pair the range's centre lies 0.6 to 1% above the frequency that the ILFD runs
+at with injection on and off lock (the first cut's lay below). Fix: the trim state takes capacitance
+out (0.7% of f), so that the trim-state frequency is the range's centre; the trim aims at 10 x fref
+with no offset. Run: scratch chirp runs at tt, ss_hot and ff_cold.
+
+### The pair finder's first sums cancelled
+
+Symptom: on a hand-made flat netlist whose fingers are devices of their own, every other one with
+drain and source exchanged, bench `ilfd` read i_inj_ratio 0.399 against the schematic's 0.0696.
+Cause: the kit's [id] is the channel's current from its higher end whichever end the card names
+first, and the finder had negated the exchanged fingers. Fix: a side's probes summed, times the sign
+of its drain against its source; the schematic renamed and exchanged in that way gives its own
+figures exactly (0.069622), the netlist of single fingers with dummies 0.0659. Run: `signoff sim` of
+bench `ilfd` at tt on the hand-made netlists, through scratch configurations.
+
+### The lock test passed a divider that slips
+
+Symptom: bench `ilfd` gave tt's low edge as 4.3961 GHz, where a 300 ns run of the extracted ILFD at
+code 4 slips a third of an output period every 47 ns (the design review saw slips near 145 and 285
+ns on an earlier netlist), while 4.3980 GHz holds with its phase settled 26 ns after the injection
+is on. Cause: the test judged the phase over the last 50 output periods (33 ns) of an 85 ns run,
+shorter than the slips' period just past the edge, and never looked at the frequency. Fix: one test,
+`measure.injection_locked`, for every bench that judges the ILFD's lock: 200 output periods after 40
+ns of settling, the phase within a tenth of an output period of its mean, and the output within 10
+ppm of a third of the input; known-answer tests on a slipping divider, one 20 ppm off, too few
+periods and missing or garbled input. Run: scratch 300 ns runs of `benches/ilfd/ilfd.sp` at 4.3961
+and 4.3980 GHz, tt, on commit 0731c39.
+
+### Chirp runs overstated the locked range
+
+Symptom: with the series-tuned coupling, a 3.5 pF tail capacitor and a 4 kohm de-Q, an input swept
+from the range's centre outwards held lock over +-3.27% at tt (code 2, schematic), but the
+fixed-frequency runs of the 200-period test locked over 4.3955 to 4.6344 GHz, +-2.65%. Cause: the
+divider is bistable outside the range it acquires: at 4.385 GHz, 0.24% past that edge, a 400 ns run
+from the free-running start beats at 63 MHz with the tank's swing moving between 0.50 and 1.04 V,
+while the sweep from the centre stays locked down to 4.370 GHz. The review's chirp figures were hold
+ranges. Fix: every candidate compared by fixed-frequency bisection; the core's tail at 1.6 mA with a
+3 kohm de-Q widened the acquired range to +-3.13% at tt, where the de-Q alone added 0.04 points.
+Run: scratch chirp and fixed runs of the bench ilfd deck at tt with an ideal 0.99 V drive.
+
+### The trim state overshot at ss_hot
+
+Symptom: with the trim state taking out 1.45% of f the range at ss_hot lay 0.65% below three times
+the trim-state frequency and locked up to 4.5979 GHz, 2 MHz short of 4.60. Cause: the MIM trim
+capacitor is larger at ss_hot's high-capacitance corner, and the range there is the narrowest
+(+-2.83%). Fix: 1.2% of f (4.5 um plates): the centre at tt moved from +0.81% (0.7% of f) to +0.23%.
+Run: `signoff sim signoff/hagli.toml ilfd --corner ss_hot` on the extracted layout with 5 um plates,
+the design of 38cefef otherwise.

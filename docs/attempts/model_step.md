@@ -151,3 +151,37 @@ The clean-clone CI run on ea7fe4c reads the phase step at 11.23 / 19.18 / 29.22%
 ss_hot the phase error's with vctrl's 9.94, ff_cold vctrl's with the phase error's 13.6) and the
 frequency step unsettled at tt and ss_hot, 35.46% at ff_cold. The shorter record leaves the
 frequency step's tail less room to settle, so both rows stay pending on attempt 6's analysis.
+
+## Design failures in full
+
+The notes of *Hagli design failures* whose attempts this record keeps, each in full under its note's
+title (the runs are `signoff sim signoff/hagli.toml BENCH --corner X` unless named otherwise, and
+"scratch" runs were hand runs of the block's bench deck).
+
+### A phase step of 0.6 us did not settle to 2%
+
+Symptom: in the transistor phase step at tt (the whole IP on `hagli`, the feedback 0.5 ns early),
+the phase error crossed zero near 125 ns, overshot to +95 ps at 270 ns and was still +28.7 ps at 0.6
+us, outside the 2% band of +-10 ps; in the frequency step vctrl's period mean still rose through
+0.872 V at 0.6 us. Cause: the filter zero's tail (R C1 = 266 ns) after a 19% overshoot of the phase
+error. Fix: each step runs 1.0 us from its first reference edge; a linear loop on the same pump and
+filter settles to 2% in 0.73 to 0.90 us. Run: `signoff sim signoff/hagli.toml loop --corner tt` on
+d7aa9e8.
+
+### A sampled vctrl read 40 mV high
+
+Symptom: the whole transistor loop's vctrl, sampled every 1 ns for the comparison with the model,
+settled at 0.917 V where its exact mean over a reference period is 0.878 V. Cause: vctrl carries the
+tank's ripple at twice the VCO frequency, 80 mV peak to peak at tt; locked at 9 GHz, a 1 ns sample
+lands on the same phase of it every time (and `model/compare.py` samples every 1/20 of a reference
+period, no better). Fix: the step comparison gives both traces as exact means over the reference
+period, from the integral. Run: `benches/step_compare.py transistors` at tt, its phase step.
+
+### The model's closed case never ended
+
+Symptom: `model/sim.py --case closed` on the default parameters ran for minutes with no feedback
+edge. Cause: the case forced the detector's `rst_n` port low and `fb_rst_n` high; Icarus collapses a
+port into the net it connects, so the later force held `fb_rst_n` itself, and with it div2, div5 and
+the feedback div4, low. Fix: the case forces only `fb_rst_n` and clears a `dn` that a feedback edge
+sets before the reference starts. Run: `model/sim.py --case closed --set closed_us=0.6` (a monitor
+every 50 ns), before and after.

@@ -144,3 +144,90 @@ machine shared with other runs): sample 1, which takes the third run, 44.0 s wal
 CPU before, 31.8 s and 31.3 s after; sample 2, 37.9 s and 36.7 s before, 19.2 s and 18.8 s after.
 The nominal run alone (ss_hot, -40 C, the same way) took 93.0 s before and 93.6 s after, with the
 same figures; about 60 s of it are the six VCO runs that the spur needs.
+
+## Design failures in full
+
+The notes of *Hagli design failures* whose attempts this record keeps, each in full under its note's
+title (the runs are `signoff sim signoff/hagli.toml BENCH --corner X` unless named otherwise, and
+"scratch" runs were hand runs of the block's bench deck).
+
+### The replica amplifier could not reach low enough
+
+Symptom: -4.4% up/down mismatch at vctrl 1.35 V at ss_hot, with the replica node at 1.296 V instead
+of 1.35 V. Cause: two simple five-transistor halves tied at vbp; the NMOS half cannot pull vbp below
+about vctrl - Vgs. Fix: a symmetric OTA whose pair currents are mirrored to the output: +0.24%. Run:
+scratch `benches/cp.py` at ss_hot.
+
+### Mismatch moved the static phase error by +-30 to 47 ps at vctrl 0.35 V
+
+Symptom: +38.6 and -31.7 ps for seeds 3 and 7. Cause: the quarter-size replica with l = 0.5 sources
+(2.9% up/down mismatch in the same deck), and a 20 uA buffer that let the dummy node sag by 25 to 45
+mV. Fix: a half-size replica, sources at l = 1, buffer tails at 50 uA: about +-15 ps left. Run:
+scratch pump bench with the mismatch switch on, seeds 3 and 7.
+
+### The buffer sat 71 mV below vctrl at 1.35 V at ss, 1.71 V, -40 C
+
+Symptom: static phase error 33.7 ps at 1.35 V there with no mismatch (60.5 ps with it). Cause: the
+buffer's PMOS half is off at that vctrl, and the NMOS half's inputs ran in triode, their drains at
+vdd less the load diode's 1.14 V against a 1.35 V gate. The up source, itself in triode at 0.36 V of
+headroom, gives a current that follows psrc, and psrc moved by the buffer's error at every switch
+edge. Fix: the NMOS half's loads take their gate 0.35 V below their diode's drain (res_high_po and 5
+uA, the same 5 uA taken off vbuf): vbuf 11 mV low, the error 10.2 ps. Runs: scratch pump and
+operating-point decks at ss, 1.71 V, -40 C.
+
+### A follower as that level shift broke the buffer at low vctrl
+
+Symptom: -57.5 ps at ss_hot, 125 C, 0.35 V. Cause: the follower shifted by about 0.9 V, more than
+the PMOS threshold, so with the NMOS pair off the output load sourced current into vbuf. Fix: the
+0.35 V resistor shift, below any corner's PMOS threshold. Run: `signoff sim signoff/hagli.toml pump
+--corner ss_hot --samples 20 --at temp=-40,125` (stopped after its nominal runs and 8 samples).
+
+### Up charge ahead at the window's low end
+
+Symptom: -23 ps at 0.35 V at ss, 1.71 V, -40 C, and -9 to -16 ps at the other corners, against at
+most +10 ps at 1.35 V. Fix: the up and upb final stages' NMOS from 1.5 to 3 um (faster falls): every
+point moves by +4 to +6 ps, -17.5 ps at the worst. Twice the whole stage moved them by +25 ps. Runs:
+scratch pump decks at ss, 1.71 V, -40 C; tt, -40 C; ff, 1.89 V, 125 C.
+
+### The replica loop loses regulation at the window's top in a mismatch sample
+
+Symptom: in the clean-clone run on 64d58ab, ss_hot at -40 C, sample 1 read 216.3 ps of static phase
+error; at vctrl 1.35 V its up current was 629.1 uA against 369.9 down (nominal 361). The samples
+were new draws: the detector's two new devices moved every later device's draw. Cause: at ss, 1.71
+V, -40 C the replica amplifier's PMOS pair is off at 1.35 V, and its NMOS half's PMOS loads need
+about 1.2 V of gate drive, which pulls the pair's drains (0.50 V) below its sources; vrep sat at
+1.549 V and vbp at 0.254 V. Fix: low-threshold PMOS loads in the NMOS half; that sample's static
+deck then gives 358.6 uA at 1.35 V, and the pump bench's 20 samples at three corners and both
+temperature ends give at most 41.3 ps (`signoff sim ... pump --samples 20` on commit a262399).
+
+### A deck rerun outside signoff gives other mismatch draws
+
+Symptom: a sample's static pump deck, rerun by hand from its run folder, gave 347.7 uA where the
+bench had read 629.1 uA. Cause: without signoff's `.spiceinit` (SPICE_USERINIT_DIR) ngspice runs
+without `ngbehavior=hsa`, which changes how the kit's mismatch parameters are read. Fix: reruns take
+signoff's own `.spiceinit`, and then agree. Run: the static deck of pump sample 1 at ss_hot, -40 C,
+from the clean-clone run on 64d58ab.
+
+### The detector and pump were balanced without junctions
+
+Symptom: pfd, bias, ilfd_buf and drv gave their devices no diffusion areas (the kit's fet
+subcircuits then take zero), cp gave them to 4 of its 98 devices, and pfd and cp carried no wire
+loads. With the areas and the wire loads the detector's reset pulse went from 225 / 297 / 178 ps to
+280 / 377 / 218 ps at tt / ss_hot / ff_cold, and the pump's nominal static phase error moved by +4
+to +13 ps at every point; the worst of the 20 samples went from 41.0 to 59.1 ps (ss_hot, -40 C,
+sample 1, vctrl 1.35 V), 0.9 ps inside the row. Cause: the detector's output edges at the switch
+gates, which the dn stage's size had balanced at tt, moved with the added drain and wire
+capacitance. Fix: the dn and dnb final PMOS from 10 to 12 um. The nominal errors are then within 5
+ps of their old values at the three corners and both temperatures (tt, -40 C: -11.2 / 7.4 / 10.3 ps
+at 0.35 / 0.85 / 1.35 V, against -10.6 / 5.7 / 8.3 ps; 8 um gave 4.2 / 18.5 / 20.8 and 14 um -19.9 /
+0.8 / 3.7 ps), the worst sample is 52.9 ps (the same sample) and the reset pulse 286 / 382 / 223 ps.
+Runs: `signoff sim signoff/hagli.toml pfd cp bias ilfd_buf drv --corner tt,ss_hot,ff_cold` and
+`signoff sim signoff/hagli.toml pump --corner tt,ss_hot,ff_cold --samples 20` on ee24e28, on 65cc202
+and with the 12 um stage; scratch pump runs at tt with 6, 8, 12 and 14 um.
+
+The areas follow the kit's generator: each fet's source and drain are contacted strips 0.29 um long
+(0.145 um from the gate to the contact's centre, half the 0.17 um contact, 0.06 um of diffusion
+beyond it), one strip shared between fingers and the outer strips on the source. With wf = w / nf, a
+device has nf / 2 drain strips and nf / 2 + 1 source strips for even nf and (nf + 1) / 2 of each for
+odd nf, each strip wf x 0.29 um2 with 2 (wf + 0.29) um of perimeter. Wire loads at 0.1 fF/um: ref
+100 um, fb 50 um, the reset net 20 um, and 30 um each for up, upb, dn and dnb.
