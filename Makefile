@@ -61,9 +61,12 @@ logic: reset-test
 RTL = rtl/sync2.sv rtl/reset_sync.sv rtl/gray_counter.sv rtl/activity.sv rtl/los_detect.sv \
       rtl/fb_count.sv rtl/seq.sv rtl/regs.sv rtl/ctrl.sv
 
+# the reference, in MHz, from its one source
+REF_MHZ = $(shell $(PY) -c 'import sys; sys.path.insert(0, "benches/lib"); import sequence; print(sequence.FREF / 1e6)')
+
 reset-test:
 	mkdir -p build
-	iverilog -g2012 -o build/reset_test.vvp $(RTL) tb/reset_test.sv
+	iverilog -g2012 -DREF_MHZ=$(REF_MHZ) -o build/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
 

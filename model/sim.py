@@ -13,6 +13,9 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import sequence  # noqa: E402
+
 DEFAULTS = os.path.join(ROOT, "model", "params_default.txt")
 BLOCKS = ["params", "bias", "pfd", "cp", "lpf", "vco", "cml_buf", "ilfd", "ilfd_buf", "div2",
           "div5", "div4", "drv", "align"]
@@ -47,9 +50,16 @@ def read_params(path):
 
 
 def merged_params(path, sets):
+    """The defaults, then the file's values, then the --set ones; the reference, ref_mhz, from
+    sequence.FREF unless a --set names it. A file that carries ref_mhz is refused."""
     params = read_params(DEFAULTS)
+    if "ref_mhz" in params:
+        raise SimError(f"{DEFAULTS}: ref_mhz comes from sequence.FREF, not from a file")
+    params["ref_mhz"] = repr(sequence.FREF / 1e6)
     if path and os.path.abspath(path) != DEFAULTS:
         for k, v in read_params(path).items():
+            if k == "ref_mhz":
+                raise SimError(f"{path}: ref_mhz comes from sequence.FREF, not from a file")
             if k not in params:
                 raise SimError(f"{path}: unknown parameter {k}")
             params[k] = v

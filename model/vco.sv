@@ -33,6 +33,7 @@ module vco (
     real f0, dv;
     f0 = f_band[band];
     dv = v - v_hold;
+    // kvco is the fitted slope at 4.5 GHz, its definition at any reference, scaling as f^3
     return f0 + kvco * (f0 / 4.5) ** 3 * dv + curv * dv * dv;
   endfunction
 

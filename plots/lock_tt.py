@@ -11,6 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches", "lib"))
+import sequence  # noqa: E402
+
 run_dir, out = sys.argv[1], sys.argv[2]
 runs = [("settle_traces.txt", "settling run: behavioural oscillator, transistor pump and filter"),
         ("phase_step_traces.txt", "phase step, every block in transistors")]
@@ -29,7 +33,7 @@ for col, (name, label) in enumerate(runs):
     t, vctrl, err = np.loadtxt(os.path.join(run_dir, name), unpack=True)
     # a feedback edge less than a reference period into the run has no whole period of vctrl
     # before it: that edge is left out of both traces
-    whole = t >= 1 / 150e6
+    whole = t >= 1 / sequence.FREF
     t, vctrl, err = t[whole], vctrl[whole], err[whole]
     t = (t - t[0]) * 1e6
     ax[0, col].plot(t, vctrl, lw=1, marker="." if len(t) < 40 else None)

@@ -13,8 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lib"))
 import measure  # noqa: E402
+import sequence  # noqa: E402
 
-T_REF = 1 / 150e6
+T_REF = 1 / sequence.FREF
 VDD = 1.8
 
 run_dir, out = sys.argv[1], sys.argv[2]
@@ -34,7 +35,7 @@ ax[1].set_ylabel("phase error, fb - ref (ps)")
 ax[1].set_xlabel("time from the first feedback edge (us)")
 for a in ax:
     a.grid(alpha=0.3)
-ppm = measure.frequency_error_ppm(fb_up, 150e6, t[-1] - 1e-6)
+ppm = measure.frequency_error_ppm(fb_up, sequence.FREF, t[-1] - 1e-6)
 ax[0].set_title(f"Hagli whole transistor loop at tt: {ppm:.1f} ppm over the last 1 us", fontsize=10)
 fig.tight_layout()
 fig.savefig(out)

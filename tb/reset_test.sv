@@ -13,14 +13,18 @@ module reset_test;
   logic [1:0] icp_scale;
   bit         watch = 0, fb4_on = 0;
   int         unknowns = 0, checks = 0;
+  // the reference's period in ns: make reset-test defines REF_MHZ from sequence.FREF
+  // (a $value$plusargs call here makes Icarus's $isunknown below report outputs that are known)
+  real        t_ref = 1e3 / `REF_MHZ;
 
   ctrl dut (.*);
 
-  always #(13.333) clk_logic = ~clk_logic;
+  // clk_logic is the reference / 4; the feedback's johnson divide-by-4 steps at fb's period
+  always #(2 * t_ref) clk_logic = ~clk_logic;
   always begin
     if (fb4_on) begin
-      #(6.667) fb4_q0 = ~fb4_q1;
-      #(6.667) fb4_q1 = fb4_q0;
+      #(t_ref) fb4_q0 = ~fb4_q1;
+      #(t_ref) fb4_q1 = fb4_q0;
     end else @(fb4_on);
   end
 

@@ -4,7 +4,7 @@
 // skews of the feedback against the reference (+scenario=coincident_K, K = 0 to 3)
 module tb_count;
 
-  localparam real T_REF = 1e3 / 150.0;
+  real T_REF = 1e3 / params::param("ref_mhz");
 
   logic       ref_clk = 0, rst_n, clk_logic;
   logic [1:0] ref4 = 0, fb_j = 0;

@@ -371,7 +371,8 @@ module tb_loop;
 
       else if (name == "untested_neighbour") begin
         // code 0 on target: every trial of the search lies above it
-        for (int c = 0; c < 8; c++) dut.u_ilfd.f_trim[c] = 1.5 * (1 + 0.0235 * c) * param("ref_mhz") / 150;
+        for (int c = 0; c < 8; c++)
+          dut.u_ilfd.f_trim[c] = (1 + 0.0235 * c) * 10 * param("ref_mhz") / 1e3;
         power_up();
         wait (state == S_BAND_SETTLE || state == S_FAIL);
         #(1.0);

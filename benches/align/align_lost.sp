@@ -1,9 +1,9 @@
 Hagli loop closure: a reference lost while align holds the dividers (bench align)
 * INCLUDES
-* The request stays low. An ideal 150 MHz reference runs nrun periods and stands still, low
+* The request stays low. An ideal reference at fref runs nrun periods and stands still, low
 * (level 0, after a falling edge) or high (level 1, after a rising edge), for toff, then returns;
-* an ideal 1.5 GHz CMOS clock (50 ps edges). 50 time steps a clock cycle.
-.param fref=150e6 fclk=1.5e9 tedge=50p tref0=1n nrun=4 level=0 toff=40n nback=2
+* an ideal CMOS clock at 10 fref (50 ps edges). 50 time steps a clock cycle.
+.param fref=150e6 fclk={10*fref} tedge=50p tref0=1n nrun=4 level=0 toff=40n nback=2
 .param tfall={tref0+(nrun-0.5)/fref} tback={tfall+toff}
 .csparam tstep={1/fclk/50}
 .csparam tstop={tback+nback/fref}

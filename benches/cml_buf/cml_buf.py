@@ -1,4 +1,4 @@
-"""cml_buf bench: differential swing at the ilfd block's injection gates (4.5 and 4.6 GHz), their
+"""cml_buf bench: differential swing at the ilfd block's injection gates (N fref, 4.6 GHz), their
 common mode, supply current (the buffer's own supply; its 100 uA reference comes from the bias's),
 input capacitance a side with its wire (from the input current's quadrature part), the ib node's
 voltage and the supply current with en = 0."""
@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
+import sequence
 import spice
 from measure import MeasureError, read_wrdata
 
@@ -43,7 +44,7 @@ def one(fin, tag="", **over):
 
 
 def measure():
-    s45, _, _, _, _ = one(4.5e9)
+    s45, _, _, _, _ = one(sequence.N * sequence.FREF)
     s46, vcm, i_ma, cin_ff, vib_v = one(4.6e9)
     # en = 0 (bias and buffer): the tail's gate pulled to vss, the supply current should vanish
     _, _, i_off_ma, _, _ = one(4.6e9, "_off", en_v=0)

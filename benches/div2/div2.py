@@ -11,9 +11,10 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 from measure import MeasureError, bisect_highest, crossings, frequency, read_wrdata  # noqa: E402
+from sequence import FREF, ILFD_RATIO  # noqa: E402
 from spice import corner, deck, main, run  # noqa: E402
 
-F_NOM = 1.5e9            # ilfd_buf's output in lock
+F_NOM = ILFD_RATIO * FREF  # ilfd_buf's output in lock
 F_BAND = (1.3e9, 1.7e9)  # beyond the ILFD's trim range at both ends
 F_LO, F_HI = 0.5e9, 10e9  # bisection bracket for f_max
 STEPS = 9                # bisection steps: (F_HI - F_LO) / 2^9 = 19 MHz

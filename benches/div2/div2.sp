@@ -5,7 +5,7 @@ Hagli TSPC divide-by-2 (bench div2)
 * to 8.25 (released while clk is high) and from 11.25 to 13.6 (released while clk is low): q
 * rises on the first rising clk edge after each release. The block has its own supply source, so
 * that i(Vdd) is its current alone. 50 time steps an input cycle.
-.param fin=1.5e9 tedge=50p ncyc=60 cload_q=20f cload_qb=5f
+.param fref=150e6 fin={10*fref} tedge=50p ncyc=60 cload_q=20f cload_qb=5f
 .param tr0={1.25/fin} tr1={6.25/fin} tr2={8.25/fin} tr3={11.25/fin} tr4={13.6/fin}
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}

@@ -1,7 +1,7 @@
-"""div4 bench: the static Johnson divide-by-4 driven by an ideal 150 MHz clock. Prints f_out_mhz
-(q0), gray_ok (1 when {q1 q0} steps 00, 01, 11, 10 only, one step a rising clk edge, rail to
-rail, with no extra edges, and sits at 00 in reset, also after a reset in mid-count) and i_ma (its
-supply current)."""
+"""div4 bench: the static Johnson divide-by-4 driven by an ideal clock at the reference frequency.
+Prints f_out_mhz (q0), gray_ok (1 when {q1 q0} steps 00, 01, 11, 10 only, one step a rising clk
+edge, rail to rail, with no extra edges, and sits at 00 in reset, also after a reset in mid-count)
+and i_ma (its supply current)."""
 import os
 import sys
 
@@ -10,9 +10,10 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 from measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from sequence import FREF  # noqa: E402
 from spice import corner, deck, main, run  # noqa: E402
 
-F_IN = 150e6                     # the reference and fb
+F_IN = FREF                      # the reference and fb
 NCYC = 60                        # input cycles simulated (as in div4.sp)
 RESETS = ((0, 1.25), (7.6, 9.25))  # rst_n low, in input cycles (as in div4.sp)
 SETTLE = 10                      # input cycles before measuring frequency and current

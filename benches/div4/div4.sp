@@ -5,7 +5,7 @@ Hagli static Johnson divide-by-4 (bench div4)
 * cycles, then low again from 7.6 to 9.25 cycles, while {q1 q0} = 11 (the state after the 7th
 * edge), to show that a reset in mid-count takes both to 0. The block has its own supply
 * source, so that i(Vdd) is its current alone. 50 time steps an input cycle.
-.param fin=150e6 tedge=50p ncyc=60 cload=10f
+.param fref=150e6 fin={fref} tedge=50p ncyc=60 cload=10f
 .param trst1={1.25/fin} trst2={7.6/fin} trst3={9.25/fin}
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}

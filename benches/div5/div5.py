@@ -10,9 +10,10 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 from measure import MeasureError, bisect_highest, crossings, frequency, read_wrdata  # noqa: E402
+from sequence import FREF, ILFD_RATIO  # noqa: E402
 from spice import corner, deck, main, run  # noqa: E402
 
-F_NOM = 750e6            # div2's output in lock
+F_NOM = ILFD_RATIO * FREF / 2  # div2's output in lock
 F_LO, F_HI = 0.3e9, 6e9  # bisection bracket for f_max
 STEPS = 8                # bisection steps: (F_HI - F_LO) / 2^8 = 22 MHz
 SETTLE = 45              # input cycles before measuring: after the second reset (39.25 cycles)
@@ -20,9 +21,9 @@ RST2, RST3 = 36.6, 39.25  # the second reset, in input cycles (as in div5.sp)
 
 
 def transient(fin):
-    """One transient at fin (edges 50 ps, shortened in proportion above 1.5 GHz); returns t, clk,
+    """One transient at fin (edges 50 ps, shortened in proportion above 2 F_NOM); returns t, clk,
     q, rst_n and the block's supply current."""
-    tedge = 50e-12 * min(1.0, 1.5e9 / fin)
+    tedge = 50e-12 * min(1.0, 2 * F_NOM / fin)
     d = run("div5", deck("div5", fin=fin, tedge=tedge))
     t, (clk, q, rst_n, idd) = read_wrdata(os.path.join(d, "div5_wave.txt"), 4)
     return t, clk, q, rst_n, -idd

@@ -6,7 +6,7 @@ Hagli static divide-by-5 (bench div5)
 * after a release, and every 5 edges after), to show that a reset in mid-count takes q low.
 * The block has its own supply source, so that i(Vdd) is its current alone. 50 time steps an
 * input cycle.
-.param fin=750e6 tedge=50p ncyc=100 cload=15f
+.param fref=150e6 fin={5*fref} tedge=50p ncyc=100 cload=15f
 .param trst1={3.25/fin} trst2={36.6/fin} trst3={39.25/fin}
 .csparam tstep={1/fin/50}
 .csparam tstop={ncyc/fin}

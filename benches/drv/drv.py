@@ -7,10 +7,11 @@ import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
+import sequence
 import spice
 from measure import MeasureError, crossings, read_wrdata
 
-FCLK = 0.75e9
+FCLK = sequence.ILFD_RATIO * sequence.FREF / 2
 NCYC = 12
 SETTLE = 4  # cycles before measuring
 

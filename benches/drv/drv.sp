@@ -1,6 +1,6 @@
 * drv bench: 750 MHz clock in, the clock spine's load out (architecture: Verification)
 * INCLUDES
-.param fclk=0.75e9
+.param fref=150e6 fclk={5*fref}
 .param tedge=40p
 .param ncyc=12
 .option method=trap

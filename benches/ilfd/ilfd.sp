@@ -1,11 +1,12 @@
 ilfd bench: divide-by-3 ILFD driven through the CML buffer from a VCO tank (ain = 0: trim state)
 * INCLUDES
-.param code=4 fin=4.5e9 ain=1.0 rvco=300 tstop=90n
+.param fref=150e6 code=4 fin={30*fref} ain=1.0 rvco=300 tstop=90n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .param tmax={ain > 0 ? 1/(50*fin) : 1/(50*1.6e9)}
 * the vco tank: coil_vco tuned to fin with the buffer's input; rvco, the vco's tank resistance as
 * measured, is the coil's loss in parallel with rxvco
 .param lvco=1.2n cvco={1/(pow(6.283185307*fin,2)*lvco) - 12.5f - 18f}
+* the coil's loss from its Q at 4.5 GHz, the coil's own design frequency (as coil_vco), not N fref
 .param rsvco={6.283185307*4.5e9*lvco/coil_q} rpvco={pow(6.283185307*fin*lvco,2)/rsvco}
 .param rxvco={1/(1/rvco - 1/rpvco)}
 .option method=trap klu

@@ -7,6 +7,7 @@ sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__f
                 for d in ("lib", "ilfd", "vco")]
 import ilfd  # noqa: E402
 import measure  # noqa: E402
+import sequence  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -14,7 +15,7 @@ from measure import MeasureError  # noqa: E402
 # the blocks around the ILFD in the trim state, from the bench's cells or their schematics
 AROUND = ("bias", "cml_buf", "ilfd_buf")
 CODES = 8
-F_REF_LOW, F_REF_HIGH, F_NOM = 146.7e6, 153.3e6, 1.5e9
+F_REF_LOW, F_REF_HIGH, F_NOM = 146.7e6, 153.3e6, sequence.ILFD_RATIO * sequence.FREF
 RATIO = 10
 T_FROM = 30e-9        # settled: the tank's amplitude and frequency are checked over what follows
 TSTOP = 60e-9

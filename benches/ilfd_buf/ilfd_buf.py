@@ -9,10 +9,11 @@ import numpy as np
 
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
+import sequence
 import spice
 from measure import MeasureError, crossings, frequency, read_wrdata
 
-FIN = 1.5e9
+FIN = sequence.ILFD_RATIO * sequence.FREF
 NCYC = 40
 SETTLE = 15  # input cycles before measuring: the self-bias starts at its DC point
 

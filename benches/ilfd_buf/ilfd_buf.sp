@@ -1,6 +1,6 @@
 * ilfd_buf bench: ideal ILFD-tank sine in, the div2 clock as load (architecture: Verification)
 * INCLUDES
-.param fin=1.5e9
+.param fref=150e6 fin={10*fref}
 .param vin=0.4
 .param ncyc=40
 .option method=trap

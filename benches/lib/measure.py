@@ -10,6 +10,8 @@ import os
 
 import numpy as np
 
+import sequence
+
 
 class MeasureError(Exception):
     """A figure could not be measured from what the simulation gave."""
@@ -557,10 +559,12 @@ def sine_fit(t, x, f, t_from, t_to, tau=None):
     return float(a[0]), float(a[1]), float(a[2])
 
 
-def write_traces(path, t, vctrl, ref_up, fb_up, t_ref=1 / 150e6):
+def write_traces(path, t, vctrl, ref_up, fb_up, t_ref=None):
     """vctrl, its mean over the reference period before each feedback edge (the pump's pulses
     averaged out), and the phase error at the detector, one row a feedback edge: t_s vctrl_v
-    phase_err_s (the columns of the model's closed case)."""
+    phase_err_s (the columns of the model's closed case). t_ref defaults to 1 / sequence.FREF."""
+    if t_ref is None:
+        t_ref = 1 / sequence.FREF
     tf, err = phase_errors(ref_up, fb_up, t_ref)
     q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vctrl[1:] + vctrl[:-1]) / 2)])
     v = (np.interp(tf, t, q) - np.interp(tf - t_ref, t, q)) / t_ref

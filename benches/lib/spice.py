@@ -9,6 +9,7 @@ import sys
 import time
 
 import device_voltage
+import sequence
 from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -54,7 +55,8 @@ def includes(coils=True):
 
 def deck(name, **params):
     """A bench deck from benches/*/NAME.sp with its .param defaults overridden by params; its
-    first line `* INCLUDES` becomes the corner's includes."""
+    first line `* INCLUDES` becomes the corner's includes. fref is always set, to sequence.FREF
+    unless params name it: a deck's own fref is only a default for a run by hand."""
     found = glob.glob(os.path.join(ROOT, "benches", "*", name + ".sp"))
     if len(found) != 1:
         raise MeasureError(f"{len(found)} decks named {name}.sp in the bench folders")
@@ -63,6 +65,7 @@ def deck(name, **params):
     if "* INCLUDES" not in text:
         raise MeasureError(f"{found[0]} has no '* INCLUDES' line")
     text = text.replace("* INCLUDES", includes(), 1)
+    params = {"fref": repr(sequence.FREF), **params}
     over = "\n".join(f".param {k}={v}" for k, v in params.items())
     return before_end(text, over, found[0])
 

@@ -14,7 +14,7 @@ import sim  # noqa: E402
 
 RTL = [f"rtl/{m}.sv" for m in sim.RTL]
 LOOP = [s for s in sim.SOURCES if s != "model/run.sv"] + ["tb/tb_loop.sv"]
-COUNT = RTL + ["tb/tb_count.sv"]
+COUNT = ["model/params.sv"] + RTL + ["tb/tb_count.sv"]
 SCENARIOS = [
     ("loop", "trim"), ("loop", "band_search"), ("loop", "los_lock"), ("loop", "los_trim"),
     ("loop", "los_search"), ("loop", "los_close"), ("loop", "glitch_return"), ("loop", "relock"),
@@ -37,11 +37,15 @@ def build(out, name, sources):
 
 
 def run(vvp, scenario, out, params="model/params_default.txt"):
-    r = subprocess.run(["vvp", "-n", vvp, f"+scenario={scenario}",
-                        f"+params={os.path.join(ROOT, params)}"],
+    tag = scenario + ("" if params.startswith("model/") else "_" + os.path.basename(params)[:-4])
+    # the parameters as model/sim.py merges them, the reference from sequence.FREF
+    pfile = os.path.join(out, tag + "_params.txt")
+    with open(pfile, "w") as f:
+        merged = sim.merged_params(os.path.join(ROOT, params), [])
+        f.writelines(f"{k} {v}\n" for k, v in merged.items())
+    r = subprocess.run(["vvp", "-n", vvp, f"+scenario={scenario}", f"+params={pfile}"],
                        cwd=ROOT, capture_output=True, text=True)
     log = r.stdout + r.stderr
-    tag = scenario + ("" if params.startswith("model/") else "_" + os.path.basename(params)[:-4])
     with open(os.path.join(out, tag + ".log"), "w") as f:
         f.write(log)
     asserts = len(re.findall(r"^\s*(ERROR|FATAL)", log, re.M))

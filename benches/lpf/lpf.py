@@ -13,6 +13,7 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 import measure
+import sequence
 import spice
 
 F_LOW = 1e3
@@ -61,7 +62,7 @@ def node_capacitance(band=NODE_BAND, vctrl=NODE_VCTRL, tag="lpf_node"):
     # the varactors' current at f0 and 2 f0 is far larger than the one at the pole: two running
     # means of ten VCO periods take it out (0.6% off at 18 MHz); the fit leaves out the first
     # half period, where the varactor gates' bias settles, and the means' last 5 ns
-    n = int(round(10 / 4.5e9 / (t[1] - t[0])))
+    n = int(round(10 / (sequence.N * sequence.FREF) / (t[1] - t[0])))
     box = np.ones(n) / n
     i = np.convolve(np.convolve(i, box, "same"), box, "same")
     _, _, c = measure.sine_fit(t, -i, F_POLE, 0.5 / F_POLE, t[-1] - 5e-9, tau=25e-9)

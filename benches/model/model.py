@@ -34,7 +34,7 @@ FREF = sequence.FREF
 N = sequence.N
 N_OUT = 6                         # VCO / the 750 MHz output
 WINDOW = (0.35, 1.35)             # vctrl's window
-F_POINTS = (4.40e9, 4.50e9, 4.60e9)
+F_POINTS = (4.40e9, 4.50e9, 4.60e9)  # the specified range's ends and middle, any reference
 KVCO_STEP = 0.05
 KVCO_PLACE = 130e6                # Hz/V at 4.5 GHz: places the first Kvco runs, then measured
 T_SETTLE = 5e-9                   # model_kvco.sp: 5 ns to settle, 16 ns measured
@@ -184,8 +184,8 @@ def job_chain():
     res["delay_fb"] = res["delay_ilfd_buf"] + res["delay_div2"] + res["delay_div5"]
     m = t >= t0
     span = t[m][-1] - t[m][0]
-    for name, i, v, f_out in (("ilfd_buf", ibuf, clk, 1.5e9), ("div2", id2, q, 0.75e9),
-                              ("div5", id5, fb, 0.15e9), ("drv", idrv, out, 0.75e9)):
+    for name, i, v, f_out in (("ilfd_buf", ibuf, clk, 10 * FREF), ("div2", id2, q, 5 * FREF),
+                              ("div5", id5, fb, FREF), ("drv", idrv, out, 5 * FREF)):
         i_avg = abs(np.trapezoid(i[m], t[m]) / span)
         r20 = measure.crossings(t, v, 0.2 * vdd)
         r80 = measure.crossings(t, v, 0.8 * vdd)
@@ -433,12 +433,12 @@ def bench(figs):
             raise measure.MeasureError(f"band {b}: Kvco {k:g} Hz/V")
         return (b, (vm_lo + vm_hi) / 2, k, (f_lo + f_hi) / 2, max(rip_lo, rip_hi))
 
-    pts = {4.50e9: slope(*kvco_at(4.50e9, KVCO_PLACE))}
-    k45 = pts[4.50e9][2]
+    pts = {F_POINTS[1]: slope(*kvco_at(F_POINTS[1], KVCO_PLACE))}
+    k45 = pts[F_POINTS[1]][2]
     futs = {fx: kvco_at(fx, k45) for fx in (4.40e9, 4.60e9)}
-    b45, v45 = pts[4.50e9][0], pts[4.50e9][1] + (4.5e9 - pts[4.50e9][3]) / k45
+    b45, v45 = pts[F_POINTS[1]][0], pts[F_POINTS[1]][1] + (F_POINTS[1] - pts[F_POINTS[1]][3]) / k45
     fut_vctrl = pool.submit(job_vctrl, b45, v45)
-    fut_isf = pool.submit(job_isf, b45, v45, 4.5e9)
+    fut_isf = pool.submit(job_isf, b45, v45, F_POINTS[1])
     for fx, fu in futs.items():
         pts[fx] = slope(*fu)
     kvco, curv = vco_curve(f_hold, v_hold, [(b, v, k) for b, v, k, _, _ in pts.values()])
@@ -546,7 +546,7 @@ def bench(figs):
     figs["memory_fast"] = memory[0]
     figs["memory_ns"] = memory[1] * 1e9
     figs["kvco_dc_source_mhz_per_v"] = mem["kvco_dc_hz_per_v"] / 1e6
-    figs["kvco_loop_ratio"] = kvco_pt[4.5e9] / mem["kvco_dc_hz_per_v"]
+    figs["kvco_loop_ratio"] = kvco_pt[F_POINTS[1]] / mem["kvco_dc_hz_per_v"]
     # the row takes the worst: the bandwidth furthest outside or nearest an edge of 2-4 MHz
     figs["bw_mhz"] = max(bws, key=lambda x: abs(x - 3.0))
     figs["pm_deg"] = min(pms)
@@ -574,8 +574,8 @@ def bench(figs):
         sig[name] = STAGES[name] * budget.edge_jitter(c_sw, slew, temp_k)
     sigma_fb = math.sqrt(sig["ilfd_buf"] ** 2 + sig["div2"] ** 2 + sig["div5"] ** 2)
     sigma_out = math.sqrt(sig["ilfd_buf"] ** 2 + sig["div2"] ** 2 + sig["drv"] ** 2)
-    p = dict(icp=icp, kvco=kvco_pt[4.5e9], r=r, c1=c1, c2=c2, n=N, delay=delay, memory=memory,
-             lag=tau_l,
+    p = dict(icp=icp, kvco=kvco_pt[F_POINTS[1]], r=r, c1=c1, c2=c2, n=N, delay=delay,
+             memory=memory, lag=tau_l,
              t_ref=t_ref, temp_k=temp_k, s_pump_on=s_pump_on, t_on=t_on, vco=s_vco,
              ref_floor_dbc=REF_FLOOR_DBC, sigma_fb=sigma_fb, sigma_out=sigma_out, n_out=N_OUT)
     f, src = budget.phase_noise_by_source(p, f)

@@ -2,7 +2,7 @@ model chain bench: the ILFD's 1.5 GHz sine through ilfd_buf, div2 and div5 (feed
 * INCLUDES
 * Each block on its own supply source, for its current; fb loads as div5's bench and the
 * feedback div4 as the logic's synchronisers load it.
-.param fin=1.5e9 vin=0.4 tstop=100n
+.param fref=150e6 fin={10*fref} vin=0.4 tstop=100n
 .csparam tstop={tstop}
 .csparam tstep={1/fin/100}
 .option method=trap klu

@@ -1,5 +1,5 @@
-"""pfd bench: the detector's pulses at 150 MHz from ideal clocks (50 ps edges), outputs loaded
-with 40 fF (a steering switch and its dummy).
+"""pfd bench: the detector's pulses at the reference frequency from ideal clocks (50 ps edges),
+outputs loaded with 40 fF (a steering switch and its dummy).
 
   reset_ps        width of the up and down pulses with ref and fb aligned (the reset loop's
                   delay: it must exceed the pump's switch time, about 200 ps, for no dead zone)
@@ -22,9 +22,10 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 import measure
+import sequence
 import spice
 
-FREF = 150e6
+FREF = sequence.FREF
 T_REF = 1 / FREF
 N_SETTLE, N_MEASURE = 2, 3
 # rst_n released 1 ns after the second reference edge, with ref high, as align releases it

@@ -1,9 +1,10 @@
-* pfd bench: up and down pulse widths at a phase offset dt, 150 MHz ideal clocks with 50 ps edges
+* pfd bench: up and down pulse widths at a phase offset dt, ideal clocks at fref with 50 ps edges
 * INCLUDES
 .param fref=150e6 dt=100e-12 tr=50e-12 cload=40f trel=0
+.csparam tstop={5/fref}
 .option method=trap
 .option klu
-* ref and fb: ideal 150 MHz clocks; fb lags ref by dt (dt < 0: fb leads)
+* ref and fb: ideal clocks at fref; fb lags ref by dt (dt < 0: fb leads)
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} {1/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {1/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
@@ -21,7 +22,7 @@ Cdnb dnb 0 {cload}
 .control
 set num_threads=1
 * 5 reference periods: 2 to settle, 3 measured; 5 ps steps at most (10 across an edge)
-tran 1p 33.3333n 0 5p
+tran 1p $&tstop 0 5p
 wrdata pfd_out.txt v(up) v(upb) v(dn) v(dnb) i(Vdd)
 .endc
 .end

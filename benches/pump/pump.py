@@ -1,11 +1,11 @@
 """pump bench: static phase error and reference spur of the detector and pump at vctrl 0.35, 0.85
 and 1.35 V [R7], with the VCO's gain measured at the same corner.
 
-Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and
-fb are ideal 150 MHz clocks with fb offset by dt, and the average current into the source over
-whole reference periods after settling is zero at dt = the error: a secant on a run at dt = 0
-and a run at the zero that it and the static up and down currents predict; where that run lands
-more than 3 ps from the secant's zero, a third run there, and the secant of the two near it.
+Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and fb
+are ideal clocks at the reference frequency with fb offset by dt, and the average current into the
+source over whole reference periods after settling is zero at dt = the error: a secant on a run at
+dt = 0 and a run at the zero that it and the static up and down currents predict; where that run
+lands more than 3 ps from the secant's zero, a third run there, and the secant of the two near it.
 Reference spur: in that lock condition the current's fundamental at fref through the filter's
 impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
 0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
@@ -26,12 +26,13 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib", "lpf", "vco")]
 import measure
+import sequence
 import spice
 from lpf import lpf_values
 import vco
 from vco import vco_freq
 
-FREF = 150e6
+FREF = sequence.FREF
 T_REF = 1 / FREF
 POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as in pump.sp's static runs
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure

@@ -4,7 +4,7 @@
 .param fref=150e6 dt=0 vc=0.85 tr=50e-12
 * static = 1: the pump's switches held by sup/sdn instead of the detector (static up and down
 * currents in the same deck, so a mismatch sample is the same sample as in the clocked runs)
-.param static=0 sup=0 sdn=0 tstop=33.3333n
+.param static=0 sup=0 sdn=0 tstop={5/fref}
 * states = 2: a second static pass with sup and sdn swapped
 .param states=1
 * sweep = 1: the window's three points in one run, each with fb lagging by its own dt
@@ -31,7 +31,7 @@ XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDilfd ib_ilfd ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-* ref and fb: ideal 150 MHz clocks with 50 ps edges; fb lags ref by dt
+* ref and fb: ideal clocks at fref with 50 ps edges; fb lags ref by dt
 Vref ref 0 pulse(0 {vdd} {0.5/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {0.5/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
 * the detector with its reset released (rst_n at vdd)
@@ -87,7 +87,7 @@ if static > 0
   end
   unset appendwrite
 else
-  * tstop: 5 reference periods (33.3 ns) by default, 2 to settle the detector's state and the
+  * tstop: 5 reference periods by default, 2 to settle the detector's state and the
   * replica loop's response to the kicks, 3 measured; 10 ps steps at most (about 23 across an
   * up/down pulse: the charge per period agrees within 0.3% with 5 ps steps, but is 5% off with
   * 20 ps)

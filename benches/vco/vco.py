@@ -33,13 +33,14 @@ import numpy as np
 sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), d)
                 for d in ("lib",)]
 import measure  # noqa: E402
+import sequence  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = 16
 WINDOW = (0.35, 0.85, 1.35)   # vctrl: the window's low end, hold voltage, high end [R7, R8]
 ENDS = (WINDOW[0], WINDOW[-1])
 SPAN = (4.40e9, 4.60e9)       # the loop's span, which the overlap row reads
-F_TARGET = 4.5e9
+F_TARGET = sequence.N * sequence.FREF   # the lock point, 4.5 GHz at the nominal reference
 KVCO_STEP = 0.05              # V either side of the 4.5 GHz point
 T_SETTLE = 5e-9               # vco.sp: tstop = 21 ns, so 16 ns are measured
 MIN_CYCLES = 60
