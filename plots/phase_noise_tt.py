@@ -11,7 +11,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-N_OUT = 6  # 4.5 GHz to 750 MHz
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches", "lib"))
+import sequence  # noqa: E402
+
+N_OUT = 6  # the VCO to the output, 4.5 GHz to 750 MHz at the nominal reference
 
 
 def main(run_dir, out):
@@ -29,7 +33,7 @@ def main(run_dir, out):
         ax.semilogx(f, l_dbc, lw=2 if name == "total" else 1.2,
                     color="k" if name == "total" else None, label=name)
     ax.set_xlim(f[0], f[-1])
-    ax.set_xlabel("offset from 750 MHz (Hz)")
+    ax.set_xlabel(f"offset from {sequence.N * sequence.FREF / N_OUT / 1e6:g} MHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz), estimate")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")

@@ -10,6 +10,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 OUT = os.path.join(ROOT, "build", "crossings")
 CONFIG = "signoff/hagli.toml"
 WORKERS = 2  # ngspice runs at once
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import sequence  # noqa: E402
+F_MHZ = sequence.FREF / 1e6
 
 # name, nearest corner, what the crossing changes in that corner
 CROSSINGS = [
@@ -43,8 +46,10 @@ TARGETS = {
     ("ilfd", "vpeak_cml_v"): (None, 1.98),
     ("align", "first_err_worst_ns"): (None, 0.5), ("align", "release_margin_ns"): (0.1, None), ("div2", "band_ok"): (1, None),
     ("div5", "reset_ok"): (1, None), ("div4", "gray_ok"): (1, None),
-    ("ilfd_buf", "f_out_mhz"): (1499, 1501), ("div2", "f_out_mhz"): (749, 751),
-    ("div5", "f_out_mhz"): (149, 151), ("div4", "f_out_mhz"): (37.4, 37.6),
+    ("ilfd_buf", "f_out_mhz"): (10 * F_MHZ - 1, 10 * F_MHZ + 1),
+    ("div2", "f_out_mhz"): (5 * F_MHZ - 1, 5 * F_MHZ + 1),
+    ("div5", "f_out_mhz"): (F_MHZ - 1, F_MHZ + 1),
+    ("div4", "f_out_mhz"): (F_MHZ / 4 - 0.1, F_MHZ / 4 + 0.1),
 }
 
 

@@ -48,7 +48,7 @@ def measure():
     vdd = corner()["vdd"]
     t, clk, q, rst_n, idd = transient(F_NOM)
     if not divides(t, q, F_NOM, vdd):
-        raise MeasureError("div5 does not divide by 5 at 750 MHz")
+        raise MeasureError(f"div5 does not divide by 5 at {F_NOM / 1e6:g} MHz")
     t0 = SETTLE / F_NOM
     f_out = frequency(t, q, vdd / 2, t_start=t0)
     up = crossings(t, q, vdd / 2)

@@ -36,4 +36,5 @@ it measures at its corner (`compare.loop_params`).
 | `vco_tstart_ns` | 20 | Start-up after enable, within the band search's first window of 1.7 µs |
 | `ilfd_tstart_ns` | 30 | Start-up after the tail current, within the trim's first window |
 | `align_delay_ns`, `align_tcq_ps` | 2.75, 50 | Bench `model` does not list `align` among its cells. The closure's phase error is the loop bench's (bench `align` and its runs), and it moves the lock time by nanoseconds |
-| `ref_mhz`, `power_up_us`, `band_start`, `band_park_us`, `closed_*` | | The cases' stimulus, not a block's parameter |
+| `power_up_us`, `band_start`, `band_park_us`, `closed_*` | | The cases' stimulus, not a block's parameter |
+| `ref_mhz` | | The reference, from `sequence.FREF` (`benches/lib/sequence.py`): `model/sim.py` writes it into each run's file and refuses a parameter file that carries it; `--set ref_mhz=...` runs another reference |
