@@ -831,3 +831,20 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   (nf + 1) / 2 of each for odd nf, each strip wf x 0.29 um2 with 2 (wf + 0.29) um of perimeter.
   Wire loads at 0.1 fF/um: ref 100 um, fb 50 um, the reset net 20 um, and 30 um each for up,
   upb, dn and dnb.
+
+## The reference frequency (one source)
+- **The reference was typed in beyond sequence.FREF.** Symptom: 150 MHz, its period or a fixed
+  multiple stood in the align, pfd, pump and block decks and scripts, the measurement module's
+  trace period, the model's default parameters and the logic's stimulus, so a run at another
+  reference in 146.7 to 153.3 MHz mixed 150 MHz into some of its parts without a word. Cause:
+  each bench set its own clocks. Fix: spice.deck sets every deck's fref from sequence.FREF (a
+  deck's own value is the default for a run by hand), the decks write their clocks as multiples
+  of fref, model/sim.py writes ref_mhz from FREF and refuses a file that carries one, and
+  tests/test_reference.py fails on a typed-in reference. Runs: `signoff sim signoff/hagli.toml
+  align`, `pfd` and `pump` at tt on 0fb9fec and on 7305092, every figure the same; div4, pfd, the
+  reset test and the model's power-up with FREF set to 153.3 MHz in a scratch copy of 58cac50
+  (div4 38.325 MHz, the model locked in 17.10 us on code 5 and band 9).
+- **Icarus's $isunknown after a $value$plusargs call.** Symptom: the reset test, given the
+  reference as +ref_mhz, reported 4864 unknown outputs whose printed values held no x or z.
+  Cause: any $value$plusargs call in that test, even with the reference then set to a constant;
+  without the call it passes. Fix: make reset-test passes the reference as a define, REF_MHZ.
