@@ -1,5 +1,7 @@
+import math
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -221,6 +223,67 @@ def range_edge(code, f0, side, vco_at=None):
                        f"{RUNS} runs (locked up to {inside / 1e9:.5f} GHz)")
 
 
+def closure_swing():
+    """The closure's largest swing of the VCO from 30 times the reference, as a fraction: the
+    limit of row closure_swing, which the trim pairs are tested across."""
+    with open(os.path.join(spice.ROOT, "signoff", "hagli.limits.toml"), "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == "closure_swing"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise MeasureError(f"{len(rows)} rows closure_swing with a max in signoff/hagli.limits.toml")
+    return rows[0]["max"] / 100
+
+
+def trim_picks(free_known, fref):
+    """The codes that the trim can pick at reference fref, with its fail flag: the logic's search
+    on every outcome of each count it reads, the count's floor or one above (the window opens
+    anywhere in a cycle). free_known(code) gives the trim-state frequency in Hz or None."""
+    picks = set()
+
+    def walk(phase):
+        asked = []
+
+        def count(c):
+            asked.append(c)
+            f = free_known(c)
+            return None if f is None else measure.window_count(
+                f, sequence.ILFD_RATIO * fref, sequence.WINDOW, phase.get(c, 0))
+
+        code, _, fail = measure.sar_nearest(count, 3, sequence.ILFD_TRIM_TARGET)
+        open_ = [c for c in dict.fromkeys(asked) if c not in phase and free_known(c) is not None]
+        if not open_:
+            picks.add((code, fail))
+            return
+        walk({**phase, open_[0]: 0})
+        walk({**phase, open_[0]: 1})
+
+    walk({})
+    return picks
+
+
+def trim_intervals(free_known, free, fref_low, fref_high):
+    """For each code that the trim picks for some reference in fref_low..fref_high, the lowest and
+    highest reference that picks it, and whether a fail flag came with it: {code: (low, high,
+    fail)}. The counts change only where a code's count crosses a whole number, so the picks are
+    found between those references; free holds the codes measured so far, and free_known measures
+    more as the search asks for them."""
+    while True:
+        known = dict(free)
+        cuts = {fref_low, fref_high}
+        for f in known.values():
+            if f is None:
+                continue
+            x = sequence.WINDOW * f / sequence.ILFD_RATIO
+            cuts.update(x / k for k in range(math.ceil(x / fref_high), math.floor(x / fref_low) + 1))
+        cuts = sorted(c for c in cuts if fref_low <= c <= fref_high)
+        out = {}
+        for a, b in zip(cuts, cuts[1:]):
+            for code, fail in trim_picks(free_known, (a + b) / 2):
+                lo, hi, f0 = out.get(code, (a, b, False))
+                out[code] = (min(lo, a), max(hi, b), f0 or fail)
+        if free == known:
+            return out
+
+
 def device_nets():
     """The nets to write for the terminals of the ILFD's and the buffer's MOSFETs, and each
     device's (cell, indices of d, g, s in that list)."""
@@ -266,7 +329,8 @@ def bench():
         return free[c] if c in free else free_freq(c)
 
     fails = 0
-    for fref, name in ((146.7e6, "trim_code_ref_low"), (153.3e6, "trim_code_ref_high")):
+    for fref, name in ((sequence.FREF_LOW, "trim_code_ref_low"),
+                       (sequence.FREF_HIGH, "trim_code_ref_high")):
         c_x, _, fail_x = sequence.trim_ilfd(free_known, fref=fref)
         figs[name] = c_x
         fails += int(fail_x)
@@ -311,10 +375,39 @@ def bench():
             peak[cell] = p
             print(f"{cell}: {name} {p:.3f} V", file=sys.stderr)
 
-    # the locking range: each edge from the slips' rates off lock, bracketed to RES
+    # the codes that the trim picks over the reference's range, each with its references
+    intervals = trim_intervals(free_known, free, sequence.FREF_LOW, sequence.FREF_HIGH)
+    swing = closure_swing()
+    pairs = [(c, side, sequence.N * (lo * (1 - swing) if side == "low" else hi * (1 + swing)))
+             for c, (lo, hi, _) in sorted(intervals.items()) for side in ("low", "high")]
+    for c in sorted(free):
+        if c not in intervals or free[c] is None:
+            continue
+        lo, hi, fail = intervals[c]
+        print(f"code {c}: picked for {lo / 1e6:.3f} to {hi / 1e6:.3f} MHz"
+              + (" (with the fail flag)" if fail else ""), file=sys.stderr)
+
+    # the locking range, each edge from the slips' rates off lock, bracketed to RES; beside it,
+    # each picked code at 30 times its lowest reference less the swing and its highest plus it
     with spice.pool(2) as pool:
         sides = [pool.submit(range_edge, code, f0, side, vco_at) for side in ("low", "high")]
+        tests = [pool.submit(locked_at, f, c, f"pair_{c}_{side}", vco_at=vco_at)
+                 for c, side, f in pairs]
         (low, off_low, runs_low), (high, off_high, runs_high) = (x.result() for x in sides)
+        results = [x.result() for x in tests]
+    failures = 0
+    for (c, side, f), r in zip(pairs, results):
+        failures += not r["ok"]
+        lo, hi, _ = intervals[c]
+        print(f"pair code {c} {side}: {f / 1e9:.5f} GHz (30 x {(lo if side == 'low' else hi) / 1e6:.3f}"
+              f" MHz {'-' if side == 'low' else '+'} {100 * swing:.2f}%): "
+              + ("locked" if r["ok"] else "unlocked")
+              + f", slip {r['spread']:.4f} of a period, {r.get('ppm', float('nan')):.2f} ppm, "
+              f"beat {r['beat'] / 1e6:.3f} MHz, swing {r['amp']:.3f} V", file=sys.stderr)
+    figs["trim_pair_failures"] = failures
+    figs["trim_pair_tests"] = len(pairs)
+    figs["trim_pair_code_low"] = min(intervals)
+    figs["trim_pair_code_high"] = max(intervals)
     figs["lock_low_ghz"] = low / 1e9
     figs["lock_high_ghz"] = high / 1e9
     figs["unlock_low_ghz"] = off_low / 1e9

@@ -4,6 +4,8 @@ aims at the count of ten times the reference, the specification's target."""
 import measure
 
 FREF = 150e6
+FREF_LOW = 146.7e6      # the reference's range, as the specification gives it
+FREF_HIGH = 153.3e6
 N = 30                  # VCO / feedback
 ILFD_RATIO = 10         # ILFD output / reference at lock (1.5 GHz / 150 MHz)
 WINDOW = 256            # reference cycles in a count window: 64 clk_logic cycles of 4
