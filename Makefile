@@ -68,8 +68,8 @@ reset-test:
 	grep -q "^reset test passed" build/reset_test.log
 
 # Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
-# the three of the sign-off (docs/crossings.md)
-crossings:
+# the three of the sign-off, the ILFD as its extracted layout (docs/crossings.md)
+crossings: layout
 	$(PY) benches/crossings/crossings.py
 
 # Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread),

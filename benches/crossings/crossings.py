@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 OUT = os.path.join(ROOT, "build", "crossings")
 CONFIG = "signoff/hagli.toml"
-WORKERS = 2  # ngspice runs at once
+WORKERS = 2  # benches at once (-j N on the command line); bench ilfd runs two ngspice itself
+EXTRACTED = os.path.join(OUT, "extracted")
 
 # name, nearest corner, what the crossing changes in that corner
 CROSSINGS = [
@@ -32,7 +33,8 @@ SHOWN = {
     "cp": ["mismatch_pct", "leak_na"], "lpf": ["r_kohm", "c1_pf"],
     "vco": ["f_low_ghz", "f_high_ghz", "swing_v", "vpeak_vco_v", "vdev_max_v", "vjunction_max_v"],
     "cml_buf": ["swing_v", "i_ma", "vdev_max_v", "vjunction_max_v"],
-    "ilfd": ["lock_low_ghz", "lock_high_ghz", "vpeak_ilfd_v", "vpeak_cml_v"], "align": ["first_err_worst_ns", "release_margin_ns"],
+    "ilfd": ["lock_low_ghz", "lock_high_ghz", "trim_pair_failures", "trim_pair_tests", "vpeak_ilfd_v",
+             "vpeak_cml_v"], "align": ["first_err_worst_ns", "release_margin_ns"],
     "ilfd_buf": ["f_out_mhz", "duty_pct"], "div2": ["f_out_mhz", "band_ok"],
     "div5": ["f_out_mhz", "reset_ok"], "div4": ["f_out_mhz", "gray_ok"], "drv": ["duty_pct", "rise_ps"],
 }
@@ -111,6 +113,22 @@ def signoff_corners():
     return ref
 
 
+def extract(cfg):
+    """The drawn cells' netlists as signoff sim simulates them: signoff extract of each cell with a
+    layout in the configuration, into EXTRACTED. Returns {cell: netlist file}."""
+    drawn = [c["name"] for c in cfg.get("cell", []) if c.get("layout")]
+    if not drawn:
+        return {}
+    r = subprocess.run(["signoff", "extract", CONFIG, *drawn, "--out", os.path.join(OUT, "extract"),
+                        "--to", EXTRACTED], cwd=ROOT, capture_output=True, text=True)
+    found = {c: os.path.join(EXTRACTED, c + ".spice") for c in drawn}
+    missing = [c for c, f in found.items() if not os.path.exists(f) or os.path.getsize(f) == 0]
+    if r.returncode != 0 or missing:
+        sys.exit(f"signoff extract gave no netlist of {', '.join(missing) or 'its cells'} "
+                 f"(exit {r.returncode}; make layout first):\n{r.stdout}{r.stderr}")
+    return found
+
+
 def crossing_header(text, name, corner, change):
     """The nearest corner's header with only the crossing's changes."""
     def sub(pattern, new, count=0):
@@ -149,8 +167,9 @@ def judge(bench, figs, rows):
     return misses
 
 
-def run_bench(job, benches, ref, rows, runs):
-    """One bench at one crossing, in its own folder, as signoff would run it."""
+def run_bench(job, benches, ref, rows, drawn):
+    """One bench at one crossing, in its own folder, as signoff would run it: a drawn cell as its
+    extracted netlist (drawn: {cell: file}), the others as their schematics."""
     name, c, header, b = job
     d = os.path.join(OUT, name, b)
     os.makedirs(d, exist_ok=True)
@@ -159,7 +178,7 @@ def run_bench(job, benches, ref, rows, runs):
     with open(os.path.join(d, "cells.spice"), "w") as f:
         f.write(f"* The cells of bench {b}\n")
         for cell in benches[b]["cell"]:
-            f.write(open(os.path.join(ROOT, "blocks", cell + ".spice")).read() + "\n")
+            f.write(open(drawn.get(cell) or os.path.join(ROOT, "blocks", cell + ".spice")).read() + "\n")
     env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1", QT_QPA_PLATFORM="offscreen",
                OPENBLAS_NUM_THREADS="1", PDK="sky130A", SPICE_USERINIT_DIR=os.path.join(ref, "spice"),
                SIGNOFF_CORNER=name, SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
@@ -189,6 +208,9 @@ def run_bench(job, benches, ref, rows, runs):
         misses = ["missing: " + ", ".join(missing)]
     else:
         misses = judge(b, figs, rows)
+    # the ILFD's trim pairs that do not lock, each with its figures
+    misses += [ln.split("pair ", 1)[1] for ln in r.stderr.splitlines()
+               if ln.startswith("pair code") and ": unlocked" in ln]
     print(f"{name} {b}: {time.time() - start:.0f} s, " + ("; ".join(misses) or "works"), flush=True)
     return (name, b), (figs, misses)
 
@@ -202,7 +224,12 @@ def main():
     corners = {c["name"]: c for c in limits["corner"]}
     benches = {b["name"]: b for b in cfg["bench"]}
     ref = signoff_corners()
-    only = sys.argv[1:] or BENCHES
+    drawn = extract(cfg)
+    args = sys.argv[1:]
+    workers = WORKERS
+    if args[:1] == ["-j"]:
+        workers, args = int(args[1]), args[2:]
+    only = args or BENCHES
     if "ilfd" in only and "vco" not in only:
         only = ["vco"] + only
 
@@ -212,16 +239,15 @@ def main():
         with open(os.path.join(ref, "spec", "div4", near, "header.spice")) as f:
             header = crossing_header(f.read(), name, near, change)
         jobs += [(name, c, header, b) for b in only]
-    # vco first at every crossing, then ilfd (the longest), which waits for it: every vco run has
-    # started before an ilfd run can wait
+    # vco first at every crossing, then ilfd (the longest)
     jobs.sort(key=lambda j: {"vco": 0, "ilfd": 1}.get(j[3], 2))
     runs = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for j in jobs:
-            runs[j[0], j[3]] = pool.submit(run_bench, j, benches, ref, rows, runs)
+            runs[j[0], j[3]] = pool.submit(run_bench, j, benches, ref, rows, drawn)
     results = dict(f.result() for f in runs.values())
 
-    write_table(results, only, corners)
+    write_table(results, only, corners, benches, drawn)
     if any(m for _, m in results.values()):
         sys.exit(1)
 
@@ -235,10 +261,17 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def kept_rows(only):
+def ilfd_netlist(bench, benches, drawn):
+    """What the bench's run holds of the ILFD: its extracted layout, its schematic, or nothing."""
+    if "ilfd" not in benches[bench]["cell"]:
+        return "not listed"
+    return "extracted" if "ilfd" in drawn else "schematic"
+
+
+def kept_rows(only, benches):
     """The rows and findings of docs/crossings.md for the benches not rerun: {bench: [row]} and
     [(crossing, bench, line)]. The table of an earlier version, without its commit column, takes
-    the commit that made it (f4eddd5)."""
+    the commit that made it (f4eddd5); one without the ILFD's column ran on the schematics."""
     path = os.path.join(ROOT, "docs", "crossings.md")
     rows, found = {}, []
     if not os.path.exists(path):
@@ -249,6 +282,8 @@ def kept_rows(only):
         if ln.startswith("| ") and cells[0] in SHOWN and cells[0] not in only:
             if len(cells) == 2 + len(names):
                 cells.append("f4eddd5")
+            if len(cells) == 3 + len(names):
+                cells.insert(-1, ilfd_netlist(cells[0], benches, {}))
             rows.setdefault(cells[0], []).append("| " + " | ".join(cells) + " |")
         m = re.match(r"- (\w+), (\w+): ", ln)
         if m and m[1] in names and m[2] not in only:
@@ -260,8 +295,8 @@ def kept_rows(only):
     return rows, found
 
 
-def write_table(results, only, corners):
-    rows, kept = kept_rows(only)
+def write_table(results, only, corners, benches, drawn):
+    rows, kept = kept_rows(only, benches)
     run_on = commit()
     lines = ["# Crossings", "",
              "Generated by `make crossings` (`benches/crossings/crossings.py`); do not edit. Each block's shortest",
@@ -270,14 +305,16 @@ def write_table(results, only, corners):
              "only the crossing's changes; the bench scripts run with the variables that signoff sets.",
              "`benches/crossings/crossings.py BENCH ...` reruns some benches and keeps the other rows; the",
              "last column names the commit that each row ran on.",
-             "Source: transistors (the schematic netlists of `blocks/`).", "",
+             "Source: transistors, the schematic netlists of `blocks/`, and the ILFD's extracted layout",
+             "(`signoff extract`, capacitance only, as `signoff sim` simulates it) in the benches whose",
+             "rows say so in the ILFD column (rows run before the layout was taken in hold its schematic).", "",
              "| Crossing | From | Devices | vdd (V) | temp (C) | res, cap |", "|---|---|---|---|---|---|"]
     for name, near, change in CROSSINGS:
         c = dict(corners[near], **change)
         lines.append(f"| {name} | {near} | {c['process']} | {c['vdd']} | {c['temp']:g} | "
                      f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} |")
-    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " | Run on |",
-              "|---|---|" + "---|" * len(CROSSINGS) + "---|"]
+    lines += ["", "| Bench | Figure | " + " | ".join(n for n, _, _ in CROSSINGS) + " | ILFD | Run on |",
+              "|---|---|" + "---|" * len(CROSSINGS) + "---|---|"]
     for b in BENCHES + [x for x in only if x not in BENCHES]:
         if b not in only:
             lines += rows.get(b, [])
@@ -287,7 +324,8 @@ def write_table(results, only, corners):
             for name, _, _ in CROSSINGS:
                 figs, _ = results[(name, b)]
                 cells.append(f"{figs[k]:.4g}" if k in figs else "failed")
-            lines.append(f"| {b} | {k} | " + " | ".join(cells) + f" | {run_on} |")
+            lines.append(f"| {b} | {k} | " + " | ".join(cells)
+                         + f" | {ilfd_netlist(b, benches, drawn)} | {run_on} |")
     lines += ["", "Not run: " + "; ".join(f"{b} ({why})" for b, why in NOT_RUN.items()) + ".",
               "The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing",
               "at 4.5 GHz in the band nearest the window's middle (found by bisection of the bands at",
