@@ -6,7 +6,9 @@ bench runs once, outside CI, at the corners that the ranges allow beyond the thr
 only the crossing's changes; the bench scripts run with the variables that signoff sets.
 `benches/crossings/crossings.py BENCH ...` reruns some benches and keeps the other rows; the
 last column names the commit that each row ran on.
-Source: transistors (the schematic netlists of `blocks/`).
+Source: transistors, the schematic netlists of `blocks/`, and the ILFD's extracted layout
+(`signoff extract`, capacitance only, as `signoff sim` simulates it) in the benches whose
+rows say so in the ILFD column (rows run before the layout was taken in hold its schematic).
 
 | Crossing | From | Devices | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|---|
@@ -15,42 +17,44 @@ Source: transistors (the schematic netlists of `blocks/`).
 | ff_rc_high | ff_cold | ff | 1.89 | -40 | high, high |
 | ss_rc_low | ss_hot | ss | 1.71 | 125 | low, low |
 
-| Bench | Figure | ss_cold | ff_hot_1v71 | ff_rc_high | ss_rc_low | Run on |
-|---|---|---|---|---|---|---|
-| bias | icp_r_v | 4.862 | 4.869 | 4.628 | 5.224 | d60a25f |
-| bias | startup_ns | 367.3 | 197.6 | 239.2 | 249.8 | d60a25f |
-| pfd | reset_ps | 400.2 | 297.1 | 239.3 | 410.4 | d60a25f |
-| pfd | up_dn_skew_ps | -29.01 | -34.07 | -26.07 | -47.17 | d60a25f |
-| cp | mismatch_pct | 0.3928 | 0.8049 | 0.2067 | 1.008 | d60a25f |
-| cp | leak_na | 0.005173 | 0.1066 | 0.007105 | 0.01501 | d60a25f |
-| lpf | r_kohm | 12.35 | 10.25 | 12.55 | 10.09 | d60a25f |
-| lpf | c1_pf | 41.15 | 32.64 | 41.15 | 32.64 | d60a25f |
-| vco | f_low_ghz | 3.899 | 4.343 | 3.908 | 4.344 | d60a25f |
-| vco | f_high_ghz | 4.705 | 5.145 | 4.72 | 5.141 | d60a25f |
-| vco | swing_v | 0.706 | 1.325 | 0.7561 | 1.326 | d60a25f |
-| vco | vpeak_vco_v | 1.71 | 1.786 | 1.89 | 1.877 | d60a25f |
-| vco | vdev_max_v | 1.724 | 1.788 | 1.901 | 1.878 | d60a25f |
-| vco | vjunction_max_v | 2.141 | 2.618 | 2.352 | 2.625 | d60a25f |
-| cml_buf | swing_v | 0.5343 | 0.6178 | 0.4687 | 0.6733 | 6da0718 |
-| cml_buf | i_ma | 4.238 | 7.727 | 3.942 | 8.06 | 6da0718 |
-| cml_buf | vdev_max_v | 1.71 | 1.711 | 1.891 | 1.711 | 6da0718 |
-| cml_buf | vjunction_max_v | 1.725 | 1.723 | 1.905 | 1.723 | 6da0718 |
-| ilfd | lock_low_ghz | 4.299 | 4.512 | 4.342 | 4.46 | d60a25f |
-| ilfd | lock_high_ghz | 4.612 | 4.668 | 4.613 | 4.652 | d60a25f |
-| ilfd | vpeak_ilfd_v | 1.777 | 1.789 | 1.95 | 1.804 | d60a25f |
-| ilfd | vpeak_cml_v | 1.71 | 1.71 | 1.89 | 1.71 | d60a25f |
-| ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 | d60a25f |
-| ilfd_buf | duty_pct | 51.58 | 51.12 | 48.8 | 51.14 | d60a25f |
-| div2 | f_out_mhz | 750 | 750 | 750 | 750 | d60a25f |
-| div2 | band_ok | 1 | 1 | 1 | 1 | d60a25f |
-| div5 | f_out_mhz | 150 | 150 | 150 | 150 | d60a25f |
-| div5 | reset_ok | 1 | 1 | 1 | 1 | d60a25f |
-| div4 | f_out_mhz | 37.5 | 37.5 | 37.5 | 37.5 | d60a25f |
-| div4 | gray_ok | 1 | 1 | 1 | 1 | d60a25f |
-| align | first_err_worst_ns | 0.3424 | 0.3476 | 0.335 | 0.3341 | d60a25f |
-| align | release_margin_ns | 0.3407 | 0.4316 | 0.4669 | 0.3377 | d60a25f |
-| drv | duty_pct | 50.15 | 49.92 | 50.68 | 49.86 | d60a25f |
-| drv | rise_ps | 138.5 | 115.2 | 97.7 | 131.9 | d60a25f |
+| Bench | Figure | ss_cold | ff_hot_1v71 | ff_rc_high | ss_rc_low | ILFD | Run on |
+|---|---|---|---|---|---|---|---|
+| bias | icp_r_v | 4.862 | 4.869 | 4.628 | 5.224 | not listed | d60a25f |
+| bias | startup_ns | 367.3 | 197.6 | 239.2 | 249.8 | not listed | d60a25f |
+| pfd | reset_ps | 400.2 | 297.1 | 239.3 | 410.4 | not listed | d60a25f |
+| pfd | up_dn_skew_ps | -29.01 | -34.07 | -26.07 | -47.17 | not listed | d60a25f |
+| cp | mismatch_pct | 0.3928 | 0.8049 | 0.2067 | 1.008 | not listed | d60a25f |
+| cp | leak_na | 0.005173 | 0.1066 | 0.007105 | 0.01501 | not listed | d60a25f |
+| lpf | r_kohm | 12.35 | 10.25 | 12.55 | 10.09 | schematic | d60a25f |
+| lpf | c1_pf | 41.15 | 32.64 | 41.15 | 32.64 | schematic | d60a25f |
+| vco | f_low_ghz | 3.899 | 4.343 | 3.908 | 4.344 | extracted | 9dd2ce0 |
+| vco | f_high_ghz | 4.705 | 5.145 | 4.72 | 5.141 | extracted | 9dd2ce0 |
+| vco | swing_v | 0.706 | 1.325 | 0.7561 | 1.326 | extracted | 9dd2ce0 |
+| vco | vpeak_vco_v | 1.71 | 1.786 | 1.89 | 1.877 | extracted | 9dd2ce0 |
+| vco | vdev_max_v | 1.724 | 1.788 | 1.901 | 1.878 | extracted | 9dd2ce0 |
+| vco | vjunction_max_v | 2.141 | 2.618 | 2.352 | 2.625 | extracted | 9dd2ce0 |
+| cml_buf | swing_v | 0.5343 | 0.6178 | 0.4687 | 0.6733 | schematic | 6da0718 |
+| cml_buf | i_ma | 4.238 | 7.727 | 3.942 | 8.06 | schematic | 6da0718 |
+| cml_buf | vdev_max_v | 1.71 | 1.711 | 1.891 | 1.711 | schematic | 6da0718 |
+| cml_buf | vjunction_max_v | 1.725 | 1.723 | 1.905 | 1.723 | schematic | 6da0718 |
+| ilfd | lock_low_ghz | 4.349 | 4.444 | 4.372 | 4.411 | extracted | 9dd2ce0 |
+| ilfd | lock_high_ghz | 4.682 | 4.607 | 4.697 | 4.587 | extracted | 9dd2ce0 |
+| ilfd | trim_pair_failures | 3 | 6 | 4 | 6 | extracted | 9dd2ce0 |
+| ilfd | trim_pair_tests | 6 | 8 | 6 | 6 | extracted | 9dd2ce0 |
+| ilfd | vpeak_ilfd_v | 1.777 | 1.781 | 1.952 | 1.803 | extracted | 9dd2ce0 |
+| ilfd | vpeak_cml_v | 1.71 | 1.71 | 1.89 | 1.71 | extracted | 9dd2ce0 |
+| ilfd_buf | f_out_mhz | 1500 | 1500 | 1500 | 1500 | not listed | d60a25f |
+| ilfd_buf | duty_pct | 51.58 | 51.12 | 48.8 | 51.14 | not listed | d60a25f |
+| div2 | f_out_mhz | 750 | 750 | 750 | 750 | not listed | d60a25f |
+| div2 | band_ok | 1 | 1 | 1 | 1 | not listed | d60a25f |
+| div5 | f_out_mhz | 150 | 150 | 150 | 150 | not listed | d60a25f |
+| div5 | reset_ok | 1 | 1 | 1 | 1 | not listed | d60a25f |
+| div4 | f_out_mhz | 37.5 | 37.5 | 37.5 | 37.5 | not listed | d60a25f |
+| div4 | gray_ok | 1 | 1 | 1 | 1 | not listed | d60a25f |
+| align | first_err_worst_ns | 0.3424 | 0.3476 | 0.335 | 0.3341 | not listed | d60a25f |
+| align | release_margin_ns | 0.3407 | 0.4316 | 0.4669 | 0.3377 | not listed | d60a25f |
+| drv | duty_pct | 50.15 | 49.92 | 50.68 | 49.86 | not listed | d60a25f |
+| drv | rise_ps | 138.5 | 115.2 | 97.7 | 131.9 | not listed | d60a25f |
 
 Not run: loop (30 to 45 minutes a corner; its blocks run here one by one).
 The vco bench runs in its short form: band 0 at vctrl 0.35 V, band 15 at 1.35 V, and its swing
@@ -67,27 +71,48 @@ CML buffer's in lock), the dividers' own checks and output frequencies.
 ## Findings
 
 - ss_cold, cml_buf: swing_v = 0.5343, design target at least 0.7 (run on 6da0718)
-- ss_cold, div2: vdev_max_v = 2.099, row device_v_div2 missed
-- ss_cold, div5: vdev_max_v = 2.021, row device_v_div5 missed
-- ss_cold, div4: vdev_max_v = 2.02, row device_v_div4 missed
-- ss_cold, align: vdev_max_v = 2.106, row device_v_align missed
+- ss_cold, ilfd: trim_pair_failures = 3, row ilfd_trim_pairs missed
+- ss_cold, ilfd: code 5 high: 4.57283 GHz (30 x 149.117 MHz + 2.22%): unlocked, slip 1.6743 of a period, 15750.04 ppm, beat 72.966 MHz, swing 0.944 V
+- ss_cold, ilfd: code 6 high: 4.68805 GHz (30 x 152.874 MHz + 2.22%): unlocked, slip 0.8690 of a period, 8092.88 ppm, beat 42.134 MHz, swing 0.993 V
+- ss_cold, ilfd: code 7 low: 4.46717 GHz (30 x 152.286 MHz - 2.22%): unlocked, slip 0.8834 of a period, 7885.32 ppm, beat 35.318 MHz, swing 0.988 V
+- ss_cold, div2: vdev_max_v = 2.099, row device_v_div2 missed (run on d60a25f)
+- ss_cold, div5: vdev_max_v = 2.021, row device_v_div5 missed (run on d60a25f)
+- ss_cold, div4: vdev_max_v = 2.02, row device_v_div4 missed (run on d60a25f)
+- ss_cold, align: vdev_max_v = 2.106, row device_v_align missed (run on d60a25f)
 - ff_hot_1v71, cml_buf: swing_v = 0.6178, design target at least 0.7 (run on 6da0718)
-- ff_hot_1v71, ilfd: lock_low_ghz = 4.512, row ilfd_lock_low missed
-- ff_hot_1v71, ilfd: trim_reach_fails = 1, row ilfd_trim_reach missed
-- ff_hot_1v71, div2: vdev_max_v = 2.057, row device_v_div2 missed
-- ff_hot_1v71, div5: vdev_max_v = 2.028, row device_v_div5 missed
-- ff_hot_1v71, div4: vdev_max_v = 1.985, row device_v_div4 missed
-- ff_hot_1v71, align: vdev_max_v = 2.05, row device_v_align missed
-- ff_rc_high, pfd: vdev_max_v = 2.029, row device_v_pfd missed
+- ff_hot_1v71, ilfd: lock_low_ghz = 4.444, row ilfd_lock_low missed
+- ff_hot_1v71, ilfd: trim_pair_failures = 6, row ilfd_trim_pairs missed
+- ff_hot_1v71, ilfd: code 0 high: 4.51171 GHz (30 x 147.124 MHz + 2.22%): unlocked, slip 2.7968 of a period, 26145.41 ppm, beat 119.541 MHz, swing 1.232 V
+- ff_hot_1v71, ilfd: code 1 low: 4.30330 GHz (30 x 146.700 MHz - 2.22%): unlocked, slip 2.7327 of a period, 25651.75 ppm, beat 110.338 MHz, swing 1.264 V
+- ff_hot_1v71, ilfd: code 1 high: 4.59038 GHz (30 x 149.690 MHz + 2.22%): unlocked, slip 2.7311 of a period, 25651.53 ppm, beat 118.927 MHz, swing 1.242 V
+- ff_hot_1v71, ilfd: code 2 low: 4.37371 GHz (30 x 149.100 MHz - 2.22%): unlocked, slip 3.4605 of a period, 32628.33 ppm, beat 143.036 MHz, swing 1.274 V
+- ff_hot_1v71, ilfd: code 2 high: 4.67441 GHz (30 x 152.430 MHz + 2.22%): unlocked, slip 2.5680 of a period, 24173.53 ppm, beat 111.473 MHz, swing 1.260 V
+- ff_hot_1v71, ilfd: code 3 low: 4.45411 GHz (30 x 151.841 MHz - 2.22%): unlocked, slip 3.9769 of a period, 37451.05 ppm, beat 167.122 MHz, swing 1.283 V
+- ff_hot_1v71, div2: vdev_max_v = 2.057, row device_v_div2 missed (run on d60a25f)
+- ff_hot_1v71, div5: vdev_max_v = 2.028, row device_v_div5 missed (run on d60a25f)
+- ff_hot_1v71, div4: vdev_max_v = 1.985, row device_v_div4 missed (run on d60a25f)
+- ff_hot_1v71, align: vdev_max_v = 2.05, row device_v_align missed (run on d60a25f)
+- ff_rc_high, pfd: vdev_max_v = 2.029, row device_v_pfd missed (run on d60a25f)
 - ff_rc_high, cml_buf: swing_v = 0.4687, design target at least 0.7 (run on 6da0718)
-- ff_rc_high, ilfd: vdev_max_v = 1.99, row device_v_ilfd missed
-- ff_rc_high, div2: vdev_max_v = 2.306, row device_v_div2 missed
-- ff_rc_high, div5: vdev_max_v = 2.209, row device_v_div5 missed
-- ff_rc_high, div4: vdev_max_v = 2.192, row device_v_div4 missed
-- ff_rc_high, align: vdev_max_v = 2.28, row device_v_align missed
+- ff_rc_high, ilfd: trim_pair_failures = 4, row ilfd_trim_pairs missed
+- ff_rc_high, ilfd: code 5 high: 4.58624 GHz (30 x 149.554 MHz + 2.22%): unlocked, slip 1.6927 of a period, 15848.66 ppm, beat 74.772 MHz, swing 0.964 V
+- ff_rc_high, ilfd: code 6 low: 4.36969 GHz (30 x 148.963 MHz - 2.22%): unlocked, slip 0.7081 of a period, 6328.87 ppm, beat 28.934 MHz, swing 0.973 V
+- ff_rc_high, ilfd: code 6 high: 4.70110 GHz (30 x 153.300 MHz + 2.22%): unlocked, slip 0.8584 of a period, 7837.37 ppm, beat 35.155 MHz, swing 0.990 V
+- ff_rc_high, ilfd: code 7 low: 4.48047 GHz (30 x 152.740 MHz - 2.22%): unlocked, slip 1.8413 of a period, 17385.83 ppm, beat 78.341 MHz, swing 0.989 V
+- ff_rc_high, div2: vdev_max_v = 2.306, row device_v_div2 missed (run on d60a25f)
+- ff_rc_high, div5: vdev_max_v = 2.209, row device_v_div5 missed (run on d60a25f)
+- ff_rc_high, div4: vdev_max_v = 2.192, row device_v_div4 missed (run on d60a25f)
+- ff_rc_high, align: vdev_max_v = 2.28, row device_v_align missed (run on d60a25f)
 - ss_rc_low, cml_buf: swing_v = 0.6733, design target at least 0.7 (run on 6da0718)
-- ss_rc_low, ilfd: lock_low_ghz = 4.46, row ilfd_lock_low missed
-- ss_rc_low, ilfd: trim_reach_fails = 1, row ilfd_trim_reach missed
-- ss_rc_low, div2: vdev_max_v = 2.038, row device_v_div2 missed
-- ss_rc_low, div5: vdev_max_v = 2.026, row device_v_div5 missed
-- ss_rc_low, align: vdev_max_v = 2.079, row device_v_align missed
+- ss_rc_low, ilfd: lock_low_ghz = 4.411, row ilfd_lock_low missed
+- ss_rc_low, ilfd: lock_high_ghz = 4.587, row ilfd_lock_high missed
+- ss_rc_low, ilfd: trim_pair_failures = 6, row ilfd_trim_pairs missed
+- ss_rc_low, ilfd: code 1 low: 4.30330 GHz (30 x 146.700 MHz - 2.22%): unlocked, slip 1.3737 of a period, 12897.44 ppm, beat 57.819 MHz, swing 1.428 V
+- ss_rc_low, ilfd: code 1 high: 4.56648 GHz (30 x 148.910 MHz + 2.22%): unlocked, slip 2.7383 of a period, 25549.68 ppm, beat 117.702 MHz, swing 1.404 V
+- ss_rc_low, ilfd: code 2 low: 4.35093 GHz (30 x 148.324 MHz - 2.22%): unlocked, slip 3.4352 of a period, 32337.77 ppm, beat 140.584 MHz, swing 1.438 V
+- ss_rc_low, ilfd: code 2 high: 4.64881 GHz (30 x 151.595 MHz + 2.22%): unlocked, slip 2.6060 of a period, 24491.05 ppm, beat 112.294 MHz, swing 1.421 V
+- ss_rc_low, ilfd: code 3 low: 4.42972 GHz (30 x 151.010 MHz - 2.22%): unlocked, slip 3.9133 of a period, 36868.87 ppm, beat 163.014 MHz, swing 1.448 V
+- ss_rc_low, ilfd: code 3 high: 4.70110 GHz (30 x 153.300 MHz + 2.22%): unlocked, slip 1.4484 of a period, 13472.91 ppm, beat 63.648 MHz, swing 1.442 V
+- ss_rc_low, div2: vdev_max_v = 2.038, row device_v_div2 missed (run on d60a25f)
+- ss_rc_low, div5: vdev_max_v = 2.026, row device_v_div5 missed (run on d60a25f)
+- ss_rc_low, align: vdev_max_v = 2.079, row device_v_align missed (run on d60a25f)
