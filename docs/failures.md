@@ -831,3 +831,21 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   (nf + 1) / 2 of each for odd nf, each strip wf x 0.29 um2 with 2 (wf + 0.29) um of perimeter.
   Wire loads at 0.1 fF/um: ref 100 um, fb 50 um, the reset net 20 um, and 30 um each for up,
   upb, dn and dnb.
+
+## ilfd (trim pairs across the closure)
+- **A trimmed code does not hold across the closure's swing.** Symptom: with the trim picking
+  each code for the references it does, and the lock tested at 30 times a code's lowest reference
+  less 2.22% and its highest plus 2.22%, 4 of 6 pairs fail at tt, 4 of 6 at ss_hot and 1 of 8 at
+  ff_cold (row `ilfd_trim_pairs`), each the pair that faces the next code, 3.35 to 3.87% from
+  three times its code's trim-state frequency, at beats of 31 to 136 MHz. Cause: the range was
+  sized for the trimmed code at 150 MHz, where its centre lies within 0.3% of 4.5 GHz; a code
+  picked near a boundary with its neighbour sits half a step from the input, and the closure's
+  swing comes on top, while the range stands at -3.1 to -3.3% and +2.5 to +4.1%. Fix: none yet;
+  the levers and the arithmetic are in `docs/attempts/ilfd_lock_range.md`. Runs: `signoff sim
+  signoff/hagli.toml ilfd --corner tt` (also ss_hot, ff_cold) on ba86424, extracted layout.
+- **The range narrows to about +-2% at 1.71 V and 125 C with low resistors.** Symptom: on the
+  extracted layout the trimmed code locks 4.4439 to 4.6070 GHz at ff_hot_1v71 and 4.4108 to
+  4.5874 GHz at ss_rc_low (+-1.80% and +-1.96%, against +-2.84% at ss_hot), missing
+  `ilfd_lock_low` at both and `ilfd_lock_high` at ss_rc_low; the schematic had locked 4.512 to
+  4.668 and 4.460 to 4.652 GHz there. Cause: not yet analysed. Fix: none yet. Run: `python3
+  benches/crossings/crossings.py -j 1 ilfd` on 9dd2ce0 (`docs/crossings.md`).

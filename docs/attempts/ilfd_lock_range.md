@@ -140,3 +140,91 @@ relation, +-3.33% at tt with the loaded Q of about 7.1 is an effective injection
 +-2.81% at ss_hot (Q about 6.7) 0.35 and +-3.54% at ff_cold (Q about 7.4) 0.46; the pair's own f0
 current against the core's reads 0.16 to 0.33, which gives under half the measured width. Every
 device stays within 1.95 V between two terminals at ff_cold (1.98 V allowed).
+
+## Trim pairs across the closure (row ilfd_trim_pairs)
+
+The row tests the ILFD as it is used. For each code that the trim picks for some reference in
+146.7 to 153.3 MHz, it asks for a lock at 30 times the lowest reference that picks it less the
+closure's swing (2.22%, the limit of row `closure_swing`) and at 30 times the highest plus it.
+Bench ilfd finds the codes and their references from the trim-state frequencies measured in the
+same run and the logic's own rule (the 3-bit search, then the nearer neighbour, on a window of
+256 reference cycles). Each count the search reads may be its floor or one above, by where the
+window opens in a cycle, and every combination is searched. The counts change only where a
+code's count crosses a whole number, so the picks are found exactly between those references.
+Each pair is one transient of the 200-period lock test.
+
+Measured on the extracted layout, driven through the CML buffer at the VCO's swing of the same
+run (`signoff sim signoff/hagli.toml ilfd --corner X` on ba86424, each corner alone on two
+workers, 517 / 510 / 641 s wall at tt / ss_hot / ff_cold). "Against 3 f_free" is the pair's input
+against three times its code's trim-state frequency.
+
+| Corner | Code, f_free | References that pick it | Pair | Input, against 3 f_free | Lock test |
+|---|---|---|---|---|---|
+| tt | 3, 1464.88 MHz | 146.700 to 148.612 MHz | low | 4.30330 GHz, -2.08% | locked, 0.01 ppm |
+| tt | 3 | | high | 4.55734 GHz, +3.70% | unlocked, beat 84.5 MHz |
+| tt | 4, 1497.73 MHz | 148.038 to 151.879 MHz | low | 4.34256 GHz, -3.35% | unlocked, beat 31.2 MHz |
+| tt | 4 | | high | 4.65752 GHz, +3.66% | unlocked, beat 59.0 MHz |
+| tt | 5, 1530.65 MHz | 151.292 to 153.300 MHz | low | 4.43801 GHz, -3.35% | unlocked, beat 42.7 MHz |
+| tt | 5 | | high | 4.70110 GHz, +2.38% | locked, 0.15 ppm |
+| ss_hot | 5, 1466.05 MHz | 146.700 to 148.932 MHz | low | 4.30330 GHz, -2.16% | locked, 0.30 ppm |
+| ss_hot | 5 | | high | 4.56714 GHz, +3.84% | unlocked, beat 136.3 MHz |
+| ss_hot | 6, 1502.55 MHz | 148.343 to 152.680 MHz | low | 4.35150 GHz, -3.46% | unlocked, beat 71.7 MHz |
+| ss_hot | 6 | | high | 4.68210 GHz, +3.87% | unlocked, beat 132.8 MHz |
+| ss_hot | 7, 1544.70 MHz | 152.093 to 153.300 MHz | low | 4.46150 GHz, -3.72% | unlocked, beat 115.1 MHz |
+| ss_hot | 7 | | high | 4.70110 GHz, +1.45% | locked, 0.64 ppm |
+| ff_cold | 0, 1452.77 MHz | 146.700 to 147.000 MHz | low | 4.30330 GHz, -1.26% | locked, 0.01 ppm |
+| ff_cold | 0 | | high | 4.50790 GHz, +3.43% | locked, 0.22 ppm |
+| ff_cold | 1, 1477.42 MHz | 146.700 to 149.494 MHz | low | 4.30330 GHz, -2.91% | locked, 0.06 ppm |
+| ff_cold | 1 | | high | 4.58438 GHz, +3.43% | locked, 0.26 ppm |
+| ff_cold | 2, 1502.83 MHz | 148.905 to 152.065 MHz | low | 4.36799 GHz, -3.12% | locked, 0.10 ppm |
+| ff_cold | 2 | | high | 4.66321 GHz, +3.43% | locked, 0.17 ppm |
+| ff_cold | 3, 1532.33 MHz | 151.466 to 153.300 MHz | low | 4.44310 GHz, -3.35% | unlocked, beat 64.7 MHz |
+| ff_cold | 3 | | high | 4.70110 GHz, +2.26% | locked, 0.02 ppm |
+
+`trim_pair_failures` is 4 at tt, 4 at ss_hot and 1 at ff_cold (at most 0): the row is missed at
+every corner. The same runs measured the trimmed code's range: tt code 4 from 4.3446 to 4.6482 GHz
+(-3.31% and +3.45% of 3 f_free), ss_hot code 6 from 4.3652 to 4.6205 GHz (-3.16%, +2.50%),
+ff_cold code 2 from 4.3687 to 4.6946 GHz (-3.10%, +4.13%), the figures of the clean-clone CI run
+on cb1d2d5. The other codes' edges were not measured. Every pair that fails lies 3.35% or more
+from its code's 3 f_free, on the side that faces the next code. The outer pairs (146.7 MHz less
+the swing, 153.3 MHz plus it) lie 1.3 to 2.9% from theirs and lock.
+
+The unlocked pairs are not marginal. Each slips at a beat of 31 to 136 MHz and drifts by 0.7 to
+3.2 output periods in its 200. The pair nearest an edge, ff_cold code 2 at 4.36799 GHz, lies
+between the bisection's last unlocked (4.36661 GHz) and locked (4.36868 GHz) inputs and locks.
+Rerun alone for its trajectory, its phase against every third input edge moved by 4e-5 of an
+output period over the 200 periods, settling, at 0.10 ppm, as in the bench. The known-answer
+tests in `tests/test_ilfd_lock.py` drive the lock test with Adler's equation 1e-3 of the range
+outside an edge, which it fails in every window (at least 29 ppm where the phase lingers), and
+1e-3 inside, which it passes once settled.
+
+What the row needs, by arithmetic on these figures: a code inside the range is picked over 2.1 to
+2.9% of reference (half the steps to its two neighbours, 1.7 to 2.8% here, and one count of 256
+either way, 0.4%), so its inner pairs lie half that span plus the swing from its centre, 3.35 to
+3.87% here. The ILFD's range stands at -3.1 to -3.3% and +2.5 to +4.1% about 3 f_free at its trimmed
+code, and the plan's budget was +-3.7%. At tt the trimmed code misses by 0.05% low (4.3426 GHz
+against its edge 4.3446) and 0.2% high (4.6575 against 4.6482); with its range, code 4's pairs
+would pass at a swing of 2.0% or less. At ss_hot the top of the range is 1.4 points short of
++3.87%.
+
+| # | What was tried | Figure | Run |
+|---|---|---|---|
+| 10 | nothing on the block: the trim pairs measured first, at three corners | 4 / 4 / 1 of 6 / 6 / 8 pairs fail at tt / ss_hot / ff_cold | bench ilfd on ba86424, as above |
+
+The levers are the ILFD's width, the trim's span and the closure's swing. A width of +-3.9% at
+every corner (about +1.4 points at the top at ss_hot, +0.4 at tt) would meet the row at 2.22%.
+A smaller swing helps only if row `closure_swing`'s limit is tightened, since the pairs are tested
+at that limit, and at ss_hot it would have to fall to 0.9% for code 6's range. A finer trim step narrows the
+span, but with three bits the bank's reach across the corners (two steps between tt and each
+outer corner, 4.6%) leaves little room. None of these was tried in this issue.
+
+At the four crossings, on the same extracted layout (`python3 benches/crossings/crossings.py -j 1
+ilfd` on 9dd2ce0, which holds the same bench, one crossing at a time; `docs/crossings.md`), the
+trimmed code's range is +-3.69% at ss_cold (code 6, 4.3490 to 4.6818 GHz), +-1.80% at
+ff_hot_1v71 (code 2, 4.4439 to 4.6070), +-3.59% at ff_rc_high (code 6, 4.3717 to 4.6974) and
++-1.96% at ss_rc_low (code 2, 4.4108 to 4.5874). The two crossings at 1.71 V and 125 C with
+low resistors narrow the range to about +-2% and miss `ilfd_lock_low` (and `ilfd_lock_high` at
+ss_rc_low) at the trimmed code itself; the schematic had given 4.512 to 4.668 and 4.460 to
+4.652 GHz there. Trim pairs fail 3 of 6 at ss_cold, 6 of 8 at ff_hot_1v71, 4 of 6 at ff_rc_high
+and 6 of 6 at ss_rc_low; each failing pair is listed with its figures in `docs/crossings.md`.
+The trim's reach is met at all four.
