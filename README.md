@@ -61,6 +61,7 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | VCO band overlap (>= 1 band) | transistors, extracted ILFD | 1.48 | 1.51 | 1.55 | met |
 | ILFD lock, low edge (<= 4.40 GHz) | extracted layout, 200-period lock test | 4.3446 | 4.3652 | 4.3687 | met |
 | ILFD lock, high edge (>= 4.60 GHz) | extracted layout, 200-period lock test | 4.6482 | 4.6205 | 4.6946 | met |
+| ILFD trim pairs across the closure, tests failed (0) | extracted layout, `signoff sim` on ba86424 | 4 of 6 | 4 of 6 | 1 of 8 | missed (`signoff/pending`) |
 | Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco of the band that holds 4.5 GHz at the corner | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met, stretch met |
 | Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
 | Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.49 | 0.71 | 0.38 | met, stretch met |
@@ -141,9 +142,10 @@ layout-plot`). The first four are drawn from the folders of the clean-clone run 
 plots` redraws them. `docs/plots/lock_whole_tt.png` is the whole transistor loop at tt of the run
 outside CI named above.
 
-At the four crossings (`docs/crossings.md`, on the netlists of 64d58ab) every block works; the
-ILFD's range misses 4.40-4.60 GHz at each, by 9 to 62 MHz, and the CML buffer's input pair exceeds
-1.98 V at ff_hot_1v71 and ss_rc_low (listed in `signoff/pending`, `crossings`).
+At the four crossings (`docs/crossings.md`; the VCO and the ILFD on 9dd2ce0 with the ILFD's
+extracted layout, the other blocks on earlier commits) every block works; the ILFD at its trimmed
+code misses 4.40 GHz at ff_hot_1v71 and ss_rc_low (4.444 and 4.411 GHz) and 4.60 GHz at ss_rc_low
+(4.587 GHz), and its trim pairs fail at all four (listed in `signoff/pending`, `crossings`).
 
 ## What CI runs
 

@@ -104,12 +104,14 @@ pair near 2f0.
 Corners: tt (tt, 1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C), ff_cold (ff, 1.89 V,
 -40 C, low R and C). `docs/crossings.md` adds each block's shortest bench at four crossings of
 these (ss at -40 C, ff at 1.71 V and 125 C, ff with high R and C, ss with low R and C). The VCO
-and the CML buffer ran there on commit 6da0718, the other blocks on d60a25f, all on their schematic
-netlists (`make crossings`, outside CI). Every device of vco and cml_buf stays within 1.90 V; the
-CML swing is 0.47 to 0.67 V against its 0.7 V design target. The ILFD's schematic misses its trim
-reach and its low edge at ff_hot_1v71 (4.512 GHz) and ss_rc_low (4.460 GHz); its extracted layout,
-whose wiring takes the tank 6.6% down at tt, was not run there. div2, div4, div5, align and pfd
-exceed 1.98 V at the crossings as at the corners (`signoff/pending`, `crossings`).
+and the ILFD ran there on commit 9dd2ce0 with the ILFD's extracted layout, the CML buffer on
+6da0718 and the other blocks on d60a25f on their schematic netlists (`make crossings`, outside
+CI). Every device of vco and cml_buf stays within 1.90 V; the CML swing is 0.47 to 0.67 V against
+its 0.7 V design target. The extracted ILFD meets its trim reach at all four; at its trimmed code it
+locks 4.349-4.682, 4.444-4.607, 4.372-4.697 and 4.411-4.587 GHz, missing its low edge at
+ff_hot_1v71 and ss_rc_low and its high edge at ss_rc_low, and its trim pairs fail 3, 6, 4 and 6
+times. div2, div4, div5, align and pfd exceed 1.98 V at the crossings as at the corners
+(`signoff/pending`, `crossings`).
 
 ## Specification table
 
@@ -126,6 +128,7 @@ bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are esti
 | Varactor memory | | transistors | 0.942, 93 ns | 0.947, 107 ns | 0.937, 75 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
 | ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3446 | 4.3652 | 4.3687 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at the VCO's swing measured in the same run | met |
 | ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6482 | 4.6205 | 4.6946 | same | met |
+| ILFD trim pairs across the closure, tests failed | 0 | extracted layout | 4 of 6 | 4 of 6 | 1 of 8 | each code that the trim picks over 146.7-153.3 MHz (both outcomes of each count), 200-period lock test at 30 times its lowest reference less 2.22% and its highest plus 2.22%; `signoff sim signoff/hagli.toml ilfd --corner X` on ba86424, not the CI run; the failing pairs in `signoff/pending` | missed |
 | Reference spur, -40 / 125 C | <= -42 dBc | transistors | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco of the band that holds 4.5 GHz at the corner | met (stretch -45 met) |
 | Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | worst over 20 samples and the three vctrl points | met |
 | Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.49 | 0.71 | 0.38 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed), the loop with memory and lag | met |

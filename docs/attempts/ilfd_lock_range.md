@@ -187,10 +187,11 @@ every corner. The same runs measured the trimmed code's range: tt code 4 from 4.
 ff_cold code 2 from 4.3687 to 4.6946 GHz (-3.10%, +4.13%), the figures of the clean-clone CI run
 on cb1d2d5. The other codes' edges were not measured. Every pair that fails lies 3.35% or more
 from its code's 3 f_free, on the side that faces the next code. The outer pairs (146.7 MHz less
-the swing, 153.3 MHz plus it) lie 1.3 to 2.9% from theirs and lock.
+the swing, 153.3 MHz plus it) lie 1.3 to 2.9% from theirs and lock, and so do ff_cold's pairs at
++3.43%, inside that corner's +4.13%.
 
-The unlocked pairs are not marginal. Each slips at a beat of 31 to 136 MHz and drifts by 0.7 to
-3.2 output periods in its 200. The pair nearest an edge, ff_cold code 2 at 4.36799 GHz, lies
+The unlocked pairs are not marginal. Each slips at a beat of 31 to 136 MHz, its phase straying
+0.7 to 3.2 output periods from its mean over the 200. The pair nearest an edge, ff_cold code 2 at 4.36799 GHz, lies
 between the bisection's last unlocked (4.36661 GHz) and locked (4.36868 GHz) inputs and locks.
 Rerun alone for its trajectory, its phase against every third input edge moved by 4e-5 of an
 output period over the 200 periods, settling, at 0.10 ppm, as in the bench. The known-answer
@@ -204,8 +205,8 @@ either way, 0.4%), so its inner pairs lie half that span plus the swing from its
 3.87% here. The ILFD's range stands at -3.1 to -3.3% and +2.5 to +4.1% about 3 f_free at its trimmed
 code, and the plan's budget was +-3.7%. At tt the trimmed code misses by 0.05% low (4.3426 GHz
 against its edge 4.3446) and 0.2% high (4.6575 against 4.6482); with its range, code 4's pairs
-would pass at a swing of 2.0% or less. At ss_hot the top of the range is 1.4 points short of
-+3.87%.
+would pass at a swing of 2.0% or less, and at ff_cold code 2's at 2.2% or less. At ss_hot the
+top of the range is 1.4 points short of +3.87%.
 
 | # | What was tried | Figure | Run |
 |---|---|---|---|
@@ -214,9 +215,9 @@ would pass at a swing of 2.0% or less. At ss_hot the top of the range is 1.4 poi
 The levers are the ILFD's width, the trim's span and the closure's swing. A width of +-3.9% at
 every corner (about +1.4 points at the top at ss_hot, +0.4 at tt) would meet the row at 2.22%.
 A smaller swing helps only if row `closure_swing`'s limit is tightened, since the pairs are tested
-at that limit, and at ss_hot it would have to fall to 0.9% for code 6's range. A finer trim step narrows the
-span, but with three bits the bank's reach across the corners (two steps between tt and each
-outer corner, 4.6%) leaves little room. None of these was tried in this issue.
+at that limit, and at ss_hot it would have to fall to 0.9% for code 6's range. A finer trim step
+narrows the span, but with three bits the bank's reach across the corners (two steps between tt
+and each outer corner, 4.6%) leaves little room. None of these was tried in this issue.
 
 At the four crossings, on the same extracted layout (`python3 benches/crossings/crossings.py -j 1
 ilfd` on 9dd2ce0, which holds the same bench, one crossing at a time; `docs/crossings.md`), the
