@@ -380,9 +380,7 @@ def bench():
     swing = closure_swing()
     pairs = [(c, side, sequence.N * (lo * (1 - swing) if side == "low" else hi * (1 + swing)))
              for c, (lo, hi, _) in sorted(intervals.items()) for side in ("low", "high")]
-    for c in sorted(free):
-        if c not in intervals or free[c] is None:
-            continue
+    for c in sorted(intervals):
         lo, hi, fail = intervals[c]
         print(f"code {c}: picked for {lo / 1e6:.3f} to {hi / 1e6:.3f} MHz"
               + (" (with the fail flag)" if fail else ""), file=sys.stderr)
@@ -399,7 +397,8 @@ def bench():
     for (c, side, f), r in zip(pairs, results):
         failures += not r["ok"]
         lo, hi, _ = intervals[c]
-        print(f"pair code {c} {side}: {f / 1e9:.5f} GHz (30 x {(lo if side == 'low' else hi) / 1e6:.3f}"
+        print(f"pair code {c} {side}: {f / 1e9:.5f} GHz ({sequence.N} x "
+              f"{(lo if side == 'low' else hi) / 1e6:.3f}"
               f" MHz {'-' if side == 'low' else '+'} {100 * swing:.2f}%): "
               + ("locked" if r["ok"] else "unlocked")
               + f", slip {r['spread']:.4f} of a period, {r.get('ppm', float('nan')):.2f} ppm, "
