@@ -65,15 +65,18 @@ logic: reset-test
 RTL = rtl/sync2.sv rtl/reset_sync.sv rtl/gray_counter.sv rtl/activity.sv rtl/los_detect.sv \
       rtl/fb_count.sv rtl/seq.sv rtl/regs.sv rtl/ctrl.sv
 
+# the reference, in MHz, from its one source
+REF_MHZ = $(shell $(PY) -c 'import sys; sys.path.insert(0, "benches/lib"); import sequence; print(sequence.FREF / 1e6)')
+
 reset-test:
 	mkdir -p build
-	iverilog -g2012 -o build/reset_test.vvp $(RTL) tb/reset_test.sv
+	iverilog -g2012 -DREF_MHZ=$(REF_MHZ) -o build/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
 
 # Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
-# the three of the sign-off (docs/crossings.md)
-crossings:
+# the three of the sign-off, the ILFD as its extracted layout (docs/crossings.md)
+crossings: layout
 	$(PY) benches/crossings/crossings.py
 
 # Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread),
