@@ -174,8 +174,9 @@ Each pump pulse steps the voltage on C2 and shows as a saw of about 0.3% on the 
 At ss_hot and 153.3 MHz the mean over each feedback period peaks at +0.95% against +1.27% for one
 cycle. The swing falls within 0.1% in 80 to 550 ns, and the model's ILFD stays locked in every run.
 The model gives every code the range that bench `model` measures at the trimmed code, in percent.
-Bench `ilfd` tests the codes that the trim picks on the extracted layout across 2.22% (row
-`ilfd_trim_pairs`, not built yet), which lies above the largest swing measured here, 1.27%.
+Bench `ilfd` tests the codes that the trim picks on the extracted layout across the row's 2.22%
+(row `ilfd_trim_pairs`, missed at every corner on ba86424), which lies above the largest swing
+measured here, 1.27%. Those pairs were not tested across the measured swing.
 `docs/plots/closure_swing_ss_hot.png` draws the ss_hot runs.
 
 ## Jitter by source
