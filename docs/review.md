@@ -98,3 +98,17 @@ injection and the blocks' junctions and ratings; their results are below.
 | F3 the VCO's memory in the loop gain | rows `bandwidth`, `phase_margin` with the memory fitted at each corner (bench `model`) | Bench `model` fits the memory at each corner from a 50 mV step of the VCO deck (`vco.memory`: 0.94 at once and about 70 to 90 ns, alike at tt and ss_hot) and the budget takes it, with the VCO's gain through the filter and the ILFD's lag, into the loop gain: bandwidth 2.49 / 3.30 / 2.30 MHz, phase margin 62.0 / 58.5 / 62.0 deg at tt / ss_hot / ff_cold (model estimate, clean-clone run on dc2601d), met after the filter's retune (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF; with 9.0 kohm and 29.5 pF the bandwidth read 1.95 MHz at ff_cold) |
 | F4 the device-voltage rule fails by construction | rows `device_v_BENCH` (abs(V_GS), abs(V_GD), abs(V_DS) at most 1.98 V) and `junction_v_BENCH` (a junction's reverse bias within the kit's 5.0 V) on the peak that every transistor bench but loop and model prints (`benches/lib/device_voltage.py`) | Met after mends in bias (its start-up kicks, 134 and 77 fF), pfd at tt and ss_hot (the reset device at vdd, 9 fF at the dynamic nodes), the VCO (the top varactor tap at 0.89 vdd) and the CML buffer. Still over 1.98 V and pending: pfd at ff_cold (2.038 V), div2, div4, div5 and align (2.03 to 2.31 V, clock feedthrough at the TSPC and flip-flop nodes in operation). Loop and model print none. Figures: the CI run in the README |
 | F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | Scenario `los_close` of the logic bench, with `align` freeing the held dividers after 16 ILFD cycles of a still reference: `los` set, the dividers running while it is set, cleared after the return, restart at the trim and lock, 0 failures (`signoff sim signoff/hagli.toml logic` on commit 8109752, as under E13); met |
+
+## The G and H findings on the ILFD, the closure, the jitter and the reference
+
+Findings G1, G2 and H1 (the device-voltage rule over the runs in operation, and its sustained
+form) belong to the dividers' device-voltage work; rows `device_vs_*` stand on `signoff/pending`
+as not built until then.
+
+| Finding | Guard (test or run) | Latest result |
+|---|---|---|
+| G3 the ILFD rows test one code only | row `ilfd_trim_pairs` (`ilfd.trim_pair_failures`): each code that the trim picks over 146.7-153.3 MHz, from the trim-state frequencies of the same run and the logic's own search on both outcomes of every count, tested by the 200-period lock test at 30 times its lowest reference less 2.22% and its highest plus 2.22%, on the extracted layout | Missed at every corner: 4 of 6 pairs fail at tt, 4 of 6 at ss_hot, 1 of 8 at ff_cold (`signoff sim signoff/hagli.toml ilfd` on ba86424), each the pair that faces the neighbouring code, 3.35 to 3.87% from three times its code's trim-state frequency, at beats of 31 to 136 MHz. The row needs about +-3.9% at every corner; the range stands at -3.1 to -3.3% and +2.5 to +4.1%. Listed with each pair in `signoff/pending`; the arithmetic and attempt 10 in `docs/attempts/ilfd_lock_range.md` |
+| G4 no slow Adler drift among the lock test's known answers | `tests/test_ilfd_lock.py`: Adler trajectories 1e-3 of the range outside an edge (must fail) and inside it (must pass once settled) | Both pass as required: outside, the test fails in every window, at least 29 ppm where the phase lingers |
+| H2 the trim pairs tested static points only; the closure's swing | rows `ilfd_trim_pairs` (pairs across 2.22%) and `closure_swing` (`model.closure_swing_pct`: the largest deviation of one VCO cycle from 30 x fref after align's release in the model's runs from power-up at 146.7, 150 and 153.3 MHz) | `closure_swing` met: 0.81 / 1.27 / 0.78% at tt / ss_hot / ff_cold (`signoff sim signoff/hagli.toml model` on de70482, model estimate), the smallest margin to the model ILFD's range 1.63% (ss_hot, 150 MHz); the pairs at 2.22% as under G3. Code 7's low edge at ss_hot, which the review had not measured, fails at 4.4615 GHz (-3.72%) |
+| G10 jitter rose with the detector's junctions, cause unnamed | bench `model` prints each source's integrated jitter; runs on 9360f8c, ea615bd and de70482 at three corners (datasheet, "Jitter by source") | The pump's term makes 98 to 100% of the rise (0.373 to 0.465 ps at tt), through the detector's longer reset (225 to 308 ps at tt) and the pump's noise peak moving down towards the bandwidth; the junction areas made 70 to 82% of the rise, the reset device's move and 9 fF (577444c) the rest |
+| G11 the reference typed in beyond one source | `tests/test_reference.py` fails on a typed-in reference frequency, period or multiple outside `benches/lib/sequence.py`, with known answers for its own matcher; every deck takes `fref` from its script (`spice.deck`), the model's parameters take `ref_mhz` from `sequence.FREF` | Benches align, pfd and pump at tt gave the same figures before and after the change (0fb9fec against 7305092); the test passes on the merged tree with bench loop's decks converted |
