@@ -1,7 +1,7 @@
 """The loop model against the transistor loop: the model's closed-loop response from the
 transistors' start, both reduced to one row a feedback edge (vctrl's mean over the reference
 period before it and the phase error at the detector), and the peak, peak time and settling
-time of each response."""
+time of each response, its final value from an exponential fitted to its tail."""
 import math
 import os
 import re
@@ -11,13 +11,16 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path[:0] = [os.path.join(ROOT, "model"), os.path.join(ROOT, "benches", "lib")]
 import fit  # noqa: E402
+import sequence  # noqa: E402
 
-T_REF = 1 / 150e6
+T_REF = 1 / sequence.FREF
 BAND = 0.02         # settled: within 2% of the step's initial deviation
 BAND_NEAR = 0.01    # or 1% where an extremum of either response lies near 2%
 NEAR = 0.005        # within half a point
+TAIL = 0.5          # the tail: the record's last half
+CHECK_S = 3e-6      # the model's own record, for the method's check beside the comparison
 MODEL_STEP_NS = 0.02  # the model's trace step: its pump pulses are 0.2 ns wide
 # model/sim.py's names for the closed case's start
 START_NAMES = {"band": "closed_band", "code": "closed_code", "vctrl0": "closed_vctrl0_v",
@@ -27,6 +30,11 @@ START_NAMES = {"band": "closed_band", "code": "closed_code", "vctrl0": "closed_v
 
 class CompareError(Exception):
     """A trace or a run that cannot give the figures."""
+
+
+class Unsettled(CompareError):
+    """The one case that leaves a step without a figure: a response still out of its band at
+    the record's end whose tail does not decay, so that no settling time can be extrapolated."""
 
 
 def read_columns(path, ncol):
@@ -66,11 +74,12 @@ def model_vctrl(p, band, f):
     return p["cp_hold_v"] + dv
 
 
-def closed_traces(params, start, out_dir, tstop):
-    """Run `model/sim.py --case closed` from the start and return one row a feedback edge:
-    (t_s from the first reference edge, vctrl's mean over the reference period before the edge,
-    the phase error). start: band, code, phase_err_s (feedback after reference > 0), and
-    vctrl0_v or f_vco_hz (the model's VCO then starts at that frequency)."""
+def closed_run(params, start, out_dir, tstop):
+    """Run `model/sim.py --case closed` from the start for tstop after its first reference
+    edge. start: band, code, phase_err_s (feedback after reference > 0), and vctrl0_v or
+    f_vco_hz (the model's VCO then starts at that frequency). Returns a dict: t, v (vctrl every
+    MODEL_STEP_NS from the first reference edge), tf, err (one row a feedback edge, the first
+    one before the reference's where the start's error is negative) and v0."""
     p = fit.read_params(params)
     v0 = start.get("vctrl0_v")
     if "f_vco_hz" in start:
@@ -93,7 +102,7 @@ def closed_traces(params, start, out_dir, tstop):
                            f"{(r.stderr or r.stdout).strip()[-300:]}")
     t, v, _ = read_closed(os.path.join(out_dir, "closed.txt"))
     tf, err = read_columns(os.path.join(out_dir, "closed_fb.txt"), 2)
-    return per_edge(t, v, tf, err), v0
+    return {"t": t, "v": v, "tf": tf, "err": err, "v0": v0}
 
 
 def per_edge(t, v, tf, err, t_ref=T_REF):
@@ -107,6 +116,92 @@ def per_edge(t, v, tf, err, t_ref=T_REF):
     return tf, vm, err
 
 
+def window_mean(t, x, t0, t1):
+    """The exact mean of a sampled x over t0 to t1, inside the record."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise CompareError(f"the window {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns lies outside the "
+                           f"record {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns")
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
+    return float((np.interp(t1, t, q) - np.interp(t0, t, q)) / (t1 - t0))
+
+
+def error_at(tf, err, k, t_ref=T_REF):
+    """The phase error of the feedback edge of the k-th reference edge after the first (the edge
+    within half a period of k t_ref, t from the first reference edge)."""
+    near = np.nonzero(np.abs(np.asarray(tf) - k * t_ref) < t_ref / 2)[0]
+    if len(near) != 1:
+        raise CompareError(f"{len(near)} feedback edges within half a period of reference "
+                           f"edge {k}")
+    return float(err[near[0]])
+
+
+def correction(model, err_tr, dv_tr, cycles, limit=0.3):
+    """The first cycles on transistors against the model run from the same start: the phase
+    error's shrink over cycles reference periods (its first value less the one cycles later,
+    towards zero > 0) and the change of vctrl's mean from the period before the first reference
+    edge (the release's, before which the detector is idle) to the one after it. model:
+    closed_run's dict; err_tr: the transistors' errors, one a reference cycle from the first;
+    dv_tr: their vctrl change. Returns the figures and ok: 1 when vctrl moves the way that
+    shrinks the error and both lie within limit of the model's."""
+    if len(err_tr) < cycles + 1:
+        raise CompareError(f"{len(err_tr)} phase errors, {cycles + 1} needed")
+    e0 = float(err_tr[0])
+    sign = math.copysign(1.0, e0)
+    shrink_tr = (e0 - float(err_tr[cycles])) * sign
+    em0 = error_at(model["tf"], model["err"], 0)
+    shrink_m = (em0 - error_at(model["tf"], model["err"], cycles)) * sign
+    dv_m = window_mean(model["t"], model["v"], 0.0, T_REF) - model["v"][0]
+    if not (shrink_m > 0 and dv_m * sign > 0):
+        raise CompareError(f"the model itself does not correct: shrink {shrink_m * 1e12:.1f} ps, "
+                           f"vctrl {dv_m * 1e3:+.2f} mV")
+    shrink_ratio = shrink_tr / shrink_m
+    dv_ratio = dv_tr / dv_m
+    ok = (dv_tr * sign > 0 and abs(shrink_ratio - 1) <= limit and abs(dv_ratio - 1) <= limit)
+    return {"corr_err0_tr_ps": e0 * 1e12, "corr_err0_model_ps": em0 * 1e12,
+            "corr_shrink_tr_ps": shrink_tr * 1e12, "corr_shrink_model_ps": shrink_m * 1e12,
+            "corr_shrink_ratio": shrink_ratio, "corr_vctrl_step_tr_mv": dv_tr * 1e3,
+            "corr_vctrl_step_model_mv": dv_m * 1e3, "corr_vctrl_ratio": dv_ratio,
+            "correction_ok": float(ok)}
+
+
+def tail_fit(t, x, t_from):
+    """final + a exp(-(t - t_from) / tau) fitted to x over t >= t_from, least squares: for each
+    tau the two linear terms exactly, tau by a search on a log grid refined by golden section.
+    Returns (final, a, tau, rms residual); tau is inf where the tail does not decay within
+    twenty of its spans (a straight line then fits as well)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    w = t >= t_from
+    tt, xx = t[w] - t_from, x[w]
+    if len(tt) < 8:
+        raise CompareError(f"{len(tt)} points in the tail: too few for its fit")
+    span = tt[-1]
+
+    def solve(tau):
+        a = np.column_stack([np.ones_like(tt), np.exp(-tt / tau)])
+        coef, *_ = np.linalg.lstsq(a, xx, rcond=None)
+        r = xx - a @ coef
+        return float(np.sqrt(np.mean(r * r))), coef
+
+    grid = np.logspace(math.log10(span / 200), math.log10(span * 20), 60)
+    res = [solve(tau)[0] for tau in grid]
+    k = int(np.argmin(res))
+    if k == len(grid) - 1:
+        rms, (final, a) = solve(grid[-1])
+        return float(final), float(a), math.inf, rms
+    lo, hi = math.log(grid[max(k - 1, 0)]), math.log(grid[k + 1])
+    g = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        m1, m2 = hi - g * (hi - lo), lo + g * (hi - lo)
+        if solve(math.exp(m1))[0] < solve(math.exp(m2))[0]:
+            hi = m2
+        else:
+            lo = m1
+    tau = math.exp((lo + hi) / 2)
+    rms, (final, a) = solve(tau)
+    return float(final), float(a), tau, rms
+
+
 def extrema(t, dev):
     """The signed extremum of each stretch between the deviation's zero crossings, in order."""
     s = np.sign(dev)
@@ -116,14 +211,16 @@ def extrema(t, dev):
 
 def response_figures(t, x, size, band):
     """Peak (signed deviation from the final value) and its time, interpolated, and the settling
-    time: the time, interpolated, after which |x - final| stays within band x size. The final value is the mean
-    of the record's last tenth, which the response must reach before."""
+    time: the time, interpolated, after which |x - final| stays within band x size. The final
+    value is that of an exponential fitted to the record's last half (tail_fit, its residual
+    returned); a response still out of the band at the record's end settles where that fit
+    enters it, labelled extrapolated (Unsettled where the tail does not decay)."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
     if len(t) < 10 or t[-1] - t[0] < 10 * T_REF:
         raise CompareError("a trace shorter than ten reference periods")
-    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
-    final = float(np.mean(x[tail]))
+    t_from = t[-1] - TAIL * (t[-1] - t[0])
+    final, a, tau, rms = tail_fit(t, x, t_from)
     dev = x - final
     k = int(np.argmax(np.abs(dev)))
     if abs(dev[k]) <= 1e-9 * np.max(np.abs(x)):
@@ -138,24 +235,29 @@ def response_figures(t, x, size, band):
             k = int(other[np.argmax(np.abs(dev[other]))])
     lim = band * abs(size)
     out = np.nonzero(np.abs(dev) > lim)[0]
+    extrapolated = False
     if not len(out):
         settle = 0.0
-    else:
+    elif out[-1] + 1 < len(t):
         j = int(out[-1])
-        if j + 1 >= len(t) or tail[j]:
-            raise CompareError(f"the response has not settled within {band * 100:g}% before "
-                               "the record's last tenth")
-        a, b = abs(dev[j]), abs(dev[j + 1])
-        settle = float(t[j] + (a - lim) / (a - b) * (t[j + 1] - t[j]))
+        d0, d1 = abs(dev[j]), abs(dev[j + 1])
+        settle = float(t[j] + (d0 - lim) / (d0 - d1) * (t[j + 1] - t[j]))
+    else:
+        if not math.isfinite(tau) or abs(a) * math.exp(-(t[-1] - t_from) / tau) <= 0:
+            raise Unsettled(f"out of its {band * 100:g}% band at the record's end and its tail "
+                            "does not decay")
+        extrapolated = True
+        settle = max(float(t[-1]), t_from + tau * math.log(abs(a) / lim))
     peak, t_peak = float(dev[k]), float(t[k])
     if 0 < k < len(t) - 1:
         # the parabola through the largest sample and its neighbours: rows come a reference
         # period apart, coarse against a peak some four periods after the step
-        a, b, c = np.polyfit(t[k - 1:k + 2] - t[k], dev[k - 1:k + 2], 2)
-        if a * peak < 0:
-            t_peak = float(t[k] - b / (2 * a))
-            peak = float(c - b * b / (4 * a))
-    return {"peak": peak, "peak_time": t_peak, "settle_time": settle, "final": final}
+        pa, pb, pc = np.polyfit(t[k - 1:k + 2] - t[k], dev[k - 1:k + 2], 2)
+        if pa * peak < 0:
+            t_peak = float(t[k] - pb / (2 * pa))
+            peak = float(pc - pb * pb / (4 * pa))
+    return {"peak": peak, "peak_time": t_peak, "settle_time": settle, "final": final,
+            "extrapolated": extrapolated, "tail_tau": tau, "tail_rms": rms}
 
 
 def initial_deviation(x, final, peak):
@@ -177,9 +279,9 @@ def settle_band(model, transistor, size):
 
 
 def compare_responses(model, transistor):
-    """Figures of one response (t, x) of the model and of the transistors, on the same band:
-    the transistors' initial deviation sets its size. Returns (error %, band, model's,
-    transistors')."""
+    """Figures of one response (t, x) of the model and of the transistors, on the same record,
+    sampling, fit and band: the transistors' initial deviation sets its size. Returns (error %,
+    band, model's, transistors')."""
     pre = {}
     for name, (t, x) in (("model", model), ("tr", transistor)):
         f = response_figures(t, x, 1.0, 1e9)
@@ -203,21 +305,29 @@ def compare_responses(model, transistor):
     return max(errs), band, a, b
 
 
-def step_error(kind, params_path, start, traces_path, out_dir):
+def step_error(kind, params_path, start, traces_path, out_dir, model=None):
     """The model's response against the transistors' for one step (kind: phase_step or
-    freq_step): the model run from the transistors' start (closed_traces), both read one row a
-    feedback edge from the first reference edge. traces_path: the bench's traces (t_s vctrl_v
-    phase_err_s, one row a feedback edge, t from any origin). Returns figures named
-    KIND_..., the largest error first."""
+    freq_step): the model run from the transistors' start (closed_run, or its dict given as
+    model) for CHECK_S, read one row a feedback edge from the first reference edge and cut to
+    the transistors' record. traces_path: the bench's traces (t_s vctrl_v phase_err_s, one row a
+    feedback edge, t from any origin). Beside each figure, the model's settling time on its own
+    CHECK_S record, the method's check. Returns figures named KIND_..., the largest error
+    first."""
     t, v, e = read_closed(traces_path)
     # the first reference edge: the one nearest the first feedback edge
     t = t - (t[0] - e[0])
-    (tm, vm, em), v0 = closed_traces(params_path, start, os.path.join(out_dir, kind), t[-1])
-    tm_keep = tm <= t[-1] + T_REF / 2
-    tm, vm, em = tm[tm_keep], vm[tm_keep], em[tm_keep]
-    out = {f"{kind}_model_vctrl0_v": v0}
+    if model is None:
+        model = closed_run(params_path, start, os.path.join(out_dir, kind), max(t[-1], CHECK_S))
+    if model["t"][-1] < max(t[-1], CHECK_S) - T_REF:
+        raise CompareError(f"the model's record ends at {model['t'][-1] * 1e6:.3f} us")
+    tm_all, vm_all, em_all = per_edge(model["t"], model["v"], model["tf"], model["err"])
+    long_ = tm_all <= CHECK_S
+    keep = tm_all <= t[-1] + T_REF / 2
+    tm, vm, em = tm_all[keep], vm_all[keep], em_all[keep]
+    out = {f"{kind}_model_vctrl0_v": model["v0"]}
     errs = []
-    for name, unit, scale, xm, xt in (("vctrl", "mv", 1e3, vm, v), ("err", "ps", 1e12, em, e)):
+    for name, unit, scale, xm, xt, xl in (("vctrl", "mv", 1e3, vm, v, vm_all),
+                                          ("err", "ps", 1e12, em, e, em_all)):
         err, band, a, b = compare_responses((tm, xm), (t, xt))
         errs.append(err)
         out[f"{kind}_{name}_err_pct"] = err
@@ -227,6 +337,15 @@ def step_error(kind, params_path, start, traces_path, out_dir):
             out[f"{kind}_{name}_{src}_peak_{unit}"] = x["peak"] * scale
             out[f"{kind}_{name}_{src}_peak_time_ns"] = x["peak_time"] * 1e9
             out[f"{kind}_{name}_{src}_settle_ns"] = x["settle_time"] * 1e9
+            out[f"{kind}_{name}_{src}_settle_extrapolated"] = float(x["extrapolated"])
+            out[f"{kind}_{name}_{src}_final_{unit}"] = x["final"] * scale
+            out[f"{kind}_{name}_{src}_tail_rms_{unit}"] = x["tail_rms"] * scale
+            out[f"{kind}_{name}_{src}_tail_tau_ns"] = x["tail_tau"] * 1e9
+        # the method's check: the model's own settling time on its whole record, same size and band
+        c = response_figures(tm_all[long_], xl[long_], a["size"], band)
+        out[f"{kind}_{name}_model_check_settle_ns"] = c["settle_time"] * 1e9
+        out[f"{kind}_{name}_model_check_extrapolated"] = float(c["extrapolated"])
+        out[f"{kind}_{name}_model_check_record_us"] = float(tm_all[long_][-1]) * 1e6
     np.savetxt(os.path.join(out_dir, f"{kind}_model_traces.txt"), np.column_stack([tm, vm, em]),
                header="t_s vctrl_v phase_err_s, one row a feedback edge")
     return dict({f"{kind}_err_pct": max(errs)}, **out)
@@ -256,7 +375,7 @@ def loop_params(path, band, code, f0, k1, k2, icp, r, c1, c2, f_trim, f_lo, f_hi
               "ilfd_lag_ns": fit.ilfd_lag(f_lo, f_hi) * 1e9,
               "cp_icp_ua": icp * 1e6, "cp_mismatch_pct": 0.0,
               "lpf_r_kohm": r / 1e3, "lpf_c1_pf": c1 * 1e12, "lpf_c2_pf": c2 * 1e12,
-              "closed_band": band, "closed_code": code})
+              "closed_band": band, "closed_code": code, "ref_mhz": sequence.FREF / 1e6})
     fit.write_params(path, p, ["loop model parameters for the step comparison, from the loop "
                                "bench's own measurements at its corner"])
     return p

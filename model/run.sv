@@ -149,7 +149,8 @@ module run;
     if (fd_fb == 0) $fatal(1, "cannot write %s/closed_fb.txt", out);
     $fdisplay(fd_fb, "# t_s phase_err_s, one row a feedback edge");
     pe = err;
-    #(t_first - $realtime);
+    // the feedback's edges from here, so that a first edge before the reference's (err < 0) is
+    // written too
     fork
       forever begin
         @(posedge dut.fb);
@@ -158,6 +159,7 @@ module run;
         $fdisplay(fd_fb, "%.9e %.6e", ($realtime - t_first) * 1e-9, pe * 1e-9);
       end
     join_none
+    #(t_first - $realtime);
     while ($realtime < t_first + t_stop) begin
       $fdisplay(fd, "%.6e %.6f %.6e", ($realtime - t_first) * 1e-9, dut.vctrl, pe * 1e-9);
       #(step);

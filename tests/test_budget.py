@@ -354,9 +354,12 @@ def test_response_figures_garbled(tmp_path):
         compare.response_figures(t, np.full_like(t, 0.85), 0.1, 0.02)
     with pytest.raises(CompareError):
         compare.response_figures(t[:5], t[:5], 0.1, 0.02)
-    # still moving in the record's last tenth: not settled
-    with pytest.raises(CompareError):
-        compare.response_figures(t, 0.85 + 0.1 * np.exp(-t / 400e-9), 0.1, 0.005)
+    # still moving at the record's end: settled where its tail's fit enters the band, labelled
+    f = compare.response_figures(t, 0.85 + 0.1 * np.exp(-t / 400e-9), 0.1, 0.005)
+    assert f["extrapolated"] and f["settle_time"] == pytest.approx(400e-9 * math.log(200), rel=1e-3)
+    # a tail that does not decay gives no settling time
+    with pytest.raises(compare.Unsettled):
+        compare.response_figures(t, 0.85 + 0.1 * t / 1e-6, 0.1, 0.005)
     p = tmp_path / "closed.txt"
     p.write_text("t_s vctrl_v phase_err_s\n0 0.8 0\n1e-9 0.8\n")
     with pytest.raises(CompareError):
@@ -386,7 +389,8 @@ def test_step_error_model_against_itself(tmp_path):
                         r=9.03e3, c1=29.4e-12, c2=0.99e-12, f_trim=1.5e9, f_lo=4.40e9,
                         f_hi=4.61e9, memory={"frac_fast": 0.945, "tau_s": 87.5e-9})
     start = dict(band=7, code=4, f_vco_hz=4.5e9, phase_err_s=0.5e-9)
-    (t, v, e), _ = compare.closed_traces(params, start, str(tmp_path / "ref"), 0.8e-6)
+    m = compare.closed_run(params, start, str(tmp_path / "ref"), 0.8e-6)
+    t, v, e = compare.per_edge(m["t"], m["v"], m["tf"], m["err"])
     tr = tmp_path / "phase_step_traces.txt"
     np.savetxt(tr, np.column_stack([t + 1.234e-6, v, e]), header="t_s vctrl_v phase_err_s")
     got = compare.step_error("phase_step", params, start, str(tr), str(tmp_path / "out"))

@@ -38,15 +38,17 @@ SETTLE_S = 2.3e-6            # settling run: 1.3 us from a 0.5 ns start, then th
 LOCK_WINDOW_S = 1e-6
 REF_HALF_EDGE = 25e-12       # the behavioural reference crosses vdd/2 half its 50 ps edge late
 TREF0 = 1e-9                 # the transistor deck's first reference edge
-NBEFORE = 7                  # reference edges up to the one that arms align, just after 38 ns
-FIRST_RUN_S = 49.5e-9        # the feedback's first edge comes near the 8th reference edge
+NBEFORE = 7                  # reference edges up to the one that arms align
+FIRST_RUN_S = TREF0 + (NBEFORE + 0.275) * T_REF   # past the feedback's first edge, near the
+                                                  # 8th reference edge (49.5 ns at 150 MHz)
 MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
 CYCLES = 10                  # reference cycles that show the count and the correction
 STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
                              # to its band in 0.44 to 0.66 us at the three corners of 1 us runs
 TARM_S = 5e-9                # settling run: the reference's edge that arms align
 FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after its release
-VCO_FIT_PCT = 0.02
+VCO_FIT_PCT = 0.02           # the behavioural oscillator against the curve it was given
+PP_WINDOW_S = (1.0e-6, 2.0e-6)  # lock_settled: after the release in the settling run
 FREQ_STEP_V = 0.05
 POWER_CYCLES = 40
 KLU = ".option method=trap klu"            # the power row's reference periods, at the phase step's end
@@ -100,7 +102,8 @@ def hagli_deck(tag, **params):
     """Bench deck loop.sp on the corner's cells, blocks/hagli.spice after them, its files named
     after tag."""
     netlist = f".include {spice.env('SIGNOFF_NETLIST')}"
-    text = spice.deck("loop", tmax=TMAX, tref0=TREF0, nbefore=NBEFORE, **params)
+    text = spice.deck("loop", fref=f"{FREF:.9g}", tmax=TMAX, tref0=TREF0, nbefore=NBEFORE,
+                      **params)
     if netlist not in text:
         raise measure.MeasureError("the loop deck does not include the corner's netlist")
     text = text.replace(netlist, f"{netlist}\n.include {spice.ROOT}/blocks/hagli.spice", 1)
@@ -184,15 +187,13 @@ def first_run(name, band, code, vctrl0, folder=None):
             "sim_s": FIRST_RUN_S}
 
 
-def transistor_starts(tag, band, code, vctrl0, kvco, other=None, offset=0.0):
+def transistor_starts(tag, band, code, vctrl0, kvco, other, offset):
     """The whole deck's start for tag: vctrl0 corrected by Kvco until the VCO runs within 0.05%
     of N x FREF, in two more runs at most (the deck's VCO runs off the vco bench's curve by a few
-    tenths of a percent). With other, the start of a second step offset volts above it, run
-    beside each correction (and after the first run where that needs none). Returns the two
-    starts (the second None without other) and the time simulated."""
+    tenths of a percent), and the start of the second step, other, offset volts above it, each
+    of its runs beside the first's. Returns the two starts and the time simulated."""
     tried, sim_s = [], 0.0
-    with spice.pool(2) as pool:
-        beside = None
+    with spice.pool(1) as pool:
         for k in range(3):
             if k:
                 # the deck's own slope once two runs give it (a secant), the bench's before
@@ -202,24 +203,14 @@ def transistor_starts(tag, band, code, vctrl0, kvco, other=None, offset=0.0):
                 vctrl0 += (N * FREF - tried[-1]["f_vco"]) / kvco
                 if not WINDOW[0] <= vctrl0 <= WINDOW[2]:
                     raise measure.MeasureError(
-                        f"{tag}: the VCO runs {tried[-1]['f_vco'] / 1e9:.4f} GHz; 4.5 GHz would "
-                        f"need vctrl {vctrl0:.3f} V, outside the window")
-                if other:
-                    beside = pool.submit(first_run, f"{other}_first{k}", band, code,
-                                         vctrl0 + offset)
+                        f"{tag}: the VCO runs {tried[-1]['f_vco'] / 1e9:.4f} GHz; {N} x fref "
+                        f"would need vctrl {vctrl0:.3f} V, outside the window")
+            beside = pool.submit(first_run, f"{other}_first{k}", band, code, vctrl0 + offset)
             tried.append(first_run(f"{tag}_first{k}", band, code, vctrl0))
-            sim_s += FIRST_RUN_S
+            second = beside.result()
+            sim_s += 2 * FIRST_RUN_S
             if abs(tried[-1]["f_vco"] / (N * FREF) - 1) < 5e-4:
                 break
-            if beside is not None:
-                beside.result()
-                sim_s += FIRST_RUN_S
-                beside = None
-        second = None
-        if other:
-            second = (beside.result() if beside is not None
-                      else first_run(f"{other}_first{k}", band, code, vctrl0 + offset))
-            sim_s += FIRST_RUN_S
     return tried[-1], second, sim_s
 
 
@@ -255,7 +246,13 @@ def step_run(d, tag, t_ref, span_s):
         raise measure.MeasureError(f"{tag}: {len(fb_up)} feedback edges in "
                                    f"{span_s * 1e9:.0f} ns")
     to, (tp, tn, clk) = measure.read_wrdata(os.path.join(d, f"{tag}_osc.txt"), 3)
+    tp_, (_, _, rst_n) = measure.read_wrdata(os.path.join(d, f"{tag}_pump.txt"), 3)
+    rel = measure.crossings(tp_, rst_n, vdd / 2)
+    if len(rel) != 1 or not t_ref - T_REF < rel[0] < t_ref:
+        raise measure.MeasureError(f"{tag}: {len(rel)} releases, not one in the reference period "
+                                   "before the first compared edge")
     return {"t": t, "vctrl": vctrl, "idd": -idd, "ref_up": ref_up, "fb_up": fb_up,
+            "t_rel": float(rel[0]),
             "vco_up": measure.crossings(to, tp - tn, 0.0),
             "clk_up": measure.crossings(to, clk, vdd / 2)}
 
@@ -304,11 +301,14 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     """The settling run on hagli with the oscillator and the dividers behavioural
     (benches/loop/behav.spice) and bias, pfd, cp, lpf and align in transistors. The oscillator
     takes the band's curve from fit and is checked free-running against it; the dividers take
-    their clock-to-q from one closure of bench align's deck on transistors at this corner. A first
+    their clock-to-q from one closure of bench align's deck on transistors at this corner; the
+    oscillator loads vctrl with the varactors' capacitance and its ILFD carries the lag, both
+    from fit (measured at this corner). A first
     run finds the feedback's first edge after align's release; the run proper moves the
     reference's edges after the arming one so that the first of them comes start_err before it.
-    Prints the oscillator's error, the delays and the CPU time; returns t, fb, ref, vctrl, supply
-    current, the reference's first edge after arming, the end, and the time simulated."""
+    Prints the oscillator's error against its own curve, the delays and the CPU time; returns t,
+    fb, ref, vctrl, supply current, the reference's first edge after arming, the end, the
+    release and the time simulated."""
     vdd = spice.corner()["vdd"]
     d = os.path.join(spice.workdir(), tag)
     os.makedirs(d, exist_ok=True)
@@ -321,10 +321,12 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     div2_s = clock_to_q(t, clk, clk750, vdd)
     div5_s = clock_to_q(t, clk750, fb, vdd)
     sim_s = t[-1]
-    model = dict(vco_f0=fit["vco_f0"], vco_k1=fit["vco_k1"], vco_k2=fit["vco_k2"],
+    model = dict(fref=f"{FREF:.9g}", vco_f0=fit["vco_f0"], vco_k1=fit["vco_k1"],
+                 vco_k2=fit["vco_k2"], vco_cvar=fit["vco_cvar"], ilfd_lag=fit["ilfd_lag"],
                  div2_delay=f"{div2_s:.5e}", div5_delay=f"{div5_s:.5e}")
 
-    # the oscillator free-running at vctrl0 against its fit, the delays as set
+    # the behavioural oscillator free-running at vctrl0 against the curve it was given: a check
+    # of its code and its lag's start, not of the curve, and the delays as set
     spice.run("osc_free", loop_swap.deck("osc_free", d, dict(model, vctrl0=f"{vctrl0:.4f}")), d)
     t, (clk, clk750, fb) = measure.read_wrdata(os.path.join(d, "osc_free.txt"), 3)
     f0, k1, k2 = (float(fit[k]) for k in ("vco_f0", "vco_k1", "vco_k2"))
@@ -335,12 +337,12 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     delay_err = max(abs(clock_to_q(t, clk, clk750, vdd) - div2_s),
                     abs(clock_to_q(t, clk750, fb, vdd) - div5_s))
     sim_s += t[-1]
-    print(f"settle_vco_err_pct = {vco_err_pct:.6g}")
+    print(f"settle_osc_vs_curve_pct = {vco_err_pct:.6g}")
     print(f"settle_div2_ps = {div2_s * 1e12:.6g}")
     print(f"settle_div5_ps = {div5_s * 1e12:.6g}")
     if vco_err_pct > VCO_FIT_PCT:
         raise measure.MeasureError(f"{tag}: the behavioural oscillator runs {vco_err_pct:.4f}% "
-                                   f"off its fit at {vctrl0:.4f} V")
+                                   f"off the curve it was given at {vctrl0:.4f} V")
     if delay_err > 1e-12:
         raise measure.MeasureError(f"{tag}: the behavioural dividers' delays are "
                                    f"{delay_err * 1e12:.2f} ps off those measured")
@@ -368,8 +370,12 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     tend = tref0 + SETTLE_S
     spice.run("settle", loop_swap.deck("loop_behav", d, dict(
         params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d)
-    t, (fb, ref, vctrl, isup, _, _, _) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
+    t, (fb, ref, vctrl, isup, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
     sim_s += tend
+    rel = measure.crossings(t, rst_n, vdd / 2)
+    if len(rel) != 1 or not TARM_S < rel[0] < tref0:
+        raise measure.MeasureError(f"{tag}: {len(rel)} releases before the first compared "
+                                   "reference edge in the settling run")
     fb_up = measure.crossings(t, fb, vdd / 2)
     ref_up = measure.crossings(t, ref, vdd / 2)
     err0 = fb_up[0] - ref_up[ref_up > tref0][0]
@@ -378,7 +384,53 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
                                    f"{start_err * 1e9:+.4f} ns")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"settle_cpu_s = {(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.6g}")
-    return t, fb, ref, vctrl, -isup, tref0, tend, sim_s
+    return t, fb, ref, vctrl, -isup, tref0, tend, float(rel[0]), sim_s
+
+
+def trim_step():
+    """The ILFD trim as the sequencer makes it: the code, its counts and its trim-state
+    frequency."""
+    f_trim = {}
+
+    def free_freq(k):
+        f_trim[k] = ilfd.ilfd_free_freq(k, f"trim_code{k}")
+        return f_trim[k]
+
+    code, counts, fail = sequence.trim_ilfd(free_freq)
+    if fail:
+        raise measure.MeasureError(f"ILFD trim failed: counts {counts}")
+    return code, counts, f_trim[code]
+
+
+def band_step():
+    """The band search as the sequencer makes it, then the band's tuning fit."""
+    band, counts, fail = sequence.search_band(
+        lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
+    if fail:
+        raise measure.MeasureError(f"band search failed: counts {counts}")
+    return band, counts, tuning_fit(band)
+
+
+def phase_pp(tf, err, t_from, t_to):
+    """Peak-to-peak phase error over the feedback edges from t_from to t_to, one a reference
+    cycle; the window must lie in the record and hold every cycle."""
+    tf = np.asarray(tf, float)
+    w = (tf >= t_from) & (tf <= t_to)
+    need = math.floor((t_to - t_from) * FREF) - 1
+    if tf[-1] < t_to or np.count_nonzero(w) < need or np.any(np.diff(tf[w]) > 1.5 * T_REF):
+        raise measure.MeasureError(f"{np.count_nonzero(w)} feedback edges from "
+                                   f"{t_from * 1e6:.3f} to {t_to * 1e6:.3f} us, {need} needed")
+    e = np.asarray(err, float)[w]
+    return float(np.max(e) - np.min(e))
+
+
+def model_run(p_path, start, folder):
+    """The model's closed case from a start, long enough for the steps and the method's
+    check; any failure fails the bench."""
+    try:
+        return compare.closed_run(p_path, start, folder, max(STEP_S, compare.CHECK_S))
+    except compare.CompareError as e:
+        raise measure.MeasureError(f"the model's run: {e}")
 
 
 def run():
@@ -386,32 +438,21 @@ def run():
     vdd = c["vdd"]
     figs = {}
 
-    f_trim = {}
-
-    def free_freq(k):
-        f_trim[k] = ilfd.ilfd_free_freq(k, f"trim_code{k}")
-        return f_trim[k]
-
-    code, code_counts, trim_fail = sequence.trim_ilfd(free_freq)
-    if trim_fail:
-        raise measure.MeasureError(f"ILFD trim failed: counts {code_counts}")
-    f_free = f_trim[code]
-    band, band_counts, band_fail = sequence.search_band(
-        lambda b: vco_freq(b, sequence.HOLD_V, f"band{b}_hold"))
-    if band_fail:
-        raise measure.MeasureError(f"band search failed: counts {band_counts}")
+    # the ILFD trim, the band search with the band's tuning fit, and the closure's first phase
+    # error over the clock's phase (its own two runs at once), all at once
+    with spice.pool(2) as pool:
+        trim_job = pool.submit(trim_step)
+        band_job = pool.submit(band_step)
+        e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
+        code, code_counts, f_free = trim_job.result()
+        band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
     figs.update(trim_code=code, band=band)
-
-    # the whole deck's starts: the vctrl that gives 4.5 GHz there, and 50 mV above it for the
-    # frequency step; the behavioural VCO takes the same offset from the vco bench's curve
-    vctrl0, f0, k1, k2 = tuning_fit(band)
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
 
     # the closure's first phase error, its worse sign for the ILFD: the locked range is centred
-    # on the trim-state frequency, so 4.5 GHz below 3 f_free lies nearer the low edge, which a
+    # on the trim-state frequency, so N x FREF below 3 f_free lies nearer the low edge, which a
     # feedback edge early (detector down) pushes the VCO towards
-    e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
     if not (fb_ok and reset_ok):
         raise measure.MeasureError("the closure does not divide by 30 or does not reset")
     sign = -1.0 if 3 * f_free > N * FREF else 1.0
@@ -420,48 +461,71 @@ def run():
                 first_err_max_ns=e_max * 1e9, release_margin_ns=margin * 1e9,
                 start_err_ns=start_err * 1e9)
 
+    # the whole deck's starts: the vctrl that gives N x FREF there, and 50 mV above it for the
+    # frequency step, the two run at once
     start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
                                vctrl0, kvco, "freq_step", FREQ_STEP_V)
     vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
-    f0 += f_tr - f_curve
+    kvco_deck = (fs_start["f_vco"] - f_tr) / (fs_start["vctrl0"] - vctrl_tr)
     figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
+                tr_f_offset_ppm=(f_tr / (N * FREF) - 1) * 1e6,
                 vco_deck_offset_pct=100 * (f_tr / f_curve - 1),
                 closure_err_deck_ns=start["closure_err"] * 1e9,
                 fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
-                fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9)
+                fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9,
+                kvco_deck_mhz_per_v=kvco_deck / 1e6)
 
-    # the two steps on transistors, at once, each in its own folder
+    # the two steps on transistors, at once, each in its own folder: the long pole
     steps = {"phase_step": (start, start_err), "freq_step": (fs_start, 0.0)}
     decks = {tag: step_deck(tag, band, code, st, err, STEP_S) for tag, (st, err) in steps.items()}
     with spice.pool(2) as pool:
         jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
-        # meanwhile the pump's and the filter's fits, then the settling run, behavioural,
-        # fitted here
+        # meanwhile the ILFD's locked range at its code, for its lag, two runs at once
+        with spice.pool(2) as edges:
+            sides = [edges.submit(ilfd.range_edge, code, N * FREF, side)
+                     for side in ("low", "high")]
+            (f_lo, _, _), (f_hi, _, _) = (e.result() for e in sides)
+        lag = compare.fit.ilfd_lag(f_lo, f_hi)
+        figs.update(ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9,
+                    ilfd_lag_ns=lag * 1e9)
+
+        # the pump's and the filter's fits, the vctrl node's capacitance (the varactors', with
+        # the idle pump's output), the varactors' memory
         icp = pump_current(vctrl_tr)
         r_lpf, c1, c2 = lpf.lpf_values("loop_lpf_ac")
         c_node = lpf.node_capacitance(band, vctrl_tr, "loop_lpf_node")
+        mem = vco.memory(band, vctrl_tr, "memory")
         figs.update(icp_ua=icp * 1e6, r_kohm=r_lpf / 1e3, c1_pf=c1 * 1e12,
-                    c2_total_pf=(c2 + c_node) * 1e12,
-                    fc_mhz=icp * r_lpf * kvco / (2 * math.pi * N) / 1e6)
-        fit = dict(icp_a=f"{icp:.5e}", lpf_r=f"{r_lpf:.5e}", lpf_c1=f"{c1:.5e}",
-                   lpf_c2=f"{c2 + c_node:.5e}", vco_f0=f"{f0:.6e}", vco_k1=f"{k1:.6e}",
-                   vco_k2=f"{k2:.6e}")
-        t, fb, ref, vctrl, isup, tref0, tend, _ = timed(
+                    c_node_pf=c_node * 1e12, c2_total_pf=(c2 + c_node) * 1e12,
+                    fc_mhz=icp * r_lpf * kvco_deck / (2 * math.pi * N) / 1e6,
+                    memory_frac_fast=mem["frac_fast"], memory_tau_ns=mem["tau_s"] * 1e9)
+
+        # the settling run, behavioural: the oscillator at the whole deck's frequency at the
+        # start's vctrl with its slope between the two starts and the band's curvature from
+        # bench vco, vctrl loaded by the node's capacitance, the ILFD's lag
+        k1_deck = kvco_deck - 2 * k2 * (vctrl_tr - 0.85)
+        f0_deck = f_tr - k1_deck * (vctrl_tr - 0.85) - k2 * (vctrl_tr - 0.85) ** 2
+        fit = dict(vco_f0=f"{f0_deck:.6e}", vco_k1=f"{k1_deck:.6e}", vco_k2=f"{k2:.6e}",
+                   vco_cvar=f"{c_node:.5e}", ilfd_lag=f"{lag:.5e}")
+        t, fb, ref, vctrl, isup, tref0, tend, t_rel, _ = timed(
             figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
         ref_up = measure.crossings(t, ref, vdd / 2)
         fb_up = measure.crossings(t, fb, vdd / 2)
         figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
         figs["settle_vctrl_end_v"] = float(np.mean(vctrl[t >= tend - LOCK_WINDOW_S]))
         figs["settle_power_mw"] = power_mw(t, isup, tend - LOCK_WINDOW_S, tend, vdd)
-        _, _, err = measure.write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t,
-                                         vctrl, ref_up, fb_up)
+        tf, _, err = measure.write_traces(os.path.join(spice.workdir(), "settle_traces.txt"), t,
+                                          vctrl, ref_up, fb_up, t_ref=T_REF)
         figs["settle_err_end_ps"] = float(err[-1]) * 1e12
+        figs["settle_release_ns"] = t_rel * 1e9
+        figs["lock_phase_pp_ps"] = phase_pp(tf, err, t_rel + PP_WINDOW_S[0],
+                                            t_rel + PP_WINDOW_S[1]) * 1e12
         # the VCO's frequency a reference period at a time
         n_settle = int(SETTLE_S / T_REF) - 1
         v_cyc = cycle_means(t, vctrl, tref0, n_settle)
-        f_vco = f0 + k1 * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
+        f_vco = f0_deck + k1_deck * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
         figs["settle_f_vco_min_ghz"] = float(np.min(f_vco)) / 1e9
         figs["settle_f_vco_max_ghz"] = float(np.max(f_vco)) / 1e9
 
@@ -469,13 +533,6 @@ def run():
         for side in ("min", "max"):
             f = figs[f"settle_f_vco_{side}_ghz"] * 1e9
             figs[f"ilfd_locked_at_{side}"] = float(ilfd.locked_at(f, code, f"ilfd_{side}")["ok"])
-
-        # the ILFD's locked range at its code, for the model's lag, two runs at once
-        with spice.pool(2) as edges:
-            sides = [edges.submit(ilfd.range_edge, code, N * FREF, side)
-                     for side in ("low", "high")]
-            (f_lo, _, _), (f_hi, _, _) = (e.result() for e in sides)
-        figs.update(ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9)
 
         done = {tag: job.result() for tag, job in jobs.items()}
 
@@ -488,12 +545,10 @@ def run():
         r = runs[tag] = step_run(d, tag, t_ref, STEP_S)
         _, v, err = measure.write_traces(os.path.join(spice.workdir(), f"{tag}_traces.txt"),
                                          r["t"] - t_ref, r["vctrl"], r["ref_up"] - t_ref,
-                                         r["fb_up"] - t_ref)
+                                         r["fb_up"] - t_ref, t_ref=T_REF)
         write_start(os.path.join(spice.workdir(), f"{tag}_start.txt"), st, err0, band, code,
                     t_ref)
         r["err"] = err
-        pre = (r["t"] >= t_ref - T_REF) & (r["t"] < t_ref - START_ERR_MIN - 0.1e-9)
-        r["v_pre"] = float(np.mean(r["vctrl"][pre]))
         figs.update({f"{tag}_vctrl0_v": st["vctrl0"], f"{tag}_start_err_ns": err0 * 1e9,
                      f"{tag}_err_first_ns": err[0] * 1e9,
                      f"{tag}_err_peak_ps": float(err[np.argmax(np.abs(err))]) * 1e12,
@@ -508,25 +563,45 @@ def run():
             raise measure.MeasureError(f"{tag}: the first phase error is {err[0] * 1e12:.1f} ps "
                                        f"where the start set {err0 * 1e12:.1f} ps")
 
-    # the phase step is the lock run: its count, its correction over the first cycles, its power
+    # the model, fitted here (the whole deck's own VCO and its slope between the two starts, the
+    # varactors' memory, the ILFD's range and lag, the pump, the filter with the vctrl node),
+    # each run from its step's measured start: its first phase error and its frequency offset
+    d = spice.workdir()
+    p_path = os.path.join(d, "model_params.txt")
+    compare.loop_params(p_path, band, code, f0, k1, k2, icp, r_lpf, c1, c2 + c_node, f_free, f_lo,
+                        f_hi, mem, vctrl=vctrl_tr, kvco=kvco_deck, f_vco=f_tr)
+    models = {}
+    for tag, st in (("phase_step", start), ("freq_step", fs_start)):
+        models[tag] = model_run(p_path, dict(band=band, code=code, f_vco_hz=st["f_vco"],
+                                             phase_err_s=float(runs[tag]["err"][0])),
+                                os.path.join(d, tag))
+
+    # the phase step is the lock run: its count, its correction over the first cycles against
+    # the model's, its power
     r = runs["phase_step"]
     t_ref = decks["phase_step"][1]
-    vm = cycle_means(r["t"], r["vctrl"], t_ref, CYCLES)
     figs["vco_count_err"] = figs["phase_step_count_err"]
-    figs["correction_ok"] = float(np.sign(vm[1] - r["v_pre"]) == np.sign(start_err)
-                                  and abs(r["err"][CYCLES - 1]) < abs(r["err"][0]))
-    figs.update(tr_vctrl_step_mv=(vm[1] - r["v_pre"]) * 1e3,
-                tr_err_cycle10_ns=r["err"][CYCLES - 1] * 1e9)
+    try:
+        dv_tr = (compare.window_mean(r["t"], r["vctrl"], t_ref, t_ref + T_REF)
+                 - compare.window_mean(r["t"], r["vctrl"], r["t_rel"] - T_REF, r["t_rel"]))
+        figs.update(compare.correction(models["phase_step"], r["err"], dv_tr, CYCLES))
+    except compare.CompareError as e:
+        raise measure.MeasureError(f"the correction: {e}")
+    figs["phase_step_release_ns"] = (r["t_rel"] - t_ref) * 1e9
     t_end = t_ref + math.floor(STEP_S * FREF + 1e-9) * T_REF
     figs["power_mw"] = power_mw(r["t"], r["idd"], t_end - POWER_CYCLES * T_REF, t_end, vdd)
 
-    # lock_ppm stands only on a lock run that counts 30, corrects the right way and keeps the
-    # ILFD dividing by three, and an ILFD that holds the settling run's VCO frequencies
-    why = [w for w, ok in (("a feedback period counts other than 30 VCO periods",
-                            figs["vco_count_err"] == 0),
+    # lock_ppm stands only on two steps that count 30 and keep the ILFD dividing by three, a
+    # correction like the model's, and an ILFD that holds the settling run's VCO frequencies
+    why = [w for w, ok in (("a phase-step feedback period counts other than 30 VCO periods",
+                            figs["phase_step_count_err"] == 0),
+                           ("a frequency-step feedback period counts other than 30 VCO periods",
+                            figs["freq_step_count_err"] == 0),
                            ("the correction is wrong", figs["correction_ok"] == 1),
                            ("the ILFD slips in the phase step",
                             figs["phase_step_ilfd_divides"] == 1),
+                           ("the ILFD slips in the frequency step",
+                            figs["freq_step_ilfd_divides"] == 1),
                            ("the ILFD does not lock at the settling run's lowest VCO frequency",
                             figs["ilfd_locked_at_min"] == 1),
                            ("the ILFD does not lock at the settling run's highest VCO frequency",
@@ -535,24 +610,20 @@ def run():
         del figs["lock_ppm"]
         print("no lock: " + "; ".join(why), file=sys.stderr)
 
-    # the model against the transistors' steps, fitted here (the whole deck's own VCO and its
-    # slope between the two starts, the varactors' memory, the ILFD's range and lag) and started
-    # as they were; a step that cannot be compared prints why and leaves its row without a figure
-    d = spice.workdir()
-    kvco_deck = (fs_start["f_vco"] - f_tr) / (fs_start["vctrl0"] - vctrl_tr)
-    mem = vco.memory(band, vctrl_tr, "memory")
-    figs.update(kvco_deck_mhz_per_v=kvco_deck / 1e6, memory_frac_fast=mem["frac_fast"],
-                memory_tau_ns=mem["tau_s"] * 1e9)
-    p_path = os.path.join(d, "model_params.txt")
-    compare.loop_params(p_path, band, code, f0, k1, k2, icp, r_lpf, c1, c2 + c_node, f_free, f_lo,
-                        f_hi, mem, vctrl=vctrl_tr, kvco=kvco_deck, f_vco=f_tr)
-    for tag, st, err0 in (("phase_step", start, start_err), ("freq_step", fs_start, 0.0)):
+    # the model against the transistors' steps, on the same record, sampling and fit; only a
+    # response whose tail does not decay leaves its step without a figure, any other failure
+    # fails the bench
+    for tag, st in (("phase_step", start), ("freq_step", fs_start)):
         try:
             figs.update(compare.step_error(
-                tag, p_path, dict(band=band, code=code, f_vco_hz=st["f_vco"], phase_err_s=err0),
-                os.path.join(d, f"{tag}_traces.txt"), d))
-        except (compare.CompareError, measure.MeasureError) as e:
-            print(f"{tag}: the model is not compared: {e}", file=sys.stderr)
+                tag, p_path, None, os.path.join(d, f"{tag}_traces.txt"), d, model=models[tag]))
+        except compare.Unsettled as e:
+            print(f"{tag}: no figure, the named case: {e}", file=sys.stderr)
+        except compare.CompareError as e:
+            raise measure.MeasureError(f"{tag}: the comparison: {e}")
+    for k in [k for k in figs if k.endswith("_settle_extrapolated") and figs[k]]:
+        print(f"{k[:-len('_extrapolated')]}: past the record's end, extrapolated from the "
+              "tail's fit", file=sys.stderr)
     return figs
 
 

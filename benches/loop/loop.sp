@@ -6,7 +6,8 @@ Hagli loop on transistors (bench loop)
 * dividers on a retimed ILFD edge, so that the first feedback edge meets the next reference edge
 * within the closure's error. That reference edge and all after it come tjump late: a phase step
 * of the reference at the closure, which sets the start's phase error.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tstop=100n tmax=4.4p
+* fref: the reference frequency, which the bench sets from its one source
+.param band=8 code=4 vctrl0=0.85 tstop=100n tmax=4.4p
 .param tref0=1n nbefore=7 tjump=0 tedge=100p
 .param trq={tref0+(nbefore-1.5)/fref+0.5n}
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}

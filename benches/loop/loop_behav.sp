@@ -5,7 +5,8 @@ Hagli loop settling run, oscillator and dividers behavioural (bench loop)
 * 0.5 ns after a falling reference edge; the reference's next rising edge, at tarm, arms align,
 * which releases the dividers and the detector on the ILFD's clock. The reference's later edges
 * start at tref0, which the bench sets from the first feedback edge for the closure's phase error.
-.param fref=150e6 band=8 code=4 vctrl0=0.85 tarm=5n tref0={5n+1/fref} tstop=20n
+* fref: the reference frequency, which the bench sets from its one source
+.param band=8 code=4 vctrl0=0.85 tarm=5n tref0={5n+1/fref} tstop=20n
 * 10 ps steps at most: the pump's pulses within 1 ps, the feedback's edges within 0.2 ps of a run
 * at 5 ps (20 ps: 5 ps and 1.5 ps)
 .param tmax=10p
