@@ -48,13 +48,15 @@ def test_phase_pp_needs_the_whole_window():
 @pytest.fixture(scope="module")
 def models(tmp_path_factory):
     d = tmp_path_factory.mktemp("models")
-    start = dict(band=7, code=4, f_vco_hz=4.5e9 * (1 + 424e-6), phase_err_s=0.5e-9)
+    start = dict(band=7, code=4, f_vco_hz=sequence.N * sequence.FREF * (1 + 424e-6),
+                 phase_err_s=0.5e-9)
     out = {}
     for name, icp in (("nominal", 392e-6), ("weak10", 39.2e-6), ("strong3", 1176e-6)):
         p = str(d / f"{name}.txt")
         compare.loop_params(p, band=7, code=4, f0=4.484e9, k1=1.2e8, k2=-3e6, icp=icp,
-                            r=11.25e3, c1=36.8e-12, c2=0.9e-12, f_trim=1.5e9, f_lo=4.40e9,
-                            f_hi=4.61e9, memory={"frac_fast": 0.945, "tau_s": 87.5e-9})
+                            r=11.25e3, c1=36.8e-12, c2=0.9e-12,
+                            f_trim=sequence.ILFD_RATIO * sequence.FREF, f_lo=4.40e9, f_hi=4.61e9,
+                            memory={"frac_fast": 0.945, "tau_s": 87.5e-9})
         out[name] = compare.closed_run(p, start, str(d / name), 0.2e-6)
     return out
 

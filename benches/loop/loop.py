@@ -39,8 +39,8 @@ LOCK_WINDOW_S = 1e-6
 REF_HALF_EDGE = 25e-12       # the behavioural reference crosses vdd/2 half its 50 ps edge late
 TREF0 = 1e-9                 # the transistor deck's first reference edge
 NBEFORE = 7                  # reference edges up to the one that arms align
-FIRST_RUN_S = TREF0 + (NBEFORE + 0.275) * T_REF   # past the feedback's first edge, near the
-                                                  # 8th reference edge (49.5 ns at 150 MHz)
+FIRST_RUN_S = TREF0 + (NBEFORE + 0.275) * T_REF   # past the feedback's first edge, which
+                                                  # comes near the 8th reference edge
 MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
 CYCLES = 10                  # reference cycles that show the count and the correction
 STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
@@ -50,8 +50,8 @@ FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after it
 VCO_FIT_PCT = 0.02           # the behavioural oscillator against the curve it was given
 PP_WINDOW_S = (1.0e-6, 2.0e-6)  # lock_settled: after the release in the settling run
 FREQ_STEP_V = 0.05
-POWER_CYCLES = 40
-KLU = ".option method=trap klu"            # the power row's reference periods, at the phase step's end
+POWER_CYCLES = 40            # the power row's reference periods, at the phase step's end
+KLU = ".option method=trap klu"
 
 
 def timed(fig, key, fn, *args):

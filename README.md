@@ -104,24 +104,37 @@ subcircuit `hagli`. The settling run (2.3 us from the closure's worst phase erro
 bias, pfd, cp, lpf and align in transistors; the oscillator (VCO, CML buffer, ILFD, ilfd_buf) and
 the dividers are behavioural in the phase domain: the phase is integrated from vctrl through the
 band's tuning curve fitted at the corner, and the dividers' edges come at the divided phase with
-div2's and div5's clock-to-q measured on transistors there. A free-running check holds that
-oscillator within 0.02% of its fit (0.0002% at tt and ss_hot). The whole-transistor runs start from the trimmed code,
+div2's and div5's clock-to-q measured on transistors there. The oscillator's curve is the whole
+deck's frequency at the phase step's start and its slope between the two starts (121.8 MHz/V at
+tt), with the band's curvature from bench vco; it loads vctrl with the vctrl node's capacitance
+measured at the corner (0.615 pF at tt, the idle pump's output included), and its ILFD follows a
+third of the injected phase through the lag fitted to the ILFD's locked range there (3.14 ns at
+tt). A free-running check holds the behavioural oscillator within 0.02% of the curve it was given
+(0.0002% at tt), a check of its code and not of the curve. The whole-transistor runs start from the trimmed code,
 the band found and the vctrl at which the deck's own VCO runs within 0.05% of 4.5 GHz, with the
 reference and its complement through 50 ohm with 100 ps edges and `align` releasing the dividers
 from a request: the phase step (the first feedback edge 0.5 ns from the reference) and the
 frequency step (vctrl 50 mV above the lock point, no phase error), 0.8 us each, at once, on klu
 from the operating point that the same deck finds on sparse (klu's own fails at ff_cold). The phase
 step gives `lock_count` (the VCO periods between consecutive feedback edges, every one 30),
-`lock_correction` (vctrl moves the way that shrinks the phase error, and it shrinks over the first
-ten cycles) and the power row; lock_ppm is printed only when both hold, the ILFD divides by three
-in every period of both steps, and the ILFD locks, by the 200-period test, at the settling run's
-lowest and highest VCO frequency. The model is fitted in the same bench (the band's curve moved to
+`lock_correction` and the power row. The correction runs the model from the deck's measured start
+(its first phase error and its frequency offset, 425 ppm fast at tt) and holds the phase error's
+shrink over ten cycles and the change of vctrl's mean from the reference period before the release
+to the first after it each within 30% of the model's, with vctrl moving the way that shrinks the
+error. lock_ppm is printed only when the correction holds, both steps count 30 in every period and
+keep the ILFD dividing by three, and the ILFD locks, by the 200-period test, at the settling run's
+lowest and highest VCO frequency. `lock_settled` is the settling run's phase error at the
+detector, one value a reference cycle, peak to peak from 1.0 to 2.0 us after the release. The model is fitted in the same bench (the band's curve moved to
 the deck's own VCO and its slope between the two starts, the pump's current, the filter with the
 vctrl node, the ILFD's range measured beside the steps and its lag from it, the varactors' memory
 from a 50 mV step of the VCO deck) and run from the same starts: `model_phase_step` and
 `model_freq_step` compare the peak, peak time and settling time of vctrl and of the phase error,
 settling taken to 2% of the step's size, or 1% where an extremum of either response lies within
-half a point of 2%. The whole transistor loop at tt was run once outside CI before this
+half a point of 2%. Both sides are scored on the same record, one row a feedback edge, and each
+final value is that of an exponential fitted to the record's last half (its residual printed); a
+settling time past the record's end is extrapolated from that fit and labelled so in the log, and
+the model's own figure on a 3 us record is printed beside as the method's check. Only a response
+whose tail does not decay may leave a step without a figure; any other failure fails the bench. The whole transistor loop at tt was run once outside CI before this
 revision, on the ILFD's schematic (64 minutes for 1.343 us, 77.2 ppm over its last 1 us;
 `make whole-loop` repeats it on today's deck, not rerun).
 
@@ -155,8 +168,11 @@ time. The clean-clone run on cb1d2d5 took 4104 s (68 minutes) and 8.5 CPU-hours 
 8 cores, within 75 minutes. The loop bench is the longest chain: 61 to 64 minutes a corner beside
 the other benches (two 0.8 us whole-transistor steps at once, the settling run and the ILFD's runs
 beside them), 30 minutes alone at tt on the netlists before the last mends of bias, pfd and the
-VCO (`signoff sim`, 1825 s); its time-out is
-70 minutes. The aim of 30 minutes is not met while the step rows run on
+VCO (`signoff sim`, 1825 s). The trim, the band search and the closure's sweep now run at once and
+the two steps' first runs beside each other, so the steps start about 3.5 minutes into the bench
+(5.5 before); alone at tt on 4eddcb9 the bench took 1642 s and 4540 CPU-s, the steps 1327 and
+1353 s, with the settling run (1042 s) and the ILFD's range beside them. Its time-out is 95
+minutes. The aim of 30 minutes is not met while the step rows run on
 transistors at three corners.
 
 ## Commands

@@ -764,6 +764,33 @@ in a signoff bench; the others are `signoff sim signoff/hagli.toml BENCH --corne
   control does not shorten the steps around so little charge, so the step limit sets the
   accuracy. Fix: 10 ps steps at most, whose pulses lie within 1 ps and edges within 0.2 ps of the
   5 ps run. Run: that deck at 5, 10, 20, 50 and 100 ps.
+- **The settling run's oscillator was a lighter loop than the transistors'.** Symptom: the
+  behavioural VCO read vctrl through a source, so the pump drove C2's 0.3 pF without the
+  varactors' 0.6 pF (a 0.5 ns pulse moves vctrl about 0.65 V instead of 0.22 V), and its ILFD
+  passed the phase with no lag (4.8 ns at tt, about 6 deg at the crossover); its 0.02% check held
+  the oscillator against the curve it was given, which says nothing of the curve. Cause: the
+  phase-domain oscillator was written for frequency alone. Fix: the behavioural VCO loads vctrl
+  with the vctrl node's capacitance measured at the corner (bench lpf's deck, the idle pump's
+  output included), its ILFD follows a third of the injected phase through the lag fitted to the
+  ILFD's locked range at that corner, started in its steady state, and its curve is the whole
+  deck's frequency at the start's vctrl with the slope between the two starts; the free-running
+  check is printed as `settle_osc_vs_curve_pct`. Run: bench loop at tt on 4eddcb9.
+
+## loop (the first cycles and the step comparison)
+- **A loop ten times too weak passed the correction, and the step rows depended on the record.**
+  Symptom: at tt the deck's VCO starts 424 ppm fast, so the phase error shrinks over nine cycles
+  with no loop at all; `correction_ok` read 1 for a pump 10 and 100 times weak (the model). The
+  comparison's final values were the means of each record's last tenth: the model's phase error
+  settled at 555 ns on 0.8 us and 830 ns on 3 us, and the frequency step had no figure at tt and
+  ss_hot. Cause: a test of the sign alone, a model started at rest against a deck that also takes
+  a frequency step, and a final value read while the response still creeps through the filter's
+  zero. Fix: the model runs from the deck's measured first phase error and frequency offset; the
+  correction holds the error's shrink over ten cycles and the change of vctrl's mean from the
+  cycle before the release to the first after it each within 30% of the model's; the final values
+  come from an exponential fitted to the record's last half, and a settling time past the record's
+  end is extrapolated from that fit and labelled, the model's own on 3 us printed beside.
+  Known-answer tests in `tests/test_loop.py` (a pump 10 times weak and 3 times strong fail). Run:
+  bench loop at tt on 4eddcb9.
 
 ## lpf (retuned for the loop's gain)
 - **Bandwidth 1.95 MHz at ff_cold with the filter sized on the source-fed Kvco.** Symptom: bench

@@ -151,3 +151,36 @@ The clean-clone CI run on ea7fe4c reads the phase step at 11.23 / 19.18 / 29.22%
 ss_hot the phase error's with vctrl's 9.94, ff_cold vctrl's with the phase error's 13.6) and the
 frequency step unsettled at tt and ss_hot, 35.46% at ff_cold. The shorter record leaves the
 frequency step's tail less room to settle, so both rows stay pending on attempt 6's analysis.
+
+## Attempt 7: the model from the deck's measured start, final values from the tail's fit
+
+What changed (bench `loop`, `model/compare.py`): the model runs from each step's measured start,
+its first phase error and the frequency at which the deck's VCO ran before the request (at tt
+425 ppm fast, so the phase step's deck also takes a frequency step, which the model now takes too);
+both sides are scored on the same record (0.8 us), one row a feedback edge, with the same fit;
+each final value is that of an exponential fitted to the record's last half, its residual printed,
+in place of the mean of the last tenth; a settling time past the record's end is extrapolated from
+that fit and labelled so, and the model's own settling time on a 3 us record is printed beside as
+the method's check. The band stays 2% of the transistors' initial deviation (1% near an extremum).
+
+Run: `signoff sim signoff/hagli.toml loop --corner tt` on 4eddcb9 (1642 s, 4540 CPU-s).
+
+| Step | Trace | Figure | Transistors | Model | Error |
+|---|---|---|---|---|---|
+| phase | vctrl | peak | +246.1 mV at 27.0 ns | +285.7 mV at 25.6 ns | **16.1%** |
+| phase | vctrl | settling time | 399.0 ns | 405.3 ns (440.9 on 3 us) | 1.6% |
+| phase | phase error | peak (undershoot) | -66.5 ps at 217.7 ns | -72.1 ps at 210.0 ns | 8.5% |
+| phase | phase error | settling time | 940.8 ns, extrapolated | 863.8 ns, extrapolated (927.7 on 3 us) | 8.2% |
+| frequency | vctrl | peak (undershoot) | -8.41 mV at 179.6 ns | -7.93 mV at 210.4 ns | **17.1% (time)** |
+| frequency | vctrl | settling time | 902.9 ns, extrapolated | 739.0 ns (845.7 on 3 us) | **18.2%** |
+| frequency | phase error | peak | -84.5 ps at 100.3 ns | -87.9 ps at 116.6 ns | 16.3% (time) |
+| frequency | phase error | settling time | 1618.6 ns, extrapolated | 1472.5 ns, extrapolated (1490.9 on 3 us) | 9.0% |
+
+The tails' fits leave residuals of 0.006 to 0.018 mV and 0.006 to 0.03 ps rms. The transistors'
+phase error settles towards +15.3 ps (phase step) and +16.3 ps (frequency step), the deck's static
+phase error, where the model's settles near 0; the mean of the last tenth had read about 0.
+`phase_step_err_pct` = 16.09 and `freq_step_err_pct` = 18.16: both met at tt, the frequency step
+with a figure for the first time there. The method's check shows what a 0.8 us record costs the
+model's own figures: its settling times on 0.8 us lie 1%, 7%, 13% and 1% from those on 3 us
+(phase-step vctrl, phase-step error, frequency-step vctrl, frequency-step error), the third
+because the fitted final value moves by a fraction of the 1.26 mV band.
