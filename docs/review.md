@@ -98,3 +98,14 @@ injection and the blocks' junctions and ratings; their results are below.
 | F3 the VCO's memory in the loop gain | rows `bandwidth`, `phase_margin` with the memory fitted at each corner (bench `model`) | Bench `model` fits the memory at each corner from a 50 mV step of the VCO deck (`vco.memory`: 0.94 at once and about 70 to 90 ns, alike at tt and ss_hot) and the budget takes it, with the VCO's gain through the filter and the ILFD's lag, into the loop gain: bandwidth 2.49 / 3.30 / 2.30 MHz, phase margin 62.0 / 58.5 / 62.0 deg at tt / ss_hot / ff_cold (model estimate, clean-clone run on dc2601d), met after the filter's retune (R 11.25 kohm, C1 36.8 pF, C2 0.30 pF; with 9.0 kohm and 29.5 pF the bandwidth read 1.95 MHz at ff_cold) |
 | F4 the device-voltage rule fails by construction | rows `device_v_BENCH` (abs(V_GS), abs(V_GD), abs(V_DS) at most 1.98 V) and `junction_v_BENCH` (a junction's reverse bias within the kit's 5.0 V) on the peak that every transistor bench but loop and model prints (`benches/lib/device_voltage.py`) | Met after mends in bias (its start-up kicks, 134 and 77 fF), pfd at tt and ss_hot (the reset device at vdd, 9 fF at the dynamic nodes), the VCO (the top varactor tap at 0.89 vdd) and the CML buffer. Still over 1.98 V and pending: pfd at ff_cold (2.038 V), div2, div4, div5 and align (2.03 to 2.31 V, clock feedthrough at the TSPC and flip-flop nodes in operation). Loop and model print none. Figures: the CI run in the README |
 | F5 a lost reference during the closure can neither set nor clear `los` | a logic-bench scenario, lost during the closure hold and then returned | Scenario `los_close` of the logic bench, with `align` freeing the held dividers after 16 ILFD cycles of a still reference: `los` set, the dividers running while it is set, cleared after the return, restart at the trim and lock, 0 failures (`signoff sim signoff/hagli.toml logic` on commit 8109752, as under E13); met |
+
+## The G and H findings on bench loop
+
+| Finding | Guard (test or run) | Latest result |
+|---|---|---|
+| G5 and H4 a loop still ringing passes `lock_ppm`; the window's place | row `lock_settled` (`loop.lock_phase_pp_ps`): the settling run's phase error at the detector, one value a reference cycle, peak to peak from 1.0 to 2.0 us after the release; `tests/test_loop.py` (a ringing error fails, a record short of the window raises) | 8.09 ps at tt (`signoff sim` on 4eddcb9): +4.5 to +12.5 ps, the error settling onto the pump's static error (+12.9 ps at 2.3 us); met |
+| G6 and H5 a pump 10 times weak passed the correction | row `lock_correction` (`loop.correction_ok`): the shrink over ten cycles and the change of vctrl's mean from the period before the release to the first after it, each within 30% of the model's run from the deck's measured start; `tests/test_loop.py` (a pump 10 times weak, 3 times strong, a frequency offset alone and vctrl the wrong way fail) | At tt the transistors' error shrinks 353.4 ps in ten cycles against the model's 382.5 (0.92) and vctrl's mean steps 127.2 mV against 152.0 (0.84): 1 (`signoff sim` on 4eddcb9); met |
+| G7 the settling run's oscillator read vctrl through a source | rows `lock_corners`, `lock_settled`; `settle_osc_vs_curve_pct` printed as the check of the behavioural code it is | The behavioural VCO loads vctrl with the node's measured capacitance (0.615 pF at tt) and its ILFD carries the lag fitted to the locked range (3.14 ns at tt); its curve is the whole deck's frequency at the start and the slope between the two starts (121.8 MHz/V at tt). lock_ppm 3.30 at tt (4eddcb9) |
+| G8 and H3 the step comparison depended on the record, and the model started at rest | rows `model_phase_step`, `model_freq_step`; `tests/test_loop.py` (the tail's fit on a truncated exponential with and without ringing, the extrapolation, a tail that does not decay) | The model runs from each step's measured first error and frequency offset; final values from an exponential fitted to the record's last half; settling past the record extrapolated and labelled, the model's 3 us figure beside. At tt 16.09% and 18.16% (4eddcb9); attempt 7 in `docs/attempts/model_step.md` |
+| G9 every comparison error became "no figure"; the frequency step did not gate `lock_ppm` | the bench's own failure: only `compare.Unsettled` (a tail that does not decay) leaves a step's figure out, any other error fails the bench; the frequency step's count and ILFD division gate lock_ppm | Both steps have figures at tt (4eddcb9); the pending rows name their corners |
+| G11 the reference typed in (bench loop's part) | the loop's decks take `fref` as a `.param` that the bench sets from `sequence.FREF`; the behavioural dividers' clock is `10*fref`; `model/compare.py` takes its period from `sequence.FREF` and writes `ref_mhz` into the model's parameters; the first run's length follows from the period; `write_traces` is called with the period | tt run on 4eddcb9 |
