@@ -117,12 +117,17 @@ def per_edge(t, v, tf, err, t_ref=T_REF):
 
 
 def window_mean(t, x, t0, t1):
-    """The exact mean of a sampled x over t0 to t1, inside the record."""
-    if not t[0] <= t0 < t1 <= t[-1]:
+    """The exact mean of a sampled x over t0 to t1, inside the record; a window that starts less
+    than a sample before the record's first (a rounding of the model's first row) takes x's first
+    value there, as per_edge does."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if not (t0 < t1 <= t[-1] and t0 >= t[0] - (t[1] - t[0])):
         raise CompareError(f"the window {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns lies outside the "
                            f"record {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns")
     q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
-    return float((np.interp(t1, t, q) - np.interp(t0, t, q)) / (t1 - t0))
+    before = x[0] * max(t[0] - t0, 0.0)
+    return float((np.interp(t1, t, q) - np.interp(max(t0, t[0]), t, q) + before) / (t1 - t0))
 
 
 def error_at(tf, err, k, t_ref=T_REF):

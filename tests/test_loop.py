@@ -146,6 +146,13 @@ def test_missing_or_garbled_traces_raise(tmp_path):
     with pytest.raises(compare.CompareError):
         compare.window_mean(np.arange(10) * 1e-9, np.zeros(10), 5e-9, 20e-9)
     with pytest.raises(compare.CompareError):
+        compare.window_mean(np.arange(10) * 1e-9, np.zeros(10), -2e-9, 5e-9)
+
+    with pytest.raises(compare.CompareError):
         compare.error_at(np.array([0.1e-9, 2 * T]), np.zeros(2), 1)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(tmp_path / "missing.txt"), 4)
+
+def test_window_mean_from_a_record_that_starts_a_rounding_late():
+    t = 1e-15 + np.arange(1000) * 20e-12
+    assert compare.window_mean(t, np.full(1000, 0.8), 0.0, T) == pytest.approx(0.8, rel=1e-12)
