@@ -140,6 +140,13 @@ def error_at(tf, err, k, t_ref=T_REF):
     return float(err[near[0]])
 
 
+def first_cycle(err0):
+    """The start of the first reference period after the release, from the first reference
+    edge: that edge, or the first feedback edge where it comes first (err0 < 0), so that the
+    period holds the whole first pump pulse."""
+    return min(float(err0), 0.0)
+
+
 def correction(model, err_tr, dv_tr, cycles, limit=0.3):
     """The first cycles on transistors against the model run from the same start: the phase
     error's shrink over cycles reference periods (its first value less the one cycles later,
@@ -147,7 +154,8 @@ def correction(model, err_tr, dv_tr, cycles, limit=0.3):
     edge (the release's, before which the detector is idle) to the one after it. model:
     closed_run's dict; err_tr: the transistors' errors, one a reference cycle from the first;
     dv_tr: their vctrl change. Returns the figures and ok: 1 when vctrl moves the way that
-    shrinks the error and both lie within limit of the model's."""
+    shrinks the error and both lie within limit of the model's. The model's vctrl before the
+    release is its start, v0."""
     if len(err_tr) < cycles + 1:
         raise CompareError(f"{len(err_tr)} phase errors, {cycles + 1} needed")
     e0 = float(err_tr[0])
@@ -155,7 +163,8 @@ def correction(model, err_tr, dv_tr, cycles, limit=0.3):
     shrink_tr = (e0 - float(err_tr[cycles])) * sign
     em0 = error_at(model["tf"], model["err"], 0)
     shrink_m = (em0 - error_at(model["tf"], model["err"], cycles)) * sign
-    dv_m = window_mean(model["t"], model["v"], 0.0, T_REF) - model["v"][0]
+    t0 = first_cycle(em0)
+    dv_m = window_mean(model["t"], model["v"], t0, t0 + T_REF) - model["v0"]
     if not (shrink_m > 0 and dv_m * sign > 0):
         raise CompareError(f"the model itself does not correct: shrink {shrink_m * 1e12:.1f} ps, "
                            f"vctrl {dv_m * 1e3:+.2f} mV")

@@ -159,7 +159,10 @@ module run;
         $fdisplay(fd_fb, "%.9e %.6e", ($realtime - t_first) * 1e-9, pe * 1e-9);
       end
     join_none
-    #(t_first - $realtime);
+    // the rows from 1 ns before the first reference edge, so that they hold a first feedback
+    // edge up to 1 ns early and vctrl before it
+    if (t_first - 1.0 < $realtime) $fatal(1, "the first reference edge comes too soon");
+    #(t_first - 1.0 - $realtime);
     while ($realtime < t_first + t_stop) begin
       $fdisplay(fd, "%.6e %.6f %.6e", ($realtime - t_first) * 1e-9, dut.vctrl, pe * 1e-9);
       #(step);

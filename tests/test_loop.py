@@ -58,12 +58,15 @@ def models(tmp_path_factory):
                             f_trim=sequence.ILFD_RATIO * sequence.FREF, f_lo=4.40e9, f_hi=4.61e9,
                             memory={"frac_fast": 0.945, "tau_s": 87.5e-9})
         out[name] = compare.closed_run(p, start, str(d / name), 0.2e-6)
+    out["early"] = compare.closed_run(str(d / "nominal.txt"), dict(start, phase_err_s=-0.5e-9),
+                                      str(d / "early"), 0.2e-6)
     return out
 
 
 def as_transistors(m, cycles=11):
     err = [compare.error_at(m["tf"], m["err"], k) for k in range(cycles)]
-    dv = compare.window_mean(m["t"], m["v"], 0.0, T) - m["v"][0]
+    t0 = compare.first_cycle(err[0])
+    dv = compare.window_mean(m["t"], m["v"], t0, t0 + T) - m["v0"]
     return np.array(err), dv
 
 
@@ -156,3 +159,15 @@ def test_missing_or_garbled_traces_raise(tmp_path):
 def test_window_mean_from_a_record_that_starts_a_rounding_late():
     t = 1e-15 + np.arange(1000) * 20e-12
     assert compare.window_mean(t, np.full(1000, 0.8), 0.0, T) == pytest.approx(0.8, rel=1e-12)
+
+
+def test_a_feedback_edge_first_corrects_downwards(models):
+    """With the feedback 0.5 ns early the first pump pulse comes before the first reference
+    edge: the first cycle starts at it, vctrl falls, and the model against itself reads 1."""
+    m = models["early"]
+    err, dv = as_transistors(m)
+    assert err[0] == pytest.approx(-0.5e-9, abs=5e-12) and dv < 0
+    got = compare.correction(m, err, dv, 10)
+    assert got["correction_ok"] == 1
+    assert compare.correction(m, err, -dv, 10)["correction_ok"] == 0
+

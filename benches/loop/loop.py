@@ -582,7 +582,8 @@ def run():
     t_ref = decks["phase_step"][1]
     figs["vco_count_err"] = figs["phase_step_count_err"]
     try:
-        dv_tr = (compare.window_mean(r["t"], r["vctrl"], t_ref, t_ref + T_REF)
+        t0 = t_ref + compare.first_cycle(r["err"][0])
+        dv_tr = (compare.window_mean(r["t"], r["vctrl"], t0, t0 + T_REF)
                  - compare.window_mean(r["t"], r["vctrl"], r["t_rel"] - T_REF, r["t_rel"]))
         figs.update(compare.correction(models["phase_step"], r["err"], dv_tr, CYCLES))
     except compare.CompareError as e:
