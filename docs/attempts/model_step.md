@@ -184,3 +184,34 @@ with a figure for the first time there. The method's check shows what a 0.8 us r
 model's own figures: its settling times on 0.8 us lie 1%, 7%, 13% and 1% from those on 3 us
 (phase-step vctrl, phase-step error, frequency-step vctrl, frequency-step error), the third
 because the fitted final value moves by a fraction of the 1.26 mV band.
+
+At ss_hot the run on 4eddcb9 (`signoff sim signoff/hagli.toml loop --corner ss_hot`, 1729 s)
+stopped at the correction: the closure's error there is -0.5 ns (feedback early), so the first
+pump pulse comes before the first reference edge, and the model's rows began at that edge. The fix
+(f75bf18) starts the first cycle at the first pump pulse and the model's rows 1 ns before its first
+reference edge; the run's own traces and fitted parameters, scored again by the fixed code
+(the model rerun from `model_params.txt` of that run folder), give:
+
+| Step | Trace | Figure | Transistors | Model | Error |
+|---|---|---|---|---|---|
+| phase | vctrl | peak | -214.0 mV at 30.2 ns | -260.0 mV at 27.1 ns | **21.5%** |
+| phase | vctrl | settling time | 256.4 ns | 246.2 ns (257.7 on 3 us) | 4.0% |
+| phase | phase error | peak (overshoot) | +60.7 ps at 172.6 ns | +47.5 ps at 147.9 ns | **21.9%** |
+| phase | phase error | settling time | 816.2 ns, extrapolated | 743.3 ns (847.3 on 3 us) | 8.9% |
+| frequency | vctrl | peak (undershoot) | -6.76 mV at 122.1 ns | -5.31 mV at 144.6 ns | **21.4%** |
+| frequency | vctrl | settling time | 724.5 ns | 674.5 ns (822.8 on 3 us) | 6.9% |
+| frequency | phase error | peak | -67.1 ps at 77.9 ns | -72.6 ps at 93.1 ns | 19.4% (time) |
+| frequency | phase error | settling time | 2066.3 ns, extrapolated | 2047.3 ns, extrapolated (2059.0 on 3 us) | 0.9% |
+
+`phase_step_err_pct` = 21.86 and `freq_step_err_pct` = 21.44 at ss_hot: both missed, and both
+now have a figure. The correction reads 1 there (shrink 371.6 against 434.0 ps, 0.86; vctrl's
+first step -103.4 against -130.4 mV, 0.79); lock_phase_pp_ps 5.90 ps, lock_ppm 3.36.
+
+Why they still miss: at both corners the model's vctrl moves more than the transistors' in the
+first cycles (its first-cycle step 1.20 times the transistors' at tt and 1.26 at ss_hot, its peak
+1.16 and 1.22 times), while the phase error's decay agrees within 9% (tt) and its overshoot
+within 22% (ss_hot). The vctrl node takes the transistors' charge with a smaller swing than the
+model's C2 (0.914 pF at tt, the node measured with a 30 mV drive): the suspects are the
+varactors' capacitance at the spike's 0.2 V swing, the pump's current as vctrl reaches 1.0 V
+within the first pulse, and the 2f0 ripple on vctrl (94 mV peak to peak at the phase step's
+end at tt). The rows stay pending at ss_hot; ff_cold was not run on this revision.
