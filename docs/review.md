@@ -77,7 +77,7 @@ injection and the blocks' junctions and ratings; their results are below.
 | E1 the settling run makes the pump, detector, filter and bias behavioural | rows `lock_typical`, `lock_corners` on the settling run with bias, pfd, cp, lpf and align in transistors and a phase-domain oscillator (bench `loop`) | Bench `loop`'s settling run keeps bias, pfd, cp, lpf and align in transistors (on `hagli`, the oscillator and dividers behavioural in the phase domain): lock_ppm 1.98 / 3.41 at tt / ss_hot (clean-clone run on dc2601d), 0.73 at ff_cold (`signoff sim` on 9360f8c): met |
 | E2 the ten transistor cycles count edges in a window; ideal closure and reference | rows `lock_count` (`loop.vco_count_err`) and `lock_correction` (`loop.correction_ok`); the transistor run on `hagli` with `align` in transistors and the reference through 50 ohm; a known-answer test of the count on synthetic edges (`tests/`) | vco_count_err 0 and correction_ok 1 at tt and ss_hot (clean-clone run on dc2601d) and ff_cold (0, 1; `signoff sim` on 9360f8c); `tests/test_count.py` reads 1 for /29 and /31: met |
 | E3 the ILFD's lock test judges 50 periods | rows `ilfd_lock_low`, `ilfd_lock_high`; the lock test of 200 output periods, no slip, 10 ppm (`measure`), with known-answer tests on a slipping waveform (`tests/test_measure.py`) | Bench `ilfd` with `measure.injection_locked` (at least 200 output periods after 40 ns of settling, the phase within 0.1 of an output period of its mean, within 10 ppm; known-answer tests on locked, slipping, 20 ppm off, short and garbled inputs in `tests/test_measure.py`), each edge from the slips' rates of two short runs and then whole runs 0.05% apart: 4.3975-4.6169 / 4.3853-4.5954 / 4.4302-4.6353 GHz at tt / ss_hot / ff_cold in the clean-clone run on dc2601d (0.01 to 0.04% from the 50-period test's figures), missed at ff_cold (low) and ss_hot (high); the series-tuned ILFD (E11) meets both at three corners with the same test |
-| E4 the behavioural VCO runs 0.167% below its fit | bench `loop` prints the behavioural oscillator's free-running error against its fit and fails beyond 0.02% | settle_vco_err_pct 0.0002% at tt and ss_hot (clean-clone run on dc2601d), 0.0001% at ff_cold: met |
+| E4 the behavioural VCO runs 0.167% below its fit | bench `loop` prints the behavioural oscillator's free-running error against its fit and fails beyond 0.02% | settle_vco_err_pct 0.0002% at tt and ss_hot (clean-clone run on dc2601d), 0.0001% at ff_cold: met; printed since as `settle_osc_vs_curve_pct`, the check of the behavioural code against the curve it was given (0.0002% at tt, 0.00015% at ss_hot, 4eddcb9) |
 | E5 junction areas and wire loads missing in pfd, cp, bias, ilfd_buf, drv | rows `static_phase_error`, `ref_spur`, `jitter` rerun | Junction areas (the kit generators' 0.29 um contacted strip each side of a finger) on every device of pfd, cp, bias, ilfd_buf and drv, wire loads on ref, fb and the reset net of pfd and on up, upb, dn and dnb of cp (commit 65cc202). The detector's reset pulse grew from 225 to 280 ps at tt, and the worst static phase error reached 59.1 ps at ss_hot, -40 C (60 allowed); the dn stage's final PMOS from 10 to 12 um brought it to 52.9 ps (`signoff sim pump` with 20 samples at three corners on 3d30c94, schematic). The rows' figures at three corners: the clean-clone CI run in the README |
 | E6 the model's ILFD pull and other parameters nominal | rows `band_search`, `p1_band`; bench `model` fits every parameter that a row depends on at the corner (`docs/model_params.md` lists what stays nominal) | Bench `model` fits at the corner the ILFD's trim-state and injected frequencies of every code, the detector's, the chain's and div4's delays, the pump's current, leakage, hold voltage and hold resistance, the window comparators' trip points, the VCO's gain through the filter, the varactors' memory and the ILFD's range and lag; `docs/model_params.md` lists what stays nominal and why. `band_search` and `p1_band` met at three corners in the clean-clone run on dc2601d |
 | E7 benches drive and load with typed-in values | the rows of benches `ilfd`, `ilfd_alone`, `cml_buf` | Bench `ilfd` drives the CML buffer through the VCO's tank at the swing and tank resistance of the VCO measured in the same run (band search at the hold voltage), bench `ilfd_alone` is driven by the real bias, CML buffer and ilfd_buf, bench `cml_buf` is loaded by the real `ilfd` (its extracted layout, a cell of the bench): 0.600 V at the injection gates at 4.6 GHz at tt (commit 38cefef). Rows met: the clean-clone CI run in the README |
