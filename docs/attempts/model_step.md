@@ -215,3 +215,7 @@ model's C2 (0.914 pF at tt, the node measured with a 30 mV drive): the suspects 
 varactors' capacitance at the spike's 0.2 V swing, the pump's current as vctrl reaches 1.0 V
 within the first pulse, and the 2f0 ripple on vctrl (94 mV peak to peak at the phase step's
 end at tt). The rows stay pending at ss_hot; ff_cold was not run on this revision.
+
+The bench rerun at ss_hot on f75bf18 (`signoff sim signoff/hagli.toml loop --corner ss_hot`,
+1856 s, 5418 CPU-s, 30:58 wall) printed the same figures: 21.86% and 21.44%, correction_ok 1,
+lock_phase_pp_ps 5.90 ps, lock_ppm 3.36, power 26.12 mW.
