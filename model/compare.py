@@ -389,7 +389,7 @@ def loop_params(path, band, code, f0, k1, k2, icp, r, c1, c2, f_trim, f_lo, f_hi
               "ilfd_lag_ns": fit.ilfd_lag(f_lo, f_hi) * 1e9,
               "cp_icp_ua": icp * 1e6, "cp_mismatch_pct": 0.0,
               "lpf_r_kohm": r / 1e3, "lpf_c1_pf": c1 * 1e12, "lpf_c2_pf": c2 * 1e12,
-              "closed_band": band, "closed_code": code, "ref_mhz": sequence.FREF / 1e6})
+              "closed_band": band, "closed_code": code})
     fit.write_params(path, p, ["loop model parameters for the step comparison, from the loop "
                                "bench's own measurements at its corner"])
     return p

@@ -1,6 +1,6 @@
 * behavioural oscillator and dividers of the loop's settling run, each with its block's ports
 .global clk1g5_phase
-.param vco_f0=4.5e9 vco_k1=134e6 vco_k2=0 vco_cvar=0.6p ilfd_lag=4.8n div2_delay=100p
+.param vco_f0={30*fref} vco_k1=134e6 vco_k2=0 vco_cvar=0.6p ilfd_lag=4.8n div2_delay=100p
 + div5_delay=150p
 * the ILFD's clock at ten times the reference, which the deck sets; the lag's start at the VCO's
 * frequency at the deck's vctrl0
