@@ -46,13 +46,14 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit cb1d2d5 (2026-12-22, 4104 s). Its
-verdict was SIGNOFF FAIL on one row then missing from `signoff/pending`, `device_v_pump` at ff_cold
-(2.042 V), now listed; every other failure was on the list. In the rows: transistors are the schematic netlists of `blocks/` with the ILFD's
-extracted layout in their place (every bench that lists the ILFD simulates its extracted netlist:
-vco, ilfd, pump, model and loop); model figures are estimates of the real-number models and the
-Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and ff_cold; the
-pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch samples too.
+Figures from the clean-clone CI run of `.ci/run` on commit e5bd031 (2026-12-23, 5231 s, 87
+minutes against the 75 aimed at: `ci_time` in `signoff/pending`). Its verdict was SIGNOFF OPEN: every
+failure was on `signoff/pending`. In the rows: transistors are the schematic netlists of `blocks/`
+with the ILFD's extracted layout in their place (every bench that lists the ILFD simulates its
+extracted netlist: vco, ilfd, pump, model and loop); model figures are estimates of the real-number
+models and the Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and
+ff_cold; the pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch samples
+too.
 
 | Row (limit) | Source | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -61,22 +62,22 @@ pump's rows at -40 and 125 C as well, the static phase error over 20 mismatch sa
 | VCO band overlap (>= 1 band) | transistors, extracted ILFD | 1.48 | 1.51 | 1.55 | met |
 | ILFD lock, low edge (<= 4.40 GHz) | extracted layout, 200-period lock test | 4.3446 | 4.3652 | 4.3687 | met |
 | ILFD lock, high edge (>= 4.60 GHz) | extracted layout, 200-period lock test | 4.6482 | 4.6205 | 4.6946 | met |
-| ILFD trim pairs across the closure, tests failed (0) | extracted layout, `signoff sim` on ba86424 | 4 of 6 | 4 of 6 | 1 of 8 | missed (`signoff/pending`) |
+| ILFD trim pairs across the closure, tests failed (0) | extracted layout, 200-period lock test | 4 of 6 | 4 of 6 | 1 of 8 | missed (`signoff/pending`): each failing pair faces the next code, 3.35 to 3.87% from three times its code's trim-state frequency |
 | Reference spur, worst of -40 / 125 C (<= -42 dBc; stretch -45) | transistors; Kvco of the band that holds 4.5 GHz at the corner | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met, stretch met |
 | Static phase error, 20 samples, worst of -40 / 125 C (<= 60 ps) | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
 | Integrated jitter, 10 kHz to 40 MHz (<= 1.5 ps; stretch 1.2) | model | 0.49 | 0.71 | 0.38 | met, stretch met |
 | Bandwidth, the one furthest from 3 MHz of 4.40 / 4.50 / 4.60 GHz (2 to 4 MHz) | model, the VCO's gain as the loop sees it | 2.53 | 3.30 | 2.31 | met |
 | Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 63.4 | 59.5 | 63.2 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
-| Closure's swing, worst of 146.7 / 150 / 153.3 MHz (<= 2.22%) | model around the real logic, `signoff sim` on de70482 | 0.81 | 1.27 | 0.78 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural with the varactors' load and the ILFD's lag; extracted ILFD | 3.30 | 3.36 | (0.58) | met at tt and ss_hot (`lock_typical`, `lock_corners`; `signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7); ff_cold's from the clean-clone CI run on cb1d2d5, before the load and the lag |
-| Settled phase error, peak to peak 1.0 to 2.0 us after the release (<= 15 ps) | the settling run | 8.09 | 5.90 | | met at tt and ss_hot (`lock_settled`; `signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7); ff_cold not run |
+| Closure's swing, worst of 146.7 / 150 / 153.3 MHz (<= 2.22%) | model around the real logic | 0.81 | 1.27 | 0.78 | met |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural with the varactors' load and the ILFD's lag; extracted ILFD | 3.30 | 3.36 | 1.01 | met (`lock_typical`, `lock_corners`) |
+| Settled phase error, peak to peak 1.0 to 2.0 us after the release (<= 15 ps) | the settling run | 8.09 | 5.90 | 2.65 | met (`lock_settled`) |
 | VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | 0 | met (`lock_count`) |
-| Correction, shrink over ten cycles and vctrl's first step within 30% of the model's (1) | transistors on `hagli`, the phase step; the model from the deck's measured start | 1 | 1 | (1) | met at tt and ss_hot (`lock_correction`; `signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7); ff_cold's the sign alone (cb1d2d5) |
+| Correction, shrink over ten cycles and vctrl's first step within 30% of the model's (1) | transistors on `hagli`, the phase step; the model from the deck's measured start | 1 | 1 | 1 | met (`lock_correction`): shrink 0.92 / 0.86 / 0.93 and vctrl's step 0.85 / 0.79 / 0.79 of the model's |
 | Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 27.26 | | | met |
 | Logic bench: failures (0), scenarios (>= 4) | RTL around the models | 0 failures, 22 scenarios | | | met |
-| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop and run from the deck's measured start; transistors on `hagli`, 0.8 us; final values from the tail's fit | 16.1 | 21.9 | (17.6) | met at tt, missed at ss_hot (vctrl's peak and the phase error's peak): pending; tt and ss_hot on this revision, ff_cold not run |
-| Model against the transistor loop, frequency step (<= 20%) | as the phase step | 18.2 | 21.4 | (8.5) | met at tt, missed at ss_hot (vctrl's peak): pending; ff_cold not run on this revision |
+| Model against the transistor loop, phase step (<= 20%) | model fitted in bench loop and run from the deck's measured start; transistors on `hagli`, 0.8 us; final values from the tail's fit | 16.1 | 21.9 | 57.1 | met at tt; missed at ss_hot (the phase error's peak) and ff_cold (vctrl's settling time, the transistors' extrapolated to 1221 ns against the model's 523): pending |
+| Model against the transistor loop, frequency step (<= 20%) | as the phase step | 18.2 | 21.4 | 8.5 | met at tt and ff_cold, missed at ss_hot (vctrl's undershoot): pending |
 | Flow rows | | | | | not built: the fourth issue |
 
 The ILFD is drawn (`layout/ilfd.tcl`, `make layout`) as mirror-image halves with its sizes read
@@ -168,16 +169,15 @@ code misses 4.40 GHz at ff_hot_1v71 and ss_rc_low (4.444 and 4.411 GHz) and 4.60
 budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`signoff run
 signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
-time. The clean-clone run on cb1d2d5 took 4104 s (68 minutes) and 8.5 CPU-hours of bench time on
-8 cores, within 75 minutes. The loop bench is the longest chain: 61 to 64 minutes a corner beside
-the other benches (two 0.8 us whole-transistor steps at once, the settling run and the ILFD's runs
-beside them), 30 minutes alone at tt on the netlists before the last mends of bias, pfd and the
-VCO (`signoff sim`, 1825 s). The trim, the band search and the closure's sweep now run at once and
-the two steps' first runs beside each other, so the steps start about 3.5 minutes into the bench
-(5.5 before); alone at tt on 4eddcb9 the bench took 1642 s and 4540 CPU-s, the steps 1327 and
-1353 s, with the settling run (1042 s) and the ILFD's range beside them. Its time-out is 95
-minutes. The aim of 30 minutes is not met while the step rows run on
-transistors at three corners.
+time. The clean-clone run on e5bd031 took 5231 s (87 minutes) and 10.5 CPU-hours of bench time on
+8 cores, over the 75 minutes aimed at (`ci_time` in `signoff/pending`; 4104 s on cb1d2d5 before
+this revision). The loop bench is the longest chain: 79 to 82 minutes a corner beside the other
+benches. Its two 0.8 us whole-transistor steps started 11 minutes in and took about an hour; its
+settling run now waits for the ILFD's range (whose lag it carries), the pump's and filter's fits
+and the varactors' memory, and started 20 minutes after the steps, so that it ended last. Bench
+ilfd took 27 to 31 minutes a corner with its trim pairs and bench model 31 to 35. Alone at tt on
+4eddcb9 the loop bench took 1642 s and 4540 CPU-s. Its time-out is 115 minutes, bench ilfd's 45
+and bench model's 60.
 
 ## Commands
 

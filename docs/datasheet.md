@@ -115,7 +115,7 @@ times. div2, div4, div5, align and pfd exceed 1.98 V at the crossings as at the 
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit cb1d2d5 (2026-12-22); transistors
+Source and run: the clean-clone CI run of `.ci/run` on commit e5bd031 (2026-12-23, 5231 s); transistors
 are the schematic netlists of `blocks/` with the ILFD's extracted layout in its place, in every
 bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates.
 
@@ -124,28 +124,28 @@ bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are esti
 | VCO lowest frequency | <= 4.40 GHz | transistors | 4.121 | 3.884 | 4.374 | band 0, vctrl 0.35 V, the CML buffer loaded by the ILFD's injection pair (within 0.012% of the whole extracted ILFD as load, docs/attempts/vco_load.md) | met |
 | VCO highest frequency | >= 4.60 GHz | transistors | 4.940 | 4.702 | 5.185 | band 15, vctrl 1.35 V | met |
 | VCO band overlap | >= 1 band | transistors | 1.48 | 1.51 | 1.55 | adjacent bands reaching 4.40-4.60 GHz, inside the window | met |
-| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 121.7 | 140.9 | 106.5 | vctrl through the filter: 0.99 to 1.01 of the source-fed gain (0.91 to 0.93 before the coil's halves were coupled; the 2f0 on vctrl not read since) | |
+| VCO gain as the loop sees it, 4.5 GHz | (design 130 MHz/V) | transistors, the whole deck's two starts | 121.8 | 154.4 | 107.1 | the slope of the whole deck's VCO frequency between the two steps' starts, vctrl 50 mV apart, read through the filter | |
 | Varactor memory | | transistors | 0.942, 93 ns | 0.947, 107 ns | 0.937, 75 ns | share of a 50 mV vctrl step at once, the rest through one pole | |
 | ILFD lock, low edge | <= 4.40 GHz | extracted layout | 4.3446 | 4.3652 | 4.3687 | trimmed code (4, 6, 2), 200-period lock test, driven by the CML buffer through the VCO's tank at the VCO's swing measured in the same run | met |
 | ILFD lock, high edge | >= 4.60 GHz | extracted layout | 4.6482 | 4.6205 | 4.6946 | same | met |
-| ILFD trim pairs across the closure, tests failed | 0 | extracted layout | 4 of 6 | 4 of 6 | 1 of 8 | each code that the trim picks over 146.7-153.3 MHz (both outcomes of each count), 200-period lock test at 30 times its lowest reference less 2.22% and its highest plus 2.22%; `signoff sim signoff/hagli.toml ilfd --corner X` on ba86424, not the CI run; the failing pairs in `signoff/pending` | missed |
+| ILFD trim pairs across the closure, tests failed | 0 | extracted layout | 4 of 6 | 4 of 6 | 1 of 8 | each code that the trim picks over 146.7-153.3 MHz (both outcomes of each count), 200-period lock test at 30 times its lowest reference less 2.22% and its highest plus 2.22%; the failing pairs in `signoff/pending` | missed |
 | Reference spur, -40 / 125 C | <= -42 dBc | transistors | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | worst of vctrl 0.35, 0.85, 1.35 V, Kvco of the band that holds 4.5 GHz at the corner | met (stretch -45 met) |
 | Static phase error with mismatch, -40 / 125 C | <= 60 ps | transistors | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | worst over 20 samples and the three vctrl points | met |
 | Integrated jitter, 10 kHz to 40 MHz | <= 1.5 ps (stretch 1.2) | model | 0.49 | 0.71 | 0.38 | pump .noise, VCO impulse sensitivity, dividers, reference floor -150 dBc/Hz (assumed), the loop with memory and lag | met |
 | Bandwidth | 2-4 MHz | model | 2.53 | 3.30 | 2.31 | the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz; the VCO's gain through the filter | met |
 | Phase margin | >= 55 deg | model | 63.4 | 59.5 | 63.2 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
-| Closure's frequency swing | <= 2.22% | model around the real logic | 0.81 | 1.27 | 0.78 | largest deviation of one VCO cycle from 30 x fref after align's release, worst of the power-up runs at 146.7, 150 and 153.3 MHz (`signoff sim` on de70482, not the CI run above) | met |
-| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain, vctrl loaded by the node's measured capacitance, the ILFD's fitted lag | 3.30 | 3.36 | (0.58) | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency; `signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7, ff_cold before the load and the lag (cb1d2d5) | met |
-| Settled phase error | <= 15 ps | the settling run | 8.09 | 5.90 | | peak to peak at the detector, one value a reference cycle, 1.0 to 2.0 us after the release (`signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7); ff_cold not run | met at tt and ss_hot |
+| Closure's frequency swing | <= 2.22% | model around the real logic | 0.81 | 1.27 | 0.78 | largest deviation of one VCO cycle from 30 x fref after align's release, worst of the power-up runs at 146.7, 150 and 153.3 MHz | met |
+| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain, vctrl loaded by the node's measured capacitance, the ILFD's fitted lag | 3.30 | 3.36 | 1.01 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
+| Settled phase error | <= 15 ps | the settling run | 8.09 | 5.90 | 2.65 | peak to peak at the detector, one value a reference cycle, 1.0 to 2.0 us after the release | met |
 | VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 0.8 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
-| Correction | 1 | transistors on `hagli`, the model from the deck's measured start | 1 | 1 | (1) | vctrl moves the way that shrinks the phase error, and the shrink over ten cycles and the change of vctrl's mean from the period before the release to the first after it lie within 30% of the model's (`signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7; ff_cold's the sign alone, cb1d2d5) | met at tt and ss_hot |
+| Correction | 1 | transistors on `hagli`, the model from the deck's measured start | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, and the shrink over ten cycles (0.92 / 0.86 / 0.93 of the model's) and the change of vctrl's mean from the period before the release to the first after it (0.85 / 0.79 / 0.79) lie within 30% of the model's | met |
 | Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 27.26 | (26.12) | (29.44) | the phase step's last 40 reference periods, drivers and spine load included | met |
 | Logic bench | 0 failures, >= 4 scenarios | RTL around the models | 0, 22 | | | no corner bears on it | met |
-| Device voltage, abs(V_GS), abs(V_GD), abs(V_DS) (project rows) | <= 1.98 V | transistors, each bench's runs | 2.17 | 2.08 | 2.31 | worst bench; within the rule in bias, cp, lpf, vco, cml_buf, ilfd, ilfd_buf, drv, drift at every corner; over it in div2, div4, div5, align at two or three corners and pfd, pump at ff_cold (2.04 V): clock feedthrough at dynamic and flip-flop nodes | pending |
-| Junction reverse bias (project rows) | <= 5.0 V | same | 2.48 | 2.34 | 2.71 | worst bench | met |
-| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, run from the deck's measured start; transistors on `hagli` | 16.1 | 21.9 | (17.6) | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band; final values from an exponential fitted to the record's last half, settling past the 0.8 us record extrapolated from it (`signoff sim` at tt on 4eddcb9, ss_hot `signoff sim` on f75bf18, attempt 7; ff_cold the old final values, cb1d2d5) | met at tt, missed at ss_hot (vctrl's peak and the phase error's peak): pending; tt and ss_hot on this revision, ff_cold not run |
-| Model against the transistor loop, frequency step | <= 20% | same | 18.2 | 21.4 | (8.5) | vctrl 50 mV above the lock point; as the phase step | met at tt, missed at ss_hot (vctrl's peak): pending; ff_cold not run on this revision |
+| Device voltage, abs(V_GS), abs(V_GD), abs(V_DS) | <= 1.98 V | transistors, each bench's runs | 2.17 | 2.08 | 2.31 | worst bench; within the rule in bias, cp, lpf, vco, cml_buf, ilfd, ilfd_buf, drv, drift at every corner; over it in div2, div4, div5, align at two or three corners and pfd, pump at ff_cold (2.04 V): clock feedthrough at dynamic and flip-flop nodes; the sustained rows (`device_vs_*`) not built yet | pending |
+| Junction reverse bias | <= 5.0 V | same | 2.48 | 2.35 | 2.71 | worst bench | met |
+| Model against the transistor loop, phase step | <= 20% | model fitted in bench loop, run from the deck's measured start; transistors on `hagli` | 16.1 | 21.9 | 57.1 | largest error of peak, peak time and settling time of vctrl and the phase error; 2% band; final values from an exponential fitted to the record's last half, settling past the 0.8 us record extrapolated from it | met at tt; missed at ss_hot (the phase error's peak) and ff_cold (vctrl's settling, the transistors' extrapolated to 1221 ns against the model's 523): pending |
+| Model against the transistor loop, frequency step | <= 20% | same | 18.2 | 21.4 | 8.5 | vctrl 50 mV above the lock point; as the phase step | met at tt and ff_cold, missed at ss_hot (vctrl's undershoot): pending |
 
 The model's lock time is the sequence's fixed windows at every corner (the same count of windows),
 which is why it reads the same; with the reference at 146.7 MHz at ff_cold the trim runs on to code
@@ -176,7 +176,7 @@ At ss_hot and 153.3 MHz the mean over each feedback period peaks at +0.95% again
 cycle. The swing falls within 0.1% in 80 to 550 ns, and the model's ILFD stays locked in every run.
 The model gives every code the range that bench `model` measures at the trimmed code, in percent.
 Bench `ilfd` tests the codes that the trim picks on the extracted layout across the row's 2.22%
-(row `ilfd_trim_pairs`, missed at every corner on ba86424), which lies above the largest swing
+(row `ilfd_trim_pairs`, missed at every corner on ba86424 and in the CI run on e5bd031), which lies above the largest swing
 measured here, 1.27%. Those pairs were not tested across the measured swing.
 `docs/plots/closure_swing_ss_hot.png` draws the ss_hot runs.
 
@@ -229,7 +229,7 @@ made 70 to 82% of the rise in the total and 577444c the rest.
 
 - `docs/plots/vco_tuning_tt.png`: the VCO's bands over the vctrl window at tt (transistors,
   the ILFD's injection pair as the buffer's load; the bands that bench `vco` runs, drawn by
-  `plots/vco_tuning_tt.py` from the clean-clone run on dc2601d; `make plots` redraws it).
+  `plots/vco_tuning_tt.py` from the clean-clone CI run on e5bd031; `make plots` redraws it).
 - `docs/plots/lock_tt.png`: vctrl and the phase error at the detector at tt, the settling run
   (oscillator and dividers behavioural, fitted at tt; bias, pfd, cp, lpf and align in
   transistors) and the phase step on the whole transistor deck from the closure's worst error
@@ -250,7 +250,7 @@ made 70 to 82% of the rise in the total and 577444c the rest.
   named in the specification table; `make ilfd-range-plot`).
 - `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, the
   phase step and the frequency step at tt (`plots/model_vs_transistor_tt.py` from bench `loop` of
-  the clean-clone run on dc2601d; `make lock`).
+  the clean-clone CI run on e5bd031; `make lock`).
 
 ## The divider against the published one
 
