@@ -220,6 +220,16 @@ The bench rerun at ss_hot on f75bf18 (`signoff sim signoff/hagli.toml loop --cor
 1856 s, 5418 CPU-s, 30:58 wall) printed the same figures: 21.86% and 21.44%, correction_ok 1,
 lock_phase_pp_ps 5.90 ps, lock_ppm 3.36, power 26.12 mW.
 
+The clean-clone CI run on e5bd031 (5231 s) ran attempt 7 at three corners. The phase step reads
+16.09 / 21.86 / 57.13% and the frequency step 18.16 / 21.44 / 8.53% at tt / ss_hot / ff_cold. At
+ss_hot the phase error's peak and settling and vctrl's peak miss, and the frequency step's vctrl
+undershoot. At ff_cold the phase step's vctrl peaks at -225.7 mV on transistors against -274.7 mV
+in the model (21.7%), and its tail creeps with a fitted time constant of 643 ns against the
+model's 242 ns, so that its settling time, extrapolated past the 0.8 us record, is 1221 ns
+against 523 ns (57%). The mean of the last tenth had hidden that creep (17.6% on cb1d2d5). Both
+rows stay pending after seven attempts; the next is the model's vctrl swing in the first cycles
+(1.16 to 1.26 times the transistors') and the slow tail at ff_cold.
+
 ## Design failures in full
 
 The notes of *Hagli design failures* whose attempts this record keeps, each in full under its note's
