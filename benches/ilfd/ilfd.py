@@ -278,8 +278,8 @@ def trim_intervals(free_known, free, fref_low, fref_high):
         out = {}
         for a, b in zip(cuts, cuts[1:]):
             for code, fail in trim_picks(free_known, (a + b) / 2):
-                lo, hi, f0 = out.get(code, (a, b, False))
-                out[code] = (min(lo, a), max(hi, b), f0 or fail)
+                lo, hi, flagged = out.get(code, (a, b, False))
+                out[code] = (min(lo, a), max(hi, b), flagged or fail)
         if free == known:
             return out
 

@@ -454,7 +454,7 @@ def bench(figs):
 
     pts = {F_POINTS[1]: slope(*kvco_at(F_POINTS[1], KVCO_PLACE))}
     k45 = pts[F_POINTS[1]][2]
-    futs = {fx: kvco_at(fx, k45) for fx in (4.40e9, 4.60e9)}
+    futs = {fx: kvco_at(fx, k45) for fx in (F_POINTS[0], F_POINTS[2])}
     b45, v45 = pts[F_POINTS[1]][0], pts[F_POINTS[1]][1] + (F_POINTS[1] - pts[F_POINTS[1]][3]) / k45
     fut_vctrl = pool.submit(job_vctrl, b45, v45)
     fut_isf = pool.submit(job_isf, b45, v45, F_POINTS[1])
