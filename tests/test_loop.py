@@ -171,3 +171,27 @@ def test_a_feedback_edge_first_corrects_downwards(models):
     assert got["correction_ok"] == 1
     assert compare.correction(m, err, -dv, 10)["correction_ok"] == 0
 
+
+
+# the settling run's oscillator takes the varactors' capacitance, the pump being on transistors
+
+def test_the_varactors_alone_leave_the_pump_off_vctrl(tmp_path, monkeypatch):
+    sys.path.insert(0, os.path.join(ROOT, "benches", "lpf"))
+    import lpf
+    import spice
+    decks = {}
+
+    def fake_run(tag, text, folder=None, urgent=False):
+        decks[tag] = text
+        raise measure.MeasureError("stop before reading")
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(spice, "run", fake_run)
+    for tag, pump in (("node", True), ("var", False)):
+        with pytest.raises(measure.MeasureError):
+            lpf.node_capacitance(9, 0.7, tag, pump)
+    on_vctrl = [ln for ln in decks["var"].splitlines() if ln.startswith("Xcp ")]
+    assert decks["node"].count(lpf.PUMP) == 1
+    assert len(on_vctrl) == 1 and " vctrl " not in on_vctrl[0] and " vctrl_cp " in on_vctrl[0]
+    assert "\nVcp vctrl_cp 0 0.7" in decks["var"]

@@ -1,11 +1,13 @@
 """Running ngspice from a Hagli bench script: the corner's header and cells from signoff, one run
 folder, one thread, and a clear failure when ngspice fails or a measure is missing."""
 import concurrent.futures as cf
+import fcntl
 import glob
 import os
 import resource
 import subprocess
 import sys
+import tempfile
 import time
 
 import device_voltage
@@ -121,10 +123,38 @@ def read_point(path):
     return dict(zip(names, vals))
 
 
-def run(tag, text, folder=None):
+# One ngspice run a core across every bench and corner on the machine: signoff runs eight bench
+# jobs at once and each bench runs several ngspice, and 16 runs on the 8 cores took 1.3 times the
+# CPU time of 8 (docs/attempts/ci_time.md). A run takes a free slot, a lock on one of these files,
+# before it starts and frees it when it ends; a lock dies with the process that holds it. A run on
+# the loop's chain (urgent) looks for a slot more often but takes none of the last RESERVED, which
+# stay for the other benches while the loop's long runs go on.
+SLOTS = len(os.sched_getaffinity(0))
+RESERVED = 2
+SLOT_DIR = os.path.join(tempfile.gettempdir(), "hagli-ngspice-slots")
+WAIT_S = (0.5, 0.05)     # poll of a waiting run, and of an urgent one
+
+
+def _slot(urgent):
+    """The open file of a free slot, locked; waits for one."""
+    os.makedirs(SLOT_DIR, exist_ok=True)
+    n = max(1, SLOTS - RESERVED) if urgent else SLOTS
+    while True:
+        for k in range(n):
+            f = open(os.path.join(SLOT_DIR, f"slot{(os.getpid() + k) % n}"), "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return f
+            except BlockingIOError:
+                f.close()
+        time.sleep(WAIT_S[urgent])
+
+
+def run(tag, text, folder=None, urgent=False):
     """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
-    and return the folder. Any ngspice error, a non-zero exit or a failed measure raises
-    MeasureError."""
+    once a slot is free (urgent: a long run that the loop's chain waits for, which looks for one
+    more often) and return the folder. Any ngspice error, a non-zero exit or a failed measure
+    raises MeasureError."""
     d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
     names = None
@@ -133,9 +163,13 @@ def run(tag, text, folder=None):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(d, tag + ".log")
-    r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                       stderr=subprocess.STDOUT)
+    slot = _slot(urgent)
+    try:
+        r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                           stderr=subprocess.STDOUT)
+    finally:
+        slot.close()
     out = open(log, errors="replace").read() if os.path.exists(log) else ""
     lines = out.splitlines()
     # a failed gmin stepping that a later stepping recovers is no error (the TSPC nodes float at DC)

@@ -126,7 +126,7 @@ def operating_point(tag, text, folder):
         f".control\nset num_threads=1\nset filetype=ascii\ntran 1p 1p\n"
         f"write {tag}_op.raw all\n.endc") + tail
     op = "\n".join(ln for ln in op.split("\n") if not ln.lower().startswith(".meas"))
-    spice.run(f"{tag}_op", op, folder)
+    spice.run(f"{tag}_op", op, folder, urgent=True)
     point = spice.read_point(os.path.join(folder, f"{tag}_op.raw"))
     if point.get("time") != 0.0:
         raise measure.MeasureError(f"{tag}_op: its first point is not at time 0")
@@ -148,7 +148,7 @@ def first_run(name, band, code, vctrl0, folder=None):
     trq = TREF0 + (NBEFORE - 1.5) * T_REF + 0.5e-9
     text = hagli_deck(name, tstop=FIRST_RUN_S, band=band, code=code, vctrl0=f"{vctrl0:.4f}")
     nodeset = operating_point(name, text, d)
-    spice.run(name, spice.before_end(text, nodeset), d)
+    spice.run(name, spice.before_end(text, nodeset), d, urgent=True)
     v = measure.read_values(os.path.join(d, f"{name}.log"),
                             ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
     if not MEAS_S < v["t_vco_a"] < v["t_vco_b"] < trq:
@@ -229,7 +229,7 @@ def simulate(tag, text):
     """One ngspice run in this worker's folder: the folder, its wall and CPU seconds."""
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
-    d = spice.run(tag, text)
+    d = spice.run(tag, text, urgent=True)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return d, time.time() - t0, (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
 
@@ -369,7 +369,7 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     # the run proper
     tend = tref0 + SETTLE_S
     spice.run("settle", loop_swap.deck("loop_behav", d, dict(
-        params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d)
+        params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d, urgent=True)
     t, (fb, ref, vctrl, isup, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
     sim_s += tend
     rel = measure.crossings(t, rst_n, vdd / 2)
@@ -438,14 +438,19 @@ def run():
     vdd = c["vdd"]
     figs = {}
 
-    # the ILFD trim, the band search with the band's tuning fit, and the closure's first phase
-    # error over the clock's phase (its own two runs at once), all at once
-    with spice.pool(2) as pool:
-        trim_job = pool.submit(trim_step)
-        band_job = pool.submit(band_step)
-        e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
-        code, code_counts, f_free = trim_job.result()
-        band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
+    # the ILFD trim, the band search with the band's tuning fit, the filter's values, and the
+    # closure's first phase error over the clock's phase (its own two runs at once), all at once;
+    # the ILFD's locked range at its code, for its lag, as soon as the trim gives the code; once
+    # the starts give vctrl, the pump's fit, the vctrl node's capacitance and the varactors'
+    # memory there. The chain to the settling run is the trim, the band and the starts
+    side = spice.pool(6)
+    trim_job = side.submit(trim_step)
+    band_job = side.submit(band_step)
+    lpf_job = side.submit(lpf.lpf_values, "loop_lpf_ac")
+    e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
+    code, code_counts, f_free = trim_job.result()
+    edge_jobs = [side.submit(ilfd.range_edge, code, N * FREF, s) for s in ("low", "high")]
+    band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
     figs.update(trim_code=code, band=band)
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
@@ -482,33 +487,33 @@ def run():
     with spice.pool(2) as pool:
         jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
-        # meanwhile the ILFD's locked range at its code, for its lag, two runs at once
-        with spice.pool(2) as edges:
-            sides = [edges.submit(ilfd.range_edge, code, N * FREF, side)
-                     for side in ("low", "high")]
-            (f_lo, _, _), (f_hi, _, _) = (e.result() for e in sides)
+        # meanwhile the pump's and the filter's fits, the vctrl node's capacitance (the
+        # varactors', with the idle pump's output, for the model) and the varactors' own (for the
+        # settling run, whose pump is on transistors), the varactors' memory, the ILFD's range
+        icp_job = side.submit(pump_current, vctrl_tr)
+        node_job = side.submit(lpf.node_capacitance, band, vctrl_tr, "loop_lpf_node")
+        var_job = side.submit(lpf.node_capacitance, band, vctrl_tr, "loop_lpf_var", False)
+        mem_job = side.submit(vco.memory, band, vctrl_tr, "memory")
+        (f_lo, _, _), (f_hi, _, _) = (e.result() for e in edge_jobs)
         lag = compare.fit.ilfd_lag(f_lo, f_hi)
         figs.update(ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9,
                     ilfd_lag_ns=lag * 1e9)
-
-        # the pump's and the filter's fits, the vctrl node's capacitance (the varactors', with
-        # the idle pump's output), the varactors' memory
-        icp = pump_current(vctrl_tr)
-        r_lpf, c1, c2 = lpf.lpf_values("loop_lpf_ac")
-        c_node = lpf.node_capacitance(band, vctrl_tr, "loop_lpf_node")
-        mem = vco.memory(band, vctrl_tr, "memory")
+        icp, (r_lpf, c1, c2) = icp_job.result(), lpf_job.result()
+        c_node, c_var, mem = node_job.result(), var_job.result(), mem_job.result()
+        side.shutdown()
         figs.update(icp_ua=icp * 1e6, r_kohm=r_lpf / 1e3, c1_pf=c1 * 1e12,
-                    c_node_pf=c_node * 1e12, c2_total_pf=(c2 + c_node) * 1e12,
+                    c_node_pf=c_node * 1e12, c_var_pf=c_var * 1e12,
+                    c2_total_pf=(c2 + c_node) * 1e12,
                     fc_mhz=icp * r_lpf * kvco_deck / (2 * math.pi * N) / 1e6,
                     memory_frac_fast=mem["frac_fast"], memory_tau_ns=mem["tau_s"] * 1e9)
 
         # the settling run, behavioural: the oscillator at the whole deck's frequency at the
         # start's vctrl with its slope between the two starts and the band's curvature from
-        # bench vco, vctrl loaded by the node's capacitance, the ILFD's lag
+        # bench vco, vctrl loaded by the varactors' own capacitance, the ILFD's lag
         k1_deck = kvco_deck - 2 * k2 * (vctrl_tr - 0.85)
         f0_deck = f_tr - k1_deck * (vctrl_tr - 0.85) - k2 * (vctrl_tr - 0.85) ** 2
         fit = dict(vco_f0=f"{f0_deck:.6e}", vco_k1=f"{k1_deck:.6e}", vco_k2=f"{k2:.6e}",
-                   vco_cvar=f"{c_node:.5e}", ilfd_lag=f"{lag:.5e}")
+                   vco_cvar=f"{c_var:.5e}", ilfd_lag=f"{lag:.5e}")
         t, fb, ref, vctrl, isup, tref0, tend, t_rel, _ = timed(
             figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
         ref_up = measure.crossings(t, ref, vdd / 2)

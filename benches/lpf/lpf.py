@@ -54,10 +54,21 @@ def lpf_values(tag="lpf_ac"):
     return r, c1, c2
 
 
-def node_capacitance(band=NODE_BAND, vctrl=NODE_VCTRL, tag="lpf_node"):
+PUMP = "Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp"
+
+
+def node_capacitance(band=NODE_BAND, vctrl=NODE_VCTRL, tag="lpf_node", pump=True):
     """The vctrl node's capacitance without the filter (F): its current in quadrature with a
-    small drive at the pole frequency."""
-    d = spice.run(tag, spice.deck("lpf_node", band=band, v0=vctrl, fm=F_POLE))
+    small drive at the pole frequency; with pump false, the VCO's own load on it alone, the
+    pump's output moved to a node of its own."""
+    text = spice.deck("lpf_node", band=band, v0=vctrl, fm=F_POLE)
+    if text.count(PUMP) != 1:
+        raise measure.MeasureError(f"benches/lpf/lpf_node.sp has no single line '{PUMP}'")
+    if not pump:
+        # the pump's output on a node of its own held at v0, its bias as in the loop
+        text = text.replace(PUMP, PUMP.replace(" vctrl ", " vctrl_cp ")
+                            + f"\nVcp vctrl_cp 0 {vctrl}", 1)
+    d = spice.run(tag, text)
     t, (v, i) = measure.read_wrdata(os.path.join(d, "lpf_node.txt"), 2)
     # the varactors' current at f0 and 2 f0 is far larger than the one at the pole: two running
     # means of ten VCO periods take it out (0.6% off at 18 MHz); the fit leaves out the first
