@@ -181,7 +181,7 @@ def test_the_varactors_alone_leave_the_pump_off_vctrl(tmp_path, monkeypatch):
     import spice
     decks = {}
 
-    def fake_run(tag, text, folder=None, urgent=False):
+    def fake_run(tag, text, folder=None):
         decks[tag] = text
         raise measure.MeasureError("stop before reading")
 

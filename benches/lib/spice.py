@@ -126,35 +126,41 @@ def read_point(path):
 # One ngspice run a core across every bench and corner on the machine: signoff runs eight bench
 # jobs at once and each bench runs several ngspice, and 16 runs on the 8 cores took 1.3 times the
 # CPU time of 8 (docs/attempts/ci_time.md). A run takes a free slot, a lock on one of these files,
-# before it starts and frees it when it ends; a lock dies with the process that holds it. A run on
-# the loop's chain (urgent) looks for a slot more often but takes none of the last RESERVED, which
-# stay for the other benches while the loop's long runs go on.
+# before it starts and frees it when it ends; a lock dies with the process that holds it. A run of
+# bench loop, whose chain of runs is CI's longest (urgent), looks for a slot more often but takes
+# none of the last RESERVED, which stay for the other benches while the loop's long runs go on.
 SLOTS = len(os.sched_getaffinity(0))
 RESERVED = 2
 SLOT_DIR = os.path.join(tempfile.gettempdir(), "hagli-ngspice-slots")
 WAIT_S = (0.5, 0.05)     # poll of a waiting run, and of an urgent one
+URGENT = "HAGLI_URGENT"  # set by main(urgent=True), so the pool's workers inherit it
+
+
+def _try_slot(urgent):
+    """The open file of a free slot, locked, or None where none is free."""
+    os.makedirs(SLOT_DIR, exist_ok=True)
+    n = max(1, SLOTS - RESERVED) if urgent else SLOTS
+    for k in range(n):
+        f = open(os.path.join(SLOT_DIR, f"slot{(os.getpid() + k) % n}"), "a")
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return f
+        except BlockingIOError:
+            f.close()
+    return None
 
 
 def _slot(urgent):
     """The open file of a free slot, locked; waits for one."""
-    os.makedirs(SLOT_DIR, exist_ok=True)
-    n = max(1, SLOTS - RESERVED) if urgent else SLOTS
-    while True:
-        for k in range(n):
-            f = open(os.path.join(SLOT_DIR, f"slot{(os.getpid() + k) % n}"), "a")
-            try:
-                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return f
-            except BlockingIOError:
-                f.close()
+    while (f := _try_slot(urgent)) is None:
         time.sleep(WAIT_S[urgent])
+    return f
 
 
-def run(tag, text, folder=None, urgent=False):
+def run(tag, text, folder=None):
     """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
-    once a slot is free (urgent: a long run that the loop's chain waits for, which looks for one
-    more often) and return the folder. Any ngspice error, a non-zero exit or a failed measure
-    raises MeasureError."""
+    once a slot is free and return the folder. Any ngspice error, a non-zero exit or a failed
+    measure raises MeasureError."""
     d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
     names = None
@@ -163,7 +169,7 @@ def run(tag, text, folder=None, urgent=False):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(d, tag + ".log")
-    slot = _slot(urgent)
+    slot = _slot(os.environ.get(URGENT) == "1")
     try:
         r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
@@ -186,11 +192,13 @@ def run(tag, text, folder=None, urgent=False):
     return d
 
 
-def main(measure_fn, devices=False):
+def main(measure_fn, devices=False, urgent=False):
     """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
     failure, saying why. With devices, every transient is probed and the bench prints the peak
-    device voltages over all its runs (device_voltage)."""
+    device voltages over all its runs (device_voltage); with urgent, its runs take slots first."""
     start = time.time()
+    if urgent:
+        os.environ[URGENT] = "1"
     try:
         if devices:
             device_voltage.record()

@@ -126,7 +126,7 @@ def operating_point(tag, text, folder):
         f".control\nset num_threads=1\nset filetype=ascii\ntran 1p 1p\n"
         f"write {tag}_op.raw all\n.endc") + tail
     op = "\n".join(ln for ln in op.split("\n") if not ln.lower().startswith(".meas"))
-    spice.run(f"{tag}_op", op, folder, urgent=True)
+    spice.run(f"{tag}_op", op, folder)
     point = spice.read_point(os.path.join(folder, f"{tag}_op.raw"))
     if point.get("time") != 0.0:
         raise measure.MeasureError(f"{tag}_op: its first point is not at time 0")
@@ -148,7 +148,7 @@ def first_run(name, band, code, vctrl0, folder=None):
     trq = TREF0 + (NBEFORE - 1.5) * T_REF + 0.5e-9
     text = hagli_deck(name, tstop=FIRST_RUN_S, band=band, code=code, vctrl0=f"{vctrl0:.4f}")
     nodeset = operating_point(name, text, d)
-    spice.run(name, spice.before_end(text, nodeset), d, urgent=True)
+    spice.run(name, spice.before_end(text, nodeset), d)
     v = measure.read_values(os.path.join(d, f"{name}.log"),
                             ["t_vco_a", "t_vco_b", "t_clk_a", "t_clk_b"])
     if not MEAS_S < v["t_vco_a"] < v["t_vco_b"] < trq:
@@ -229,7 +229,7 @@ def simulate(tag, text):
     """One ngspice run in this worker's folder: the folder, its wall and CPU seconds."""
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
-    d = spice.run(tag, text, urgent=True)
+    d = spice.run(tag, text)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return d, time.time() - t0, (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
 
@@ -369,7 +369,7 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     # the run proper
     tend = tref0 + SETTLE_S
     spice.run("settle", loop_swap.deck("loop_behav", d, dict(
-        params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d, urgent=True)
+        params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d)
     t, (fb, ref, vctrl, isup, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
     sim_s += tend
     rel = measure.crossings(t, rst_n, vdd / 2)
@@ -634,4 +634,5 @@ def run():
 
 
 if __name__ == "__main__":
-    spice.main(run)
+    # the loop's chain, trim to settling run, is CI's longest: its runs take slots first
+    spice.main(run, urgent=True)

@@ -70,3 +70,43 @@ against 66 s beside each other. The settling deck (loop_behav.sp) finds its own 
 klu at ff_cold (dynamic gmin stepping, as sparse), its first 15 ns run on the same time points as
 sparse, its voltages within 3 uV and its supply current within 67 uA at the edges, and solves with
 klu again. Run: bench loop at tt and ff_cold after the fix.
+
+## Eighty-seven minutes: an oversubscribed machine and the loop's chain
+
+Symptom: the clean-clone CI run on e5bd031 took 5231 s (87 minutes, aim 75): bench loop 79 to 82
+minutes a corner, its two transistor steps starting 11 minutes in and its settling run 31 minutes
+in; the benches' CPU time came to 10.3 hours in those 87 minutes on 8 cores. Cause: two.
+
+- The machine ran two to three ngspice a core. signoff runs eight bench jobs at once and each bench
+  runs two to four ngspice of its own, so the load reached 20. One 15 ns run of the whole deck (the
+  phase step's deck of that CI run cut to 15 ns) took 39.5 CPU-s alone, 33.7 to 42.7 with eight
+  copies at once and 49.3 to 53.1 with sixteen (scratch runs on this machine, `/usr/bin/time`): the
+  work is the same, the CPU time 1.3 times as much past one run a core. Bench loop at tt took 7250
+  CPU-s in that CI run against 4540 alone on 4eddcb9.
+- The loop's chain ran its side work one after another: the ILFD's range edges (for the lag)
+  started only with the steps, and the settling run waited for them, the pump's fit, the filter's
+  values, the node's capacitance and the varactors' memory, run in turn.
+
+Fix: every ngspice run of every bench takes one of as many slots as the machine has cores (a lock
+on a file each, `spice.run`), so that no more runs go at once across all benches and corners than
+there are cores; the runs of bench loop, whose chain is CI's longest, poll for a slot ten times as
+often but take none of the last two, which stay for the other benches while the loop's long runs go
+on. Bench loop starts the ILFD's range edges as soon as the trim ends, beside the band search, the
+closure sweep and the starts, and runs the filter's values, the pump's fit, the node's and the
+varactors' capacitance and the memory beside each other.
+
+Runs:
+- `signoff sim signoff/hagli.toml loop --corner tt` alone on the restructured bench before the
+  varactors' capacitance went into the settling run (a0941fc less that change): 1602 s against
+  1642, every figure the same as in the CI run on e5bd031; the steps started at 188 s and the
+  settling run at 332 s (about 640 and 1840 s in that CI run); the steps took 1410 and 1391 CPU-s
+  and the settling run 1111 alone.
+- The clean-clone CI run on a0941fc, where only the loop's starts, steps and settling run were
+  urgent: 3405 s (57 minutes) and 6.84 CPU-hours of bench time, against 5231 s and 10.3 on e5bd031;
+  bench loop 3125 to 3155 s a corner (4398 to 4858 CPU-s), ilfd 964 to 1771 s, model 1916 to 2212
+  s. The steps ran at one run a core (1267 to 1439 s of wall time against 1391 to 1410 CPU-s alone
+  at tt). The loop's three settling runs waited for the six urgent slots that the six steps held and
+  started 1960 to 2023 s in, so the loop ended last; at ss_hot its band fit waited four minutes for
+  a slot beside the other benches, which made all of bench loop's runs urgent (the next commit).
+  Every figure is as on e5bd031 but those of the settling run, which now takes the varactors' own
+  capacitance (docs/failures.md, "loop (settling run)").
