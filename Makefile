@@ -29,8 +29,8 @@ sim: layout
 # needs the bench's own traces, so a failed bench still stops here.
 lock: layout
 	-signoff sim signoff/hagli.toml loop --corner tt
-	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png
-	$(PY) plots/model_vs_transistor_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/model_vs_transistor_tt.png
+	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
+	$(PY) plots/model_vs_transistor_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/model_vs_transistor_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
 
 plots: lock
 	signoff sim signoff/hagli.toml vco --corner tt

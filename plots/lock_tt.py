@@ -1,7 +1,7 @@
 """Draw the loop's lock transient from a loop bench's run folder: vctrl and the phase error at the
 detector, in the settling run (behavioural oscillator and dividers, the rest in transistors) and
 in the phase step on the whole transistor deck; prints the bench's figures.
-Usage: python3 plots/lock_tt.py RUN_DIR OUT.png"""
+Usage: python3 plots/lock_tt.py RUN_DIR OUT.png [RUN], RUN naming the run in the title"""
 import os
 import sys
 
@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import sequence  # noqa: E402
 
 run_dir, out = sys.argv[1], sys.argv[2]
+run = sys.argv[3] if len(sys.argv) > 3 else ""
 runs = [("settle_traces.txt", "settling run: behavioural oscillator, transistor pump and filter"),
         ("phase_step_traces.txt", "phase step, every block in transistors")]
 figs = {}
@@ -48,7 +49,7 @@ title = f"Hagli loop at {os.path.basename(os.path.normpath(run_dir))}"
 if "lock_ppm" in figs and "power_mw" in figs:
     title += (f": lock {float(figs['lock_ppm']):.1f} ppm (settling run), "
               f"{float(figs['power_mw']):.1f} mW (transistors)")
-fig.suptitle(title, fontsize=10)
+fig.suptitle(title + (f"\n{run}" if run else ""), fontsize=10)
 fig.tight_layout()
 fig.savefig(out)
 print(f"wrote {out}")

@@ -1,7 +1,8 @@
 """Draw the model against the whole transistor loop for the phase step and the frequency step,
 from a loop bench's run folder: vctrl (its mean over the reference period before each feedback
 edge, less its final value) and the phase error at the detector, one point a feedback edge.
-Usage: python3 plots/model_vs_transistor_tt.py RUN_DIR OUT.png"""
+Usage: python3 plots/model_vs_transistor_tt.py RUN_DIR OUT.png [RUN], RUN naming the run in the
+title"""
 import os
 import sys
 
@@ -12,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 run_dir, out = sys.argv[1:3]
+run = sys.argv[3] if len(sys.argv) > 3 else ""
 figs = {}
 for line in open(os.path.join(run_dir, "command.log")):
     k, sep, v = line.partition(" = ")
@@ -44,7 +46,8 @@ ax[0, 0].set_ylabel("vctrl less its final value (mV)")
 ax[1, 0].set_ylabel("phase error, fb - ref (ps)")
 ax[0, 0].legend(fontsize=8)
 corner = os.path.basename(os.path.normpath(run_dir))
-fig.suptitle(f"Hagli at {corner}: the loop model against the whole transistor loop", fontsize=10)
+fig.suptitle(f"Hagli at {corner}: the loop model against the whole transistor loop"
+             + (f"\n{run}" if run else ""), fontsize=10)
 fig.tight_layout()
 fig.savefig(out)
 print(f"wrote {out}")

@@ -46,9 +46,8 @@ Python noise and loop budget; all run at the three corners. The logic's flow com
 
 ## Results
 
-Figures from the clean-clone CI run of `.ci/run` on commit e5bd031 (2026-12-23, 5231 s, 87
-minutes against the 75 aimed at: `ci_time` in `signoff/pending`). Its verdict was SIGNOFF OPEN: every
-failure was on `signoff/pending`. In the rows: transistors are the schematic netlists of `blocks/`
+Figures from the clean-clone CI run of `.ci/run` on commit a0941fc (2026-12-23, 3405 s, 57
+minutes). Its verdict was SIGNOFF OPEN: every failure was on `signoff/pending`. In the rows: transistors are the schematic netlists of `blocks/`
 with the ILFD's extracted layout in their place (every bench that lists the ILFD simulates its
 extracted netlist: vco, ilfd, pump, model and loop); model figures are estimates of the real-number
 models and the Python budget, fitted at that corner in the same bench. Each row at tt, ss_hot and
@@ -70,8 +69,8 @@ too.
 | Phase margin, worst of the three (>= 55 deg) | model, with the varactors' memory and the ILFD's lag | 63.4 | 59.5 | 63.2 | met |
 | Lock time from power-up (<= 30 us) | model around the real logic | 17.5 | 17.5 | 17.5 | met |
 | Closure's swing, worst of 146.7 / 150 / 153.3 MHz (<= 2.22%) | model around the real logic | 0.81 | 1.27 | 0.78 | met |
-| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural with the varactors' load and the ILFD's lag; extracted ILFD | 3.30 | 3.36 | 1.01 | met (`lock_typical`, `lock_corners`) |
-| Settled phase error, peak to peak 1.0 to 2.0 us after the release (<= 15 ps) | the settling run | 8.09 | 5.90 | 2.65 | met (`lock_settled`) |
+| Loop lock, last 1 us of the settling run (<= 100 ppm) | settling run: bias, pfd, cp, lpf, align in transistors, oscillator and dividers behavioural with the varactors' load and the ILFD's lag; extracted ILFD | 3.51 | 3.43 | 0.89 | met (`lock_typical`, `lock_corners`) |
+| Settled phase error, peak to peak 1.0 to 2.0 us after the release (<= 15 ps) | the settling run | 8.28 | 6.10 | 2.48 | met (`lock_settled`) |
 | VCO periods a feedback period, largest difference from 30 (0) | transistors on `hagli`, the phase step | 0 | 0 | 0 | met (`lock_count`) |
 | Correction, shrink over ten cycles and vctrl's first step within 30% of the model's (1) | transistors on `hagli`, the phase step; the model from the deck's measured start | 1 | 1 | 1 | met (`lock_correction`): shrink 0.92 / 0.86 / 0.93 and vctrl's step 0.85 / 0.79 / 0.79 of the model's |
 | Power while locked, tt (<= 36 mW) | transistors, extracted ILFD, the phase step's last 40 reference periods | 27.26 | | | met |
@@ -110,8 +109,9 @@ the dividers are behavioural in the phase domain: the phase is integrated from v
 band's tuning curve fitted at the corner, and the dividers' edges come at the divided phase with
 div2's and div5's clock-to-q measured on transistors there. The oscillator's curve is the whole
 deck's frequency at the phase step's start and its slope between the two starts (121.8 MHz/V at
-tt), with the band's curvature from bench vco; it loads vctrl with the vctrl node's capacitance
-measured at the corner (0.615 pF at tt, the idle pump's output included), and its ILFD follows a
+tt), with the band's curvature from bench vco; it loads vctrl with the varactors' own capacitance
+measured at the corner (0.388 pF at tt; the node with the idle pump's output reads 0.615, and the
+pump is on transistors in this run), and its ILFD follows a
 third of the injected phase through the lag fitted to the ILFD's locked range there (3.14 ns at
 tt). A free-running check holds the behavioural oscillator within 0.02% of the curve it was given
 (0.0002% at tt), a check of its code and not of the curve. The whole-transistor runs start from the trimmed code,
@@ -169,15 +169,15 @@ code misses 4.40 GHz at ff_hot_1v71 and ss_rc_low (4.444 and 4.411 GHz) and 4.60
 budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`signoff run
 signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
-time. The clean-clone run on e5bd031 took 5231 s (87 minutes) and 10.5 CPU-hours of bench time on
-8 cores, over the 75 minutes aimed at (`ci_time` in `signoff/pending`; 4104 s on cb1d2d5 before
-this revision). The loop bench is the longest chain: 79 to 82 minutes a corner beside the other
-benches. Its two 0.8 us whole-transistor steps started 11 minutes in and took about an hour; its
-settling run now waits for the ILFD's range (whose lag it carries), the pump's and filter's fits
-and the varactors' memory, and started 20 minutes after the steps, so that it ended last. Bench
-ilfd took 27 to 31 minutes a corner with its trim pairs and bench model 31 to 35. Alone at tt on
-4eddcb9 the loop bench took 1642 s and 4540 CPU-s. Its time-out is 115 minutes, bench ilfd's 45
-and bench model's 60.
+time. The clean-clone run on a0941fc took 3405 s (57 minutes) and 6.84 CPU-hours of bench time on
+8 cores (5231 s and 10.3 CPU-hours on e5bd031). Every ngspice run of every bench waits for one of
+as many slots as the machine has cores, so that the machine runs one simulation a core: sixteen
+at once on the 8 cores cost 1.3 times the CPU time of eight (`docs/attempts/ci_time.md`). The loop
+bench is the longest chain, 52 to 53 minutes a corner: its runs take slots first but leave two
+to the other benches, and it starts the ILFD's range edges and its fits beside its starts, so that
+its two 0.8 us whole-transistor steps began 4 to 10 minutes in and its three settling runs about
+33 minutes in, once the steps had ended. Bench ilfd took 16 to 30 minutes a corner and bench model 32 to 37. Alone at tt the loop
+bench took 1602 s. Time-outs: loop 90 minutes, model 70, ilfd 60.
 
 ## Commands
 

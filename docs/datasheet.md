@@ -115,7 +115,7 @@ times. div2, div4, div5, align and pfd exceed 1.98 V at the crossings as at the 
 
 ## Specification table
 
-Source and run: the clean-clone CI run of `.ci/run` on commit e5bd031 (2026-12-23, 5231 s); transistors
+Source and run: the clean-clone CI run of `.ci/run` on commit a0941fc (2026-12-23, 3405 s); transistors
 are the schematic netlists of `blocks/` with the ILFD's extracted layout in its place, in every
 bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are estimates.
 
@@ -136,8 +136,8 @@ bench that lists the ILFD (vco, ilfd, pump, model, loop); model figures are esti
 | Phase margin | >= 55 deg | model | 63.4 | 59.5 | 63.2 | worst of the three, with the varactors' memory and the ILFD's lag | met |
 | Lock time from power-up | <= 30 us | model around the real logic | 17.5 | 17.5 | 17.5 | trim, band search, closure, two lock windows | met |
 | Closure's frequency swing | <= 2.22% | model around the real logic | 0.81 | 1.27 | 0.78 | largest deviation of one VCO cycle from 30 x fref after align's release, worst of the power-up runs at 146.7, 150 and 153.3 MHz | met |
-| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain, vctrl loaded by the node's measured capacitance, the ILFD's fitted lag | 3.30 | 3.36 | 1.01 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
-| Settled phase error | <= 15 ps | the settling run | 8.09 | 5.90 | 2.65 | peak to peak at the detector, one value a reference cycle, 1.0 to 2.0 us after the release | met |
+| Loop lock, last 1 us of the settling run | <= 100 ppm | settling run: bias, pfd, cp, lpf, align in transistors, the oscillator and dividers behavioural in the phase domain, vctrl loaded by the varactors' measured capacitance (0.388 / 0.410 / 0.372 pF), the ILFD's fitted lag | 3.51 | 3.43 | 0.89 | from the closure's worst error, 0.5 ns; the ILFD locks at the run's lowest and highest VCO frequency | met |
+| Settled phase error | <= 15 ps | the settling run | 8.28 | 6.10 | 2.48 | peak to peak at the detector, one value a reference cycle, 1.0 to 2.0 us after the release | met |
 | VCO periods a feedback period | difference from 30: 0 | transistors on `hagli`, phase step of 0.8 us | 0 | 0 | 0 | every feedback period of both steps; the ILFD divides by three in every period | met |
 | Correction | 1 | transistors on `hagli`, the model from the deck's measured start | 1 | 1 | 1 | vctrl moves the way that shrinks the phase error, and the shrink over ten cycles (0.92 / 0.86 / 0.93 of the model's) and the change of vctrl's mean from the period before the release to the first after it (0.85 / 0.79 / 0.79) lie within 30% of the model's | met |
 | Power while locked | <= 36 mW (tt) | transistors, extracted ILFD | 27.26 | (26.12) | (29.44) | the phase step's last 40 reference periods, drivers and spine load included | met |
@@ -176,7 +176,7 @@ At ss_hot and 153.3 MHz the mean over each feedback period peaks at +0.95% again
 cycle. The swing falls within 0.1% in 80 to 550 ns, and the model's ILFD stays locked in every run.
 The model gives every code the range that bench `model` measures at the trimmed code, in percent.
 Bench `ilfd` tests the codes that the trim picks on the extracted layout across the row's 2.22%
-(row `ilfd_trim_pairs`, missed at every corner on ba86424 and in the CI run on e5bd031), which lies above the largest swing
+(row `ilfd_trim_pairs`, missed at every corner on ba86424 and in the CI runs on e5bd031 and a0941fc), which lies above the largest swing
 measured here, 1.27%. Those pairs were not tested across the measured swing.
 `docs/plots/closure_swing_ss_hot.png` draws the ss_hot runs.
 
@@ -229,7 +229,7 @@ made 70 to 82% of the rise in the total and 577444c the rest.
 
 - `docs/plots/vco_tuning_tt.png`: the VCO's bands over the vctrl window at tt (transistors,
   the ILFD's injection pair as the buffer's load; the bands that bench `vco` runs, drawn by
-  `plots/vco_tuning_tt.py` from the clean-clone CI run on e5bd031; `make plots` redraws it).
+  `plots/vco_tuning_tt.py` from the clean-clone CI run on a0941fc; `make plots` redraws it).
 - `docs/plots/lock_tt.png`: vctrl and the phase error at the detector at tt, the settling run
   (oscillator and dividers behavioural, fitted at tt; bias, pfd, cp, lpf and align in
   transistors) and the phase step on the whole transistor deck from the closure's worst error
@@ -250,7 +250,7 @@ made 70 to 82% of the rise in the total and 577444c the rest.
   named in the specification table; `make ilfd-range-plot`).
 - `docs/plots/model_vs_transistor_tt.png`: the model against the whole transistor loop, the
   phase step and the frequency step at tt (`plots/model_vs_transistor_tt.py` from bench `loop` of
-  the clean-clone CI run on e5bd031; `make lock`).
+  the clean-clone CI run on a0941fc; `make lock`).
 
 ## The divider against the published one
 

@@ -405,6 +405,14 @@ behind it, in a section under the note's own title.
   ILFD's locked range at that corner, started in its steady state, and its curve is the whole
   deck's frequency at the start's vctrl with the slope between the two starts; the free-running
   check is printed as `settle_osc_vs_curve_pct`. Run: bench loop at tt on 4eddcb9.
+- **The settling run's oscillator counted the pump's output twice.** Symptom: it loaded vctrl with
+  the node's 0.615 pF at tt, which bench lpf's node deck measures with the idle pump on vctrl,
+  while the settling deck's pump is on transistors with its own output. Cause: the load came from
+  the model's figure, where the pump has no capacitance of its own. Fix: the same deck with the
+  pump's output moved to a node of its own gives the varactors' own load, 0.388 / 0.410 / 0.372 pF
+  at tt / ss_hot / ff_cold against 0.615 / 0.632 / 0.605 with the pump; lock_ppm 3.51 / 3.43 / 0.89
+  and lock_settled 8.28 / 6.10 / 2.48 ps against 3.30 / 3.36 / 1.01 and 8.09 / 5.90 / 2.65. Run:
+  the clean-clone CI run on a0941fc.
 
 ## loop (the first cycles and the step comparison)
 - **A loop ten times too weak passed the correction, and the step rows depended on the record.**
@@ -440,6 +448,14 @@ behind it, in a section under the note's own title.
   sample went from 41.0 to 59.1 ps. Cause: the added capacitance moved the detector's edges. Fix: dn
   and dnb final PMOS at 12 um, 52.9 ps. Run: benches pfd and pump. Record: *Attempts: static phase
   error with mismatch*.
+
+## CI (the benches side by side)
+- **CI took 87 minutes.** Symptom: the clean-clone run on e5bd031 took 5231 s, bench loop 79 to 82
+  minutes a corner. Cause: two to three ngspice a core (16 runs at once cost 1.3 times the CPU time
+  of 8), and the loop's side runs in turn before its settling run. Fix: one run a core across all
+  benches through slots in `spice.run`, bench loop's runs first within six of the eight, and its
+  range edges and fits beside its starts. Run: the clean-clone CI run on a0941fc, 3405 s. Record:
+  *Attempts: the benches' time in CI*.
 
 ## The reference frequency (one source)
 - **The reference was typed in beyond sequence.FREF.** Symptom: 150 MHz, its period or a fixed

@@ -103,10 +103,10 @@ injection and the blocks' junctions and ratings; their results are below.
 
 | Finding | Guard (test or run) | Latest result |
 |---|---|---|
-| G5 and H4 a loop still ringing passes `lock_ppm`; the window's place | row `lock_settled` (`loop.lock_phase_pp_ps`): the settling run's phase error at the detector, one value a reference cycle, peak to peak from 1.0 to 2.0 us after the release; `tests/test_loop.py` (a ringing error fails, a record short of the window raises) | 8.09 ps at tt (`signoff sim` on 4eddcb9): +4.5 to +12.5 ps, the error settling onto the pump's static error (+12.9 ps at 2.3 us); 5.90 ps at ss_hot (+18.5 to +24.4 ps; the ss_hot run on 4eddcb9); 8.09 / 5.90 / 2.65 ps at tt / ss_hot / ff_cold in the clean-clone CI run on e5bd031; met |
-| G6 and H5 a pump 10 times weak passed the correction | row `lock_correction` (`loop.correction_ok`): the shrink over ten cycles and the change of vctrl's mean from the period before the release to the first after it, each within 30% of the model's run from the deck's measured start; `tests/test_loop.py` (a pump 10 times weak, 3 times strong, a frequency offset alone and vctrl the wrong way fail) | At tt the transistors' error shrinks 353.4 ps in ten cycles against the model's 382.5 (0.92) and vctrl's mean steps 127.2 mV against 152.0 (0.84): 1 (`signoff sim` on 4eddcb9); at ss_hot, feedback 0.5 ns early, 0.86 and 0.79: 1 (signoff sim on f75bf18, whose first cycle starts at the first pump pulse); in the clean-clone CI run on e5bd031 the shrink is 0.92 / 0.86 / 0.93 and vctrl's step 0.85 / 0.79 / 0.79 of the model's at tt / ss_hot / ff_cold: 1 at each; met |
-| G7 the settling run's oscillator read vctrl through a source | rows `lock_corners`, `lock_settled`; `settle_osc_vs_curve_pct` printed as the check of the behavioural code it is | The behavioural VCO loads vctrl with the node's measured capacitance (0.615 pF at tt) and its ILFD carries the lag fitted to the locked range (3.14 ns at tt); its curve is the whole deck's frequency at the start and the slope between the two starts (121.8 MHz/V at tt). lock_ppm 3.30 at tt (4eddcb9) |
-| G8 and H3 the step comparison depended on the record, and the model started at rest | rows `model_phase_step`, `model_freq_step`; `tests/test_loop.py` (the tail's fit on a truncated exponential with and without ringing, the extrapolation, a tail that does not decay) | The model runs from each step's measured first error and frequency offset; final values from an exponential fitted to the record's last half; settling past the record extrapolated and labelled, the model's 3 us figure beside. At tt 16.09% and 18.16% (4eddcb9), met; at ss_hot 21.86% and 21.44%, missed, on vctrl's first swing (pending); in the clean-clone CI run on e5bd031 16.09 / 21.86 / 57.13% and 18.16 / 21.44 / 8.53% at tt / ss_hot / ff_cold, at ff_cold vctrl's tail creeping with a fitted 643 ns and settling, extrapolated, at 1221 ns against the model's 523 ns; attempt 7 in `docs/attempts/model_step.md` |
+| G5 and H4 a loop still ringing passes `lock_ppm`; the window's place | row `lock_settled` (`loop.lock_phase_pp_ps`): the settling run's phase error at the detector, one value a reference cycle, peak to peak from 1.0 to 2.0 us after the release; `tests/test_loop.py` (a ringing error fails, a record short of the window raises) | 8.09 ps at tt (`signoff sim` on 4eddcb9): +4.5 to +12.5 ps, the error settling onto the pump's static error (+12.9 ps at 2.3 us); 5.90 ps at ss_hot (+18.5 to +24.4 ps; the ss_hot run on 4eddcb9); 8.09 / 5.90 / 2.65 ps at tt / ss_hot / ff_cold in the clean-clone CI run on e5bd031, and 8.28 / 6.10 / 2.48 ps in the one on a0941fc, whose settling run loads vctrl with the varactors' own capacitance (G7); met |
+| G6 and H5 a pump 10 times weak passed the correction | row `lock_correction` (`loop.correction_ok`): the shrink over ten cycles and the change of vctrl's mean from the period before the release to the first after it, each within 30% of the model's run from the deck's measured start; `tests/test_loop.py` (a pump 10 times weak, 3 times strong, a frequency offset alone and vctrl the wrong way fail) | At tt the transistors' error shrinks 353.4 ps in ten cycles against the model's 382.5 (0.92) and vctrl's mean steps 127.2 mV against 152.0 (0.84): 1 (`signoff sim` on 4eddcb9); at ss_hot, feedback 0.5 ns early, 0.86 and 0.79: 1 (signoff sim on f75bf18, whose first cycle starts at the first pump pulse); in the clean-clone CI runs on e5bd031 and a0941fc the shrink is 0.92 / 0.86 / 0.93 and vctrl's step 0.85 / 0.79 / 0.79 of the model's at tt / ss_hot / ff_cold: 1 at each; met |
+| G7 the settling run's oscillator read vctrl through a source | rows `lock_corners`, `lock_settled`; `settle_osc_vs_curve_pct` printed as the check of the behavioural code it is | The behavioural VCO loads vctrl with the varactors' own capacitance measured at the corner, the pump's output moved off vctrl since the settling deck's pump is on transistors (0.388 / 0.410 / 0.372 pF at tt / ss_hot / ff_cold, against 0.615 / 0.632 / 0.605 pF for the node with the idle pump, which the model takes), and its ILFD carries the lag fitted to the locked range (3.14 ns at tt); its curve is the whole deck's frequency at the start and the slope between the two starts (121.8 MHz/V at tt); `settle_osc_vs_curve_pct` 0.0002 / 0.0001 / 0.0001%. lock_ppm 3.51 / 3.43 / 0.89 in the clean-clone CI run on a0941fc (3.30 / 3.36 / 1.01 on e5bd031 with the node's capacitance); met |
+| G8 and H3 the step comparison depended on the record, and the model started at rest | rows `model_phase_step`, `model_freq_step`; `tests/test_loop.py` (the tail's fit on a truncated exponential with and without ringing, the extrapolation, a tail that does not decay) | The model runs from each step's measured first error and frequency offset; final values from an exponential fitted to the record's last half; settling past the record extrapolated and labelled, the model's 3 us figure beside. At tt 16.09% and 18.16% (4eddcb9), met; at ss_hot 21.86% and 21.44%, missed, on vctrl's first swing (pending); in the clean-clone CI runs on e5bd031 and a0941fc 16.09 / 21.86 / 57.13% and 18.16 / 21.44 / 8.53% at tt / ss_hot / ff_cold, at ff_cold vctrl's tail creeping with a fitted 643 ns and settling, extrapolated, at 1221 ns against the model's 523 ns; attempt 7 in `docs/attempts/model_step.md` |
 | G9 every comparison error became "no figure"; the frequency step did not gate `lock_ppm` | the bench's own failure: only `compare.Unsettled` (a tail that does not decay) leaves a step's figure out, any other error fails the bench; the frequency step's count and ILFD division gate lock_ppm | Both steps have figures at tt and ss_hot; the pending rows name their corners and case |
 | G11 the reference typed in (bench loop's part) | the loop's decks take `fref` as a `.param` that the bench sets from `sequence.FREF`; the behavioural dividers' clock is `10*fref`; `model/compare.py` takes its period from `sequence.FREF` and writes `ref_mhz` into the model's parameters; the first run's length follows from the period; `write_traces` is called with the period | tt run on 4eddcb9 |
 
