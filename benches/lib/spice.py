@@ -123,12 +123,9 @@ def read_point(path):
     return dict(zip(names, vals))
 
 
-# One ngspice run a core across every bench and corner on the machine: signoff runs eight bench
-# jobs at once and each bench runs several ngspice, and 16 runs on the 8 cores took 1.3 times the
-# CPU time of 8 (docs/attempts/ci_time.md). A run takes a free slot, a lock on one of these files,
-# before it starts and frees it when it ends; a lock dies with the process that holds it. A run of
-# bench loop, whose chain of runs is CI's longest (urgent), looks for a slot more often but takes
-# none of the last RESERVED, which stay for the other benches while the loop's long runs go on.
+# one ngspice run a core over every bench and corner: 16 runs on 8 cores cost 1.3 times the CPU
+# time of 8 (docs/attempts/ci_time.md); a run holds a lock on one of SLOTS files, which dies with
+# its process; bench loop's runs (urgent) poll faster but leave the last RESERVED to the others
 SLOTS = len(os.sched_getaffinity(0))
 RESERVED = 2
 SLOT_DIR = os.path.join(tempfile.gettempdir(), "hagli-ngspice-slots")

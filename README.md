@@ -170,7 +170,8 @@ budget tests, the logic's reset test, the ILFD's layout and its own sign-off (`s
 signoff/ilfd.toml`), then `signoff run signoff/hagli.toml`, every bench at tt, ss_hot and ff_cold,
 the pump's at -40 and 125 C with 20 mismatch samples each. It prints each bench's wall and CPU
 time. The clean-clone run on a0941fc took 3405 s (57 minutes) and 6.84 CPU-hours of bench time on
-8 cores (5231 s and 10.3 CPU-hours on e5bd031). Every ngspice run of every bench waits for one of
+8 cores (5231 s and 10.3 CPU-hours on e5bd031); the run on 78e3c99, whose loop bench's runs are
+all urgent, took 3307 s (55 minutes) with the same figures. Every ngspice run of every bench waits for one of
 as many slots as the machine has cores, so that the machine runs one simulation a core: sixteen
 at once on the 8 cores cost 1.3 times the CPU time of eight (`docs/attempts/ci_time.md`). The loop
 bench is the longest chain, 52 to 53 minutes a corner: its runs take slots first but leave two

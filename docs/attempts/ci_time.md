@@ -110,3 +110,9 @@ Runs:
   a slot beside the other benches, which made all of bench loop's runs urgent (the next commit).
   Every figure is as on e5bd031 but those of the settling run, which now takes the varactors' own
   capacitance (docs/failures.md, "loop (settling run)").
+- The clean-clone CI run on 78e3c99, with all of bench loop's runs urgent: 3307 s (55 minutes) and
+  6.67 CPU-hours, SIGNOFF OPEN with every failure on `signoff/pending` and every figure the same as
+  on a0941fc. Bench loop took 2517 to 2806 s a corner (4246 to 4723 CPU-s), its settling runs
+  starting 1466 to 1624 s in; ilfd 854 to 1836 s (ff_cold waits for a bench job's place until
+  ss_hot ends), model 1727 to 2032 s. With the steps of a corner in the six urgent slots, ff_cold's
+  start waited for them (its steps began 561 s in, against 227 s on a0941fc).
