@@ -172,7 +172,6 @@ def test_a_feedback_edge_first_corrects_downwards(models):
     assert compare.correction(m, err, -dv, 10)["correction_ok"] == 0
 
 
-
 # the settling run's oscillator takes the varactors' capacitance, the pump being on transistors
 
 def test_the_varactors_alone_leave_the_pump_off_vctrl(tmp_path, monkeypatch):

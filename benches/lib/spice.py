@@ -135,7 +135,6 @@ URGENT = "HAGLI_URGENT"  # set by main(urgent=True), so the pool's workers inher
 
 def _try_slot(urgent):
     """The open file of a free slot, locked, or None where none is free."""
-    os.makedirs(SLOT_DIR, exist_ok=True)
     n = max(1, SLOTS - RESERVED) if urgent else SLOTS
     for k in range(n):
         f = open(os.path.join(SLOT_DIR, f"slot{(os.getpid() + k) % n}"), "a")
@@ -149,6 +148,7 @@ def _try_slot(urgent):
 
 def _slot(urgent):
     """The open file of a free slot, locked; waits for one."""
+    os.makedirs(SLOT_DIR, exist_ok=True)
     while (f := _try_slot(urgent)) is None:
         time.sleep(WAIT_S[urgent])
     return f

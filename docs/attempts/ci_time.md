@@ -104,8 +104,8 @@ Runs:
 - The clean-clone CI run on a0941fc, where only the loop's starts, steps and settling run were
   urgent: 3405 s (57 minutes) and 6.84 CPU-hours of bench time, against 5231 s and 10.3 on e5bd031;
   bench loop 3125 to 3155 s a corner (4398 to 4858 CPU-s), ilfd 964 to 1771 s, model 1916 to 2212
-  s. The steps ran at one run a core (1267 to 1439 s of wall time against 1391 to 1410 CPU-s alone
-  at tt). The loop's three settling runs waited for the six urgent slots that the six steps held and
+  s. The phase steps ran at one run a core (1267 to 1439 s of wall time at the three corners,
+  against 1410 CPU-s alone at tt). The loop's three settling runs waited for the six urgent slots that the six steps held and
   started 1960 to 2023 s in, so the loop ended last; at ss_hot its band fit waited four minutes for
   a slot beside the other benches, which made all of bench loop's runs urgent (the next commit).
   Every figure is as on e5bd031 but those of the settling run, which now takes the varactors' own
