@@ -1,5 +1,3 @@
-"""Hagli's loop and noise budget. Every figure it gives is an estimate: a linear, continuous-time
-model of the charge-pump loop, fed with what the block benches measured at the corner."""
 import math
 
 import numpy as np
@@ -52,10 +50,10 @@ def vco_memory(f, memory=None):
 
 def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
     """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco M(s) / s / N e^(-s tau) / (1 + s lag): pump, filter,
-    VCO with its varactors' memory M, divider, the loop's delay (Gardner, "Charge-Pump
-    Phase-Lock Loops", IEEE Trans. Communications, 1980) and the injection-locked divider's
-    first-order lag (Adler, "A Study of Locking Phenomena in Oscillators", Proc. IRE, 1946).
-    kvco in Hz/V, its DC gain; delay and lag in s."""
+    VCO with its varactors' memory M, divider, the loop's delay and the injection-locked
+    divider's lag. kvco in Hz/V, its DC gain; delay and lag in s."""
+    # Gardner, "Charge-Pump Phase-Lock Loops", IEEE Trans. Communications, 1980; the lag from
+    # Adler, "A Study of Locking Phenomena in Oscillators", Proc. IRE, 1946
     s = 2j * np.pi * np.asarray(f, float)
     return (icp / (2 * np.pi)) * filter_impedance(f, r, c1, c2) \
         * (2 * np.pi * kvco * vco_memory(f, memory) / s) / n * np.exp(-s * delay) \
@@ -63,9 +61,10 @@ def open_loop_gain(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0):
 
 
 def loop_delay(t_ref, t_path):
-    """The detector samples once a reference period: half a period of delay, as a zero-order
-    hold, plus the feedback path's own propagation (Hanumolu et al., "Analysis of Charge-Pump
-    Phase-Locked Loops", IEEE Trans. Circuits and Systems I, 2004)."""
+    """Half a reference period for the detector's sampling, as a zero-order hold, plus the
+    feedback path's own propagation."""
+    # Hanumolu et al., "Analysis of Charge-Pump Phase-Locked Loops", IEEE Trans. Circuits and
+    # Systems I, 2004
     return t_ref / 2 + t_path
 
 
@@ -125,14 +124,16 @@ def closed_loop_vco(f, icp, kvco, r, c1, c2, n, delay=0.0, memory=None, lag=0.0)
 
 def pump_noise_psd(s_i_on, t_on, t_ref):
     """The pump's current noise reaches vctrl only while a switch is on: its PSD times the duty
-    t_on / T_ref (Hajimiri, "Noise in Phase-Locked Loops", IEEE Southwest Symposium on
-    Mixed-Signal Design, 2001). s_i_on in A^2/Hz with both switches on."""
+    t_on / T_ref. s_i_on in A^2/Hz with both switches on."""
+    # Hajimiri, "Noise in Phase-Locked Loops", IEEE Southwest Symposium on Mixed-Signal Design,
+    # 2001
     return np.asarray(s_i_on, float) * t_on / t_ref
 
 
 def pump_phase_psd(s_i, icp):
     """A current noise at the pump's output referred to the detector's input phase:
-    S_phi = S_i (2 pi / Icp)^2 (Gardner, "Charge-Pump Phase-Lock Loops")."""
+    S_phi = S_i (2 pi / Icp)^2."""
+    # Gardner, "Charge-Pump Phase-Lock Loops"
     return np.asarray(s_i, float) * (2 * math.pi / icp) ** 2
 
 
@@ -149,8 +150,8 @@ def edge_jitter_phase_psd(sigma_edge, f_edge):
 
 def edge_jitter(c_switched, slew, temp_k):
     """Jitter of a CMOS edge from the thermal noise on its switched capacitance:
-    sqrt(kT/C) / slew rate (Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE
-    JSSC, August 2006: kT/C sets the noise of a switched node)."""
+    sqrt(kT/C) / slew rate."""
+    # Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE JSSC, August 2006
     need(c_switched=c_switched, slew=slew, temp_k=temp_k)
     return math.sqrt(BOLTZMANN * temp_k / c_switched) / slew
 
@@ -169,13 +170,14 @@ def vctrl_phase_psd(f, s_v, kvco):
 
 
 def vco_phase_noise(f, f0, h, s_white, s_flicker):
-    """The VCO's free-running phase PSD from its impulse sensitivity (Hajimiri and Lee, "A General
-    Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, February 1998).
+    """The VCO's free-running phase PSD from its impulse sensitivity.
     h[k]: the timing shift per unit differential charge (s/C) at phase k/K of the cycle;
     s_white[k]: the white differential noise current (A^2/Hz) at that phase's bias;
     s_flicker[k][j]: its flicker excess at offset f[j]. A white, cyclostationary source gives
     w0^2 <h^2 S> / (2 pi f)^2; a flicker source, slow against the cycle, w0^2 <h sqrt(S)>^2 /
     (2 pi f)^2 (the ISF's mean, c0, converts it)."""
+    # Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC,
+    # February 1998
     f = np.asarray(f, float)
     h = np.asarray(h, float)
     sw = np.asarray(s_white, float)
@@ -214,10 +216,10 @@ def offsets(f1=1e4, f2=40e6, per_decade=50):
 
 def phase_noise_by_source(p, f=None):
     """Each source's phase PSD at the VCO (rad^2/Hz, one-sided) over f, through the loop.
-    p holds: icp, kvco, r, c1, c2, n, delay, memory (or None), t_ref, temp_k, s_pump_on (array
-    over f), t_on,
-    vco (array over f: free-running phase PSD), ref_floor_dbc, sigma_fb (feedback path's edge
-    jitter at fref), sigma_out (output path's edge jitter at f_out), n_out (VCO / output)."""
+    p holds: icp, kvco, r, c1, c2, n, delay, memory (or None), lag, t_ref, temp_k, s_pump_on
+    (array over f), t_on, vco (array over f: free-running phase PSD), ref_floor_dbc, sigma_fb
+    (feedback path's edge jitter at fref), sigma_out (output path's edge jitter at f_out), n_out
+    (VCO / output)."""
     if f is None:
         f = offsets()
     loop = dict(icp=p["icp"], kvco=p["kvco"], r=p["r"], c1=p["c1"], c2=p["c2"], n=p["n"],

@@ -1,7 +1,3 @@
-"""The loop model against the transistor loop: the model's closed-loop response from the
-transistors' start, both reduced to one row a feedback edge (vctrl's mean over the reference
-period before it and the phase error at the detector), and the peak, peak time and settling
-time of each response, its final value from an exponential fitted to its tail."""
 import math
 import os
 import re

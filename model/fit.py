@@ -1,5 +1,3 @@
-"""Fitting the loop model's parameters to what the block benches measured: pure functions on
-waveforms and noise spectra, and the parameter file (one `name value` a line, # comments)."""
 import math
 
 import numpy as np
@@ -129,8 +127,8 @@ def isf_on_grid(phases, shifts_per_charge, k_grid):
 def ilfd_lag(f_lo, f_hi):
     """1 / omega_L (s): an injection-locked divider's output phase follows a third of its
     input's through a first-order lag whose rate is the locking half-range at the output, from
-    the locked input range f_lo to f_hi (Adler, "A Study of Locking Phenomena in Oscillators",
-    Proc. IRE, June 1946)."""
+    the locked input range f_lo to f_hi."""
+    # Adler, "A Study of Locking Phenomena in Oscillators", Proc. IRE, June 1946
     if not f_hi > f_lo > 0:
         raise FitError(f"a locked range of {f_lo:g} to {f_hi:g} Hz gives no lag")
     return 1 / (2 * math.pi * (f_hi - f_lo) / 6)

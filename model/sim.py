@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Runs one case of the real-number model around the real sequencer (Icarus Verilog).
-
-python3 model/sim.py --params FILE --case power_up|closed [--set name=value ...] [--out DIR]
-prints `name = number`, and exits non-zero on any failure. A power-up that does not lock prints
-model_locked = 0 and lock_us = power_up_us (a lower bound, never a measured time) and exits 1."""
 import argparse
 import os
 import re

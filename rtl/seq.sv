@@ -1,5 +1,6 @@
 // the start-up sequencer: power-up wait, ilfd trim, band search, closure, lock and loss of lock.
-// a window counts feedback cycles over WINDOW clk_logic cycles, four reference cycles each.
+// a window counts feedback cycles over CAL_WINDOW or LOCK_WINDOW clk_logic cycles, four
+// reference cycles each.
 module seq #(
   parameter int NW          = 10,
   parameter int WAIT        = 75,

@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 // the sequencer's count on its own, fed with ideal clocks: the phase bit q1 skewed by up to
-// 1.5 ns against q0, which clocks the count (+scenario=count_skew), and a locked feedback at each of the four reset alignments with
-// skews of the feedback against the reference (+scenario=coincident_K, K = 0 to 3)
+// 1.5 ns against q0, which clocks the count (+scenario=count_skew), and a locked feedback at
+// each of the four reset alignments with skews against the reference (+scenario=coincident_0
+// to coincident_3)
 module tb_count;
 
   real T_REF = 1e3 / params::param("ref_mhz");

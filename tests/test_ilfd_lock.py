@@ -61,7 +61,7 @@ def test_adler_just_inside_an_edge_locks_once_settled():
     assert r["ok"] and r["ppm"] < 1 and r["slip"] < 0.01
 
 
-# --- Trim pairs -------------------------------------------------------------------------------
+# trim pairs
 
 def steps(step=0.02, centre=1.5e9):
     """Trim-state frequencies a code apart by `step`, code 4 at `centre`."""

@@ -12,7 +12,7 @@ import measure as m  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-# --- Known-answer signals ---------------------------------------------------------------------
+# known-answer signals
 
 def sine(f, t_end, steps_per_cycle=50, phase=0.0, amp=1.0, offset=0.0):
     t = np.arange(0, t_end, 1 / (f * steps_per_cycle))
@@ -55,7 +55,7 @@ def test_crossings_falling_and_rising():
     assert dn[0] == pytest.approx(0.5e-9, rel=1e-4)
 
 
-# --- Injection lock ---------------------------------------------------------------------------
+# injection lock
 
 FIN = 4.5e9
 
@@ -196,7 +196,7 @@ def test_zero_crossing_flat_fails():
         m.zero_crossing([0, 1], [1.0, 1.0])
 
 
-# --- Band overlap ---------------------------------------------------------------------------
+# band overlap
 
 def bands(n=16, f0=4.12e9, step=0.011, width_steps=3.0):
     out = []
@@ -228,7 +228,7 @@ def test_band_overlap_rejects_falling_bands():
         m.band_overlap(list(reversed(bands())))
 
 
-# --- Worst-case picks in both orders ---------------------------------------------------------
+# worst-case picks in both orders
 
 @pytest.mark.parametrize("vals", [[-50.0, -44.0, -47.0], [-47.0, -44.0, -50.0]])
 def test_worst_of_a_ceiling_in_both_orders(vals):
@@ -250,7 +250,7 @@ def test_worst_with_nan_fails():
         m.worst([1.0, float("nan")], "max")
 
 
-# --- The logic's search ---------------------------------------------------------------------
+# the logic's search
 
 def counts_for(freqs, target_f, target=256):
     return lambda c: m.window_count(freqs[c], target_f, target)
@@ -295,7 +295,7 @@ def test_window_count_quantises_down():
     assert m.window_count(1.5e9 * 0.999, 1.5e9) == 255
 
 
-# --- Missing or garbled ngspice output ------------------------------------------------------
+# missing or garbled ngspice output
 
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
@@ -357,7 +357,7 @@ def test_read_values_known(tmp_path):
     assert m.read_values(str(p), ["f_hz"]) == {"f_hz": 4.5e9}
 
 
-# --- Bisection of a bracket -----------------------------------------------------------------
+# bisection of a bracket
 
 def test_bisect_highest_known_answer():
     x = m.bisect_highest(lambda f: f <= 7.1e9, 0.5e9, 10e9, 20, "division")
@@ -371,7 +371,7 @@ def test_bisect_highest_bad_brackets_fail():
         m.bisect_highest(lambda f: True, 1.0, 2.0, 5, "division")
 
 
-# --- Device voltages ------------------------------------------------------------------------
+# device voltages
 
 NETLIST = """* cells
 .subckt other a b
@@ -439,7 +439,7 @@ def test_peak_device_voltage_garbled_fails():
         m.peak_device_voltage([(np.zeros(2),) * 3], mask=np.array([False, False]))
 
 
-# --- Devices found by their nets --------------------------------------------------------------
+# devices found by their nets
 
 # a flat extraction in Magic's style: devices renumbered, a pair's fingers as devices of their
 # own, some with drain and source exchanged, dummies, an unlabelled net and wire capacitors
@@ -498,7 +498,7 @@ def test_terminal_nets_of_an_extraction():
     assert devs[2] == ("X2", [nets.index("xilfd.tail"), nets.index("tn"), nets.index("tp")])
 
 
-# --- Loop responses ---------------------------------------------------------------------------
+# loop responses
 
 def second_order(zeta=0.5, wn=2 * math.pi * 1e6, t_end=8e-6, n=8000):
     t = np.linspace(0, t_end, n)

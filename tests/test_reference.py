@@ -57,7 +57,7 @@ REF_MHZ = re.compile(r"\bref_mhz\b\s*[=\s]\s*\d")
 FREF_DEFAULT = re.compile(r"^\.param\b.*?\bfref\s*=\s*([^\s{}]+)", re.I)
 
 
-# --- Reading the code of a file, without its comments -----------------------------------------
+# reading the code of a file, without its comments
 
 def code_lines(path, text):
     """(line number, code) of a file, its comments and docstrings blanked; an unknown kind or a
@@ -104,7 +104,7 @@ def _python_code(text):
     return lines
 
 
-# --- The matcher ---------------------------------------------------------------------------------
+# the matcher
 
 def _value(digits, suffix, spice_file):
     """A literal's value, or None where it is no plain number (an identifier, a unit)."""
@@ -172,7 +172,7 @@ def line_hits(code, spice_file, data=False):
     return hits
 
 
-# --- The scan --------------------------------------------------------------------------------
+# the scan
 
 def built_by_spice_deck(root):
     """Deck names whose every build in the bench scripts goes through spice.deck."""
@@ -243,7 +243,7 @@ def test_every_allowed_constant_is_still_there():
         [ALLOWED[i][:2] for i in range(len(ALLOWED)) if i not in found]
 
 
-# --- Known answers: planted lines are found, clean ones pass ------------------------------------
+# known answers: planted lines are found, clean ones pass
 
 PLANTED = [
     ("x.py", "FREF = 150e6"), ("x.py", "FREF = 150e+6"), ("x.py", "FREF = 1.5e8"),
@@ -323,7 +323,7 @@ def test_deck_default_allowed_only_where_spice_deck_builds_it(tmp_path):
     assert file_hits("benches/b/b.sp", ".param fref=150e6 fin=1.5e9\n", {"b"})
 
 
-# --- The one source reaches the decks and the models ----------------------------------------
+# the one source reaches the decks and the models
 
 def _fake_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")

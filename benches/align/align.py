@@ -1,15 +1,3 @@
-"""align bench: the loop's closure on transistors (align, div2, div5, the feedback div4) with an
-ideal reference and an ideal clock at ten times it (ilfd_buf's in lock), the clock's phase against
-the reference swept over one clock period, then the phase at which the sampling edge changes found
-by bisection: there the first feedback edge jumps by a clock period, from the latest to the
-earliest it can be. Prints first_err_min_ns, first_err_max_ns and first_err_worst_ns (the first
-feedback edge less the nearest reference edge; positive: feedback late), release_margin_ns (the
-least time from rst_n's rise to the next rising clk edge: div2 needs 0.17 ns at ss_hot), fb_ok (1
-when every phase gives three feedback periods of one reference period after the first edge) and
-reset_ok (1 when rst_n falls within 1 ns of the request at every phase). Then the reference stands
-still, low and then high, with the request low: lost_cycles_low and lost_cycles_high (clk cycles
-from its last edge to rst_n's rise) and lost_ok (1 when rst_n stayed low until then and rose once,
-the dividers ran, and rst_n fell within 1 ns of the reference's return)."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,7 +1,3 @@
-"""Bench `bias`: the bias block's output currents into diode loads, its own current, start-up
-from an en step and from a power-up ramp with en tied high, turn-off when en falls, output
-compliance over 0.4-1.0 V, and Icp*R = 20 ib_cp (the pump's 400 uA) times a 12 kohm
-res_high_po measured at the same corner."""
 import os
 import sys
 
@@ -61,7 +57,7 @@ def settle_time(t, v, ib_ua, t_from, t_to):
 
 def measure():
     figs = {}
-    # 1. en: 0 -> 1 at 100 ns, 1 -> 0 at 2.2 us, on a steady supply
+    # en up at 100 ns and down at 2.2 us, on a steady supply
     d, t, v, isup_ua, ib_ua = transient("bias_step", (1.9e-6, 2.15e-6), ten=TEN, toff=TOFF)
     started(ib_ua)
     for n in NAMES:
@@ -74,20 +70,20 @@ def measure():
     figs["off_ua"] = max(np.max(np.abs(v[k + 1][off])) for k in range(5)) * 1e6
     figs["off_core_ua"] = np.max(np.abs(v[0][t > TOFF + 0.5e-6])) * 1e6
 
-    # Icp * R: the pump's 20x copy of ib_cp times the filter-size res_high_po at this corner
-    # (w = 0.69, 12 kohm at tt; and the lpf's own w = 1.41 resistor)
+    # icp * r: the pump's 20x copy of ib_cp times a 12 kohm res_high_po (w = 0.69) and the
+    # lpf's own w = 1.41 resistor
     r = read_values(os.path.join(d, "bias_step.log"), ["r12k_ohm", "rlpf_ohm"])
     figs["r12k_kohm"] = r["r12k_ohm"] / 1e3
     figs["icp_r_v"] = 20 * ib_ua["cp"] * 1e-6 * r["r12k_ohm"]
     figs["icp_rlpf_v"] = 20 * ib_ua["cp"] * 1e-6 * r["rlpf_ohm"]
 
-    # Compliance: each output held at 0.4 ... 1.0 V (second instance, DC sweep): the largest
+    # compliance: each output of the second instance swept from 0.4 to 1.0 V, its largest
     # departure from its current at 0.7 V
     vo, iq = read_wrdata(os.path.join(d, "dc.txt"), 5)
     mid = int(np.argmin(np.abs(vo - 0.7)))
     figs["compliance_pct"] = max(np.max(np.abs(i / i[mid] - 1)) for i in iq) * 100
 
-    # 2. Power-up: vdd ramps 0 -> vdd in 1 us with en tied to it
+    # power-up: vdd ramps in 1 us with en tied to it
     d, t, v, isup_ua, ib_ua = transient("bias_powerup", (2.8e-6, 3.0e-6), vdd0=0, tramp="1u",
                                         ten=0, toff=1)
     started(ib_ua)

@@ -1,7 +1,3 @@
-"""cml_buf bench: differential swing at the ilfd block's injection gates (N fref, 4.6 GHz), their
-common mode, supply current (the buffer's own supply; its 100 uA reference comes from the bias's),
-input capacitance a side with its wire (from the input current's quadrature part), the ib node's
-voltage and the supply current with en = 0."""
 import math
 import os
 import sys

@@ -1,6 +1,3 @@
-"""cp bench: the pump's up and down currents at vctrl 0.35, 0.85 and 1.35 V, their mismatch, the
-leakage into vctrl when idle, the hold voltage and the window comparators' trip points (DC sweeps
-of vctrl with the switches held static; the bias block feeds ib)."""
 import os
 import sys
 
@@ -11,7 +8,7 @@ sys.path[:0] = [os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__f
 import measure
 import spice
 
-POINTS = (0.35, 0.85, 1.35)  # the vctrl window's low end, middle and high end [R7]
+POINTS = (0.35, 0.85, 1.35)  # the vctrl window's low end, middle and high end
 
 
 def sweep(tag, **params):
@@ -40,8 +37,8 @@ def bench():
     vs, i_up, _, _, _, idd_up = sweep("cp_up", vup=1)
     _, i_dn, _, _, _, _ = sweep("cp_dn", vdn=1)
     _, i_idle, _, vlo, vhi, idd = sweep("cp_idle")
-    # hold: vctrl fed through 10 Mohm, so the buffer sets it (an open node does not converge at
-    # ff_cold); 0.5 V across 10 Mohm is 50 nA, 50 uV at the buffer's output
+    # hold: vctrl fed through 10 Mohm, since an open node does not converge at ff_cold; 0.5 V
+    # across it is 50 nA, 50 uV at the buffer's output
     _, _, v_hold, _, _, _ = sweep("cp_hold", vhold=1, rsrc="1e7")
     figs = {}
     mism = []

@@ -1,8 +1,3 @@
-"""div2 bench: the TSPC divide-by-2 driven by an ideal clock. Prints f_out_mhz and duty_pct (q at
-1.5 GHz in; q becomes the 750 MHz fabric clock through drv), reset_ok (1 when q stays low in
-reset and rises on the first rising clk edge after each release, one in clk's high phase and one
-in its low phase), band_ok (1 when it also divides at 1.3 and at 1.7 GHz), f_max_ghz (the highest
-input it still divides, by bisection) and i_ma (its supply current at 1.5 GHz)."""
 import os
 import sys
 

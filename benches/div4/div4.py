@@ -1,7 +1,3 @@
-"""div4 bench: the static Johnson divide-by-4 driven by an ideal clock at the reference frequency.
-Prints f_out_mhz (q0), gray_ok (1 when {q1 q0} steps 00, 01, 11, 10 only, one step a rising clk
-edge, rail to rail, with no extra edges, and sits at 00 in reset, also after a reset in mid-count)
-and i_ma (its supply current)."""
 import os
 import sys
 

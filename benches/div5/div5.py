@@ -1,7 +1,3 @@
-"""div5 bench: the static divide-by-5 driven by an ideal clock. Prints f_out_mhz and duty_pct (q at
-750 MHz in), reset_ok (1 when a reset in mid-count takes q low and the count restarts from 000),
-f_max_ghz (the highest input it still divides, by bisection) and i_ma (its supply current at
-750 MHz)."""
 import os
 import sys
 

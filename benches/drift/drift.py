@@ -1,17 +1,3 @@
-"""Bench drift: does vctrl stay inside its window when the chip warms or cools after lock?
-(second review of the plan, case S1)
-
-At the corner's process and supply, for each direction (lock at -40 C then warm to 125 C, and lock
-at 125 C then cool to -40 C): search the band at the starting temperature as the logic does (a
-4-step successive approximation plus the neighbour, vctrl held at 0.85 V, counts quantised as the
-logic counts), then find the vctrl that gives N x fref in that band at the other temperature, from
-the band's tuning curve at the window's middle and at the end on the target's side (linear
-between them, extrapolated past that end). The two directions run at once.
-Prints, in volts, the least distance from that vctrl to the nearer edge of the window 0.35-1.35 V
-(negative: vctrl leaves the window, loss of lock fires and the running clock stops):
-  vctrl_margin_v   the worse of the two directions
-  and for each direction the band, vctrl at the other temperature and the transients run.
-"""
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""drv bench: rise and fall times (10-90%) and duty cycle at the spine's far end, supply current
-of the driver and the spine load together, at 750 MHz."""
 import os
 import sys
 

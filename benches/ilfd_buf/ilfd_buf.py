@@ -1,6 +1,3 @@
-"""ilfd_buf bench: duty cycle and frequency of out at 1.5 GHz, supply current, input capacitance and
-parallel resistance a side, and the smallest input swing a side that still toggles (bisection,
-bounded by count)."""
 import math
 import os
 import sys

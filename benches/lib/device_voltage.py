@@ -1,11 +1,3 @@
-"""The device-voltage rule on every MOSFET of a deck: abs(V_GS), abs(V_GD) and abs(V_DS) at most
-1.98 V, and each source or drain junction's reverse bias to its bulk within the kit's rating.
-
-A bench that records (spice.main(..., devices=True)) has each deck that spice.run runs probed:
-its MOSFETs found in the deck and the files it includes (the corner's netlist among them), their
-terminal nets saved, and after each transient, DC sweep or operating point ngspice itself takes
-the peak of each pair over the whole record, so that no waveform is written. Each run leaves
-TAG.devices in its folder; peaks() takes the largest over all the bench's runs."""
 import glob
 import json
 import os

@@ -1,10 +1,3 @@
-"""Hagli measurement code: pure functions on simulated waveforms and bench results.
-
-Every function here raises MeasureError when its input cannot give a true figure (too few
-crossings, a missing or garbled ngspice file, an empty search): a bench never prints a zero or a
-pass in place of a figure it could not measure. The methods follow the project's tool notes,
-"Bench methods that are known to give true figures".
-"""
 import math
 import os
 
@@ -21,7 +14,7 @@ class NoOscillation(MeasureError):
     """A waveform that should oscillate gave too few crossings: the oscillator is dead."""
 
 
-# --- ngspice output ---------------------------------------------------------------------------
+# ngspice output
 
 def read_wrdata(path, nvec):
     """Read an ngspice `wrdata` file of nvec vectors: returns (t, [v1, ..., vn]).
@@ -77,7 +70,7 @@ def read_values(path, names):
     return found
 
 
-# --- Crossings and frequency ------------------------------------------------------------------
+# crossings and frequency
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level (rising or falling), linearly interpolated."""
@@ -188,7 +181,7 @@ def bisect_highest(ok, lo, hi, steps, what):
     return lo
 
 
-# --- Searches as the logic makes them ---------------------------------------------------------
+# searches as the logic makes them
 
 def window_count(f_hz, f_target_hz, cycles=256, phase=0.0):
     """The count that the logic reads in one window: whole feedback cycles in `cycles` reference
@@ -235,7 +228,7 @@ def sar_nearest(count_of, bits, target):
     return best, counts, fail
 
 
-# --- Pump figures -----------------------------------------------------------------------------
+# pump figures
 
 def fundamental(t, x, f, t_start):
     """Amplitude (peak) of the component of x at f, over whole periods of f from t_start."""
@@ -295,7 +288,7 @@ def zero_crossing(xs, ys):
     return float(xs[k] - ys[k] * (xs[j] - xs[k]) / (ys[j] - ys[k]))
 
 
-# --- VCO bands --------------------------------------------------------------------------------
+# vco bands
 
 def band_overlap(bands, f_lo=4.40e9, f_hi=4.60e9):
     """Least overlap of adjacent bands, in band steps, among the bands that reach f_lo to f_hi.
@@ -337,7 +330,7 @@ def worst(values, sense):
     raise ValueError(sense)
 
 
-# --- Device voltages --------------------------------------------------------------------------
+# device voltages
 
 def mosfet_cards(netlist, cell):
     """The MOSFETs of subcircuit `cell` in a flat netlist text: a list of (name, (d, g, s, b),
@@ -433,7 +426,9 @@ def peak_device_voltage(terminals, mask=None):
         peak = max(peak, float(np.max(np.abs(vd - vg))), float(np.max(np.abs(vg - vs))),
                    float(np.max(np.abs(vd - vs))))
     return peak
-# --- Loop responses ---------------------------------------------------------------------------
+
+
+# loop responses
 
 def admittance(t, v, i, f, t_start):
     """Complex admittance I/V at f from the components of the current into a node and its

@@ -1,10 +1,7 @@
-"""The start-up sequence as the benches apply it until the SystemVerilog sequencer exists: the
-same count windows, targets and searches, on counts quantised as the logic counts. The ILFD trim
-aims at the count of ten times the reference, the specification's target."""
 import measure
 
 FREF = 150e6
-FREF_LOW = 146.7e6      # the reference's range, as the specification gives it
+FREF_LOW = 146.7e6      # the reference's range
 FREF_HIGH = 153.3e6
 N = 30                  # VCO / feedback
 ILFD_RATIO = 10         # ILFD output / reference at lock (1.5 GHz / 150 MHz)

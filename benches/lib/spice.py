@@ -1,5 +1,3 @@
-"""Running ngspice from a Hagli bench script: the corner's header and cells from signoff, one run
-folder, one thread, and a clear failure when ngspice fails or a measure is missing."""
 import concurrent.futures as cf
 import fcntl
 import glob
@@ -124,8 +122,8 @@ def read_point(path):
 
 
 # one ngspice run a core over every bench and corner: 16 runs on 8 cores cost 1.3 times the CPU
-# time of 8 (docs/attempts/ci_time.md); a run holds a lock on one of SLOTS files, which dies with
-# its process; bench loop's runs (urgent) poll faster but leave the last RESERVED to the others
+# time of 8; a run holds a lock on one of SLOTS files, which dies with its process; bench
+# loop's runs (urgent) poll faster but leave the last RESERVED to the others
 SLOTS = len(os.sched_getaffinity(0))
 RESERVED = 2
 SLOT_DIR = os.path.join(tempfile.gettempdir(), "hagli-ngspice-slots")

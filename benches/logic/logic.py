@@ -1,7 +1,3 @@
-"""logic bench: the sequencer's scenarios in Icarus Verilog, each in its own run, around the block
-models (tb/tb_loop.sv) or fed with ideal clocks (tb/tb_count.sv). A scenario that stops early,
-prints no result or trips an assertion counts as a failure; `scenarios` counts those run to their
-end."""
 import os
 import re
 import subprocess

@@ -1,9 +1,3 @@
-"""Bench loop: the loop at one corner in the specification's two runs, a settling run on
-behavioural blocks fitted here, and the whole IP on transistors (blocks/hagli.spice) from the
-settled codes and vctrl: a phase step from the closure's worst phase error, which also shows the
-count and the correction, and a frequency step, the two run at once (docs/failures.md, "loop",
-for why the whole transistor loop does not settle in CI).
-"""
 import math
 import os
 import resource
@@ -114,10 +108,9 @@ def hagli_deck(tag, **params):
 
 def operating_point(tag, text, folder):
     """The .nodeset lines that start the deck's klu run at its transient operating point, found
-    by the same deck on sparse up to its first time point: klu's own operating point fails at
-    ff_cold (docs/failures.md). A nodeset is a first guess, the solution stays the deck's. Nodes
-    that a top-level source fixes stay out (a nodeset on them stops klu, 'out of memory'), as do
-    the devices' internal nodes."""
+    by the same deck on sparse up to its first time point, since klu's own operating point fails
+    at ff_cold. Nodes that a top-level source fixes stay out (a nodeset on them stops klu, 'out of
+    memory'), as do the devices' internal nodes."""
     if text.count(KLU) != 1 or text.count(".control") != 1:
         raise measure.MeasureError(f"{tag}: the deck has no single '{KLU}' and .control block")
     head, _, rest = text.partition(".control")
@@ -299,16 +292,9 @@ def clock_to_q(t, clk, q, vdd):
 
 def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     """The settling run on hagli with the oscillator and the dividers behavioural
-    (benches/loop/behav.spice) and bias, pfd, cp, lpf and align in transistors. The oscillator
-    takes the band's curve from fit and is checked free-running against it; the dividers take
-    their clock-to-q from one closure of bench align's deck on transistors at this corner; the
-    oscillator loads vctrl with the varactors' capacitance and its ILFD carries the lag, both
-    from fit (measured at this corner). A first
-    run finds the feedback's first edge after align's release; the run proper moves the
-    reference's edges after the arming one so that the first of them comes start_err before it.
-    Prints the oscillator's error against its own curve, the delays and the CPU time; returns t,
-    fb, ref, vctrl, supply current, the reference's first edge after arming, the end, the
-    release and the time simulated."""
+    (benches/loop/behav.spice) and bias, pfd, cp, lpf and align in transistors, the oscillator's
+    curve, capacitance and lag from fit. Returns t, fb, ref, vctrl, supply current, the
+    reference's first edge after arming, the end, the release and the time simulated."""
     vdd = spice.corner()["vdd"]
     d = os.path.join(spice.workdir(), tag)
     os.makedirs(d, exist_ok=True)
@@ -438,11 +424,8 @@ def run():
     vdd = c["vdd"]
     figs = {}
 
-    # the ILFD trim, the band search with the band's tuning fit, the filter's values, and the
-    # closure's first phase error over the clock's phase (its own two runs at once), all at once;
-    # the ILFD's locked range at its code, for its lag, as soon as the trim gives the code; once
-    # the starts give vctrl, the pump's fit, the vctrl node's capacitance and the varactors'
-    # memory there. The chain to the settling run is the trim, the band and the starts
+    # at once: the ILFD trim, the band search and its tuning fit, the filter, the closure's sweep
+    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code
     side = spice.pool(6)
     trim_job = side.submit(trim_step)
     band_job = side.submit(band_step)

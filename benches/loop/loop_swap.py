@@ -1,6 +1,3 @@
-"""The loop's settling decks: blocks/hagli.spice with the oscillator's and the dividers'
-instances named for their behavioural cells in behav.spice, so that the wiring stays the top
-level's, and the decks that run it."""
 import os
 
 from measure import MeasureError

@@ -1,9 +1,3 @@
-"""lpf bench: R, C1 and C2 of the filter from its admittance at vctrl (AC run), and the vctrl
-node's own capacitance at the pole frequency (VCO running, pump idle: benches/lpf/lpf_node.sp).
-
-Y(s) = s C2 + s C1 / (1 + s R C1). At 1 kHz the filter is a capacitor C1 + C2; at 1 GHz
-1/(w C1) is 7 ohm against R, so Re(Y) = 1/R and Im(Y) = w C2 + 1/(w R^2 C1). The three are then
-solved exactly from the two frequencies by a few fixed-point steps."""
 import math
 import os
 import sys

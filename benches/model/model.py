@@ -1,8 +1,3 @@
-"""model bench: what the loop model needs, measured at the corner (the VCO driven through the
-filter as the loop drives it, the ILFD's codes and its range at the trimmed code, the pump, filter,
-detector and chain, the VCO's noise), the model's parameters fitted to it and written to
-$SIGNOFF_DIR/params.txt, the SystemVerilog model run around the real logic (model/sim.py), and the
-Python budget (model/budget.py). Every budget figure is an estimate."""
 import math
 import os
 import re
@@ -51,7 +46,7 @@ KICKS = 32                        # charge kicks in the impulse-sensitivity run
 KICK_Q = 10e-15                   # C a kick, about 1% of the tank's charge swing
 KICK_W = 5e-12
 KICK_GAP = 6                      # cycles between kicks
-# 16 kicks from 6 ns read an ISF of 22.7 s/C rms against 7.4 from this run (docs/failures.md)
+# 16 kicks from 6 ns read an ISF three times this run's (the VCO's drift)
 KICK_START = 10e-9
 NOISE_POINTS = 8                  # bias points over half a cycle (the other half is its mirror)
 # CMOS stages from an edge in to the edge out, for each block's edge jitter
@@ -414,13 +409,13 @@ def bench(figs):
         raise measure.MeasureError(f"the hold buffer's resistance is {r_hold:g} ohm")
     m.update(v_hold=v_hold, r_hold=r_hold, v_lo=v_lo, v_hi=v_hi)
 
-    # VCO: the bank's five basis bands at the hold voltage, through the filter and hold buffer
+    # vco: the bank's five basis bands at the hold voltage, through the filter and hold buffer
     fut_band = {b: pool.submit(job_vco, b, v_hold, f"band{b:02d}_hold", 1) for b in BASIS}
     fut_lpf = pool.submit(job_lpf)
     fut_pfd = pool.submit(job_pfd)
     fut_chain = pool.submit(job_chain)
 
-    # ILFD: the trim-state frequency of every code, the trim, then its range at that code
+    # ilfd: the trim-state frequency of every code, the trim, then its range at that code
     free = {k: fu.result() for k, fu in fut_free.items()}
     code, counts, trim_fail = sequence.trim_ilfd(lambda k: free[k])
     if trim_fail or free.get(code) is None:
@@ -437,7 +432,7 @@ def bench(figs):
     measured = set(BASIS)
     timing["vco_bands"] = time.time() - t0
 
-    # Kvco at 4.50 GHz, then 4.40 and 4.60 placed by it: two runs 50 mV either side
+    # kvco at 4.50 GHz, then 4.40 and 4.60 placed by it: two runs 50 mV either side
     def kvco_at(fx, kvco45):
         b, v = point_for(f_hold, v_hold, fx, kvco45)
         tag = f"kvco_{int(fx / 1e7)}"
@@ -496,7 +491,7 @@ def bench(figs):
     m.update(icp_up=icp_up, icp_dn=icp_dn, leak=-icp_idle, r=r, c1=c1, c2=c2, t_on=t_on,
              pfd_delay=pfd_delay, chain=chain)
 
-    # ILFD: range, injected free-running frequency (off lock at the brackets' ends), delays
+    # ilfd: range, injected free-running frequency (off lock at the brackets' ends), delays
     (lock_lo, off_lo), (lock_hi, off_hi) = fut_lo.result(), fut_hi.result()
     ok_start, _, delays = fut_start.result()
     if not ok_start:

@@ -1,19 +1,3 @@
-"""pfd bench: the detector's pulses at the reference frequency from ideal clocks (50 ps edges),
-outputs loaded with 40 fF (a steering switch and its dummy).
-
-  reset_ps        width of the up and down pulses with ref and fb aligned (the reset loop's
-                  delay: it must exceed the pump's switch time, about 200 ps, for no dead zone)
-  up_dn_skew_ps   up's rise minus dn's rise with the clocks aligned
-  gain            (up width - dn width) per ps of offset, from dt = +-100 ps (1: the ideal)
-  offset_ps       up width - dn width, the mean of dt = +-100 ps (the detector's own offset)
-  wide_ps         up width at dt = 2 ns, less 2 ns (the tri-state holds past a reset's width)
-  idd_ua          supply current with the clocks aligned
-  rst_hold_ok     1 when rst_n low through two ref and fb edges gives no up or dn pulse, and the
-                  first pair after its release gives up minus dn of dt's sign (within a factor
-                  of two of dt), with fb leading and lagging by 300 ps
-  rst_first_lead_ps, rst_first_lag_ps
-                  up time minus dn time over the period of that first pair, fb leading and
-                  lagging"""
 import os
 import sys
 

@@ -1,23 +1,3 @@
-"""pump bench: static phase error and reference spur of the detector and pump at vctrl 0.35, 0.85
-and 1.35 V [R7], with the VCO's gain measured at the same corner.
-
-Static phase error (tool notes' method): the filter is replaced by a DC source at vctrl, ref and fb
-are ideal clocks at the reference frequency with fb offset by dt, and the average current into the
-source over whole reference periods after settling is zero at dt = the error: a secant on a run at
-dt = 0 and a run at the zero that it and the static up and down currents predict; where that run
-lands more than 3 ps from the secant's zero, a third run there, and the secant of the two near it.
-Reference spur: in that lock condition the current's fundamental at fref through the filter's
-impedance at fref (R, C1, C2 of the lpf block from its AC run, plus the vctrl node's assumed own
-0.2 pF) gives the ripple V1; spur = 20 log10(Kvco V1 / (2 fref)), Kvco the slope of the VCO's
-f(vctrl) from two runs 50 mV either side of the point, in the band that holds 4.5 GHz at the
-corner, chosen as bench vco chooses it (vco.band_45) from both ends of the band that bands 0 and
-15 predict and of its neighbours. That search runs on a worker beside the pump's runs.
-A mismatch sample (a run with a seed) measures the static phase error alone, on shorter runs:
-the run at dt = 0 measures one period after one to settle (it only places the next run), the runs
-near the zero one period after two.
-Up and down currents and their mismatch come from the same deck with the switches held static
-(short transients at each point), so that a mismatch sample is the same sample as in the clocked
-runs. Each step runs the three points in one ngspice process."""
 import os
 import sys
 
@@ -34,7 +14,7 @@ from vco import vco_freq
 
 FREF = sequence.FREF
 T_REF = 1 / FREF
-POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end [R7]; as in pump.sp's static runs
+POINTS = (0.35, 0.85, 1.35)  # vctrl window's low end, middle, high end, as in pump.sp
 N_SETTLE, N_MEASURE = 2, 3  # reference periods in pump.sp: settle, then measure
 # a mismatch sample's two runs (settle, measure): the first only places the second, which lands
 # within a few ps of the zero, where one period after two reads within 0.1 ps of three
@@ -46,8 +26,8 @@ KVCO_STEP = 0.05            # V either side of the point
 # the vctrl node's own capacitance, below the 0.55-0.64 pF that bench lpf and bench model measure,
 # so that the filter's impedance at fref, and the spur, read high
 NODE_C2_F = 0.2e-12
-# A mismatch sample (signoff sets a seed) serves the static-phase-error row alone; the spur row is
-# judged on the nominal runs, so a sample skips the VCO's gain and the spur
+# a mismatch sample (signoff sets a seed) skips the vco's gain and the spur, which the nominal
+# runs give
 SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
 
 
@@ -154,7 +134,7 @@ def bench():
         if not (up > 0 and dn > 0):
             raise measure.MeasureError(f"no pump current at {p} V: up {up:g}, dn {dn:g} A")
 
-    # Secant: a run at dt = 0, a second at the zero that it and the pump's DC current predict
+    # secant: a run at dt = 0, a second at the zero that it and the pump's dc current predict
     (s_a, m_a), (s_b, m_b) = SAMPLE_PERIODS if SAMPLE else ((N_SETTLE, N_MEASURE),) * 2
     runs_a = sweep_currents("pump_a", [0.0] * len(POINTS), s_a, m_a)
     dts_b = [-run[2] * T_REF / ((up + dn) / 2) for run, up, dn in zip(runs_a, i_up, i_dn)]
@@ -190,8 +170,8 @@ def bench():
         spe.append(abs(dt0) * 1e12)
         if SAMPLE:
             continue
-        # The periodic current at dt0: the two runs' currents interpolated in dt on a 1 ps grid
-        # (the charge each period moves linearly with dt), then its fundamental at fref
+        # the current at dt0: the two runs interpolated in dt on a 1 ps grid (the charge moves
+        # linearly with dt), then its fundamental at fref
         grid = np.arange(t_a[0], t_a[-1], 1e-12)
         lam = (dt0 - dt_a) / (dt_b - dt_a)
         i_0 = (1 - lam) * np.interp(grid, t_a, i_a) + lam * np.interp(grid, t_b, i_b)

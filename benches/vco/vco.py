@@ -1,29 +1,3 @@
-"""vco bench: the VCO's bands over the vctrl window, loaded by the CML buffer, which drives the
-ILFD's injection pair [R8].
-
-Each run is one transient of benches/vco/vco.sp (one band, one vctrl): the frequency of
-v(tp) - v(tn) from its interpolated rising zero crossings over the last 16 ns (60 cycles or more),
-after 5 ns to settle; the differential peak swing over the last 20 cycles; the VCO's supply
-current (block and coil centre tap) averaged after settling.
-The bench runs only the points that its figures read: band 0 and band 15 at both ends of the
-window, then both ends of each band that reaches 4.40-4.60 GHz and of one band either side, the
-set found from the bank's measured steps and widened until the bands beside it are shown to miss
-the span. Prints:
-  f_low_ghz       band 0 at vctrl 0.35 V
-  f_high_ghz      band 15 at vctrl 1.35 V
-  overlap_bands   least overlap of adjacent bands that reach 4.40-4.60 GHz, in band steps
-  kvco_mhz_per_v  slope at 4.5 GHz: two runs 50 mV either side of the vctrl that gives 4.5 GHz in
-                  the band that holds 4.5 GHz nearest the window's middle (tool notes: Kvco)
-  swing_v         differential peak swing at that point; swing_min_v the least over all runs
-  idd_ma          the VCO's supply current at that point
-  vpeak_vco_v     largest voltage between two terminals of a VCO device, in the run of largest swing
-                  and in the run of largest swing at vctrl 0.35 V
-  runs            transients run
-Writes bands.csv (band, vctrl, f_hz) of every run into the run folder for plots/vco_tuning_tt.py.
-vco_freq(band, vctrl, tag) is the per-run measurement that the pump and loop benches import and
-band_45(runs, bands) the choice of the 4.5 GHz band that the pump bench imports;
-memory(band, vctrl, tag) the varactor bias network's step response and kvco_loop(band, vctrl, tag)
-the gain with vctrl on the loop filter, which the model and loop benches import."""
 import csv
 import os
 import sys
@@ -37,7 +11,7 @@ import sequence  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = 16
-WINDOW = (0.35, 0.85, 1.35)   # vctrl: the window's low end, hold voltage, high end [R7, R8]
+WINDOW = (0.35, 0.85, 1.35)   # vctrl: the window's low end, hold voltage, high end
 ENDS = (WINDOW[0], WINDOW[-1])
 SPAN = (4.40e9, 4.60e9)       # the loop's span, which the overlap row reads
 F_TARGET = sequence.N * sequence.FREF   # the lock point, 4.5 GHz at the nominal reference
@@ -50,11 +24,10 @@ MEMORY_STEP = 0.05            # V: vctrl step of the memory runs
 MEMORY_T_STEP = 30e-9         # s: the step, after the bias network's first swing
 MEMORY_T_RESPONSE = 300e-9    # s: tau within 5% of a 400 ns fit (ss_hot, 90 against 94 ns)
 MEMORY_T_SKIP = 2e-9          # s: the tank's own transient after the step, left out of the fit
-# A run in which nothing oscillates: the loop bench's band search takes it as "no count"
+# a run in which nothing oscillates, which the band search takes as no count
 NoOscillation = measure.NoOscillation
 
-# Input of the CML buffer with its wire (the cml_buf block: 21 fF a side plus 6 fF of wire), for
-# benches whose cells do not list cml_buf (pump); the vco bench itself always uses the buffer.
+# the cml buffer's input, 21 fF a side and 6 fF of wire, where the cells lack cml_buf (pump)
 BUF_STAND_IN = ["* cml_buf is not among this bench's cells: its input load stands in",
                 "Cbuf_inp tp 0 27f", "Cbuf_inn tn 0 27f"]
 BUF_LINES = ("Xbuf ", "XMinj_", "XCinj_", "XRinj_")
@@ -316,7 +289,7 @@ def bench():
     overlap = measure.band_overlap([(runs[(b, ENDS[0])][0], runs[(b, ENDS[1])][0]) for b in bands],
                                    *SPAN)
 
-    # Kvco at 4.5 GHz, in the band that holds it nearest the window's middle
+    # kvco at 4.5 GHz, in the band that holds it nearest the window's middle
     found = band_45(runs, bands)
     if found is None:
         raise measure.MeasureError("no band reaches 4.5 GHz inside the window")

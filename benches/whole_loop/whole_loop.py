@@ -1,8 +1,3 @@
-"""The whole transistor loop at tt, once and outside CI (make whole-loop): bench loop's trim, band
-search and start, then the whole IP on transistors for 1.3 us from the closure's 0.5 ns error.
-Prints lock_ppm over the last 1 us, the counts, the ILFD's division, the phase error at the
-detector along the way and the power over the last 1 us.
-Usage: python3 benches/whole_loop/whole_loop.py [CYCLES]   (195 reference cycles, 1.3 us, unless given)"""
 import os
 import subprocess
 import sys
