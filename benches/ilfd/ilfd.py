@@ -354,6 +354,7 @@ def bench():
     if not r["ok"]:
         raise MeasureError(f"code {code}: no lock at 3 f_free = {f0 / 1e9:.4f} GHz "
                            f"(phase spread {r['spread']:.2f} output periods)")
+    start = r
     by_net = dict(zip(written, r["v"][5:5 + len(written)]), **{"0": np.zeros_like(r["t"])})
     v = [by_net[n] for n in nets]
     # [id] is the channel's current from its higher end, so a side's drain current takes the sign
@@ -415,13 +416,13 @@ def bench():
     figs["lock_centre_ghz"] = (low + high) / 2e9
     figs["lock_range_pct"] = 100 * (high - low) / (high + low)
     figs["centre_offset_pct"] = 100 * ((low + high) / 2 / f0 - 1)
-    figs["i_ilfd_ma"] = r["i_ilfd"] * 1e3
-    figs["i_cml_ma"] = r["i_cml"] * 1e3
-    figs["v_gate_v"] = r["v_gate"]
-    figs["v_vco_v"] = r["v_vco"]
+    figs["i_ilfd_ma"] = start["i_ilfd"] * 1e3
+    figs["i_cml_ma"] = start["i_cml"] * 1e3
+    figs["v_gate_v"] = start["v_gate"]
+    figs["v_vco_v"] = start["v_vco"]
     figs["vco_swing_v"], figs["vco_tank_ohm"], f_vco = vco_at
     figs["vco_ghz"] = f_vco / 1e9
-    figs["swing_v"] = r["amp"]
+    figs["swing_v"] = start["amp"]
     figs["vpeak_ilfd_v"] = peak["ilfd"]
     figs["vpeak_cml_v"] = peak["cml_buf"]
     # injection to oscillator current at f0, and the range that the locking relation gives for it

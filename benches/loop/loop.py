@@ -180,11 +180,12 @@ def first_run(name, band, code, vctrl0, folder=None):
             "sim_s": FIRST_RUN_S}
 
 
-def transistor_starts(tag, band, code, vctrl0, kvco, other, offset):
+def transistor_starts(tag, band, code, vctrl0, kvco, other=None, offset=0.0):
     """The whole deck's start for tag: vctrl0 corrected by Kvco until the VCO runs within 0.05%
     of N x FREF, in two more runs at most (the deck's VCO runs off the vco bench's curve by a few
     tenths of a percent), and the start of the second step, other, offset volts above it, each
-    of its runs beside the first's. Returns the two starts and the time simulated."""
+    of its runs beside the first's (none without other). Returns the two starts and the time
+    simulated."""
     tried, sim_s = [], 0.0
     with spice.pool(1) as pool:
         for k in range(3):
@@ -198,10 +199,11 @@ def transistor_starts(tag, band, code, vctrl0, kvco, other, offset):
                     raise measure.MeasureError(
                         f"{tag}: the VCO runs {tried[-1]['f_vco'] / 1e9:.4f} GHz; {N} x fref "
                         f"would need vctrl {vctrl0:.3f} V, outside the window")
-            beside = pool.submit(first_run, f"{other}_first{k}", band, code, vctrl0 + offset)
+            beside = (pool.submit(first_run, f"{other}_first{k}", band, code, vctrl0 + offset)
+                      if other else None)
             tried.append(first_run(f"{tag}_first{k}", band, code, vctrl0))
-            second = beside.result()
-            sim_s += 2 * FIRST_RUN_S
+            second = beside.result() if beside else None
+            sim_s += (2 if other else 1) * FIRST_RUN_S
             if abs(tried[-1]["f_vco"] / (N * FREF) - 1) < 5e-4:
                 break
     return tried[-1], second, sim_s
