@@ -170,7 +170,8 @@ both outcomes of each count. Each code runs at 30 times its lowest reference les
 swing limit, and at 30 times its highest plus it. `trim_pair_failures` of `trim_pair_tests` fail to
 lock, over codes `trim_pair_code_low` to `trim_pair_code_high`, and each unlocked pair is named on
 standard error. `i_ilfd_ma`, `i_cml_ma`, `v_gate_v`, `v_vco_v` and `swing_v`, the supply currents
-and the swings of the gates, the input and the tank, are read from the locked run at three times the trimmed code's free-running frequency.
+and the swings of the gates, the input and the tank, are read from the locked run at three times
+the trimmed code's free-running frequency.
 
 ## ilfd_alone
 
