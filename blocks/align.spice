@@ -1,4 +1,4 @@
-* static flip-flop, q = d at the rising edge of ck; rst_n low clears it in either clock phase
+* flip-flop, q = d at the rising edge of ck; rst_n low clears it in either clock phase
 .subckt align_ff vdd vss d ck ckb rst_n q qb
 * master
 XMtgmn d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,8 +39,7 @@ XMckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * armed by the request, set by the next rising reference edge
 Xarm vdd vss vdd refd refb rst_req_n armed armed_b align_ff
 
-* replica of the delays that place the first feedback edge, the reference's flop and the
-* dividers' clock to q, on the sampling clock: 0.5 ns at tt, which cancels them at every corner
+* replica of the reference flop's and the dividers' clock to q, 0.5 ns at tt
 XMp1p clkr1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26     $ l = 0.3 for delay at little area
 XMp1n clkr1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMp2p clkr2 clkr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -60,9 +59,7 @@ XMp8n clkr8 clkr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMp9p clkr9 clkr8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMp9n clkr9 clkr8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* sampled on a falling edge of the replica clock, then retimed on the clock itself: a rising,
-* three falling and a rising edge put the first feedback edge 9.5 clk periods plus the dividers'
-* delay after the sampled edge, on the next reference edge within half a clk period
+* sampled on the replica clock, retimed on clk: 9.5 clk periods to the first feedback edge
 Xs1 vdd vss armed clkr9 clkr8 rst_req_n s1 s1_b align_ff
 Xs2 vdd vss s1 ck ckb rst_req_n s2 s2_b align_ff
 Xs3 vdd vss s2 ckb ck rst_req_n s3 s3_b align_ff
@@ -73,7 +70,7 @@ Xs5 vdd vss s4 ckb ck rst_req_n s5 s5_b align_ff
 Xrel vdd vss s5 ck ckb rst_req_n rel rel_b align_ff
 
 * a reference that stands still for 16 clk cycles while the dividers are held frees them until
-* its next edge, so that the logic's loss-of-reference detector on the feedback /4 runs
+* its next edge, for the logic's loss-of-reference detector, which the feedback /4 clocks
 
 * watchdog clock: clk while the dividers are held
 XMwcp wclk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -129,6 +126,6 @@ XMwln lost_b lost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * output into div2, div5 and the feedback div4, about 20 fF with its wire: rel or lost
 XMop rst_n rel_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMolp rst_n lost_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMon rst_n rel_b out_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ rel_b's load as before: release timing kept
+XMon rst_n rel_b out_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ small: rel_b's load sets the release timing
 XMoln out_stack lost_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ rst_n falls within 1 ns
 .ends align

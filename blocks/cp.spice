@@ -17,7 +17,7 @@ XMbnp vbn holdb ib vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMbnh vbn hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sinks, 300 + 100 (icp_s0) + 200 (icp_s1) uA
-XMn_fix nsrc vbn nsw_fix vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  $ 20x ib, l = 1 for matching
+XMn_fix nsrc vbn nsw_fix vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  $ 15x ib (20x with Mn_s0), l = 1 for matching
 XMn_s0 nsrc vbn nsw_s0 vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMn_s1 nsrc vbn nsw_s1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMnk_fix nsw_fix vdd vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32    $ always on, same drop as the legs

@@ -1,22 +1,15 @@
-* drv: tapered inverters, the 750 MHz div2 output to the clock spine (architecture: Blocks)
-* Ports: vdd vss in out
-* Four inverters, taper about 3.1 from a 3 fF input to the spine's 225 fF (200 fF of line and the
-* next repeater's gate): 75x in four stages; out follows in. p/n 2:1 in every stage keeps the
-* duty cycle within 1% of the input's (a final PMOS of 36 um evened the edges, 95/80 ps, but put
-* the duty at 51.1% at tt).
 .subckt drv vdd vss in out
-* Stage 1: near minimum, 3 fF of input on the div2 output
-XM1p s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* four inverters, taper 3, p/n 2:1 for the duty cycle
+XM1p s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 3 fF on the div2 output
 XM1n s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Stage 2: 3x stage 1
 XM2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Stage 3: 3x stage 2
 XM3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 XM3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* Stage 4: 3.1x stage 3, 70 fF of gate driving 225 fF of spine plus its own 30 fF of drain
-XM4p out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XM4p out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74         $ 70 fF of gate into the spine's 225 fF
 XM4n out s3 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-* Wire load: 30 um of met2 from the div2 output, 0.1 fF/um (goes when drawn)
+
+* wire load, 30 um of met2 from the div2 output
 Cw_in in vss 3f
 .ends drv

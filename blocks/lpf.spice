@@ -1,7 +1,7 @@
 .subckt lpf vctrl vss
 
-* zero at 0.38 MHz: R 11.25 kohm for 2.6 MHz at tt, 2.3-3.3 MHz over corners, from the gain the loop sees (120 MHz/V at 4.50 GHz, tt) and Icp 392 uA
-XR vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=47.65   $ wide for matching and low 1/f
+* zero at 0.38 MHz
+XR vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=47.65   $ 11.25 kohm: 2.6 MHz loop bandwidth at tt, wide for low 1/f
 XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5      $ c1 36.8 pF in five plates, the zero low for the ILFD's 4.8 ns lag
 XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5
 XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=60.5 l=60.5

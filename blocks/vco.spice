@@ -51,8 +51,8 @@ XMv_p_hi_n vctrl vg_p_hi_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 
 XRv_p_hi_n vg_p_hi_n vb_hi vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * bank, a bit at 1 takes its capacitor out, bands about 1% apart
-* An off switch's gate falls to ib, not vss: its switched nodes swing about vdd, so a gate at
-* 0 V would see 2.5 V, while at ib it stays 0.4 V below their lowest point and off.
+* an off switch's gate falls to ib, not vss: its switched nodes swing about vdd, so a gate at
+* 0 V would see 2.5 V, while at ib it stays 0.4 V below their lowest point and off
 XMi0p b0_b b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi0n b0_b b0 ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMi1p b1_b b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
