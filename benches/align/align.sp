@@ -1,9 +1,8 @@
 Hagli loop closure: align releasing div2, div5 and the feedback div4 (bench align)
 * INCLUDES
-* An ideal reference at fref and an ideal CMOS clock at 10 fref as ilfd_buf's (50 ps edges), the
-* clock's rising edges phi after the reference's. The request rises 0.5 ns after a falling
-* reference edge, as the logic's clk_logic (reference /4, falling edges) would raise it, and falls
-* again at trq_off to show that rst_n follows it at once. 50 time steps a clock cycle.
+* reference, and a clock at 10 fref as ilfd_buf's with its rising edges phi later
+* the request rises 0.5 ns after a falling reference edge, as clk_logic raises it, and falls at
+* trq_off: rst_n follows it at once
 .param fref=150e6 fclk={10*fref} phi=0 tedge=50p tref0=1n nref=5.4
 .param trq_on={tref0+0.5/fref+0.5n} trq_off={tref0+5.2/fref}
 .csparam tstep={1/fclk/50}

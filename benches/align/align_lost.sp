@@ -1,8 +1,7 @@
 Hagli loop closure: a reference lost while align holds the dividers (bench align)
 * INCLUDES
-* The request stays low. An ideal reference at fref runs nrun periods and stands still, low
-* (level 0, after a falling edge) or high (level 1, after a rising edge), for toff, then returns;
-* an ideal CMOS clock at 10 fref (50 ps edges). 50 time steps a clock cycle.
+* the request stays low; the reference runs nrun periods, stands still for toff, low (level 0)
+* or high (level 1), then returns; a clock at 10 fref as ilfd_buf's
 .param fref=150e6 fclk={10*fref} tedge=50p tref0=1n nrun=4 level=0 toff=40n nback=2
 .param tfall={tref0+(nrun-0.5)/fref} tback={tfall+toff}
 .csparam tstep={1/fclk/50}

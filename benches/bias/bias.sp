@@ -1,25 +1,22 @@
-bias: output currents, core current, start-up (en step or vdd ramp), compliance, Icp*R
+Hagli bias currents, start-up and compliance (bench bias)
 * INCLUDES
 .param ten=100n
 .param toff=2.2u
 .param vdd0=vdd
 .param tramp=1n
-* Gear, not trap: with trap the ammeters' currents drift by up to 2% after every node has settled
-* (the capacitive currents' integration error), which read as false output currents; this
-* bench has no oscillation for gear's damping to hide
+* gear, not trap: under trap the ammeters' currents drift by up to 2% after every node has
+* settled, and this bench has no oscillation for gear's damping to hide
 .option method=gear
 .option klu
 
-* --- Supply: a step to vdd (vdd0 = vdd) or a power-up ramp from vdd0 = 0 over tramp ---------
+* supply, a step to vdd (vdd0 = vdd) or a ramp from vdd0 = 0 over tramp
 Vsup vdd 0 PWL(0 {vdd0} {tramp} {vdd})
-* en: 0, vdd from ten to toff (1 ns edges), then 0 again; ten = 0 with toff past the end ties it
-* to the (ramping) supply
+* en high from ten to toff with 1 ns edges; ten = 0 and toff past the end tie it to the supply
 Ben en 0 V={v(vdd)*min(max((time-ten)/1n, 0), 1)*min(max((toff-time)/1n, 0), 1)}
 
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 
-* --- Loads: the users' diode-connected NMOS, each through a 0 V ammeter -----------------------
-* 20 uA loads w=2 l=0.5; 100 uA loads w=10 l=0.5
+* loads, the users' diodes through 0 V ammeters, w=2 for 20 uA and w=10 for 100 uA
 Vam_cp ib_cp ld_cp 0
 XLcp ld_cp ld_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Vam_vco ib_vco ld_vco 0
@@ -31,7 +28,7 @@ XLilfd ld_ilfd ld_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5
 Vam_buf ib_buf ld_buf 0
 XLbuf ld_buf ld_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
-* --- Compliance: a second instance, always on, every output held at vout (DC sweep) ----------
+* compliance, a second instance with every output held at vout
 Vsup2 vdd2 0 {vdd}
 Xbias2 vdd2 0 vdd2 q_cp q_vco q_cml q_ilfd q_buf bias
 Vout vout 0 0.7
@@ -41,8 +38,7 @@ Vq_cml q_cml vout 0
 Vq_ilfd q_ilfd vout 0
 Vq_buf q_buf vout 0
 
-* --- Filter resistor replicas fed 100 uA: 12 kohm at tt at w=0.69 (rl) and at the lpf's own size
-* (rlpf: blocks/lpf.spice, w=1.41 l=50.8) ---------------------------------------------------------
+* filter resistor replicas fed 100 uA, 12 kohm at tt at w=0.69 and at the lpf's width, w=1.41
 Irl 0 rl 100u
 XRl rl 0 0 sky130_fd_pr__res_high_po w=0.69 l=24.4
 Irlpf 0 rlpf 100u

@@ -1,4 +1,4 @@
-* cml_buf bench: ideal VCO-tank sine in, the ilfd block as load (architecture: Verification)
+Hagli CML buffer from an ideal VCO tank into the ILFD (bench cml_buf)
 * INCLUDES
 .param fin=4.6e9
 .param vin=0.5
@@ -7,16 +7,16 @@
 .param code=4
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .option method=trap
-* Supplies: the buffer on its own source so that its current is read apart from the bias's
+* the buffer on its own supply, for its current
 Vdd vdd 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
 Ven en 0 {en_v}
-* Bias block (or its scratch stand-in); its other outputs into diode loads as the blocks have them
+* bias, its other outputs into diodes as their blocks load them
 Xbias vdd 0 en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3
 XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
-* VCO tank: common mode vdd (coil centre tap), vin a side, differential
+* vco tank, vin a side about vdd
 Vinp inp 0 sin({vdd} {vin} {fin})
 Vinn inn 0 sin({vdd} {-vin} {fin})
 Xbuf vdd_buf 0 inp inn outp outn en ib_cml cml_buf

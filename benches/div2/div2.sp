@@ -1,10 +1,8 @@
 Hagli TSPC divide-by-2 (bench div2)
 * INCLUDES
-* An ideal 0/vdd clock at fin with edges tedge, as ilfd_buf's CMOS output; q loaded by drv's input
-* and div5's clock (20 fF in all), qb by 5 fF. rst_n is low until 1.25 input cycles, from 6.25
-* to 8.25 (released while clk is high) and from 11.25 to 13.6 (released while clk is low): q
-* rises on the first rising clk edge after each release. The block has its own supply source, so
-* that i(Vdd) is its current alone. 50 time steps an input cycle.
+* clock as ilfd_buf's output, q loaded by drv and div5 (20 fF), qb by 5 fF
+* rst_n low until 1.25 input cycles, from 6.25 to 8.25 (released with clk high) and from 11.25
+* to 13.6 (released with clk low): q rises on the first rising clk edge after each release
 .param fref=150e6 fin={10*fref} tedge=50p ncyc=60 cload_q=20f cload_qb=5f
 .param tr0={1.25/fin} tr1={6.25/fin} tr2={8.25/fin} tr3={11.25/fin} tr4={13.6/fin}
 .csparam tstep={1/fin/50}

@@ -1,10 +1,8 @@
 Hagli static Johnson divide-by-4 (bench div4)
 * INCLUDES
-* An ideal 0/vdd clock at fin with edges tedge, as the inverted reference or fb; q0 and q1 loaded
-* by the logic's synchroniser input and its wire (10 fF each). rst_n is low until 1.25 input
-* cycles, then low again from 7.6 to 9.25 cycles, while {q1 q0} = 11 (the state after the 7th
-* edge), to show that a reset in mid-count takes both to 0. The block has its own supply
-* source, so that i(Vdd) is its current alone. 50 time steps an input cycle.
+* clock as the inverted reference or fb, q0 and q1 loaded by the logic's synchronisers (10 fF)
+* rst_n low until 1.25 input cycles, and from 7.6 to 9.25 while {q1 q0} = 11 (after the 7th
+* edge): a reset in mid-count takes both to 0
 .param fref=150e6 fin={fref} tedge=50p ncyc=60 cload=10f
 .param trst1={1.25/fin} trst2={7.6/fin} trst3={9.25/fin}
 .csparam tstep={1/fin/50}

@@ -1,11 +1,9 @@
 Hagli static divide-by-5 (bench div5)
 * INCLUDES
-* An ideal 0/vdd clock at fin with edges tedge, as div2's q; q loaded by the PFD's fb input and
-* the feedback div4's clock (15 fF in all). rst_n is low until 3.25 input cycles, then low again
-* from 36.6 to 39.25 cycles, while q is high (states 011 and 001 follow the 6th and 7th edges
-* after a release, and every 5 edges after), to show that a reset in mid-count takes q low.
-* The block has its own supply source, so that i(Vdd) is its current alone. 50 time steps an
-* input cycle.
+* clock as div2's q, q loaded by the pfd and the feedback div4 (15 fF)
+* rst_n low until 3.25 input cycles, and from 36.6 to 39.25 while q is high (states 011 and 001
+* follow the 6th and 7th edges after a release, and every 5 edges after): a reset in mid-count
+* takes q low
 .param fref=150e6 fin={5*fref} tedge=50p ncyc=100 cload=15f
 .param trst1={3.25/fin} trst2={36.6/fin} trst3={39.25/fin}
 .csparam tstep={1/fin/50}

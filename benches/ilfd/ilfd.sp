@@ -1,5 +1,6 @@
-ilfd bench: divide-by-3 ILFD driven through the CML buffer from a VCO tank (ain = 0: trim state)
+Hagli ILFD driven through the CML buffer from a VCO tank (bench ilfd)
 * INCLUDES
+* ain = 0: the trim state
 .param fref=150e6 code=4 fin={30*fref} ain=1.0 rvco=300 tstop=90n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}
 .param tmax={ain > 0 ? 1/(50*fin) : 1/(50*1.6e9)}

@@ -1,4 +1,4 @@
-ilfd alone: trim state, the vco off, the cml buffer biased, coil off-block
+Hagli ILFD alone in the trim state, the VCO off and the CML buffer biased (bench ilfd_alone)
 * INCLUDES
 .param code=0 tstop=60n
 .param c0v={vdd*(code-2*floor(code/2))} c1v={vdd*(floor(code/2)-2*floor(code/4))} c2v={vdd*floor(code/4)}

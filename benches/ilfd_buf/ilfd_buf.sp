@@ -1,4 +1,4 @@
-* ilfd_buf bench: ideal ILFD-tank sine in, the div2 clock as load (architecture: Verification)
+Hagli ILFD buffer from an ideal ILFD tank into the div2 clock (bench ilfd_buf)
 * INCLUDES
 .param fref=150e6 fin={10*fref}
 .param vin=0.4
@@ -6,11 +6,11 @@
 .option method=trap
 .option klu
 Vdd vdd 0 {vdd}
-* ILFD tank: common mode vdd (coil centre tap), vin a side, differential
+* ilfd tank, vin a side about vdd
 Vinp inp 0 sin({vdd} {vin} {fin})
 Vinn inn 0 sin({vdd} {-vin} {fin})
 Xbuf vdd 0 inp inn out outb ilfd_buf
-* TSPC div2 clock input, about 10 fF, on each output (outb's is its balance)
+* div2 clock input, 10 fF, and its balance on outb
 Cclk out 0 10f
 Cclkb outb 0 10f
 .tran {1/(100*fin)} {ncyc/fin} 0 {1/(100*fin)}

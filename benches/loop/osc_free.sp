@@ -1,6 +1,6 @@
 Hagli behavioural oscillator and dividers free-running at a held vctrl (bench loop)
 * INCLUDES
-* The settling run's oscillator chain alone, its dividers released at trel, with the loads that
+* the settling run's oscillator chain alone, its dividers released at trel, with the loads that
 * the top level puts on the clocks: align's clock input on clk1g5, the detector's fb input.
 * fref: the reference frequency, which the bench sets from its one source
 .param vctrl0=0.85 trel=5.2n tstop=205n

@@ -1,7 +1,7 @@
-* lpf bench: the filter's admittance from vctrl, from 1 kHz to 1 GHz (AC), for R, C1 and C2
+Hagli loop filter admittance from vctrl (bench lpf)
 * INCLUDES
 .option method=trap
-* 1 V AC at vctrl; the source's current gives the admittance Y = -i(Vac)
+* 1 V AC at vctrl: the admittance is -i(Vac)
 Vac vctrl 0 dc 0.85 ac 1
 Xlpf vctrl 0 lpf
 .control

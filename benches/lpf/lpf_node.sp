@@ -1,9 +1,7 @@
-lpf bench: the vctrl node's own capacitance, VCO running and pump idle (bench lpf)
+Hagli vctrl node capacitance with the VCO running and the pump idle (bench lpf)
 * INCLUDES
-* The VCO in one band, loaded by the CML buffer and the ILFD's injection pair as in the vco bench,
-* and the pump with its switches open: vctrl is driven with 30 mV at fm about v0, and the current's
-* component at fm in quadrature gives the capacitance at the filter's pole frequency. Two periods
-* of fm; the second is measured, after the varactor gates' 25 ns bias network has settled.
+* vctrl driven with vm at fm about v0: the current's quadrature part gives the capacitance at
+* the filter's pole; two periods, the second measured once the varactor gates' bias has settled
 .param band=9 v0=0.7 fm=18e6 vm=30m tmax=3.8p
 .param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
 .param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*floor(band/8)}
@@ -21,6 +19,7 @@ Vb2 b2 0 {b2v}
 Vb3 b3 0 {b3v}
 Ikick tp tn PWL(0 0 20p 1m 60p 1m 80p 0)
 
+* the vco in one band, loaded by the cml buffer and the ilfd's injection pair
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 XDilfd ib_ilfd ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3
 XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5

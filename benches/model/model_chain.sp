@@ -1,7 +1,7 @@
-model chain bench: the ILFD's 1.5 GHz sine through ilfd_buf, div2 and div5 (feedback) and drv (output)
+Hagli ILFD buffer, dividers and driver from an ideal ILFD tank (bench model)
 * INCLUDES
-* Each block on its own supply source, for its current; fb loads as div5's bench and the
-* feedback div4 as the logic's synchronisers load it.
+* each block on its own supply, for its current; fb loaded as in bench div5, the feedback div4
+* as the logic's synchronisers load it
 .param fref=150e6 fin={10*fref} vin=0.4 tstop=100n
 .csparam tstop={tstop}
 .csparam tstep={1/fin/100}
@@ -13,7 +13,7 @@ Vd2 vdd vdd_d2 0
 Vd5 vdd vdd_d5 0
 Vdrv vdd vdd_drv 0
 Vd4 vdd vdd_d4 0
-* ILFD tank: common mode vdd (coil centre tap), vin a side
+* ilfd tank, vin a side about vdd
 Vinp inp 0 sin({vdd} {vin} {fin})
 Vinn inn 0 sin({vdd} {-vin} {fin})
 Xbuf vdd_buf 0 inp inn clk clkb ilfd_buf

@@ -1,4 +1,4 @@
-model kvco bench: the VCO as the loop drives it, vctrl through the filter with the pump on the node
+Hagli VCO as the loop drives it, with the filter and the pump on vctrl (bench model)
 * INCLUDES
 * vctrl starts at its value (.ic) and keeps it through 1 Mohm, so the node has the filter's
 * impedance at 2 f0, where the varactors put their ripple; a source on vctrl would short it.

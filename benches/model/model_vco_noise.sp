@@ -1,4 +1,4 @@
-model vco noise bench: the differential noise current into the tank at one bias point of the cycle
+Hagli VCO noise current into the tank at one point of the cycle (bench model)
 * INCLUDES
 * tp and tn held at one instant's voltages (vp, vn); the noise of every device and of the coil
 * flows into their sources. Common-mode noise (the tail's) cancels in v(ip, in).

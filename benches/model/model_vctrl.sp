@@ -1,9 +1,9 @@
-model vctrl bench: the vctrl node's own capacitance with the pump idle, and the pump's noise with both switches on
+Hagli vctrl node capacitance and pump noise (bench model)
 * INCLUDES
 * mode 0: AC admittance of the node (pump idle, VCO enabled in its band, filter left out);
 * mode 1: .noise of the current into vctrl with up and dn both on, at the lock point vc.
-* The VCO sits at its DC point: a transient with the tank oscillating and 10-20 mV at 10-25 MHz
-* on vctrl gave no steady figure (the tank's own 25 MHz residue was as large as the signal).
+* the vco at its DC point: with the tank oscillating, its own 25 MHz residue is as large as a
+* 10-20 mV signal on vctrl
 .param band=8 vc=0.85 mode=0
 .param b0v={vdd*(band-2*floor(band/2))} b1v={vdd*(floor(band/2)-2*floor(band/4))}
 .param b2v={vdd*(floor(band/4)-2*floor(band/8))} b3v={vdd*floor(band/8)}

@@ -1,4 +1,4 @@
-* pfd bench: up and down pulse widths at a phase offset dt, ideal clocks at fref with 50 ps edges
+Hagli phase detector pulse widths at a phase offset (bench pfd)
 * INCLUDES
 .param fref=150e6 dt=100e-12 tr=50e-12 cload=40f trel=0
 .csparam tstop={5/fref}
@@ -12,9 +12,9 @@ Vfb fb 0 pulse(0 {vdd} {1/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
 .param rst0={trel > 0 ? 0 : vdd}
 Vrst rst_n 0 pulse({rst0} {vdd} {trel} {tr} {tr} 1 2)
 Xpfd vdd 0 ref fb rst_n up upb dn dnb pfd
-* The detector's stage-2 nodes float while both clocks are low: start them precharged (up = dn = 0)
+* the detector's stage-2 nodes float while both clocks are low: start them precharged
 .ic v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
-* Load: a steering switch and its dummy on each output, about 40 fF
+* a steering switch and its dummy on each output, 40 fF
 Cup up 0 {cload}
 Cupb upb 0 {cload}
 Cdn dn 0 {cload}

@@ -1,9 +1,8 @@
-* pump bench: detector and pump in lock against a DC vctrl; the current into vctrl over whole
-* reference periods (static phase error, reference spur)
+Hagli detector and pump in lock against a DC vctrl (bench pump)
 * INCLUDES
 .param fref=150e6 dt=0 vc=0.85 tr=50e-12
-* static = 1: the pump's switches held by sup/sdn instead of the detector (static up and down
-* currents in the same deck, so a mismatch sample is the same sample as in the clocked runs)
+* static = 1: the switches held by sup and sdn instead of the detector, in the same deck so that
+* a mismatch sample is the clocked runs' sample
 .param static=0 sup=0 sdn=0 tstop={5/fref}
 * states = 2: a second static pass with sup and sdn swapped
 .param states=1
@@ -25,7 +24,7 @@
 .option method=trap
 .option klu
 Vdd vdd 0 {vdd}
-* Bias: the bias block feeds ib_cp (20 uA) into the pump's diode; the other outputs into diodes
+* bias, ib_cp into the pump and the other outputs into diodes
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
 XDvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDcml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
@@ -36,7 +35,7 @@ Vref ref 0 pulse(0 {vdd} {0.5/fref} {tr} {tr} {0.5/fref-tr} {1/fref})
 Vfb fb 0 pulse(0 {vdd} {0.5/fref+dt} {tr} {tr} {0.5/fref-tr} {1/fref})
 * the detector with its reset released (rst_n at vdd)
 Xpfd vdd 0 ref fb vdd pfd_up pfd_upb pfd_dn pfd_dnb pfd
-* Detector to pump: 1 ohm, or open (1 Tohm) when static; static drives: open, or 1 ohm
+* detector to pump through 1 ohm, or the static drives when static = 1
 Rpup pfd_up up {1 + static*1e12}
 Rpupb pfd_upb upb {1 + static*1e12}
 Rpdn pfd_dn dn {1 + static*1e12}
@@ -49,14 +48,14 @@ Rsup s_up up {1 + (1-static)*1e12}
 Rsupb s_upb upb {1 + (1-static)*1e12}
 Rsdn s_dn dn {1 + (1-static)*1e12}
 Rsdnb s_dnb dnb {1 + (1-static)*1e12}
-* The detector's stage-2 nodes float while both clocks are low: start them precharged (up = dn = 0)
+* the detector's stage-2 nodes float while both clocks are low: start them precharged
 .ic v(xpfd.qbref)={vdd} v(xpfd.qbfb)={vdd}
-* Pump at icp_scale = 1 (400 uA), loop closed (hold = 0)
+* pump at icp_scale = 1 (400 uA), hold off
 Vhold hold 0 0
 Vs0 icp_s0 0 {vdd}
 Vs1 icp_s1 0 0
 Xcp vdd 0 up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp
-* The filter replaced by a DC source at vctrl: i(Vctrl) is the pump's current into vctrl
+* a DC source for the filter: i(Vctrl) is the pump's current
 Vctrl vctrl 0 {vc}
 .control
 set num_threads=1

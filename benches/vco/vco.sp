@@ -1,6 +1,6 @@
-vco bench: one band at one vctrl, loaded by the CML buffer and the ILFD's injection pair
+Hagli VCO at one band and vctrl, loaded by the CML buffer and the ILFD's injection pair (bench vco)
 * INCLUDES
-* band = {b3..b0} counts up in frequency; vctrl inside the window 0.35-1.35 V [R8].
+* band = {b3..b0} counts up in frequency, vctrl inside the window 0.35-1.35 V.
 * tmax = 3.8 ps: 50 steps a cycle up to 5.2 GHz (the top band at ff_cold). tstop: 5 ns to settle,
 * then 16 ns (over 60 cycles down to 3.9 GHz, the bottom band at ss_hot).
 * dvctrl: a step of vctrl at tstep, 100 ps long (0: vctrl stays put).
@@ -10,7 +10,7 @@ vco bench: one band at one vctrl, loaded by the CML buffer and the ILFD's inject
 .option method=trap klu
 
 Vdd vdd 0 {vdd}
-* The VCO (block and coil) draws its supply through this 0 V source: i(Vvco) is its current
+* the vco and its coil on their own supply, for their current
 Vvco vdd vdd_vco 0
 Ven en 0 {vdd}
 Vctrl vctrl 0 PWL(0 {vctrl} {tstep} {vctrl} {tstep+100p} {vctrl+dvctrl})
@@ -18,11 +18,11 @@ Vb0 b0 0 {b0v}
 Vb1 b1 0 {b1v}
 Vb2 b2 0 {b2v}
 Vb3 b3 0 {b3v}
-* A 40 ps differential kick starts the tank, which is balanced at its operating point
+* a 40 ps kick starts the tank, balanced at its operating point
 Ikick tp tn PWL(0 0 20p 1m 60p 1m 80p 0)
 
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
-* The bias's outputs unused here, loaded by diodes as their blocks load them
+* the bias's unused outputs, loaded as their blocks load them
 XDcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
@@ -30,8 +30,8 @@ Xvco vdd_vco 0 tp tn vctrl b0 b1 b2 b3 en ib_vco vco
 Xcoil tp tn vdd_vco 0 coil_vco
 Xbuf vdd 0 tp tn injp injn vdd ib_cml cml_buf
 
-* The buffer drives the ILFD's injection pair as the ILFD sizes and biases it, drains on vdd: the
-* ILFD's core and tank stand aside, which moves the VCO by under 0.05%
+* the ilfd's injection pair as the ilfd sizes and biases it, drains on vdd: leaving out the
+* ilfd's core and tank moves the vco by under 0.05%
 XMinj_ref ib_ilfd ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinj_tail inj_tail ib_ilfd 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=16 ad=9.3 as=10.4 pd=69 ps=78
 XCinj_p injp inj_gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
