@@ -1,4 +1,3 @@
-# Hagli: make test | make layout | make lock | make sim BENCH=vco CORNER=tt | make signoff | make plots | make clean
 PY      ?= python3
 BENCH   ?= vco
 CORNER  ?= tt
@@ -6,8 +5,7 @@ SIMDIR   = build/signoff/hagli.sim
 
 .PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot closure-plot
 
-# The tests: the measurement code's own, the logic's reset test, the ILFD's layout and its own
-# sign-off, then the whole sign-off on the extracted ILFD (its last line is the verdict)
+# unit and reset tests, the ILFD's layout and its sign-off, then the whole sign-off
 test: unit reset-test layout
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
@@ -20,13 +18,12 @@ unit:
 signoff: layout
 	signoff run signoff/hagli.toml
 
-# One bench at one corner, while designing
+# one bench at one corner
 sim: layout
 	signoff sim signoff/hagli.toml $(BENCH) --corner $(CORNER)
 
-# The main job: the loop locking at the typical corner, its figures and its plot. signoff sim exits
-# non-zero while a row of the bench has no figure yet (the model comparison); the plot still
-# needs the bench's own traces, so a failed bench still stops here.
+# the loop at tt and its plots; signoff sim exits non-zero while a row has no figure yet (the
+# model comparison), and a run that wrote no traces stops the plots
 lock: layout
 	-signoff sim signoff/hagli.toml loop --corner tt
 	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
@@ -38,27 +35,26 @@ plots: lock
 	signoff sim signoff/hagli.toml model --corner tt
 	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
 
-# The closure's swing from the last bench model run at CORNER (make sim BENCH=model CORNER=ss_hot)
+# the closure's swing from the last bench model run at CORNER (make sim BENCH=model CORNER=ss_hot)
 closure-plot:
 	$(PY) plots/closure_swing.py $(SIMDIR).model/spec/model/$(CORNER) docs/plots/closure_swing_$(CORNER).png
 
-# The ILFD's layout, drawn by its script into build/layout/ilfd.gds. Magic exits 0 after an
-# error in its script, so the GDS is removed first and looked for after.
+# magic exits 0 after an error in its script: the GDS is removed first and looked for after
 layout:
 	rm -f build/layout/ilfd.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl </dev/null
 	test -s build/layout/ilfd.gds
 
-# The ILFD's locking range against the relation, from bench ilfd's three corners of the last
-# `make signoff` (or `.ci/run`)
+# the ILFD's locking range against the relation, from bench ilfd's three corners of the last
+# `make signoff` or `.ci/run`
 ilfd-range-plot:
 	$(PY) plots/ilfd_range.py build/signoff/hagli/spec/ilfd docs/plots/ilfd_range.png
 
-# The layout's plot, with the python that carries the klayout module
+# with the python that carries the klayout module
 layout-plot: layout
 	$(PYTHON_EXE) plots/ilfd_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png
 
-# The logic: its bench of scenarios around the models, and its reset test
+# the logic's scenarios around the models, and its reset test
 logic: reset-test
 	$(PY) benches/logic/logic.py
 
@@ -74,13 +70,12 @@ reset-test:
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
 
-# Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
-# the three of the sign-off, the ILFD as its extracted layout (docs/crossings.md)
+# once, outside CI: each block's shortest bench at the corners beyond the sign-off's three that
+# the ranges allow, the ILFD as its extracted layout (docs/crossings.md)
 crossings: layout
 	$(PY) benches/crossings/crossings.py
 
-# Once and outside CI: the whole transistor loop at tt for 1.3 us (about an hour at one thread),
-# into build/whole_loop/tt
+# once, outside CI: the whole transistor loop at tt for 1.3 us, about an hour at one thread
 whole-loop:
 	$(PY) benches/whole_loop/whole_loop.py
 

@@ -1,5 +1,3 @@
-# run from the repository's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl
-
 load ilfd -force
 box values 0 0 0 0
 
