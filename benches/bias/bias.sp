@@ -38,11 +38,11 @@ Vq_cml q_cml vout 0
 Vq_ilfd q_ilfd vout 0
 Vq_buf q_buf vout 0
 
-* filter resistor replicas fed 100 uA, 12 kohm at tt at w=0.69 and at the lpf's width, w=1.41
+* resistors fed 100 uA: 12 kohm at w=0.69, and the lpf's own (w=1.41 l=47.65)
 Irl 0 rl 100u
 XRl rl 0 0 sky130_fd_pr__res_high_po w=0.69 l=24.4
 Irlpf 0 rlpf 100u
-XRlpf rlpf 0 0 sky130_fd_pr__res_high_po w=1.41 l=50.8
+XRlpf rlpf 0 0 sky130_fd_pr__res_high_po w=1.41 l=47.65
 
 .control
 set num_threads=1

@@ -55,11 +55,11 @@ current. An output below half its nominal current fails the bench. `startup_ns` 
 `en` to 90% of the settled `ib_vco`, and `settle_ns` the time after which every output stays within
 2% of its settled value. `off_ua` is the largest output current while `en` is low, and `off_core_ua`
 the largest supply current from 0.5 us after it falls. The same run measures a 12 kohm res_high_po
-of w = 0.69 (`r12k_kohm`) and the filter's own resistor of w = 1.41. `icp_r_v` is the pump's 20
-times copy of `ib_cp` times the first, and `icp_rlpf_v` times the second. A second instance has each
-output swept from 0.4 to 1.0 V, and `compliance_pct` is the largest departure from the current at
-0.7 V. The second run ramps vdd from zero in 1 us with `en` tied to it and gives `powerup_ib_vco_ua`
-and `powerup_ns`, the time to 90% of the settled `ib_vco`.
+of w = 0.69 (`r12k_kohm`) and a copy of the filter's own resistor (w = 1.41, l = 47.65). `icp_r_v`
+is the pump's 20 times copy of `ib_cp` times the first, and `icp_rlpf_v` times the second. A second
+instance has each output swept from 0.4 to 1.0 V, and `compliance_pct` is the largest departure from
+the current at 0.7 V. The second run ramps vdd from zero in 1 us with `en` tied to it and gives
+`powerup_ib_vco_ua` and `powerup_ns`, the time to 90% of the settled `ib_vco`.
 
 ## pfd
 
