@@ -1,10 +1,10 @@
-# Hagli: make test | make layout | make lock | make sim BENCH=vco CORNER=tt | make signoff | make plots | make clean
+# Hagli: make test | make layout | make lock | make sim BENCH=vco CORNER=tt | make signoff | make plots | make flow | make clean
 PY      ?= python3
 BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot closure-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test flow layout layout-plot ilfd-range-plot closure-plot
 
 # The tests: the measurement code's own, the logic's reset test, the ILFD's layout and its own
 # sign-off, then the whole sign-off on the extracted ILFD (its last line is the verdict)
@@ -73,6 +73,12 @@ reset-test:
 	iverilog -g2012 -DREF_MHZ=$(REF_MHZ) -o build/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
+
+# The logic through OpenROAD-flow-scripts on sky130hd into build/flow, then its slack and
+# violations from the flow's reports (bench flow)
+flow:
+	bash flow/run.sh
+	$(PY) benches/flow/flow.py
 
 # Once and outside CI: each block's shortest bench at the corners that the ranges allow beyond
 # the three of the sign-off, the ILFD as its extracted layout (docs/crossings.md)
