@@ -3,7 +3,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test layout layout-plot ilfd-range-plot closure-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test flow layout layout-plot ilfd-range-plot closure-plot
 
 # unit and reset tests, the ILFD's layout and its sign-off, then the whole sign-off
 test: unit reset-test layout
@@ -69,6 +69,11 @@ reset-test:
 	iverilog -g2012 -DREF_MHZ=$(REF_MHZ) -o build/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/reset_test.vvp | tee build/reset_test.log
 	grep -q "^reset test passed" build/reset_test.log
+
+# the logic through openroad-flow-scripts into build/flow, then bench flow's figures
+flow:
+	bash flow/run.sh
+	$(PY) benches/flow/flow.py
 
 # once, outside CI: each block's shortest bench at the corners beyond the sign-off's three that
 # the ranges allow, the ILFD as its extracted layout (docs/crossings.md)
