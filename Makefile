@@ -33,10 +33,10 @@ lock: layout
 	$(PY) plots/model_vs_transistor_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/model_vs_transistor_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
 
 plots: lock
-	signoff sim signoff/hagli.toml vco --corner tt
-	$(PY) plots/vco_tuning_tt.py $(SIMDIR).vco/spec/vco/tt docs/plots/vco_tuning_tt.png
 	signoff sim signoff/hagli.toml model --corner tt
 	$(PY) plots/phase_noise_tt.py $(SIMDIR).model/spec/model/tt docs/plots/phase_noise_tt.png
+	$(PY) plots/lock_power_up.py $(SIMDIR).model/spec/model/tt docs/plots/lock_power_up_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
+	$(PY) plots/vco_tuning.py build/signoff/hagli/spec/vco docs/plots/vco_tuning.png
 
 # The closure's swing from the last bench model run at CORNER (make sim BENCH=model CORNER=ss_hot)
 closure-plot:

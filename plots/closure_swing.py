@@ -1,7 +1,3 @@
-"""The VCO's frequency over each of its cycles after align's release, against 30 x fref, in bench
-model's three runs from power-up (146.7, 150, 153.3 MHz), with the model ILFD's range at the code
-that each run's trim picked (model around the real logic; an estimate).
-Usage: python3 plots/closure_swing.py RUN_DIR OUT.png"""
 import os
 import re
 import sys
@@ -60,5 +56,5 @@ def main(run_dir, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: closure_swing.py RUN_DIR OUT.png (RUN_DIR: bench model's folder at a corner)")
     main(sys.argv[1], sys.argv[2])

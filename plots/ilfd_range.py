@@ -1,6 +1,3 @@
-"""The ILFD's measured locking range at each corner against the locking-range relation
-df/f = (1/2Q) m / sqrt(1 - m^2), from bench ilfd's figures (command.log of each corner).
-Usage: python3 plots/ilfd_range.py BENCH_DIR OUT.png, BENCH_DIR holding tt/, ss_hot/, ff_cold/"""
 import os
 import sys
 
@@ -59,5 +56,5 @@ def main(bench_dir, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: ilfd_range.py BENCH_DIR OUT.png (BENCH_DIR holds bench ilfd's tt/, ss_hot/, ff_cold/)")
     main(sys.argv[1], sys.argv[2])

@@ -1,7 +1,3 @@
-"""Draw the loop's lock transient from a loop bench's run folder: vctrl and the phase error at the
-detector, in the settling run (behavioural oscillator and dividers, the rest in transistors) and
-in the phase step on the whole transistor deck; prints the bench's figures.
-Usage: python3 plots/lock_tt.py RUN_DIR OUT.png [RUN], RUN naming the run in the title"""
 import os
 import sys
 
@@ -15,6 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
                                 "benches", "lib"))
 import sequence  # noqa: E402
 
+if len(sys.argv) < 3:
+    sys.exit("usage: lock_tt.py RUN_DIR OUT.png [RUN] (RUN_DIR: bench loop's folder at a corner; RUN names the run)")
 run_dir, out = sys.argv[1], sys.argv[2]
 run = sys.argv[3] if len(sys.argv) > 3 else ""
 runs = [("settle_traces.txt", "settling run: behavioural oscillator, transistor pump and filter"),

@@ -1,8 +1,3 @@
-"""Draw the whole transistor loop's lock transient from a folder holding its whole.txt (make
-whole-loop writes build/step_compare/whole_tt): vctrl's mean over each reference period and the
-phase error at the detector, taken by the measurement module's write_traces (which leaves them in
-RUN_DIR/whole_traces.txt).
-Usage: python3 plots/lock_whole_tt.py RUN_DIR OUT.png"""
 import os
 import sys
 
@@ -18,6 +13,8 @@ import sequence  # noqa: E402
 T_REF = 1 / sequence.FREF
 VDD = 1.8
 
+if len(sys.argv) < 3:
+    sys.exit("usage: lock_whole_tt.py RUN_DIR OUT.png (RUN_DIR holds whole.txt of make whole-loop)")
 run_dir, out = sys.argv[1], sys.argv[2]
 t, (ref, fb, vctrl, _) = measure.read_wrdata(os.path.join(run_dir, "whole.txt"), 4)
 ref_up = measure.crossings(t, ref, VDD / 2)

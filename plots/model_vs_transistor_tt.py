@@ -1,8 +1,3 @@
-"""Draw the model against the whole transistor loop for the phase step and the frequency step,
-from a loop bench's run folder: vctrl (its mean over the reference period before each feedback
-edge, less its final value) and the phase error at the detector, one point a feedback edge.
-Usage: python3 plots/model_vs_transistor_tt.py RUN_DIR OUT.png [RUN], RUN naming the run in the
-title"""
 import os
 import sys
 
@@ -12,6 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+if len(sys.argv) < 3:
+    sys.exit("usage: model_vs_transistor_tt.py RUN_DIR OUT.png [RUN] (RUN_DIR: bench loop's folder at a corner; RUN names the run)")
 run_dir, out = sys.argv[1:3]
 run = sys.argv[3] if len(sys.argv) > 3 else ""
 figs = {}
@@ -20,7 +17,7 @@ for line in open(os.path.join(run_dir, "command.log")):
     if sep:
         figs[k.strip()] = float(v)
 
-fig, ax = plt.subplots(2, 2, figsize=(9, 5), dpi=80, sharex=True)
+fig, ax = plt.subplots(2, 2, figsize=(9, 5.6), dpi=90, sharex=True)
 steps = [("phase_step", "phase step, feedback {:+.2f} ns at the start"),
          ("freq_step", "frequency step, vctrl started 50 mV high")]
 for col, (tag, title) in enumerate(steps):
@@ -42,7 +39,7 @@ for col, (tag, title) in enumerate(steps):
             else "not compared: not settled in the record")
     ax[0, col].set_title(title.format(err) + "\n" + said, fontsize=9)
     ax[1, col].set_xlabel("time from the first reference edge (us)")
-ax[0, 0].set_ylabel("vctrl less its final value (mV)")
+ax[0, 0].set_ylabel("vctrl - final value (mV)")
 ax[1, 0].set_ylabel("phase error, fb - ref (ps)")
 ax[0, 0].legend(fontsize=8)
 corner = os.path.basename(os.path.normpath(run_dir))

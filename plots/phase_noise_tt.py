@@ -1,7 +1,3 @@
-"""Phase noise by source at the 750 MHz output, from a model bench run's phase_noise.txt (each
-source through the loop, at the 4.5 GHz point; an estimate).
-Usage: python3 benches/plot_phase_noise.py RUN_DIR OUT.png"""
-import math
 import os
 import sys
 
@@ -50,5 +46,5 @@ def main(run_dir, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: phase_noise_tt.py RUN_DIR OUT.png (RUN_DIR: bench model's folder at a corner)")
     main(sys.argv[1], sys.argv[2])
