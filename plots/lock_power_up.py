@@ -100,7 +100,7 @@ def main(run_dir, out, run=""):
     ilfd = f_ilfd > 0
     ax[1].plot(t[ilfd], 3 * f_ilfd[ilfd], ".", ms=1.5, color="C1", label="3 x ILFD output")
     ax[1].plot(t[vco], f_vco[vco], ".", ms=1.5, color="C0", label="VCO")
-    ax[1].axhline(30 * float(sim.sequence.FREF) / 1e9, color="k", lw=0.8, ls="--", label="30 x fref")
+    ax[1].axhline(sim.sequence.N * sim.sequence.FREF / 1e9, color="k", lw=0.8, ls="--", label="30 x fref")
     ax[1].set_ylabel("frequency (GHz)")
     ax[1].legend(fontsize=7, loc="lower left", markerscale=5)
 
