@@ -1,5 +1,5 @@
 .subckt hagli vdd vss ref refb out ib_buf en hold b0 b1 b2 b3 c0 c1 c2 trim icp_s0 icp_s1
-+ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi
++ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi vco_en
 
 * bias and the loop's front end
 Xbias vdd vss en ib_cp ib_vco ib_cml ib_ilfd ib_buf bias
@@ -8,7 +8,7 @@ Xcp vdd vss up upb dn dnb hold icp_s0 icp_s1 ib_cp vctrl vlo vhi cp
 Xlpf vctrl vss lpf
 
 * oscillator, buffer and injection-locked divide-by-3, coils off-block
-Xvco vdd vss tp tn vctrl b0 b1 b2 b3 en ib_vco vco
+Xvco vdd vss tp tn vctrl b0 b1 b2 b3 vco_en ib_vco vco   $ off alone for the ilfd trim
 Xcoil_vco tp tn vdd vss coil_vco
 Xcml vdd vss tp tn injp injn en ib_cml cml_buf
 Xilfd vdd vss itp itn injp injn c0 c1 c2 trim ib_ilfd tx_a tx_b ilfd

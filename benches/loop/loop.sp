@@ -50,7 +50,7 @@ Ven en 0 {vdd}
 Vtrim trim 0 0
 
 Xhagli vdd 0 ref refb out ib_buf en hold b0 b1 b2 b3 c0 c1 c2 trim icp_s0 icp_s1
-+ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi hagli
++ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi en hagli
 
 * loads: the clock spine, the spine's spare bias as its user loads it, the logic's synchronisers
 Xspine vdd 0 out spine_load

@@ -42,7 +42,7 @@ Ven en 0 {vdd}
 Vtrim trim 0 0
 
 Xhagli vdd 0 ref refb out ib_buf en hold b0 b1 b2 b3 c0 c1 c2 trim icp_s0 icp_s1
-+ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi hagli_settle
++ rst_req_n ref4_q0 ref4_q1 fb4_q0 fb4_q1 vlo vhi en hagli_settle
 XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5    $ the spine's spare bias, as its user loads it
 
 * the filter starts at vctrl0, C1 too; the detector idle; align's lost-reference count clear

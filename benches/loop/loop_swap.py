@@ -16,7 +16,7 @@ def hagli_settle():
         lines = f.read().split("\n")
     out, swapped = [], []
     for ln in lines:
-        s = ln.split()
+        s = ln.split("$")[0].split()
         if s and s[0].lower() == ".subckt" and s[1] == "hagli":
             ln = ln.replace(" hagli ", " hagli_settle ", 1)
         elif s and s[0].lower() == ".ends":

@@ -45,7 +45,8 @@ edges of refb, that is the falling edges of ref.
 
 | Pin | Driven by | Meaning |
 |---|---|---|
-| en | tied high in the benches | enables the bias, the VCO and the CML buffer together |
+| en | the chip's enable | enables the bias and the CML buffer |
+| vco_en | ctrl `vco_en` | enables the VCO alone, so that the ILFD free-runs on its bias with injection off during the trim |
 | hold | ctrl `hold` | opens the pump and ties vctrl to the hold voltage (0.85 V at tt) |
 | b0 to b3 | ctrl `band[3:0]` | the VCO's 4-bit MIM bank |
 | c0 to c2 | ctrl `code[2:0]` | the ILFD's 3-bit bank |
@@ -56,10 +57,10 @@ edges of refb, that is the falling edges of ref.
 | fb4_q0, fb4_q1 | to ctrl | the feedback /4 in Johnson phases |
 | vlo, vhi | to ctrl | vctrl below or above the pump's window, 0.35 to 1.35 V by design (trips under Block figures) |
 
-In `blocks/hagli.spice` the one pin `en` enables the bias, the VCO and the CML buffer. The trim
-needs the VCO off while the bias and the buffer run. `model/hagli.sv` drives the VCO's enable from
-`vco_en` and ties the bias and the buffer on. Every transistor bench holds `en` high, so the
-transistor macro has not been run through a trim.
+The VCO has its own enable, `vco_en`, so that the ILFD runs on its bias and the CML buffer's
+common mode while the VCO is off, as in its trim state (`model/hagli.sv` wires it so). Bench loop
+ties `en` and `vco_en` high. The trim itself is run on the ILFD's transistors by bench ilfd, and
+on the macro only in the model.
 
 ## Registers
 

@@ -491,3 +491,12 @@ behind it, in a section under the note's own title.
   `ilfd_lock_low` at both and `ilfd_lock_high` at ss_rc_low; the schematic had locked 4.512 to
   4.668 and 4.460 to 4.652 GHz there. Cause: not yet analysed. Fix: none yet. Run: `python3
   benches/crossings/crossings.py -j 1 ilfd` on 9dd2ce0 (`docs/crossings.md`).
+
+## hagli (the macro's enables)
+- **The macro could not run the ILFD's trim.** Symptom: in `blocks/hagli.spice` one pin `en`
+  enabled the bias, the VCO and the CML buffer, so the logic's `vco_en` low, which turns the VCO
+  off for the trim, would also have cut the ILFD's tail current and the buffer's bias. Cause: the
+  macro was wired for the loop's benches, which hold `en` high, while the model (`model/hagli.sv`)
+  switched the VCO alone. Fix: the VCO takes its own pin `vco_en`; bench loop ties it to `en`,
+  so the flattened netlist is the same. Found reading the macro against the model on 9e7d5f3;
+  the loop's figures come from the clean-clone CI run that follows.
