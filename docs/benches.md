@@ -117,7 +117,7 @@ middle (`kvco_band`, `kvco_vctrl_v`). `swing_v` and `idd_ma` are the mean of tho
 `swing_min_v` and `swing_max_v` the least and largest swing of all runs. `vpeak_vco_v` is the
 largest voltage between two terminals of a VCO device, in the run of largest swing and in the run of
 largest swing at 0.35 V. `runs` counts the transients. The bench writes `bands.csv` with every run's
-band, vctrl and frequency for `plots/vco_tuning_tt.py`.
+band, vctrl and frequency for `plots/vco_tuning.py`.
 
 Other benches import its runs. `memory` steps vctrl by 50 mV at 30 ns from a source and subtracts
 the same run without the step. The cycles gained over 300 ns are fitted as a part of the change that
