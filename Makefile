@@ -3,7 +3,7 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test flow layout layout-plot ilfd-range-plot closure-plot
+.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test flow layout layout-plot logic-layout-plot ilfd-range-plot closure-plot
 
 # unit and reset tests, the ILFD's layout and its sign-off, then the whole sign-off
 test: unit reset-test layout
@@ -53,6 +53,10 @@ ilfd-range-plot:
 # with the python that carries the klayout module
 layout-plot: layout
 	$(PYTHON_EXE) plots/ilfd_layout.py build/layout/ilfd.gds docs/plots/ilfd_layout.png
+
+# the logic's routed layout, from the last make flow
+logic-layout-plot:
+	$(PYTHON_EXE) plots/logic_layout.py build/flow/results/sky130hd/ctrl/base/6_final.gds docs/plots/logic_layout.png
 
 # the logic's scenarios around the models, and its reset test
 logic: reset-test

@@ -1,8 +1,3 @@
-"""flow bench: the logic's OpenROAD-flow-scripts run (flow/run.sh, into build/flow), read from the
-flow's own reports. Prints setup_slack_ns (the worst setup path at the slow library corner) and
-hold_slack_ns (the worst hold path at the fast one), from 6_corners.rpt on the routed layout's
-extracted parasitics, and drc_violations, the detailed router's from 5_route_drc.rpt, which must
-agree with the count that ends its log."""
 import os
 import re
 import sys

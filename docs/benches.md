@@ -382,6 +382,17 @@ failure. The bench prints `failures` and `scenarios`, the scenarios run to their
 also runs the reset test, which fails on any unknown output of the logic from the first clock edge
 after reset.
 
+## flow
+
+`flow/run.sh` runs the logic through OpenROAD-flow-scripts on sky130hd into `build/flow`, with the
+design config `flow/config.mk` and the constraints `flow/constraint.sdc`, and the flow's own corners
+slow and fast. The flow's `make lvs` fails as installed and is left out. The bench then reads the
+flow's reports. `setup_slack_ns` is the worst setup or recovery slack at the slow corner and
+`hold_slack_ns` the worst hold or removal slack at the fast corner, both from `6_corners.rpt` on
+the routed layout's parasitics. `drc_violations` counts the detailed router's markers in
+`5_route_drc.rpt`, which must agree with the count that ends its log. A missing report, a path
+without its type, corner or slack, or a flow that fails stops the bench with an error.
+
 ## crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at corners beyond the three of
