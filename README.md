@@ -120,8 +120,10 @@ CI (`docs/crossings.md`). `make whole-loop` runs the whole transistor loop at tt
 an hour, once and outside CI. `make clean` removes the build.
 
 Hagli needs the sign-off command `signoff` (on this machine's image), ngspice 45, Icarus Verilog 13,
-Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib.
-`make layout-plot` also needs the klayout module of `$PYTHON_EXE`.
+Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the SKY130
+kit under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib. `make layout-plot` and `make
+logic-layout-plot` also need the klayout module of `$PYTHON_EXE`. `make flow` runs the logic's flow
+alone; the flow's own `make lvs` fails as installed and is not run.
 
 ## What CI runs
 
@@ -131,6 +133,16 @@ CPU-hours of bench time on 8 cores. Every ngspice run waits for one of as many s
 has cores. Bench loop is the longest chain, 42 to 47 minutes a corner in that run, and bench model
 took 29 to 34 and bench ilfd 14 to 31 (`docs/attempts/ci_time.md`).
 
+The sign-off's faults check plants four slips, each a patch in `tests/faults/` applied to a copy
+of the project, and needs each to turn a passing row into a failing one.
+
+| Fault | The slip | Caught by |
+|---|---|---|
+| `ilfd_gate_on_gp.patch` | the riser of one injection gate lands on the other side's track | LVS of the ILFD (`signoff/ilfd.toml`) |
+| `lpf_short_resistor.patch` | the filter's resistor drawn 37.65 um long in place of 47.65 um | `bandwidth` (1.91 MHz at ff_cold with the patch, model) |
+| `vco_fixed_cap_narrow.patch` | one fixed tank capacitor drawn 11.73 um wide in place of 12.73 um | `vco_low` (4.4195 GHz at ff_cold with the patch, schematic) |
+| `seq_farther_code.patch` | the search picks the farther of the two codes around the target | `logic_failures` (6 with the patch) |
+
 ## Folders
 
 | Folder | What it holds |
@@ -138,11 +150,12 @@ took 29 to 34 and bench ilfd 14 to 31 (`docs/attempts/ci_time.md`).
 | `blocks/` | one subcircuit a block, and the macro `hagli` that wires them |
 | `coils/` | the off-block coil pi models and the spine load |
 | `layout/` | the ILFD's Magic script |
+| `flow/` | the logic's OpenROAD-flow-scripts configuration, constraints and run script |
 | `benches/` | one folder a bench (its ngspice decks and the script that runs them), `benches/lib/` the measurement, simulation and sequence helpers they share |
 | `rtl/` | the logic |
 | `tb/` | the logic's bench and reset test |
 | `model/` | real-number SystemVerilog models, the model runner, the comparison with the transistors and the Python budget |
 | `plots/` | one script a plot of `docs/plots/` |
 | `signoff/` | the sign-off configurations and the pending list |
-| `tests/` | measurement, count and budget tests, the layout's planted fault |
-| `docs/` | the datasheet, design-failure notes, review table, attempts, crossings, model parameters, plots |
+| `tests/` | measurement, count, budget and flow-report tests; `tests/faults/` the four planted faults |
+| `docs/` | the datasheet, the blocks' design notes (`blocks.md`), the benches' methods (`benches.md`), design-failure notes, review table, attempts, crossings, model parameters, plots |
