@@ -77,7 +77,7 @@ same bench, estimates). The bench that printed each figure stands in parentheses
 | Logic bench, failures (0) and scenarios (>= 4) | model around the real logic (logic) | 0, 22 | | | met |
 | Device voltage, worst bench, V (<= 1.98) | schematic (each bench) | 2.166 | 2.079 | 2.306 | missed in pfd, pump, div2, div4, div5, align |
 | Junction reverse bias, worst bench, V (<= 5.0) | schematic (each bench) | 2.477 | 2.347 | 2.706 | met |
-| The logic's flow on sky130hd (slacks, violations) | | | | | not built |
+| The logic after place and route: setup slack at slow, hold slack at fast, ns; router violations | the flow's routed layout (flow, release run on 9e7d5f3) | 0.800, 0.090, 0 | | | met |
 
 The project's own rows are met at every corner. They are vctrl's margin after a -40 to 125 C swing
 in lock (0.337 / 0.217 / 0.125 V, schematic), the ILFD's trim reach at 146.7 and 153.3 MHz

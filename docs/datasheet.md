@@ -98,7 +98,34 @@ The logic's bench (`benches/logic/logic.py`, the models around the real logic) r
 over ILFD trim, band search, loss of reference and relock, with no failed check or assertion. The
 reset test (`tb/reset_test.sv`) passes 304 checks with no unknown output.
 
-<!-- flow figures: area, power, slack -->
+### The logic after place and route
+
+`flow/run.sh` (`make flow`) takes `ctrl` through OpenROAD-flow-scripts on sky130hd, reading the
+SystemVerilog with Yosys's `read_slang`. The constraints (`flow/constraint.sdc`) time clk_logic at
+26.0 ns, the period at the reference's top of 153.3 MHz, and fb4 at 22.4 ns, its period with the
+ILFD free-running at its top code. Both carry 5% early and late derates. The ports' budgets count
+from the clock tree's mean arrival. The crossings between the two clocks are bounded at 4 ns, not
+cut. The flow times its slow library corner (ss, 100 C, 1.60 V) and its fast one (ff, -40 C,
+1.95 V). The kit has no view at 1.71 V or 125 C, so these lie outside the IP's conditions on either
+side. The flow's own `make lvs` fails as installed and is not run. The figures below come from bench
+flow in the release run on 9e7d5f3 (`signoff run signoff/hagli.toml --release`), and the flow's
+reports in that run.
+
+| Figure | Value | Source |
+|---|---|---|
+| Worst setup or recovery slack, slow corner | 0.800 ns (row `flow_setup`, at least 0) | the routed layout's parasitics |
+| Worst hold or removal slack, fast corner | 0.090 ns (row `flow_hold`, at least 0) | the routed layout's parasitics |
+| Violations left by the detailed router | 0 (row `flow_drc`, at most 0) | the router's report |
+| Standard cells | 2157, of which 275 flip-flops, 41 clock buffers and 100 repair buffers | the flow's final report |
+| Cell area | 17398 um2, 46% of the core's 37844 um2 (die 39434 um2) | the flow's final report |
+| Power, slow corner | 1.77 mW, 0.37 mW of it in the clock tree | the flow's estimate |
+| Power, fast corner | 2.55 mW, 0.53 mW of it in the clock tree | the flow's estimate |
+
+The power is the flow's estimate with OpenSTA's default switching activity, since the flow is
+given no activity file, and it is stated apart from the macro's power. In lock the sequencer's
+state stands still while its counters run, so this estimate is likely above the logic's power in
+lock. No simulated workload was run to measure it.
+`docs/plots/logic_layout.png` shows the routed layout (metal 1 to 4).
 
 ## Operating conditions
 
@@ -232,7 +259,9 @@ static_phase_error, bandwidth with phase_margin, lock_time and power.
 | closure_swing, largest VCO cycle's deviation from 30 fref after the release, worst of three references (%) | <= 2.22 | model (model) | 0.81 | 1.27 | 0.78 | met |
 | logic_failures, failed checks and assertions | 0 | model around the real logic (logic) | 0 | | | met |
 | logic_scenarios, scenarios run to their end | >= 4 | model around the real logic (logic) | 22 | | | met |
-| flow_setup, flow_hold, flow_drc | slacks >= 0 ns, 0 violations | | | | | not built |
+| flow_setup, worst setup slack at the slow library corner (ns) | >= 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0.800 | | | met |
+| flow_hold, worst hold slack at the fast library corner (ns) | >= 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0.090 | | | met |
+| flow_drc, violations left by the router | 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0 | | | met |
 | device_v_BENCH, device_vs_BENCH, junction_v_BENCH | <= 1.98 V, 5 V | each bench | | | | see Device voltages |
 
 The logic rows run once, since no process corner bears on RTL. Power is judged at tt only, and the
@@ -324,9 +353,7 @@ Figures are tt / ss_hot / ff_cold. The rows' full statements stand in `signoff/p
 | Not built | What stands in its place |
 |---|---|
 | device_vs_* | no bench prints the sustained device voltage yet |
-| flow_setup, flow_hold, flow_drc | the logic's OpenROAD flow on sky130hd is being built |
 | the whole transistor loop in CI | lock_typical and lock_corners are judged on the specification's two runs. One whole transistor run at tt, outside CI on the netlists of 324adfc, gave 77.2 ppm over its last 1 us |
-| planted faults | three of the four. The layout's own fault is caught by `signoff/ilfd.toml` |
 
 ## Block figures
 
