@@ -18,7 +18,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# hold repaired with 0.1 ns to spare at either corner
+# hold repaired to 0.1 ns at either corner; timing repair leaves the removal checks alone
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan and ports: a plain buffer at each port, not the delay cell that the resizer picks

@@ -114,9 +114,9 @@ reports in that run.
 | Figure | Value | Source |
 |---|---|---|
 | Worst setup or recovery slack, slow corner | 0.800 ns (row `flow_setup`, at least 0) | the routed layout's parasitics |
-| Worst hold or removal slack, fast corner | 0.090 ns (row `flow_hold`, at least 0) | the routed layout's parasitics |
+| Worst hold or removal slack, fast corner | 0.090 ns (row `flow_hold`, at least 0), a removal check at the power-on reset's synchroniser | the routed layout's parasitics |
 | Violations left by the detailed router | 0 (row `flow_drc`, at most 0) | the router's report |
-| Standard cells | 2157, of which 275 flip-flops, 41 clock buffers and 100 repair buffers | the flow's final report |
+| Standard cells | 2157 with 511 tap cells, fill left out: 275 flip-flops, 1119 gates, 111 inverters, 41 clock buffers and 100 port or repair buffers | the flow's final report |
 | Cell area | 17398 um2, 46% of the core's 37844 um2 (die 39434 um2) | the flow's final report |
 | Power, slow corner | 1.77 mW, 0.37 mW of it in the clock tree | the flow's estimate |
 | Power, fast corner | 2.55 mW, 0.53 mW of it in the clock tree | the flow's estimate |
