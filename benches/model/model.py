@@ -24,7 +24,7 @@ import sequence  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
-WORKERS = 2
+WORKERS = 4                       # the ilfd range's two chains hold two, the rest share two
 FREF = sequence.FREF
 N = sequence.N
 N_OUT = 6                         # VCO / the 750 MHz output
@@ -397,10 +397,20 @@ def bench(figs):
     m = {}
     pool = spice.pool(WORKERS)
 
-    # the pump's sweeps first: the hold voltage places the bands' runs
+    # the ilfd's trim first, so that its range's two chains of runs, the longest, start early;
+    # beside it the pump's sweeps, whose hold voltage places the bands' runs
     t0 = time.time()
-    fut_cp = pool.submit(job_cp)
     fut_free = {k: pool.submit(job_ilfd_free, k) for k in range(8)}
+    fut_cp = pool.submit(job_cp)
+    free = {k: fu.result() for k, fu in fut_free.items()}
+    code, counts, trim_fail = sequence.trim_ilfd(lambda k: free[k])
+    if trim_fail or free.get(code) is None:
+        raise measure.MeasureError(f"ILFD trim failed at this corner: counts {counts}")
+    f_start = 3 * free[code]
+    fut_lo = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 - ILFD_SPAN), "low")
+    fut_hi = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 + ILFD_SPAN), "high")
+    fut_start = pool.submit(job_ilfd_lock, f_start, code, "lock_start", True)
+
     vs, i_up, i_dn, i_idle, i_hold, (v_lo, v_hi) = fut_cp.result()
     v_hold = measure.zero_crossing(vs, i_hold)
     # the hold buffer's output resistance: its current falls 1/R a volt about the hold voltage
@@ -414,16 +424,6 @@ def bench(figs):
     fut_lpf = pool.submit(job_lpf)
     fut_pfd = pool.submit(job_pfd)
     fut_chain = pool.submit(job_chain)
-
-    # ilfd: the trim-state frequency of every code, the trim, then its range at that code
-    free = {k: fu.result() for k, fu in fut_free.items()}
-    code, counts, trim_fail = sequence.trim_ilfd(lambda k: free[k])
-    if trim_fail or free.get(code) is None:
-        raise measure.MeasureError(f"ILFD trim failed at this corner: counts {counts}")
-    f_start = 3 * free[code]
-    fut_lo = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 - ILFD_SPAN), "low")
-    fut_hi = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 + ILFD_SPAN), "high")
-    fut_start = pool.submit(job_ilfd_lock, f_start, code, "lock_start", True)
 
     f_basis = {b: fu.result() for b, fu in fut_band.items()}
     f_hold = bank_sum({b: x[0] for b, x in f_basis.items()})

@@ -143,6 +143,20 @@ of the project, and needs each to turn a passing row into a failing one.
 | `vco_fixed_cap_narrow.patch` | one fixed tank capacitor drawn 11.73 um wide in place of 12.73 um | `vco_low` (4.4195 GHz at ff_cold with the patch, schematic) |
 | `seq_farther_code.patch` | the search picks the farther of the two codes around the target | `logic_failures` (6 with the patch) |
 
+## Release
+
+`signoff run signoff/hagli.toml --release` was run once, from a clean clone of 9e7d5f3 with an
+empty HOME, after the unit tests, the reset test and the layout. Its verdict is **SIGNOFF FAIL**.
+All four planted faults were caught, and 53 of the 77 row items passed. The 24 that failed are the
+rows on `signoff/pending`. They are `model_phase_step` and `model_freq_step` (seven recorded
+attempts each), `ilfd_trim_pairs` (no mend tried yet), the instant device-voltage rows of pfd,
+pump, div2, div4, div5 and align, and the sixteen sustained device-voltage rows, which no bench
+prints yet. None of them is marked out of reach in the specification, so the release bars refuse
+them. `signoff run signoff/ilfd.toml --release` gave SIGNOFF PASS in the same run. The run took
+5372 s, its rows 3847 s and its faults 1298 s, on a machine that ran other jobs beside it. Each
+row's figure at each corner equals the clean-clone CI run's on 78e3c99, and the flow's three rows
+are new (`values.csv` of the two runs compared).
+
 ## Folders
 
 | Folder | What it holds |

@@ -336,6 +336,10 @@ feedthrough at dynamic and flip-flop nodes. Bench pump holds the detector. The s
 
 ## What is not met
 
+The release run (`signoff run signoff/hagli.toml --release` on 9e7d5f3, clean clone) refused these
+rows and no others: SIGNOFF FAIL, with all four planted faults caught and every row's figure as in
+the clean-clone CI run on 78e3c99. None is marked out of reach in the specification.
+
 | Row | Limit | Figure | Where it stands | Record |
 |---|---|---|---|---|
 | model_phase_step | <= 20% | 16.1 / 21.9 / 57.1% | the phase error's peak at ss_hot. At ff_cold vctrl's settling, the transistors' extrapolated to 1221 ns against the model's 523 ns | *Attempts: the model against the whole transistor loop*, seven attempts |
