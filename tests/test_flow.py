@@ -35,7 +35,7 @@ Corner: {corner}
 """
 
 
-# --- Known answers ----------------------------------------------------------------------------
+# known answers
 
 def test_setup_and_hold_are_read_at_their_corners():
     text = path("max", "slow", 1.63) + path("min", "fast", 0.11) + path("min", "slow", 0.02)
@@ -70,7 +70,7 @@ def test_the_bench_prints_its_three_figures(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == "setup_slack_ns = 0.630\nhold_slack_ns = 0.110\ndrc_violations = 0\n"
 
 
-# --- Worst-case picks in both orders -----------------------------------------------------------
+# worst-case picks in both orders
 
 @pytest.mark.parametrize("order", [(0.63, 1.63), (1.63, 0.63)])
 def test_worst_setup_path_whichever_comes_first(order):
@@ -84,7 +84,7 @@ def test_worst_hold_path_whichever_comes_first(order):
     assert flow.worst_slack(text, "min", "fast") == pytest.approx(-0.04)
 
 
-# --- Missing or garbled reports ----------------------------------------------------------------
+# missing or garbled reports
 
 def test_a_missing_corner_fails():
     with pytest.raises(FlowError, match="no min path at the fast corner"):
