@@ -116,3 +116,20 @@ Runs:
   starting 1466 to 1624 s in; ilfd 854 to 1836 s (ff_cold waits for a bench job's place until
   ss_hot ends), model 1727 to 2032 s. With the steps of a corner in the six urgent slots, ff_cold's
   start waited for them (its steps began 561 s in, against 227 s on a0941fc).
+
+## The planted faults and bench model's four workers
+
+Symptom: with the flow and the three planted faults in, the release run on 9e7d5f3 (clean clone,
+beside other jobs on the machine) took 5372 s: its rows 3847 s and its faults 1298 s. The faults
+check reruns each fault's rows in a copy, two bench jobs at a time, so the filter's fault runs bench
+model at two corners and then at the third, about 10 minutes a round; the other two faults end in
+two minutes. The clean-clone `.ci/run` on dbe9176, with bench model on four workers and its ILFD
+range started first (alone at ff_cold 495 s against 554 s, the same figures), ran past 75 minutes
+in its rows alone: bench loop's two steps began about 14 minutes in (4 to 9 on 78e3c99), took
+about 30 minutes (21 before), and its settling runs, which wait for the same six urgent slots,
+began 45 to 50 minutes in. Cause, as far as read: the model's four workers take more of the
+machine early, when bench loop's start-up runs are short and many, and every run's CPU time rises
+with the load (the model's own at ff_cold rose from 1063 to 1432 CPU-s on four workers). Mend: not
+made in this issue. The levers are bench model on two workers again, its ILFD range in fewer serial
+runs (two steps of three parallel probes reach the same 1/16 grid as four bisection steps), and
+bench loop's settling run taking its slot before the steps hold all six.
