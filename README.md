@@ -131,7 +131,11 @@ alone; the flow's own `make lvs` fails as installed and is not run.
 prints each bench run's wall and CPU time. The run on 78e3c99 took 3307 s (55 minutes) and 6.67
 CPU-hours of bench time on 8 cores. Every ngspice run waits for one of as many slots as the machine
 has cores. Bench loop is the longest chain, 42 to 47 minutes a corner in that run, and bench model
-took 29 to 34 and bench ilfd 14 to 31 (`docs/attempts/ci_time.md`).
+took 29 to 34 and bench ilfd 14 to 31 (`docs/attempts/ci_time.md`). The clean-clone run on
+dbe9176, with the flow, the three new faults and bench model on four workers, ran past the
+75-minute aim: its rows alone took over an hour, bench loop's settling runs waiting behind its two
+steps, and the filter's fault reruns bench model at three corners. `ci_time` stands on
+`signoff/pending` with that record.
 
 The sign-off's faults check plants four slips, each a patch in `tests/faults/` applied to a copy
 of the project, and needs each to turn a passing row into a failing one.
