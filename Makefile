@@ -3,10 +3,14 @@ BENCH   ?= vco
 CORNER  ?= tt
 SIMDIR   = build/signoff/hagli.sim
 
-.PHONY: test unit signoff sim lock plots crossings whole-loop clean logic reset-test flow layout layout-plot logic-layout-plot ilfd-range-plot closure-plot
+.PHONY: test unit signoff sim steps lock plots crossings whole-loop clean logic reset-test flow layout layout-plot logic-layout-plot ilfd-range-plot closure-plot
 
-# unit and reset tests, the ILFD's layout and its sign-off, then the whole sign-off
+# unit and reset tests, the ILFD's layout and its sign-off, then the whole sign-off; within it
+# a deck that one bench has run, with the same text and included files, runs only once
+# (benches/lib/spice.py)
+test: export HAGLI_RUN_CACHE = $(CURDIR)/build/run_cache
 test: unit reset-test layout
+	rm -rf build/run_cache
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 	signoff run signoff/ilfd.toml
@@ -21,6 +25,11 @@ signoff: layout
 # one bench at one corner
 sim: layout
 	signoff sim signoff/hagli.toml $(BENCH) --corner $(CORNER)
+
+# outside CI: bench loop at CORNER with its two 0.8 us steps on transistors and the model's
+# comparison on them, where CI runs the ten reference cycles alone (benches/loop/loop.py)
+steps: layout
+	HAGLI_STEP_CORNERS=$(CORNER) signoff sim signoff/hagli.toml loop --corner $(CORNER)
 
 # the loop at tt and its plots; signoff sim exits non-zero while a row has no figure yet (the
 # model comparison), and a run that wrote no traces stops the plots

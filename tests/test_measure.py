@@ -601,3 +601,93 @@ def test_sine_fit_known_answer_off_whole_periods():
     assert (a, b, c) == pytest.approx((0.3, 2e-6, -5e-6), rel=1e-6, abs=1e-12)
     with pytest.raises(MeasureError):
         m.sine_fit(t, x, f, 0.2 / f, 0.3 / f)
+
+
+# the pump's release from hold
+
+def test_recovery_of_a_first_order_rise():
+    tau, t0 = 20e-9, 50e-9
+    t = np.linspace(0, 1e-6, 20001)
+    x = np.where(t < t0, 0.0, 400e-6 * (1 - np.exp(-(t - t0) / tau)))
+    settled, frac = m.recovery(t, x, t0, 400e-6, 0.1, [0.0, tau, 1e-7])
+    assert settled == pytest.approx(tau * math.log(10), rel=2e-3)
+    assert frac == pytest.approx([0.0, 1 - math.exp(-1), 1 - math.exp(-5)], abs=1e-4)
+    # the sink's current into vctrl is negative: the fraction stays positive
+    _, frac_dn = m.recovery(t, -x, t0, -400e-6, 0.1, [tau])
+    assert frac_dn[0] == pytest.approx(1 - math.exp(-1), abs=1e-4)
+
+
+def test_recovery_overshoot_and_late_dip_count():
+    t = np.linspace(0, 1e-6, 1001)
+    x = np.ones_like(t)
+    x[(t > 0.1e-6) & (t < 0.2e-6)] = 1.3    # overshoot past the band
+    x[(t > 0.6e-6) & (t < 0.65e-6)] = 0.85  # a late dip past it, the later one counts
+    settled, _ = m.recovery(t, x, 0.0, 1.0, 0.1)
+    assert settled == pytest.approx(0.65e-6, abs=2e-9)
+
+
+def test_recovery_not_within_the_record_is_none():
+    t = np.linspace(0, 1e-6, 1001)
+    x = np.clip(t / 2e-6, 0, None)
+    settled, frac = m.recovery(t, x, 0.0, 1.0, 0.1, [0.5e-6])
+    assert settled is None
+    assert frac == pytest.approx([0.25])
+
+
+def test_recovery_garbled_inputs_fail():
+    t = np.linspace(0, 1e-6, 101)
+    x = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        m.recovery(t, x[:-1], 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        m.recovery(t, np.where(t > 5e-7, np.nan, x), 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        m.recovery(t, x, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        m.recovery(t, x, 2e-6, 1.0)
+    with pytest.raises(MeasureError):
+        m.recovery(t, x, 0.5e-6, 1.0, after=[0.6e-6])
+
+
+def test_window_margin_known_answer_both_sides():
+    t = np.linspace(0, 1e-6, 1001)
+    low = 0.85 - 0.45 * np.sin(math.pi * t / 1e-6)       # dips to 0.40
+    margin, v_min, v_max = m.window_margin(t, low, 0.0, 1e-6, 0.35, 1.35)
+    assert (margin, v_min, v_max) == pytest.approx((0.05, 0.40, 0.85), abs=1e-6)
+    high = 0.85 + 0.6 * np.sin(math.pi * t / 1e-6)        # leaves at 1.45
+    margin, _, v_max = m.window_margin(t, high, 0.0, 1e-6, 0.35, 1.35)
+    assert margin == pytest.approx(-0.10, abs=1e-6) and v_max == pytest.approx(1.45, abs=1e-6)
+    # only the window counts
+    margin, _, _ = m.window_margin(t, high, 0.0, 0.1e-6, 0.35, 1.35)
+    assert margin == pytest.approx(1.35 - 0.85 - 0.6 * math.sin(0.1 * math.pi), abs=1e-6)
+
+
+def test_window_margin_short_or_garbled_fails():
+    t = np.linspace(0, 1e-6, 101)
+    v = np.full_like(t, 0.85)
+    with pytest.raises(MeasureError):
+        m.window_margin(t, v, 0.0, 2e-6, 0.35, 1.35)
+    with pytest.raises(MeasureError):
+        m.window_margin(t, v[:-1], 0.0, 1e-6, 0.35, 1.35)
+    with pytest.raises(MeasureError):
+        m.window_margin(t, np.where(t > 5e-7, np.nan, v), 0.0, 1e-6, 0.35, 1.35)
+    with pytest.raises(MeasureError):
+        m.window_margin(t, v, 0.0, 1e-6, 1.35, 0.35)
+
+
+def test_running_mean_takes_out_a_point_to_point_alternation():
+    t = np.linspace(0, 1e-6, 2001)
+    x = 400e-6 + 10e-6 * (-1.0) ** np.arange(len(t)) + 100.0 * t   # rising 100 uA/us
+    grid, mean = m.running_mean(t, x, 2e-9)
+    assert grid[0] == pytest.approx(1e-9) and np.all(np.diff(grid) == pytest.approx(1e-9))
+    assert np.max(np.abs(mean - (400e-6 + 100.0 * grid))) < 0.2e-6
+
+
+def test_running_mean_short_or_garbled_fails():
+    t = np.linspace(0, 1e-8, 11)
+    with pytest.raises(MeasureError):
+        m.running_mean(t, np.ones_like(t), 6e-9)
+    with pytest.raises(MeasureError):
+        m.running_mean(t, np.ones(10), 2e-9)
+    with pytest.raises(MeasureError):
+        m.running_mean(t[::-1], np.ones_like(t), 2e-9)

@@ -9,6 +9,10 @@ import measure
 import spice
 
 POINTS = (0.35, 0.85, 1.35)  # the vctrl window's low end, middle and high end
+RELEASE_AFTER_NS = (0, 2, 5, 10, 20, 50, 100, 200, 500, 1000, 2000, 5000)
+RELEASE_BAND = 0.1           # settled: within 10% of the DC sweep's current
+RELEASE_RUN_S = 6e-6         # past the 4 us that the sources once took
+RELEASE_MEAN_S = 2e-9
 
 
 def sweep(tag, **params):
@@ -30,6 +34,38 @@ def trip(xs, ys, level, rising):
     if len(c) != 1:
         raise measure.MeasureError(f"{len(c)} comparator trips in the sweep, expected one")
     return float(c[0])
+
+
+def release(tag, i_up, i_dn, vc=POINTS[1]):
+    """The source and the sink after hold falls from a kit buffer, each steered to vctrl at vc,
+    against their DC sweep's currents into vctrl there (i_up, i_dn, A, signed): for each, the time
+    from hold's fall until it stays within RELEASE_BAND of that current (None: not within the run)
+    and its fractions of it RELEASE_AFTER_NS after the fall."""
+    vdd = spice.corner()["vdd"]
+    out = {}
+    for side, vup, settled in (("up", 1, i_up), ("dn", 0, i_dn)):
+        d = spice.run(f"{tag}_{side}", spice.deck("cp_release", vup=vup, vc=vc,
+                                                  tstop=RELEASE_RUN_S))
+        path = os.path.join(d, f"{tag}_{side}.txt")
+        os.replace(os.path.join(d, "cp_release.txt"), path)
+        t, (i, hold) = measure.read_wrdata(path, 2)
+        falls = measure.crossings(t, hold, vdd / 2, rising=False)
+        if len(falls) != 1:
+            raise measure.MeasureError(f"{tag}_{side}: hold falls {len(falls)} times, not once")
+        # the source into vctrl rings from point to point under trap by 2 to 3%
+        tm, im = measure.running_mean(t, i, RELEASE_MEAN_S)
+        out[side] = measure.recovery(tm, im, falls[0], settled, RELEASE_BAND,
+                                     [a * 1e-9 for a in RELEASE_AFTER_NS])
+    return out
+
+
+def release_ns(settled):
+    """A recovery time in ns; one past the run is printed as the run's length, a lower bound."""
+    if settled is None:
+        print("the pump is not within 10% of its current by the release run's end: its time is "
+              "printed as the run's length, a lower bound", file=sys.stderr)
+        return RELEASE_RUN_S * 1e9
+    return settled * 1e9
 
 
 def bench():
@@ -60,6 +96,14 @@ def bench():
     figs["vlo_trip_v"] = trip(vs, vlo, vdd / 2, rising=False)   # vlo falls as vctrl rises past it
     figs["vhi_trip_v"] = trip(vs, vhi, vdd / 2, rising=True)
     figs["idd_ua"] = at(0.85, vs, idd) * 1e6
+
+    # the release from hold, as the logic makes it
+    rel = release("cp_release", at(POINTS[1], vs, i_up), at(POINTS[1], vs, i_dn))
+    for side, (settled, frac) in rel.items():
+        figs[f"release_{side}_ns"] = release_ns(settled)
+        for a in (100, 1000):
+            figs[f"release_{side}_frac_{a}ns"] = frac[RELEASE_AFTER_NS.index(a)]
+    figs["release_ns"] = max(figs["release_up_ns"], figs["release_dn_ns"])
     return figs
 
 

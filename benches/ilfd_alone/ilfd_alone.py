@@ -75,8 +75,10 @@ def free_run(code):
 
 def bench():
     figs, f, swings, starts, currents = {}, [], [], [], []
-    for code in range(CODES):
-        fc, swing, start, i_dd = free_run(code)
+    # the eight codes at once, each run in its worker's own folder
+    with spice.pool(CODES) as pool:
+        runs = list(pool.map(free_run, range(CODES)))
+    for code, (fc, swing, start, i_dd) in enumerate(runs):
         print(f"code {code}: {fc / 1e6:.2f} MHz, {swing:.3f} V peak, 90% at "
               f"{start * 1e9:.1f} ns, {i_dd * 1e3:.3f} mA", file=sys.stderr)
         f.append(fc)

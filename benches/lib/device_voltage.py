@@ -108,6 +108,9 @@ def mosfets(text, here="."):
                 path = prefix + name + "."
                 walk(inner, path, lambda n, o=outer, p=path: o.get(n) or (
                     n if n in GROUND else p + n))
+            elif what.startswith("sky130_fd_sc_hd__"):
+                # the kit's standard cells stand for the logic that drives the IP's pins
+                continue
             elif not what.startswith("sky130_fd_pr__"):
                 raise MeasureError(f"device voltages: {prefix}{name} is an instance of {what}, "
                                    "which no file of the deck defines")

@@ -565,3 +565,59 @@ def write_traces(path, t, vctrl, ref_up, fb_up, t_ref=None):
     v = (np.interp(tf, t, q) - np.interp(tf - t_ref, t, q)) / t_ref
     np.savetxt(path, np.column_stack([tf, v, err]), header="t_s vctrl_v phase_err_s")
     return tf, v, err
+
+
+def running_mean(t, x, span):
+    """x's mean over span about each point of a grid of span / 2, from its integral, so that a
+    trapezoidal solver's alternation from one time point to the next averages out: (grid, mean)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) != len(x) or len(t) < 2 or not span > 0 or t[-1] - t[0] < 2 * span:
+        raise MeasureError(f"{len(t)} times, {len(x)} values: no running mean over {span:g} s")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("non-finite samples or times that do not rise in a running mean")
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
+    grid = np.arange(t[0] + span / 2, t[-1] - span / 2, span / 2)
+    return grid, (np.interp(grid + span / 2, t, q) - np.interp(grid - span / 2, t, q)) / span
+
+
+def recovery(t, x, t0, final, band=0.1, after=()):
+    """A quantity that starts afresh at t0 and settles to final: the time after t0 from which it
+    stays within band (a fraction) of final, or None where the record ends outside that band, and
+    x / final at each time of after, counted from t0."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if len(t) != len(x) or len(t) < 8:
+        raise MeasureError(f"{len(t)} times and {len(x)} values: too few or unequal")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("non-finite samples or times that do not rise in a recovery")
+    if not (math.isfinite(final) and final != 0):
+        raise MeasureError(f"no recovery towards a final value of {final:g}")
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError(f"the recovery's start {t0:g} s lies outside the record")
+    m = t >= t0
+    out = np.nonzero(m & (np.abs(x / final - 1) > band))[0]
+    if len(out) and out[-1] == len(t) - 1:
+        settled = None
+    else:
+        settled = float(t[out[-1] + 1] - t0) if len(out) else 0.0
+    late = [a for a in after if not 0 <= a <= t[-1] - t0]
+    if late:
+        raise MeasureError(f"recovery times {late} lie outside the record")
+    return settled, [float(np.interp(t0 + a, t, x)) / final for a in after]
+
+
+def window_margin(t, v, t_from, t_to, lo, hi):
+    """How far v stays inside lo to hi over t_from to t_to: the least of v - lo and hi - v,
+    negative where it leaves; and v's lowest and highest there."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if len(t) != len(v) or not lo < hi:
+        raise MeasureError(f"{len(t)} times, {len(v)} values, window {lo:g} to {hi:g}")
+    m = (t >= t_from) & (t <= t_to)
+    if t[0] > t_from or t[-1] < t_to or np.count_nonzero(m) < 2:
+        raise MeasureError(f"the record does not span {t_from:g} to {t_to:g} s")
+    if not np.all(np.isfinite(v[m])):
+        raise MeasureError("non-finite samples in the window")
+    v_min, v_max = float(np.min(v[m])), float(np.max(v[m]))
+    return min(v_min - lo, hi - v_max), v_min, v_max

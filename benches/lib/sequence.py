@@ -7,6 +7,8 @@ N = 30                  # VCO / feedback
 ILFD_RATIO = 10         # ILFD output / reference at lock (1.5 GHz / 150 MHz)
 WINDOW = 256            # reference cycles in a count window: 64 clk_logic cycles of 4
 HOLD_V = 0.85           # vctrl while hold = 1: the window's middle
+FIRST_LOCK_WINDOW = 4 * (8 + 32)   # reference cycles from hold's fall to the first lock
+                                   # window's end: seq's SETTLE and LOCK_WINDOW in clk_logic cycles
 ILFD_TRIM_TARGET = WINDOW
 BAND_TARGET = WINDOW
 

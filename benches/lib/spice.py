@@ -1,11 +1,16 @@
 import concurrent.futures as cf
+import contextlib
 import fcntl
 import glob
+import hashlib
 import os
+import re
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 
 import device_voltage
@@ -33,15 +38,18 @@ def workdir():
     return env("SIGNOFF_DIR")
 
 
-def _worker_folder(base):
+def _worker_folder(base, lvl):
     d = os.path.join(base, f"worker{os.getpid()}")
     os.makedirs(d, exist_ok=True)
     os.environ["SIGNOFF_DIR"] = d
+    os.environ[URGENT] = str(lvl)
 
 
-def pool(workers):
-    """Worker processes for a bench's independent runs, each with its own run folder."""
-    return cf.ProcessPoolExecutor(workers, initializer=_worker_folder, initargs=(workdir(),))
+def pool(workers, lvl=None):
+    """Worker processes for a bench's independent runs, each with its own run folder, whose runs
+    take slots at level lvl (default: this process's level)."""
+    return cf.ProcessPoolExecutor(workers, initializer=_worker_folder,
+                                  initargs=(workdir(), level() if lvl is None else lvl))
 
 
 def includes(coils=True):
@@ -53,10 +61,20 @@ def includes(coils=True):
     return "\n".join(lines)
 
 
+def kit_cells():
+    """The line that brings the kit's standard cells, which benches use for the logic's drivers."""
+    path = os.path.join(env("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                        "sky130_fd_sc_hd.spice")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: the kit's standard cells are missing")
+    return f".include {path}"
+
+
 def deck(name, **params):
     """A bench deck from benches/*/NAME.sp with its .param defaults overridden by params; its
-    first line `* INCLUDES` becomes the corner's includes. fref is always set, to sequence.FREF
-    unless params name it: a deck's own fref is only a default for a run by hand."""
+    first line `* INCLUDES` becomes the corner's includes, and a line `* KIT CELLS` the kit's
+    standard cells. fref is always set, to sequence.FREF unless params name it: a deck's own fref
+    is only a default for a run by hand."""
     found = glob.glob(os.path.join(ROOT, "benches", "*", name + ".sp"))
     if len(found) != 1:
         raise MeasureError(f"{len(found)} decks named {name}.sp in the bench folders")
@@ -65,6 +83,8 @@ def deck(name, **params):
     if "* INCLUDES" not in text:
         raise MeasureError(f"{found[0]} has no '* INCLUDES' line")
     text = text.replace("* INCLUDES", includes(), 1)
+    if "* KIT CELLS" in text:
+        text = text.replace("* KIT CELLS", kit_cells(), 1)
     params = {"fref": repr(sequence.FREF), **params}
     over = "\n".join(f".param {k}={v}" for k, v in params.items())
     return before_end(text, over, found[0])
@@ -122,20 +142,70 @@ def read_point(path):
 
 
 # one ngspice run a core over every bench and corner: 16 runs on 8 cores cost 1.3 times the CPU
-# time of 8; a run holds a lock on one of SLOTS files, which dies with its process; bench
-# loop's runs (urgent) poll faster but leave the last RESERVED to the others
+# time of 8; a run holds a lock on one of SLOTS files, which dies with its process. Bench loop's
+# chain to its steps (CHAIN) takes slots first, within all but the last RESERVED; a waiting chain
+# run holds a lock on a file of its own, and no other run takes a slot that it could take. Every
+# other run, bench loop's settling and release runs among them, waits alike, so that no bench
+# starves past its time-out behind another's
 SLOTS = len(os.sched_getaffinity(0))
 RESERVED = 2
+OTHER, CHAIN = 0, 1
 SLOT_DIR = os.path.join(tempfile.gettempdir(), "hagli-ngspice-slots")
-WAIT_S = (0.5, 0.05)     # poll of a waiting run, and of an urgent one
-URGENT = "HAGLI_URGENT"  # set by main(urgent=True), so the pool's workers inherit it
+WAIT_S = {OTHER: 0.5, CHAIN: 0.05}   # poll of a waiting run
+URGENT = "HAGLI_URGENT"  # this process's level; set by pool() and at_level(), inherited
 
 
-def _try_slot(urgent):
-    """The open file of a free slot, locked, or None where none is free."""
-    n = max(1, SLOTS - RESERVED) if urgent else SLOTS
+def level():
+    try:
+        return min(CHAIN, max(OTHER, int(os.environ.get(URGENT, OTHER))))
+    except ValueError:
+        return OTHER
+
+
+@contextlib.contextmanager
+def at_level(lvl):
+    """This process's runs, and the pools that it makes, at level lvl within the block."""
+    was = os.environ.get(URGENT)
+    os.environ[URGENT] = str(lvl)
+    try:
+        yield
+    finally:
+        if was is None:
+            os.environ.pop(URGENT, None)
+        else:
+            os.environ[URGENT] = was
+
+
+def _chain_slots():
+    return max(1, SLOTS - RESERVED)
+
+
+def _chain_waits():
+    """Whether a chain run now waits for a slot: one of the marks that waiting chain runs hold
+    locked is locked."""
+    for path in glob.glob(os.path.join(SLOT_DIR, "wait_chain_*")):
+        try:
+            f = open(path, "a")
+        except OSError:
+            continue
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        finally:
+            f.close()
+    return False
+
+
+def _try_slot(lvl):
+    """The open file of a free slot, locked, or None where none is free to this level."""
+    n = _chain_slots() if lvl >= CHAIN else SLOTS
+    keep = _chain_slots() if lvl < CHAIN and _chain_waits() else 0
     for k in range(n):
-        f = open(os.path.join(SLOT_DIR, f"slot{(os.getpid() + k) % n}"), "a")
+        i = (os.getpid() + k) % n
+        if i < keep:
+            continue
+        f = open(os.path.join(SLOT_DIR, f"slot{i}"), "a")
         try:
             fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
             return f
@@ -144,33 +214,191 @@ def _try_slot(urgent):
     return None
 
 
-def _slot(urgent):
-    """The open file of a free slot, locked; waits for one."""
+def _slot(lvl):
+    """The open file of a free slot, locked; waits for one, a chain run known as waiting to the
+    others."""
     os.makedirs(SLOT_DIR, exist_ok=True)
-    while (f := _try_slot(urgent)) is None:
-        time.sleep(WAIT_S[urgent])
+    mark = None
+    try:
+        while (f := _try_slot(lvl)) is None:
+            if lvl >= CHAIN and mark is None:
+                mark = open(os.path.join(
+                    SLOT_DIR, f"wait_chain_{os.getpid()}_{threading.get_ident()}"), "a")
+                fcntl.flock(mark, fcntl.LOCK_EX)
+            time.sleep(WAIT_S[lvl])
+    finally:
+        if mark is not None:
+            with contextlib.suppress(OSError):
+                os.unlink(mark.name)
+            mark.close()
     return f
 
 
-def run(tag, text, folder=None):
-    """Write the deck as TAG.sp in the run folder (or folder), run ngspice in batch on one thread
-    once a slot is free and return the folder. Any ngspice error, a non-zero exit or a failed
-    measure raises MeasureError."""
-    d = folder or workdir()
-    path = os.path.join(d, tag + ".sp")
-    names = None
-    if device_voltage.recording():
-        text, names = device_voltage.probe(text, d)
-    with open(path, "w") as f:
-        f.write(text)
+# one make test's runs: a deck that a bench runs again, with the same text and the same content
+# in every file that it includes (of the bench's cells, those that it instantiates), takes the
+# files of the first run in place of its own; decks probed for device voltages are always run
+CACHE = "HAGLI_RUN_CACHE"
+CACHE_MAX_BYTES = 300e6
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.I)
+
+
+class Unkeyed(Exception):
+    pass
+
+
+def _expand(text, base, netlist, depth=0):
+    """The deck's text with every project file that it includes in place, the kit's files by
+    their paths, and the bench's cells as one mark; raises Unkeyed where a file is missing."""
+    if depth > 8:
+        raise Unkeyed("includes nest too deep")
+    out, cells = [], False
+    kit = os.path.realpath(os.environ.get("PDK_ROOT", "/nonexistent"))
+    for ln in text.split("\n"):
+        m = INCLUDE.match(ln)
+        if not m:
+            out.append(ln)
+            continue
+        path = m.group(2).strip("'\"")
+        path = os.path.realpath(path if os.path.isabs(path) else os.path.join(base, path))
+        if netlist and path == os.path.realpath(netlist):
+            out.append("* the bench's cells")
+            cells = True
+        elif path.startswith(kit + os.sep):
+            out.append(ln)
+        elif not os.path.isfile(path):
+            raise Unkeyed(f"{path} is missing")
+        else:
+            sub, c = _expand(open(path, errors="replace").read(), os.path.dirname(path), netlist,
+                             depth + 1)
+            out.append(f"* {m.group(1)}{m.group(3)}\n{sub}")
+            cells = cells or c
+    return "\n".join(out), cells
+
+
+def _reached(netlist_text, text):
+    """The bench's cells that text instantiates, at any depth, and the netlist's lines outside
+    its subcircuits."""
+    blocks, rest, name = {}, [], None
+    for ln in netlist_text.split("\n"):
+        s = ln.split()
+        if s and s[0].lower() == ".subckt" and len(s) > 1:
+            name = s[1].lower()
+            blocks[name] = [ln]
+        elif name is not None:
+            blocks[name].append(ln)
+            if s and s[0].lower() == ".ends":
+                name = None
+        elif s and not s[0].startswith("*"):
+            rest.append(ln)
+    words = set(re.findall(r"[\w.$#\[\]]+", text.lower()))
+    used, todo = set(), [b for b in blocks if b in words]
+    while todo:
+        b = todo.pop()
+        if b in used:
+            continue
+        used.add(b)
+        inner = set(re.findall(r"[\w.$#\[\]]+", "\n".join(blocks[b]).lower()))
+        todo += [x for x in blocks if x in inner and x not in used]
+    return "\n".join(rest + ["\n".join(blocks[b]) for b in sorted(used)])
+
+
+def run_key(text, folder):
+    """The cache's key of a deck run in folder: a hash of its text with its included files in
+    place and, of the bench's cells, those that it instantiates."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    expanded, cells = _expand(text, folder, netlist)
+    h = hashlib.sha256(expanded.encode())
+    if cells:
+        h.update(_reached(open(netlist, errors="replace").read(), expanded).encode())
+    return h.hexdigest()
+
+
+def _listing(d):
+    return {e.name: (e.stat().st_size, e.stat().st_mtime_ns)
+            for e in os.scandir(d) if e.is_file()}
+
+
+def _restore(entry, d, tag):
+    if not os.path.isfile(os.path.join(entry, "files")):
+        return False
+    names = open(os.path.join(entry, "files")).read().split("\n")
+    for name in filter(None, names):
+        shutil.copyfile(os.path.join(entry, "out", name), os.path.join(d, name))
+    shutil.copyfile(os.path.join(entry, "log"), os.path.join(d, tag + ".log"))
+    with open(os.path.join(d, "cache_hits.txt"), "a") as f:
+        f.write(f"{tag} {os.path.basename(entry)}\n")
+    return True
+
+
+def _store(entry, d, tag, before, text):
+    """The files that the run wrote in d and that its deck names, and its log, under entry;
+    nothing where they are too large or can't be written."""
+    after = _listing(d)
+    names = sorted(n for n, st in after.items()
+                   if before.get(n) != st and n not in (tag + ".sp", tag + ".log")
+                   and re.search(r"(^|[\s='\"/])" + re.escape(n) + r"($|[\s'\"])", text, re.M))
+    if sum(after[n][0] for n in names) > CACHE_MAX_BYTES:
+        return
+    tmp = f"{entry}.tmp{os.getpid()}_{threading.get_ident()}"
+    try:
+        os.makedirs(os.path.join(tmp, "out"))
+        for name in names:
+            shutil.copyfile(os.path.join(d, name), os.path.join(tmp, "out", name))
+        shutil.copyfile(os.path.join(d, tag + ".log"), os.path.join(tmp, "log"))
+        with open(os.path.join(tmp, "files"), "w") as f:
+            f.write("\n".join(names) + "\n")
+        os.rename(tmp, entry)
+    except OSError as e:
+        print(f"{tag}: its files not kept for reuse ({e})", file=sys.stderr)
+        shutil.rmtree(tmp, ignore_errors=True)
+
+
+def _ngspice(tag, d, slot=None):
+    """ngspice in batch on one thread in the slot given or once one is free; any ngspice error, a
+    non-zero exit or a failed measure raises MeasureError."""
     log = os.path.join(d, tag + ".log")
-    slot = _slot(os.environ.get(URGENT) == "1")
+    slot = slot or _slot(level())
     try:
         r = subprocess.run(["ngspice", "-b", tag + ".sp", "-o", tag + ".log"], cwd=d,
                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                            stderr=subprocess.STDOUT)
     finally:
         slot.close()
+    _check(tag, log, r.returncode)
+
+
+def _cached(entry, d, tag, text):
+    """The run through the cache: the files of an equal deck's run, or a run of its own once it
+    holds a slot. The lock on the entry is taken only with a slot in hand, so that a run never
+    waits for one that is itself waiting for a slot; a run that finds the entry locked gives its
+    slot back and waits for that run to end."""
+    while True:
+        if _restore(entry, d, tag):
+            _check(tag, os.path.join(d, tag + ".log"), 0)
+            return
+        slot = _slot(level())
+        lock = open(entry + ".lock", "a")
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            slot.close()
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            lock.close()
+            continue
+        try:
+            if _restore(entry, d, tag):
+                slot.close()
+                _check(tag, os.path.join(d, tag + ".log"), 0)
+                return
+            before = _listing(d)
+            _ngspice(tag, d, slot)
+            _store(entry, d, tag, before, text)
+            return
+        finally:
+            lock.close()
+
+
+def _check(tag, log, code):
     out = open(log, errors="replace").read() if os.path.exists(log) else ""
     lines = out.splitlines()
     # a failed gmin stepping that a later stepping recovers is no error (the TSPC nodes float at DC)
@@ -179,21 +407,43 @@ def run(tag, text, folder=None):
            or "could not find a valid modelname" in ln
            or ("failed" in ln.lower() and not ("stepping failed" in ln.lower() and any(
                "stepping completed" in x.lower() for x in lines[i + 1:])))]
-    if r.returncode != 0 or bad:
-        raise MeasureError(f"ngspice {tag}: exit {r.returncode}; "
+    if code != 0 or bad:
+        raise MeasureError(f"ngspice {tag}: exit {code}; "
                            + ("; ".join(bad[:3]) if bad else "see " + log))
+
+
+def run(tag, text, folder=None):
+    """Write the deck as TAG.sp in the run folder (or folder) and run it (_ngspice), or, within
+    one make test, take the files of an equal deck's run (CACHE); return the folder."""
+    d = folder or workdir()
+    path = os.path.join(d, tag + ".sp")
+    names = None
+    if device_voltage.recording():
+        text, names = device_voltage.probe(text, d)
+    with open(path, "w") as f:
+        f.write(text)
+    cache = os.environ.get(CACHE)
+    key = None
+    if cache and not names:
+        try:
+            key = run_key(text, d)
+        except Unkeyed as e:
+            print(f"{tag}: run, not looked up ({e})", file=sys.stderr)
+    if key is None:
+        _ngspice(tag, d)
+    else:
+        os.makedirs(cache, exist_ok=True)
+        _cached(os.path.join(cache, key), d, tag, text)
     if names:
         device_voltage.collect(d, tag, names)
     return d
 
 
-def main(measure_fn, devices=False, urgent=False):
+def main(measure_fn, devices=False):
     """Run a bench's measure function; print figures as 'name = number'; exit non-zero on any
     failure, saying why. With devices, every transient is probed and the bench prints the peak
-    device voltages over all its runs (device_voltage); with urgent, its runs take slots first."""
+    device voltages over all its runs (device_voltage)."""
     start = time.time()
-    if urgent:
-        os.environ[URGENT] = "1"
     try:
         if devices:
             device_voltage.record()
@@ -207,5 +457,8 @@ def main(measure_fn, devices=False, urgent=False):
         print(f"{k} = {v:.6g}")
     # the bench's wall and CPU time (its own and its ngspice runs'), for CI's log; no row judges them
     use = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    hits = sum(len(open(p).read().split("\n")) - 1
+               for p in glob.glob(os.path.join(workdir(), "**", "cache_hits.txt"), recursive=True))
+    print(f"cache_hits = {hits}")
     print(f"run_s = {time.time() - start:.0f}")
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in use):.0f}")

@@ -39,11 +39,19 @@ MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before th
 CYCLES = 10                  # reference cycles that show the count and the correction
 STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
                              # to its band in 0.44 to 0.66 us at the three corners of 1 us runs
+# the corners whose two steps run their 0.8 us for the model's rows; elsewhere the phase step's
+# deck runs the specification's ten reference cycles alone (CI time, docs/attempts/ci_time.md);
+# make steps sets another corner here
+STEP_CORNERS = os.environ.get("HAGLI_STEP_CORNERS", "tt").split(",")
+TEN_S = (CYCLES + 2) * T_REF   # the ten cycles, the first's pump pulse and one more edge
 TARM_S = 5e-9                # settling run: the reference's edge that arms align
 FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after its release
 VCO_FIT_PCT = 0.02           # the behavioural oscillator against the curve it was given
 PP_WINDOW_S = (1.0e-6, 2.0e-6)  # lock_settled: after the release in the settling run
 FREQ_STEP_V = 0.05
+# the release run's largest step, twice the settling run's: at tt its margin moved 0.6 mV (0.1691
+# V at 10 ps, 0.1697 V at 20 ps) for a third less CPU time (docs/attempts/ci_time.md)
+RELEASE_TMAX = "20p"
 POWER_CYCLES = 40            # the power row's reference periods, at the phase step's end
 KLU = ".option method=trap klu"
 
@@ -84,12 +92,17 @@ def tuning_fit(band):
 
 
 def pump_current(vctrl):
-    vs, i_up, _, _, _, _ = cp.sweep("loop_cp_up", vup=1)
+    """The pump's mean current at vctrl, its window comparators' trips and its hold voltage."""
+    vdd = spice.corner()["vdd"]
+    vs, i_up, _, vlo, vhi, _ = cp.sweep("loop_cp_up", vup=1)
     _, i_dn, _, _, _, _ = cp.sweep("loop_cp_dn", vdn=1)
+    # hold: vctrl fed through 10 Mohm, as bench cp does
+    _, _, v_hold, _, _, _ = cp.sweep("loop_cp_hold", vhold=1, rsrc="1e7")
     up, dn = cp.at(vctrl, vs, i_up), -cp.at(vctrl, vs, i_dn)
     if up <= 0 or dn <= 0:
         raise measure.MeasureError(f"no pump current at {vctrl:.3f} V")
-    return (up + dn) / 2
+    trips = (cp.trip(vs, vlo, vdd / 2, rising=False), cp.trip(vs, vhi, vdd / 2, rising=True))
+    return (up + dn) / 2, trips, float(np.mean(v_hold))
 
 
 def hagli_deck(tag, **params):
@@ -292,23 +305,30 @@ def clock_to_q(t, clk, q, vdd):
     return float(np.mean(e - c[np.searchsorted(c, e) - 1]))
 
 
-def behavioural_run(tag, band, code, vctrl0, start_err, fit):
-    """The settling run on hagli with the oscillator and the dividers behavioural
-    (benches/loop/behav.spice) and bias, pfd, cp, lpf and align in transistors, the oscillator's
-    curve, capacitance and lag from fit. Returns t, fb, ref, vctrl, supply current, the
-    reference's first edge after arming, the end, the release and the time simulated."""
+def divider_delays(folder):
+    """The dividers' clock to q on transistors, from one closure of bench align's deck: div2's and
+    div5's (s), and the time simulated."""
+    vdd = spice.corner()["vdd"]
+    text = spice.deck("align", phi="0").replace("align_wave.txt", "dividers.txt")
+    spice.run("dividers", text, folder)
+    t, (_, clk, _, clk750, fb, _) = measure.read_wrdata(os.path.join(folder, "dividers.txt"), 6)
+    return clock_to_q(t, clk, clk750, vdd), clock_to_q(t, clk750, fb, vdd), t[-1]
+
+
+def behavioural_run(tag, band, code, vctrl0, start_err, fit, delays, held=False, span=SETTLE_S,
+                    tmax=None):
+    """A run on hagli with the oscillator and the dividers behavioural (benches/loop/behav.spice)
+    and bias, pfd, cp, lpf and align in transistors, the oscillator's curve, capacitance and lag
+    from fit, the dividers' delays as given: the settling run from vctrl0, or with held the
+    release run, started in hold with vctrl0 the hold voltage; tmax, the largest time step, where
+    it is not the deck's. Its figures are printed under tag.
+    Returns t, fb, ref, vctrl, supply current, vlo, vhi, the reference's first edge after arming,
+    the end, the release, hold's fall (None without held) and the time simulated."""
     vdd = spice.corner()["vdd"]
     d = os.path.join(spice.workdir(), tag)
     os.makedirs(d, exist_ok=True)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # the dividers' clock to q on transistors
-    text = spice.deck("align", phi="0").replace("align_wave.txt", "dividers.txt")
-    spice.run("dividers", text, d)
-    t, (_, clk, _, clk750, fb, _) = measure.read_wrdata(os.path.join(d, "dividers.txt"), 6)
-    div2_s = clock_to_q(t, clk, clk750, vdd)
-    div5_s = clock_to_q(t, clk750, fb, vdd)
-    sim_s = t[-1]
+    div2_s, div5_s, sim_s = delays
     model = dict(fref=f"{FREF:.9g}", vco_f0=fit["vco_f0"], vco_k1=fit["vco_k1"],
                  vco_k2=fit["vco_k2"], vco_cvar=fit["vco_cvar"], ilfd_lag=fit["ilfd_lag"],
                  div2_delay=f"{div2_s:.5e}", div5_delay=f"{div5_s:.5e}")
@@ -325,9 +345,9 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
     delay_err = max(abs(clock_to_q(t, clk, clk750, vdd) - div2_s),
                     abs(clock_to_q(t, clk750, fb, vdd) - div5_s))
     sim_s += t[-1]
-    print(f"settle_osc_vs_curve_pct = {vco_err_pct:.6g}")
-    print(f"settle_div2_ps = {div2_s * 1e12:.6g}")
-    print(f"settle_div5_ps = {div5_s * 1e12:.6g}")
+    print(f"{tag}_osc_vs_curve_pct = {vco_err_pct:.6g}")
+    print(f"{tag}_div2_ps = {div2_s * 1e12:.6g}")
+    print(f"{tag}_div5_ps = {div5_s * 1e12:.6g}")
     if vco_err_pct > VCO_FIT_PCT:
         raise measure.MeasureError(f"{tag}: the behavioural oscillator runs {vco_err_pct:.4f}% "
                                    f"off the curve it was given at {vctrl0:.4f} V")
@@ -336,10 +356,12 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
                                    f"{delay_err * 1e12:.2f} ps off those measured")
 
     # a first run to the feedback's first edge after the release
-    params = dict(model, band=band, code=code, vctrl0=f"{vctrl0:.4f}", tarm=f"{TARM_S:.6e}")
+    params = dict(model, band=band, code=code, vctrl0=f"{vctrl0:.4f}", tarm=f"{TARM_S:.6e}",
+                  held=int(held), **({"tmax": tmax} if tmax else {}))
     t_first = TARM_S + 1.5 * T_REF
     spice.run("first", loop_swap.deck("loop_behav", d, dict(params, tstop=f"{t_first:.6e}")), d)
-    t, (fb, ref, _, _, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
+    t, (fb, ref, _, _, _, _, rst_n, _, _, _) = measure.read_wrdata(os.path.join(d, "loop.txt"),
+                                                                   10)
     sim_s += t_first
     fb_up = measure.crossings(t, fb, vdd / 2)
     rel = measure.crossings(t, rst_n, vdd / 2)
@@ -355,15 +377,22 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
           "as align leaves it", file=sys.stderr)
 
     # the run proper
-    tend = tref0 + SETTLE_S
-    spice.run("settle", loop_swap.deck("loop_behav", d, dict(
+    tend = tref0 + span
+    spice.run(tag, loop_swap.deck("loop_behav", d, dict(
         params, tref0=f"{tref0:.6e}", tstop=f"{tend:.6e}")), d)
-    t, (fb, ref, vctrl, isup, _, _, rst_n) = measure.read_wrdata(os.path.join(d, "loop.txt"), 7)
+    t, (fb, ref, vctrl, isup, _, _, rst_n, hold, vlo, vhi) = measure.read_wrdata(
+        os.path.join(d, "loop.txt"), 10)
     sim_s += tend
     rel = measure.crossings(t, rst_n, vdd / 2)
     if len(rel) != 1 or not TARM_S < rel[0] < tref0:
         raise measure.MeasureError(f"{tag}: {len(rel)} releases before the first compared "
-                                   "reference edge in the settling run")
+                                   "reference edge")
+    falls = measure.crossings(t, hold, vdd / 2, rising=False)
+    if held and (len(falls) != 1 or not rel[0] < falls[0] < rel[0] + 5 * T_REF):
+        raise measure.MeasureError(f"{tag}: hold falls {len(falls)} times, not once within "
+                                   "a clk_logic period of the release")
+    if not held and np.any(hold > vdd / 2):
+        raise measure.MeasureError(f"{tag}: hold rises in a run closed from time zero")
     fb_up = measure.crossings(t, fb, vdd / 2)
     ref_up = measure.crossings(t, ref, vdd / 2)
     err0 = fb_up[0] - ref_up[ref_up > tref0][0]
@@ -371,8 +400,34 @@ def behavioural_run(tag, band, code, vctrl0, start_err, fit):
         raise measure.MeasureError(f"{tag}: the first phase error is {err0 * 1e9:+.4f} ns, not "
                                    f"{start_err * 1e9:+.4f} ns")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"settle_cpu_s = {(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.6g}")
-    return t, fb, ref, vctrl, -isup, tref0, tend, float(rel[0]), sim_s
+    print(f"{tag}_cpu_s = {(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.6g}")
+    return (t, fb, ref, vctrl, -isup, vlo, vhi, tref0, tend, float(rel[0]),
+            float(falls[0]) if held else None, sim_s)
+
+
+def release_run(band, code, v_hold, start_err, fit, delays, trips):
+    """The release run, started in hold and released as the sequencer releases it: vctrl's margin
+    inside the window comparators' trips from hold's fall to the first lock window's end, its
+    lowest and highest there, whether vlo or vhi rose, and hold's fall after align's release."""
+    vdd = spice.corner()["vdd"]
+    span = (3 + sequence.FIRST_LOCK_WINDOW) * T_REF
+    t, _, _, vctrl, _, vlo, vhi, _, _, t_rel, t_hold, _ = behavioural_run(
+        "release", band, code, v_hold, start_err, fit, delays, held=True, span=span,
+        tmax=RELEASE_TMAX)
+    t_end = t_hold + sequence.FIRST_LOCK_WINDOW * T_REF
+    margin, v_min, v_max = measure.window_margin(t, vctrl, t_hold, t_end, *trips)
+    w = (t >= t_hold) & (t <= t_end)
+    f0, k1, k2 = (float(fit[k]) for k in ("vco_f0", "vco_k1", "vco_k2"))
+    v_cyc = cycle_means(t, vctrl, t_hold, sequence.FIRST_LOCK_WINDOW)
+    f_vco = f0 + k1 * (v_cyc - 0.85) + k2 * (v_cyc - 0.85) ** 2
+    print(f"release: hold falls {(t_hold - t_rel) * 1e9:.1f} ns after align's release; vctrl "
+          f"{v_min:.3f} to {v_max:.3f} V until the first lock window's end", file=sys.stderr)
+    return dict(release_margin_v=margin, release_vctrl_min_v=v_min, release_vctrl_max_v=v_max,
+                release_vlo_trip_v=trips[0], release_vhi_trip_v=trips[1], release_hold_v=v_hold,
+                release_hold_after_ns=(t_hold - t_rel) * 1e9,
+                release_f_vco_min_ghz=float(np.min(f_vco)) / 1e9,
+                release_f_vco_max_ghz=float(np.max(f_vco)) / 1e9,
+                release_flagged=float(np.any(vlo[w] > vdd / 2) or np.any(vhi[w] > vdd / 2)))
 
 
 def trim_step():
@@ -427,15 +482,19 @@ def run():
     figs = {}
 
     # at once: the ILFD trim, the band search and its tuning fit, the filter, the closure's sweep
-    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code
+    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code. The
+    # chain to the steps (trim, band search, closure, starts, steps) takes slots first
     side = spice.pool(6)
-    trim_job = side.submit(trim_step)
-    band_job = side.submit(band_step)
+    chain = spice.pool(2, spice.CHAIN)
+    trim_job = chain.submit(trim_step)
+    band_job = chain.submit(band_step)
     lpf_job = side.submit(lpf.lpf_values, "loop_lpf_ac")
-    e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
+    with spice.at_level(spice.CHAIN):
+        e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
     code, code_counts, f_free = trim_job.result()
     edge_jobs = [side.submit(ilfd.range_edge, code, N * FREF, s) for s in ("low", "high")]
     band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
+    chain.shutdown()
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
     figs.update(trim_code=code, band=band)
     kvco = k1 + 2 * k2 * (vctrl0 - 0.85)
@@ -453,8 +512,9 @@ def run():
 
     # the whole deck's starts: the vctrl that gives N x FREF there, and 50 mV above it for the
     # frequency step, the two run at once
-    start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
-                               vctrl0, kvco, "freq_step", FREQ_STEP_V)
+    with spice.at_level(spice.CHAIN):
+        start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
+                                   vctrl0, kvco, "freq_step", FREQ_STEP_V)
     vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
     kvco_deck = (fs_start["f_vco"] - f_tr) / (fs_start["vctrl0"] - vctrl_tr)
@@ -466,10 +526,18 @@ def run():
                 fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9,
                 kvco_deck_mhz_per_v=kvco_deck / 1e6)
 
-    # the two steps on transistors, at once, each in its own folder: the long pole
+    # the two steps on transistors, at once, each in its own folder: the long pole; at a corner
+    # outside STEP_CORNERS the phase step's deck alone, for the ten cycles
+    full = c["name"] in STEP_CORNERS
+    span = STEP_S if full else TEN_S
     steps = {"phase_step": (start, start_err), "freq_step": (fs_start, 0.0)}
-    decks = {tag: step_deck(tag, band, code, st, err, STEP_S) for tag, (st, err) in steps.items()}
-    with spice.pool(2) as pool:
+    if not full:
+        del steps["freq_step"]
+        print(f"{c['name']}: the ten reference cycles on transistors, {span * 1e9:.1f} ns, in place "
+              "of the two 0.8 us steps, so no model_phase_step or model_freq_step figure here",
+              file=sys.stderr)
+    decks = {tag: step_deck(tag, band, code, st, err, span) for tag, (st, err) in steps.items()}
+    with spice.pool(2, spice.CHAIN) as pool:
         jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
         # meanwhile the pump's and the filter's fits, the vctrl node's capacitance (the
@@ -483,7 +551,7 @@ def run():
         lag = compare.fit.ilfd_lag(f_lo, f_hi)
         figs.update(ilfd_lock_low_ghz=f_lo / 1e9, ilfd_lock_high_ghz=f_hi / 1e9,
                     ilfd_lag_ns=lag * 1e9)
-        icp, (r_lpf, c1, c2) = icp_job.result(), lpf_job.result()
+        (icp, trips, v_hold), (r_lpf, c1, c2) = icp_job.result(), lpf_job.result()
         c_node, c_var, mem = node_job.result(), var_job.result(), mem_job.result()
         side.shutdown()
         figs.update(icp_ua=icp * 1e6, r_kohm=r_lpf / 1e3, c1_pf=c1 * 1e12,
@@ -499,8 +567,14 @@ def run():
         f0_deck = f_tr - k1_deck * (vctrl_tr - 0.85) - k2 * (vctrl_tr - 0.85) ** 2
         fit = dict(vco_f0=f"{f0_deck:.6e}", vco_k1=f"{k1_deck:.6e}", vco_k2=f"{k2:.6e}",
                    vco_cvar=f"{c_var:.5e}", ilfd_lag=f"{lag:.5e}")
-        t, fb, ref, vctrl, isup, tref0, tend, t_rel, _ = timed(
-            figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit)
+        delays = divider_delays(spice.workdir())
+        with spice.pool(1) as beside:
+            release_job = beside.submit(release_run, band, code, v_hold, start_err, fit, delays,
+                                        trips)
+            t, fb, ref, vctrl, isup, _, _, tref0, tend, t_rel, _, _ = timed(
+                figs, "settle", behavioural_run, "settle", band, code, vctrl_tr, start_err, fit,
+                delays)
+            figs.update(release_job.result())
         ref_up = measure.crossings(t, ref, vdd / 2)
         fb_up = measure.crossings(t, fb, vdd / 2)
         figs["lock_ppm"] = measure.frequency_error_ppm(fb_up, FREF, tend - LOCK_WINDOW_S)
@@ -519,10 +593,12 @@ def run():
         figs["settle_f_vco_min_ghz"] = float(np.min(f_vco)) / 1e9
         figs["settle_f_vco_max_ghz"] = float(np.max(f_vco)) / 1e9
 
-        # the ILFD locked at the settling run's lowest and highest VCO frequency
-        for side in ("min", "max"):
-            f = figs[f"settle_f_vco_{side}_ghz"] * 1e9
-            figs[f"ilfd_locked_at_{side}"] = float(ilfd.locked_at(f, code, f"ilfd_{side}")["ok"])
+        # the ILFD locked at the settling run's lowest and highest VCO frequency, the two at once
+        with spice.pool(2) as two:
+            locked = {s: two.submit(ilfd.locked_at, figs[f"settle_f_vco_{s}_ghz"] * 1e9, code,
+                                    f"ilfd_{s}") for s in ("min", "max")}
+            for s, job in locked.items():
+                figs[f"ilfd_locked_at_{s}"] = float(job.result()["ok"])
 
         done = {tag: job.result() for tag, job in jobs.items()}
 
@@ -532,7 +608,7 @@ def run():
         st, err0 = steps[tag]
         t_ref = decks[tag][1]
         figs.update({f"{tag}_wall_s": wall, f"{tag}_cpu_s": cpu})
-        r = runs[tag] = step_run(d, tag, t_ref, STEP_S)
+        r = runs[tag] = step_run(d, tag, t_ref, span)
         _, v, err = measure.write_traces(os.path.join(spice.workdir(), f"{tag}_traces.txt"),
                                          r["t"] - t_ref, r["vctrl"], r["ref_up"] - t_ref,
                                          r["fb_up"] - t_ref, t_ref=T_REF)
@@ -561,7 +637,7 @@ def run():
     compare.loop_params(p_path, band, code, f0, k1, k2, icp, r_lpf, c1, c2 + c_node, f_free, f_lo,
                         f_hi, mem, vctrl=vctrl_tr, kvco=kvco_deck, f_vco=f_tr)
     models = {}
-    for tag, st in (("phase_step", start), ("freq_step", fs_start)):
+    for tag, (st, _) in steps.items():
         models[tag] = model_run(p_path, dict(band=band, code=code, f_vco_hz=st["f_vco"],
                                              phase_err_s=float(runs[tag]["err"][0])),
                                 os.path.join(d, tag))
@@ -579,24 +655,26 @@ def run():
     except compare.CompareError as e:
         raise measure.MeasureError(f"the correction: {e}")
     figs["phase_step_release_ns"] = (r["t_rel"] - t_ref) * 1e9
-    t_end = t_ref + math.floor(STEP_S * FREF + 1e-9) * T_REF
-    figs["power_mw"] = power_mw(r["t"], r["idd"], t_end - POWER_CYCLES * T_REF, t_end, vdd)
+    if full:
+        t_end = t_ref + math.floor(STEP_S * FREF + 1e-9) * T_REF
+        figs["power_mw"] = power_mw(r["t"], r["idd"], t_end - POWER_CYCLES * T_REF, t_end, vdd)
 
-    # lock_ppm stands only on two steps that count 30 and keep the ILFD dividing by three, a
-    # correction like the model's, and an ILFD that holds the settling run's VCO frequencies
-    why = [w for w, ok in (("a phase-step feedback period counts other than 30 VCO periods",
-                            figs["phase_step_count_err"] == 0),
-                           ("a frequency-step feedback period counts other than 30 VCO periods",
-                            figs["freq_step_count_err"] == 0),
-                           ("the correction is wrong", figs["correction_ok"] == 1),
-                           ("the ILFD slips in the phase step",
-                            figs["phase_step_ilfd_divides"] == 1),
-                           ("the ILFD slips in the frequency step",
-                            figs["freq_step_ilfd_divides"] == 1),
-                           ("the ILFD does not lock at the settling run's lowest VCO frequency",
-                            figs["ilfd_locked_at_min"] == 1),
-                           ("the ILFD does not lock at the settling run's highest VCO frequency",
-                            figs["ilfd_locked_at_max"] == 1)) if not ok]
+    # lock_ppm stands only on transistor runs that count 30 and keep the ILFD dividing by three
+    # (both steps, or the ten cycles), a correction like the model's, and an ILFD that holds the
+    # settling run's VCO frequencies
+    checks = [("a phase-step feedback period counts other than 30 VCO periods",
+               figs["phase_step_count_err"] == 0),
+              ("the correction is wrong", figs["correction_ok"] == 1),
+              ("the ILFD slips in the phase step", figs["phase_step_ilfd_divides"] == 1),
+              ("the ILFD does not lock at the settling run's lowest VCO frequency",
+               figs["ilfd_locked_at_min"] == 1),
+              ("the ILFD does not lock at the settling run's highest VCO frequency",
+               figs["ilfd_locked_at_max"] == 1)]
+    if full:
+        checks += [("a frequency-step feedback period counts other than 30 VCO periods",
+                    figs["freq_step_count_err"] == 0),
+                   ("the ILFD slips in the frequency step", figs["freq_step_ilfd_divides"] == 1)]
+    why = [w for w, ok in checks if not ok]
     if why:
         del figs["lock_ppm"]
         print("no lock: " + "; ".join(why), file=sys.stderr)
@@ -604,7 +682,7 @@ def run():
     # the model against the transistors' steps, on the same record, sampling and fit; only a
     # response whose tail does not decay leaves its step without a figure, any other failure
     # fails the bench
-    for tag, st in (("phase_step", start), ("freq_step", fs_start)):
+    for tag in (steps if full else {}):
         try:
             figs.update(compare.step_error(
                 tag, p_path, None, os.path.join(d, f"{tag}_traces.txt"), d, model=models[tag]))
@@ -619,5 +697,4 @@ def run():
 
 
 if __name__ == "__main__":
-    # the loop's chain, trim to settling run, is CI's longest: its runs take slots first
-    spice.main(run, urgent=True)
+    spice.main(run)

@@ -47,5 +47,7 @@ def deck(name, folder, params):
     inc = [f".include {spice.env('SIGNOFF_HEADER')}", f".include {spice.env('SIGNOFF_NETLIST')}",
            f".include {HERE}/behav.spice", f".include {path}"]
     text = text.replace("* INCLUDES", "\n".join(inc), 1)
+    if "* KIT CELLS" in text:
+        text = text.replace("* KIT CELLS", spice.kit_cells(), 1)
     over = "\n".join(f".param {k}={v}" for k, v in params.items())
     return spice.before_end(text, over, f"benches/loop/{name}.sp")

@@ -282,7 +282,8 @@ MEASURED = ["vco_f_b*_mhz", "vco_kvco_mhz_per_v", "vco_curv_mhz_per_v2", "vco_fa
             "ilfd_lock_low_pct", "ilfd_lock_high_pct", "ilfd_lag_ns", "ilfd_delay_ps",
             "ilfd_buf_delay_ps", "div2_delay_ps", "div5_delay_ps", "div4_delay_ps",
             "drv_delay_ps", "pfd_reset_ps", "pfd_delay_ps", "cp_icp_ua", "cp_mismatch_pct",
-            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "cp_vlo_v", "cp_vhi_v", "lpf_r_kohm",
+            "cp_leak_ua", "cp_hold_v", "cp_hold_kohm", "cp_vlo_v", "cp_vhi_v",
+            "cp_release_*_frac", "lpf_r_kohm",
             "lpf_c1_pf",
             "lpf_c2_pf (the vctrl node's own capacitance included)"]
 
@@ -382,6 +383,9 @@ def fitted_params(c, m):
     p["cp_hold_kohm"] = m["r_hold"] / 1e3
     p["cp_vlo_v"] = m["v_lo"]
     p["cp_vhi_v"] = m["v_hi"]
+    for side, (_, frac) in m["release"].items():
+        for a, x in zip(cp.RELEASE_AFTER_NS, frac):
+            p[f"cp_release_{side}_{a}ns_frac"] = x
     p["lpf_r_kohm"] = m["r"] / 1e3
     p["lpf_c1_pf"] = m["c1"] * 1e12
     p["lpf_c2_pf"] = m["c2"] * 1e12
@@ -412,6 +416,9 @@ def bench(figs):
     fut_start = pool.submit(job_ilfd_lock, f_start, code, "lock_start", True)
 
     vs, i_up, i_dn, i_idle, i_hold, (v_lo, v_hi) = fut_cp.result()
+    v_rel = cp.POINTS[1]
+    fut_release = pool.submit(cp.release, "model_cp_release", cp.at(v_rel, vs, i_up),
+                              cp.at(v_rel, vs, i_dn), v_rel)
     v_hold = measure.zero_crossing(vs, i_hold)
     # the hold buffer's output resistance: its current falls 1/R a volt about the hold voltage
     r_hold = -1 / fit.slope_at(vs, i_hold, v_hold)
@@ -489,7 +496,9 @@ def bench(figs):
     c_node, fpn, pump_dens = fut_vctrl.result()
     c2 = c2_block + c_node
     m.update(icp_up=icp_up, icp_dn=icp_dn, leak=-icp_idle, r=r, c1=c1, c2=c2, t_on=t_on,
-             pfd_delay=pfd_delay, chain=chain)
+             pfd_delay=pfd_delay, chain=chain, release=fut_release.result())
+    for side, (settled, _) in m["release"].items():
+        figs[f"release_{side}_ns"] = cp.release_ns(settled)
 
     # ilfd: range, injected free-running frequency (off lock at the brackets' ends), delays
     (lock_lo, off_lo), (lock_hi, off_hi) = fut_lo.result(), fut_hi.result()

@@ -63,7 +63,7 @@ same bench, estimates). The bench that printed each figure stands in parentheses
 | Integrated jitter 10 kHz to 40 MHz, ps rms (<= 1.5, stretch 1.2) | model (model) | 0.49 | 0.71 | 0.38 | met, stretch met |
 | Reference spur at -40 / 125 C, dBc (<= -42, stretch -45) | schematic (pump) | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met, stretch met |
 | Static phase error, 20 mismatch samples, at -40 / 125 C, ps (<= 60) | schematic (pump) | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
-| Bandwidth, MHz (2 to 4) | model (model) | 2.53 | 3.30 | 2.31 | met |
+| Bandwidth, the open loop's unity-gain frequency, the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz, MHz (2 to 4) | model (model) | 2.53 | 3.30 | 2.31 | met |
 | Phase margin, deg (>= 55) | model (model) | 63.4 | 59.5 | 63.2 | met |
 | Lock from power-up, us (<= 30) | model (model) | 17.48 | 17.48 | 17.48 | met |
 | Power while locked, mW (<= 36 at tt) | schematic with the extracted ILFD (loop) | 27.26 | (26.12) | (29.44) | met |
@@ -130,11 +130,15 @@ alone; the flow's own `make lvs` fails as installed and is not run.
 `.ci/run` installs numpy, pytest and matplotlib and runs `make test` from a clean clone. It then
 prints each bench run's wall and CPU time. The run on 78e3c99 took 3307 s (55 minutes) and 6.67
 CPU-hours of bench time on 8 cores. Every ngspice run waits for one of as many slots as the machine
-has cores. Bench loop is the longest chain, 42 to 47 minutes a corner in that run, and bench model
-took 29 to 34 and bench ilfd 14 to 31 (`docs/attempts/ci_time.md`). The clean-clone run on
-dbe9176, with the flow, the three new faults and bench model on four workers, ran past the
-75-minute aim: its rows alone took over an hour, bench loop's settling runs waiting behind its two
-steps, and the filter's fault reruns bench model at three corners. `ci_time` stands on
+has cores; bench loop's chain to its transistor steps takes them first, and every other run waits
+alike. Within `make test` a deck that a bench has already run, with the
+same text and included files, is not run again (`docs/benches.md`). Bench loop runs its two 0.8 us
+transistor steps at tt only and the specification's ten reference cycles on transistors at ss_hot
+and ff_cold, so `model_phase_step` and `model_freq_step` print no figure at those two corners in CI
+(`make steps CORNER=X` runs them there). CI does not end within its two hours on this machine now:
+the clean-clone run on 161d77e was stopped at 6940 s with the rows still running, bench loop stopped
+at its 105 minutes at every corner. The same deck takes 1.5 times the CPU time alone and 2.4 times
+with eight at once against the record of e5bd031 (`docs/attempts/ci_time.md`). `ci_time` stands on
 `signoff/pending` with that record.
 
 The sign-off's faults check plants four slips, each a patch in `tests/faults/` applied to a copy

@@ -20,9 +20,23 @@ runs in batch on one thread. Any ngspice error, a non-zero exit or a failed meas
 A failed gmin stepping that a later stepping completes is no error, since the TSPC nodes float at
 DC. Every run waits for one of as many slots as the machine has cores, so that the machine runs one
 simulation a core. Sixteen runs at once on 8 cores cost 1.3 times the CPU time of eight (*Attempts:
-the benches' time in CI*). The loop bench's runs look for a slot more often but leave the last two
-slots to the other benches. A bench that runs through `spice.main` also prints `run_s` and `cpu_s`,
-its wall time and its CPU time with that of its ngspice runs, which no row judges.
+the benches' time in CI*). The loop bench's chain to its two transistor steps (the trim, the band
+search, the closure sweep, the starts and the steps) takes slots first, within all but two: no other
+run takes a slot that a waiting chain run could take. Every other run, the loop bench's settling and
+release runs among them, waits alike, so that no bench starves past its time-out behind another's.
+
+Within `make test`, a deck runs once. Before a run, `spice.run` hashes the deck's text with every
+project file that it includes and, of the bench's cells, those that it instantiates at any depth;
+the kit's files count by their paths. Where a run with the same hash has ended without error, the
+run takes that run's log and the files that its deck names and wrote, and does not start ngspice.
+Two benches that reach the same deck at once wait for one run; a run takes the deck's lock only once
+it holds a slot, so that no run waits on one that is itself waiting for a slot. The bench loop and
+the bench model share their trim runs, the VCO's band search and drive and the pump's and filter's
+sweeps this way. A planted fault's rerun reuses every run whose deck the patch does not change, and
+reruns the rest. Decks that record device voltages are always run. A bench that runs through
+`spice.main` prints `cache_hits`, its runs taken this way, and `run_s` and `cpu_s`, its wall time
+and its CPU time with that of its ngspice runs, which no row judges; each reused run is listed in
+`cache_hits.txt` in its run folder.
 
 `benches/lib/measure.py` holds the measurement functions. A frequency comes from interpolated
 crossings over a whole number of cycles, never from one period. Each function raises an error when
@@ -85,6 +99,16 @@ the bench prints `icp_up_ua_035`, `icp_dn_ua_035`, `mismatch_pct_035` and the sa
 points. `mismatch_pct` is the largest mismatch, `leak_na` the largest idle current into vctrl over
 the window, and `hold_v` the mean vctrl in hold. `vlo_trip_v` and `vhi_trip_v` are the window
 comparators' trip points, and `idd_ua` the supply current at 0.85 V with the switches off.
+
+Two transients release the pump from hold as the logic does, through a kit buffer
+(sky130_fd_sc_hd__buf_2) with 100 ps edges, with vctrl at 0.85 V and the source or the sink
+steered to it. The current into vctrl is taken as a 2 ns running mean, since under trap it
+alternates by 2 to 3% from one time point to the next. `release_up_ns` and `release_dn_ns` are the
+times from hold's fall until each current stays within 10% of the DC sweep's value at 0.85 V, and
+`release_ns` the larger (row `pump_release`, at most 30 ns). A current still outside that band at
+the run's 6 us end prints the run's length, a lower bound. `release_up_frac_100ns` and the other
+fractions give the current at 100 ns and 1 us as a share of its DC value. Bench model fits the
+model's pump to the same runs.
 
 ## lpf
 
@@ -177,14 +201,14 @@ the trimmed code's free-running frequency.
 
 This bench belongs to `signoff/ilfd.toml`. The ILFD runs alone in the trim state with its coil
 off-block, the VCO off and the CML buffer biased, beside the real bias, CML buffer and ilfd_buf
-(their schematics where the bench's cells do not list them). Each of codes 0 to 7 runs for 60 ns and
-is measured from 30 ns. A run whose two halves differ by more than 0.05% in frequency or 2% in
-amplitude fails as not settled. The bench prints each code's frequency (`f_code0_mhz` to
-`f_code7_mhz`) and `reach_margin_pct`, the smaller margin of the lowest code below ten times 146.7
-MHz and of the highest above ten times 153.3 MHz, as a share of ten times the reference.
-`step_min_pct` and `step_max_pct` are the least and largest step between codes, `swing_min_v` the
-least differential swing, `start_max_ns` the longest time to 90% of it, and `i_ilfd_ma` the mean
-supply current.
+(their schematics where the bench's cells do not list them). Each of codes 0 to 7 runs for 60 ns,
+the eight at once, and is measured from 30 ns. A run whose two halves differ by more than 0.05% in
+frequency or 2% in amplitude fails as not settled. The bench prints each code's frequency
+(`f_code0_mhz` to `f_code7_mhz`) and `reach_margin_pct`, the smaller margin of the lowest code below
+ten times 146.7 MHz and of the highest above ten times 153.3 MHz, as a share of ten times the
+reference. `step_min_pct` and `step_max_pct` are the least and largest step between codes,
+`swing_min_v` the least differential swing, `start_max_ns` the longest time to 90% of it, and
+`i_ilfd_ma` the mean supply current.
 
 ## ilfd_buf
 
@@ -289,7 +313,11 @@ The loop runs at one corner in two ways. A settling run puts the oscillator and 
 behavioural form in the phase domain, fitted in the bench, around bias, pfd, cp, lpf and align in
 transistors. Two steps of 0.8 us run the whole IP on transistors (`blocks/hagli.spice`) from the
 settled codes and vctrl, a phase step from the closure's worst phase error, which also shows the
-count and the correction, and a frequency step 50 mV above the lock point. The whole transistor loop
+count and the correction, and a frequency step 50 mV above the lock point. The two steps run at the
+corners in `STEP_CORNERS` (tt; `make steps CORNER=X` sets another through `HAGLI_STEP_CORNERS`);
+at the others the phase step's deck runs the specification's ten reference cycles alone (12
+reference periods), which give the count and the correction, and the model's two step rows print no
+figure there (`docs/attempts/ci_time.md`). The whole transistor loop
 would take about 106 minutes a corner to settle, too long for CI (*Hagli design failures*, loop
 (whole transistor deck)).
 
@@ -303,6 +331,20 @@ of 30 times the reference, in three runs at most. That run's operating point is 
 handed to klu as a nodeset, since klu's own operating point fails at ff_cold. While the steps run,
 the bench fits the pump, the vctrl node's capacitance with the idle pump, the varactors' own
 capacitance and the varactors' memory.
+
+A release run beside the settling run starts as the band search leaves the loop, in hold at the hold
+voltage (the bench's own DC sweep of the pump in hold), with the closure's phase error as the
+settling run has it. The request rises 0.5 ns after a falling reference edge, and hold falls one
+clk_logic period later, 0.5 ns after the falling reference edge four periods on, each from a kit
+buffer (sky130_fd_sc_hd__buf_2). From hold's fall to the end of the sequencer's first lock window,
+160 reference periods, `release_margin_v` is vctrl's least distance inside the window comparators'
+trips from the same sweep (row `release_window`), and `release_flagged` is 1 when vlo or vhi rose
+there. `release_f_vco_min_ghz` and `release_f_vco_max_ghz` give the oscillator's range over the
+window, a reference period at a time. The release run shares the settling run's deck, fit and
+delays, with a largest time step of 20 ps against the settling run's 10 ps: at tt the margin is
+0.1691 V at 10 ps (`signoff sim` on d0b2ae0) and 0.1697 V at 20 ps (on ad18f19), in about two thirds
+of the CPU time. The settling run keeps 10 ps, since its figures are picoseconds of phase: over its
+first 300 ns at tt, 20 ps moved the feedback's edges by up to 1.8 ps.
 
 The settling run's oscillator takes the whole deck's frequency at the start's vctrl, its slope
 between the two starts and the band's curvature from bench vco. It loads vctrl with the varactors'
@@ -339,7 +381,9 @@ step without a figure. The bench writes the traces and starts that `plots/lock_t
 
 The model bench measures what the loop model needs at the corner, fits the model's parameters, runs
 the SystemVerilog model around the real logic and computes the Python budget. The runs are the
-pump's sweeps with the hold voltage and the hold buffer's resistance, the VCO's bands 0, 1, 2, 4 and
+pump's sweeps with the hold voltage and the hold buffer's resistance, the pump's release from hold
+as bench cp runs it, whose currents at 0 to 5000 ns after hold's fall the model's pump follows
+(`cp_release_up_*ns_frac`, `cp_release_dn_*ns_frac`), the VCO's bands 0, 1, 2, 4 and
 8 at the hold voltage with vctrl through the filter and the hold buffer, and Kvco at 4.40, 4.50 and
 4.60 GHz, two runs 50 mV either side with vctrl through the filter. The bank's other bands follow
 from the sum of its bits in 1/f^2, and every band runs where the sum misses the operating points by

@@ -74,15 +74,23 @@ the rails when a turning-off device's channel charge lands on it.
 
 ## cp
 
-The charge pump steers its sink and source currents either to vctrl or to vbuf, a unity-gain
-buffer of vctrl, so that the current sources never switch off while the loop runs. Each side has a fixed leg of 300 uA and
-legs of 100 and 200 uA switched by icp_s0 and icp_s1, mirrored from the 20 uA at ib, with l = 1 for
-matching. A replica at half the pump's size, with its switches closed, and an amplifier that holds
-the replica's output at vctrl set the sources' gate so that the up and down currents match at any
-vctrl in the window. The amplifier has complementary input pairs so that it works at both ends of
-the window. In hold the sinks and sources turn off and vbuf, following the 0.85 V tap of a
-resistor ladder, drives vctrl through a 1 kohm switch. Two comparators against the ladder's
-0.35 V and 1.35 V taps raise vlo and vhi.
+The charge pump steers its sink and source currents either to vctrl or to vbuf, a unity-gain buffer
+of vctrl, so that the current sources never switch off while the loop runs. Each side has a fixed
+leg of 300 uA and legs of 100 and 200 uA switched by icp_s0 and icp_s1, mirrored from the 20 uA at
+ib, with l = 1 for matching. A replica at half the pump's size, with its switches closed, and an
+amplifier that holds the replica's output at vctrl set the sources' gate so that the up and down
+currents match at any vctrl in the window. The amplifier has complementary input pairs so that it
+works at both ends of the window. In hold the pump's own legs open at their series switches while
+the replica keeps running, so that the sources' gate vbp and the sinks' gate vbn stay at their
+operating values, and vbuf, following the 0.85 V tap of a resistor ladder, drives vctrl through a 1
+kohm switch. When hold falls the legs close, and each current lies within 10% of its DC value 2 to 5
+ns later (bench cp, schematic). A leg's turn-on would kick vbp up by about 40 mV and vbn down by
+about 100 mV through its devices' gates, and the replica amplifier, whose output stages carry about
+1 uA into 8 pF, takes some 200 ns to undo the kick on vbp. Each leg's enable therefore drives a
+capacitor of its own onto vbp and onto vbn, sized with the leg, which puts the opposite charge back
+on the same edge. vbn reaches the sinks from ib through an always-on switch, whose 0.9 kohm against
+the sinks' 3 pF keeps the pump's noise peak at 10 MHz low. Two comparators against the ladder's 0.35
+V and 1.35 V taps raise vlo and vhi.
 
 ## lpf
 

@@ -47,7 +47,7 @@ edges of refb, that is the falling edges of ref.
 |---|---|---|
 | en | the chip's enable | enables the bias and the CML buffer |
 | vco_en | ctrl `vco_en` | enables the VCO alone, so that the ILFD free-runs on its bias with injection off during the trim |
-| hold | ctrl `hold` | opens the pump and ties vctrl to the hold voltage (0.85 V at tt) |
+| hold | ctrl `hold` | opens the pump's legs and ties vctrl to the hold voltage (0.85 V at tt); the pump's bias stays up, so that its currents return within 5 ns of the fall |
 | b0 to b3 | ctrl `band[3:0]` | the VCO's 4-bit MIM bank |
 | c0 to c2 | ctrl `code[2:0]` | the ILFD's 3-bit bank |
 | trim | ctrl `vco_en`, inverted | the ILFD's trim state, 1.2% of f taken out while injection is off |
@@ -170,8 +170,13 @@ Its runs are on 9dd2ce0 (vco and ilfd, the ILFD's extracted layout), 6da0718 (cm
 | ff_rc_high | 4.372 to 4.697 | 4 of 6 | 0.469 |
 | ss_rc_low | 4.411 to 4.587 | 6 of 6 | 0.673 |
 
-The ILFD misses 4.40 GHz at ff_hot_1v71 and ss_rc_low and 4.60 GHz at ss_rc_low. It meets its trim
-reach at all four. The CML swing stays below its 0.7 V design target at all four. Device voltages in
+The ILFD misses 4.40 GHz at ff_hot_1v71 and ss_rc_low and 4.60 GHz at ss_rc_low. It also misses
+4.40 GHz at ff, 1.89 V and 125 C with low R and C, a crossing of supply and temperature that these
+runs leave out: there, at the code that it trims to at 150 MHz, it does not lock at 4.40 GHz. At
+ss, 1.71 V and -40 C with high R and C, adjacent VCO bands overlap by less than one band, so
+vco_overlap is missed at ss_cold, the least overlap between bands 10 and 11; the crossings' short
+VCO bench runs only bands 0 and 15 and does not show it. The ILFD meets its trim reach at all four.
+The CML swing stays below its 0.7 V design target at all four. Device voltages in
 vco and cml_buf peak at 1.901 V. div2, div4, div5 and align exceed 1.98 V at the crossings as at the
 corners, and pfd at ff_rc_high (2.029 V).
 
@@ -190,7 +195,8 @@ corners, and pfd at ff_rc_high (2.029 V).
 4. Closure. `fbdiv_rst_n` falls for 2 cycles, and `align` holds the feedback dividers and the
    detector. The detector's own reset, `rst_n` of block pfd, follows align's output with div2, div5
    and the feedback /4. `align` releases them on an ILFD edge retimed after a reference edge, and
-   then `hold` falls.
+   `hold` falls one clk_logic period after the request, about 20 ns after the release. The pump's
+   legs then carry their current within 5 ns, since its bias stays up through hold.
 5. Lock. After 8 cycles to settle, two windows of 32 cycles in a row within +-1 count of 128 with
    vctrl inside its window set `lock`. Loss of lock, a count beyond +-3 or vctrl outside the window
    for a whole window, restarts at step 2. So do 16 windows without lock.
@@ -246,7 +252,7 @@ static_phase_error, bandwidth with phase_margin, lock_time and power.
 | jitter, integrated 10 kHz to 40 MHz (ps rms) | <= 1.5 | model (model) | 0.49 | 0.71 | 0.38 | met |
 | ref_spur, worst of vctrl 0.35, 0.85, 1.35 V at -40 / 125 C (dBc) | <= -42 | schematic (pump) | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met |
 | static_phase_error, worst of 20 mismatch samples and three vctrl at -40 / 125 C (ps) | <= 60 | schematic (pump) | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
-| bandwidth, the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz (MHz) | 2 to 4 | model (model) | 2.53 | 3.30 | 2.31 | met |
+| bandwidth, the open loop's unity-gain frequency, the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz (MHz) | 2 to 4 | model (model) | 2.53 | 3.30 | 2.31 | met |
 | phase_margin, worst of the three (deg) | >= 55 | model (model) | 63.4 | 59.5 | 63.2 | met |
 | lock_time, from power-up, trim and band search included (us) | <= 30 | model (model) | 17.48 | 17.48 | 17.48 | met |
 | power, supply power while locked, drivers and spine load included (mW) | <= 36 at tt | schematic with the extracted ILFD (loop) | 27.26 | (26.12) | (29.44) | met |
@@ -300,9 +306,15 @@ Each source in detail follows.
 | lock_time_ref_low, lock from power-up at 146.7 MHz (us) | <= 30 | model (model) | 17.87 | 17.87 | 21.80 | met |
 | lock_time_ref_high, lock from power-up at 153.3 MHz (us) | <= 30 | model (model) | 17.10 | 17.10 | 17.10 | met |
 | ilfd_code_reach, the bank's margin beyond 10 x 146.7 and 10 x 153.3 MHz (%) | >= 0 | extracted layout (ilfd_alone) | 4.96 | 0.79 | 0.95 | met |
+| pump_release, time after hold falls until the pump's source and sink stay within 10% of their DC currents (ns) | <= 30 | schematic (cp, `signoff sim` on d0b2ae0) | 3.8 | 4.8 | 1.8 | met |
+| release_window, vctrl's least margin inside the window comparators' trips from hold's fall to the first lock window's end (V) | >= 0 | schematic and behavioural (loop, `signoff sim` at tt on ad18f19 and at ff_cold on 964c35a) | 0.1697 | not ended | 0.1053 | met at tt and ff_cold |
 
 `p1_band` runs at the two extreme corners, where the answer lies furthest from the search's first
-trial. `ilfd_code_reach` is the one row of `signoff/ilfd.toml`, the ILFD alone with its coil
+trial. `pump_release` and `release_window` follow the pump's release from hold (issue 31's fault and
+mend, *Hagli design failures*, cp (the release from hold)). Bench loop's release run at ss_hot and
+ff_cold has not yet ended inside a CI run: in the clean-clone run on 92464f1 signoff stopped the bench
+at its 90 minutes, after the release run at ff_cold had held vctrl at 0.468 to 0.896 V through the
+first lock window (its standard error; the figures are printed only at the bench's end). `ilfd_code_reach` is the one row of `signoff/ilfd.toml`, the ILFD alone with its coil
 off-block. It passed in the clean-clone CI run on 78e3c99 (SIGNOFF PASS for that configuration), and
 its figures are from `signoff sim signoff/ilfd.toml ilfd_alone` on 23bbb4c.
 
@@ -412,7 +424,13 @@ deck's own VCO runs within 0.05% of 4.5 GHz (425 ppm fast at tt). The reference 
 come through 50 ohm with 100 ps edges, and `align` releases the dividers from a request. The phase
 step places the first feedback edge 0.5 ns from the reference (late at tt, early at ss_hot and
 ff_cold). The frequency step starts vctrl 50 mV above the lock point with no phase error. Each lasts
-0.8 us. The phase step gives `lock_count`, `lock_correction` and the power row.
+0.8 us. The phase step gives `lock_count`, `lock_correction` and the power row. In CI the two steps
+run at tt only. At ss_hot and ff_cold CI runs the phase step's deck for the specification's ten
+reference cycles alone (12 reference periods from the first compared edge), which give `lock_count`
+and `lock_correction`; there `model_phase_step` and `model_freq_step` print no figure in CI, since
+each 0.8 us step takes over an hour under CI's load on this machine (`docs/attempts/ci_time.md`),
+and `make steps CORNER=ss_hot` (or `ff_cold`) runs the two steps and the comparison. The two rows'
+figures at those corners are from the clean-clone CI run on e5bd031, the last to run them there.
 
 The correction runs the model from the deck's measured start. It holds the phase error's shrink over
 ten cycles and the change of vctrl's mean across the release each within 30% of the model's, with
@@ -423,8 +441,9 @@ vctrl moving the way that shrinks the error.
 | shrink over ten cycles, transistors against the model | 0.92 | 0.86 | 0.93 |
 | vctrl's first step, transistors against the model | 0.85 | 0.79 | 0.79 |
 
-`lock_ppm` is printed only when the correction holds, both steps count 30 VCO periods in every
-feedback period with the ILFD dividing by three, and the ILFD locks by the 200-period test at the
+`lock_ppm` is printed only when the correction holds, the transistor runs (both steps at tt, the
+ten cycles at the other corners) count 30 VCO periods in every feedback period with the ILFD
+dividing by three, and the ILFD locks by the 200-period test at the
 settling run's lowest and highest VCO frequency. The model is fitted in the same bench and run from
 the same starts. `model_phase_step` and `model_freq_step` compare the peak, peak time and settling
 time of vctrl and of the phase error. Settling is taken to 2% of the step's size. Each final value

@@ -500,3 +500,25 @@ behind it, in a section under the note's own title.
   switched the VCO alone. Fix: the VCO takes its own pin `vco_en`; bench loop ties it to `en`,
   so the flattened netlist is the same. Found reading the macro against the model on 9e7d5f3;
   the loop's figures come from the clean-clone CI run that follows.
+
+## cp (the release from hold)
+- **The loop never closed from the sequencer's own release.** Symptom: released from hold as the
+  sequencer releases it (the request, then `hold` one clk_logic period later), the pump's source
+  delivered nothing for about 3 us and reached 90% of its current 4.0, 4.8 and 3.2 us after `hold`
+  fell at tt, ss_hot and ff_cold, the sink in 70 to 100 ns (bench cp before the mend). Bench loop's
+  release run at tt, run by its own code on the inputs of that bench's tt run, took vctrl through
+  the 0.34 V trip about 115 ns after `hold` fell and on to 0.02 V (`release_margin_v` -0.318 V), the
+  VCO falling to 4.413 GHz, and the model with that recovery did not lock within 40 us at tt at any
+  of the three references. Cause: in hold a switch pulled the sources' gate vbp to vdd and another
+  the sinks' gate vbn to vss. After hold fell vbn returned at once from ib, but vbp only through the
+  replica amplifier, whose output stages carry about 1 uA into the 8 pF on vbp. No bench had
+  released the pump: the loop's runs held `hold` low from time zero, benches cp and pump set it
+  static, and the model's pump turned on the instant `hold` fell. Fix: in hold the pump's own legs
+  open at their series switches while the replica and its amplifier keep vbp and vbn at their
+  operating values, and each leg's enable cancels its turn-on kick through a capacitor sized with
+  the leg. The source and the sink now lie within 10% of their current 2 to 5 ns after `hold` falls
+  at the three corners (bench cp), and at tt vctrl stays within 0.707 to 1.193 V through the first
+  lock window (bench loop's release run). Rows `pump_release` and `release_window` guard it. A first
+  form of the mend fed the sinks straight from ib, which raised the pump's noise peak at 10 MHz from
+  102 to 139 pA/rtHz and the jitter at tt from 0.486 to 0.522 ps (bench model), so vbn still reaches
+  the sinks through an always-on switch.

@@ -123,3 +123,4 @@ as not built until then.
 | H2 the trim pairs tested static points only; the closure's swing | rows `ilfd_trim_pairs` (pairs across 2.22%) and `closure_swing` (`model.closure_swing_pct`: the largest deviation of one VCO cycle from 30 x fref after align's release in the model's runs from power-up at 146.7, 150 and 153.3 MHz) | `closure_swing` met: 0.81 / 1.27 / 0.78% at tt / ss_hot / ff_cold (`signoff sim signoff/hagli.toml model` on de70482, model estimate), the smallest margin to the model ILFD's range 1.63% (ss_hot, 150 MHz); the pairs at 2.22% as under G3. Code 7's low edge at ss_hot, which the review had not measured, fails at 4.4615 GHz (-3.72%) |
 | G10 jitter rose with the detector's junctions, cause unnamed | bench `model` prints each source's integrated jitter; runs on 9360f8c, ea615bd and de70482 at three corners (datasheet, "Jitter by source") | The pump's term makes 98 to 100% of the rise (0.373 to 0.465 ps at tt), through the detector's longer reset (225 to 308 ps at tt) and the pump's noise peak moving down towards the bandwidth; the junction areas made 70 to 82% of the rise, the reset device's move and 9 fF (577444c) the rest |
 | G11 the reference typed in beyond one source | `tests/test_reference.py` fails on a typed-in reference frequency, period or multiple outside `benches/lib/sequence.py`, with known answers for its own matcher; every deck takes `fref` from its script (`spice.deck`), the model's parameters take `ref_mhz` from `sequence.FREF` | Benches align, pfd and pump at tt gave the same figures before and after the change (0fb9fec against 7305092); the test passes on the merged tree with bench loop's decks converted |
+| I32 which bandwidth the row means; two crossing misses unsaid | datasheet and README: the open loop's unity-gain frequency; datasheet and `signoff/pending`: the ILFD misses 4.40 GHz at ff, 1.89 V, 125 C; vco_overlap missed at ss_cold | Documents only, no run made |

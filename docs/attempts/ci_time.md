@@ -133,3 +133,148 @@ with the load (the model's own at ff_cold rose from 1063 to 1432 CPU-s on four w
 made in this issue. The levers are bench model on two workers again, its ILFD range in fewer serial
 runs (two steps of three parallel probes reach the same 1/16 grid as four bisection steps), and
 bench loop's settling run taking its slot before the steps hold all six.
+
+## The release run put CI over its two hours
+
+Symptom: the CI run on d0b2ae0, the first with the release run (issue 31), did not end within CI's
+7200 s. The clean-clone `.ci/run` on the same commit was stopped 72 minutes in: bench loop's steps
+had begun 13 to 15 minutes in at tt, 26 to 31 at ss_hot and 28 to 40 at ff_cold, and its settling
+and release runs, which took slots at the same level as the steps and within the same six, waited
+behind them; bench model had not ended at any corner. Cause: 12 long runs of bench loop (two steps,
+the settling run and the release run at each corner) for six slots, behind a start-up that the
+other benches' runs slowed, and the filter fault's rerun of bench model at three corners after the
+rows. Measurements on the machine of this run (scratch decks of `signoff sim` runs on d0b2ae0 at
+tt, `/usr/bin/time`, nothing else running but as stated):
+
+- The whole deck runs 4.26 CPU-s a simulated ns after about 23 s of start (20 ns in 87 s, 40 ns in
+  171 s), so a 0.85 us step takes about 3600 CPU-s; the pump before and after the mend of issue 31
+  gave the same 85 s for 20 ns, and the ILFD's schematic in place of its extracted layout 92 s.
+- The settling deck runs 1.23 CPU-s a ns at its 10 ps largest step and 0.76 at 20 ps (300 ns in 392
+  and 251 s, the two at once). At 20 ps the feedback's edges moved by up to 1.8 ps and vctrl by up
+  to 3.6 mV over those 300 ns; the settling run keeps 10 ps. The release deck ran in 1271 s at 10 ps
+  and 841 s at 20 ps (run beside each other); bench loop at tt gives a margin of 0.1691 V at 10 ps
+  (`signoff sim` on d0b2ae0) and 0.1697 V at 20 ps (on ad18f19), and the release run takes 20 ps.
+- Eight copies of a 40 ns cut of the settling deck at once took 67 to 75 CPU-s each, four at once
+  55 to 56 and one alone 44: the machine does most work with a run a core.
+- The steps stay at 0.8 us: cutting the phase step's and frequency step's records of the CI run's
+  figures at tt to 0.7, 0.6 and 0.5 us moved `freq_step_err_pct` from 19.3% to 26.5%, 17.9% and
+  61.3% (the model's comparison run again on the cut records, `model/compare.py`).
+
+Fix:
+
+- Slots at levels (`benches/lib/spice.py`): bench loop's chain to its steps (the trim, the band
+  search, the closure sweep, the starts and the steps) first, within all but two slots; a waiting
+  chain run marks itself with a locked file, and no other run takes a slot that it could take. The
+  settling and release runs no longer wait for a step to end. (The CI run below had a second level
+  for bench loop's other runs, above the other benches; it starved them, and 8033cf8 removed it.)
+- Within `make test` a deck runs once: its key hashes the deck's text, every project file that it
+  includes and the bench's cells that it instantiates. Bench loop and bench model share 30 runs a
+  corner (the trim, the VCO's band search and drive, the pump's and filter's sweeps, counted on the
+  stopped run's decks at tt), and the filter fault's rerun of bench model reuses every run whose
+  deck the patch leaves as it was. Decks probed for device voltages always run.
+- The release run at a 20 ps largest step; ilfd_alone runs its eight codes at once (127 s alone at
+  tt, against 593 s a corner in the stopped CI run, the same figures to the last digit printed);
+  bench loop's two ILFD checks after the settling run at once.
+
+Result: the clean-clone `.ci/run` on 92464f1 did not end within two hours either. Its ILFD
+configuration took 419 s of spec (596 s on d0b2ae0). In the rows, bench loop's steps began 13 to
+17 minutes in at all three corners and ran 4100 to 4535 s each, one a slot; signoff stopped bench
+loop at its 90 minutes at every corner with the settling runs of tt and ff_cold and the release
+runs still running. Read from the runs' start and end times:
+
+- The six steps held six slots for 68 to 76 minutes, and bench loop's other runs of three corners
+  (25 lock runs of the ILFD's range edges a corner, the fits, then the settling and release runs
+  of 40 to 60 minutes each under that load) shared the other two: at tt a range-edge run waited
+  906 s for a slot, and the settling run 2473 s, starting 81 minutes in.
+- The VCO's drive in bench loop's range-edge workers waited 336 s on the same deck's run in bench
+  model, which held that deck while it waited for a slot at the lowest level (mended in ad18f19:
+  a run takes a deck's lock only with a slot in hand).
+- Bench loop's other runs then took slots at a level above the other benches, so benches model,
+  vco and ilfd printed no figure: their logs stop 12 minutes into the rows (model, time-out 70
+  minutes) and 60 minutes in (vco, time-out 20), and only bench pump's runs (its 40 mismatch
+  samples and its corners, 60 to 250 CPU-s each) ran once the steps ended. That level is gone: bench
+  loop's runs other than its chain wait as every other bench's do. The run was stopped at 8159 s.
+
+On this machine the loop's runs alone come to about 21000 CPU-s a corner under load (the steps
+8200 to 9000, the settling run about 3500, the release run 1340 at ff_cold, the range edges about
+2900, the closure sweep about 1600, the starts about 1900), some 63000 CPU-s for three corners, or
+130 minutes of eight cores: CI cannot end within its two hours while bench loop runs as it does,
+whatever the order of its runs. The spec's CI section asks for the settling run and ten reference
+cycles on transistors at each corner, and for the model's comparison on a phase or frequency step;
+the two 0.8 us steps a corner are 40% of that time. Not mended in this issue.
+
+Bench loop's time-out is 105 minutes from ad18f19 (was 90), so that a loop that ends between the two
+on a faster machine is not stopped short of CI's own 120 minutes; on this machine it does not end in
+either.
+
+Check: `signoff sim signoff/hagli.toml loop --corner tt` on ad18f19, alone but for a stopped CI
+run's last half hour, took 4511 s and 15066 CPU-s (the steps 3851 and 3809, the settling run 3321,
+the release run 1103, 19 runs taken from equal decks), and printed every row's figure as on
+d0b2ae0 (lock_ppm 3.66161, lock_settled 8.30263 ps, power 27.2569 mW, model_phase_step 16.2654%,
+model_freq_step 18.6058%) but `release_margin_v`, 0.169734 V at 20 ps against 0.16909 V.
+
+Check of the reuse under a planted fault: `signoff sim signoff/hagli.toml model --corner ff_cold` on
+a clean clone of 867899e took 1083 s and 3321 CPU-s (bandwidth 2.30713 MHz); the same bench on a
+second clone with `tests/faults/lpf_short_resistor.patch` applied, sharing the first's run folder of
+equal decks, took 438 s and 991 CPU-s, reused 42 runs and still printed bandwidth 1.91223 MHz
+(missed, at least 2), the figure that the faults check reads.
+
+## The machine's throughput, and the ten cycles at ss_hot and ff_cold
+
+Symptom: CI on fa05371 did not end within its 7200 s. Cause, measured on this machine (scratch
+copies of bench loop's decks from `signoff sim signoff/hagli.toml loop --corner tt` on ad18f19,
+`/usr/bin/time`, nothing else running but as stated):
+
+- The 15 ns cut of the phase step's deck that took 39.5 CPU-s alone and 33.7 to 42.7 with eight
+  copies at once in the record above (e5bd031) takes 59.7 to 60.6 CPU-s alone and 87.5 to 101.1
+  with eight at once: the same deck text, the same models, 1.5 times the work alone and 2.4 times
+  under CI's load. The loop's blocks are not the cause: 110 ns of the phase step's deck on today's
+  cells took 393 CPU-s and on e5bd031's blocks (the same extracted ILFD) 384, on the same 25250 time
+  points and 3.4 Newton iterations a point. At that throughput the workload of the CI run on
+  78e3c99 (3307 s, 6.67 CPU-hours of bench time) alone needs about two hours of eight cores.
+- The whole deck's time points are its 4.4 ps largest step. At 6.6 and 8.8 ps the first run's deck
+  at tt took 24% and 40% less CPU time, and its VCO ran 0.16% and 0.39% slower than at 4.4 ps
+  (36 cycles before the request: 4.5014, 4.4940 and 4.4839 GHz), which the loop takes up as about 60
+  and 145 mV of vctrl at 122 MHz/V; the steps stay at 4.4 ps.
+- malloc on huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`) left the 15 ns cut at 60.6 CPU-s
+  alone and took 76 against 82 CPU-s with three copies at once; not taken.
+
+Fix: bench loop runs its two 0.8 us steps at tt only (`STEP_CORNERS`); at ss_hot and ff_cold the
+phase step's deck runs the specification's own second run, ten reference cycles on transistors
+started in lock (12 reference periods from the first compared edge, about 130 ns of the whole deck
+against two of 850 ns), which gives `lock_count` and `lock_correction` and gates `lock_ppm` with the
+settling run's ILFD checks. `model_phase_step` and `model_freq_step` print no figure at those two
+corners in CI and stand on `signoff/pending` with their figures from the CI run on e5bd031;
+`make steps CORNER=ss_hot` (or `ff_cold`) runs the steps and the comparison there.
+
+Result: the clean-clone `.ci/run` on 161d77e did not end within two hours either; it was stopped at
+6940 s with the rows still running. Read from the runs' start and end times (CI from 05:18:51):
+
+- The ILFD configuration gave SIGNOFF PASS within 10 minutes. Bench loop's two steps at tt began
+  about 18 minutes in and ran 3400 to 4000 s (frequency step) and 4000 to 4600 s (phase step),
+  one a slot; the ten-cycle runs at ss_hot and ff_cold took about 5 minutes each.
+- Bench loop's ILFD range edges, which wait for slots as every other bench's runs do, were still
+  running 55 minutes in at all three corners; the settling runs, which need their lag, began 60 to
+  68 minutes in, and signoff stopped bench loop at its 105 minutes with the three settling runs
+  2680 to 3200 s in. The release runs had ended at tt and ff_cold (995 and 1012 CPU-s).
+- Benches that ended: model at tt 3265 s (2929 CPU-s) and ff_cold 3874 s (3052 CPU-s), ilfd at
+  ff_cold 2776 s (3558 CPU-s), vco at tt and ff_cold about 1030 s (107 to 142 CPU-s), pump's six
+  runs at the corners' temperatures 167 to 741 s (168 to 243 CPU-s). Bench pump's 120 mismatch
+  samples began about 90 minutes in, and bench lpf's and pump's corner runs were running at the stop;
+  the faults check, which reruns bench model and bench vco at three corners after the rows, had not
+  begun.
+
+So on this machine at today's throughput CI cannot end within its two hours even with the steps at
+one corner: the rows alone run past it, and the faults follow them. Levers not yet taken, each with
+a figure to check: the ILFD's locked range at the trimmed code is measured three times a corner
+(bench ilfd's row, bench model's edges and bench loop's edges, about 20 lock runs each), and one
+measurement shared through the run cache would remove two; bench loop's range edges and fits,
+which the settling run waits for, could take slots with its chain; the settling run's lock window
+could share the 1.0 to 2.0 us window of `lock_settled` (2.05 us in place of 2.3).
+
+Check of the ten cycles: `signoff sim signoff/hagli.toml loop --corner ff_cold` on 964c35a, alone,
+took 2812 s and 5593 CPU-s (the ten-cycle run 484 CPU-s, the settling run 2044, the release run
+705). It printed lock_ppm 0.761606 ppm, lock_settled 2.32478 ps, vco_count_err 0, the ILFD dividing
+by three, correction_ok 1 (shrink 0.937 and vctrl's first step 0.791 of the model's) and
+release_margin_v 0.105326 V, the release run's first figure at ff_cold; no figure for
+model_phase_step or model_freq_step, as intended there.
