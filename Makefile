@@ -27,14 +27,15 @@ sim: layout
 	signoff sim signoff/hagli.toml $(BENCH) --corner $(CORNER)
 
 # outside CI: bench loop at CORNER with its two 0.8 us steps on transistors and the model's
-# comparison on them, where CI runs the ten reference cycles alone (benches/loop/loop.py)
+# comparison on them, where CI runs the phase step alone at tt and the ten reference cycles
+# alone elsewhere (benches/loop/loop.py)
 steps: layout
-	HAGLI_STEP_CORNERS=$(CORNER) signoff sim signoff/hagli.toml loop --corner $(CORNER)
+	HAGLI_STEP_CORNERS=$(CORNER) HAGLI_FREQ_STEP_CORNERS=$(CORNER) signoff sim signoff/hagli.toml loop --corner $(CORNER)
 
 # the loop at tt and its plots; signoff sim exits non-zero while a row has no figure yet (the
 # model comparison), and a run that wrote no traces stops the plots
 lock: layout
-	-signoff sim signoff/hagli.toml loop --corner tt
+	-HAGLI_FREQ_STEP_CORNERS=tt signoff sim signoff/hagli.toml loop --corner tt
 	$(PY) plots/lock_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/lock_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
 	$(PY) plots/model_vs_transistor_tt.py $(SIMDIR).loop/spec/loop/tt docs/plots/model_vs_transistor_tt.png "signoff sim on $$(git rev-parse --short HEAD)"
 

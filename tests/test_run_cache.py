@@ -59,6 +59,17 @@ def test_the_key_follows_only_the_cells_that_the_deck_instantiates(bench):
     assert k != spice.run_key(deck(bench), str(bench))
 
 
+def test_an_element_or_a_comment_named_like_a_cell_does_not_reach_it(bench):
+    body = "Xb in out vdd 0 buf\nCother out 0 1f $ other\n* the other cell\n"
+    k = spice.run_key(deck(bench, body=body), str(bench))
+    (bench / "cells.spice").write_text(CELLS.replace("R1 a y 1k", "R1 a y 2k"))
+    assert k == spice.run_key(deck(bench, body=body), str(bench))
+    body = "Xb in out vdd 0 buf\nXo out\n+ 0 other\n"
+    k = spice.run_key(deck(bench, body=body), str(bench))
+    (bench / "cells.spice").write_text(CELLS.replace("R1 a y 1k", "R1 a y 3k"))
+    assert k != spice.run_key(deck(bench, body=body), str(bench))
+
+
 def test_a_missing_project_file_leaves_the_run_unkeyed(bench):
     with pytest.raises(spice.Unkeyed):
         spice.run_key(deck(bench).replace("coil.spice", "gone.spice"), str(bench))
@@ -155,3 +166,33 @@ def test_a_run_waiting_for_an_equal_deck_holds_no_slot(bench, monkeypatch):
     t.join(5)
     assert not t.is_alive() and fake.runs == 0
     assert (bench / "a" / "out.txt").read_text() == "p 1 run 0\n"
+
+
+def tran_deck(tmp_path):
+    return (f"title\n.include {tmp_path}/cells.spice\nXb in out vdd 0 buf\n.param p=1\n"
+            ".control\ntran 1n 10n\nwrdata out.txt v(out)\n.endc\n.end\n")
+
+
+def test_a_probed_run_keeps_its_files_for_the_equal_unprobed_deck(bench, monkeypatch):
+    fake = run_setup(bench, monkeypatch)
+    monkeypatch.setattr(spice.device_voltage, "collect", lambda *a: None)
+    monkeypatch.setenv(spice.device_voltage.TOKEN, "probing")
+    spice.run("one", tran_deck(bench), str(bench / "a"))
+    assert "devv_" in (bench / "a" / "one.sp").read_text()
+    spice.run("again", tran_deck(bench), str(bench / "a"))
+    assert fake.runs == 2
+    monkeypatch.delenv(spice.device_voltage.TOKEN)
+    spice.run("two", tran_deck(bench), str(bench / "b"))
+    assert fake.runs == 2
+    assert (bench / "b" / "out.txt").read_text() == "p 1 run 1\n"
+    assert "devv_" not in (bench / "b" / "two.sp").read_text()
+
+
+def test_a_probed_run_runs_after_the_equal_unprobed_deck(bench, monkeypatch):
+    fake = run_setup(bench, monkeypatch)
+    monkeypatch.setattr(spice.device_voltage, "collect", lambda *a: None)
+    spice.run("one", tran_deck(bench), str(bench / "a"))
+    monkeypatch.setenv(spice.device_voltage.TOKEN, "probing")
+    spice.run("two", tran_deck(bench), str(bench / "b"))
+    assert fake.runs == 2
+    assert (bench / "b" / "out.txt").read_text() == "p 1 run 2\n"

@@ -349,6 +349,10 @@ def bench():
     written = [n for n in nets if n != "0"]
     extra = " ".join(f"v({n})" for n in written) + " " + " ".join(ids)
     vco_at = drive()
+    # the locking range's two chains of runs first, each edge from the slips' rates off lock,
+    # bracketed to RES; the locked start and the trim pairs beside them
+    pool = spice.pool(3)
+    edges = [pool.submit(range_edge, code, f0, side, vco_at) for side in ("low", "high")]
     r = locked_at(f0, code, "lock_start", extra, 5 + len(written) + len(ids), " ".join(ids),
                   vco_at=vco_at)
     if not r["ok"]:
@@ -386,13 +390,11 @@ def bench():
         print(f"code {c}: picked for {lo / 1e6:.3f} to {hi / 1e6:.3f} MHz"
               + (" (with the fail flag)" if fail else ""), file=sys.stderr)
 
-    # the locking range, each edge from the slips' rates off lock, bracketed to RES; beside it,
     # each picked code at 30 times its lowest reference less the swing and its highest plus it
-    with spice.pool(2) as pool:
-        sides = [pool.submit(range_edge, code, f0, side, vco_at) for side in ("low", "high")]
+    with pool:
         tests = [pool.submit(locked_at, f, c, f"pair_{c}_{side}", vco_at=vco_at)
                  for c, side, f in pairs]
-        (low, off_low, runs_low), (high, off_high, runs_high) = (x.result() for x in sides)
+        (low, off_low, runs_low), (high, off_high, runs_high) = (x.result() for x in edges)
         results = [x.result() for x in tests]
     failures = 0
     for (c, side, f), r in zip(pairs, results):

@@ -236,7 +236,9 @@ def _slot(lvl):
 
 # one make test's runs: a deck that a bench runs again, with the same text and the same content
 # in every file that it includes (of the bench's cells, those that it instantiates), takes the
-# files of the first run in place of its own; decks probed for device voltages are always run
+# files of the first run in place of its own; decks probed for device voltages are always run,
+# and keep their files for the equal deck unprobed (the probe saves and prints, and the solution
+# is the same)
 CACHE = "HAGLI_RUN_CACHE"
 CACHE_MAX_BYTES = 300e6
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.I)
@@ -275,6 +277,18 @@ def _expand(text, base, netlist, depth=0):
     return "\n".join(out), cells
 
 
+def _words(text):
+    """The words of a netlist's cards past each card's own name (a capacitor Cp names no cell
+    cp), comments left out."""
+    out = set()
+    for ln in text.lower().split("\n"):
+        ln = ln.split("$")[0].strip()
+        if ln and not ln.startswith("*"):
+            w = re.findall(r"[\w.#\[\]]+", ln)
+            out.update(w if ln.startswith("+") else w[1:])
+    return out
+
+
 def _reached(netlist_text, text):
     """The bench's cells that text instantiates, at any depth, and the netlist's lines outside
     its subcircuits."""
@@ -290,14 +304,14 @@ def _reached(netlist_text, text):
                 name = None
         elif s and not s[0].startswith("*"):
             rest.append(ln)
-    words = set(re.findall(r"[\w.$#\[\]]+", text.lower()))
+    words = _words(text)
     used, todo = set(), [b for b in blocks if b in words]
     while todo:
         b = todo.pop()
         if b in used:
             continue
         used.add(b)
-        inner = set(re.findall(r"[\w.$#\[\]]+", "\n".join(blocks[b]).lower()))
+        inner = _words("\n".join(blocks[b]))
         todo += [x for x in blocks if x in inner and x not in used]
     return "\n".join(rest + ["\n".join(blocks[b]) for b in sorted(used)])
 
@@ -398,6 +412,26 @@ def _cached(entry, d, tag, text):
             lock.close()
 
 
+def _probed(entry, d, tag, plain):
+    """A probed run, which always runs: with a slot in hand it holds the entry's lock where it is
+    free, so that equal unprobed decks wait for its files, and keeps them under the entry (the
+    files that the unprobed deck, plain, names)."""
+    slot = _slot(level())
+    lock = open(entry + ".lock", "a")
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        mine = True
+    except BlockingIOError:
+        mine = False
+    try:
+        before = _listing(d)
+        _ngspice(tag, d, slot)
+        if mine and not os.path.isdir(entry):
+            _store(entry, d, tag, before, plain)
+    finally:
+        lock.close()
+
+
 def _check(tag, log, code):
     out = open(log, errors="replace").read() if os.path.exists(log) else ""
     lines = out.splitlines()
@@ -417,23 +451,26 @@ def run(tag, text, folder=None):
     one make test, take the files of an equal deck's run (CACHE); return the folder."""
     d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
-    names = None
+    plain, names = text, None
     if device_voltage.recording():
         text, names = device_voltage.probe(text, d)
     with open(path, "w") as f:
         f.write(text)
     cache = os.environ.get(CACHE)
     key = None
-    if cache and not names:
+    if cache:
         try:
-            key = run_key(text, d)
+            key = run_key(plain, d)
         except Unkeyed as e:
             print(f"{tag}: run, not looked up ({e})", file=sys.stderr)
     if key is None:
         _ngspice(tag, d)
     else:
         os.makedirs(cache, exist_ok=True)
-        _cached(os.path.join(cache, key), d, tag, text)
+        if names:
+            _probed(os.path.join(cache, key), d, tag, plain)
+        else:
+            _cached(os.path.join(cache, key), d, tag, text)
     if names:
         device_voltage.collect(d, tag, names)
     return d

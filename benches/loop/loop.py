@@ -39,10 +39,12 @@ MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before th
 CYCLES = 10                  # reference cycles that show the count and the correction
 STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
                              # to its band in 0.44 to 0.66 us at the three corners of 1 us runs
-# the corners whose two steps run their 0.8 us for the model's rows; elsewhere the phase step's
-# deck runs the specification's ten reference cycles alone (CI time, docs/attempts/ci_time.md);
-# make steps sets another corner here
+# the corners whose phase step runs its 0.8 us for model_phase_step and the power row, and those
+# whose frequency step runs beside it for model_freq_step; elsewhere the phase step's deck runs
+# the specification's ten reference cycles alone (CI time, docs/attempts/ci_time.md); make steps
+# sets both to another corner
 STEP_CORNERS = os.environ.get("HAGLI_STEP_CORNERS", "tt").split(",")
+FREQ_STEP_CORNERS = os.environ.get("HAGLI_FREQ_STEP_CORNERS", "").split(",")
 TEN_S = (CYCLES + 2) * T_REF   # the ten cycles, the first's pump pulse and one more edge
 TARM_S = 5e-9                # settling run: the reference's edge that arms align
 FREE_FROM_S = 10e-9          # the free-running oscillator's frequency, after its release
@@ -492,7 +494,8 @@ def run():
     with spice.at_level(spice.CHAIN):
         e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
     code, code_counts, f_free = trim_job.result()
-    edge_jobs = [side.submit(ilfd.range_edge, code, N * FREF, s) for s in ("low", "high")]
+    # the range from 3 f_free, as bench ilfd finds it, on its decks, whose runs make test shares
+    edge_jobs = [side.submit(ilfd.range_edge, code, 3 * f_free, s) for s in ("low", "high")]
     band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
     chain.shutdown()
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)
@@ -510,31 +513,39 @@ def run():
                 first_err_max_ns=e_max * 1e9, release_margin_ns=margin * 1e9,
                 start_err_ns=start_err * 1e9)
 
-    # the whole deck's starts: the vctrl that gives N x FREF there, and 50 mV above it for the
-    # frequency step, the two run at once
+    # the whole deck's starts: the vctrl that gives N x FREF there and, where the phase step runs
+    # whole, 50 mV above it for the deck's own slope (and the frequency step), the two run at once
+    full = c["name"] in STEP_CORNERS
     with spice.at_level(spice.CHAIN):
         start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
-                                   vctrl0, kvco, "freq_step", FREQ_STEP_V)
+                                   vctrl0, kvco, "freq_step" if full else None, FREQ_STEP_V)
     vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
-    kvco_deck = (fs_start["f_vco"] - f_tr) / (fs_start["vctrl0"] - vctrl_tr)
     figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
                 tr_f_offset_ppm=(f_tr / (N * FREF) - 1) * 1e6,
                 vco_deck_offset_pct=100 * (f_tr / f_curve - 1),
-                closure_err_deck_ns=start["closure_err"] * 1e9,
-                fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
-                fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9,
-                kvco_deck_mhz_per_v=kvco_deck / 1e6)
+                closure_err_deck_ns=start["closure_err"] * 1e9)
+    if fs_start:
+        kvco_deck = (fs_start["f_vco"] - f_tr) / (fs_start["vctrl0"] - vctrl_tr)
+        figs.update(fs_vctrl0_v=fs_start["vctrl0"], fs_f_vco_start_ghz=fs_start["f_vco"] / 1e9,
+                    fs_closure_err_deck_ns=fs_start["closure_err"] * 1e9)
+    else:
+        # the band's slope from bench vco's curve at the start's vctrl
+        kvco_deck = k1 + 2 * k2 * (vctrl_tr - 0.85)
+    figs["kvco_deck_mhz_per_v"] = kvco_deck / 1e6
 
-    # the two steps on transistors, at once, each in its own folder: the long pole; at a corner
+    # the steps on transistors, at once, each in its own folder: the long pole; at a corner
     # outside STEP_CORNERS the phase step's deck alone, for the ten cycles
-    full = c["name"] in STEP_CORNERS
     span = STEP_S if full else TEN_S
-    steps = {"phase_step": (start, start_err), "freq_step": (fs_start, 0.0)}
+    steps = {"phase_step": (start, start_err)}
+    if full and c["name"] in FREQ_STEP_CORNERS:
+        steps["freq_step"] = (fs_start, 0.0)
     if not full:
-        del steps["freq_step"]
         print(f"{c['name']}: the ten reference cycles on transistors, {span * 1e9:.1f} ns, in place "
-              "of the two 0.8 us steps, so no model_phase_step or model_freq_step figure here",
+              "of the 0.8 us steps, so no model_phase_step or model_freq_step figure here",
+              file=sys.stderr)
+    elif "freq_step" not in steps:
+        print(f"{c['name']}: the phase step alone, so no model_freq_step figure here",
               file=sys.stderr)
     decks = {tag: step_deck(tag, band, code, st, err, span) for tag, (st, err) in steps.items()}
     with spice.pool(2, spice.CHAIN) as pool:
@@ -670,7 +681,7 @@ def run():
                figs["ilfd_locked_at_min"] == 1),
               ("the ILFD does not lock at the settling run's highest VCO frequency",
                figs["ilfd_locked_at_max"] == 1)]
-    if full:
+    if "freq_step" in steps:
         checks += [("a frequency-step feedback period counts other than 30 VCO periods",
                     figs["freq_step_count_err"] == 0),
                    ("the ILFD slips in the frequency step", figs["freq_step_ilfd_divides"] == 1)]

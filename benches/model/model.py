@@ -38,8 +38,7 @@ MIN_CYCLES = 60
 # when the operating points' runs miss the sum by more than BAND_FIT_TOL
 BASIS = (0, 1, 2, 4, 8)
 BAND_FIT_TOL = 1e-3
-ILFD_SPAN = 0.05                  # lock search brackets: -+5% about the start
-ILFD_STEPS = 4                    # 0.31% of 4.5 GHz
+ILFD_SPAN = 0.05                  # the off-lock runs: -+5% about the start
 REF_FLOOR_DBC = -150              # the reference's floor: an assumption, not a measurement
 C_NODE_AT = 20e6                  # the vctrl node's capacitance taken near the filter's pole
 KICKS = 32                        # charge kicks in the impulse-sensitivity run
@@ -108,21 +107,16 @@ def job_ilfd_lock(fin, code, tag, delays=False):
     return True, float(r["f_out"]), (lag(inj_up, both), lag(measure.crossings(t, vtank, 0.0), inj))
 
 
-def job_ilfd_edge(code, f_in, f_out, side):
-    """Bisection between f_in and an unlocked f_out: (the last locked input or None where no
-    step locked, the output's frequency off lock at f_out), Hz."""
+def job_ilfd_edge(code, f_start, side):
+    """The locked range's edge on one side of f_start as bench ilfd finds it, on the same decks,
+    whose runs make test shares, and the output's frequency off lock ILFD_SPAN out (Hz)."""
+    f_out = f_start * (1 + (1 if side == "high" else -1) * ILFD_SPAN)
     ok, f_off, _ = job_ilfd_lock(f_out, code, f"lock_{side}_bound")
     if ok:
         raise measure.MeasureError(f"ILFD code {code} still locks at {f_out / 1e9:.4f} GHz: "
                                    "widen the bracket")
-    last = None
-    for k in range(ILFD_STEPS):
-        f = (f_in + f_out) / 2
-        if job_ilfd_lock(f, code, f"lock_{side}_{k}")[0]:
-            f_in = last = f
-        else:
-            f_out = f
-    return last, f_off
+    inside, _, _ = ilfd.range_edge(code, f_start, side)
+    return inside, f_off
 
 
 def job_lpf():
@@ -411,8 +405,8 @@ def bench(figs):
     if trim_fail or free.get(code) is None:
         raise measure.MeasureError(f"ILFD trim failed at this corner: counts {counts}")
     f_start = 3 * free[code]
-    fut_lo = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 - ILFD_SPAN), "low")
-    fut_hi = pool.submit(job_ilfd_edge, code, f_start, f_start * (1 + ILFD_SPAN), "high")
+    fut_lo = pool.submit(job_ilfd_edge, code, f_start, "low")
+    fut_hi = pool.submit(job_ilfd_edge, code, f_start, "high")
     fut_start = pool.submit(job_ilfd_lock, f_start, code, "lock_start", True)
 
     vs, i_up, i_dn, i_idle, i_hold, (v_lo, v_hi) = fut_cp.result()
