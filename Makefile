@@ -26,7 +26,7 @@ signoff: layout
 sim: layout
 	signoff sim signoff/hagli.toml $(BENCH) --corner $(CORNER)
 
-# outside CI: bench loop at CORNER with its two 0.8 us steps on transistors and the model's
+# outside CI: bench loop at CORNER with its two 0.6 us steps on transistors and the model's
 # comparison on them, where CI runs the phase step alone at tt and the ten reference cycles
 # alone elsewhere (benches/loop/loop.py)
 steps: layout

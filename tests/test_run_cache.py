@@ -173,19 +173,23 @@ def tran_deck(tmp_path):
             ".control\ntran 1n 10n\nwrdata out.txt v(out)\n.endc\n.end\n")
 
 
-def test_a_probed_run_keeps_its_files_for_the_equal_unprobed_deck(bench, monkeypatch):
+def test_a_probed_run_serves_the_equal_deck_probed_or_not(bench, monkeypatch):
     fake = run_setup(bench, monkeypatch)
-    monkeypatch.setattr(spice.device_voltage, "collect", lambda *a: None)
+    collected = []
+    monkeypatch.setattr(spice.device_voltage, "collect", lambda d, tag, names: collected.append(tag))
     monkeypatch.setenv(spice.device_voltage.TOKEN, "probing")
     spice.run("one", tran_deck(bench), str(bench / "a"))
     assert "devv_" in (bench / "a" / "one.sp").read_text()
-    spice.run("again", tran_deck(bench), str(bench / "a"))
-    assert fake.runs == 2
+    spice.run("again", tran_deck(bench), str(bench / "b"))
+    assert fake.runs == 1 and collected == ["one", "again"]
     monkeypatch.delenv(spice.device_voltage.TOKEN)
     spice.run("two", tran_deck(bench), str(bench / "b"))
-    assert fake.runs == 2
+    assert fake.runs == 1
     assert (bench / "b" / "out.txt").read_text() == "p 1 run 1\n"
     assert "devv_" not in (bench / "b" / "two.sp").read_text()
+    spice.run("three", tran_deck(bench), str(bench / "b"), probe=True)
+    assert fake.runs == 1 and collected == ["one", "again"]
+    assert "devv_" in (bench / "b" / "three.sp").read_text()
 
 
 def test_a_probed_run_runs_after_the_equal_unprobed_deck(bench, monkeypatch):

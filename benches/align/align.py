@@ -27,7 +27,8 @@ def closure(phi, tag, folder, full=True):
     divides by 30 and whether rst_n followed the request down (None, None for a short run)."""
     vdd = spice.corner()["vdd"]
     text = spice.deck("align", phi=f"{phi:.6e}", **({} if full else {"nref": 2.4}))
-    spice.run(tag, text.replace("align_wave.txt", tag + ".txt"), folder)
+    # probed in every bench, so that bench loop takes bench align's runs
+    spice.run(tag, text.replace("align_wave.txt", tag + ".txt"), folder, probe=True)
     t, (ref, clk, rst_n, _clk750, fb, _rq) = measure.read_wrdata(os.path.join(folder, tag + ".txt"), 6)
     ref_up = measure.crossings(t, ref, vdd / 2)
     clk_up = measure.crossings(t, clk, vdd / 2)

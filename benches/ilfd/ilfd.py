@@ -45,7 +45,7 @@ def vco_drive():
     half-difference current, which makes up the tank's loss) and its frequency (Hz)."""
     def freq(band):
         text, _ = vco_text(band)
-        d = spice.run(f"vco_band{band}", text)
+        d = spice.run(f"vco_band{band}", text, probe=True)
         t, (vp, vn, _i) = measure.read_wrdata(os.path.join(d, "vco.txt"), 3)
         return measure.frequency(t, vp - vn, 0.0, vco.T_SETTLE, vco.MIN_CYCLES)
 
@@ -59,7 +59,7 @@ def vco_drive():
         raise MeasureError(f"benches/vco/vco.sp has no line '{VCO_VECTORS}'")
     text = text.replace(VCO_VECTORS, f"{VCO_VECTORS} " + " ".join(ids), 1)
     text = text.replace("\nrun\n", f"\nsave all {' '.join(ids)}\nrun\n", 1)
-    d = spice.run("vco_drive", text)
+    d = spice.run("vco_drive", text, probe=True)
     t, v = measure.read_wrdata(os.path.join(d, "vco.txt"), 3 + len(ids))
     vd = v[0] - v[1]
     f = measure.frequency(t, vd, 0.0, vco.T_SETTLE, vco.MIN_CYCLES)
@@ -87,7 +87,8 @@ def run_ilfd(tag, extra="", nvec=5, save="", **params):
         text = text.replace(VECTORS, f"{VECTORS} {extra}", 1)
     if save:
         text = text.replace("\nrun\n", f"\nsave all {save}\nrun\n", 1)
-    d = spice.run(tag, text)
+    # probed in every bench, so that benches loop and model take bench ilfd's runs
+    d = spice.run(tag, text, probe=True)
     return measure.read_wrdata(os.path.join(d, "ilfd.txt"), nvec)
 
 

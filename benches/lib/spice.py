@@ -236,9 +236,9 @@ def _slot(lvl):
 
 # one make test's runs: a deck that a bench runs again, with the same text and the same content
 # in every file that it includes (of the bench's cells, those that it instantiates), takes the
-# files of the first run in place of its own; decks probed for device voltages are always run,
-# and keep their files for the equal deck unprobed (the probe saves and prints, and the solution
-# is the same)
+# files of the first run in place of its own. The key is the deck's text before the probe for
+# device voltages, which saves and prints and leaves the solution as it is: a deck unprobed takes
+# any equal run's files, a probed deck only a probed run's, whose log holds the peaks
 CACHE = "HAGLI_RUN_CACHE"
 CACHE_MAX_BYTES = 300e6
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.I)
@@ -332,8 +332,10 @@ def _listing(d):
             for e in os.scandir(d) if e.is_file()}
 
 
-def _restore(entry, d, tag):
+def _restore(entry, d, tag, probed=False):
     if not os.path.isfile(os.path.join(entry, "files")):
+        return False
+    if probed and not os.path.isfile(os.path.join(entry, "probed")):
         return False
     names = open(os.path.join(entry, "files")).read().split("\n")
     for name in filter(None, names):
@@ -344,9 +346,9 @@ def _restore(entry, d, tag):
     return True
 
 
-def _store(entry, d, tag, before, text):
-    """The files that the run wrote in d and that its deck names, and its log, under entry;
-    nothing where they are too large or can't be written."""
+def _store(entry, d, tag, before, text, probed=False):
+    """The files that the run wrote in d and that its deck names, and its log, under entry, marked
+    where the run was probed; nothing where they are too large or can't be written."""
     after = _listing(d)
     names = sorted(n for n, st in after.items()
                    if before.get(n) != st and n not in (tag + ".sp", tag + ".log")
@@ -361,6 +363,8 @@ def _store(entry, d, tag, before, text):
         shutil.copyfile(os.path.join(d, tag + ".log"), os.path.join(tmp, "log"))
         with open(os.path.join(tmp, "files"), "w") as f:
             f.write("\n".join(names) + "\n")
+        if probed:
+            open(os.path.join(tmp, "probed"), "w").close()
         os.rename(tmp, entry)
     except OSError as e:
         print(f"{tag}: its files not kept for reuse ({e})", file=sys.stderr)
@@ -381,13 +385,14 @@ def _ngspice(tag, d, slot=None):
     _check(tag, log, r.returncode)
 
 
-def _cached(entry, d, tag, text):
-    """The run through the cache: the files of an equal deck's run, or a run of its own once it
-    holds a slot. The lock on the entry is taken only with a slot in hand, so that a run never
-    waits for one that is itself waiting for a slot; a run that finds the entry locked gives its
-    slot back and waits for that run to end."""
+def _cached(entry, d, tag, plain, probed):
+    """The run through the cache: the files of an equal deck's run (for a probed deck, of a probed
+    run), or a run of its own once it holds a slot, kept under the entry where none is there. The
+    lock on the entry is taken only with a slot in hand, so that a run never waits for one that is
+    itself waiting for a slot; a run that finds the entry locked gives its slot back and waits for
+    that run to end."""
     while True:
-        if _restore(entry, d, tag):
+        if _restore(entry, d, tag, probed):
             _check(tag, os.path.join(d, tag + ".log"), 0)
             return
         slot = _slot(level())
@@ -400,36 +405,17 @@ def _cached(entry, d, tag, text):
             lock.close()
             continue
         try:
-            if _restore(entry, d, tag):
+            if _restore(entry, d, tag, probed):
                 slot.close()
                 _check(tag, os.path.join(d, tag + ".log"), 0)
                 return
             before = _listing(d)
             _ngspice(tag, d, slot)
-            _store(entry, d, tag, before, text)
+            if not os.path.isdir(entry):
+                _store(entry, d, tag, before, plain, probed)
             return
         finally:
             lock.close()
-
-
-def _probed(entry, d, tag, plain):
-    """A probed run, which always runs: with a slot in hand it holds the entry's lock where it is
-    free, so that equal unprobed decks wait for its files, and keeps them under the entry (the
-    files that the unprobed deck, plain, names)."""
-    slot = _slot(level())
-    lock = open(entry + ".lock", "a")
-    try:
-        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        mine = True
-    except BlockingIOError:
-        mine = False
-    try:
-        before = _listing(d)
-        _ngspice(tag, d, slot)
-        if mine and not os.path.isdir(entry):
-            _store(entry, d, tag, before, plain)
-    finally:
-        lock.close()
 
 
 def _check(tag, log, code):
@@ -446,13 +432,15 @@ def _check(tag, log, code):
                            + ("; ".join(bad[:3]) if bad else "see " + log))
 
 
-def run(tag, text, folder=None):
+def run(tag, text, folder=None, probe=False):
     """Write the deck as TAG.sp in the run folder (or folder) and run it (_ngspice), or, within
-    one make test, take the files of an equal deck's run (CACHE); return the folder."""
+    one make test, take the files of an equal deck's run (CACHE); return the folder. The deck is
+    probed for device voltages where the bench records them or probe is set (a deck that a
+    recording bench also runs, so that every bench takes the same run)."""
     d = folder or workdir()
     path = os.path.join(d, tag + ".sp")
     plain, names = text, None
-    if device_voltage.recording():
+    if probe or device_voltage.recording():
         text, names = device_voltage.probe(text, d)
     with open(path, "w") as f:
         f.write(text)
@@ -467,11 +455,8 @@ def run(tag, text, folder=None):
         _ngspice(tag, d)
     else:
         os.makedirs(cache, exist_ok=True)
-        if names:
-            _probed(os.path.join(cache, key), d, tag, plain)
-        else:
-            _cached(os.path.join(cache, key), d, tag, text)
-    if names:
+        _cached(os.path.join(cache, key), d, tag, plain, bool(names))
+    if names and device_voltage.recording():
         device_voltage.collect(d, tag, names)
     return d
 

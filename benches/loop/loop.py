@@ -28,7 +28,8 @@ T_REF = 1 / FREF
 WINDOW = (0.35, 0.85, 1.35)
 TMAX = "4.4p"                # 50 steps a cycle at 4.5 GHz, in every loop run and its prediction
 START_ERR_MIN = 0.5e-9
-SETTLE_S = 2.3e-6            # settling run: 1.3 us from a 0.5 ns start, then the 1 us measured
+SETTLE_S = 2.05e-6           # settling run: lock_settled's 1.0 to 2.0 us after the release, and
+                             # lock_ppm's last 1 us
 LOCK_WINDOW_S = 1e-6
 REF_HALF_EDGE = 25e-12       # the behavioural reference crosses vdd/2 half its 50 ps edge late
 TREF0 = 1e-9                 # the transistor deck's first reference edge
@@ -37,9 +38,11 @@ FIRST_RUN_S = TREF0 + (NBEFORE + 0.275) * T_REF   # past the feedback's first ed
                                                   # comes near the 8th reference edge
 MEAS_S = 28e-9               # the deck's VCO and ILFD clock measures, before the request
 CYCLES = 10                  # reference cycles that show the count and the correction
-STEP_S = 0.8e-6              # each step from its first reference edge: the phase step settled
-                             # to its band in 0.44 to 0.66 us at the three corners of 1 us runs
-# the corners whose phase step runs its 0.8 us for model_phase_step and the power row, and those
+# each step from its first reference edge: the phase step's comparison at tt gave 16.27, 16.21
+# and 15.86% on the record of the CI run on 97d7c99 cut to 0.8, 0.7 and 0.6 us, and no figure at
+# 0.5 us, its tail not yet decaying (docs/attempts/ci_time.md)
+STEP_S = 0.6e-6
+# the corners whose phase step runs its 0.6 us for model_phase_step and the power row, and those
 # whose frequency step runs beside it for model_freq_step; elsewhere the phase step's deck runs
 # the specification's ten reference cycles alone (CI time, docs/attempts/ci_time.md); make steps
 # sets both to another corner
@@ -479,20 +482,28 @@ def model_run(p_path, start, folder):
 
 
 def run():
+    # every run of this bench takes slots before the other benches' (within all but two): its
+    # step, settling and release runs are CI's longest, and the settling run waits for the side
+    # runs (docs/attempts/ci_time.md)
+    with spice.at_level(spice.CHAIN):
+        return run_urgent()
+
+
+def run_urgent():
     c = spice.corner()
     vdd = c["vdd"]
     figs = {}
 
     # at once: the ILFD trim, the band search and its tuning fit, the filter, the closure's sweep
-    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code. The
-    # chain to the steps (trim, band search, closure, starts, steps) takes slots first
+    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code
     side = spice.pool(6)
     chain = spice.pool(2, spice.CHAIN)
     trim_job = chain.submit(trim_step)
     band_job = chain.submit(band_step)
     lpf_job = side.submit(lpf.lpf_values, "loop_lpf_ac")
     with spice.at_level(spice.CHAIN):
-        e_min, e_max, margin, fb_ok, reset_ok = align.sweep("closure")
+        # bench align's decks under its names, so that make test runs each once
+        e_min, e_max, margin, fb_ok, reset_ok = align.sweep()
     code, code_counts, f_free = trim_job.result()
     # the range from 3 f_free, as bench ilfd finds it, on its decks, whose runs make test shares
     edge_jobs = [side.submit(ilfd.range_edge, code, 3 * f_free, s) for s in ("low", "high")]
@@ -542,7 +553,7 @@ def run():
         steps["freq_step"] = (fs_start, 0.0)
     if not full:
         print(f"{c['name']}: the ten reference cycles on transistors, {span * 1e9:.1f} ns, in place "
-              "of the 0.8 us steps, so no model_phase_step or model_freq_step figure here",
+              "of the 0.6 us steps, so no model_phase_step or model_freq_step figure here",
               file=sys.stderr)
     elif "freq_step" not in steps:
         print(f"{c['name']}: the phase step alone, so no model_freq_step figure here",

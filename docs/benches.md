@@ -20,20 +20,25 @@ runs in batch on one thread. Any ngspice error, a non-zero exit or a failed meas
 A failed gmin stepping that a later stepping completes is no error, since the TSPC nodes float at
 DC. Every run waits for one of as many slots as the machine has cores, so that the machine runs one
 simulation a core. Sixteen runs at once on 8 cores cost 1.3 times the CPU time of eight (*Attempts:
-the benches' time in CI*). The loop bench's chain to its two transistor steps (the trim, the band
-search, the closure sweep, the starts and the steps) takes slots first, within all but two: no other
-run takes a slot that a waiting chain run could take. Every other run, the loop bench's settling and
-release runs among them, waits alike, so that no bench starves past its time-out behind another's.
+the benches' time in CI*). The loop bench's runs take slots first, within all but two: no other
+run takes a slot that a waiting loop run could take. Its step, settling and release runs are CI's
+longest, and its settling run waits for its side runs (the ILFD's range, the fits), so they start
+first while the two slots left keep the other benches going.
 
 Within `make test`, a deck runs once. Before a run, `spice.run` hashes the deck's text with every
 project file that it includes and, of the bench's cells, those that it instantiates at any depth;
 the kit's files count by their paths. Where a run with the same hash has ended without error, the
 run takes that run's log and the files that its deck names and wrote, and does not start ngspice.
 Two benches that reach the same deck at once wait for one run; a run takes the deck's lock only once
-it holds a slot, so that no run waits on one that is itself waiting for a slot. The bench loop and
-the bench model share their trim runs, the VCO's band search and drive and the pump's and filter's
-sweeps this way. A planted fault's rerun reuses every run whose deck the patch does not change, and
-reruns the rest. Decks that record device voltages are always run. A bench that runs through
+it holds a slot, so that no run waits on one that is itself waiting for a slot. The hash is of the
+deck before its probe for device voltages, which saves the devices' nets and prints their peaks and
+leaves the solution as it is: an unprobed deck takes any equal run's files, a probed deck only a
+probed run's, whose log holds the peaks that the recording bench reads. The ILFD's decks, the VCO's
+runs for its drive and bench align's closures are probed in every bench, so that benches ilfd,
+model and loop run the ILFD's trim-state runs and its locked range's two chains once a corner, and
+bench loop's closure sweep serves bench align. The bench loop and the bench model share the pump's
+and filter's sweeps this way too. A planted fault's rerun reuses every run whose deck the patch
+does not change, and reruns the rest. A bench that runs through
 `spice.main` prints `cache_hits`, its runs taken this way, and `run_s` and `cpu_s`, its wall time
 and its CPU time with that of its ngspice runs, which no row judges; each reused run is listed in
 `cache_hits.txt` in its run folder.
@@ -313,21 +318,25 @@ The loop runs at one corner in two ways. A settling run puts the oscillator and 
 behavioural form in the phase domain, fitted in the bench, around bias, pfd, cp, lpf and align in
 transistors. Two steps of 0.8 us run the whole IP on transistors (`blocks/hagli.spice`) from the
 settled codes and vctrl, a phase step from the closure's worst phase error, which also shows the
-count and the correction, and a frequency step 50 mV above the lock point. The two steps run at the
-corners in `STEP_CORNERS` (tt; `make steps CORNER=X` sets another through `HAGLI_STEP_CORNERS`);
-at the others the phase step's deck runs the specification's ten reference cycles alone (12
-reference periods), which give the count and the correction, and the model's two step rows print no
-figure there (`docs/attempts/ci_time.md`). The whole transistor loop
+count and the correction, and a frequency step 50 mV above the lock point. The phase step runs
+whole at the corners in `STEP_CORNERS` (tt) and the frequency step beside it at those in
+`FREQ_STEP_CORNERS` (none in CI); `make steps CORNER=X` sets both through `HAGLI_STEP_CORNERS` and
+`HAGLI_FREQ_STEP_CORNERS`. At the other corners the phase step's deck runs the specification's ten
+reference cycles alone (12 reference periods), which give the count and the correction, and
+`model_phase_step` prints no figure there; `model_freq_step` prints none in CI
+(`docs/attempts/ci_time.md`). The whole transistor loop
 would take about 106 minutes a corner to settle, too long for CI (*Hagli design failures*, loop
 (whole transistor deck)).
 
 The ILFD trim, the band search with the band's tuning fit, the filter's values and the closure's
 sweep (bench align's) start at once. The ILFD's range edges start as soon as the trim gives the
-code. The tuning fit runs the band at the window's three points at the loop's own time step. The
+code, from three times the trim-state frequency as bench ilfd finds them, on the same decks, so
+that make test runs each once for benches loop and model. The tuning fit runs the band at the window's three points at the loop's own time step. The
 start's phase error is the worst of the closure's, at least 0.5 ns, with the sign that pushes the
 VCO towards the nearer edge of the ILFD's range. Each step's start is a run of the whole deck up to
 the feedback's first edge, with vctrl corrected by the VCO's slope until the VCO runs within 0.05%
-of 30 times the reference, in three runs at most. That run's operating point is found on sparse and
+of 30 times the reference, in three runs at most. The second start, 50 mV above the first, runs
+beside it only where the phase step runs whole. That run's operating point is found on sparse and
 handed to klu as a nodeset, since klu's own operating point fails at ff_cold. While the steps run,
 the bench fits the pump, the vctrl node's capacitance with the idle pump, the varactors' own
 capacitance and the varactors' memory.
@@ -347,7 +356,8 @@ of the CPU time. The settling run keeps 10 ps, since its figures are picoseconds
 first 300 ns at tt, 20 ps moved the feedback's edges by up to 1.8 ps.
 
 The settling run's oscillator takes the whole deck's frequency at the start's vctrl, its slope
-between the two starts and the band's curvature from bench vco. It loads vctrl with the varactors'
+between the two starts (where there is one start, the band's slope from bench vco's curve) and the
+band's curvature from bench vco. It loads vctrl with the varactors'
 own capacitance, since the pump is on transistors, and its ILFD carries the lag that the range
 gives. The dividers take their clock-to-q from one closure of bench align's deck on transistors. The
 oscillator is checked free-running against its curve, within 0.02%, and the delays within 1 ps. A
@@ -364,7 +374,7 @@ whether the ILFD divides by three in every period. The correction compares the p
 ten cycles with the model run from the same start. `correction_ok` is 1 when vctrl moves the way
 that shrinks the phase error and both the shrink and vctrl's change lie within 30% of the model's.
 `power_mw` is the supply power over the phase step's last 40 reference periods. `lock_ppm` is
-printed only when both steps count 30, the ILFD keeps dividing, the correction holds and the ILFD
+printed only when the steps run count 30, the ILFD keeps dividing, the correction holds and the ILFD
 locks at the settling run's extremes. The bench names what failed otherwise.
 
 The model, fitted to what the bench measured, runs from each step's measured start. For vctrl and
@@ -387,8 +397,9 @@ as bench cp runs it, whose currents at 0 to 5000 ns after hold's fall the model'
 8 at the hold voltage with vctrl through the filter and the hold buffer, and Kvco at 4.40, 4.50 and
 4.60 GHz, two runs 50 mV either side with vctrl through the filter. The bank's other bands follow
 from the sum of its bits in 1/f^2, and every band runs where the sum misses the operating points by
-more than 0.1%. The ILFD runs every code in the trim state, then its range at the trimmed code by
-four bisection steps from 5% either side, and its delays in the locked run. The filter, the
+more than 0.1%. The ILFD runs every code in the trim state, then its range at the trimmed code as
+bench ilfd finds it, on the same decks, one run 5% out each side for the output's frequency off
+lock, and its delays in the locked run. The filter, the
 detector, the chain from the ILFD's sine to the feedback and the output, the vctrl node with the
 pump's noise, and the varactors' memory run too. The VCO's impulse sensitivity comes from 32 charge
 kicks of 10 fC, each at its own phase, and its noise from eight bias points over half a cycle.

@@ -15,8 +15,8 @@ it measures at its corner (`compare.loop_params`).
 | `vco_fast_frac`, `vco_memory_ns` | The varactors' bias memory, `vco.memory` at the 4.50 GHz point |
 | `cml_buf_delay_ps`, `ilfd_delay_ps` | The ILFD's locked run at three times its trim-state frequency |
 | `ilfd_ftrim_c0_mhz` to `ilfd_ftrim_c7_mhz` | Every code's trim-state frequency |
-| `ilfd_ffree_c0_mhz` to `ilfd_ffree_c7_mhz` | The trim-state frequencies times the pull measured at the trimmed code (the output off lock at the range search's ends) |
-| `ilfd_lock_low_pct`, `ilfd_lock_high_pct` | The locked input range at the trimmed code, four bisection steps from 5% either side |
+| `ilfd_ffree_c0_mhz` to `ilfd_ffree_c7_mhz` | The trim-state frequencies times the pull measured at the trimmed code (the output off lock 5% out each side) |
+| `ilfd_lock_low_pct`, `ilfd_lock_high_pct` | The locked input range at the trimmed code, as bench ilfd finds it (edges within 0.05%) |
 | `ilfd_lag_ns` | 1/ω_L from that range, ω_L = 2π times the locking half-range at the output |
 | `ilfd_buf_delay_ps`, `div2_delay_ps`, `div5_delay_ps`, `div4_delay_ps`, `drv_delay_ps` | The chain from a 1.5 GHz sine through ilfd_buf, div2, div5, the feedback div4 and drv |
 | `pfd_reset_ps`, `pfd_delay_ps` | The detector's pulses with aligned clocks |
