@@ -1,3 +1,4 @@
+import concurrent.futures as cf
 import math
 import os
 import resource
@@ -495,18 +496,20 @@ def run_urgent():
     figs = {}
 
     # at once: the ILFD trim, the band search and its tuning fit, the filter, the closure's sweep
-    # over the clock's phase; the ILFD's range edges as soon as the trim gives the code
+    # over the clock's phase (bench align's decks under its names, so that make test runs each
+    # once); the ILFD's range edges as soon as the trim gives the code, since the settling run
+    # waits for them
     side = spice.pool(6)
     chain = spice.pool(2, spice.CHAIN)
     trim_job = chain.submit(trim_step)
     band_job = chain.submit(band_step)
     lpf_job = side.submit(lpf.lpf_values, "loop_lpf_ac")
-    with spice.at_level(spice.CHAIN):
-        # bench align's decks under its names, so that make test runs each once
-        e_min, e_max, margin, fb_ok, reset_ok = align.sweep()
-    code, code_counts, f_free = trim_job.result()
-    # the range from 3 f_free, as bench ilfd finds it, on its decks, whose runs make test shares
-    edge_jobs = [side.submit(ilfd.range_edge, code, 3 * f_free, s) for s in ("low", "high")]
+    with cf.ThreadPoolExecutor(1) as sweep:
+        closure_job = sweep.submit(align.sweep)
+        code, code_counts, f_free = trim_job.result()
+        # the range from 3 f_free, as bench ilfd finds it, on its decks
+        edge_jobs = [side.submit(ilfd.range_edge, code, 3 * f_free, s) for s in ("low", "high")]
+        e_min, e_max, margin, fb_ok, reset_ok = closure_job.result()
     band, band_counts, (vctrl0, f0, k1, k2) = band_job.result()
     chain.shutdown()
     print(f"trim counts {code_counts}; band counts {band_counts}", file=sys.stderr)

@@ -10,10 +10,9 @@ Hagli loop settling run, oscillator and dividers behavioural (bench loop)
 * period after the request, 0.5 ns after the falling reference edge four periods on.
 * fref: the reference frequency, which the bench sets from its one source
 .param band=8 code=4 vctrl0=0.85 tarm=5n tref0={5n+1/fref} tstop=20n held=0
-* 15 ps steps at most: at tt lock_settled 8.24 ps and lock_ppm 6.90 against 8.39 ps and 7.05 at
-* 10 ps, for a quarter less CPU time (20 ps: 6.92 ps); at 10 ps the pump's pulses lay within 1 ps and
-* the feedback's edges within 0.2 ps of a run at 5 ps
-.param tmax=15p
+* 10 ps steps at most: the pump's pulses within 1 ps, the feedback's edges within 0.2 ps of a run
+* at 5 ps; at 15 ps lock_settled read 4.99 ps at ff_cold where 10 ps gave 2.69 (tt: 8.24 and 8.39)
+.param tmax=10p
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)}
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)} c2={floor(code/4)}

@@ -316,7 +316,7 @@ change and the transients run.
 
 The loop runs at one corner in two ways. A settling run puts the oscillator and the dividers in
 behavioural form in the phase domain, fitted in the bench, around bias, pfd, cp, lpf and align in
-transistors. Two steps of 0.8 us run the whole IP on transistors (`blocks/hagli.spice`) from the
+transistors. Two steps of 0.6 us run the whole IP on transistors (`blocks/hagli.spice`) from the
 settled codes and vctrl, a phase step from the closure's worst phase error, which also shows the
 count and the correction, and a frequency step 50 mV above the lock point. The phase step runs
 whole at the corners in `STEP_CORNERS` (tt) and the frequency step beside it at those in
@@ -352,8 +352,9 @@ there. `release_f_vco_min_ghz` and `release_f_vco_max_ghz` give the oscillator's
 window, a reference period at a time. The release run shares the settling run's deck, fit and
 delays, with a largest time step of 20 ps against the settling run's 10 ps: at tt the margin is
 0.1691 V at 10 ps (`signoff sim` on d0b2ae0) and 0.1697 V at 20 ps (on ad18f19), in about two thirds
-of the CPU time. The settling run keeps 10 ps, since its figures are picoseconds of phase: over its
-first 300 ns at tt, 20 ps moved the feedback's edges by up to 1.8 ps.
+of the CPU time. The settling run keeps 10 ps, since its figures are picoseconds of phase: on the
+settling decks of the CI run on 2344151, 15 ps gave `lock_phase_pp_ps` 4.99 ps at ff_cold where 10
+ps gave 2.69 (`docs/attempts/ci_time.md`).
 
 The settling run's oscillator takes the whole deck's frequency at the start's vctrl, its slope
 between the two starts (where there is one start, the band's slope from bench vco's curve) and the
@@ -362,8 +363,8 @@ own capacitance, since the pump is on transistors, and its ILFD carries the lag 
 gives. The dividers take their clock-to-q from one closure of bench align's deck on transistors. The
 oscillator is checked free-running against its curve, within 0.02%, and the delays within 1 ps. A
 first run finds the feedback's first edge after align's release, and the run proper moves the
-reference's edges so that the first comes the start's phase error before it. It runs 2.3 us from
-that reference edge. `lock_ppm` is the feedback's frequency error over the last 1 us, and
+reference's edges so that the first comes the start's phase error before it. It runs 2.05 us from
+that reference edge, at a largest time step of 10 ps. `lock_ppm` is the feedback's frequency error over the last 1 us, and
 `lock_phase_pp_ps` the peak to peak phase error at the detector, one value a reference cycle, from
 1.0 to 2.0 us after the release. `ilfd_locked_at_min` and `ilfd_locked_at_max` run the ILFD at the
 settling run's lowest and highest VCO frequency.

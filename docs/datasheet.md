@@ -407,13 +407,14 @@ bench ilfd).
 Bench `loop` runs the specification's two runs at every corner, both on the macro `hagli`, because
 the whole transistor loop takes about an hour a corner.
 
-The settling run lasts 2.3 us from the closure's worst phase error of 0.5 ns. It keeps bias, pfd,
+The settling run lasts 2.05 us from the closure's worst phase error of 0.5 ns. It keeps bias, pfd,
 cp, lpf and align in transistors. The oscillator (VCO, CML buffer, ILFD, ilfd_buf) and the dividers
 are behavioural in the phase domain. The phase is integrated from vctrl through the band's tuning
 curve fitted at the corner, and the dividers' edges come at the divided phase with div2's and div5's
 clock-to-q measured on transistors there. The curve is the whole deck's VCO frequency at the phase
-step's start and its slope between the two steps' starts (121.8, 154.4 and 107.1 MHz/V at tt, ss_hot
-and ff_cold), with the band's curvature from bench vco. The oscillator loads vctrl with the
+step's start, its slope between the two steps' starts at tt (121.8 MHz/V) and the band's slope from
+bench vco's curve at ss_hot and ff_cold (140.9 and 106.5 MHz/V), with the band's curvature from
+bench vco. The oscillator loads vctrl with the
 varactors' own capacitance measured at the corner (0.388, 0.410 and 0.372 pF). Its ILFD follows a
 third of the injected phase through the lag fitted to the extracted ILFD's locked range there (3.14
 ns at tt). A free-running check holds the behavioural oscillator within 0.02% of the curve that it
@@ -424,13 +425,14 @@ deck's own VCO runs within 0.05% of 4.5 GHz (425 ppm fast at tt). The reference 
 come through 50 ohm with 100 ps edges, and `align` releases the dividers from a request. The phase
 step places the first feedback edge 0.5 ns from the reference (late at tt, early at ss_hot and
 ff_cold). The frequency step starts vctrl 50 mV above the lock point with no phase error. Each lasts
-0.8 us. The phase step gives `lock_count`, `lock_correction` and the power row. In CI the two steps
-run at tt only. At ss_hot and ff_cold CI runs the phase step's deck for the specification's ten
-reference cycles alone (12 reference periods from the first compared edge), which give `lock_count`
-and `lock_correction`; there `model_phase_step` and `model_freq_step` print no figure in CI, since
-each 0.8 us step takes over an hour under CI's load on this machine (`docs/attempts/ci_time.md`),
-and `make steps CORNER=ss_hot` (or `ff_cold`) runs the two steps and the comparison. The two rows'
-figures at those corners are from the clean-clone CI run on e5bd031, the last to run them there.
+0.6 us. The phase step gives `lock_count`, `lock_correction` and the power row. In CI the phase step
+runs at tt only and the frequency step not at all. At ss_hot and ff_cold CI runs the phase step's
+deck for the specification's ten reference cycles alone (12 reference periods from the first
+compared edge), which give `lock_count` and `lock_correction`. So `model_phase_step` prints no
+figure at ss_hot and ff_cold in CI, and `model_freq_step` none at any corner, for CI's time
+(`docs/attempts/ci_time.md`); `make steps CORNER=X` runs both steps and the comparison at a corner.
+The two rows' figures outside CI's are from the clean-clone CI runs on e5bd031 and a0941fc, the last
+to run them there, with 0.8 us steps.
 
 The correction runs the model from the deck's measured start. It holds the phase error's shrink over
 ten cycles and the change of vctrl's mean across the release each within 30% of the model's, with
@@ -441,8 +443,8 @@ vctrl moving the way that shrinks the error.
 | shrink over ten cycles, transistors against the model | 0.92 | 0.86 | 0.93 |
 | vctrl's first step, transistors against the model | 0.85 | 0.79 | 0.79 |
 
-`lock_ppm` is printed only when the correction holds, the transistor runs (both steps at tt, the
-ten cycles at the other corners) count 30 VCO periods in every feedback period with the ILFD
+`lock_ppm` is printed only when the correction holds, the transistor runs (the phase step at tt,
+the ten cycles at the other corners) count 30 VCO periods in every feedback period with the ILFD
 dividing by three, and the ILFD locks by the 200-period test at the
 settling run's lowest and highest VCO frequency. The model is fitted in the same bench and run from
 the same starts. `model_phase_step` and `model_freq_step` compare the peak, peak time and settling

@@ -278,3 +278,53 @@ took 2812 s and 5593 CPU-s (the ten-cycle run 484 CPU-s, the settling run 2044, 
 by three, correction_ok 1 (shrink 0.937 and vctrl's first step 0.791 of the model's) and
 release_margin_v 0.105326 V, the release run's first figure at ff_cold; no figure for
 model_phase_step or model_freq_step, as intended there.
+
+## Shared runs, bench loop first, shorter loop runs
+
+Symptom: CI on 978c3e5 did not end within its 7200 s on CI's machine, whose ILFD configuration
+took 268 s of spec where this machine took 104 to 113 s on the same day's runs below (its DRC 12
+s against 9 to 10): CI's machine may have fewer cores or slower ones. Cause: the rows' CPU time.
+The clean-clone `.ci/run` on 97d7c99 took 3552 s here, its rows 3140 s on 6.80 CPU-hours of bench
+runs, about 7.8 cores busy throughout: the run is bound by its work, not by one bench. Its bench
+runs' CPU time: loop 11093 s (tt 4822, its phase step 1898 and settling run 1497), ilfd 3559,
+model 3195, pump's 120 mismatch samples 3145 and its nine nominal runs 873, align 871, ilfd_alone
+782, the rest under 250 each; the faults check 260 to 290 s more.
+
+97d7c99:
+- Bench loop runs the frequency step outside CI only (`HAGLI_FREQ_STEP_CORNERS`, `make steps`),
+  and its second start (for the deck's own slope) only where the phase step runs whole; at ss_hot
+  and ff_cold the settling run takes the band's slope from bench vco's curve (106.5 against the
+  deck's 107.1 MHz/V at ff_cold on 978c3e5's datasheet).
+- Bench model and bench loop find the ILFD's range as bench ilfd does (`range_edge` from three
+  times the trim-state frequency), on the same decks; bench model keeps one run 5% out each side for
+  the output's frequency off lock. At tt bench model's figures stayed within a few tenths of a
+  percent (`signoff sim signoff/hagli.toml ilfd model --corner tt`: lock_time 17.48 us, bandwidth
+  2.53 MHz, closure_swing 0.797 against 0.81%).
+- The run cache's key no longer takes an element named like a cell (a capacitor `Cp`) for that
+  cell, which had kept bench model's ILFD runs from bench ilfd's.
+
+2344151:
+- The cache keys a deck before its probe for device voltages; a probed deck takes only a probed
+  run's files. The ILFD's decks, the VCO's drive runs and align's closures are probed in every
+  bench, so that each of the range's runs (9, 9 and 12 at tt, ss_hot and ff_cold) ran once a
+  corner for benches ilfd, model and loop, whichever reached it first.
+- Every run of bench loop takes slots before the other benches' (within all but two).
+- The phase step lasts 0.6 us: the comparison on the record of the CI run on 97d7c99 at tt, cut to
+  0.8, 0.7, 0.6 and 0.5 us and run again through `model/compare.py`, gave 16.27, 16.21 and 15.86%
+  and no figure at 0.5 us (the phase error's tail still outside its band, not decaying).
+- The settling run lasts 2.05 us (lock_settled's window ends 2.0 us after the release), at a 15
+  ps largest step: the settling deck of that CI run at tt, run alone at 10, 15 and 20 ps and cut to
+  2.05 us, gave lock_settled 8.39, 8.24 and 6.92 ps and lock_ppm 7.05, 6.90 and 6.03 ppm, in 1245,
+  964 and 775 CPU-s. At ff_cold the CI run on 2344151 then printed lock_settled 4.86 ps (2.32 ps on
+  964c35a); its settling deck run alone at 10 ps gave 2.69 ps and 2.16 ppm where 15 ps gave 4.99 ps
+  and 3.49 ppm (both cut to 2.05 us as above), the pump's static phase error 16.2 against 14.4 ps at
+  the end. The next commit returns the settling run to 10 ps.
+- Not taken: the release run carried on to 2.05 us as the settling run, which would have saved the
+  closed settling run: at tt (10 ps) its lock_settled was 16.86 ps, over the 15 ps limit.
+
+Result: the clean-clone `.ci/run` on 2344151 took 3024 s, SIGNOFF OPEN with every failure on
+`signoff/pending`, its rows 2637 s and faults 260 s on 5.68 CPU-hours of bench runs: loop 10396 s
+(its phase step 1565 at tt, settling runs 900 to 916, release runs 394 to 439), pump's samples
+3052, model 2382, ilfd 2032, ilfd_alone 804. At ff_cold bench loop's settling run began 1433 s in:
+its ILFD range began only after bench align's closure sweep, which bench loop ran in its main
+thread, and each range run waited 20 to 120 s for a slot.
