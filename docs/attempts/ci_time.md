@@ -328,3 +328,21 @@ Result: the clean-clone `.ci/run` on 2344151 took 3024 s, SIGNOFF OPEN with ever
 3052, model 2382, ilfd 2032, ilfd_alone 804. At ff_cold bench loop's settling run began 1433 s in:
 its ILFD range began only after bench align's closure sweep, which bench loop ran in its main
 thread, and each range run waited 20 to 120 s for a slot.
+
+32a6f54: bench loop runs bench align's closure sweep in a thread beside its trim and starts the
+ILFD's range when the trim ends; the settling run is back at 10 ps. The clean-clone `.ci/run` took
+2785 s (46 minutes), SIGNOFF OPEN on the pending rows alone, its rows 2442 s and faults 248 s, on
+5.19 CPU-hours of bench runs: loop 9715 s (tt 3962: phase step 1249, settling run 1193, release run
+352), pump's samples 2906, model 2078, ilfd 1584, pump's nominal runs 724, ilfd_alone 629. Bench
+loop took 1751 to 1971 s a corner, its settling runs beginning 11 to 14 minutes in. Figures that
+moved against the datasheet's: lock_ppm 7.06, 6.13 and 1.75 ppm and lock_settled 8.40, 7.11 and 2.26
+ps at tt, ss_hot and ff_cold (the last 1 us of 2.05 us; at ss_hot and ff_cold the settling run takes
+bench vco's slope, 140.9 and 106.5 MHz/V, where the deck's was 154.4 and 107.1), model_phase_step
+15.86% at tt, release_window 0.0967 V at ss_hot, its first figure there. The small benches, logic
+and the flow began 37 minutes in, behind the bench jobs before them in `signoff/hagli.toml`, and
+the flow ended last, 96 s after the last ngspice run; the next commit lists logic and the flow
+after the loop.
+
+Levers left, each with a figure to check: the pump's 120 mismatch samples (2906 CPU-s, three
+ngspice runs each) and bench model's own runs are now the largest after the loop; the settling run
+at 15 ps was 23% cheaper but moved lock_settled at ff_cold by 2.3 ps.
