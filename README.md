@@ -46,8 +46,9 @@ start-up sequence, every row at every corner and the ILFD against the published 
 
 ## Results
 
-Figures from the clean-clone CI run on 78e3c99 (`.ci/run`, 3307 s, verdict SIGNOFF OPEN with every
-failure on `signoff/pending`). The run on a0941fc gave the same figures. Sources are schematic (the
+Figures from the clean-clone CI run on 32a6f54 (`.ci/run`, 2785 s, verdict SIGNOFF OPEN with every
+failure on `signoff/pending`) but where a row's source names another run; a figure in parentheses is
+from a run outside CI or outside the row's corners. Sources are schematic (the
 netlists of `blocks/`), extracted layout (the ILFD as drawn, wiring capacitance extracted) and model
 (the real-number models around the real logic and the Python budget, fitted at the corner in the
 same bench, estimates). The bench that printed each figure stands in parentheses.
@@ -60,24 +61,24 @@ same bench, estimates). The bench that printed each figure stands in parentheses
 | ILFD lock, low edge, GHz (<= 4.40) | extracted layout (ilfd) | 4.3446 | 4.3652 | 4.3687 | met |
 | ILFD lock, high edge, GHz (>= 4.60) | extracted layout (ilfd) | 4.6482 | 4.6205 | 4.6946 | met |
 | ILFD trim pairs across the closure, tests failed (0) | extracted layout (ilfd) | 4 of 6 | 4 of 6 | 1 of 8 | missed |
-| Integrated jitter 10 kHz to 40 MHz, ps rms (<= 1.5, stretch 1.2) | model (model) | 0.49 | 0.71 | 0.38 | met, stretch met |
-| Reference spur at -40 / 125 C, dBc (<= -42, stretch -45) | schematic (pump) | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met, stretch met |
-| Static phase error, 20 mismatch samples, at -40 / 125 C, ps (<= 60) | schematic (pump) | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
+| Integrated jitter 10 kHz to 40 MHz, ps rms (<= 1.5, stretch 1.2) | model (model) | 0.48 | 0.69 | 0.38 | met, stretch met |
+| Reference spur at -40 / 125 C, dBc (<= -42, stretch -45) | schematic (pump) | -55.9 / -54.8 | -51.9 / -50.6 | -59.3 / -57.3 | met, stretch met |
+| Static phase error, 20 mismatch samples, at -40 / 125 C, ps (<= 60) | schematic (pump) | 24.2 / 23.2 | 31.4 / 29.8 | 22.7 / 20.8 | met |
 | Bandwidth, the open loop's unity-gain frequency, the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz, MHz (2 to 4) | model (model) | 2.53 | 3.30 | 2.31 | met |
 | Phase margin, deg (>= 55) | model (model) | 63.4 | 59.5 | 63.2 | met |
 | Lock from power-up, us (<= 30) | model (model) | 17.48 | 17.48 | 17.48 | met |
 | Power while locked, mW (<= 36 at tt) | schematic with the extracted ILFD (loop) | 27.26 | (26.12) | (29.44) | met |
-| Loop lock, last 1 us of the settling run, ppm (<= 100) | schematic and behavioural (loop) | 3.51 | 3.43 | 0.89 | met |
-| Settled phase error, peak to peak, ps (<= 15) | schematic and behavioural (loop) | 8.28 | 6.10 | 2.48 | met |
+| Loop lock, last 1 us of the settling run, ppm (<= 100) | schematic and behavioural (loop) | 7.06 | 6.13 | 1.75 | met |
+| Settled phase error, peak to peak, ps (<= 15) | schematic and behavioural (loop) | 8.40 | 7.11 | 2.26 | met |
 | VCO periods a feedback period, difference from 30 (0) | schematic with the extracted ILFD (loop) | 0 | 0 | 0 | met |
 | Correction against the model (1) | schematic with the extracted ILFD, and model (loop) | 1 | 1 | 1 | met |
-| Model against the transistor loop, phase step, % (<= 20) | model against schematic with the extracted ILFD (loop) | 16.1 | 21.9 | 57.1 | missed at ss_hot and ff_cold |
-| Model against the transistor loop, frequency step, % (<= 20) | model against schematic with the extracted ILFD (loop) | 18.2 | 21.4 | 8.5 | missed at ss_hot |
-| Closure's swing, % (<= 2.22) | model (model) | 0.81 | 1.27 | 0.78 | met |
+| Model against the transistor loop, phase step, % (<= 20) | model against schematic with the extracted ILFD (loop; ss_hot and ff_cold outside CI, 0.8 us steps on e5bd031) | 15.9 | (21.9) | (57.1) | met at tt; missed at ss_hot and ff_cold |
+| Model against the transistor loop, frequency step, % (<= 20) | model against schematic with the extracted ILFD (loop, outside CI, 0.8 us steps on e5bd031) | (18.2) | (21.4) | (8.5) | missed at ss_hot |
+| Closure's swing, % (<= 2.22) | model (model) | 0.80 | 1.27 | 0.77 | met |
 | Logic bench, failures (0) and scenarios (>= 4) | model around the real logic (logic) | 0, 22 | | | met |
 | Device voltage, worst bench, V (<= 1.98) | schematic (each bench) | 2.166 | 2.079 | 2.306 | missed in pfd, pump, div2, div4, div5, align |
 | Junction reverse bias, worst bench, V (<= 5.0) | schematic (each bench) | 2.477 | 2.347 | 2.706 | met |
-| The logic after place and route: setup slack at slow, hold slack at fast, ns; router violations | the flow's routed layout (flow, release run on 9e7d5f3) | 0.800, 0.090, 0 | | | met |
+| The logic after place and route: setup slack at slow, hold slack at fast, ns; router violations | the flow's routed layout (flow) | 0.800, 0.090, 0 | | | met |
 
 The project's own rows are met at every corner. They are vctrl's margin after a -40 to 125 C swing
 in lock (0.337 / 0.217 / 0.125 V, schematic), the ILFD's trim reach at 146.7 and 153.3 MHz
@@ -128,18 +129,18 @@ alone; the flow's own `make lvs` fails as installed and is not run.
 ## What CI runs
 
 `.ci/run` installs numpy, pytest and matplotlib and runs `make test` from a clean clone. It then
-prints each bench run's wall and CPU time. The run on 78e3c99 took 3307 s (55 minutes) and 6.67
-CPU-hours of bench time on 8 cores. Every ngspice run waits for one of as many slots as the machine
-has cores; bench loop's chain to its transistor steps takes them first, and every other run waits
-alike. Within `make test` a deck that a bench has already run, with the
-same text and included files, is not run again (`docs/benches.md`). Bench loop runs its two 0.8 us
-transistor steps at tt only and the specification's ten reference cycles on transistors at ss_hot
-and ff_cold, so `model_phase_step` and `model_freq_step` print no figure at those two corners in CI
-(`make steps CORNER=X` runs them there). CI does not end within its two hours on this machine now:
-the clean-clone run on 161d77e was stopped at 6940 s with the rows still running, bench loop stopped
-at its 105 minutes at every corner. The same deck takes 1.5 times the CPU time alone and 2.4 times
-with eight at once against the record of e5bd031 (`docs/attempts/ci_time.md`). `ci_time` stands on
-`signoff/pending` with that record.
+prints each bench run's wall and CPU time. The run on 32a6f54 took 2785 s (46 minutes) and 5.19
+CPU-hours of bench time on 8 cores, the cores busy most of the time, so CI's time follows its work;
+the specification aims at 30 minutes (`ci_time` on `signoff/pending`). Every ngspice run waits for
+one of as many slots as the machine has cores; bench loop's runs take them first, within all but
+two. Within `make test` a deck that a bench has already run, with the same text and included files,
+is not run again, a deck probed for device voltages only where the run was probed too
+(`docs/benches.md`): benches ilfd, model and loop run the ILFD's range once a corner. Bench loop runs its 0.6 us phase step on
+transistors at tt only and the specification's ten reference cycles at ss_hot and ff_cold, and no
+frequency step, so `model_phase_step` prints no figure at those two corners in CI and
+`model_freq_step` none (`make steps CORNER=X` runs both steps at a corner). The run on 978c3e5 did
+not end within 7200 s on CI's machine, whose ILFD configuration took 268 s of spec where this
+machine took 81 to 113 s (`docs/attempts/ci_time.md`).
 
 The sign-off's faults check plants four slips, each a patch in `tests/faults/` applied to a copy
 of the project, and needs each to turn a passing row into a failing one.

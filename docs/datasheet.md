@@ -16,9 +16,11 @@ at each corner, closes the loop around the real logic. Every figure below names 
 | extracted layout | the ILFD as `layout/ilfd.tcl` draws it, extracted by signoff with its wiring capacitance (no wire resistance), in place of its schematic in every deck that instantiates it |
 | model | the real-number models of `model/` around the real logic of `rtl/`, and the Python budget, each fitted at the corner in the same bench from that bench's own runs of the blocks. Every model figure is an estimate |
 
-Unless a line names another run, figures are from the clean-clone CI run on 78e3c99 (`.ci/run`, 3307
-s, verdict SIGNOFF OPEN with every failure on `signoff/pending`). Its folders hold each bench's
-`command.log` at each corner. The run on a0941fc gave the same figures. Signoff's own table of that
+The specification's tables under *Specification* are from the clean-clone CI run on 32a6f54
+(`.ci/run`, 2785 s, verdict SIGNOFF OPEN with every failure on `signoff/pending`) but where a row
+names another run. Unless a line names another run, the other figures are from the clean-clone CI
+run on 78e3c99 (3307 s, the same verdict). Each run's folders hold each bench's `command.log` at
+each corner. Signoff's own table of that
 run reads "on the schematic" for every row, and its notes list the cells simulated from their
 netlist without layout. The ILFD is not among them.
 
@@ -236,8 +238,9 @@ and search take two more trials, for 21.80 us. Plot: `docs/plots/lock_power_up_t
 
 ## Specification
 
-Each row of `signoff/hagli.limits.toml` at each corner, from the clean-clone CI run on 78e3c99. The
-bench in parentheses printed the figure. The specification's eight binding rows are the VCO's bands
+Each row of `signoff/hagli.limits.toml` at each corner, from the clean-clone CI run on 32a6f54 but
+where a row's source names another run; a figure in parentheses is from a run outside CI or outside
+the row's corners. The bench in parentheses printed the figure. The specification's eight binding rows are the VCO's bands
 (vco_low, vco_high, vco_overlap), the ILFD's lock (ilfd_lock_low, ilfd_lock_high), jitter, ref_spur,
 static_phase_error, bandwidth with phase_margin, lock_time and power.
 
@@ -249,25 +252,25 @@ static_phase_error, bandwidth with phase_margin, lock_time and power.
 | ilfd_lock_low, lowest input locked at the trimmed code (GHz) | <= 4.40 | extracted layout (ilfd) | 4.3446 | 4.3652 | 4.3687 | met |
 | ilfd_lock_high, highest input locked at the trimmed code (GHz) | >= 4.60 | extracted layout (ilfd) | 4.6482 | 4.6205 | 4.6946 | met |
 | ilfd_trim_pairs, lock tests failed across the closure's swing | 0 | extracted layout (ilfd) | 4 of 6 | 4 of 6 | 1 of 8 | missed |
-| jitter, integrated 10 kHz to 40 MHz (ps rms) | <= 1.5 | model (model) | 0.49 | 0.71 | 0.38 | met |
-| ref_spur, worst of vctrl 0.35, 0.85, 1.35 V at -40 / 125 C (dBc) | <= -42 | schematic (pump) | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met |
-| static_phase_error, worst of 20 mismatch samples and three vctrl at -40 / 125 C (ps) | <= 60 | schematic (pump) | 26.0 / 22.2 | 38.6 / 32.3 | 23.1 / 18.0 | met |
+| jitter, integrated 10 kHz to 40 MHz (ps rms) | <= 1.5 | model (model) | 0.48 | 0.69 | 0.38 | met |
+| ref_spur, worst of vctrl 0.35, 0.85, 1.35 V at -40 / 125 C (dBc) | <= -42 | schematic (pump) | -55.9 / -54.8 | -51.9 / -50.6 | -59.3 / -57.3 | met |
+| static_phase_error, worst of 20 mismatch samples and three vctrl at -40 / 125 C (ps) | <= 60 | schematic (pump) | 24.2 / 23.2 | 31.4 / 29.8 | 22.7 / 20.8 | met |
 | bandwidth, the open loop's unity-gain frequency, the one furthest from 3 MHz of 4.40, 4.50, 4.60 GHz (MHz) | 2 to 4 | model (model) | 2.53 | 3.30 | 2.31 | met |
 | phase_margin, worst of the three (deg) | >= 55 | model (model) | 63.4 | 59.5 | 63.2 | met |
 | lock_time, from power-up, trim and band search included (us) | <= 30 | model (model) | 17.48 | 17.48 | 17.48 | met |
 | power, supply power while locked, drivers and spine load included (mW) | <= 36 at tt | schematic with the extracted ILFD (loop) | 27.26 | (26.12) | (29.44) | met |
-| lock_typical, lock_corners, frequency error over the last 1 us of the settling run (ppm) | <= 100 | schematic and behavioural (loop) | 3.51 | 3.43 | 0.89 | met |
-| lock_settled, phase error peak to peak 1.0 to 2.0 us after the release (ps) | <= 15 | schematic and behavioural (loop) | 8.28 | 6.10 | 2.48 | met |
+| lock_typical, lock_corners, frequency error over the last 1 us of the settling run (ppm) | <= 100 | schematic and behavioural (loop) | 7.06 | 6.13 | 1.75 | met |
+| lock_settled, phase error peak to peak 1.0 to 2.0 us after the release (ps) | <= 15 | schematic and behavioural (loop) | 8.40 | 7.11 | 2.26 | met |
 | lock_count, largest difference from 30 of the VCO periods in a feedback period | 0 | schematic with the extracted ILFD (loop) | 0 | 0 | 0 | met |
 | lock_correction, vctrl's response within 30% of the model's | 1 | schematic with the extracted ILFD, and model (loop) | 1 | 1 | 1 | met |
-| model_phase_step, largest error against the transistor loop (%) | <= 20 | model against schematic with the extracted ILFD (loop) | 16.1 | 21.9 | 57.1 | missed at ss_hot and ff_cold |
-| model_freq_step, largest error against the transistor loop (%) | <= 20 | model against schematic with the extracted ILFD (loop) | 18.2 | 21.4 | 8.5 | missed at ss_hot |
-| closure_swing, largest VCO cycle's deviation from 30 fref after the release, worst of three references (%) | <= 2.22 | model (model) | 0.81 | 1.27 | 0.78 | met |
+| model_phase_step, largest error against the transistor loop (%) | <= 20 | model against schematic with the extracted ILFD (loop; ss_hot and ff_cold outside CI, 0.8 us steps on e5bd031) | 15.9 | (21.9) | (57.1) | met at tt; missed at ss_hot and ff_cold |
+| model_freq_step, largest error against the transistor loop (%) | <= 20 | model against schematic with the extracted ILFD (loop, outside CI, 0.8 us steps on e5bd031) | (18.2) | (21.4) | (8.5) | missed at ss_hot |
+| closure_swing, largest VCO cycle's deviation from 30 fref after the release, worst of three references (%) | <= 2.22 | model (model) | 0.80 | 1.27 | 0.77 | met |
 | logic_failures, failed checks and assertions | 0 | model around the real logic (logic) | 0 | | | met |
 | logic_scenarios, scenarios run to their end | >= 4 | model around the real logic (logic) | 22 | | | met |
-| flow_setup, worst setup slack at the slow library corner (ns) | >= 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0.800 | | | met |
-| flow_hold, worst hold slack at the fast library corner (ns) | >= 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0.090 | | | met |
-| flow_drc, violations left by the router | 0 | the flow's routed layout (flow, release run on 9e7d5f3) | 0 | | | met |
+| flow_setup, worst setup slack at the slow library corner (ns) | >= 0 | the flow's routed layout (flow) | 0.800 | | | met |
+| flow_hold, worst hold slack at the fast library corner (ns) | >= 0 | the flow's routed layout (flow) | 0.090 | | | met |
+| flow_drc, violations left by the router | 0 | the flow's routed layout (flow) | 0 | | | met |
 | device_v_BENCH, device_vs_BENCH, junction_v_BENCH | <= 1.98 V, 5 V | each bench | | | | see Device voltages |
 
 The logic rows run once, since no process corner bears on RTL. Power is judged at tt only, and the
@@ -293,7 +296,7 @@ Each source in detail follows.
 | Row | Limit | Source | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | jitter_stretch (ps rms) | <= 1.2 | model | 0.49 | 0.71 | 0.38 | met |
-| ref_spur_stretch, -40 / 125 C (dBc) | <= -45 | schematic | -55.9 / -54.8 | -52.0 / -50.7 | -59.3 / -57.4 | met |
+| ref_spur_stretch, -40 / 125 C (dBc) | <= -45 | schematic | -55.9 / -54.8 | -51.9 / -50.6 | -59.3 / -57.3 | met |
 
 ### The project's own rows
 
@@ -306,8 +309,8 @@ Each source in detail follows.
 | lock_time_ref_low, lock from power-up at 146.7 MHz (us) | <= 30 | model (model) | 17.87 | 17.87 | 21.80 | met |
 | lock_time_ref_high, lock from power-up at 153.3 MHz (us) | <= 30 | model (model) | 17.10 | 17.10 | 17.10 | met |
 | ilfd_code_reach, the bank's margin beyond 10 x 146.7 and 10 x 153.3 MHz (%) | >= 0 | extracted layout (ilfd_alone) | 4.96 | 0.79 | 0.95 | met |
-| pump_release, time after hold falls until the pump's source and sink stay within 10% of their DC currents (ns) | <= 30 | schematic (cp, `signoff sim` on d0b2ae0) | 3.8 | 4.8 | 1.8 | met |
-| release_window, vctrl's least margin inside the window comparators' trips from hold's fall to the first lock window's end (V) | >= 0 | schematic and behavioural (loop, `signoff sim` at tt on ad18f19 and at ff_cold on 964c35a) | 0.1697 | not ended | 0.1053 | met at tt and ff_cold |
+| pump_release, time after hold falls until the pump's source and sink stay within 10% of their DC currents (ns) | <= 30 | schematic (cp) | 3.8 | 4.8 | 1.8 | met |
+| release_window, vctrl's least margin inside the window comparators' trips from hold's fall to the first lock window's end (V) | >= 0 | schematic and behavioural (loop) | 0.1698 | 0.0967 | 0.1057 | met |
 
 `p1_band` runs at the two extreme corners, where the answer lies furthest from the search's first
 trial. `pump_release` and `release_window` follow the pump's release from hold (issue 31's fault and
@@ -354,8 +357,8 @@ the clean-clone CI run on 78e3c99. None is marked out of reach in the specificat
 
 | Row | Limit | Figure | Where it stands | Record |
 |---|---|---|---|---|
-| model_phase_step | <= 20% | 16.1 / 21.9 / 57.1% | the phase error's peak at ss_hot. At ff_cold vctrl's settling, the transistors' extrapolated to 1221 ns against the model's 523 ns | *Attempts: the model against the whole transistor loop*, seven attempts |
-| model_freq_step | <= 20% | 18.2 / 21.4 / 8.5% | vctrl's undershoot at ss_hot | the same |
+| model_phase_step | <= 20% | 15.9% at tt (0.6 us, CI on 32a6f54); 21.9 / 57.1% at ss_hot / ff_cold (0.8 us, e5bd031, outside CI since) | the phase error's peak at ss_hot. At ff_cold vctrl's settling, the transistors' extrapolated to 1221 ns against the model's 523 ns | *Attempts: the model against the whole transistor loop*, seven attempts |
+| model_freq_step | <= 20% | 18.2 / 21.4 / 8.5% (0.8 us, e5bd031, outside CI since) | vctrl's undershoot at ss_hot | the same |
 | ilfd_trim_pairs | 0 | 4 of 6 / 4 of 6 / 1 of 8 | every failing pair faces the next code, 3.35 to 3.87% from three times its code's trim-state frequency | *Attempts: the ILFD's locking range*, no mend yet |
 | device_v_pfd | <= 1.98 V | 2.038 V at ff_cold | qbref's kick when ref rises. A further 9 fF at qbref gave 2.019 V (signoff sim on 577444c) | *Attempts: peak device voltages* |
 | device_v_pump | <= 1.98 V | 2.042 V at ff_cold | the detector that the bench holds | the same |
@@ -436,12 +439,12 @@ to run them there, with 0.8 us steps.
 
 The correction runs the model from the deck's measured start. It holds the phase error's shrink over
 ten cycles and the change of vctrl's mean across the release each within 30% of the model's, with
-vctrl moving the way that shrinks the error.
+vctrl moving the way that shrinks the error (the clean-clone CI run on 32a6f54):
 
 | Correction | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| shrink over ten cycles, transistors against the model | 0.92 | 0.86 | 0.93 |
-| vctrl's first step, transistors against the model | 0.85 | 0.79 | 0.79 |
+| shrink over ten cycles, transistors against the model | 0.92 | 0.91 | 0.94 |
+| vctrl's first step, transistors against the model | 0.85 | 0.80 | 0.79 |
 
 `lock_ppm` is printed only when the correction holds, the transistor runs (the phase step at tt,
 the ten cycles at the other corners) count 30 VCO periods in every feedback period with the ILFD

@@ -346,3 +346,8 @@ after the loop.
 Levers left, each with a figure to check: the pump's 120 mismatch samples (2906 CPU-s, three
 ngspice runs each) and bench model's own runs are now the largest after the loop; the settling run
 at 15 ps was 23% cheaper but moved lock_settled at ff_cold by 2.3 ps.
+
+f5e4c10 listed logic and the flow after the loop. The clean-clone `.ci/run` on it took 2860 s, SIGNOFF
+OPEN as before, its rows 2462 s and faults 295 s on 5.21 CPU-hours, every row's figure as on
+32a6f54; signoff still began logic and the flow 37 minutes in (2234 and 2237 s), so its order of
+bench jobs is not the file's, and the next commit restores the file's order.
