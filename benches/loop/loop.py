@@ -500,7 +500,7 @@ def run_urgent():
     # once); the ILFD's range edges as soon as the trim gives the code, since the settling run
     # waits for them
     side = spice.pool(6)
-    chain = spice.pool(2, spice.CHAIN)
+    chain = spice.pool(2)
     trim_job = chain.submit(trim_step)
     band_job = chain.submit(band_step)
     lpf_job = side.submit(lpf.lpf_values, "loop_lpf_ac")
@@ -530,9 +530,8 @@ def run_urgent():
     # the whole deck's starts: the vctrl that gives N x FREF there and, where the phase step runs
     # whole, 50 mV above it for the deck's own slope (and the frequency step), the two run at once
     full = c["name"] in STEP_CORNERS
-    with spice.at_level(spice.CHAIN):
-        start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
-                                   vctrl0, kvco, "freq_step" if full else None, FREQ_STEP_V)
+    start, fs_start, _ = timed(figs, "start", transistor_starts, "phase_step", band, code,
+                               vctrl0, kvco, "freq_step" if full else None, FREQ_STEP_V)
     vctrl_tr, f_tr = start["vctrl0"], start["f_vco"]
     f_curve = f0 + k1 * (vctrl_tr - 0.85) + k2 * (vctrl_tr - 0.85) ** 2
     figs.update(tr_vctrl0_v=vctrl_tr, tr_f_vco_start_ghz=f_tr / 1e9,
@@ -562,7 +561,7 @@ def run_urgent():
         print(f"{c['name']}: the phase step alone, so no model_freq_step figure here",
               file=sys.stderr)
     decks = {tag: step_deck(tag, band, code, st, err, span) for tag, (st, err) in steps.items()}
-    with spice.pool(2, spice.CHAIN) as pool:
+    with spice.pool(2) as pool:
         jobs = {tag: pool.submit(simulate, tag, text) for tag, (text, _) in decks.items()}
 
         # meanwhile the pump's and the filter's fits, the vctrl node's capacitance (the

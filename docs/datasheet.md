@@ -416,8 +416,8 @@ are behavioural in the phase domain. The phase is integrated from vctrl through 
 curve fitted at the corner, and the dividers' edges come at the divided phase with div2's and div5's
 clock-to-q measured on transistors there. The curve is the whole deck's VCO frequency at the phase
 step's start, its slope between the two steps' starts at tt (121.8 MHz/V) and the band's slope from
-bench vco's curve at ss_hot and ff_cold (140.9 and 106.5 MHz/V), with the band's curvature from
-bench vco. The oscillator loads vctrl with the
+bench vco's curve at ss_hot and ff_cold (140.9 and 106.5 MHz/V; the clean-clone CI run on
+32a6f54, as the capacitances and the lag that follow), with the band's curvature from bench vco. The oscillator loads vctrl with the
 varactors' own capacitance measured at the corner (0.388, 0.410 and 0.372 pF). Its ILFD follows a
 third of the injected phase through the lag fitted to the extracted ILFD's locked range there (3.14
 ns at tt). A free-running check holds the behavioural oscillator within 0.02% of the curve that it

@@ -297,8 +297,8 @@ model 3195, pump's 120 mismatch samples 3145 and its nine nominal runs 873, alig
   deck's 107.1 MHz/V at ff_cold on 978c3e5's datasheet).
 - Bench model and bench loop find the ILFD's range as bench ilfd does (`range_edge` from three
   times the trim-state frequency), on the same decks; bench model keeps one run 5% out each side for
-  the output's frequency off lock. At tt bench model's figures stayed within a few tenths of a
-  percent (`signoff sim signoff/hagli.toml ilfd model --corner tt`: lock_time 17.48 us, bandwidth
+  the output's frequency off lock. At tt bench model's lock time and bandwidth stayed as they
+  were (`signoff sim signoff/hagli.toml ilfd model --corner tt`: lock_time 17.48 us, bandwidth
   2.53 MHz, closure_swing 0.797 against 0.81%).
 - The run cache's key no longer takes an element named like a cell (a capacitor `Cp`) for that
   cell, which had kept bench model's ILFD runs from bench ilfd's.
